@@ -1,0 +1,420 @@
+# ----------------------------------------------------------------------------
+# cli.py: command line and main job
+# ----------------------------------------------------------------------------
+
+import argparse
+import datetime
+import hashlib
+import json
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import cells as cellmod
+from . import decks, effort, kit as kitmod, liberty, libwrite, report
+from .measure import MeasureError, arc_edges, error_figure, parse_steps
+from .pool import Deck, Pool, PoolError
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build"
+PENDING = ROOT / "signoff" / "pending"
+
+# table refinement rounds before an arc is declared a miss
+REFINE_ROUNDS = 4
+EDGES = ("rise", "fall")
+QUANTITY_OF = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
+               ("transition", "rise"): "rise_transition",
+               ("transition", "fall"): "fall_transition"}
+
+
+class RunError(Exception):
+    pass
+
+
+def key(transition, h):
+    return (round(float(transition), 9), round(float(h), 9))
+
+
+def write_atomic(path, text):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(path.name + ".tmp")
+    temporary.write_text(text)
+    temporary.replace(path)
+
+
+# ----------------------------------------------------------------------------
+# Stages
+# ----------------------------------------------------------------------------
+
+class Job:
+    def __init__(self, corner_name, cell_names, jobs, max_runs, kit_path=kitmod.DEFAULT_KIT):
+        self.kit = kitmod.load_kit(kit_path)
+        self.corner = self.kit.corner(corner_name)
+        self.header = liberty.read_header(self.corner.liberty)
+        self.cells = [cellmod.get_cell(self.kit, name) for name in cell_names]
+        if "inv_1" not in cell_names:
+            raise RunError("tau is measured on inv_1, so the cell list must include it")
+        for cell in self.cells:
+            cellmod.check_netlist(self.kit, cell)
+        self.subset = BUILD / "models" / f"{self.corner.name}.spice"
+        write_atomic(self.subset, kitmod.model_subset(self.kit, self.corner.section))
+        self.decks = BUILD / "decks" / self.corner.name
+        self.pool = Pool(jobs=jobs, max_runs=max_runs, spiceinit=self.kit.spiceinit,
+                         osdi=self.kit.osdi)
+        self.vdd = self.corner.vdd
+
+    def run_decks(self, rendered, label):
+        outputs = self.pool.run([Deck(path, text) for text, path in rendered], label=label)
+        return [parse_steps(output, path) for output, (_text, path) in zip(outputs, rendered)]
+
+    # kit table indices of each arc
+    def kit_grids(self):
+        tables = liberty.read_cells(self.corner.liberty, [c.kit_name for c in self.cells])
+        grids, missing = {}, []
+        for cell in self.cells:
+            for arc in cell.arcs:
+                found = None
+                for timing in tables.get(cell.kit_name, liberty_missing()).timings:
+                    if timing.related_pin == arc.pin and (
+                            timing.when == arc.when if arc.when else timing.timing_sense == arc.sense):
+                        found = timing.tables.get("cell_rise")
+                if found is None:
+                    missing.append(f"{cell.kit_name} {arc.name}")
+                    continue
+                grids[(cell.name, arc.name)] = (list(found.index_1),
+                                                [c * self.header.capacitance_unit
+                                                 for c in found.index_2])
+        return grids, missing
+
+    def input_capacitance(self):
+        rendered, owners = [], []
+        for cell in self.cells:
+            for arc in cell.arcs:
+                rendered.append(decks.render_cin(self.kit, self.corner, self.header, cell, arc,
+                                                 self.kit.s_ref, self.subset, self.decks))
+                owners.append((cell.name, arc.pin))
+        capacitance = {}
+        for owner, steps in zip(owners, self.run_decks(rendered, "input capacitance")):
+            step = steps[0]
+            rise, fall = -step["charge1"] / self.vdd, step["charge2"] / self.vdd
+            if rise <= 0 or fall <= 0:
+                raise RunError(f"{owner}: input charge has the wrong sign ({rise}, {fall} F)")
+            capacitance[owner] = (rise, fall)
+        return capacitance
+
+    def leakage(self):
+        rendered, states = [], []
+        for cell in self.cells:
+            text, path, cell_states = decks.render_leakage(self.kit, self.corner, cell,
+                                                           self.subset, self.decks)
+            rendered.append((text, path))
+            states.append(cell_states)
+        result = {}
+        for cell, cell_states, steps in zip(self.cells, states,
+                                            self.run_decks(rendered, "leakage")):
+            rows = []
+            for state, step in zip(cell_states, steps):
+                power = -step["current"] * self.vdd
+                if power <= 0:
+                    raise RunError(f"{cell.kit_name} {state['label']}: leakage {power} W "
+                                   "is not positive")
+                rows.append((state["label"], power))
+            result[cell.name] = rows
+        return result
+
+    # arc sweeps: sweep points by h, kit points by absolute load
+    def sweep(self, requests):
+        """requests: list of (cell, arc, side, transition, loads F, fan-outs, tag)."""
+        rendered, meta = [], []
+        for cell, arc, side, transition, loads, _fanouts, tag in requests:
+            deck = decks.render_arc(self.kit, self.corner, self.header, cell, arc, side,
+                                    transition, loads, self.subset,
+                                    self.decks / tag)
+            rendered.append((deck.text, deck.path))
+            meta.append(deck)
+        records = []
+        for deck, request, steps in zip(meta, requests, self.run_decks(rendered, "arcs")):
+            fanouts = request[5]
+            for record in arc_edges(steps, deck.plan, deck.path):
+                record["h"] = fanouts[record["step"]] if fanouts else None
+                record.update(cell=deck.cell.name, arc=deck.arc.name, pin=deck.arc.pin,
+                              side=deck.side, input=deck.transition)
+                records.append(record)
+        return records
+
+
+def liberty_missing():
+    class Empty:
+        timings = []
+    return Empty()
+
+
+# ----------------------------------------------------------------------------
+# Main job
+# ----------------------------------------------------------------------------
+
+def sweep_requests(job, capacitance, grids, points_by_arc):
+    requests = []
+    for (cell, arc, side), by_transition in points_by_arc.items():
+        cin = np.mean(capacitance[(cell.name, arc.pin)])
+        for transition, fanouts in sorted(by_transition.items()):
+            fanouts = sorted(fanouts)
+            requests.append((cell, arc, side, transition, [h * cin for h in fanouts], fanouts,
+                             "sweep"))
+    return requests
+
+
+def collect(records, store):
+    for record in records:
+        h = record["h"]
+        store.setdefault((record["cell"], record["arc"], record["side"]), {}).setdefault(
+            key(record["input"], h), {})[record["edge"]] = record
+
+
+def run(corner_name, cell_names, jobs=None, max_runs=None):
+    job = Job(corner_name, cell_names, jobs, max_runs)
+    kit = job.kit
+    grid_s, fit_h, held_h = list(kit.transitions), list(kit.fit_fanouts), list(kit.held_out_fanouts)
+
+    capacitance = job.input_capacitance()
+    leakage = job.leakage()
+    grids, kit_missing = job.kit_grids()
+
+    # effort grid, held-out fan-outs and first midpoints
+    first_index = libwrite.TableIndex(grid_s, fit_h)
+    points = {}
+    for cell in job.cells:
+        for arc in cell.arcs:
+            for side in range(len(arc.sides)):
+                wanted = points.setdefault((cell, arc, side), {})
+                for transition in grid_s:
+                    wanted.setdefault(transition, set()).update(fit_h + held_h)
+                for transition, h in first_index.midpoints():
+                    wanted.setdefault(transition, set()).add(h)
+    store = {}
+    collect(job.sweep(sweep_requests(job, capacitance, grids, points)), store)
+
+    # kit grid, at the kit's absolute loads
+    kit_requests = []
+    for cell in job.cells:
+        for arc in cell.arcs:
+            if (cell.name, arc.name) not in grids:
+                continue
+            transitions, loads = grids[(cell.name, arc.name)]
+            for side in range(len(arc.sides)):
+                for transition in transitions:
+                    kit_requests.append((cell, arc, side, float(transition), loads, None, "kit"))
+    kit_records = job.sweep(kit_requests)
+
+    # tau from the drawn inverter
+    inverter = next(c for c in job.cells if c.name == "inv_1")
+    inverter_data = store[("inv_1", inverter.arcs[0].name, 0)]
+    tau = effort.measure_tau(
+        fit_h, [inverter_data[key(kit.s_ref, h)]["rise"]["delay"] for h in fit_h],
+        [inverter_data[key(kit.s_ref, h)]["fall"]["delay"] for h in fit_h])
+
+    fits, libcells, misses, hold_misses = [], [], [], []
+    arcs_models = {}
+    for cell in job.cells:
+        for arc in cell.arcs:
+            side = slowest_side(store, cell, arc, kit.s_ref, fit_h)
+            data = store[(cell.name, arc.name, side)]
+            models = {}
+            for edge in EDGES:
+                delays = [data[key(kit.s_ref, h)][edge]["delay"] for h in fit_h]
+                headline = effort.fit_headline(fit_h, delays, tau)
+                held = [data[key(kit.s_ref, h)][edge]["delay"] for h in held_h]
+                worst_hold, worst_h = effort.hold(headline, held_h, held, tau)
+                stability = effort.fit_headline(held_h, held, tau)
+                row = {"cell": cell.name, "arc": arc.name, "side": side, "edge": edge,
+                       "g": headline.g, "p": headline.p, "q": headline.q,
+                       "hold_worst": worst_hold, "hold_at_h": worst_h,
+                       "g_held_out": stability.g, "p_held_out": stability.p}
+                for quantity in ("delay", "transition"):
+                    fit_points = [(s, h, data[key(s, h)][edge][quantity])
+                                  for s in grid_s for h in fit_h]
+                    s_values, h_values, values = map(np.array, zip(*fit_points))
+                    model = effort.fit_transition_model(s_values, h_values, values, grid_s)
+                    models[QUANTITY_OF[(quantity, edge)]] = model
+                    worst, where = 0.0, None
+                    for s in grid_s:
+                        for h in held_h:
+                            figure = error_figure(float(model(s, h)),
+                                                  data[key(s, h)][edge][quantity])
+                            if figure > worst:
+                                worst, where = figure, (s, h)
+                    row[f"{quantity}_coefficients"] = model.count
+                    row[f"{quantity}_held_out_worst"] = worst
+                    row[f"{quantity}_held_out_at"] = where
+                fits.append(row)
+                if worst_hold > effort.HOLD_BOUND:
+                    hold_misses.append(f"{cell.kit_name} {arc.name} {edge}: hold {worst_hold:.3f} "
+                                       f"tau at h={worst_h:g}")
+            arcs_models[(cell.name, arc.name)] = (side, models)
+
+    # written tables, refined until every midpoint meets the bound
+    indexes = {name: libwrite.TableIndex(list(grid_s), list(fit_h)) for name in arcs_models}
+    checks = {}
+    settled = set()
+    for _round in range(REFINE_ROUNDS + 1):
+        requests = []
+        for cell in job.cells:
+            for arc in cell.arcs:
+                name = (cell.name, arc.name)
+                if name in settled:
+                    continue
+                side = arcs_models[name][0]
+                data = store[(cell.name, arc.name, side)]
+                wanted = {}
+                for transition, h in indexes[name].midpoints():
+                    if key(transition, h) not in data:
+                        wanted.setdefault(transition, set()).add(h)
+                if wanted:
+                    requests += sweep_requests(job, capacitance, grids,
+                                               {(cell, arc, side): wanted})
+        if requests:
+            collect(job.sweep(requests), store)
+        changed = False
+        for cell in job.cells:
+            for arc in cell.arcs:
+                name = (cell.name, arc.name)
+                if name in settled:
+                    continue
+                side, models = arcs_models[name]
+                data = store[(cell.name, arc.name, side)]
+                direct = {}
+                for transition, h in indexes[name].midpoints():
+                    entry = data[key(transition, h)]
+                    direct[(transition, h)] = {
+                        QUANTITY_OF[(quantity, edge)]: entry[edge][quantity]
+                        for quantity in ("delay", "transition") for edge in EDGES}
+                check = libwrite.check_midpoints(indexes[name], models, direct)
+                checks[name] = check
+                if check.worst <= 1.0 or check.model_worst > 1.0 or _round == REFINE_ROUNDS:
+                    settled.add(name)
+                else:
+                    indexes[name] = libwrite.refined(indexes[name], check.additions)
+                    changed = True
+        if not changed:
+            break
+
+    # cells in and out of the library
+    included, excluded = [], []
+    for cell in job.cells:
+        worst = []
+        for arc in cell.arcs:
+            name = (cell.name, arc.name)
+            check = checks[name]
+            for row in fits:
+                if (row["cell"], row["arc"]) == name:
+                    for quantity in ("delay", "transition"):
+                        if row[f"{quantity}_held_out_worst"] > 1.0:
+                            worst.append((row[f"{quantity}_held_out_worst"],
+                                          f"{arc.name} {row['edge']} {quantity} at held-out "
+                                          f"fan-out s={row[f'{quantity}_held_out_at'][0]:g} ns "
+                                          f"h={row[f'{quantity}_held_out_at'][1]:g}"))
+            if check.worst > 1.0:
+                quantity, transition, h = check.where
+                worst.append((check.worst, f"{arc.name} {quantity} at midpoint "
+                                           f"s={transition:.4g} ns h={h:.4g}"))
+        if worst:
+            figure, where = max(worst)
+            excluded.append((cell, figure, where))
+        else:
+            included.append(cell)
+
+    run_id = run_identifier(corner_name, fits, capacitance)
+    libcells = []
+    for cell in included:
+        arcs = []
+        for arc in cell.arcs:
+            side, models = arcs_models[(cell.name, arc.name)]
+            arcs.append(libwrite.ArcLiberty(
+                pin=arc.pin, sense=arc.sense, when=arc.when,
+                index=indexes[(cell.name, arc.name)],
+                cin=float(np.mean(capacitance[(cell.name, arc.pin)])), models=models))
+        libcells.append(libwrite.CellLiberty(
+            name=cell.kit_name, area=kitmod.cell_area(kit, cell.kit_name),
+            function=cell.function, output=cell.output,
+            pins={pin: capacitance[(cell.name, pin)] for pin in cell.inputs},
+            leakage=leakage[cell.name], arcs=arcs))
+    library = f"twigs_{job.header.name}"
+    text = libwrite.library_text(
+        library, job.header, job.corner, libcells,
+        f"written by twigs.libwrite from run {run_id}; generated, do not edit")
+    write_atomic(BUILD / "lib" / corner_name / f"{library}.lib", text)
+
+    summary = {"run": run_id, "corner": corner_name, "tau": tau,
+               "ngspice_runs": job.pool.runs, "cache_hits": job.pool.hits,
+               "capacitance": {f"{c} {p}": v for (c, p), v in capacitance.items()},
+               "leakage": leakage, "fits": fits,
+               "midpoints": {f"{c} {a}": {"worst": check.worst, "where": check.where,
+                                          "model_worst": check.model_worst,
+                                          "transitions": indexes[(c, a)].transitions,
+                                          "fanouts": indexes[(c, a)].fanouts}
+                             for (c, a), check in checks.items()},
+               "included": [c.kit_name for c in included],
+               "excluded": [{"cell": c.kit_name, "error": f, "where": w}
+                            for c, f, w in excluded],
+               "kit_grid_missing": kit_missing, "hold_misses": hold_misses}
+    report.write(BUILD / "report" / corner_name, summary, store, kit_records)
+
+    problems = list(hold_misses)
+    pending = PENDING.read_text() if PENDING.exists() else ""
+    for cell, figure, where in excluded:
+        row = f"twigs:liberty:{cell.kit_name}/{corner_name}/present"
+        print(f"left out of the library: {cell.kit_name}, worst error figure {figure:.2f} "
+              f"({where})", file=sys.stderr)
+        if row not in pending:
+            problems.append(f"{row} must stand on signoff/pending with its error "
+                            f"{figure:.2f} ({where})")
+    print(f"run {run_id}: tau {tau * 1e12:.3f} ps, {job.pool.runs} ngspice runs, "
+          f"{job.pool.hits} from the cache; library {library} with "
+          f"{', '.join(c.kit_name for c in included) or 'no cells'}")
+    if problems:
+        raise RunError("gates missed:\n  " + "\n  ".join(problems))
+    return summary
+
+
+def slowest_side(store, cell, arc, s_ref, fit_h):
+    """The side state with the slowest mean delay at s_ref over the fit fan-outs."""
+    def mean_delay(side):
+        data = store[(cell.name, arc.name, side)]
+        return np.mean([data[key(s_ref, h)][edge]["delay"] for h in fit_h for edge in EDGES])
+    return max(range(len(arc.sides)), key=mean_delay)
+
+
+def run_identifier(corner_name, fits, capacitance):
+    digest = hashlib.sha256(json.dumps([fits, sorted(map(str, capacitance.items()))],
+                                       sort_keys=True, default=str).encode()).hexdigest()[:8]
+    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y%m%dT%H%MZ")
+    return f"{corner_name}-{stamp}-{digest}"
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="twigs", description="TWIGS characteriser")
+    commands = parser.add_subparsers(dest="command", required=True)
+    command = commands.add_parser("run", help="characterise, fit and write the Liberty")
+    command.add_argument("--corner", default="tt")
+    command.add_argument("--cells", default=",".join(cellmod.BUILT))
+    command.add_argument("--jobs", type=int, default=None)
+    command.add_argument("--max-runs", type=int, default=5000)
+    args = parser.parse_args(argv)
+    try:
+        run(args.corner, [name for name in args.cells.split(",") if name],
+            jobs=args.jobs, max_runs=args.max_runs)
+    except (RunError, PoolError, MeasureError, kitmod.KitError, cellmod.CellError,
+            liberty.LibertyError, decks.DeckError, effort.FitError,
+            libwrite.WriteError) as error:
+        print(f"twigs: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

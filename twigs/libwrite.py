@@ -1,0 +1,214 @@
+# ----------------------------------------------------------------------------
+# libwrite.py: Liberty library from the effort model
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .measure import error_figure
+
+QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+class WriteError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Table index and midpoints
+# ----------------------------------------------------------------------------
+
+@dataclass
+class TableIndex:
+    transitions: list            # ns
+    fanouts: list                # h
+
+    def midpoints(self):
+        """Centre of every cell of the table, as (transition, h)."""
+        return [((s0 + s1) / 2, (h0 + h1) / 2)
+                for s0, s1 in zip(self.transitions, self.transitions[1:])
+                for h0, h1 in zip(self.fanouts, self.fanouts[1:])]
+
+
+def bilinear(axis_1, axis_2, values, x, y):
+    """Bilinear reading of a table, as OpenSTA reads it; no extrapolation."""
+    axis_1, axis_2 = np.asarray(axis_1, float), np.asarray(axis_2, float)
+    for axis, value, label in ((axis_1, x, "index_1"), (axis_2, y, "index_2")):
+        if not axis[0] - 1e-12 <= value <= axis[-1] + 1e-12:
+            raise WriteError(f"{label} value {value} outside [{axis[0]}, {axis[-1]}]")
+    i = min(max(int(np.searchsorted(axis_1, x, side="right")) - 1, 0), axis_1.size - 2)
+    j = min(max(int(np.searchsorted(axis_2, y, side="right")) - 1, 0), axis_2.size - 2)
+    u = (x - axis_1[i]) / (axis_1[i + 1] - axis_1[i])
+    v = (y - axis_2[j]) / (axis_2[j + 1] - axis_2[j])
+    return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+            + u * v * values[i + 1, j + 1] + (1 - u) * v * values[i, j + 1])
+
+
+def table_values(model, index):
+    grid_s, grid_h = np.meshgrid(index.transitions, index.fanouts, indexing="ij")
+    return model(grid_s, grid_h)
+
+
+@dataclass
+class MidpointCheck:
+    worst: float = 0.0                  # error figure of the table, read bilinearly
+    where: tuple = ()
+    model_worst: float = 0.0            # error figure of the model alone
+    model_where: tuple = ()
+    additions: dict = field(default_factory=lambda: {"transitions": set(), "fanouts": set()})
+
+
+def check_midpoints(index, models, direct):
+    """Judge the table of every quantity at the index's midpoints.
+
+    models maps quantity to a callable (transition ns, h) -> seconds; direct maps
+    (transition, h) to a dict of measured quantities in seconds.
+    """
+    result = MidpointCheck()
+    tables = {quantity: table_values(models[quantity], index) for quantity in QUANTITIES}
+    for point in index.midpoints():
+        if point not in direct:
+            raise WriteError(f"no direct run at midpoint s={point[0]:.4g} ns, h={point[1]:.4g}")
+        transition, h = point
+        for quantity in QUANTITIES:
+            measured = direct[point][quantity]
+            model = float(models[quantity](transition, h))
+            read = bilinear(index.transitions, index.fanouts, tables[quantity], transition, h)
+            figure = error_figure(read, measured)
+            model_figure = error_figure(model, measured)
+            if figure > result.worst:
+                result.worst, result.where = figure, (quantity, transition, h)
+            if model_figure > result.model_worst:
+                result.model_worst, result.model_where = model_figure, (quantity, transition, h)
+            if figure > 1.0 and model_figure <= 1.0:
+                result.additions[axis_to_split(index, models[quantity], point)].add(
+                    transition if axis_to_split(index, models[quantity], point) == "transitions"
+                    else h)
+    return result
+
+
+def axis_to_split(index, model, point):
+    """The axis along which a straight chord misses the model more at this midpoint."""
+    transition, h = point
+    s0 = max(s for s in index.transitions if s < transition)
+    s1 = min(s for s in index.transitions if s > transition)
+    h0 = max(x for x in index.fanouts if x < h)
+    h1 = min(x for x in index.fanouts if x > h)
+    centre = float(model(transition, h))
+    along_s = abs((float(model(s0, h)) + float(model(s1, h))) / 2 - centre)
+    along_h = abs((float(model(transition, h0)) + float(model(transition, h1))) / 2 - centre)
+    return "transitions" if along_s >= along_h else "fanouts"
+
+
+def refined(index, additions):
+    return TableIndex(sorted(set(index.transitions) | additions["transitions"]),
+                      sorted(set(index.fanouts) | additions["fanouts"]))
+
+
+# ----------------------------------------------------------------------------
+# Liberty text
+# ----------------------------------------------------------------------------
+
+def numbers(values, digits=7):
+    return ", ".join(f"{value:.{digits}g}" for value in values)
+
+
+def write_table(lines, name, index_1, index_2, values, indent):
+    pad = " " * indent
+    lines.append(f"{pad}{name} (twigs_delay) {{")
+    lines.append(f'{pad}  index_1 ("{numbers(index_1)}");')
+    lines.append(f'{pad}  index_2 ("{numbers(index_2)}");')
+    rows = [f'"{numbers(row)}"' for row in values]
+    joint = ", \\\n" + pad + "          "
+    lines.append(f"{pad}  values ({joint.join(rows)});")
+    lines.append(f"{pad}}}")
+
+
+@dataclass
+class ArcLiberty:
+    pin: str
+    sense: str
+    when: str
+    index: TableIndex
+    cin: float                    # F, of the arc's pin
+    models: dict                  # quantity -> callable
+
+
+@dataclass
+class CellLiberty:
+    name: str
+    area: float
+    function: str
+    output: str
+    pins: dict                    # pin -> (rise C, fall C) in F
+    leakage: list                 # (when, W)
+    arcs: list
+
+
+def library_text(name, header, corner, cells, provenance):
+    """Liberty text of a library of cells, with the kit header's units and thresholds."""
+    time_unit, cap_unit, leak_unit = (header.time_unit, header.capacitance_unit,
+                                      header.leakage_power_unit)
+    condition = f"{corner.name}_{corner.temperature:g}C_{corner.vdd:g}V".replace(".", "v")
+    lines = [f"/* {provenance} */", f"library ({name}) {{",
+             '  technology (cmos);', '  delay_model : table_lookup;',
+             f'  time_unit : "{time_unit / 1e-9:g}ns";',
+             '  voltage_unit : "1V";', '  current_unit : "1mA";',
+             f'  leakage_power_unit : "{leak_unit / 1e-9:g}nW";',
+             '  pulling_resistance_unit : "1kohm";',
+             f"  capacitive_load_unit ({cap_unit / 1e-12:g}, pf);"]
+    for attribute in ("input_threshold_pct_rise", "input_threshold_pct_fall",
+                      "output_threshold_pct_rise", "output_threshold_pct_fall",
+                      "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                      "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                      "slew_derate_from_library"):
+        lines.append(f"  {attribute} : {getattr(header, attribute):g};")
+    lines += [f"  nom_process : 1;", f"  nom_voltage : {corner.vdd:g};",
+              f"  nom_temperature : {corner.temperature:g};",
+              f"  default_max_transition : {max(cells[0].arcs[0].index.transitions):g};"
+              if cells else "",
+              f"  operating_conditions ({condition}) {{",
+              f"    process : 1;", f"    voltage : {corner.vdd:g};",
+              f"    temperature : {corner.temperature:g};", "  }",
+              f"  default_operating_conditions : {condition};",
+              "  lu_table_template (twigs_delay) {",
+              "    variable_1 : input_net_transition;",
+              "    variable_2 : total_output_net_capacitance;",
+              '    index_1 ("1, 2");', '    index_2 ("1, 2");', "  }"]
+    for cell in cells:
+        lines += cell_lines(cell, time_unit, cap_unit, leak_unit)
+    lines.append("}")
+    return "\n".join(line for line in lines if line != "") + "\n"
+
+
+def cell_lines(cell, time_unit, cap_unit, leak_unit):
+    lines = [f"  cell ({cell.name}) {{", f"    area : {cell.area:.6g};"]
+    leakages = [value for _when, value in cell.leakage]
+    lines.append(f"    cell_leakage_power : {np.mean(leakages) / leak_unit:.6g};")
+    for when, value in cell.leakage:
+        lines += ["    leakage_power () {", f'      when : "{when}";',
+                  f"      value : {value / leak_unit:.6g};", "    }"]
+    max_transition = max(arc.index.transitions[-1] for arc in cell.arcs)
+    for pin, (rise, fall) in cell.pins.items():
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  f"      capacitance : {(rise + fall) / 2 / cap_unit:.6g};",
+                  f"      rise_capacitance : {rise / cap_unit:.6g};",
+                  f"      fall_capacitance : {fall / cap_unit:.6g};",
+                  f"      max_transition : {max_transition:g};", "    }"]
+    top = min(arc.index.fanouts[-1] * arc.cin for arc in cell.arcs)
+    lines += [f"    pin ({cell.output}) {{", "      direction : output;",
+              f'      function : "{cell.function}";',
+              f"      max_capacitance : {top / cap_unit:.6g};"]
+    for arc in cell.arcs:
+        loads = [h * arc.cin / cap_unit for h in arc.index.fanouts]
+        lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
+                  f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+        if arc.when:
+            lines.append(f'        when : "{arc.when}";')
+        for quantity in QUANTITIES:
+            values = table_values(arc.models[quantity], arc.index) / time_unit
+            write_table(lines, quantity, arc.index.transitions, loads, values, 8)
+        lines.append("      }")
+    lines += ["    }", "  }"]
+    return lines
