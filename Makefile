@@ -1,0 +1,73 @@
+# ----------------------------------------------------------------------------
+# Makefile: set-up, main job, tests and sign-off
+# ----------------------------------------------------------------------------
+
+SHELL         := bash
+.SHELLFLAGS   := -eu -o pipefail -c
+.DEFAULT_GOAL := all
+
+# Steps share the cores among their own workers, so make itself runs one
+# target at a time and check keeps its order under make -j.
+.NOTPARALLEL:
+
+# settings
+CORNER   ?= tt
+JOBS     ?= $(shell nproc)
+CELLS    ?=
+MAX_RUNS ?=
+TIMES    ?=
+
+VENV     := .venv
+STAMP    := $(VENV)/.installed
+PYTHON   := $(VENV)/bin/python
+TWIGS    := $(VENV)/bin/twigs
+
+# step clock
+# With TIMES set to a file, each step appends its name and wall seconds.
+clock_start = $(if $(TIMES),@mkdir -p build && date +%s > build/.clock-$(1))
+clock_stop  = $(if $(TIMES),@echo "$(1) $$(( $$(date +%s) - $$(cat build/.clock-$(1)) ))" >> $(TIMES))
+
+.PHONY: all check test run sta signoff clean
+
+all: run
+
+# environment
+
+$(STAMP): pyproject.toml
+	$(call clock_start,environment)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e .
+	touch $@
+	$(call clock_stop,environment)
+
+# main job, tests and Liberty read
+
+run: $(STAMP)
+	$(call clock_start,characterisation)
+	$(TWIGS) run --corner $(CORNER) --jobs $(JOBS)$(if $(CELLS), --cells $(CELLS))$(if $(MAX_RUNS), --max-runs $(MAX_RUNS))
+	$(call clock_stop,characterisation)
+
+test: $(STAMP)
+	$(call clock_start,pytest)
+	$(PYTHON) -m pytest -q
+	$(call clock_stop,pytest)
+
+sta:
+	sta -no_init -exit sta/read_libs.tcl
+
+# sign-off
+# signoff exits 0 on OPEN and PARTIAL too, so its last line is checked.
+signoff:
+	$(call clock_start,signoff)
+	mkdir -p build
+	signoff run signoff/twigs.toml -j $(JOBS) | tee build/signoff.out
+	.ci/verdict build/signoff.out > /dev/null
+	$(call clock_stop,signoff)
+
+check: test run sta signoff
+	@echo
+	@echo "== signoff/pending"
+	@if [[ -s signoff/pending ]]; then cat signoff/pending; else echo "(empty)"; fi
+
+clean:
+	rm -rf build
