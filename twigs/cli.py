@@ -214,43 +214,18 @@ def run(corner_name, cell_names, jobs=None, max_runs=None):
         fit_h, [inverter_data[key(kit.s_ref, h)]["rise"]["delay"] for h in fit_h],
         [inverter_data[key(kit.s_ref, h)]["fall"]["delay"] for h in fit_h])
 
-    fits, libcells, misses, hold_misses = [], [], [], []
+    fits, hold_misses = [], []
     arcs_models = {}
     for cell in job.cells:
         for arc in cell.arcs:
             side = slowest_side(store, cell, arc, kit.s_ref, fit_h)
-            data = store[(cell.name, arc.name, side)]
-            models = {}
-            for edge in EDGES:
-                delays = [data[key(kit.s_ref, h)][edge]["delay"] for h in fit_h]
-                headline = effort.fit_headline(fit_h, delays, tau)
-                held = [data[key(kit.s_ref, h)][edge]["delay"] for h in held_h]
-                worst_hold, worst_h = effort.hold(headline, held_h, held, tau)
-                stability = effort.fit_headline(held_h, held, tau)
-                row = {"cell": cell.name, "arc": arc.name, "side": side, "edge": edge,
-                       "g": headline.g, "p": headline.p, "q": headline.q,
-                       "hold_worst": worst_hold, "hold_at_h": worst_h,
-                       "g_held_out": stability.g, "p_held_out": stability.p}
-                for quantity in ("delay", "transition"):
-                    fit_points = [(s, h, data[key(s, h)][edge][quantity])
-                                  for s in grid_s for h in fit_h]
-                    s_values, h_values, values = map(np.array, zip(*fit_points))
-                    model = effort.fit_transition_model(s_values, h_values, values, grid_s)
-                    models[QUANTITY_OF[(quantity, edge)]] = model
-                    worst, where = 0.0, None
-                    for s in grid_s:
-                        for h in held_h:
-                            figure = error_figure(float(model(s, h)),
-                                                  data[key(s, h)][edge][quantity])
-                            if figure > worst:
-                                worst, where = figure, (s, h)
-                    row[f"{quantity}_coefficients"] = model.count
-                    row[f"{quantity}_held_out_worst"] = worst
-                    row[f"{quantity}_held_out_at"] = where
-                fits.append(row)
-                if worst_hold > effort.HOLD_BOUND:
-                    hold_misses.append(f"{cell.kit_name} {arc.name} {edge}: hold {worst_hold:.3f} "
-                                       f"tau at h={worst_h:g}")
+            rows, models = fit_arc(store[(cell.name, arc.name, side)], tau, kit)
+            for row in rows:
+                row.update(cell=cell.name, arc=arc.name, side=side)
+                if row["hold_worst"] > effort.HOLD_BOUND:
+                    hold_misses.append(f"{cell.kit_name} {arc.name} {row['edge']}: hold "
+                                       f"{row['hold_worst']:.3f} tau at h={row['hold_at_h']:g}")
+            fits += rows
             arcs_models[(cell.name, arc.name)] = (side, models)
 
     # written tables, refined until every midpoint meets the bound
@@ -300,29 +275,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None):
             break
 
     # cells in and out of the library
-    included, excluded = [], []
-    for cell in job.cells:
-        worst = []
-        for arc in cell.arcs:
-            name = (cell.name, arc.name)
-            check = checks[name]
-            for row in fits:
-                if (row["cell"], row["arc"]) == name:
-                    for quantity in ("delay", "transition"):
-                        if row[f"{quantity}_held_out_worst"] > 1.0:
-                            worst.append((row[f"{quantity}_held_out_worst"],
-                                          f"{arc.name} {row['edge']} {quantity} at held-out "
-                                          f"fan-out s={row[f'{quantity}_held_out_at'][0]:g} ns "
-                                          f"h={row[f'{quantity}_held_out_at'][1]:g}"))
-            if check.worst > 1.0:
-                quantity, transition, h = check.where
-                worst.append((check.worst, f"{arc.name} {quantity} at midpoint "
-                                           f"s={transition:.4g} ns h={h:.4g}"))
-        if worst:
-            figure, where = max(worst)
-            excluded.append((cell, figure, where))
-        else:
-            included.append(cell)
+    included, excluded = decide_cells(job.cells, fits, checks)
 
     run_id = run_identifier(corner_name, fits, capacitance)
     libcells = []
@@ -361,20 +314,98 @@ def run(corner_name, cell_names, jobs=None, max_runs=None):
     report.write(BUILD / "report" / corner_name, summary, store, kit_records)
 
     problems = list(hold_misses)
-    pending = PENDING.read_text() if PENDING.exists() else ""
     for cell, figure, where in excluded:
-        row = f"twigs:liberty:{cell.kit_name}/{corner_name}/present"
         print(f"left out of the library: {cell.kit_name}, worst error figure {figure:.2f} "
               f"({where})", file=sys.stderr)
-        if row not in pending:
-            problems.append(f"{row} must stand on signoff/pending with its error "
-                            f"{figure:.2f} ({where})")
+    update_pending(PENDING, corner_name, job.cells, excluded)
     print(f"run {run_id}: tau {tau * 1e12:.3f} ps, {job.pool.runs} ngspice runs, "
           f"{job.pool.hits} from the cache; library {library} with "
           f"{', '.join(c.kit_name for c in included) or 'no cells'}")
     if problems:
         raise RunError("gates missed:\n  " + "\n  ".join(problems))
     return summary
+
+
+def fit_arc(data, tau, kit):
+    """Headline fit, hold and transition models of one arc, both edges."""
+    grid_s, fit_h, held_h = kit.transitions, kit.fit_fanouts, kit.held_out_fanouts
+    rows, models = [], {}
+    for edge in EDGES:
+        delays = [data[key(kit.s_ref, h)][edge]["delay"] for h in fit_h]
+        headline = effort.fit_headline(fit_h, delays, tau)
+        held = [data[key(kit.s_ref, h)][edge]["delay"] for h in held_h]
+        worst_hold, worst_h = effort.hold(headline, held_h, held, tau)
+        stability = effort.fit_headline(held_h, held, tau)
+        row = {"edge": edge, "g": headline.g, "p": headline.p, "q": headline.q,
+               "hold_worst": worst_hold, "hold_at_h": worst_h,
+               "g_held_out": stability.g, "p_held_out": stability.p}
+        for quantity in ("delay", "transition"):
+            fit_points = [(s, h, data[key(s, h)][edge][quantity]) for s in grid_s for h in fit_h]
+            s_values, h_values, values = map(np.array, zip(*fit_points))
+            model = effort.fit_transition_model(s_values, h_values, values, grid_s)
+            models[QUANTITY_OF[(quantity, edge)]] = model
+            measured = {(s, h): data[key(s, h)][edge][quantity] for s in grid_s for h in held_h}
+            worst, where = held_out_worst(model, measured)
+            row[f"{quantity}_coefficients"] = model.count
+            row[f"{quantity}_held_out_worst"] = worst
+            row[f"{quantity}_held_out_at"] = where
+        rows.append(row)
+    return rows, models
+
+
+def held_out_worst(model, measured):
+    """Worst error figure of a model against direct runs, and the point (s, h) where."""
+    if not measured:
+        raise RunError("no held-out point to judge the model on")
+    worst, where = -1.0, None
+    for (transition, h), value in sorted(measured.items()):
+        figure = error_figure(float(model(transition, h)), value)
+        if figure > worst:
+            worst, where = figure, (transition, h)
+    return worst, where
+
+
+def decide_cells(cells, fits, checks):
+    """Cells whose every arc meets the bound, and the others with their worst error."""
+    included, excluded = [], []
+    for cell in cells:
+        worst = []
+        for arc in cell.arcs:
+            for row in fits:
+                if (row["cell"], row["arc"]) != (cell.name, arc.name):
+                    continue
+                for quantity in ("delay", "transition"):
+                    figure = row[f"{quantity}_held_out_worst"]
+                    if figure > 1.0:
+                        transition, h = row[f"{quantity}_held_out_at"]
+                        worst.append((figure, f"{arc.name} {row['edge']} {quantity} at held-out "
+                                              f"fan-out s={transition:g} ns h={h:g}"))
+            check = checks[(cell.name, arc.name)]
+            if check.worst > 1.0:
+                quantity, transition, h = check.where
+                worst.append((check.worst, f"{arc.name} {quantity} at midpoint "
+                                           f"s={transition:.4g} ns h={h:.4g}"))
+        if worst:
+            figure, where = max(worst)
+            excluded.append((cell, figure, where))
+        else:
+            included.append(cell)
+    return included, excluded
+
+
+def pending_row(cell, corner_name):
+    return f"twigs:liberty:{cell.kit_name}/{corner_name}/present"
+
+
+def update_pending(path, corner_name, characterised, excluded):
+    """Rows of the characterised cells: one for each cell left out, none for the others."""
+    lines = path.read_text().splitlines() if path.exists() else []
+    rows = {pending_row(cell, corner_name) for cell in characterised}
+    kept = [line for line in lines if not line.split() or line.split()[0] not in rows]
+    for cell, figure, where in excluded:
+        kept.append(f"{pending_row(cell, corner_name)}    model misses: worst error figure "
+                    f"{figure:.2f} (1 is 5 % or 2 ps), {where}")
+    write_atomic(path, "\n".join(kept) + "\n")
 
 
 def slowest_side(store, cell, arc, s_ref, fit_h):

@@ -61,7 +61,10 @@ def measure_tau(h, delay_rise, delay_fall):
 
 def hold(model, h, delay, tau):
     """Worst |prediction - measurement| in tau over the held-out fan-outs, and where."""
-    deviation = np.abs(model.predict(h) - np.asarray(delay, dtype=float) / tau)
+    delay = np.asarray(delay, dtype=float)
+    if delay.size == 0 or not np.all(np.isfinite(delay)):
+        raise FitError("hold given no held-out delay or one that is not a number")
+    deviation = np.abs(model.predict(h) - delay / tau)
     worst = int(np.argmax(deviation))
     return float(deviation[worst]), float(np.asarray(h)[worst])
 

@@ -150,7 +150,7 @@ def library_text(name, header, corner, cells, provenance):
     """Liberty text of a library of cells, with the kit header's units and thresholds."""
     time_unit, cap_unit, leak_unit = (header.time_unit, header.capacitance_unit,
                                       header.leakage_power_unit)
-    condition = f"{corner.name}_{corner.temperature:g}C_{corner.vdd:g}V".replace(".", "v")
+    condition = header.name.split("__")[-1]
     lines = [f"/* {provenance} */", f"library ({name}) {{",
              '  technology (cmos);', '  delay_model : table_lookup;',
              f'  time_unit : "{time_unit / 1e-9:g}ns";',

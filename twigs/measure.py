@@ -103,10 +103,12 @@ def arc_edges(steps, plan, source):
         for edge in (1, 2):
             info = plan["edges"][edge]
             where = f"{source}: step {index} ({info['edge']} output)"
+            absent = [name for name in ("delay", "slew", "settled", "extreme")
+                      if step[f"{name}{edge}"] is None]
+            if absent:
+                raise MeasureError(f"{where}: {', '.join(absent)} printed as none")
             delay = step[f"delay{edge}"]
-            slew = step[f"slew{edge}"] / plan["slew_span"] * plan["derate"]
-            if delay is None or step[f"slew{edge}"] is None:
-                raise MeasureError(f"{where}: delay or transition missing")
+            slew = step[f"slew{edge}"] / plan["derate"]
             if slew <= 0:
                 raise MeasureError(f"{where}: transition {slew:.4g} s is not positive")
             if abs(delay) > info["window"]:

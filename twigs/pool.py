@@ -59,7 +59,8 @@ def loaded_files(text, base):
                 continue
             path = Path(match.group(2))
             if not path.is_absolute():
-                path = folder / path
+                raise PoolError(f"include {path} is relative; decks run in worker folders, "
+                                "so every include must be an absolute path")
             if path in found:
                 continue
             if not path.is_file():
@@ -75,6 +76,15 @@ def file_digest(path):
         for block in iter(lambda: handle.read(1 << 20), b""):
             digest.update(block)
     return digest.hexdigest()
+
+
+def failure_line(done):
+    """The line that says why ngspice stopped: its first message on stderr, else any error."""
+    for line in done.stderr.splitlines():
+        if line.strip() and not line.startswith(("Note:", "Warning:")) \
+                and "fatal error in ngspice" not in line:
+            return line.strip()
+    return first_error_line(done.stdout + done.stderr) or f"exit code {done.returncode}"
 
 
 class Pool:
@@ -100,9 +110,11 @@ class Pool:
         digest.update(self.version.encode())
         digest.update(self.spiceinit.encode())
         for path in loaded_files(deck.text, deck.path.parent) + [Path(p) for p in self.osdi]:
-            if path not in self._digests:
-                self._digests[path] = file_digest(path)
-            digest.update(str(path).encode() + self._digests[path].encode())
+            status = path.stat()
+            memo = (path, status.st_mtime_ns, status.st_size)
+            if memo not in self._digests:
+                self._digests[memo] = file_digest(path)
+            digest.update(str(path).encode() + self._digests[memo].encode())
         return digest.hexdigest()
 
     def _entry(self, key):
@@ -139,8 +151,7 @@ class Pool:
                 raise PoolError("ngspice is not on the PATH") from None
             output = done.stdout + "\n" + done.stderr
             if done.returncode != 0:
-                line = first_error_line(output) or f"exit code {done.returncode}"
-                raise PoolError(f"{deck.path}: ngspice failed: {line}")
+                raise PoolError(f"{deck.path}: ngspice failed: {failure_line(done)}")
             try:
                 parse_steps(output, deck.path)
             except MeasureError as error:

@@ -1,0 +1,237 @@
+# ----------------------------------------------------------------------------
+# test_measure.py: error figures, ngspice output and arc measurements
+# ----------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from twigs.decks import OVERSHOOT_FLOOR, SETTLE_TOLERANCE
+from twigs.measure import (MeasureError, arc_edges, error_figure, overshoot_ratio,
+                           parse_steps, relative_error)
+
+CASES = Path(__file__).resolve().parent / "cases"
+SAMPLE = CASES / "ngspice_ok.txt"
+PS = 1e-12
+VDD = 1.8
+WINDOW = 7.853333e-10
+
+# plan of the deck that printed the sample: inv_1 at 0.01 ns, tt
+PLAN = {
+    "vdd": VDD, "slew_span": 0.6, "derate": 1.0,
+    "settle_tolerance": SETTLE_TOLERANCE, "overshoot_floor": OVERSHOOT_FLOOR,
+    "edges": {
+        1: {"edge": "fall", "rail": VDD, "start": 2e-11, "window": WINDOW},
+        2: {"edge": "rise", "rail": 0.0, "start": 8.053333e-10, "window": WINDOW}},
+}
+
+# step 0 of the sample, overshoot on both edges
+STEP = {
+    "load": 2.3e-15,
+    "delay1": 1.66584e-11, "slew1": 1.20722e-11, "extreme1": 2.01317,
+    "settled1": 4.6426e-09, "return1": 3.57279e-11,
+    "delay2": 3.19946e-11, "slew2": 3.01915e-11, "extreme2": -0.184566,
+    "settled2": 1.8, "return2": 8.24999e-10,
+}
+
+
+def near(value, rel=1e-6):
+    return pytest.approx(value, rel=rel, abs=0)
+
+
+def sample():
+    return SAMPLE.read_text()
+
+
+def edges(**changes):
+    return arc_edges([dict(STEP, **changes)], PLAN, "arc.sp")
+
+
+# ----------------------------------------------------------------------------
+# Error figure and relative error
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("reference, offset, figure", [
+    (0.3, 1.9, 0.95), (0.3, -1.9, 0.95), (0.3, 2.1, 1.05),
+    (-8.5, 1.9, 0.95), (-8.5, -2.1, 1.05),
+    (16.5, 1.9, 0.95), (16.5, 2.1, 1.05),
+    (100.0, 4.9, 0.98), (100.0, 5.1, 1.02), (100.0, -5.1, 1.02),
+])
+def test_error_figure(reference, offset, figure):
+    assert error_figure((reference + offset) * PS, reference * PS) == pytest.approx(figure)
+
+
+def test_error_figure_bound_edges():
+    assert error_figure(2.29 * PS, 0.3 * PS) <= 1.0
+    assert error_figure(2.31 * PS, 0.3 * PS) > 1.0
+    assert error_figure(104.99 * PS, 100 * PS) <= 1.0
+    assert error_figure(105.01 * PS, 100 * PS) > 1.0
+
+
+@pytest.mark.parametrize("value, reference, error", [
+    (2.2, 0.3, 0.95), (-1.6, 0.3, -0.95),
+    (-8.0, -8.5, 0.5 / 8.5), (-9.0, -8.5, -0.5 / 8.5),
+    (17.5, 16.5, 1.0 / 16.5),
+    (105.0, 100.0, 0.05), (95.0, 100.0, -0.05),
+    (1.0, 0.0, 0.5),
+])
+def test_relative_error(value, reference, error):
+    assert relative_error(value * PS, reference * PS) == pytest.approx(error)
+
+
+# ----------------------------------------------------------------------------
+# Overshoot ratio
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("t_p", [-8.5, 0.3, 1.999])
+def test_ratio_absent_below_floor(t_p):
+    assert overshoot_ratio(15 * PS, t_p * PS) is None
+
+
+@pytest.mark.parametrize("t_p, ratio", [(16.5, 15 / 16.5), (2.0, 7.5)])
+def test_ratio_at_and_above_floor(t_p, ratio):
+    assert overshoot_ratio(15 * PS, t_p * PS) == pytest.approx(ratio)
+
+
+def test_ratio_absent_without_overshoot():
+    assert overshoot_ratio(None, 16.5 * PS) is None
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+
+def test_parse_sample():
+    steps = parse_steps(sample(), "arc.sp")
+    assert len(steps) == 2
+    assert steps[0] == near(STEP)
+    assert steps[1]["load"] == near(9.2e-15)
+    assert steps[1]["delay2"] == near(8.40527e-11)
+
+
+def test_parse_truncated():
+    text = sample().replace("steps = 2\n", "")
+    with pytest.raises(MeasureError, match="arc.sp: output is truncated"):
+        parse_steps(text, "arc.sp")
+
+
+def test_parse_step_missing():
+    text = "\n".join(line for line in sample().splitlines() if "_1 = " not in line)
+    with pytest.raises(MeasureError, match="expected 2 steps, found 1"):
+        parse_steps(text, "arc.sp")
+
+
+@pytest.mark.parametrize("value", ["1.2e-1x", "nan", "inf"])
+def test_parse_garbled_value(value):
+    text = sample().replace("delay1_0 = 1.66584E-11", f"delay1_0 = {value}")
+    assert text != sample()
+    with pytest.raises(MeasureError, match="arc.sp: .*delay1_0"):
+        parse_steps(text, "arc.sp")
+
+
+def test_parse_failed_measurement():
+    # ngspice prints the failed meas line and an empty value
+    failed = (" meas tran m_d1 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 td=2e-11 "
+              "fall=1 failed!\n\ndelay1_0 = \n")
+    text = sample().replace("delay1_0 = 1.66584E-11\n", failed)
+    assert text != sample()
+    with pytest.raises(MeasureError, match="arc.sp: ngspice reported: .*m_d1.*failed"):
+        parse_steps(text, "arc.sp")
+
+
+# ----------------------------------------------------------------------------
+# Arc measurements
+# ----------------------------------------------------------------------------
+
+def test_arc_edges_of_sample():
+    records = arc_edges(parse_steps(sample(), "arc.sp"), PLAN, "arc.sp")
+    assert [(record["step"], record["edge"]) for record in records] == [
+        (0, "fall"), (0, "rise"), (1, "fall"), (1, "rise")]
+    first = records[0]
+    assert first["delay"] == near(1.66584e-11)
+    assert first["v_ov"] == pytest.approx(2.01317 - VDD)
+    assert first["t_ov"] == near(3.57279e-11 - 2e-11)
+    assert first["ratio"] == pytest.approx((3.57279e-11 - 2e-11) / 1.66584e-11)
+    assert records[1]["v_ov"] == pytest.approx(0.184566)
+
+
+@pytest.mark.parametrize("derate", [1.0, 0.5])
+def test_output_transition_is_threshold_time_over_derate(derate):
+    records = arc_edges([STEP], dict(PLAN, derate=derate), "arc.sp")
+    assert records[0]["transition"] == near(1.20722e-11 / derate)
+    assert records[1]["transition"] == near(3.01915e-11 / derate)
+
+
+@pytest.mark.parametrize("name", ["delay1", "slew2", "settled1", "return2", "load"])
+def test_missing_quantity(name):
+    step = dict(STEP)
+    del step[name]
+    with pytest.raises(MeasureError, match=f"arc.sp: step 0 lacks {name}"):
+        arc_edges([step], PLAN, "arc.sp")
+
+
+def test_transition_printed_none():
+    with pytest.raises(MeasureError, match="arc.sp"):
+        edges(slew1=None)
+
+
+def test_delay_printed_none():
+    with pytest.raises(MeasureError, match="delay printed as none"):
+        edges(delay2=None)
+
+
+@pytest.mark.parametrize("slew", [-1e-12, 0.0])
+def test_transition_not_positive(slew):
+    with pytest.raises(MeasureError, match="is not positive"):
+        edges(slew1=slew)
+
+
+def test_negative_delay_is_valid():
+    record = edges(delay1=-8.5 * PS)[0]
+    assert record["delay"] == near(-8.5 * PS)
+    assert record["t_ov"] is not None
+    assert record["ratio"] is None
+
+
+@pytest.mark.parametrize("delay", [WINDOW * (1 + 1e-6), -WINDOW * (1 + 1e-6)])
+def test_delay_longer_than_window(delay):
+    with pytest.raises(MeasureError, match="longer than the window"):
+        edges(delay1=delay)
+
+
+def test_delay_just_inside_window():
+    assert edges(delay1=WINDOW * (1 - 1e-6))[0]["delay"] == near(WINDOW, rel=1e-5)
+
+
+@pytest.mark.parametrize("changes", [{"settled1": 0.019}, {"settled2": VDD - 0.019}])
+def test_output_not_settled(changes):
+    with pytest.raises(MeasureError, match="has not settled"):
+        edges(**changes)
+
+
+def test_output_just_settled():
+    assert len(edges(settled1=0.017, settled2=VDD - 0.017)) == 2
+
+
+@pytest.mark.parametrize("changes, index", [
+    ({"extreme1": VDD, "return1": None}, 0),
+    ({"extreme2": 0.0, "return2": None}, 1),
+    ({"extreme1": VDD + 0.5e-6, "return1": None}, 0),
+])
+def test_no_overshoot(changes, index):
+    record = edges(**changes)[index]
+    assert record["v_ov"] == 0.0
+    assert record["t_ov"] is None
+    assert record["ratio"] is None
+
+
+def test_overshoot_just_past_floor():
+    record = edges(extreme1=VDD + 2e-6)[0]
+    assert record["v_ov"] == pytest.approx(2e-6)
+    assert record["t_ov"] == near(3.57279e-11 - 2e-11)
+
+
+@pytest.mark.parametrize("changes", [{"return1": None}, {"return2": None}])
+def test_overshoot_without_return(changes):
+    with pytest.raises(MeasureError, match="overshoot without a return"):
+        edges(**changes)
