@@ -286,7 +286,8 @@ def run(corner_name, cell_names, jobs=None, max_runs=None):
             arcs.append(libwrite.ArcLiberty(
                 pin=arc.pin, sense=arc.sense, when=arc.when,
                 index=indexes[(cell.name, arc.name)],
-                cin=float(np.mean(capacitance[(cell.name, arc.pin)])), models=models))
+                cin=float(np.mean(capacitance[(cell.name, arc.pin)])), models=models,
+                swept=swept_range(store[(cell.name, arc.name, side)])))
         libcells.append(libwrite.CellLiberty(
             name=cell.kit_name, area=kitmod.cell_area(kit, cell.kit_name),
             function=cell.function, output=cell.output,
@@ -391,6 +392,12 @@ def decide_cells(cells, fits, checks):
         else:
             included.append(cell)
     return included, excluded
+
+
+def swept_range(data):
+    transitions = [transition for transition, _h in data]
+    fanouts = [h for _transition, h in data]
+    return (min(fanouts), max(fanouts), min(transitions), max(transitions))
 
 
 def pending_row(cell, corner_name):

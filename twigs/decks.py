@@ -112,8 +112,9 @@ def side_label(side):
     return "&".join(("" if level else "!") + pin for pin, level in side) or "none"
 
 
-def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, subset, folder):
-    netlist = cell.netlist_path.read_text()
+def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, subset, folder,
+               netlist=None):
+    netlist = netlist if netlist is not None else cell.netlist_path.read_text()
     ports = subckt_ports(netlist, cell.kit_name)
     side = arc.sides[side_index]
     window = timing(header, transition, loads)
@@ -146,7 +147,7 @@ def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, su
     text = template("arc.sp").render(**values)
     edges = {1: "fall" if negative else "rise", 2: "rise" if negative else "fall"}
     plan = {
-        "vdd": vdd, "slew_span": window["slew_span"], "derate": header.slew_derate_from_library,
+        "vdd": vdd, "derate": header.slew_derate_from_library,
         "settle_tolerance": SETTLE_TOLERANCE, "overshoot_floor": OVERSHOOT_FLOOR,
         "edges": {
             1: {"edge": edges[1], "rail": out_start1, "start": window["t_rise"],

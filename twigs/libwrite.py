@@ -133,6 +133,17 @@ class ArcLiberty:
     index: TableIndex
     cin: float                    # F, of the arc's pin
     models: dict                  # quantity -> callable
+    swept: tuple                  # (least, greatest h, least, greatest transition) simulated
+
+    def check_index(self, cell_name):
+        """The table must lie inside the loads and transitions swept for this arc."""
+        low_h, high_h, low_s, high_s = self.swept
+        outside = [f"h={h:g}" for h in self.index.fanouts if not low_h <= h <= high_h]
+        outside += [f"s={s:g} ns" for s in self.index.transitions if not low_s <= s <= high_s]
+        if outside:
+            raise WriteError(f"{cell_name} {self.pin}: table index {', '.join(outside)} leaves "
+                             f"the swept range h={low_h:g} to {high_h:g}, "
+                             f"s={low_s:g} to {high_s:g} ns")
 
 
 @dataclass
@@ -201,6 +212,7 @@ def cell_lines(cell, time_unit, cap_unit, leak_unit):
               f'      function : "{cell.function}";',
               f"      max_capacitance : {top / cap_unit:.6g};"]
     for arc in cell.arcs:
+        arc.check_index(cell.name)
         loads = [h * arc.cin / cap_unit for h in arc.index.fanouts]
         lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
                   f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
