@@ -95,15 +95,15 @@ def table_line(path):
 
 def test_kit_header(kit):
     header = read_header(kit)
-    assert header.time_unit == pytest.approx(1e-9)
-    assert header.capacitance_unit == pytest.approx(1e-12)
+    assert header.time_unit == pytest.approx(1e-9, rel=1e-9, abs=0)
+    assert header.capacitance_unit == pytest.approx(1e-12, rel=1e-9, abs=0)
     assert header.delay_threshold == 0.5
     assert (header.slew_lower, header.slew_upper) == (0.2, 0.8)
     assert header.slew_derate_from_library == 1.0
 
 
 def test_header_copy_reads(tmp_path, header_text):
-    assert read_header(write(tmp_path, header_text + "}\n")).time_unit == pytest.approx(1e-9)
+    assert read_header(write(tmp_path, header_text + "}\n")).time_unit == pytest.approx(1e-9, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("attribute", REQUIRED)

@@ -1,0 +1,196 @@
+# ----------------------------------------------------------------------------
+# test_results.py: the main job's results against second simulations
+# ----------------------------------------------------------------------------
+
+import csv
+import json
+import os
+import subprocess
+
+import numpy as np
+import pytest
+
+from twigs import cells, decks, kit as kitmod, liberty
+from twigs.cli import BUILD
+from twigs.measure import arc_edges, error_figure, parse_steps
+from twigs.pool import Deck, Pool
+
+REPORT = BUILD / "report" / "tt"
+PS = 1e12
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return kitmod.load_kit()
+
+
+@pytest.fixture(scope="module")
+def corner(kit):
+    return kit.corner("tt")
+
+
+@pytest.fixture(scope="module")
+def header(corner):
+    return liberty.read_header(corner.liberty)
+
+
+@pytest.fixture(scope="module")
+def subset(kit, tmp_path_factory):
+    path = tmp_path_factory.mktemp("models") / "tt.spice"
+    path.write_text(kitmod.model_subset(kit, "tt"))
+    return path
+
+
+@pytest.fixture(scope="module")
+def summary():
+    path = REPORT / "summary.json"
+    assert path.is_file(), f"{path} is missing: run the main job (make run) first"
+    return json.loads(path.read_text())
+
+
+@pytest.fixture(scope="module")
+def printed():
+    path = REPORT / "points.csv"
+    assert path.is_file(), f"{path} is missing: run the main job (make run) first"
+    return list(csv.DictReader(path.open()))
+
+
+def ngspice(folder, text):
+    """Run one deck in its own folder, one thread; the output text."""
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
+                          text=True, check=False, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout
+
+
+# ----------------------------------------------------------------------------
+# g, p and tau of inv_1 against a fit of two printed delays
+# ----------------------------------------------------------------------------
+
+def printed_delay(printed, edge, h):
+    rows = [row for row in printed if row["group"] == "sweep" and row["cell"] == "inv_1"
+            and row["edge"] == edge and float(row["input_ns"]) == 0.01
+            and float(row["h"]) == h]
+    assert len(rows) == 1, f"expected one printed inv_1 {edge} delay at h={h}"
+    return float(rows[0]["delay_ps"])
+
+
+def test_inverter_effort_against_two_printed_delays(summary, printed):
+    # line through h = 8 and h = 12 at s_ref; q / (h + 1) moves it by under 0.01
+    slopes, intercepts = {}, {}
+    for edge in ("rise", "fall"):
+        low, high = printed_delay(printed, edge, 8.0), printed_delay(printed, edge, 12.0)
+        slopes[edge] = (high - low) / 4.0
+        intercepts[edge] = low - 8.0 * slopes[edge]
+    tau = (slopes["rise"] + slopes["fall"]) / 2
+    assert summary["tau"] * PS == pytest.approx(tau, rel=0.02)
+    for edge in ("rise", "fall"):
+        fit = next(row for row in summary["fits"]
+                   if row["cell"] == "inv_1" and row["edge"] == edge)
+        assert fit["g"] == pytest.approx(slopes[edge] / tau, rel=0.02)
+        line_intercept = fit["p"] + fit["q"] / 9.0
+        assert line_intercept == pytest.approx(intercepts[edge] / tau, abs=0.1)
+
+
+# ----------------------------------------------------------------------------
+# Written table against a direct run at 1.07 ns and h = 11.5
+# ----------------------------------------------------------------------------
+
+def test_written_table_against_direct_run(kit, corner, header, subset, summary, tmp_path,
+                                          monkeypatch):
+    monkeypatch.setenv("TWIGS_CACHE", str(tmp_path / "cache"))
+    library = next((BUILD / "lib" / "tt").glob("*.lib"))
+    cell = cells.get_cell(kit, "inv_1")
+    read = liberty.read_cells(library, [cell.kit_name])[cell.kit_name]
+    tables = read.timings[0].tables
+    cin = float(np.mean(summary["capacitance"]["inv_1 A"]))
+    load = 11.5 * cin
+    deck = decks.render_arc(kit, corner, header, cell, cell.arcs[0], 0, 1.07, [load], subset,
+                            tmp_path / "decks")
+    pool = Pool(jobs=1, run_root=tmp_path / "run", progress=False)
+    output = pool.run([Deck(deck.path, deck.text)])[0]
+    records = {r["edge"]: r for r in arc_edges(parse_steps(output, deck.path), deck.plan,
+                                               deck.path)}
+    pairs = {"cell_rise": records["rise"]["delay"], "cell_fall": records["fall"]["delay"],
+             "rise_transition": records["rise"]["transition"],
+             "fall_transition": records["fall"]["transition"]}
+    for name, direct in pairs.items():
+        table = tables[name] .bilinear(1.07, load / header.capacitance_unit)
+        figure = error_figure(table * header.time_unit, direct)
+        assert figure <= 1.0, f"{name}: table {table} ns, direct {direct * 1e9} ns"
+
+
+# ----------------------------------------------------------------------------
+# Overshoot against the waveform of the same run
+# ----------------------------------------------------------------------------
+
+def test_overshoot_against_waveform(kit, corner, header, subset, tmp_path):
+    cell = cells.get_cell(kit, "inv_1")
+    load = 4 * 2.06e-15
+    deck = decks.render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.04, [load], subset,
+                            tmp_path)
+    wave = tmp_path / "wave.txt"
+    text = deck.text.replace("\nmeas tran m_d1", f"\nwrdata {wave} v(out)\nmeas tran m_d1", 1)
+    assert text != deck.text
+    output = ngspice(tmp_path, text)
+    records = {r["edge"]: r for r in arc_edges(parse_steps(output, deck.path), deck.plan,
+                                               deck.path)}
+    time, volts = np.loadtxt(wave, usecols=(0, 1), unpack=True)
+    vdd = corner.vdd
+    edges = deck.plan["edges"]
+
+    # falling output: above VDD, back down through VDD
+    start, end = edges[1]["start"], edges[2]["start"]
+    inside = (time >= start) & (time <= end)
+    assert records["fall"]["v_ov"] == pytest.approx(volts[inside].max() - vdd, rel=1e-3)
+    above = np.nonzero(inside & (volts > vdd))[0]
+    last = above[-1] if np.all(np.diff(above) == 1) else above[np.argmax(np.diff(above) > 1)]
+    t_back = np.interp(vdd, [volts[last + 1], volts[last]], [time[last + 1], time[last]])
+    assert records["fall"]["t_ov"] == pytest.approx(t_back - start, abs=0.2e-12)
+
+    # rising output: below ground, back up through ground
+    start = edges[2]["start"]
+    inside = time >= start
+    assert records["rise"]["v_ov"] == pytest.approx(-volts[inside].min(), rel=1e-3)
+    below = np.nonzero(inside & (volts < 0))[0]
+    last = below[-1] if np.all(np.diff(below) == 1) else below[np.argmax(np.diff(below) > 1)]
+    t_back = np.interp(0.0, [volts[last], volts[last + 1]], [time[last], time[last + 1]])
+    assert records["rise"]["t_ov"] == pytest.approx(t_back - start, abs=0.2e-12)
+
+
+# ----------------------------------------------------------------------------
+# Input capacitance against a current-driven charge
+# ----------------------------------------------------------------------------
+
+CHARGE_CURRENT = 20e-6
+CHARGE_START = 1e-9
+
+
+def test_input_capacitance_against_current_drive(kit, corner, header, subset, summary,
+                                                 tmp_path):
+    # the pin starts at 0 V, held only by a 1 Tohm resistor, and is then charged by a
+    # constant current with the same four copies on the output; the time to reach VDD
+    # gives the charge over the swing
+    cell = cells.get_cell(kit, "inv_1")
+    text, _path = decks.render_cin(kit, corner, header, cell, cell.arcs[0], kit.s_ref, subset,
+                                   tmp_path)
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("vin "):
+            line = (f"iin 0 in PWL(0 0 {CHARGE_START} 0 {CHARGE_START + 1e-12} {CHARGE_CURRENT})"
+                    "\nrhold in 0 1e12")
+        elif line.startswith(("meas", "echo")):
+            continue
+        elif line.startswith("tran "):
+            line = (f"tran 0.1p {2 * CHARGE_START}\nmeas tran m_full WHEN v(in)="
+                    f"{corner.vdd} RISE=1\necho \"full = $&m_full\"")
+        lines.append(line)
+    output = ngspice(tmp_path, "\n".join(lines) + "\n")
+    full = [float(line.split("=")[1]) for line in output.splitlines() if line.startswith("full =")]
+    assert len(full) == 1, output[-2000:]
+    second = CHARGE_CURRENT * (full[0] - CHARGE_START) / corner.vdd
+    rise, _fall = summary["capacitance"]["inv_1 A"]
+    print(f"C_in rise {rise * 1e15:.4f} fF, current drive {second * 1e15:.4f} fF")
+    assert rise == pytest.approx(second, rel=0.10, abs=0)
