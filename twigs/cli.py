@@ -361,6 +361,9 @@ def held_out_worst(model, measured):
     worst, where = -1.0, None
     for (transition, h), value in sorted(measured.items()):
         figure = error_figure(float(model(transition, h)), value)
+        if not np.isfinite(figure):
+            raise RunError(f"held-out point s={transition:g} ns h={h:g}: model {figure} "
+                           f"against a measured {value}")
         if figure > worst:
             worst, where = figure, (transition, h)
     return worst, where
@@ -372,9 +375,11 @@ def decide_cells(cells, fits, checks):
     for cell in cells:
         worst = []
         for arc in cell.arcs:
-            for row in fits:
-                if (row["cell"], row["arc"]) != (cell.name, arc.name):
-                    continue
+            rows = [row for row in fits if (row["cell"], row["arc"]) == (cell.name, arc.name)]
+            if {row["edge"] for row in rows} != set(EDGES):
+                raise RunError(f"{cell.kit_name} {arc.name}: fits of both edges are needed, "
+                               f"found {sorted(row['edge'] for row in rows)}")
+            for row in rows:
                 for quantity in ("delay", "transition"):
                     figure = row[f"{quantity}_held_out_worst"]
                     if figure > 1.0:
@@ -384,8 +389,12 @@ def decide_cells(cells, fits, checks):
             check = checks[(cell.name, arc.name)]
             if check.worst > 1.0:
                 quantity, transition, h = check.where
-                worst.append((check.worst, f"{arc.name} {quantity} at midpoint "
+                worst.append((check.worst, f"{arc.name} {quantity} table at midpoint "
                                            f"s={transition:.4g} ns h={h:.4g}"))
+            if check.model_worst > 1.0:
+                quantity, transition, h = check.model_where
+                worst.append((check.model_worst, f"{arc.name} {quantity} model at midpoint "
+                                                 f"s={transition:.4g} ns h={h:.4g}"))
         if worst:
             figure, where = max(worst)
             excluded.append((cell, figure, where))

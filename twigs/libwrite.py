@@ -9,6 +9,7 @@ import numpy as np
 from .measure import error_figure
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+NS = 1e-9
 
 
 class WriteError(Exception):
@@ -77,6 +78,9 @@ def check_midpoints(index, models, direct):
             read = bilinear(index.transitions, index.fanouts, tables[quantity], transition, h)
             figure = error_figure(read, measured)
             model_figure = error_figure(model, measured)
+            if not (np.isfinite(figure) and np.isfinite(model_figure)):
+                raise WriteError(f"midpoint s={transition:.4g} ns, h={h:.4g} {quantity}: "
+                                 f"direct {measured}, model {model}, table {read}")
             if figure > result.worst:
                 result.worst, result.where = figure, (quantity, transition, h)
             if model_figure > result.model_worst:
@@ -141,7 +145,8 @@ class ArcLiberty:
         outside = [f"h={h:g}" for h in self.index.fanouts if not low_h <= h <= high_h]
         outside += [f"s={s:g} ns" for s in self.index.transitions if not low_s <= s <= high_s]
         if outside:
-            raise WriteError(f"{cell_name} {self.pin}: table index {', '.join(outside)} leaves "
+            arc = f"{self.pin} when {self.when}" if self.when else self.pin
+            raise WriteError(f"{cell_name} {arc}: table index {', '.join(outside)} leaves "
                              f"the swept range h={low_h:g} to {high_h:g}, "
                              f"s={low_s:g} to {high_s:g} ns")
 
@@ -177,7 +182,8 @@ def library_text(name, header, corner, cells, provenance):
         lines.append(f"  {attribute} : {getattr(header, attribute):g};")
     lines += [f"  nom_process : 1;", f"  nom_voltage : {corner.vdd:g};",
               f"  nom_temperature : {corner.temperature:g};",
-              f"  default_max_transition : {max(cells[0].arcs[0].index.transitions):g};"
+              f"  default_max_transition : "
+              f"{max(cells[0].arcs[0].index.transitions) * NS / time_unit:g};"
               if cells else "",
               f"  operating_conditions ({condition}) {{",
               f"    process : 1;", f"    voltage : {corner.vdd:g};",
@@ -200,7 +206,7 @@ def cell_lines(cell, time_unit, cap_unit, leak_unit):
     for when, value in cell.leakage:
         lines += ["    leakage_power () {", f'      when : "{when}";',
                   f"      value : {value / leak_unit:.6g};", "    }"]
-    max_transition = max(arc.index.transitions[-1] for arc in cell.arcs)
+    max_transition = max(arc.index.transitions[-1] for arc in cell.arcs) * NS / time_unit
     for pin, (rise, fall) in cell.pins.items():
         lines += [f"    pin ({pin}) {{", "      direction : input;",
                   f"      capacitance : {(rise + fall) / 2 / cap_unit:.6g};",
@@ -220,7 +226,8 @@ def cell_lines(cell, time_unit, cap_unit, leak_unit):
             lines.append(f'        when : "{arc.when}";')
         for quantity in QUANTITIES:
             values = table_values(arc.models[quantity], arc.index) / time_unit
-            write_table(lines, quantity, arc.index.transitions, loads, values, 8)
+            transitions = [transition * NS / time_unit for transition in arc.index.transitions]
+            write_table(lines, quantity, transitions, loads, values, 8)
         lines.append("      }")
     lines += ["    }", "  }"]
     return lines

@@ -18,7 +18,8 @@ from tqdm import tqdm
 from .measure import MeasureError, first_error_line, parse_steps
 
 ROOT = Path(__file__).resolve().parent.parent
-INCLUDE = re.compile(r"""^\s*\.(include|inc|lib)\s+["']?([^"'\s]+)["']?""", re.IGNORECASE)
+INCLUDE = re.compile(r"""^\s*\.(include|inc|lib)\s+["']?([^"'\s]+)["']?(\s+\S+)?""",
+                     re.IGNORECASE)
 RESULT_LINE = re.compile(r"^\w+ = \S+\s*$")
 NGSPICE = "ngspice"
 
@@ -48,19 +49,27 @@ def ngspice_version():
     raise PoolError(f"ngspice -v printed no version line: {done.stdout[:200]!r}")
 
 
-def loaded_files(text, base):
-    """Every file a deck loads through .include and .lib, followed recursively."""
-    found, pending = [], [(text, base)]
+def loaded_files(text):
+    """Every file a deck loads through .include and .lib, followed recursively.
+
+    A one-word .lib line opens a section and loads nothing. A relative path in an
+    included file is taken from that file's folder, as ngspice takes it.
+    """
+    found, pending = [], [(text, None)]
     while pending:
         body, folder = pending.pop()
         for line in body.splitlines():
             match = INCLUDE.match(line)
             if not match:
                 continue
+            if match.group(1).lower() == "lib" and match.group(3) is None:
+                continue
             path = Path(match.group(2))
             if not path.is_absolute():
-                raise PoolError(f"include {path} is relative; decks run in worker folders, "
-                                "so every include must be an absolute path")
+                if folder is None:
+                    raise PoolError(f"include {path} is relative; decks run in worker "
+                                    "folders, so a deck's own includes must be absolute")
+                path = folder / path
             if path in found:
                 continue
             if not path.is_file():
@@ -109,7 +118,7 @@ class Pool:
         digest.update(deck.text.encode())
         digest.update(self.version.encode())
         digest.update(self.spiceinit.encode())
-        for path in loaded_files(deck.text, deck.path.parent) + [Path(p) for p in self.osdi]:
+        for path in loaded_files(deck.text) + [Path(p) for p in self.osdi]:
             status = path.stat()
             memo = (path, status.st_mtime_ns, status.st_size)
             if memo not in self._digests:
