@@ -64,7 +64,7 @@ signoff:
 	.ci/verdict build/signoff.out > /dev/null
 	$(call clock_stop,signoff)
 
-check: test run sta signoff
+check: run test sta signoff
 	@echo
 	@echo "== signoff/pending"
 	@if [[ -s signoff/pending ]]; then cat signoff/pending; else echo "(empty)"; fi

@@ -1,0 +1,106 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst: review findings and what covers each
+.. ---------------------------------------------------------------------------
+
+Design review
+=============
+
+The plan was reviewed before any design work, and eleven findings changed it. The
+table below gives each finding with its failing case, severity, fix and the test or
+run that covers it. A row whose test belongs to a later step names that step, and the
+step stands on signoff/pending under its ``plan:`` key.
+
+1 Findings
+----------
+
+The findings are numbered as in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 9 25 36
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A line refitted on the held-out fan-outs shifts p by up to 0.46 tau, because delay
+       bends at light load.
+     - serious
+     - Headline form with a light-load term q / (h + 1); g and p are held by the form's
+       prediction at each held-out fan-out within 0.05 tau; the refit is reported only.
+     - ``tests/test_effort.py::test_kit_hold`` (all 34 kit arc-edges, none misses) and
+       ``test_form_misses_fewer_than_line``; the hold gate of ``twigs run`` on every
+       arc and edge.
+   * - R2
+     - The 5 % or 2 ps bound is spent once by the model and again by interpolation, and
+       nothing is checked between transitions.
+     - serious
+     - Held-out midpoints on both axes, the last interval included; points are added to
+       the table until it meets the bound there.
+     - The midpoint gate of ``twigs run``; ``tests/test_libwrite.py`` (midpoints,
+       refinement, bound edges); ``tests/test_results.py::test_written_table_against_direct_run``
+       (inv_1 at 1.07 ns and h = 11.5).
+   * - R3
+     - A range narrowed to where the model holds hides the miss of nor3_1 C at 1.50 ns.
+     - serious
+     - The transition range is fixed at 0.01 to 1.50 ns; a cell with a miss anywhere is
+       left out and listed with its worst error.
+     - ``tests/test_libwrite.py::test_miss_at_last_transition``.
+   * - R4
+     - One load axis per cell leaves swept loads of other pins outside the table.
+     - serious
+     - Each arc's tables carry their own load index, h x C_in of that pin.
+     - ``tests/test_libwrite.py::test_index_outside_sweep`` and ``test_read_back``; the
+       ``twigs compare`` run on the clean library belongs to plan step 2
+       (``plan:2:compare``).
+   * - R5
+     - Reading the kit's tables between transition indices puts the kit 2 to 3 % low and
+       invents a transition cause.
+     - moderate
+     - The headline kit fit reads the kit at its first transition only; the point
+       comparison simulates the drawn cells at the kit's own index points.
+     - The kit grid is simulated by ``twigs run`` now; the comparison and its test belong
+       to plan step 2 (``plan:2:compare``).
+   * - R6
+     - A second kit's start-up files and compiled models change results without changing
+       the cache key.
+     - serious for SG13G2
+     - The kit description holds grid, s_ref, supplies, model loading and varied
+       parameters; the cache key covers start-up text and every loaded file.
+     - ``tests/test_pool.py::test_changed_include_misses_cache``; the SG13G2 part belongs
+       to plan step 10 (``plan:10:sg13g2``).
+   * - R7
+     - Negative delays at slow inputs make the overshoot ratio and relative errors blow up.
+     - moderate
+     - Negative delays are valid; the ratio needs t_p of at least 2 ps; every error has a
+       2 ps floor.
+     - ``tests/test_measure.py`` at t_p = -8.5, +0.3 and +16.5 ps; the ff run of inv_1
+       belongs to plan step 7 (``plan:7:corners``).
+   * - R8
+     - An inverter chain turns three source transitions into one.
+     - moderate
+     - The device is driven by the ramp; its measured input transition is printed and
+       checked within 5 %.
+     - Plan step 5 (``plan:5:mismatch``).
+   * - R9
+     - With 100 samples the rule "interval contains the Monte Carlo value" fails by chance.
+     - serious
+     - Report the difference of Fisher z values with its interval, never "preserved".
+     - Plan step 5 (``plan:5:mismatch``).
+   * - R10
+     - CI time undercounted.
+     - minor
+     - Budget recounted.
+     - The step times that ``.ci/run`` prints at its end.
+   * - R11
+     - Stepping the input edge with ``alterparam`` and ``reset`` stops ngspice with
+       "Timestep too small" on a21oi_1 B1 at 0.132 ns and 13.8 fF.
+     - serious
+     - One deck per arc and input transition, the edge written into the deck, the load
+       stepped with ``alter``.
+     - ``tests/test_decks.py::test_r11_point_completes`` (the kit's a21oi_1 netlist, all
+       three B1 side states) and ``test_arc_deck_writes_edge_and_alters_load``;
+       ``tests/test_pool.py::test_failed_deck`` (a failed run is never cached and stops
+       its stage).
