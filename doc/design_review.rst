@@ -104,3 +104,46 @@ The findings are numbered as in the review.
        three B1 side states) and ``test_arc_deck_writes_edge_and_alters_load``;
        ``tests/test_pool.py::test_failed_deck`` (a failed run is never cached and stops
        its stage).
+
+2 Cases from the second review
+------------------------------
+
+A second reading of the plan gave three more cases. Each was checked with the shortest
+run that shows it, as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 25 33
+
+   * - case
+     - failing case
+     - status
+     - fix
+     - covered by
+   * - S1
+     - Tables that start at FO1 leave OpenSTA to extrapolate to light loads and to an
+       unloaded output. Probed on the library written from FO1: nand2_1 B falling at
+       1.50 ns and zero load read -7.1 ps against -38.1 ps simulated, 15.5 times the bound.
+     - fixed
+     - Every table starts at zero load; h = 0 and 0.5 are simulated at every effort-grid
+       transition and fitted with the rest, and the first intervals get midpoints under
+       the same bound.
+     - ``table_fanouts`` in kits/sky130A.toml; the midpoint gate of ``twigs run``;
+       ``tests/test_results.py::test_tables_start_at_zero_load`` and
+       ``test_light_load_against_direct_run``.
+   * - S2
+     - An arc that is right at s_ref but wrong at slow inputs would be reported as
+       agreeing, because rule 6 needs agreeing headline fits and so is never reached.
+     - not built yet
+     - An arc agrees only if g and p agree within 0.05 and the median error at kit-grid
+       points of 0.28 ns or more is at most 5 %; otherwise the rules apply.
+     - The findings belong to plan step 2; the rule and the case stand in its row
+       ``plan:2:compare`` on signoff/pending.
+   * - S3
+     - A drawn cell with its stacked inputs exchanged passed the netlist test, which
+       compared only device kinds, sizes and count.
+     - fixed
+     - The drawn netlist must match the kit's cell connection by connection: ports by
+       name, internal nets and source and drain order free.
+     - ``tests/test_cells.py`` (nand2_1 with A and B exchanged in the NMOS stack, and the
+       kit's own nor3_1 with A and C exchanged in the PMOS stack, both fail).

@@ -2,10 +2,12 @@
 # test_cells.py: drawn netlists against the kit cells
 # ----------------------------------------------------------------------------
 
+from dataclasses import replace
+
 import pytest
 
-from twigs.cells import (CellError, check_netlist, drawn_subckt, get_cell, kit_subckt,
-                         read_subckt, spice_number)
+from twigs.cells import (CellError, Device, Subckt, check_netlist, compare_connections,
+                         drawn_subckt, get_cell, kit_subckt, read_subckt, spice_number)
 from twigs.kit import load_kit
 
 
@@ -14,13 +16,24 @@ def kit():
     return load_kit()
 
 
-def nand2_copy(kit, tmp_path, old, new):
+def nand2_copy(kit, tmp_path, *changes):
+    """Drawn nand2_1 written to tmp_path with each (old, new) text change made."""
     cell = get_cell(kit, "nand2_1")
     text = cell.netlist_path.read_text()
-    assert old in text
+    for old, new in changes:
+        assert old in text
+        text = text.replace(old, new)
     path = tmp_path / cell.netlist_path.name
-    path.write_text(text.replace(old, new))
+    path.write_text(text)
     return cell, path
+
+
+def check_fails(kit, cell, path):
+    with pytest.raises(CellError) as error:
+        check_netlist(kit, cell, path)
+    message = str(error.value)
+    assert str(path) in message and str(kit.spice) in message
+    return message
 
 
 # ----------------------------------------------------------------------------
@@ -43,8 +56,8 @@ def test_drawn_cell_matches_kit(kit, name):
 
 def test_resized_device_fails(kit, tmp_path):
     cell, path = nand2_copy(kit, tmp_path,
-                            "stack B VGND  VNB sky130_fd_pr__nfet_01v8     w=0.65",
-                            "stack B VGND  VNB sky130_fd_pr__nfet_01v8     w=0.55")
+                            ("stack B VGND  VNB sky130_fd_pr__nfet_01v8     w=0.65",
+                             "stack B VGND  VNB sky130_fd_pr__nfet_01v8     w=0.55"))
     with pytest.raises(CellError) as error:
         check_netlist(kit, cell, path)
     message = str(error.value)
@@ -55,16 +68,92 @@ def test_resized_device_fails(kit, tmp_path):
 
 def test_removed_device_fails(kit, tmp_path):
     line = "Xpullup_b    Y     B VPWR  VPB sky130_fd_pr__pfet_01v8_hvt w=1.00 l=0.15\n"
-    cell, path = nand2_copy(kit, tmp_path, line, "")
+    cell, path = nand2_copy(kit, tmp_path, (line, ""))
     with pytest.raises(CellError, match="pfet_01v8_hvt w=1 l=0.15: 1 drawn, 2 in the reference"):
         check_netlist(kit, cell, path)
 
 
 def test_missing_subckt_fails(kit, tmp_path):
-    cell, path = nand2_copy(kit, tmp_path, "sky130_fd_sc_hd__nand2_1 A B", "nand2_other A B")
+    cell, path = nand2_copy(kit, tmp_path, ("sky130_fd_sc_hd__nand2_1 A B", "nand2_other A B"))
     with pytest.raises(CellError, match="sky130_fd_sc_hd__nand2_1") as error:
         check_netlist(kit, cell, path)
     assert str(path) in str(error.value)
+
+
+# ----------------------------------------------------------------------------
+# Connections
+# ----------------------------------------------------------------------------
+
+def test_exchanged_stack_fails(kit, tmp_path):
+    cell, path = nand2_copy(kit, tmp_path,
+                            ("Xpulldown_a  Y     A stack", "Xpulldown_a  Y     B stack"),
+                            ("Xpulldown_b  stack B VGND", "Xpulldown_b  stack A VGND"))
+    message = check_fails(kit, cell, path)
+    assert "connections differ under every mapping of internal nets" in message
+    assert ("drawn Xpulldown_a (sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 gate B between Y "
+            "and stack, bulk VNB) has no counterpart") in message
+    assert ("drawn Xpulldown_b (sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 gate A between stack "
+            "and VGND, bulk VNB) has no counterpart") in message
+    assert message.count("reference X") == 2
+
+
+def test_exchanged_source_and_drain_passes(kit, tmp_path):
+    cell, path = nand2_copy(kit, tmp_path,
+                            ("Xpulldown_b  stack B VGND ", "Xpulldown_b  VGND  B stack"))
+    check_netlist(kit, cell, path)
+
+
+def test_renamed_internal_net_passes(kit, tmp_path):
+    cell, path = nand2_copy(kit, tmp_path,
+                            ("A stack VNB", "A mid   VNB"),
+                            ("Xpulldown_b  stack B", "Xpulldown_b  mid   B"))
+    assert drawn_subckt(cell, path).devices[3].drain == "mid"
+    check_netlist(kit, cell, path)
+
+
+def test_gate_on_other_port_fails(kit, tmp_path):
+    cell, path = nand2_copy(kit, tmp_path,
+                            ("Xpullup_b    Y     B VPWR", "Xpullup_b    Y     A VPWR"))
+    message = check_fails(kit, cell, path)
+    assert "drawn Xpullup_b (sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 gate A" in message
+    assert "reference X1 (sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 gate B" in message
+
+
+def test_extra_internal_net_fails(kit, tmp_path):
+    cell, path = nand2_copy(kit, tmp_path,
+                            ("Xpulldown_b  stack B", "Xpulldown_b  split B"))
+    message = check_fails(kit, cell, path)
+    assert "internal nets differ in number: 2 drawn (stack, split), 1 in the reference" in message
+    assert "split to nothing" in message
+    assert "has no counterpart" in message
+
+
+def test_kit_nor3_exchanged_stack_fails(kit):
+    reference = kit_subckt(kit, "sky130_fd_sc_hd__nor3_1")
+    assert compare_connections(reference, reference) == []
+
+    # A and C exchanged in the PMOS stack only
+    exchange = {"A": "C", "C": "A"}
+    devices = [replace(device, gate=exchange.get(device.gate, device.gate))
+               if device.model.startswith("sky130_fd_pr__pfet") else device
+               for device in reference.devices]
+    assert devices != reference.devices
+    swapped = replace(reference, devices=devices)
+
+    differences = compare_connections(swapped, reference)
+    assert differences
+    unmatched = [line for line in differences if line.endswith("has no counterpart")]
+    assert any(line.startswith("drawn ") and "gate A" in line for line in unmatched)
+    assert any(line.startswith("drawn ") and "gate C" in line for line in unmatched)
+    assert all("pfet" in line for line in unmatched)
+
+
+def test_too_many_internal_nets_refused():
+    devices = [Device(name=f"X{index}", drain=f"n{index}", gate="A", source=f"n{index + 1}",
+                      bulk="VNB", model="nfet", w=0.65, l=0.15) for index in range(9)]
+    chain = Subckt(name="chain", ports=("A", "VNB"), devices=devices)
+    with pytest.raises(CellError, match="10 internal nets; at most 8"):
+        compare_connections(chain, chain)
 
 
 # ----------------------------------------------------------------------------

@@ -194,3 +194,44 @@ def test_input_capacitance_against_current_drive(kit, corner, header, subset, su
     rise, _fall = summary["capacitance"]["inv_1 A"]
     print(f"C_in rise {rise * 1e15:.4f} fF, current drive {second * 1e15:.4f} fF")
     assert rise == pytest.approx(second, rel=0.10, abs=0)
+
+
+# ----------------------------------------------------------------------------
+# Light loads, down to an unloaded output
+# ----------------------------------------------------------------------------
+
+def test_tables_start_at_zero_load(kit):
+    library = next((BUILD / "lib" / "tt").glob("*.lib"))
+    names = [cells.get_cell(kit, name).kit_name for name in cells.BUILT]
+    read = liberty.read_cells(library, names)
+    assert sorted(read) == sorted(names)
+    for cell in read.values():
+        for timing in cell.timings:
+            for table in timing.tables.values():
+                assert table.index_2[0] == 0.0, f"{cell.name} table starts at {table.index_2[0]}"
+
+
+@pytest.mark.parametrize("transition", [0.16, 1.5])
+def test_light_load_against_direct_run(kit, corner, header, subset, summary, tmp_path,
+                                       monkeypatch, transition):
+    # nand2_1 B falling was 15 times the bound at zero load when tables began at h = 1
+    monkeypatch.setenv("TWIGS_CACHE", str(tmp_path / "cache"))
+    library = next((BUILD / "lib" / "tt").glob("*.lib"))
+    cell = cells.get_cell(kit, "nand2_1")
+    arc = next(arc for arc in cell.arcs if arc.pin == "B")
+    timing = next(t for t in liberty.read_cells(library, [cell.kit_name])[cell.kit_name].timings
+                  if t.related_pin == "B")
+    cin = float(np.mean(summary["capacitance"]["nand2_1 B"]))
+    loads = [0.0, 0.25 * cin, 0.75 * cin]
+    deck = decks.render_arc(kit, corner, header, cell, arc, 0, transition, loads, subset,
+                            tmp_path / "decks")
+    pool = Pool(jobs=1, run_root=tmp_path / "run", progress=False)
+    output = pool.run([Deck(deck.path, deck.text)])[0]
+    for record in arc_edges(parse_steps(output, deck.path), deck.plan, deck.path):
+        for quantity, name in (("delay", f"cell_{record['edge']}"),
+                               ("transition", f"{record['edge']}_transition")):
+            table = timing.tables[name].bilinear(transition,
+                                                 record["load"] / header.capacitance_unit)
+            figure = error_figure(table * header.time_unit, record[quantity])
+            assert figure <= 1.0, (f"{name} at {record['load'] / cin:.2f} x C_in: table "
+                                   f"{table * 1e3:.2f} ps, direct {record[quantity] * PS:.2f} ps")

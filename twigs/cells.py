@@ -93,6 +93,9 @@ def get_cell(kit, name):
 
 import re
 from collections import Counter
+from itertools import permutations
+
+MAX_INTERNAL_NETS = 8
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6,
             "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -239,10 +242,110 @@ def compare_devices(drawn, reference):
     return differences
 
 
+def _internal_nets(subckt):
+    """Nets that are not ports, keyed in lower case, in order of first use."""
+    ports = {port.lower() for port in subckt.ports}
+    nets = {}
+    for device in subckt.devices:
+        for net in (device.drain, device.gate, device.source, device.bulk):
+            if net.lower() not in ports:
+                nets.setdefault(net.lower(), net)
+    return nets
+
+
+def _signatures(subckt, mapping):
+    """Device signatures with internal nets renamed through mapping."""
+    def rename(net):
+        key = net.lower()
+        if key not in mapping:
+            return ("port", key)
+        if mapping[key] is None:
+            return ("unmatched", key)
+        return ("internal", mapping[key])
+
+    return [(device.model, round(device.w, 6), round(device.l, 6), rename(device.gate),
+             rename(device.bulk), frozenset((rename(device.drain), rename(device.source))))
+            for device in subckt.devices]
+
+
+def _unmatched(devices, signatures, other):
+    remaining = Counter(other)
+    left = []
+    for device, signature in zip(devices, signatures):
+        if remaining[signature]:
+            remaining[signature] -= 1
+        else:
+            left.append(device)
+    return left
+
+
+def _describe(device):
+    return (f"{device.name} ({device.model} w={round(device.w, 6):g} l={round(device.l, 6):g} "
+            f"gate {device.gate} between {device.drain} and {device.source}, "
+            f"bulk {device.bulk})")
+
+
+def compare_connections(drawn, reference):
+    """Differences in connections; ports match by name, internal nets by any renaming."""
+    drawn_nets, reference_nets = _internal_nets(drawn), _internal_nets(reference)
+    for side, subckt, nets in (("drawn", drawn, drawn_nets),
+                               ("reference", reference, reference_nets)):
+        if len(nets) > MAX_INTERNAL_NETS:
+            raise CellError(f"{side} cell {subckt.name} has {len(nets)} internal nets; at most "
+                            f"{MAX_INTERNAL_NETS} can be matched by trying every mapping")
+
+    differences = []
+    if len(drawn_nets) != len(reference_nets):
+        differences.append(
+            f"internal nets differ in number: {len(drawn_nets)} drawn "
+            f"({', '.join(drawn_nets.values()) or 'none'}), {len(reference_nets)} in the "
+            f"reference ({', '.join(reference_nets.values()) or 'none'})")
+
+    # Mapping search
+    # Drawn nets beyond the reference's count map to None, so their devices match nothing.
+    reference_signatures = _signatures(reference, {net: net for net in reference_nets})
+    reference_counts = Counter(reference_signatures)
+    targets = list(reference_nets) + [None] * max(0, len(drawn_nets) - len(reference_nets))
+    best = None
+    for choice in permutations(targets, len(drawn_nets)):
+        mapping = dict(zip(drawn_nets, choice))
+        signatures = _signatures(drawn, mapping)
+        counts = Counter(signatures)
+        left = (sum((counts - reference_counts).values())
+                + sum((reference_counts - counts).values()))
+        if best is None or left < best[0]:
+            best = (left, mapping, signatures)
+        if left == 0:
+            break
+
+    # Unmatched devices
+    left, mapping, signatures = best
+    if not left:
+        return differences
+    if mapping:
+        pairs = ", ".join(f"{drawn_nets[net]} to "
+                          f"{reference_nets[target] if target else 'nothing'}"
+                          for net, target in mapping.items())
+        differences.append(f"connections differ under every mapping of internal nets; "
+                           f"the closest maps {pairs}")
+    else:
+        differences.append("connections differ")
+    for device in _unmatched(drawn.devices, signatures, reference_signatures):
+        differences.append(f"drawn {_describe(device)} has no counterpart")
+    for device in _unmatched(reference.devices, reference_signatures, signatures):
+        differences.append(f"reference {_describe(device)} has no counterpart")
+    return differences
+
+
 def check_netlist(kit, cell, path=None):
     """Raise CellError if the drawn cell does not match the kit's cell."""
     path = path or cell.netlist_path
-    differences = compare_devices(drawn_subckt(cell, path), kit_subckt(kit, cell.kit_name))
+    drawn, reference = drawn_subckt(cell, path), kit_subckt(kit, cell.kit_name)
+    try:
+        differences = compare_devices(drawn, reference) + compare_connections(drawn, reference)
+    except CellError as error:
+        raise CellError(f"{path}: drawn {cell.kit_name} cannot be compared with the kit's "
+                        f"cell in {kit.spice}: {error}") from error
     if differences:
         lines = "\n".join(f"  {line}" for line in differences)
         raise CellError(f"{path}: drawn {cell.kit_name} differs from the kit's cell "

@@ -176,20 +176,21 @@ def run(corner_name, cell_names, jobs=None, max_runs=None):
     job = Job(corner_name, cell_names, jobs, max_runs)
     kit = job.kit
     grid_s, fit_h, held_h = list(kit.transitions), list(kit.fit_fanouts), list(kit.held_out_fanouts)
+    table_h = list(kit.table_fanouts)
 
     capacitance = job.input_capacitance()
     leakage = job.leakage()
     grids, kit_missing = job.kit_grids()
 
     # effort grid, held-out fan-outs and first midpoints
-    first_index = libwrite.TableIndex(grid_s, fit_h)
+    first_index = libwrite.TableIndex(grid_s, table_h)
     points = {}
     for cell in job.cells:
         for arc in cell.arcs:
             for side in range(len(arc.sides)):
                 wanted = points.setdefault((cell, arc, side), {})
                 for transition in grid_s:
-                    wanted.setdefault(transition, set()).update(fit_h + held_h)
+                    wanted.setdefault(transition, set()).update(table_h + fit_h + held_h)
                 for transition, h in first_index.midpoints():
                     wanted.setdefault(transition, set()).add(h)
     store = {}
@@ -229,7 +230,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None):
             arcs_models[(cell.name, arc.name)] = (side, models)
 
     # written tables, refined until every midpoint meets the bound
-    indexes = {name: libwrite.TableIndex(list(grid_s), list(fit_h)) for name in arcs_models}
+    indexes = {name: libwrite.TableIndex(list(grid_s), list(table_h)) for name in arcs_models}
     checks = {}
     settled = set()
     for _round in range(REFINE_ROUNDS + 1):
@@ -330,6 +331,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None):
 def fit_arc(data, tau, kit):
     """Headline fit, hold and transition models of one arc, both edges."""
     grid_s, fit_h, held_h = kit.transitions, kit.fit_fanouts, kit.held_out_fanouts
+    table_h = kit.table_fanouts
     rows, models = [], {}
     for edge in EDGES:
         delays = [data[key(kit.s_ref, h)][edge]["delay"] for h in fit_h]
@@ -341,7 +343,8 @@ def fit_arc(data, tau, kit):
                "hold_worst": worst_hold, "hold_at_h": worst_h,
                "g_held_out": stability.g, "p_held_out": stability.p}
         for quantity in ("delay", "transition"):
-            fit_points = [(s, h, data[key(s, h)][edge][quantity]) for s in grid_s for h in fit_h]
+            fit_points = [(s, h, data[key(s, h)][edge][quantity])
+                          for s in grid_s for h in table_h]
             s_values, h_values, values = map(np.array, zip(*fit_points))
             model = effort.fit_transition_model(s_values, h_values, values, grid_s)
             models[QUANTITY_OF[(quantity, edge)]] = model

@@ -73,12 +73,14 @@ def hold(model, h, delay, tau):
 # Transition model
 # ----------------------------------------------------------------------------
 
-# At each effort-grid transition the quantity is a + b h + c / (h + 1) + d sqrt(h);
-# the four coefficients follow a cubic spline in log s between grid transitions.
+# At each effort-grid transition the quantity is a + b h + c sqrt(h + 1/2) + d / (h + 1),
+# from zero load up; the four coefficients follow a cubic spline in log s between grid
+# transitions. The square root follows the bend of slow-input delay near zero load, where
+# sqrt(h) alone bends too sharply.
 
 def transition_basis(h):
     h = np.asarray(h, dtype=float)
-    return np.column_stack([np.ones_like(h), h, 1.0 / (h + 1.0), np.sqrt(h)])
+    return np.column_stack([np.ones_like(h), h, np.sqrt(h + 0.5), 1.0 / (h + 1.0)])
 
 
 TERMS = transition_basis(np.array([1.0])).shape[1]

@@ -54,6 +54,7 @@ class Kit:
     transitions: tuple
     s_ref: float
     fit_fanouts: tuple
+    table_fanouts: tuple
     held_out_fanouts: tuple
     corners: dict
     cells: dict
@@ -93,6 +94,7 @@ def load_kit(path=DEFAULT_KIT):
             transitions=tuple(float(s) for s in grid["transitions"]),
             s_ref=float(grid["s_ref"]),
             fit_fanouts=tuple(float(h) for h in grid["fit_fanouts"]),
+            table_fanouts=tuple(float(h) for h in grid["table_fanouts"]),
             held_out_fanouts=tuple(float(h) for h in grid["held_out_fanouts"]),
             corners=corners, cells=dict(data["cells"]))
     except KeyError as error:
