@@ -194,8 +194,9 @@ class Pool:
             folder = self.run_root / f"worker{worker}"
             folder.mkdir(parents=True, exist_ok=True)
             folders.put(folder)
-        bar = tqdm(total=len(todo), desc=label, file=sys.stderr, disable=not self.progress,
-                   leave=False)
+        # tqdm turns itself off where standard error is not a terminal
+        bar = tqdm(total=len(todo), desc=label, file=sys.stderr,
+                   disable=None if self.progress else True, leave=False)
         with ThreadPoolExecutor(max_workers=self.jobs) as executor:
             futures = {executor.submit(self._run, decks[index], folders): index
                        for index in todo}

@@ -1,0 +1,190 @@
+.. ---------------------------------------------------------------------------
+.. twigs.rst: TWIGS datasheet
+.. ---------------------------------------------------------------------------
+
+TWIGS datasheet
+===============
+
+1 Design
+--------
+
+TWIGS characterises drawn sky130 standard cells in ngspice and writes their Liberty
+library from a fitted effort model. Each cell is a subcircuit of the kit's primitive
+devices at the kit cell's sizes and connections. Every arc is simulated over fan-out and
+input transition, reduced to a logical effort g, a parasitic delay p and a light-load
+term q for each output edge, and written as Liberty tables from a transition model. The
+built cells are sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at corner tt.
+
+The main job is ``twigs run``. It is a straight pipeline, and every stage reads the files
+of the one before.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - module
+     - result
+   * - kit
+     - twigs/kit.py, twigs/liberty.py
+     - corner record, units and thresholds from the kit Liberty header, model subset
+   * - cells
+     - twigs/cells.py
+     - cell records, drawn netlists checked against the kit's cells
+   * - decks
+     - twigs/decks.py, decks/
+     - one deck for each arc, side state and input transition, load stepped by ``alter``
+   * - pool
+     - twigs/pool.py
+     - ngspice runs, one thread each, cached by deck and model digest
+   * - measure
+     - twigs/measure.py
+     - delay, output transition, overshoot voltage and time, input charge, leakage
+   * - fit
+     - twigs/effort.py
+     - tau, g, p and q, the transition model
+   * - liberty
+     - twigs/libwrite.py
+     - tables refined at their midpoints, the library in build/lib/CORNER/
+   * - report
+     - twigs/report.py
+     - build/report/CORNER/: summary, points and a short results page
+
+2 Use
+-----
+
+``make`` sets up ``.venv`` and runs the main job on the built cells at tt. ``make check``
+runs the main job, the tests, the OpenSTA read of every written library and
+``signoff run signoff/twigs.toml``. The command line options are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - default
+     - meaning
+   * - ``--corner``
+     - tt
+     - corner of kits/sky130A.toml
+   * - ``--cells``
+     - inv_1,nand2_1
+     - TWIGS cell names; inv_1 must be among them, because it sets tau
+   * - ``--jobs``
+     - cores available
+     - parallel ngspice runs, each in its own run folder
+   * - ``--max-runs``
+     - 5000
+     - the largest number of ngspice runs one job may start
+
+The cache lives in build/cache/ unless ``TWIGS_CACHE`` names another folder.
+
+3 Simulation
+------------
+
+Each arc deck drives the input with a straight ramp that rises and then falls, so both
+output edges come from one transient. The ramp lasts s x derate / (upper - lower
+threshold), with the thresholds and derate read from the kit Liberty header. Side inputs
+are held at their non-controlling levels, and the bulk pins are tied to the supplies. The
+values that set each transient are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - value
+     - setting
+   * - simulator options
+     - reltol 1e-4, abstol 1e-14, vntol 1e-7
+   * - lead before the first edge
+     - 20 ps
+   * - settling time after each edge
+     - 0.2 ns + ramp + 60 ps/fF x largest load of the deck
+   * - largest time step
+     - ramp / 40, within 0.2 ps to 20 ps
+   * - settled output at the end of each edge
+     - within 1 % of VDD of the far rail, else the run fails
+   * - overshoot floor
+     - 1 uV beyond the starting rail; below it there is no overshoot
+
+A run fails on a non-zero exit of ngspice, a measurement that ngspice reports as failed, a
+missing or garbled value, a non-positive transition, a delay longer than the window or an
+output that has not settled. A failed run is never cached, and it stops the stage with the
+deck path and the first error line.
+
+Input capacitance is the charge drawn from the input source over each whole edge divided
+by VDD, at s_ref, with four copies of the same pin as load. Leakage is VDD times the
+supply current at the operating point of every input state.
+
+4 Grids and fits
+----------------
+
+The points simulated for every arc are listed below. Held-out points are never used by a
+fit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set
+     - transitions (ns)
+     - electrical effort h
+   * - effort grid
+     - 0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.50
+     - 0, 0.5, 1, 2, 4, 6, 8, 12
+   * - held-out fan-outs
+     - every effort-grid transition
+     - 3, 5, 7, 9, 10, 11
+   * - held-out midpoints
+     - the centre of every cell of the written table
+     - the centre of every cell of the written table
+   * - kit grid
+     - the kit table's index_1
+     - the kit table's index_2, as absolute loads
+
+tau is the mean of the inverter's rise and fall slopes of delay against h at s_ref
+(0.01 ns) on h = 1 to 12. Each arc and edge is fitted at s_ref with
+t_p / tau = g h + p + q / (h + 1) on h = 1, 2, 4, 6, 8, 12, and the form must predict
+every held-out fan-out within 0.05 tau.
+
+The transition model gives delay and output transition at any s and h. At each
+effort-grid transition the quantity is a + b h + c sqrt(h + 1/2) + d / (h + 1), fitted by
+weighted least squares on the effort grid, and the four coefficients follow a cubic spline
+in log s between grid transitions. Each arc and edge therefore has 32 coefficients for
+delay and 32 for transition.
+
+5 Written library
+-----------------
+
+The library carries the kit header's units and thresholds and the corner's operating
+conditions. Each arc's tables start on the effort grid in transition and on
+h = 0, 0.5, 1, 2, 4, 6, 8, 12 times the C_in of its own pin in load. A midpoint where the
+table, read bilinearly, misses the direct run by more than 5 % or 2 ps gets a point on the
+axis where a straight chord misses the model more, and the new intervals get their own
+midpoints, for up to four rounds. max_transition is 1.50 ns and max_capacitance is the
+smallest top load over the cell's arcs. A cell with any arc that misses at a held-out
+point is left out of the library and stands on signoff/pending with its worst error.
+
+6 Gates
+-------
+
+The gates that each run applies are listed below; signoff's own checks are described by
+``signoff help models``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate
+     - bound
+     - where
+   * - g and p: the form at each held-out fan-out, s_ref
+     - 0.05 in t_p / tau
+     - ``twigs run`` fails
+   * - transition model at the held-out fan-outs, every grid transition
+     - 5 % or 2 ps
+     - cell left out and listed
+   * - written tables and model at every held-out midpoint
+     - 5 % or 2 ps
+     - cell left out and listed
+   * - model subset against the whole model library
+     - 1e-6 relative
+     - tests/test_kit.py
+   * - OpenSTA reads every written library with no message
+     - none allowed
+     - sta/read_libs.tcl
