@@ -10,8 +10,7 @@ import pytest
 
 from twigs.cells import Arc, Cell, get_cell
 from twigs.decks import DeckError, render_arc, timing
-from twigs.kit import load_kit, model_subset
-from twigs.liberty import read_header
+from twigs.kit import model_subset
 from twigs.measure import arc_edges, parse_steps
 from twigs.pool import Deck, Pool
 
@@ -23,21 +22,6 @@ LIGHT_LOAD = 2.06e-15                # F
 A21OI_SIDES = ((("A1", 1), ("A2", 0)),
                (("A1", 0), ("A2", 1)),
                (("A1", 0), ("A2", 0)))
-
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
-
-
-@pytest.fixture(scope="module")
-def corner(kit):
-    return kit.corner("tt")
-
-
-@pytest.fixture(scope="module")
-def header(corner):
-    return read_header(corner.liberty)
 
 
 @pytest.fixture(autouse=True)

@@ -10,7 +10,6 @@ import pytest
 from twigs.cells import get_cell
 from twigs.decks import render_arc
 from twigs.kit import DEFAULT_KIT, KitError, cell_area, load_kit, model_subset, whole_library
-from twigs.liberty import read_header
 from twigs.measure import arc_edges, parse_steps
 from twigs.pool import Deck, Pool, loaded_files
 
@@ -19,21 +18,6 @@ TRANSITION = 0.04                    # ns
 LOADS = (2.06e-15, 4 * 2.06e-15)     # F
 AGREEMENT = 1e-6                     # relative, subset against whole library
 QUANTITIES = ("delay", "transition", "v_ov", "t_ov")
-
-@pytest.fixture(scope="module")
-def kit():
-    return load_kit()
-
-
-@pytest.fixture(scope="module")
-def corner(kit):
-    return kit.corner("tt")
-
-
-@pytest.fixture(scope="module")
-def header(corner):
-    return read_header(corner.liberty)
-
 
 @pytest.fixture(autouse=True)
 def cache(tmp_path, monkeypatch):

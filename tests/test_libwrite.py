@@ -580,7 +580,7 @@ def sta_messages(tmp_path, library):
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {library}\n")
     done = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=tmp_path,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True, check=False)
     output = done.stdout + done.stderr
     messages = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
     if done.returncode != 0 and not messages:

@@ -20,21 +20,6 @@ PS = 1e12
 
 
 @pytest.fixture(scope="module")
-def kit():
-    return kitmod.load_kit()
-
-
-@pytest.fixture(scope="module")
-def corner(kit):
-    return kit.corner("tt")
-
-
-@pytest.fixture(scope="module")
-def header(corner):
-    return liberty.read_header(corner.liberty)
-
-
-@pytest.fixture(scope="module")
 def subset(kit, tmp_path_factory):
     path = tmp_path_factory.mktemp("models") / "tt.spice"
     path.write_text(kitmod.model_subset(kit, "tt"))

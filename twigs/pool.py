@@ -173,21 +173,21 @@ class Pool:
         """Measurement lines of every deck, in order; stops at the first failure."""
         keys = [self.key(deck) for deck in decks]
         results = [None] * len(decks)
-        todo = []
+        uncached = []
         for index, key in enumerate(keys):
             cached = self.lookup(key)
             if cached is not None:
                 results[index] = "\n".join(cached["lines"])
                 self.hits += 1
             else:
-                todo.append(index)
-        if self.max_runs is not None and self.runs + len(todo) > self.max_runs:
-            raise PoolError(f"{label}: {self.runs + len(todo)} runs would exceed --max-runs "
+                uncached.append(index)
+        if self.max_runs is not None and self.runs + len(uncached) > self.max_runs:
+            raise PoolError(f"{label}: {self.runs + len(uncached)} runs would exceed --max-runs "
                             f"{self.max_runs}")
         for deck in decks:
             deck.path.parent.mkdir(parents=True, exist_ok=True)
             deck.path.write_text(deck.text)
-        if not todo:
+        if not uncached:
             return results
         folders = queue.Queue()
         for worker in range(self.jobs):
@@ -195,11 +195,11 @@ class Pool:
             folder.mkdir(parents=True, exist_ok=True)
             folders.put(folder)
         # tqdm turns itself off where standard error is not a terminal
-        bar = tqdm(total=len(todo), desc=label, file=sys.stderr,
+        bar = tqdm(total=len(uncached), desc=label, file=sys.stderr,
                    disable=None if self.progress else True, leave=False)
         with ThreadPoolExecutor(max_workers=self.jobs) as executor:
             futures = {executor.submit(self._run, decks[index], folders): index
-                       for index in todo}
+                       for index in uncached}
             pending = set(futures)
             while pending:
                 done, pending = wait(pending, return_when=FIRST_EXCEPTION)

@@ -21,7 +21,6 @@ def write(folder, summary, store, kit_records):
     writer.writeheader()
     writer.writerows(rows)
     (folder / "points.csv").write_text(buffer.getvalue())
-    (folder / "summary.md").write_text(markdown(summary, rows))
     (folder / "results.md").write_text(results(summary, rows))
 
 
@@ -48,57 +47,13 @@ def row(record, group, h):
             "ratio": "" if record["ratio"] is None else f"{record['ratio']:.6g}"}
 
 
-def optional(text, form):
-    return format(float(text), form) if text else "none"
-
-
-def markdown(summary, rows):
-    lines = [f"# TWIGS run {summary['run']}", "",
-             f"Corner {summary['corner']}; tau = {summary['tau'] * PS:.3f} ps; "
-             f"{summary['ngspice_runs']} ngspice runs, {summary['cache_hits']} from the cache.", "",
-             "## Effort fits at s_ref", "",
-             "| cell | arc | edge | g | p | q | hold worst (tau) | g held-out | p held-out "
-             "| delay coeff. | delay worst | transition coeff. | transition worst |",
-             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
-    for fit in summary["fits"]:
-        lines.append(
-            f"| {fit['cell']} | {fit['arc']} | {fit['edge']} | {fit['g']:.3f} | {fit['p']:.3f} "
-            f"| {fit['q']:.3f} | {fit['hold_worst']:.3f} | {fit['g_held_out']:.3f} "
-            f"| {fit['p_held_out']:.3f} | {fit['delay_coefficients']} "
-            f"| {fit['delay_held_out_worst']:.2f} | {fit['transition_coefficients']} "
-            f"| {fit['transition_held_out_worst']:.2f} |")
-    lines += ["", "Worst figures are |x - r| / max(5 % of r, 2 ps) at the held-out fan-outs; "
-              "1 meets the bound.", "", "## Written tables at the held-out midpoints", "",
-              "| arc | points (s x h) | worst table | worst model |", "|---|---|---|---|"]
-    for name, check in summary["midpoints"].items():
-        lines.append(f"| {name} | {len(check['transitions'])} x {len(check['fanouts'])} "
-                     f"| {check['worst']:.2f} | {check['model_worst']:.2f} |")
-    lines += ["", "## Overshoot", "",
-              "| cell | arc | edge | points | no overshoot | ratio below 2 ps floor "
-              "| V_ov median (mV) | t_ov median (ps) | ratio median |",
-              "|---|---|---|---|---|---|---|---|---|"]
-    groups = {}
-    for item in rows:
-        groups.setdefault((item["cell"], item["arc"], item["edge"]), []).append(item)
-    for (cell, arc, edge), items in sorted(groups.items()):
-        v_ov = [float(i["v_ov_mv"]) for i in items]
-        t_ov = [float(i["t_ov_ps"]) for i in items if i["t_ov_ps"]]
-        ratio = [float(i["ratio"]) for i in items if i["ratio"]]
-        none = sum(1 for i in items if not i["t_ov_ps"])
-        floor = sum(1 for i in items if i["t_ov_ps"] and not i["ratio"])
-        lines.append(f"| {cell} | {arc} | {edge} | {len(items)} | {none} | {floor} "
-                     f"| {np.median(v_ov):.2f} | {np.median(t_ov) if t_ov else float('nan'):.1f} "
-                     f"| {np.median(ratio) if ratio else float('nan'):.3f} |")
-    lines += ["", "## Cells", "", f"In the library: {', '.join(summary['included']) or 'none'}."]
-    for item in summary["excluded"]:
-        lines.append(f"Left out: {item['cell']}, worst error figure {item['error']:.2f} "
-                     f"({item['where']}).")
-    return "\n".join(lines) + "\n"
-
-
 # ----------------------------------------------------------------------------
 # Short results page
 # ----------------------------------------------------------------------------
+
+def optional(text, form):
+    return format(float(text), form) if text else "none"
+
 
 def results(summary, rows):
     """Short summary for doc/results, naming the run."""
@@ -155,6 +110,20 @@ def results(summary, rows):
             lines.append(f"| {item['cell']} | {item['arc']} | {item['edge']} | {item['h']} "
                          f"| {float(item['delay_ps']):.2f} | {float(item['v_ov_mv']):.1f} "
                          f"| {optional(item['t_ov_ps'], '.1f')} | {optional(item['ratio'], '.3f')} |")
+    lines += ["", "Over every simulated point, sweep and kit grid together:", "",
+              "| cell | arc | edge | points | no overshoot | t_p under 2 ps | V_ov median (mV) "
+              "| t_ov median (ps) |", "|---|---|---|---|---|---|---|---|"]
+    groups = {}
+    for item in rows:
+        groups.setdefault((item["cell"], item["arc"], item["edge"]), []).append(item)
+    for (cell, arc, edge), items in sorted(groups.items()):
+        v_ov = [float(i["v_ov_mv"]) for i in items]
+        t_ov = [float(i["t_ov_ps"]) for i in items if i["t_ov_ps"]]
+        none = sum(1 for i in items if not i["t_ov_ps"])
+        floor = sum(1 for i in items if i["t_ov_ps"] and not i["ratio"])
+        lines.append(f"| {cell} | {arc} | {edge} | {len(items)} | {none} | {floor} "
+                     f"| {np.median(v_ov):.2f} "
+                     f"| {np.median(t_ov) if t_ov else float('nan'):.1f} |")
     lines += ["", "## 5 Library", "",
               f"Cells written: {', '.join(summary['included']) or 'none'}."]
     for item in summary["excluded"]:
