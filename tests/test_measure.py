@@ -8,7 +8,7 @@ import pytest
 
 from twigs.decks import OVERSHOOT_FLOOR, SETTLE_TOLERANCE
 from twigs.measure import (MeasureError, arc_edges, error_figure, overshoot_ratio,
-                           parse_steps, relative_error)
+                           parse_steps, relative_error, require)
 
 CASES = Path(__file__).resolve().parent / "cases"
 SAMPLE = CASES / "ngspice_ok.txt"
@@ -235,3 +235,18 @@ def test_overshoot_just_past_floor():
 def test_overshoot_without_return(changes):
     with pytest.raises(MeasureError, match="overshoot without a return"):
         edges(**changes)
+
+
+# ----------------------------------------------------------------------------
+# Required quantities of capacitance and leakage runs
+# ----------------------------------------------------------------------------
+
+def test_require_passes_complete_step():
+    step = {"charge1": -3.7e-15, "charge2": 3.7e-15}
+    assert require(step, ("charge1", "charge2"), "cin.sp") is step
+
+
+@pytest.mark.parametrize("step", [{"charge1": -3.7e-15}, {"charge1": -3.7e-15, "charge2": None}])
+def test_require_fails_missing_or_none(step):
+    with pytest.raises(MeasureError, match="cin.sp: charge2"):
+        require(step, ("charge1", "charge2"), "cin.sp")

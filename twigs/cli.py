@@ -13,7 +13,7 @@ import numpy as np
 
 from . import cells as cellmod
 from . import decks, effort, kit as kitmod, liberty, libwrite, report
-from .measure import MeasureError, arc_edges, error_figure, parse_steps
+from .measure import MeasureError, arc_edges, error_figure, parse_steps, require
 from .pool import Deck, Pool, PoolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -75,7 +75,8 @@ class Job:
         for cell in self.cells:
             for arc in cell.arcs:
                 found = None
-                for timing in tables.get(cell.kit_name, liberty_missing()).timings:
+                library_cell = tables.get(cell.kit_name)
+                for timing in library_cell.timings if library_cell else []:
                     if timing.related_pin == arc.pin and (
                             timing.when == arc.when if arc.when else timing.timing_sense == arc.sense):
                         found = timing.tables.get("cell_rise")
@@ -95,8 +96,13 @@ class Job:
                                                  self.kit.s_ref, self.subset, self.decks))
                 owners.append((cell.name, arc.pin))
         capacitance = {}
-        for owner, steps in zip(owners, self.run_decks(rendered, "input capacitance")):
-            step = steps[0]
+        for owner, (_text, path), steps in zip(owners, rendered,
+                                               self.run_decks(rendered, "input capacitance")):
+            step = require(steps[0], ("charge1", "charge2", "settled1", "settled2"), path)
+            for edge, rail in ((1, self.vdd), (2, 0.0)):
+                if abs(step[f"settled{edge}"] - (self.vdd - rail)) > \
+                        decks.SETTLE_TOLERANCE * self.vdd:
+                    raise RunError(f"{path}: output has not settled by the end of edge {edge}")
             rise, fall = -step["charge1"] / self.vdd, step["charge2"] / self.vdd
             if rise <= 0 or fall <= 0:
                 raise RunError(f"{owner}: input charge has the wrong sign ({rise}, {fall} F)")
@@ -115,7 +121,7 @@ class Job:
                                             self.run_decks(rendered, "leakage")):
             rows = []
             for state, step in zip(cell_states, steps):
-                power = -step["current"] * self.vdd
+                power = -require(step, ("current", "output"), cell.kit_name)["current"] * self.vdd
                 if power <= 0:
                     raise RunError(f"{cell.kit_name} {state['label']}: leakage {power} W "
                                    "is not positive")
@@ -144,17 +150,11 @@ class Job:
         return records
 
 
-def liberty_missing():
-    class Empty:
-        timings = []
-    return Empty()
-
-
 # ----------------------------------------------------------------------------
 # Main job
 # ----------------------------------------------------------------------------
 
-def sweep_requests(job, capacitance, grids, points_by_arc):
+def sweep_requests(capacitance, points_by_arc):
     requests = []
     for (cell, arc, side), by_transition in points_by_arc.items():
         cin = np.mean(capacitance[(cell.name, arc.pin)])
@@ -194,7 +194,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None):
                 for transition, h in first_index.midpoints():
                     wanted.setdefault(transition, set()).add(h)
     store = {}
-    collect(job.sweep(sweep_requests(job, capacitance, grids, points)), store)
+    collect(job.sweep(sweep_requests(capacitance, points)), store)
 
     # kit grid, at the kit's absolute loads
     kit_requests = []
@@ -247,8 +247,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None):
                     if key(transition, h) not in data:
                         wanted.setdefault(transition, set()).add(h)
                 if wanted:
-                    requests += sweep_requests(job, capacitance, grids,
-                                               {(cell, arc, side): wanted})
+                    requests += sweep_requests(capacitance, {(cell, arc, side): wanted})
         if requests:
             collect(job.sweep(requests), store)
         changed = False

@@ -80,6 +80,14 @@ def parse_steps(text, source):
     return [values[step] for step in range(declared)]
 
 
+def require(step, names, source):
+    """The step itself, once every named quantity is there and is a number."""
+    missing = [name for name in names if step.get(name) is None]
+    if missing:
+        raise MeasureError(f"{source}: {', '.join(missing)} missing or printed as none")
+    return step
+
+
 # ----------------------------------------------------------------------------
 # Arc measurements
 # ----------------------------------------------------------------------------
