@@ -220,3 +220,23 @@ def test_light_load_against_direct_run(kit, corner, header, subset, summary, tmp
             figure = error_figure(table * header.time_unit, record[quantity])
             assert figure <= 1.0, (f"{name} at {record['load'] / cin:.2f} x C_in: table "
                                    f"{table * 1e3:.2f} ps, direct {record[quantity] * PS:.2f} ps")
+
+
+# ----------------------------------------------------------------------------
+# Leakage against a transient with held inputs
+# ----------------------------------------------------------------------------
+
+def test_leakage_against_held_transient(kit, corner, subset, summary, tmp_path):
+    # the operating point of each state is replaced by a 20 ns transient whose
+    # supply current is averaged over its last half
+    cell = cells.get_cell(kit, "nand2_1")
+    text, _path, states = decks.render_leakage(kit, corner, cell, subset, tmp_path)
+    text = text.replace("\nop\n", "\ntran 10p 20n\nmeas tran m_i AVG i(vpower) FROM=10n TO=20n\n")
+    text = text.replace("let m_i = i(vpower)\n", "")
+    assert text.count("meas tran m_i AVG") == len(states)
+    output = ngspice(tmp_path, text)
+    steps = parse_steps(output, "leakage transient")
+    written = dict(summary["leakage"]["nand2_1"])
+    for state, step in zip(states, steps):
+        power = -step["current"] * corner.vdd
+        assert written[state["label"]] == pytest.approx(power, rel=0.02, abs=0), state["label"]
