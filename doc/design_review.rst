@@ -30,9 +30,10 @@ The findings are numbered as in the review.
      - serious
      - Headline form with a light-load term q / (h + 1); g and p are held by the form's
        prediction at each held-out fan-out within 0.05 tau; the refit is reported only.
-     - ``tests/test_effort.py::test_kit_hold`` (all 34 kit arc-edges, none misses) and
-       ``test_form_misses_fewer_than_line``; the hold gate of ``twigs run`` on every
-       arc and edge.
+     - ``tests/test_effort.py::test_kit_hold`` on all 34 kit arc-edges, read linearly
+       between load indices: none misses, the worst is 0.048 tau (xor2_1 A, positive
+       unate, rising), and ``test_form_misses_fewer_than_line`` (the straight line misses
+       12 of 34 on this reading); the hold gate of ``twigs run`` on every arc and edge.
    * - R2
      - The 5 % or 2 ps bound is spent once by the model and again by interpolation, and
        nothing is checked between transitions.
