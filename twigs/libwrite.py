@@ -86,9 +86,8 @@ def check_midpoints(index, models, direct):
             if model_figure > result.model_worst:
                 result.model_worst, result.model_where = model_figure, (quantity, transition, h)
             if figure > 1.0 and model_figure <= 1.0:
-                result.additions[axis_to_split(index, models[quantity], point)].add(
-                    transition if axis_to_split(index, models[quantity], point) == "transitions"
-                    else h)
+                axis = axis_to_split(index, models[quantity], point)
+                result.additions[axis].add(transition if axis == "transitions" else h)
     return result
 
 
@@ -183,7 +182,7 @@ def library_text(name, header, corner, cells, provenance):
     lines += [f"  nom_process : 1;", f"  nom_voltage : {corner.vdd:g};",
               f"  nom_temperature : {corner.temperature:g};",
               f"  default_max_transition : "
-              f"{max(cells[0].arcs[0].index.transitions) * NS / time_unit:g};"
+              f"{max(arc.index.transitions[-1] for cell in cells for arc in cell.arcs) * NS / time_unit:g};"
               if cells else "",
               f"  operating_conditions ({condition}) {{",
               f"    process : 1;", f"    voltage : {corner.vdd:g};",

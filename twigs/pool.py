@@ -2,6 +2,7 @@
 # pool.py: ngspice job pool and result cache
 # ----------------------------------------------------------------------------
 
+import collections
 import hashlib
 import json
 import os
@@ -49,34 +50,48 @@ def ngspice_version():
     raise PoolError(f"ngspice -v printed no version line: {done.stdout[:200]!r}")
 
 
-def loaded_files(text):
+def loaded_files(text, memo=None):
     """Every file a deck loads through .include and .lib, followed recursively.
 
     A one-word .lib line opens a section and loads nothing. A relative path in an
-    included file is taken from that file's folder, as ngspice takes it.
+    included file is taken from that file's folder, as ngspice takes it. memo keeps
+    the loads of each file by path, time and size, so a model file is read once.
     """
-    found, pending = [], [(text, None)]
+    memo = {} if memo is None else memo
+    found = []
+    pending = collections.deque(_loads(text, None))
     while pending:
-        body, folder = pending.pop()
-        for line in body.splitlines():
-            match = INCLUDE.match(line)
-            if not match:
-                continue
-            if match.group(1).lower() == "lib" and match.group(3) is None:
-                continue
-            path = Path(match.group(2))
-            if not path.is_absolute():
-                if folder is None:
-                    raise PoolError(f"include {path} is relative; decks run in worker "
-                                    "folders, so a deck's own includes must be absolute")
-                path = folder / path
-            if path in found:
-                continue
-            if not path.is_file():
-                raise PoolError(f"included file {path} is missing")
-            found.append(path)
-            pending.append((path.read_text(errors="replace"), path.parent))
+        path = pending.popleft()
+        if path in found:
+            continue
+        if not path.is_file():
+            raise PoolError(f"included file {path} is missing")
+        found.append(path)
+        status = path.stat()
+        stamp = (path, status.st_mtime_ns, status.st_size)
+        if stamp not in memo:
+            memo[stamp] = _loads(path.read_text(errors="replace"), path.parent)
+        pending.extend(memo[stamp])
     return found
+
+
+def _loads(body, folder):
+    """Files named by the .include and .lib lines of one text."""
+    paths = []
+    for line in body.splitlines():
+        match = INCLUDE.match(line)
+        if not match:
+            continue
+        if match.group(1).lower() == "lib" and match.group(3) is None:
+            continue
+        path = Path(match.group(2))
+        if not path.is_absolute():
+            if folder is None:
+                raise PoolError(f"include {path} is relative; decks run in worker "
+                                "folders, so a deck's own includes must be absolute")
+            path = folder / path
+        paths.append(path)
+    return paths
 
 
 def file_digest(path):
@@ -111,6 +126,7 @@ class Pool:
         self.progress = progress
         self.version = ngspice_version()
         self._digests = {}
+        self._loads = {}
 
     # cache key
     def key(self, deck):
@@ -118,7 +134,7 @@ class Pool:
         digest.update(deck.text.encode())
         digest.update(self.version.encode())
         digest.update(self.spiceinit.encode())
-        for path in loaded_files(deck.text) + [Path(p) for p in self.osdi]:
+        for path in loaded_files(deck.text, self._loads) + [Path(p) for p in self.osdi]:
             status = path.stat()
             memo = (path, status.st_mtime_ns, status.st_size)
             if memo not in self._digests:
