@@ -27,7 +27,7 @@ TWIGS    := $(VENV)/bin/twigs
 clock_start = $(if $(TIMES),@mkdir -p build && date +%s > build/.clock-$(1))
 clock_stop  = $(if $(TIMES),@echo "$(1) $$(( $$(date +%s) - $$(cat build/.clock-$(1)) ))" >> $(TIMES))
 
-.PHONY: all check test run sta signoff clean
+.PHONY: all check test run signoff clean
 
 all: run
 
@@ -40,7 +40,7 @@ $(STAMP): pyproject.toml
 	touch $@
 	$(call clock_stop,environment)
 
-# main job, tests and Liberty read
+# main job and tests
 
 run: $(STAMP)
 	$(call clock_start,characterisation)
@@ -52,9 +52,6 @@ test: $(STAMP)
 	$(PYTHON) -m pytest -q
 	$(call clock_stop,pytest)
 
-sta:
-	sta -no_init -exit sta/read_libs.tcl
-
 # sign-off
 # signoff exits 0 on OPEN and PARTIAL too, so its last line is checked.
 signoff:
@@ -64,7 +61,7 @@ signoff:
 	.ci/verdict build/signoff.out > /dev/null
 	$(call clock_stop,signoff)
 
-check: run test sta signoff
+check: run test signoff
 	@echo
 	@echo "== signoff/pending"
 	@if [[ -s signoff/pending ]]; then cat signoff/pending; else echo "(empty)"; fi

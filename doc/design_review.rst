@@ -40,9 +40,13 @@ The findings are numbered as in the review.
      - serious
      - Held-out midpoints on both axes, the last interval included; points are added to
        the table until it meets the bound there.
-     - The midpoint gate of ``twigs run``; ``tests/test_libwrite.py`` (midpoints,
-       refinement, bound edges); ``tests/test_results.py::test_written_table_against_direct_run``
-       (inv_1 at 1.07 ns and h = 11.5).
+     - The midpoint refinement gate of ``twigs run``, which reads the written tables
+       bilinearly at every held-out midpoint against a direct run (5 % or 2 ps) and leaves
+       out and lists any cell still missing it, with its unit tests in
+       ``tests/test_libwrite.py`` (midpoints, refinement, bound edges). The ``arcs`` items of
+       signoff simulate delay and slew directly at one grid point and one point between
+       grid points of every table, and passed 34 of 34 on the library of run
+       tt-20261219T2208Z-24c1572e.
    * - R3
      - A range narrowed to where the model holds hides the miss of nor3_1 C at 1.50 ns.
      - serious
@@ -129,9 +133,13 @@ run that shows it, as the table says.
      - Every table starts at zero load; h = 0 and 0.5 are simulated at every effort-grid
        transition and fitted with the rest, and the first intervals get midpoints under
        the same bound.
-     - ``table_fanouts`` in kits/sky130A.toml; the midpoint gate of ``twigs run``;
-       ``tests/test_results.py::test_tables_start_at_zero_load`` and
-       ``test_light_load_against_direct_run``.
+     - ``table_fanouts`` in kits/sky130A.toml and
+       ``tests/test_results.py::test_tables_start_at_zero_load``. The midpoint refinement
+       gate of ``twigs run`` checks the first load intervals like every other (5 % or
+       2 ps, a cell still missing is left out and listed), with its unit tests in
+       ``tests/test_libwrite.py``. The ``arcs`` items of signoff simulate delay and slew
+       directly at one grid point and one point between grid points of every table, and
+       passed 34 of 34 on the library of run tt-20261219T2208Z-24c1572e.
    * - S2
      - An arc that is right at s_ref but wrong at slow inputs would be reported as
        agreeing, because rule 6 needs agreeing headline fits and so is never reached.

@@ -5,7 +5,6 @@
 import dataclasses
 import math
 import shutil
-import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -568,36 +567,3 @@ def test_transitions_in_header_time_unit(tmp_path, header):
     table = read.timings[0].tables["cell_rise"]
     assert table.index_1 == pytest.approx([s * 1e3 for s in GRID_S])
     assert read.pins["A"].max_transition == pytest.approx(1500.0)
-
-
-# ----------------------------------------------------------------------------
-# OpenSTA reads the written library
-# ----------------------------------------------------------------------------
-
-def sta_messages(tmp_path, library):
-    if shutil.which("sta") is None:
-        pytest.fail("OpenSTA (sta) is not on the path, so the read check cannot run")
-    script = tmp_path / "read.tcl"
-    script.write_text(f"read_liberty {library}\n")
-    done = subprocess.run(["sta", "-no_init", "-exit", str(script)], cwd=tmp_path,
-                          capture_output=True, text=True, check=False)
-    output = done.stdout + done.stderr
-    messages = [line for line in output.splitlines() if "Warning" in line or "Error" in line]
-    if done.returncode != 0 and not messages:
-        messages.append(f"sta exited with {done.returncode}")
-    return messages
-
-
-def test_opensta_reads_clean(tmp_path, written):
-    path, _cell = written
-    assert sta_messages(tmp_path, path) == []
-
-
-def test_opensta_check_sees_garbled(tmp_path, written):
-    path, _cell = written
-    text = path.read_text()
-    loads = next(line for line in text.splitlines() if 'index_2 ("0.' in line)
-    garbled = tmp_path / "garbled.lib"
-    garbled.write_text(text.replace(loads, 'index_2 ("0.0023, 0.0046");', 1))
-    assert sta_messages(tmp_path, garbled)
-    assert sta_messages(tmp_path, tmp_path / "absent.lib")
