@@ -1,4 +1,4 @@
-* TWIGS leakage deck: {{ cell.kit_name }} corner {{ corner.name }}
+* TWIGS leakage deck: {{ cell.kit_name }} corner {{ corner.name }} gmin {{ gmin }}
 * ----------------------------------------------------------------------------
 * leakage.sp: supply current in every input state
 * ----------------------------------------------------------------------------
@@ -8,7 +8,7 @@
 {{ netlist }}
 
 .temp {{ corner.temperature }}
-.options {{ options }}
+.options {{ options }} gmin={{ gmin }}
 
 * supplies and inputs
 vpower  vpwr 0 {{ corner.vdd }}

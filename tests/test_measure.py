@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from twigs.decks import OVERSHOOT_FLOOR, SETTLE_TOLERANCE
-from twigs.measure import (MeasureError, arc_edges, error_figure, overshoot_ratio,
-                           parse_steps, relative_error, require)
+from twigs.measure import (MeasureError, arc_edges, error_figure, input_capacitance,
+                           overshoot_ratio, parse_steps, relative_error, require)
 
 CASES = Path(__file__).resolve().parent / "cases"
 SAMPLE = CASES / "ngspice_ok.txt"
@@ -250,3 +250,67 @@ def test_require_passes_complete_step():
 def test_require_fails_missing_or_none(step):
     with pytest.raises(MeasureError, match="cin.sp: charge2"):
         require(step, ("charge1", "charge2"), "cin.sp")
+
+
+# ----------------------------------------------------------------------------
+# Input capacitance
+# ----------------------------------------------------------------------------
+
+CIN_DECK = Path("build/decks/tt/inv_1/cin_A.sp")
+CIN_STEP = {"charge1": -4.14e-15, "charge2": 4.05e-15, "settled1": 0.002, "settled2": 1.799}
+
+
+def capacitance(**changes):
+    return input_capacitance(dict(CIN_STEP, **changes), VDD, SETTLE_TOLERANCE, CIN_DECK)
+
+
+def test_capacitance_of_both_edges():
+    assert capacitance() == (near(2.3e-15), near(2.25e-15))
+
+
+@pytest.mark.parametrize("changes", [
+    {"settled1": 0.017}, {"settled1": -0.017},
+    {"settled2": VDD - 0.017}, {"settled2": VDD + 0.017},
+])
+def test_capacitance_output_just_settled(changes):
+    assert capacitance(**changes) == (near(2.3e-15), near(2.25e-15))
+
+
+@pytest.mark.parametrize("changes, edge", [
+    ({"settled1": 0.019}, 1), ({"settled1": -0.019}, 1),
+    ({"settled2": VDD - 0.019}, 2), ({"settled2": VDD + 0.019}, 2),
+])
+def test_capacitance_output_not_settled(changes, edge):
+    with pytest.raises(MeasureError, match=rf"^{CIN_DECK}: .* has not settled .* edge {edge}$"):
+        capacitance(**changes)
+
+
+@pytest.mark.parametrize("changes", [
+    {"charge1": 4.14e-15}, {"charge2": -4.05e-15},
+    {"charge1": 0.0}, {"charge2": 0.0},
+    {"charge1": 1e-24}, {"charge2": -1e-24},
+])
+def test_capacitance_charge_of_wrong_sign(changes):
+    with pytest.raises(MeasureError, match=rf"^{CIN_DECK}: input charge has the wrong sign"):
+        capacitance(**changes)
+
+
+def test_capacitance_charge_just_past_zero():
+    rise, fall = capacitance(charge1=-1e-24, charge2=1e-24)
+    assert rise > 0 and fall > 0
+
+
+@pytest.mark.parametrize("name", ["charge1", "charge2", "settled1", "settled2"])
+def test_capacitance_quantity_missing_or_none(name):
+    step = dict(CIN_STEP)
+    del step[name]
+    with pytest.raises(MeasureError, match=rf"^{CIN_DECK}: {name} missing"):
+        input_capacitance(step, VDD, SETTLE_TOLERANCE, CIN_DECK)
+    with pytest.raises(MeasureError, match=rf"^{CIN_DECK}: {name} missing"):
+        capacitance(**{name: None})
+
+
+@pytest.mark.parametrize("name", ["charge1", "charge2", "settled1", "settled2"])
+def test_capacitance_quantity_garbled(name):
+    with pytest.raises(MeasureError, match=rf"^{CIN_DECK}: "):
+        capacitance(**{name: float("nan")})

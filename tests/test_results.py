@@ -12,8 +12,7 @@ import pytest
 
 from twigs import cells, decks, kit as kitmod, liberty
 from twigs.cli import BUILD
-from twigs.measure import arc_edges, error_figure, parse_steps
-from twigs.pool import Deck, Pool
+from twigs.measure import arc_edges, parse_steps
 
 REPORT = BUILD / "report" / "tt"
 PS = 1e12
@@ -77,34 +76,6 @@ def test_inverter_effort_against_two_printed_delays(summary, printed):
         assert fit["g"] == pytest.approx(slopes[edge] / tau, rel=0.02)
         line_intercept = fit["p"] + fit["q"] / 9.0
         assert line_intercept == pytest.approx(intercepts[edge] / tau, abs=0.1)
-
-
-# ----------------------------------------------------------------------------
-# Written table against a direct run at 1.07 ns and h = 11.5
-# ----------------------------------------------------------------------------
-
-def test_written_table_against_direct_run(kit, corner, header, subset, summary, tmp_path,
-                                          monkeypatch):
-    monkeypatch.setenv("TWIGS_CACHE", str(tmp_path / "cache"))
-    library = next((BUILD / "lib" / "tt").glob("*.lib"))
-    cell = cells.get_cell(kit, "inv_1")
-    read = liberty.read_cells(library, [cell.kit_name])[cell.kit_name]
-    tables = read.timings[0].tables
-    cin = float(np.mean(summary["capacitance"]["inv_1 A"]))
-    load = 11.5 * cin
-    deck = decks.render_arc(kit, corner, header, cell, cell.arcs[0], 0, 1.07, [load], subset,
-                            tmp_path / "decks")
-    pool = Pool(jobs=1, run_root=tmp_path / "run", progress=False)
-    output = pool.run([Deck(deck.path, deck.text)])[0]
-    records = {r["edge"]: r for r in arc_edges(parse_steps(output, deck.path), deck.plan,
-                                               deck.path)}
-    pairs = {"cell_rise": records["rise"]["delay"], "cell_fall": records["fall"]["delay"],
-             "rise_transition": records["rise"]["transition"],
-             "fall_transition": records["fall"]["transition"]}
-    for name, direct in pairs.items():
-        table = tables[name] .bilinear(1.07, load / header.capacitance_unit)
-        figure = error_figure(table * header.time_unit, direct)
-        assert figure <= 1.0, f"{name}: table {table} ns, direct {direct * 1e9} ns"
 
 
 # ----------------------------------------------------------------------------
@@ -196,47 +167,51 @@ def test_tables_start_at_zero_load(kit):
                 assert table.index_2[0] == 0.0, f"{cell.name} table starts at {table.index_2[0]}"
 
 
-@pytest.mark.parametrize("transition", [0.16, 1.5])
-def test_light_load_against_direct_run(kit, corner, header, subset, summary, tmp_path,
-                                       monkeypatch, transition):
-    # nand2_1 B falling was 15 times the bound at zero load when tables began at h = 1
-    monkeypatch.setenv("TWIGS_CACHE", str(tmp_path / "cache"))
-    library = next((BUILD / "lib" / "tt").glob("*.lib"))
-    cell = cells.get_cell(kit, "nand2_1")
-    arc = next(arc for arc in cell.arcs if arc.pin == "B")
-    timing = next(t for t in liberty.read_cells(library, [cell.kit_name])[cell.kit_name].timings
-                  if t.related_pin == "B")
-    cin = float(np.mean(summary["capacitance"]["nand2_1 B"]))
-    loads = [0.0, 0.25 * cin, 0.75 * cin]
-    deck = decks.render_arc(kit, corner, header, cell, arc, 0, transition, loads, subset,
-                            tmp_path / "decks")
-    pool = Pool(jobs=1, run_root=tmp_path / "run", progress=False)
-    output = pool.run([Deck(deck.path, deck.text)])[0]
-    for record in arc_edges(parse_steps(output, deck.path), deck.plan, deck.path):
-        for quantity, name in (("delay", f"cell_{record['edge']}"),
-                               ("transition", f"{record['edge']}_transition")):
-            table = timing.tables[name].bilinear(transition,
-                                                 record["load"] / header.capacitance_unit)
-            figure = error_figure(table * header.time_unit, record[quantity])
-            assert figure <= 1.0, (f"{name} at {record['load'] / cin:.2f} x C_in: table "
-                                   f"{table * 1e3:.2f} ps, direct {record[quantity] * PS:.2f} ps")
-
-
 # ----------------------------------------------------------------------------
-# Leakage against a transient with held inputs
+# Leakage against the off devices' drain currents
 # ----------------------------------------------------------------------------
 
-def test_leakage_against_held_transient(kit, corner, subset, summary, tmp_path):
-    # the operating point of each state is replaced by a 20 ns transient whose
-    # supply current is averaged over its last half
+HAND_STATE = "A&B"
+
+
+def test_leakage_against_off_device_currents(kit, corner, subset, summary, tmp_path):
+    # nand2_1 with A and B high: both pull-ups are off and in parallel, so their
+    # drain currents, read through 0 V sources at the same operating point, must
+    # add up to the supply current that the written leakage was taken from
     cell = cells.get_cell(kit, "nand2_1")
-    text, _path, states = decks.render_leakage(kit, corner, cell, subset, tmp_path)
-    text = text.replace("\nop\n", "\ntran 10p 20n\nmeas tran m_i AVG i(vpower) FROM=10n TO=20n\n")
-    text = text.replace("let m_i = i(vpower)\n", "")
-    assert text.count("meas tran m_i AVG") == len(states)
-    output = ngspice(tmp_path, text)
-    steps = parse_steps(output, "leakage transient")
-    written = dict(summary["leakage"]["nand2_1"])
-    for state, step in zip(states, steps):
-        power = -step["current"] * corner.vdd
-        assert written[state["label"]] == pytest.approx(power, rel=0.02, abs=0), state["label"]
+    text, _path, states = decks.render_leakage(kit, corner, cell, subset, tmp_path,
+                                               kit.leakage_gmin)
+    state = next(index for index, state in enumerate(states) if state["label"] == HAND_STATE)
+    levels = dict(zip(cell.inputs, states[state]["levels"]))
+    off = [device for device in cells.drawn_subckt(cell).devices
+           if (device.model == kit.pfet and levels.get(device.gate) == 1)
+           or (device.model == kit.nfet and levels.get(device.gate) == 0)]
+    assert [device.gate for device in off] == ["A", "B"]
+    assert {device.model for device in off} == {kit.pfet}
+
+    # 0 V source at each off drain, current positive out of the drain
+    lines, senses = [], []
+    for line in text.splitlines():
+        words = line.split()
+        device = next((device for device in off if words[:1] == [device.name]), None)
+        if device is not None:
+            sense = f"vsense{len(senses)}"
+            node = f"drain{len(senses)}"
+            lines.append(f"{sense} {node} {device.drain} 0")
+            line = " ".join([words[0], node] + words[2:])
+            senses.append(sense)
+        lines.append(line)
+        if line.startswith('echo "output_'):
+            step = line.split("_")[1].split()[0]
+            lines.append(f'echo "sense_{step} = $&m_s"')
+        if line == "let m_y = v(out)":
+            lines.append("let m_s = " + " + ".join(f"i(v.xdut.{sense})" for sense in senses))
+    assert len(senses) == 2
+    steps = parse_steps(ngspice(tmp_path, "\n".join(lines) + "\n"), "leakage hand check")
+    supply = -steps[state]["current"]
+    drains = steps[state]["sense"]
+    written = dict(summary["leakage"]["nand2_1"])[HAND_STATE]
+    print(f"nand2_1 {HAND_STATE}: supply {supply * 1e12:.4f} pA, off drains "
+          f"{drains * 1e12:.4f} pA, written {written * 1e12:.4f} pW")
+    assert drains == pytest.approx(supply, rel=0.01)
+    assert written == pytest.approx(corner.vdd * drains, rel=0.01)

@@ -13,7 +13,8 @@ import numpy as np
 
 from . import cells as cellmod
 from . import decks, effort, kit as kitmod, liberty, libwrite, report
-from .measure import MeasureError, arc_edges, error_figure, parse_steps, require
+from .measure import (MeasureError, arc_edges, error_figure, gmin_disagreement,
+                      input_capacitance, leakage_powers, parse_steps, require)
 from .pool import Deck, Pool, PoolError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -63,6 +64,7 @@ class Job:
         self.pool = Pool(jobs=jobs, max_runs=max_runs, spiceinit=self.kit.spiceinit,
                          osdi=self.kit.osdi)
         self.vdd = self.corner.vdd
+        self._kit_cells = None
 
     def run_decks(self, rendered, label):
         outputs = self.pool.run([Deck(path, text) for text, path in rendered], label=label)
@@ -70,7 +72,7 @@ class Job:
 
     # kit table indices of each arc
     def kit_grids(self):
-        tables = liberty.read_cells(self.corner.liberty, [c.kit_name for c in self.cells])
+        tables = self.kit_cells()
         grids, missing = {}, []
         for cell in self.cells:
             for arc in cell.arcs:
@@ -98,36 +100,50 @@ class Job:
         capacitance = {}
         for owner, (_text, path), steps in zip(owners, rendered,
                                                self.run_decks(rendered, "input capacitance")):
-            step = require(steps[0], ("charge1", "charge2", "settled1", "settled2"), path)
-            for edge, rail in ((1, self.vdd), (2, 0.0)):
-                if abs(step[f"settled{edge}"] - (self.vdd - rail)) > \
-                        decks.SETTLE_TOLERANCE * self.vdd:
-                    raise RunError(f"{path}: output has not settled by the end of edge {edge}")
-            rise, fall = -step["charge1"] / self.vdd, step["charge2"] / self.vdd
-            if rise <= 0 or fall <= 0:
-                raise RunError(f"{owner}: input charge has the wrong sign ({rise}, {fall} F)")
-            capacitance[owner] = (rise, fall)
+            capacitance[owner] = input_capacitance(steps[0], self.vdd, decks.SETTLE_TOLERANCE,
+                                                   path)
         return capacitance
 
     def leakage(self):
+        """Leakage of every state at the kit's gmin, and the same at one tenth of it."""
+        gmins = (self.kit.leakage_gmin, self.kit.leakage_gmin / 10)
         rendered, states = [], []
         for cell in self.cells:
-            text, path, cell_states = decks.render_leakage(self.kit, self.corner, cell,
-                                                           self.subset, self.decks)
-            rendered.append((text, path))
-            states.append(cell_states)
-        result = {}
-        for cell, cell_states, steps in zip(self.cells, states,
-                                            self.run_decks(rendered, "leakage")):
-            rows = []
-            for state, step in zip(cell_states, steps):
-                power = -require(step, ("current", "output"), cell.kit_name)["current"] * self.vdd
-                if power <= 0:
-                    raise RunError(f"{cell.kit_name} {state['label']}: leakage {power} W "
-                                   "is not positive")
-                rows.append((state["label"], power))
-            result[cell.name] = rows
-        return result
+            for gmin in gmins:
+                text, path, cell_states = decks.render_leakage(self.kit, self.corner, cell,
+                                                               self.subset, self.decks, gmin)
+                rendered.append((text, path))
+                states.append(cell_states)
+        powers = [leakage_powers(steps, cell_states, self.vdd, decks.SETTLE_TOLERANCE, path)
+                  for cell_states, (_text, path), steps
+                  in zip(states, rendered, self.run_decks(rendered, "leakage"))]
+
+        # gmin gate
+        result, checks = {}, {}
+        for index, cell in enumerate(self.cells):
+            at_gmin, at_tenth = powers[2 * index], powers[2 * index + 1]
+            gmin_disagreement(at_gmin, at_tenth,
+                              f"{cell.kit_name} leakage at gmin {gmins[0]:g} S of {self.kit.path}")
+            result[cell.name] = at_gmin
+            checks[cell.name] = [(label, power, reference) for (label, power), (_label, reference)
+                                 in zip(at_gmin, at_tenth)]
+        return result, checks
+
+    def kit_leakage(self):
+        """The kit Liberty's leakage of each state, keyed by cell and sorted literals."""
+        found = {}
+        for cell in self.cells:
+            library_cell = self.kit_cells().get(cell.kit_name)
+            found[cell.name] = {state_key(when): value * self.header.leakage_power_unit
+                                for when, value in (library_cell.leakage if library_cell else [])
+                                if value is not None}
+        return found
+
+    def kit_cells(self):
+        if self._kit_cells is None:
+            self._kit_cells = liberty.read_cells(self.corner.liberty,
+                                                 [cell.kit_name for cell in self.cells])
+        return self._kit_cells
 
     # arc sweeps: sweep points by h, kit points by absolute load
     def sweep(self, requests):
@@ -179,8 +195,9 @@ def run(corner_name, cell_names, jobs=None, max_runs=None):
     table_h = list(kit.table_fanouts)
 
     capacitance = job.input_capacitance()
-    leakage = job.leakage()
+    leakage, leakage_checks = job.leakage()
     grids, kit_missing = job.kit_grids()
+    kit_leakage = job.kit_leakage()
 
     # effort grid, held-out fan-outs and first midpoints
     first_index = libwrite.TableIndex(grid_s, table_h)
@@ -230,49 +247,20 @@ def run(corner_name, cell_names, jobs=None, max_runs=None):
             arcs_models[(cell.name, arc.name)] = (side, models)
 
     # written tables, refined until every midpoint meets the bound
-    indexes = {name: libwrite.TableIndex(list(grid_s), list(table_h)) for name in arcs_models}
-    checks = {}
-    settled = set()
-    for _round in range(REFINE_ROUNDS + 1):
-        requests = []
-        for cell in job.cells:
-            for arc in cell.arcs:
-                name = (cell.name, arc.name)
-                if name in settled:
-                    continue
-                side = arcs_models[name][0]
-                data = store[(cell.name, arc.name, side)]
-                wanted = {}
-                for transition, h in indexes[name].midpoints():
-                    if key(transition, h) not in data:
-                        wanted.setdefault(transition, set()).add(h)
-                if wanted:
-                    requests += sweep_requests(capacitance, {(cell, arc, side): wanted})
-        if requests:
-            collect(job.sweep(requests), store)
-        changed = False
-        for cell in job.cells:
-            for arc in cell.arcs:
-                name = (cell.name, arc.name)
-                if name in settled:
-                    continue
-                side, models = arcs_models[name]
-                data = store[(cell.name, arc.name, side)]
-                direct = {}
-                for transition, h in indexes[name].midpoints():
-                    entry = data[key(transition, h)]
-                    direct[(transition, h)] = {
-                        QUANTITY_OF[(quantity, edge)]: entry[edge][quantity]
-                        for quantity in ("delay", "transition") for edge in EDGES}
-                check = libwrite.check_midpoints(indexes[name], models, direct)
-                checks[name] = check
-                if check.worst <= 1.0 or check.model_worst > 1.0 or _round == REFINE_ROUNDS:
-                    settled.add(name)
-                else:
-                    indexes[name] = libwrite.refined(indexes[name], check.additions)
-                    changed = True
-        if not changed:
-            break
+    arcs_by_name = {(cell.name, arc.name): (cell, arc) for cell in job.cells for arc in cell.arcs}
+
+    def simulate(wanted):
+        points = {}
+        for name, by_transition in wanted.items():
+            cell, arc = arcs_by_name[name]
+            points[(cell, arc, arcs_models[name][0])] = by_transition
+        collect(job.sweep(sweep_requests(capacitance, points)), store)
+
+    indexes, checks = refine_tables(
+        {name: models for name, (_side, models) in arcs_models.items()},
+        {name: libwrite.TableIndex(list(grid_s), list(table_h)) for name in arcs_models},
+        {name: store[(*name, side)] for name, (side, _models) in arcs_models.items()},
+        simulate)
 
     # cells in and out of the library
     included, excluded = decide_cells(job.cells, fits, checks)
@@ -303,6 +291,11 @@ def run(corner_name, cell_names, jobs=None, max_runs=None):
                "ngspice_runs": job.pool.runs, "cache_hits": job.pool.hits,
                "capacitance": {f"{c} {p}": v for (c, p), v in capacitance.items()},
                "leakage": leakage, "fits": fits,
+               "leakage_gmin": kit.leakage_gmin,
+               "leakage_checks": leakage_checks,
+               "kit_leakage": {name: [[label, kit_leakage[name].get(state_key(label))]
+                                      for label, _power in rows]
+                               for name, rows in leakage.items()},
                "midpoints": {f"{c} {a}": {"worst": check.worst, "where": check.where,
                                           "model_worst": check.model_worst,
                                           "transitions": indexes[(c, a)].transitions,
@@ -371,6 +364,58 @@ def held_out_worst(model, measured):
     return worst, where
 
 
+def refine_tables(models, indexes, runs, simulate):
+    """Midpoint checks of every arc's table, with points added until each arc settles.
+
+    models, indexes and runs map an arc to its quantity models, its first table index
+    and its direct runs by key(transition, h). simulate(wanted) must add the missing
+    midpoints to runs, wanted mapping an arc to {transition: fan-outs}. Returns the
+    final indexes and the last check of every arc.
+    """
+    indexes = dict(indexes)
+    checks, settled = {}, set()
+    for round_number in range(REFINE_ROUNDS + 1):
+
+        # direct runs still missing
+        wanted = {}
+        for name, index in indexes.items():
+            if name in settled:
+                continue
+            for transition, h in index.midpoints():
+                if key(transition, h) not in runs[name]:
+                    wanted.setdefault(name, {}).setdefault(transition, set()).add(h)
+        if wanted:
+            simulate(wanted)
+
+        # check and refine
+        changed = False
+        for name in list(indexes):
+            if name in settled:
+                continue
+            direct = {}
+            for transition, h in indexes[name].midpoints():
+                entry = runs[name].get(key(transition, h))
+                if entry is None:
+                    raise RunError(f"{name[0]} {name[1]}: no direct run at midpoint "
+                                   f"s={transition:.4g} ns h={h:.4g}")
+                direct[(transition, h)] = {
+                    QUANTITY_OF[(quantity, edge)]: entry[edge][quantity]
+                    for quantity in ("delay", "transition") for edge in EDGES}
+            check = libwrite.check_midpoints(indexes[name], models[name], direct)
+            checks[name] = check
+
+            # A miss of the model alone settles at once, because added points only
+            # bring the table closer to the model.
+            if check.worst <= 1.0 or check.model_worst > 1.0 or round_number == REFINE_ROUNDS:
+                settled.add(name)
+            else:
+                indexes[name] = libwrite.refined(indexes[name], check.additions)
+                changed = True
+        if not changed:
+            break
+    return indexes, checks
+
+
 def decide_cells(cells, fits, checks):
     """Cells whose every arc meets the bound, and the others with their worst error."""
     included, excluded = [], []
@@ -429,9 +474,21 @@ def update_pending(path, corner_name, characterised, excluded):
 def slowest_side(store, cell, arc, s_ref, fit_h):
     """The side state with the slowest mean delay at s_ref over the fit fan-outs."""
     def mean_delay(side):
-        data = store[(cell.name, arc.name, side)]
-        return np.mean([data[key(s_ref, h)][edge]["delay"] for h in fit_h for edge in EDGES])
+        data = store.get((cell.name, arc.name, side), {})
+        try:
+            delays = [data[key(s_ref, h)][edge]["delay"] for h in fit_h for edge in EDGES]
+        except KeyError:
+            delays = []
+        if not delays or not np.all(np.isfinite(delays)):
+            raise RunError(f"{cell.kit_name} {arc.name} side {side}: delays at s={s_ref:g} ns "
+                           f"missing or not finite over h={list(fit_h)}")
+        return np.mean(delays)
     return max(range(len(arc.sides)), key=mean_delay)
+
+
+def state_key(when):
+    """A Liberty when of literals joined by &, as a set that ignores order and spaces."""
+    return frozenset(literal.strip() for literal in when.split("&"))
 
 
 def run_identifier(corner_name, fits, capacitance):

@@ -184,11 +184,12 @@ def input_states(cell):
     states = []
     for levels in itertools.product((0, 1), repeat=len(cell.inputs)):
         label = "&".join(("" if level else "!") + pin for pin, level in zip(cell.inputs, levels))
-        states.append({"levels": levels, "label": label})
+        high = cell.logic(dict(zip(cell.inputs, levels)))
+        states.append({"levels": levels, "label": label, "high": high})
     return states
 
 
-def render_leakage(kit, corner, cell, subset, folder):
+def render_leakage(kit, corner, cell, subset, folder, gmin):
     netlist = cell.netlist_path.read_text()
     ports = subckt_ports(netlist, cell.kit_name)
     supplies = kit.supplies
@@ -199,5 +200,5 @@ def render_leakage(kit, corner, cell, subset, folder):
     states = input_states(cell)
     text = template("leakage.sp").render(
         cell=cell, corner=corner, subset=str(subset), netlist=netlist.strip(), options=OPTIONS,
-        ports=" ".join(nodes[port] for port in ports), states=states)
-    return text, Path(folder) / cell.name / "leakage.sp", states
+        gmin=fmt(gmin), ports=" ".join(nodes[port] for port in ports), states=states)
+    return text, Path(folder) / cell.name / f"leakage_gmin{fmt(gmin)}.sp", states

@@ -58,6 +58,7 @@ class Kit:
     held_out_fanouts: tuple
     corners: dict
     cells: dict
+    leakage_gmin: float             # S
 
     def corner(self, name):
         if name not in self.corners:
@@ -96,9 +97,12 @@ def load_kit(path=DEFAULT_KIT):
             fit_fanouts=tuple(float(h) for h in grid["fit_fanouts"]),
             table_fanouts=tuple(float(h) for h in grid["table_fanouts"]),
             held_out_fanouts=tuple(float(h) for h in grid["held_out_fanouts"]),
-            corners=corners, cells=dict(data["cells"]))
+            corners=corners, cells=dict(data["cells"]),
+            leakage_gmin=float(data["leakage"]["gmin"]))
     except KeyError as error:
         raise KitError(f"{path}: missing entry {error}") from error
+    if not kit.leakage_gmin > 0:
+        raise KitError(f"{path}: leakage gmin {kit.leakage_gmin} S must be positive")
     if kit.s_ref != kit.transitions[0]:
         raise KitError(f"{path}: s_ref {kit.s_ref} must be the first grid transition")
     return kit

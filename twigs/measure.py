@@ -89,6 +89,64 @@ def require(step, names, source):
 
 
 # ----------------------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------------------
+
+# leakage at the kit's gmin against a run at one tenth of it, relative
+GMIN_AGREEMENT = 0.01
+
+
+def leakage_powers(steps, states, vdd, settle_tolerance, source):
+    """Leakage power of every input state in W, as (label, power).
+
+    Each state gives its label and whether the output is high; the output must sit
+    at that level within settle_tolerance of VDD.
+    """
+    if len(steps) != len(states):
+        raise MeasureError(f"{source}: {len(steps)} operating points for "
+                           f"{len(states)} input states")
+    powers = []
+    for state, step in zip(states, steps):
+        where = f"{source}: state {state['label']}"
+        require(step, ("current", "output"), where)
+        level = vdd if state["high"] else 0.0
+        if not abs(step["output"] - level) <= settle_tolerance * vdd:
+            raise MeasureError(f"{where}: output at {step['output']:.4g} V is not at its "
+                               f"logic level {level:.4g} V")
+        power = -step["current"] * vdd
+        if not power > 0:
+            raise MeasureError(f"{where}: leakage {power:.4g} W is not positive")
+        powers.append((state["label"], power))
+    return powers
+
+
+def gmin_disagreement(at_gmin, at_tenth, source):
+    """Worst relative difference of two leakage runs of one cell, and its state.
+
+    The second run is at one tenth of the first run's gmin; a difference above
+    GMIN_AGREEMENT in any state is an error.
+    """
+    labels = [label for label, _power in at_gmin]
+    if not labels or labels != [label for label, _power in at_tenth]:
+        raise MeasureError(f"{source}: the two leakage runs hold different states "
+                           f"({labels} and {[label for label, _power in at_tenth]})")
+    worst, where = -1.0, None
+    for (label, power), (_label, reference) in zip(at_gmin, at_tenth):
+        difference = abs(power - reference) / reference if reference > 0 else math.nan
+        if not math.isfinite(difference):
+            raise MeasureError(f"{source}: state {label}: leakage {power} W against "
+                               f"{reference} W")
+        if difference > worst:
+            worst, where = difference, label
+    if worst > GMIN_AGREEMENT:
+        power, reference = dict(at_gmin)[where], dict(at_tenth)[where]
+        raise MeasureError(f"{source}: state {where}: leakage {power * 1e12:.4g} pW against "
+                           f"{reference * 1e12:.4g} pW at one tenth of the gmin, "
+                           f"{worst:.2%} apart, more than {GMIN_AGREEMENT:.0%}")
+    return worst, where
+
+
+# ----------------------------------------------------------------------------
 # Arc measurements
 # ----------------------------------------------------------------------------
 
@@ -140,3 +198,33 @@ def arc_edges(steps, plan, source):
                 "delay": delay, "transition": slew, "v_ov": v_ov, "t_ov": t_ov,
                 "ratio": overshoot_ratio(t_ov, delay)})
     return records
+
+
+# ----------------------------------------------------------------------------
+# Input capacitance
+# ----------------------------------------------------------------------------
+
+CIN_QUANTITIES = ("charge1", "charge2", "settled1", "settled2")
+
+
+def input_capacitance(step, vdd, settle_tolerance, source):
+    """Rise and fall capacitance of one pin in F, from the charge of each input edge.
+
+    The input rises on edge 1 and falls on edge 2. The output must end them at ground
+    and at VDD, within settle_tolerance of VDD.
+    """
+    require(step, CIN_QUANTITIES, source)
+
+    # output at its rail
+    for edge, level in ((1, 0.0), (2, vdd)):
+        settled = step[f"settled{edge}"]
+        if not abs(settled - level) <= settle_tolerance * vdd:
+            raise MeasureError(f"{source}: output at {settled:.4g} V has not settled to "
+                               f"{level:.4g} V by the end of edge {edge}")
+
+    # charge drawn on each edge
+    rise, fall = -step["charge1"] / vdd, step["charge2"] / vdd
+    if not (rise > 0 and fall > 0):
+        raise MeasureError(f"{source}: input charge has the wrong sign "
+                           f"({rise:.4g}, {fall:.4g} F)")
+    return rise, fall

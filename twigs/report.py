@@ -8,8 +8,11 @@ import json
 
 import numpy as np
 
+from .measure import GMIN_AGREEMENT
+
 PS = 1e12
 FF = 1e15
+PW = 1e12
 
 
 def write(folder, summary, store, kit_records):
@@ -124,7 +127,22 @@ def results(summary, rows):
         lines.append(f"| {cell} | {arc} | {edge} | {len(items)} | {none} | {floor} "
                      f"| {np.median(v_ov):.2f} "
                      f"| {np.median(t_ov) if t_ov else float('nan'):.1f} |")
-    lines += ["", "## 5 Library", "",
+    lines += ["", "## 5 Leakage", "",
+              f"Leakage is VDD times the supply current at the operating point of each input "
+              f"state, at a gmin of {summary['leakage_gmin']:g} S, and must agree within "
+              f"{GMIN_AGREEMENT * 100:g} % "
+              f"with a run at one tenth of that gmin. The kit's Liberty value is given for "
+              f"reference only and is not written into the library.", "",
+              "| cell | state | leakage (pW) | at gmin / 10 (pW) | difference (%) | kit (pW) |",
+              "|---|---|---|---|---|---|"]
+    for cell, checks in summary["leakage_checks"].items():
+        kit_values = dict(summary["kit_leakage"][cell])
+        for label, power, reference in checks:
+            kit_value = kit_values.get(label)
+            lines.append(f"| {cell} | {label} | {power * PW:.4g} | {reference * PW:.4g} "
+                         f"| {abs(power - reference) / reference * 100:.2f} "
+                         f"| {'none' if kit_value is None else format(kit_value * PW, '.4g')} |")
+    lines += ["", "## 6 Library", "",
               f"Cells written: {', '.join(summary['included']) or 'none'}."]
     for item in summary["excluded"]:
         lines.append(f"Left out: {item['cell']}, worst error figure {item['error']:.2f} "

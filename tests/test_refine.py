@@ -1,0 +1,264 @@
+# ----------------------------------------------------------------------------
+# test_refine.py: slowest side state and table refinement
+# ----------------------------------------------------------------------------
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from twigs import cli, libwrite
+from twigs.cells import Arc, Cell
+from twigs.cli import EDGES, QUANTITY_OF, REFINE_ROUNDS, key
+from twigs.libwrite import TableIndex
+
+# fixtures and fitted arcs shared with the writer tests
+from test_libwrite import (GRID_H, GRID_S, INVERTER, cell_rows, inverter,  # noqa: F401
+                           nor, same_model)
+
+PS = 1e-12
+S_REF = 0.01
+FIT_H = (1.0, 2.0, 4.0, 6.0, 8.0, 12.0)
+BASE = 100.0                   # ps
+HEIGHT = 20.0                  # ps, of every tent level
+
+
+@pytest.fixture
+def a21oi():
+    return Cell(name="a21oi_1", kit_name="sky130_fd_sc_hd__a21oi_1", inputs=("A1", "A2", "B1"),
+                output="Y", function="(!((A1&A2)|B1))",
+                arcs=(Arc("B1", "negative_unate", ((("A1", 1), ("A2", 0)),
+                                                   (("A1", 0), ("A2", 1)))),))
+
+
+# ----------------------------------------------------------------------------
+# Slowest side state
+# ----------------------------------------------------------------------------
+
+def side_store(cell, delays):
+    """Store of the first arc, delays[side] = (rise, fall) in ps at h = 1, growing with h."""
+    arc = cell.arcs[0]
+    store = {}
+    for side, (rise, fall) in enumerate(delays):
+        data = store.setdefault((cell.name, arc.name, side), {})
+        for h in FIT_H:
+            data[key(S_REF, h)] = {"rise": {"delay": (rise + 5.0 * h) * PS},
+                                   "fall": {"delay": (fall + 4.0 * h) * PS}}
+    return store
+
+
+@pytest.mark.parametrize("delays, slowest", [
+    (((30.0, 28.0), (34.0, 31.0)), 1),
+    (((34.0, 31.0), (30.0, 28.0)), 0),
+])
+def test_slowest_side_in_both_orders(a21oi, delays, slowest):
+    arc = a21oi.arcs[0]
+    assert cli.slowest_side(side_store(a21oi, delays), a21oi, arc, S_REF, FIT_H) == slowest
+
+
+@pytest.mark.parametrize("delays, slowest", [
+    (((30.0, 28.0), (30.0, 28.01)), 1),
+    (((30.0, 28.01), (30.0, 28.0)), 0),
+])
+def test_slowest_side_by_one_edge(a21oi, delays, slowest):
+    arc = a21oi.arcs[0]
+    assert cli.slowest_side(side_store(a21oi, delays), a21oi, arc, S_REF, FIT_H) == slowest
+
+
+def drop_side(store):
+    del store[("a21oi_1", "B1", 1)]
+
+
+def drop_fanout(store):
+    del store[("a21oi_1", "B1", 0)][key(S_REF, 12.0)]
+
+
+def drop_edge(store):
+    del store[("a21oi_1", "B1", 1)][key(S_REF, 4.0)]["fall"]
+
+
+def garble_delay(store):
+    store[("a21oi_1", "B1", 0)][key(S_REF, 4.0)]["rise"]["delay"] = math.nan
+
+
+@pytest.mark.parametrize("damage", [drop_side, drop_fanout, drop_edge, garble_delay])
+def test_slowest_side_missing_data(a21oi, damage):
+    store = side_store(a21oi, ((30.0, 28.0), (34.0, 31.0)))
+    damage(store)
+    with pytest.raises(cli.RunError, match="sky130_fd_sc_hd__a21oi_1 B1 side"):
+        cli.slowest_side(store, a21oi, a21oi.arcs[0], S_REF, FIT_H)
+
+
+# ----------------------------------------------------------------------------
+# Table refinement
+# ----------------------------------------------------------------------------
+
+def tents(heights):
+    """100 ps, plus on the last transition interval one row of tents per level.
+
+    Level k holds 2**k tents peaking at the midpoints left after k splits, so the
+    table misses the model by heights[k] at each of them, and is exact once every
+    level is split.
+    """
+    low, high = GRID_S[-2], GRID_S[-1]
+
+    def model(transition, h):
+        u = (np.asarray(transition, float) - low) / (high - low)
+        inside = (u >= 0.0) & (u <= 1.0)
+        bumps = sum(height * (1.0 - np.abs(2.0 * np.mod(u * 2 ** level, 1.0) - 1.0))
+                    for level, height in enumerate(heights))
+        return (BASE + np.where(inside, bumps, 0.0) + 0.0 * np.asarray(h)) * PS
+    return model
+
+
+def entry(models, transition, h):
+    return {edge: {quantity: float(models[QUANTITY_OF[(quantity, edge)]](transition, h))
+                   for quantity in ("delay", "transition")} for edge in EDGES}
+
+
+class Bench:
+    """Arcs with their models, and direct runs that follow measured surfaces."""
+
+    def __init__(self, models, measured=None):
+        self.models = models
+        self.measured = measured or models
+        self.indexes = {name: TableIndex(list(GRID_S), list(GRID_H)) for name in models}
+        self.runs = {name: {} for name in models}
+        self.simulated = []
+        for name, index in self.indexes.items():
+            self.add(name, index.midpoints())
+
+    def add(self, name, points):
+        for transition, h in points:
+            self.runs[name][key(transition, h)] = entry(self.measured[name], transition, h)
+
+    def simulate(self, wanted):
+        self.simulated.append(wanted)
+        for name, by_transition in wanted.items():
+            self.add(name, [(transition, h) for transition, fanouts in by_transition.items()
+                            for h in fanouts])
+
+    def refine(self, monkeypatch):
+        """Final indexes, checks, and the number of checks of each arc."""
+        counts = {name: 0 for name in self.models}
+        check_midpoints = libwrite.check_midpoints
+
+        def counted(index, models, direct):
+            name = next(name for name in self.models if self.models[name] is models)
+            counts[name] += 1
+            return check_midpoints(index, models, direct)
+        monkeypatch.setattr(libwrite, "check_midpoints", counted)
+        indexes, checks = cli.refine_tables(self.models, self.indexes, self.runs, self.simulate)
+        return indexes, checks, counts
+
+
+def arc_models(cell, models_by_arc):
+    return {(cell.name, arc.name): models_by_arc[arc.name] for arc in cell.arcs}
+
+
+def test_arc_missing_after_last_round(tmp_path, monkeypatch, inverter, nor):
+    inverter_rows, _ = cell_rows(inverter, {})
+    nor_rows, nor_models = cell_rows(nor, {})
+    missing = ("inv_1", "A")
+    models = {missing: same_model(tents([HEIGHT] * (REFINE_ROUNDS + 1)))}
+    models.update(arc_models(nor, nor_models))
+    bench = Bench(models)
+    indexes, checks, counts = bench.refine(monkeypatch)
+
+    # refinement stops at the round limit
+    assert counts[missing] == REFINE_ROUNDS + 1
+    assert len(bench.simulated) == REFINE_ROUNDS
+    assert all(list(wanted) == [missing] for wanted in bench.simulated)
+    assert len(indexes[missing].transitions) == len(GRID_S) + 2 ** REFINE_ROUNDS - 1
+    assert indexes[missing].fanouts == GRID_H
+    check = checks[missing]
+    lowest = BASE + HEIGHT + HEIGHT * (2 ** REFINE_ROUNDS - 1) / 2 ** REFINE_ROUNDS
+    assert check.worst == pytest.approx(HEIGHT / (0.05 * lowest), rel=1e-6)
+    assert check.worst > 1.0
+    assert check.model_worst < 1e-6
+
+    # the other cell meets the bound on its first table
+    for arc in nor.arcs:
+        name = (nor.name, arc.name)
+        assert counts[name] == 1
+        assert checks[name].worst <= 1.0
+        assert indexes[name] == TableIndex(GRID_S, GRID_H)
+
+    # decision
+    included, excluded = cli.decide_cells([inverter, nor], inverter_rows + nor_rows, checks)
+    assert included == [nor]
+    (cell, figure, where), = excluded
+    assert cell is inverter
+    assert figure == check.worst
+    assert where.startswith("A ") and "table at midpoint" in where
+
+    # pending list
+    pending = tmp_path / "pending"
+    shutil.copy(cli.PENDING, pending)
+    cli.update_pending(pending, "tt", [inverter, nor], excluded)
+    row = f"twigs:liberty:{INVERTER}/tt/present"
+    written = [line for line in pending.read_text().splitlines() if line.split()[:1] == [row]]
+    assert len(written) == 1
+    reason = written[0].split(None, 1)[1]
+    assert "model misses" in reason and f"{check.worst:.2f}" in reason
+
+
+@pytest.mark.parametrize("levels, kept", [(REFINE_ROUNDS, True), (REFINE_ROUNDS + 1, False)])
+def test_round_limit_edge(monkeypatch, inverter, levels, kept):
+    rows, _ = cell_rows(inverter, {})
+    name = ("inv_1", "A")
+    bench = Bench({name: same_model(tents([HEIGHT] * levels))})
+    indexes, checks, counts = bench.refine(monkeypatch)
+    assert counts[name] == REFINE_ROUNDS + 1
+    assert (checks[name].worst <= 1.0) == kept
+    included, _excluded = cli.decide_cells([inverter], rows, checks)
+    assert (included == [inverter]) == kept
+
+
+@pytest.mark.parametrize("ratio, rounds", [(0.99, 2), (1.01, 3)])
+def test_bound_edge_after_one_split(monkeypatch, inverter, ratio, rounds):
+    # after the split at 1.07 ns the table misses the level 1 tents by ratio
+    rows, _ = cell_rows(inverter, {})
+    name = ("inv_1", "A")
+    second = ratio * 0.05 * (BASE + HEIGHT / 2) / (1.0 - 0.05 * ratio)
+    bench = Bench({name: same_model(tents([HEIGHT, second]))})
+    indexes, checks, counts = bench.refine(monkeypatch)
+    assert counts[name] == rounds
+    assert len(indexes[name].transitions) == len(GRID_S) + 2 ** (rounds - 1) - 1
+    if rounds == 2:
+        assert checks[name].worst == pytest.approx(ratio, rel=1e-6)
+    else:
+        assert checks[name].worst < 1e-6
+    included, _excluded = cli.decide_cells([inverter], rows, checks)
+    assert included == [inverter]
+
+
+def test_model_miss_settles_at_once(monkeypatch, inverter):
+    rows, models = cell_rows(inverter, {})
+    name = ("inv_1", "A")
+    missed = (GRID_S[-2] + GRID_S[-1]) / 2, (GRID_H[-2] + GRID_H[-1]) / 2
+    measured = dict(models["A"])
+    model = models["A"]["cell_fall"]
+    measured["cell_fall"] = lambda transition, h: float(model(transition, h)) * (
+        1.10 if (transition, h) == missed else 1.0)
+    bench = Bench({name: models["A"]}, {name: measured})
+    indexes, checks, counts = bench.refine(monkeypatch)
+    assert counts[name] == 1
+    assert bench.simulated == []
+    assert indexes[name] == TableIndex(GRID_S, GRID_H)
+    assert checks[name].model_worst == pytest.approx(0.10 / 0.055, rel=1e-6)
+    assert checks[name].model_where == ("cell_fall",) + missed
+    included, excluded = cli.decide_cells([inverter], rows, checks)
+    assert included == []
+    (_cell, figure, where), = excluded
+    assert figure == max(checks[name].worst, checks[name].model_worst)
+    assert "cell_fall" in where and "midpoint s=1.07 ns h=10" in where
+
+
+def test_midpoint_left_unsimulated(monkeypatch):
+    name = ("inv_1", "A")
+    bench = Bench({name: same_model(tents([HEIGHT]))})
+    bench.simulate = lambda wanted: None
+    with pytest.raises(cli.RunError, match="inv_1 A: no direct run at midpoint s=0.855"):
+        bench.refine(monkeypatch)
