@@ -53,8 +53,8 @@ of the one before.
 -----
 
 ``make`` sets up ``.venv`` and runs the main job on the built cells at tt. ``make check``
-runs the main job, the tests, the OpenSTA read of every written library and
-``signoff run signoff/twigs.toml``. The command line options are listed below.
+runs the main job, the tests and ``signoff run signoff/twigs.toml``. The command line
+options are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -110,8 +110,17 @@ output that has not settled. A failed run is never cached, and it stops the stag
 deck path and the first error line.
 
 Input capacitance is the charge drawn from the input source over each whole edge divided
-by VDD, at s_ref, with four copies of the same pin as load. Leakage is VDD times the
-supply current at the operating point of every input state.
+by VDD, at s_ref, with four copies of the same pin as load.
+
+Leakage is VDD times the supply current at the operating point of every input state, with
+the inputs held at the rails. The operating point is solved at the gmin of the kit
+description (1e-16 S on sky130A), because at ngspice's default of 1e-12 S the conductances
+that the simulator adds across the junctions carry more current than the devices. Every
+state is solved again at one tenth of that gmin, and the run fails where the two differ by
+more than 1 %. A state whose output lies more than 1 % of VDD from the cell's logic level,
+or whose supply current is not drawn from VDD, also fails the run. The results page of each
+corner gives every state at both gmin values, with the kit's Liberty value beside it for
+reference.
 
 4 Grids and fits
 ----------------
@@ -187,6 +196,6 @@ The gates that each run applies are listed below; signoff's own checks are descr
    * - model subset against the whole model library
      - 1e-6 relative
      - tests/test_kit.py
-   * - OpenSTA reads every written library with no message
-     - none allowed
-     - sta/read_libs.tcl
+   * - leakage at the kit's gmin against one tenth of it
+     - 1 % in every state
+     - ``twigs run`` fails

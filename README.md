@@ -6,7 +6,7 @@
 
 # TWIGS
 
-TWIGS is a command-line tool for timing sign-off of sky130 standard cells. It simulates every timing arc of a small set of drawn cells in ngspice over fan-out and input transition, reduces each arc to a logical effort g and a parasitic delay p, and compares that fit with the same fit on the kit's own Liberty tables. From its fitted model it writes a Liberty library that OpenSTA and Yosys read.
+TWIGS is a command-line tool for timing sign-off of sky130 standard cells. It simulates every timing arc of a small set of drawn cells in ngspice over fan-out and input transition, reduces each arc to a logical effort g and a parasitic delay p, and writes a Liberty library from its fitted model. The comparison of that fit with the same fit on the kit's own Liberty tables, and the mapping of small designs onto the written cells with Yosys, are not built yet. They stand on signoff/pending as `plan:2:compare` and `plan:2:mapping`.
 
 ## 1 Set-up
 
@@ -17,7 +17,7 @@ Both commands are run from the repository's root. The first call creates the vir
 | `make` | runs the main job (`twigs run`) on the default cells at corner tt |
 | `make check` | runs the pytest suite, the main job and its own gates, and `signoff run signoff/twigs.toml`, then prints signoff/pending |
 
-The number of parallel simulations defaults to the cores available and is set with `JOBS=N`. `make sta` reads every Liberty written under build/lib/ with OpenSTA and fails on any warning or error, or when no library is found. CI runs `.ci/run`, which checks the tools and the kit before it calls `make check`. Results are written to build/, which is not committed.
+The number of parallel simulations defaults to the cores available and is set with `JOBS=N`. CI runs `.ci/run`, which checks the tools and the kit before it calls `make check`. Results are written to build/, which is not committed.
 
 ## 2 Requirements
 
@@ -26,10 +26,11 @@ The tools below must be on the PATH, and the kit must be installed under `$PDK_R
 | requirement | use |
 |---|---|
 | ngspice 45 | every simulation, run as `ngspice -b` |
-| OpenSTA (`sta`) | reads the written Liberty |
-| Yosys | reads the Liberty and maps the small designs |
+| OpenSTA (`sta`) | used by `signoff` to read the written Liberty |
+| Yosys | used by `signoff` to read the written Liberty |
 | sky130A in `$PDK_ROOT` | device models, kit cells and kit Liberty tables |
 | Python 3.11 | the package and its tests |
+| patch | applies the deliberate-bug patches of tests/faults/ in the tests |
 | `signoff` | sign-off tool of the project |
 
 `signoff` judges the written Liberty against its own ngspice runs and the kit's tables, and the verdict is its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed on signoff/pending. CI accepts PASS or OPEN and prints signoff/pending.
@@ -44,8 +45,7 @@ The repository is laid out by stage of the flow.
 | kits/sky130A.toml | kit description: model library, corners, device names, kit Liberty files, cell names |
 | cells/sky130/ | drawn netlists, one SPICE subcircuit for each cell |
 | decks/ | ngspice deck templates |
-| sta/, synth/, designs/ | OpenSTA scripts, Yosys scripts and the small designs they map |
 | signoff/ | twigs.toml, the locked twigs.limits.toml, and pending |
-| tests/ | pytest tests, with inputs in cases/, files from elsewhere in fixtures/ and deliberate-bug patches in faults/ |
+| tests/ | pytest tests, with inputs in cases/ and deliberate-bug patches in faults/ |
 | doc/ | the datasheet twigs.rst, design_review.rst and results/ |
 | Makefile, pyproject.toml, .ci/run | set-up, main job, tests and CI |
