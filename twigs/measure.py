@@ -80,6 +80,11 @@ def parse_steps(text, source):
     return [values[step] for step in range(declared)]
 
 
+def at_level(value, level, vdd, tolerance):
+    """True where a node voltage lies within tolerance of VDD from a level; NaN is not."""
+    return abs(value - level) <= tolerance * vdd
+
+
 def require(step, names, source):
     """The step itself, once every named quantity is there and is a number."""
     missing = [name for name in names if step.get(name) is None]
@@ -110,7 +115,7 @@ def leakage_powers(steps, states, vdd, settle_tolerance, source):
         where = f"{source}: state {state['label']}"
         require(step, ("current", "output"), where)
         level = vdd if state["high"] else 0.0
-        if not abs(step["output"] - level) <= settle_tolerance * vdd:
+        if not at_level(step["output"], level, vdd, settle_tolerance):
             raise MeasureError(f"{where}: output at {step['output']:.4g} V is not at its "
                                f"logic level {level:.4g} V")
         power = -step["current"] * vdd
@@ -181,7 +186,7 @@ def arc_edges(steps, plan, source):
                 raise MeasureError(f"{where}: delay {delay:.4g} s is longer than the window")
             settled = step[f"settled{edge}"]
             end_rail = vdd - info["rail"]
-            if abs(settled - end_rail) > plan["settle_tolerance"] * vdd:
+            if not at_level(settled, end_rail, vdd, plan["settle_tolerance"]):
                 raise MeasureError(f"{where}: output at {settled:.4g} V has not settled to "
                                    f"{end_rail:.4g} V by the end of the window")
             extreme = step[f"extreme{edge}"]
@@ -218,7 +223,7 @@ def input_capacitance(step, vdd, settle_tolerance, source):
     # output at its rail
     for edge, level in ((1, 0.0), (2, vdd)):
         settled = step[f"settled{edge}"]
-        if not abs(settled - level) <= settle_tolerance * vdd:
+        if not at_level(settled, level, vdd, settle_tolerance):
             raise MeasureError(f"{source}: output at {settled:.4g} V has not settled to "
                                f"{level:.4g} V by the end of edge {edge}")
 
