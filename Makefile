@@ -27,7 +27,7 @@ TWIGS    := $(VENV)/bin/twigs
 clock_start = $(if $(TIMES),@mkdir -p build && date +%s > build/.clock-$(1))
 clock_stop  = $(if $(TIMES),@echo "$(1) $$(( $$(date +%s) - $$(cat build/.clock-$(1)) ))" >> $(TIMES))
 
-.PHONY: all check test run signoff clean
+.PHONY: all check test run signoff sample bench clean
 
 all: run
 
@@ -46,6 +46,16 @@ run: $(STAMP)
 	$(call clock_start,characterisation)
 	$(TWIGS) run --corner $(CORNER) --jobs $(JOBS)$(if $(CELLS), --cells $(CELLS))$(if $(MAX_RUNS), --max-runs $(MAX_RUNS))
 	$(call clock_stop,characterisation)
+
+# The committed sample is the tt Liberty of the default cells, whatever CORNER and
+# CELLS say.
+sample: $(STAMP)
+	$(TWIGS) run --corner tt --jobs $(JOBS)
+	mkdir -p samples/tt
+	cp build/lib/tt/*.lib samples/tt/
+
+bench: $(STAMP)
+	$(TWIGS) bench --corner $(CORNER) --jobs $(JOBS)$(if $(CELLS), --cells $(CELLS))
 
 test: $(STAMP)
 	$(call clock_start,pytest)

@@ -15,8 +15,8 @@ input transition, reduced to a logical effort g, a parasitic delay p and a light
 term q for each output edge, and written as Liberty tables from a transition model. The
 built cells are sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at corner tt.
 
-The main job is ``twigs run``. It is a straight pipeline, and every stage reads the files
-of the one before.
+The main job is ``twigs run``, whose flow is twigs/flow.py. It is a straight pipeline, and
+every stage reads the files of the one before.
 
 .. list-table::
    :header-rows: 1
@@ -44,17 +44,18 @@ of the one before.
      - tau, g, p and q, the transition model
    * - liberty
      - twigs/libwrite.py
-     - tables refined at their midpoints, the library in build/lib/CORNER/
+     - tables refined at their midpoints, the library in BUILD/lib/CORNER/
    * - report
      - twigs/report.py
-     - build/report/CORNER/: summary, points and a short results page
+     - BUILD/report/CORNER/: summary, points and a short results page
 
 2 Use
 -----
 
 ``make`` sets up ``.venv`` and runs the main job on the built cells at tt. ``make check``
-runs the main job, the tests and ``signoff run signoff/twigs.toml``. The command line
-options are listed below.
+runs the main job, the tests and ``signoff run signoff/twigs.toml``. ``twigs --help`` and
+``twigs run --help`` list the options below with their defaults, and the known cells and
+corners. ``twigs --version`` prints the package version.
 
 .. list-table::
    :header-rows: 1
@@ -74,8 +75,37 @@ options are listed below.
    * - ``--max-runs``
      - 5000
      - the largest number of ngspice runs one job may start
+   * - ``--build``
+     - ``TWIGS_BUILD``, else build/
+     - the build folder BUILD, which must be writable
 
-The cache lives in build/cache/ unless ``TWIGS_CACHE`` names another folder.
+The cache lives in BUILD/cache/ unless ``TWIGS_CACHE`` names another folder. A run ends by
+printing the path of the Liberty it wrote. On a terminal each stage shows a progress bar.
+Elsewhere, as in CI logs, each stage prints its count of ngspice runs and cache hits, and a
+line as a quarter, a half and three quarters of its runs are done.
+
+Each process makes its own worker folders under BUILD/run/ and removes them at the end, so
+two runs in one checkout never share a folder. A deck's output is parsed and checked before
+its cache entry is written under a temporary name and renamed. A cache entry that cannot be
+read, or whose lines do not parse, is reported once by its path and run again. The cache
+key is the SHA-256 of the deck text with every included file replaced by the digest of its
+own content, together with the ngspice version line and the start-up file, so the key holds
+no path.
+
+SIGINT and SIGTERM stop a run with exit status 130. Queued decks are cancelled and the
+running ngspice processes are killed, so the cache holds whole entries only.
+
+The run identifier in the written Liberty and the results page is the corner and the first
+12 hexadecimal digits of a digest of the run's inputs: the cache keys of every deck of the
+run, the kit description, the kit Liberty and the package version. The same inputs
+therefore give a byte-identical Liberty, and the time of the run is kept in the report's
+summary.json only. The tt library of the built cells is committed as
+samples/tt/twigs_sky130_fd_sc_hd__tt_025C_1v80.lib by ``make sample``, and signoff's
+rebuilt check compares it with every fresh build.
+
+``make bench`` runs the main job in a throwaway build and cache folder and prints the
+ngspice core-seconds of each arc beside doc/results/bench_baseline.csv. No test measures
+time.
 
 3 Simulation
 ------------

@@ -2,10 +2,7 @@
 # test_leakage.py: leakage states, gmin gate and its planted fault
 # ----------------------------------------------------------------------------
 
-import os
-import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import pytest
@@ -14,6 +11,8 @@ from twigs.cells import get_cell
 from twigs.decks import SETTLE_TOLERANCE, input_states
 from twigs.kit import DEFAULT_KIT, KitError, load_kit
 from twigs.measure import GMIN_AGREEMENT, MeasureError, gmin_disagreement, leakage_powers
+
+from copies import project_copy, run_in
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -157,26 +156,12 @@ def test_gmin_not_positive(tmp_path, value):
 # Planted fault: gmin of 1e-9 S
 # ----------------------------------------------------------------------------
 
-def project_copy(tmp_path):
-    """A copy of the sources that the main job reads, with its own build folder."""
-    copy = tmp_path / "project"
-    for name in ("twigs", "decks", "kits", "cells", "signoff"):
-        shutil.copytree(ROOT / name, copy / name, ignore=shutil.ignore_patterns("__pycache__"))
-    return copy
-
-
-def run_in(copy, *arguments):
-    environment = dict(os.environ, TWIGS_CACHE=str(copy / "cache"), PYTHONPATH=str(copy))
-    return subprocess.run([sys.executable, *arguments], cwd=copy, env=environment,
-                          capture_output=True, text=True, check=False)
-
-
 STAGE = """
 from pathlib import Path
 import twigs
-from twigs import cli
+from twigs import flow
 assert Path(twigs.__file__).resolve().parent.parent == Path.cwd().resolve(), twigs.__file__
-powers, checks = cli.Job("tt", ["inv_1"], 2, 20).leakage()
+powers, checks = flow.Job("tt", ["inv_1"], 2, 20).leakage()
 print("leakage gate met", powers)
 """
 

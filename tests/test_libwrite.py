@@ -11,7 +11,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from twigs import cli, effort, libwrite
+from twigs import effort, flow, libwrite
 from twigs.cells import Arc, Cell
 from twigs.kit import load_kit
 from twigs.libwrite import (QUANTITIES, ArcLiberty, CellLiberty, MidpointCheck, TableIndex,
@@ -291,7 +291,7 @@ def fitted_arc(misses):
             miss = misses.get((edge, quantity), 0.0)
             measured = {(s, h): float(model(s, h)) * (1.0 + miss if s == 1.50 else 1.0)
                         for s in GRID_S for h in HELD_H}
-            worst, where = cli.held_out_worst(model, measured)
+            worst, where = flow.held_out_worst(model, measured)
             row[f"{quantity}_held_out_worst"] = worst
             row[f"{quantity}_held_out_at"] = where
             models[name] = model
@@ -347,7 +347,7 @@ def test_miss_at_last_transition(tmp_path, inverter, nor, header):
 
     # decision
     figure = 0.08 / (0.05 * 1.08)
-    included, excluded = cli.decide_cells([inverter, nor], inverter_rows + nor_rows,
+    included, excluded = flow.decide_cells([inverter, nor], inverter_rows + nor_rows,
                                           passing_checks(inverter, nor))
     assert included == [nor]
     (cell, worst, where), = excluded
@@ -357,9 +357,9 @@ def test_miss_at_last_transition(tmp_path, inverter, nor, header):
 
     # pending list
     pending = tmp_path / "pending"
-    shutil.copy(cli.PENDING, pending)
+    shutil.copy(flow.PENDING, pending)
     before = pending.read_text().splitlines()
-    cli.update_pending(pending, "tt", [inverter, nor], excluded)
+    flow.update_pending(pending, "tt", [inverter, nor], excluded)
     after = pending.read_text().splitlines()
     row = f"twigs:liberty:{INVERTER}/tt/present"
     written = [line for line in after if line.split()[:1] == [row]]
@@ -372,7 +372,7 @@ def test_miss_at_last_transition(tmp_path, inverter, nor, header):
     assert not any(line.split()[:1] == [gone] for line in after)
 
     # second update leaves one row
-    cli.update_pending(pending, "tt", [inverter, nor], excluded)
+    flow.update_pending(pending, "tt", [inverter, nor], excluded)
     assert pending.read_text().splitlines() == after
 
     # library of the included cell only
@@ -396,7 +396,7 @@ def test_decide_bound_edge(inverter, figure, kept, source):
     else:
         rows = fake_row(inverter, inverter.arcs[0])
         checks[("inv_1", "A")] = MidpointCheck(worst=figure, where=("cell_fall", 1.07, 10.0))
-    included, excluded = cli.decide_cells([inverter], rows, checks)
+    included, excluded = flow.decide_cells([inverter], rows, checks)
     assert (included == [inverter]) == kept
     assert bool(excluded) != kept
 
@@ -414,7 +414,7 @@ def test_decide_reports_larger(nor, first, second, sources):
             rows += fake_row(nor, arc)
             checks[(nor.name, arc.name)] = MidpointCheck(worst=figure,
                                                          where=("rise_transition", 1.07, 10.0))
-    included, excluded = cli.decide_cells([nor], rows, checks)
+    included, excluded = flow.decide_cells([nor], rows, checks)
     assert included == []
     (_cell, worst, where), = excluded
     assert worst == max(first, second)
@@ -424,20 +424,20 @@ def test_decide_reports_larger(nor, first, second, sources):
 
 def test_decide_missing_check(inverter):
     with pytest.raises(KeyError):
-        cli.decide_cells([inverter], fake_row(inverter, inverter.arcs[0]), {})
+        flow.decide_cells([inverter], fake_row(inverter, inverter.arcs[0]), {})
 
 
 def test_decide_missing_fit_rows(nor):
     rows = fake_row(nor, nor.arcs[0])
-    with pytest.raises((cli.RunError, KeyError, ValueError)):
-        cli.decide_cells([nor], rows, passing_checks(nor))
+    with pytest.raises((flow.RunError, KeyError, ValueError)):
+        flow.decide_cells([nor], rows, passing_checks(nor))
 
 
 def test_decide_model_miss_at_midpoint(inverter):
     checks = passing_checks(inverter)
     checks[("inv_1", "A")] = MidpointCheck(worst=0.6, where=("cell_rise", 1.07, 10.0),
                                            model_worst=1.3, model_where=("cell_rise", 1.07, 10.0))
-    included, _excluded = cli.decide_cells([inverter], fake_row(inverter, inverter.arcs[0]),
+    included, _excluded = flow.decide_cells([inverter], fake_row(inverter, inverter.arcs[0]),
                                            checks)
     assert included == []
 
@@ -446,20 +446,20 @@ def test_decide_model_miss_at_midpoint(inverter):
 def test_held_out_worst_in_both_orders(first, second):
     model = lambda transition, h: 100.0 * PS
     measured = {(0.32, 3.0): 100.0 * PS * (1 + first), (1.50, 11.0): 100.0 * PS * (1 + second)}
-    worst, where = cli.held_out_worst(model, measured)
+    worst, where = flow.held_out_worst(model, measured)
     larger = max(first, second)
     assert worst == pytest.approx(larger / (0.05 * (1 + larger)))
     assert where == ((0.32, 3.0) if first > second else (1.50, 11.0))
 
 
 def test_held_out_worst_needs_points():
-    with pytest.raises(cli.RunError):
-        cli.held_out_worst(lambda transition, h: 0.0, {})
+    with pytest.raises(flow.RunError):
+        flow.held_out_worst(lambda transition, h: 0.0, {})
 
 
 def test_held_out_worst_garbled():
-    with pytest.raises(cli.RunError):
-        cli.held_out_worst(lambda transition, h: 100.0 * PS, {(1.50, 3.0): math.nan})
+    with pytest.raises(flow.RunError):
+        flow.held_out_worst(lambda transition, h: 100.0 * PS, {(1.50, 3.0): math.nan})
 
 
 # ----------------------------------------------------------------------------

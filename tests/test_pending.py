@@ -9,7 +9,7 @@ from fnmatch import fnmatch
 import pytest
 
 from twigs.cells import BUILT
-from twigs.cli import PENDING, ROOT
+from twigs.flow import PENDING, ROOT
 from twigs.kit import load_kit
 
 ROW = re.compile(r"^(?P<key>[\w.-]+(?::[\w./-]+)+) {2,}(?P<reason>\S.*)$")

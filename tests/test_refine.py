@@ -8,9 +8,9 @@ import shutil
 import numpy as np
 import pytest
 
-from twigs import cli, libwrite
+from twigs import flow, libwrite
 from twigs.cells import Arc, Cell
-from twigs.cli import EDGES, QUANTITY_OF, REFINE_ROUNDS, key
+from twigs.flow import EDGES, QUANTITY_OF, REFINE_ROUNDS, key
 from twigs.libwrite import TableIndex
 
 # fixtures and fitted arcs shared with the writer tests
@@ -54,7 +54,7 @@ def side_store(cell, delays):
 ])
 def test_slowest_side_in_both_orders(a21oi, delays, slowest):
     arc = a21oi.arcs[0]
-    assert cli.slowest_side(side_store(a21oi, delays), a21oi, arc, S_REF, FIT_H) == slowest
+    assert flow.slowest_side(side_store(a21oi, delays), a21oi, arc, S_REF, FIT_H) == slowest
 
 
 @pytest.mark.parametrize("delays, slowest", [
@@ -63,7 +63,7 @@ def test_slowest_side_in_both_orders(a21oi, delays, slowest):
 ])
 def test_slowest_side_by_one_edge(a21oi, delays, slowest):
     arc = a21oi.arcs[0]
-    assert cli.slowest_side(side_store(a21oi, delays), a21oi, arc, S_REF, FIT_H) == slowest
+    assert flow.slowest_side(side_store(a21oi, delays), a21oi, arc, S_REF, FIT_H) == slowest
 
 
 def drop_side(store):
@@ -86,8 +86,8 @@ def garble_delay(store):
 def test_slowest_side_missing_data(a21oi, damage):
     store = side_store(a21oi, ((30.0, 28.0), (34.0, 31.0)))
     damage(store)
-    with pytest.raises(cli.RunError, match="sky130_fd_sc_hd__a21oi_1 B1 side"):
-        cli.slowest_side(store, a21oi, a21oi.arcs[0], S_REF, FIT_H)
+    with pytest.raises(flow.RunError, match="sky130_fd_sc_hd__a21oi_1 B1 side"):
+        flow.slowest_side(store, a21oi, a21oi.arcs[0], S_REF, FIT_H)
 
 
 # ----------------------------------------------------------------------------
@@ -149,7 +149,7 @@ class Bench:
             counts[name] += 1
             return check_midpoints(index, models, direct)
         monkeypatch.setattr(libwrite, "check_midpoints", counted)
-        indexes, checks = cli.refine_tables(self.models, self.indexes, self.runs, self.simulate)
+        indexes, checks = flow.refine_tables(self.models, self.indexes, self.runs, self.simulate)
         return indexes, checks, counts
 
 
@@ -186,7 +186,7 @@ def test_arc_missing_after_last_round(tmp_path, monkeypatch, inverter, nor):
         assert indexes[name] == TableIndex(GRID_S, GRID_H)
 
     # decision
-    included, excluded = cli.decide_cells([inverter, nor], inverter_rows + nor_rows, checks)
+    included, excluded = flow.decide_cells([inverter, nor], inverter_rows + nor_rows, checks)
     assert included == [nor]
     (cell, figure, where), = excluded
     assert cell is inverter
@@ -195,8 +195,8 @@ def test_arc_missing_after_last_round(tmp_path, monkeypatch, inverter, nor):
 
     # pending list
     pending = tmp_path / "pending"
-    shutil.copy(cli.PENDING, pending)
-    cli.update_pending(pending, "tt", [inverter, nor], excluded)
+    shutil.copy(flow.PENDING, pending)
+    flow.update_pending(pending, "tt", [inverter, nor], excluded)
     row = f"twigs:liberty:{INVERTER}/tt/present"
     written = [line for line in pending.read_text().splitlines() if line.split()[:1] == [row]]
     assert len(written) == 1
@@ -212,7 +212,7 @@ def test_round_limit_edge(monkeypatch, inverter, levels, kept):
     indexes, checks, counts = bench.refine(monkeypatch)
     assert counts[name] == REFINE_ROUNDS + 1
     assert (checks[name].worst <= 1.0) == kept
-    included, _excluded = cli.decide_cells([inverter], rows, checks)
+    included, _excluded = flow.decide_cells([inverter], rows, checks)
     assert (included == [inverter]) == kept
 
 
@@ -230,7 +230,7 @@ def test_bound_edge_after_one_split(monkeypatch, inverter, ratio, rounds):
         assert checks[name].worst == pytest.approx(ratio, rel=1e-6)
     else:
         assert checks[name].worst < 1e-6
-    included, _excluded = cli.decide_cells([inverter], rows, checks)
+    included, _excluded = flow.decide_cells([inverter], rows, checks)
     assert included == [inverter]
 
 
@@ -249,7 +249,7 @@ def test_model_miss_settles_at_once(monkeypatch, inverter):
     assert indexes[name] == TableIndex(GRID_S, GRID_H)
     assert checks[name].model_worst == pytest.approx(0.10 / 0.055, rel=1e-6)
     assert checks[name].model_where == ("cell_fall",) + missed
-    included, excluded = cli.decide_cells([inverter], rows, checks)
+    included, excluded = flow.decide_cells([inverter], rows, checks)
     assert included == []
     (_cell, figure, where), = excluded
     assert figure == max(checks[name].worst, checks[name].model_worst)
@@ -260,5 +260,5 @@ def test_midpoint_left_unsimulated(monkeypatch):
     name = ("inv_1", "A")
     bench = Bench({name: same_model(tents([HEIGHT]))})
     bench.simulate = lambda wanted: None
-    with pytest.raises(cli.RunError, match="inv_1 A: no direct run at midpoint s=0.855"):
+    with pytest.raises(flow.RunError, match="inv_1 A: no direct run at midpoint s=0.855"):
         bench.refine(monkeypatch)

@@ -11,9 +11,10 @@ import numpy as np
 import pytest
 
 from twigs import cells, decks, kit as kitmod, liberty
-from twigs.cli import BUILD
+from twigs.flow import build_root
 from twigs.measure import arc_edges, parse_steps
 
+BUILD = build_root()
 REPORT = BUILD / "report" / "tt"
 PS = 1e12
 

@@ -8,9 +8,12 @@ import json
 import os
 import queue
 import re
+import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor, FIRST_EXCEPTION, wait
+import tempfile
+import threading
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -19,10 +22,13 @@ from tqdm import tqdm
 from .measure import MeasureError, first_error_line, parse_steps
 
 ROOT = Path(__file__).resolve().parent.parent
-INCLUDE = re.compile(r"""^\s*\.(include|inc|lib)\s+["']?([^"'\s]+)["']?(\s+\S+)?""",
+INCLUDE = re.compile(r"""^(\s*\.(include|inc|lib)\s+)("[^"]*"|'[^']*'|[^"'\s]+)(\s+\S+)?""",
                      re.IGNORECASE)
 RESULT_LINE = re.compile(r"^\w+ = \S+\s*$")
 NGSPICE = "ngspice"
+
+# progress lines printed off a terminal, as shares of a stage's runs
+PROGRESS_SHARES = (0.25, 0.5, 0.75)
 
 
 class PoolError(Exception):
@@ -50,6 +56,10 @@ def ngspice_version():
     raise PoolError(f"ngspice -v printed no version line: {done.stdout[:200]!r}")
 
 
+# ----------------------------------------------------------------------------
+# Include walk
+# ----------------------------------------------------------------------------
+
 def loaded_files(text, memo=None):
     """Every file a deck loads through .include and .lib, followed recursively.
 
@@ -59,7 +69,7 @@ def loaded_files(text, memo=None):
     """
     memo = {} if memo is None else memo
     found = []
-    pending = collections.deque(_loads(text, None))
+    pending = collections.deque(path for _line, path in _loads(text, None))
     while pending:
         path = pending.popleft()
         if path in found:
@@ -70,27 +80,31 @@ def loaded_files(text, memo=None):
         status = path.stat()
         stamp = (path, status.st_mtime_ns, status.st_size)
         if stamp not in memo:
-            memo[stamp] = _loads(path.read_text(errors="replace"), path.parent)
+            memo[stamp] = [loaded for _line, loaded in
+                           _loads(path.read_text(errors="replace"), path.parent)]
         pending.extend(memo[stamp])
     return found
 
 
 def _loads(body, folder):
-    """Files named by the .include and .lib lines of one text."""
+    """(line number, path) of each file named by the .include and .lib lines of a text."""
     paths = []
-    for line in body.splitlines():
+    for number, line in enumerate(body.splitlines()):
         match = INCLUDE.match(line)
         if not match:
             continue
-        if match.group(1).lower() == "lib" and match.group(3) is None:
+        if match.group(2).lower() == "lib" and match.group(4) is None:
             continue
-        path = Path(match.group(2))
+        name = match.group(3)
+        if name[0] in "\"'":
+            name = name[1:-1]
+        path = Path(name)
         if not path.is_absolute():
             if folder is None:
                 raise PoolError(f"include {path} is relative; decks run in worker "
                                 "folders, so a deck's own includes must be absolute")
             path = folder / path
-        paths.append(path)
+        paths.append((number, path))
     return paths
 
 
@@ -111,11 +125,31 @@ def failure_line(done):
     return first_error_line(done.stdout + done.stderr) or f"exit code {done.returncode}"
 
 
+@dataclass(frozen=True)
+class Finished:
+    returncode: int
+    stdout: str
+    stderr: str
+    seconds: float      # user and system time of the ngspice process
+
+
+class Interrupted(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Pool
+# ----------------------------------------------------------------------------
+
 class Pool:
     """Runs decks, one ngspice process and thread per worker folder."""
 
     def __init__(self, jobs=None, max_runs=None, spiceinit=(), osdi=(), run_root=None,
-                 progress=True):
+                 progress=True, cache=None):
+        if jobs is not None and jobs < 1:
+            raise PoolError(f"--jobs must be 1 or more, not {jobs}")
+        if max_runs is not None and max_runs < 0:
+            raise PoolError(f"--max-runs must be 0 or more, not {max_runs}")
         self.jobs = jobs or len(os.sched_getaffinity(0))
         self.max_runs = max_runs
         self.runs = 0
@@ -123,57 +157,137 @@ class Pool:
         self.spiceinit = "set num_threads=1\n" + "".join(f"{line}\n" for line in spiceinit)
         self.osdi = tuple(osdi)
         self.run_root = Path(run_root or ROOT / "build" / "run")
+        self.cache = Path(cache) if cache is not None else cache_root()
         self.progress = progress
         self.version = ngspice_version()
-        self._digests = {}
-        self._loads = {}
+        self.keys = set()                 # every key this pool has looked up
+        self.seconds = []                 # (deck path, ngspice core-seconds) of each fresh run
+        self._file_keys = {}
+        self._reported = set()
+        self._children = set()
+        self._children_lock = threading.Lock()
+        self._stopping = threading.Event()
 
     # cache key
     def key(self, deck):
+        """SHA-256 of the deck with every loaded file replaced by its content's digest.
+
+        The key holds no path, so moving a clone or its build folder keeps its cache,
+        and the set of keys of a run is the digest of its inputs.
+        """
         digest = hashlib.sha256()
-        digest.update(deck.text.encode())
+        digest.update(self._text_key(deck.text, None, ()).encode())
         digest.update(self.version.encode())
         digest.update(self.spiceinit.encode())
-        for path in loaded_files(deck.text, self._loads) + [Path(p) for p in self.osdi]:
-            status = path.stat()
-            memo = (path, status.st_mtime_ns, status.st_size)
-            if memo not in self._digests:
-                self._digests[memo] = file_digest(path)
-            digest.update(str(path).encode() + self._digests[memo].encode())
-        return digest.hexdigest()
+        for path in self.osdi:
+            digest.update(self._file_key(Path(path), ()).encode())
+        key = digest.hexdigest()
+        self.keys.add(key)
+        return key
 
+    def _text_key(self, text, folder, chain):
+        lines = text.splitlines()
+        for number, path in _loads(text, folder):
+            match = INCLUDE.match(lines[number])
+            lines[number] = (f"{match.group(1)}{self._file_key(path, chain)}"
+                             f"{match.group(4) or ''}")
+        return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+
+    def _file_key(self, path, chain):
+        if path in chain:
+            raise PoolError(f"included file {path} includes itself")
+        if not path.is_file():
+            raise PoolError(f"included file {path} is missing")
+        status = path.stat()
+        stamp = (path, status.st_mtime_ns, status.st_size)
+        if stamp not in self._file_keys:
+            raw = path.read_bytes()
+            try:
+                text = raw.decode()
+            except UnicodeDecodeError:
+                self._file_keys[stamp] = hashlib.sha256(raw).hexdigest()
+            else:
+                self._file_keys[stamp] = self._text_key(text, path.parent, chain + (path,))
+        return self._file_keys[stamp]
+
+    def inputs_digest(self):
+        """Digest of every key looked up so far, in sorted order."""
+        return hashlib.sha256("\n".join(sorted(self.keys)).encode()).hexdigest()
+
+    # cache entries
     def _entry(self, key):
-        return cache_root() / key[:2] / f"{key}.json"
+        return self.cache / key[:2] / f"{key}.json"
 
     def lookup(self, key):
+        """The cached record of a key, or None. An unreadable entry is a miss."""
         entry = self._entry(key)
-        if entry.is_file():
-            return json.loads(entry.read_text())
-        return None
+        if not entry.is_file():
+            return None
+        try:
+            record = json.loads(entry.read_text())
+            lines = record["lines"]
+            if not isinstance(lines, list) or not all(
+                    isinstance(line, str) and RESULT_LINE.match(line) for line in lines):
+                raise ValueError("its lines are not measurement lines")
+            parse_steps("\n".join(lines), entry)
+        except (OSError, UnicodeDecodeError, ValueError, KeyError, TypeError,
+                MeasureError) as error:
+            if entry not in self._reported:
+                self._reported.add(entry)
+                print(f"twigs: cache entry {entry} cannot be read ({error}); "
+                      "running its deck again", file=sys.stderr)
+            return None
+        return record
 
     def store(self, key, deck, output):
         entry = self._entry(key)
         entry.parent.mkdir(parents=True, exist_ok=True)
         lines = [line for line in output.splitlines() if RESULT_LINE.match(line)]
         record = {"deck": str(deck.path), "ngspice": self.version, "lines": lines}
-        temporary = entry.with_suffix(f".tmp{os.getpid()}")
-        temporary.write_text(json.dumps(record))
-        temporary.replace(entry)
+        temporary = entry.with_name(f"{entry.name}.tmp{os.getpid()}-{threading.get_ident()}")
+        try:
+            temporary.write_text(json.dumps(record))
+            temporary.replace(entry)
+        except BaseException:
+            temporary.unlink(missing_ok=True)
+            raise
         return record
 
     # one run
+    def _ngspice(self, folder):
+        """Runs deck.sp in folder; output goes to files there, so wait4 can give the time."""
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        with open(folder / "ngspice.out", "w") as out, open(folder / "ngspice.err", "w") as err:
+            with self._children_lock:
+                if self._stopping.is_set():
+                    raise Interrupted()
+                try:
+                    process = subprocess.Popen([NGSPICE, "-b", "deck.sp"], cwd=folder,
+                                               env=environment, stdout=out, stderr=err,
+                                               stdin=subprocess.DEVNULL,
+                                               start_new_session=True)
+                except FileNotFoundError:
+                    raise PoolError("ngspice is not on the PATH") from None
+                self._children.add(process)
+            try:
+                _pid, status, usage = os.wait4(process.pid, 0)
+            finally:
+                with self._children_lock:
+                    self._children.discard(process)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        return Finished(process.returncode,
+                        (folder / "ngspice.out").read_text(errors="replace"),
+                        (folder / "ngspice.err").read_text(errors="replace"),
+                        usage.ru_utime + usage.ru_stime)
+
     def _run(self, deck, folders):
         folder = folders.get()
         try:
             (folder / ".spiceinit").write_text(self.spiceinit)
-            target = folder / "deck.sp"
-            target.write_text(deck.text)
-            environment = dict(os.environ, OMP_NUM_THREADS="1")
-            try:
-                done = subprocess.run([NGSPICE, "-b", "deck.sp"], cwd=folder, env=environment,
-                                      capture_output=True, text=True, check=False)
-            except FileNotFoundError:
-                raise PoolError("ngspice is not on the PATH") from None
+            (folder / "deck.sp").write_text(deck.text)
+            done = self._ngspice(folder)
+            if self._stopping.is_set():
+                raise Interrupted()
             output = done.stdout + "\n" + done.stderr
             if done.returncode != 0:
                 raise PoolError(f"{deck.path}: ngspice failed: {failure_line(done)}")
@@ -181,9 +295,18 @@ class Pool:
                 parse_steps(output, deck.path)
             except MeasureError as error:
                 raise PoolError(str(error)) from None
-            return output
+            return output, done.seconds
         finally:
             folders.put(folder)
+
+    def _stop_children(self):
+        with self._children_lock:
+            self._stopping.set()
+            for process in self._children:
+                try:
+                    os.killpg(process.pid, 9)
+                except ProcessLookupError:
+                    pass
 
     def run(self, decks, label="ngspice"):
         """Measurement lines of every deck, in order; stops at the first failure."""
@@ -203,33 +326,56 @@ class Pool:
         for deck in decks:
             deck.path.parent.mkdir(parents=True, exist_ok=True)
             deck.path.write_text(deck.text)
+        terminal = sys.stderr.isatty()
+        if not terminal and self.progress:
+            print(f"{label}: {len(uncached)} ngspice runs, {len(decks) - len(uncached)} "
+                  "from the cache", file=sys.stderr, flush=True)
         if not uncached:
             return results
+
+        # worker folders of this process only
+        self._stopping.clear()
+        self.run_root.mkdir(parents=True, exist_ok=True)
+        own = Path(tempfile.mkdtemp(prefix=f"{os.getpid()}-", dir=self.run_root))
         folders = queue.Queue()
         for worker in range(self.jobs):
-            folder = self.run_root / f"worker{worker}"
-            folder.mkdir(parents=True, exist_ok=True)
+            folder = own / f"worker{worker}"
+            folder.mkdir()
             folders.put(folder)
-        # tqdm turns itself off where standard error is not a terminal
         bar = tqdm(total=len(uncached), desc=label, file=sys.stderr,
-                   disable=None if self.progress else True, leave=False)
-        with ThreadPoolExecutor(max_workers=self.jobs) as executor:
+                   disable=not (self.progress and terminal), leave=False)
+        marks = sorted({mark for share in PROGRESS_SHARES
+                        if 0 < (mark := round(share * len(uncached))) < len(uncached)})
+        executor = ThreadPoolExecutor(max_workers=self.jobs)
+        try:
             futures = {executor.submit(self._run, decks[index], folders): index
                        for index in uncached}
             pending = set(futures)
             while pending:
-                done, pending = wait(pending, return_when=FIRST_EXCEPTION)
+                done, pending = wait(pending, return_when=FIRST_COMPLETED)
                 for future in done:
                     error = future.exception()
                     if error is not None:
-                        for other in pending:
-                            other.cancel()
-                        bar.close()
                         raise error
                     index = futures[future]
-                    record = self.store(keys[index], decks[index], future.result())
+                    output, seconds = future.result()
+                    record = self.store(keys[index], decks[index], output)
                     results[index] = "\n".join(record["lines"])
                     self.runs += 1
+                    self.seconds.append((decks[index].path, seconds))
                     bar.update()
-        bar.close()
+                finished = len(futures) - len(pending)
+                if not terminal and self.progress and marks and finished >= marks[0]:
+                    while marks and finished >= marks[0]:
+                        marks.pop(0)
+                    print(f"{label}: {finished} of {len(uncached)} runs done",
+                          file=sys.stderr, flush=True)
+        except BaseException:
+            self._stop_children()
+            executor.shutdown(wait=True, cancel_futures=True)
+            raise
+        finally:
+            bar.close()
+            executor.shutdown(wait=True)
+            shutil.rmtree(own, ignore_errors=True)
         return results

@@ -1,0 +1,558 @@
+# ----------------------------------------------------------------------------
+# flow.py: characterisation flow of one corner
+# ----------------------------------------------------------------------------
+
+import datetime
+import hashlib
+import os
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from . import __version__
+from . import cells as cellmod
+from . import decks, effort, kit as kitmod, liberty, libwrite, report
+from .measure import (MeasureError, arc_edges, error_figure, gmin_disagreement,
+                      input_capacitance, leakage_powers, parse_steps, require)
+from .pool import Deck, Pool, PoolError, file_digest
+
+ROOT = Path(__file__).resolve().parent.parent
+PENDING = ROOT / "signoff" / "pending"
+
+# table refinement rounds before an arc is declared a miss
+REFINE_ROUNDS = 4
+EDGES = ("rise", "fall")
+QUANTITY_OF = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
+               ("transition", "rise"): "rise_transition",
+               ("transition", "fall"): "fall_transition"}
+
+
+class RunError(Exception):
+    pass
+
+
+def key(transition, h):
+    return (round(float(transition), 9), round(float(h), 9))
+
+
+def write_atomic(path, text):
+    """Writes through a temporary name of this process, so concurrent runs never mix."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        os.chmod(temporary, 0o644)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+# ----------------------------------------------------------------------------
+# Build and cache folders
+# ----------------------------------------------------------------------------
+
+def build_root(build=None):
+    """The build folder: --build, else TWIGS_BUILD, else build/ in the checkout."""
+    return Path(build or os.environ.get("TWIGS_BUILD") or ROOT / "build").resolve()
+
+
+def cache_folder(build, cache=None):
+    return Path(cache or os.environ.get("TWIGS_CACHE") or build / "cache").resolve()
+
+
+def require_writable(folder, remedy):
+    """Fails with the folder's name unless a file can be made in it."""
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        with tempfile.NamedTemporaryFile(dir=folder, prefix=".probe"):
+            pass
+    except OSError as error:
+        raise RunError(f"folder {folder} cannot be written ({error.strerror or error}); "
+                       f"{remedy}") from None
+
+
+# ----------------------------------------------------------------------------
+# Stages
+# ----------------------------------------------------------------------------
+
+class Job:
+    def __init__(self, corner_name, cell_names, jobs, max_runs, kit_path=kitmod.DEFAULT_KIT,
+                 build=None, cache=None):
+        self.build = build_root(build)
+        self.cache = cache_folder(self.build, cache)
+        require_writable(self.build, "name another with --build DIR or TWIGS_BUILD")
+        require_writable(self.cache, "name another with TWIGS_CACHE")
+        self.kit = kitmod.load_kit(kit_path)
+        self.corner = self.kit.corner(corner_name)
+        self.header = liberty.read_header(self.corner.liberty)
+        self.cells = [cellmod.get_cell(self.kit, name) for name in cell_names]
+        if "inv_1" not in cell_names:
+            raise RunError("tau is measured on inv_1, so the cell list must include it")
+        for cell in self.cells:
+            cellmod.check_netlist(self.kit, cell)
+        self.subset = self.build / "models" / f"{self.corner.name}.spice"
+        write_atomic(self.subset, kitmod.model_subset(self.kit, self.corner.section))
+        self.decks = self.build / "decks" / self.corner.name
+        self.pool = Pool(jobs=jobs, max_runs=max_runs, spiceinit=self.kit.spiceinit,
+                         osdi=self.kit.osdi, run_root=self.build / "run", cache=self.cache)
+        self.vdd = self.corner.vdd
+        self._kit_cells = None
+        self.groups = {}                  # deck path: what its ngspice time is booked to
+
+    def run_decks(self, rendered, label, groups=None):
+        for index, (_text, path) in enumerate(rendered):
+            self.groups[Path(path)] = groups[index] if groups else label
+        outputs = self.pool.run([Deck(path, text) for text, path in rendered], label=label)
+        return [parse_steps(output, path) for output, (_text, path) in zip(outputs, rendered)]
+
+    def core_seconds(self):
+        """Fresh ngspice runs and their core-seconds, by group."""
+        totals = {}
+        for path, seconds in self.pool.seconds:
+            group = totals.setdefault(self.groups.get(Path(path), "other"),
+                                      {"runs": 0, "seconds": 0.0})
+            group["runs"] += 1
+            group["seconds"] += seconds
+        return totals
+
+    # kit table indices of each arc
+    def kit_grids(self):
+        tables = self.kit_cells()
+        grids, missing = {}, []
+        for cell in self.cells:
+            for arc in cell.arcs:
+                found = None
+                library_cell = tables.get(cell.kit_name)
+                for timing in library_cell.timings if library_cell else []:
+                    if timing.related_pin == arc.pin and (
+                            timing.when == arc.when if arc.when else timing.timing_sense == arc.sense):
+                        found = timing.tables.get("cell_rise")
+                if found is None:
+                    missing.append(f"{cell.kit_name} {arc.name}")
+                    continue
+                grids[(cell.name, arc.name)] = (list(found.index_1),
+                                                [c * self.header.capacitance_unit
+                                                 for c in found.index_2])
+        return grids, missing
+
+    def input_capacitance(self):
+        rendered, owners = [], []
+        for cell in self.cells:
+            for arc in cell.arcs:
+                rendered.append(decks.render_cin(self.kit, self.corner, self.header, cell, arc,
+                                                 self.kit.s_ref, self.subset, self.decks))
+                owners.append((cell.name, arc.pin))
+        capacitance = {}
+        for owner, (_text, path), steps in zip(owners, rendered,
+                                               self.run_decks(rendered, "input capacitance")):
+            capacitance[owner] = input_capacitance(steps[0], self.vdd, decks.SETTLE_TOLERANCE,
+                                                   path)
+        return capacitance
+
+    def leakage(self):
+        """Leakage of every state at the kit's gmin, and the same at one tenth of it."""
+        gmins = (self.kit.leakage_gmin, self.kit.leakage_gmin / 10)
+        rendered, states = [], []
+        for cell in self.cells:
+            for gmin in gmins:
+                text, path, cell_states = decks.render_leakage(self.kit, self.corner, cell,
+                                                               self.subset, self.decks, gmin)
+                rendered.append((text, path))
+                states.append(cell_states)
+        powers = [leakage_powers(steps, cell_states, self.vdd, decks.SETTLE_TOLERANCE, path)
+                  for cell_states, (_text, path), steps
+                  in zip(states, rendered, self.run_decks(rendered, "leakage"))]
+
+        # gmin gate
+        result, checks = {}, {}
+        for index, cell in enumerate(self.cells):
+            at_gmin, at_tenth = powers[2 * index], powers[2 * index + 1]
+            gmin_disagreement(at_gmin, at_tenth,
+                              f"{cell.kit_name} leakage at gmin {gmins[0]:g} S of {self.kit.path}")
+            result[cell.name] = at_gmin
+            checks[cell.name] = [(label, power, reference) for (label, power), (_label, reference)
+                                 in zip(at_gmin, at_tenth)]
+        return result, checks
+
+    def kit_leakage(self):
+        """The kit Liberty's leakage of each state, keyed by cell and sorted literals."""
+        found = {}
+        for cell in self.cells:
+            library_cell = self.kit_cells().get(cell.kit_name)
+            found[cell.name] = {state_key(when): value * self.header.leakage_power_unit
+                                for when, value in (library_cell.leakage if library_cell else [])
+                                if value is not None}
+        return found
+
+    def kit_cells(self):
+        if self._kit_cells is None:
+            self._kit_cells = liberty.read_cells(self.corner.liberty,
+                                                 [cell.kit_name for cell in self.cells])
+        return self._kit_cells
+
+    # arc sweeps: sweep points by h, kit points by absolute load
+    def sweep(self, requests, label="arcs"):
+        """requests: list of (cell, arc, side, transition, loads F, fan-outs, tag)."""
+        rendered, meta = [], []
+        for cell, arc, side, transition, loads, _fanouts, tag in requests:
+            deck = decks.render_arc(self.kit, self.corner, self.header, cell, arc, side,
+                                    transition, loads, self.subset,
+                                    self.decks / tag)
+            rendered.append((deck.text, deck.path))
+            meta.append(deck)
+        records = []
+        groups = [f"{deck.cell.name} {deck.arc.name}" for deck in meta]
+        for deck, request, steps in zip(meta, requests,
+                                        self.run_decks(rendered, label, groups)):
+            fanouts = request[5]
+            for record in arc_edges(steps, deck.plan, deck.path):
+                record["h"] = fanouts[record["step"]] if fanouts else None
+                record.update(cell=deck.cell.name, arc=deck.arc.name, pin=deck.arc.pin,
+                              side=deck.side, input=deck.transition)
+                records.append(record)
+        return records
+
+
+# ----------------------------------------------------------------------------
+# Main job
+# ----------------------------------------------------------------------------
+
+def sweep_requests(capacitance, points_by_arc):
+    requests = []
+    for (cell, arc, side), by_transition in points_by_arc.items():
+        cin = np.mean(capacitance[(cell.name, arc.pin)])
+        for transition, fanouts in sorted(by_transition.items()):
+            fanouts = sorted(fanouts)
+            requests.append((cell, arc, side, transition, [h * cin for h in fanouts], fanouts,
+                             "sweep"))
+    return requests
+
+
+def collect(records, store):
+    for record in records:
+        h = record["h"]
+        store.setdefault((record["cell"], record["arc"], record["side"]), {}).setdefault(
+            key(record["input"], h), {})[record["edge"]] = record
+
+
+def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=None):
+    job = Job(corner_name, cell_names, jobs, max_runs, build=build, cache=cache)
+    kit = job.kit
+    grid_s, fit_h, held_h = list(kit.transitions), list(kit.fit_fanouts), list(kit.held_out_fanouts)
+    table_h = list(kit.table_fanouts)
+
+    capacitance = job.input_capacitance()
+    leakage, leakage_checks = job.leakage()
+    grids, kit_missing = job.kit_grids()
+    kit_leakage = job.kit_leakage()
+
+    # effort grid, held-out fan-outs and first midpoints
+    first_index = libwrite.TableIndex(grid_s, table_h)
+    points = {}
+    for cell in job.cells:
+        for arc in cell.arcs:
+            for side in range(len(arc.sides)):
+                wanted = points.setdefault((cell, arc, side), {})
+                for transition in grid_s:
+                    wanted.setdefault(transition, set()).update(table_h + fit_h + held_h)
+                for transition, h in first_index.midpoints():
+                    wanted.setdefault(transition, set()).add(h)
+    store = {}
+    collect(job.sweep(sweep_requests(capacitance, points), "effort grid"), store)
+
+    # kit grid, at the kit's absolute loads
+    kit_requests = []
+    for cell in job.cells:
+        for arc in cell.arcs:
+            if (cell.name, arc.name) not in grids:
+                continue
+            transitions, loads = grids[(cell.name, arc.name)]
+            for side in range(len(arc.sides)):
+                for transition in transitions:
+                    kit_requests.append((cell, arc, side, float(transition), loads, None, "kit"))
+    kit_records = job.sweep(kit_requests, "kit grid")
+
+    # tau from the drawn inverter
+    inverter = next(c for c in job.cells if c.name == "inv_1")
+    inverter_data = store[("inv_1", inverter.arcs[0].name, 0)]
+    tau = effort.measure_tau(
+        fit_h, [inverter_data[key(kit.s_ref, h)]["rise"]["delay"] for h in fit_h],
+        [inverter_data[key(kit.s_ref, h)]["fall"]["delay"] for h in fit_h])
+
+    fits, hold_misses = [], []
+    arcs_models = {}
+    for cell in job.cells:
+        for arc in cell.arcs:
+            side = slowest_side(store, cell, arc, kit.s_ref, fit_h)
+            rows, models = fit_arc(store[(cell.name, arc.name, side)], tau, kit)
+            for row in rows:
+                row.update(cell=cell.name, arc=arc.name, side=side)
+                if row["hold_worst"] > effort.HOLD_BOUND:
+                    hold_misses.append(f"{cell.kit_name} {arc.name} {row['edge']}: hold "
+                                       f"{row['hold_worst']:.3f} tau at h={row['hold_at_h']:g}")
+            fits += rows
+            arcs_models[(cell.name, arc.name)] = (side, models)
+
+    # written tables, refined until every midpoint meets the bound
+    arcs_by_name = {(cell.name, arc.name): (cell, arc) for cell in job.cells for arc in cell.arcs}
+
+    def simulate(wanted):
+        points = {}
+        for name, by_transition in wanted.items():
+            cell, arc = arcs_by_name[name]
+            points[(cell, arc, arcs_models[name][0])] = by_transition
+        collect(job.sweep(sweep_requests(capacitance, points), "midpoints"), store)
+
+    indexes, checks = refine_tables(
+        {name: models for name, (_side, models) in arcs_models.items()},
+        {name: libwrite.TableIndex(list(grid_s), list(table_h)) for name in arcs_models},
+        {name: store[(*name, side)] for name, (side, _models) in arcs_models.items()},
+        simulate)
+
+    # cells in and out of the library
+    included, excluded = decide_cells(job.cells, fits, checks)
+
+    run_id = run_identifier(job)
+    libcells = []
+    for cell in included:
+        arcs = []
+        for arc in cell.arcs:
+            side, models = arcs_models[(cell.name, arc.name)]
+            arcs.append(libwrite.ArcLiberty(
+                pin=arc.pin, sense=arc.sense, when=arc.when,
+                index=indexes[(cell.name, arc.name)],
+                cin=float(np.mean(capacitance[(cell.name, arc.pin)])), models=models,
+                swept=swept_range(store[(cell.name, arc.name, side)])))
+        libcells.append(libwrite.CellLiberty(
+            name=cell.kit_name, area=kitmod.cell_area(kit, cell.kit_name),
+            function=cell.function, output=cell.output,
+            pins={pin: capacitance[(cell.name, pin)] for pin in cell.inputs},
+            leakage=leakage[cell.name], arcs=arcs))
+    library = f"twigs_{job.header.name}"
+    text = libwrite.library_text(
+        library, job.header, job.corner, libcells,
+        f"generated by twigs run (twigs.libwrite) from run {run_id}; do not edit")
+    liberty_path = job.build / "lib" / corner_name / f"{library}.lib"
+    write_atomic(liberty_path, text)
+
+    summary = {"run": run_id, "corner": corner_name, "tau": tau,
+               "finished": datetime.datetime.now(datetime.timezone.utc).strftime(
+                   "%Y-%m-%d %H:%M UTC"),
+               "version": __version__, "liberty": str(liberty_path),
+               "ngspice_runs": job.pool.runs, "cache_hits": job.pool.hits,
+               "core_seconds": job.core_seconds(),
+               "capacitance": {f"{c} {p}": v for (c, p), v in capacitance.items()},
+               "leakage": leakage, "fits": fits,
+               "leakage_gmin": kit.leakage_gmin,
+               "leakage_checks": leakage_checks,
+               "kit_leakage": {name: [[label, kit_leakage[name].get(state_key(label))]
+                                      for label, _power in rows]
+                               for name, rows in leakage.items()},
+               "midpoints": {f"{c} {a}": {"worst": check.worst, "where": check.where,
+                                          "model_worst": check.model_worst,
+                                          "transitions": indexes[(c, a)].transitions,
+                                          "fanouts": indexes[(c, a)].fanouts}
+                             for (c, a), check in checks.items()},
+               "included": [c.kit_name for c in included],
+               "excluded": [{"cell": c.kit_name, "error": f, "where": w}
+                            for c, f, w in excluded],
+               "kit_grid_missing": kit_missing, "hold_misses": hold_misses}
+    report.write(job.build / "report" / corner_name, summary, store, kit_records)
+
+    problems = list(hold_misses)
+    for cell, figure, where in excluded:
+        print(f"left out of the library: {cell.kit_name}, worst error figure {figure:.2f} "
+              f"({where})", file=sys.stderr)
+    update_pending(PENDING, corner_name, job.cells, excluded)
+    print(f"run {run_id}: tau {tau * 1e12:.3f} ps, {job.pool.runs} ngspice runs, "
+          f"{job.pool.hits} from the cache; library {library} with "
+          f"{', '.join(c.kit_name for c in included) or 'no cells'}")
+    print(f"Liberty written to {liberty_path}")
+    if problems:
+        raise RunError("gates missed:\n  " + "\n  ".join(problems))
+    return summary
+
+
+def fit_arc(data, tau, kit):
+    """Headline fit, hold and transition models of one arc, both edges."""
+    grid_s, fit_h, held_h = kit.transitions, kit.fit_fanouts, kit.held_out_fanouts
+    table_h = kit.table_fanouts
+    rows, models = [], {}
+    for edge in EDGES:
+        delays = [data[key(kit.s_ref, h)][edge]["delay"] for h in fit_h]
+        headline = effort.fit_headline(fit_h, delays, tau)
+        held = [data[key(kit.s_ref, h)][edge]["delay"] for h in held_h]
+        worst_hold, worst_h = effort.hold(headline, held_h, held, tau)
+        stability = effort.fit_headline(held_h, held, tau)
+        row = {"edge": edge, "g": headline.g, "p": headline.p, "q": headline.q,
+               "hold_worst": worst_hold, "hold_at_h": worst_h,
+               "g_held_out": stability.g, "p_held_out": stability.p}
+        for quantity in ("delay", "transition"):
+            fit_points = [(s, h, data[key(s, h)][edge][quantity])
+                          for s in grid_s for h in table_h]
+            s_values, h_values, values = map(np.array, zip(*fit_points))
+            model = effort.fit_transition_model(s_values, h_values, values, grid_s)
+            models[QUANTITY_OF[(quantity, edge)]] = model
+            measured = {(s, h): data[key(s, h)][edge][quantity] for s in grid_s for h in held_h}
+            worst, where = held_out_worst(model, measured)
+            row[f"{quantity}_coefficients"] = model.count
+            row[f"{quantity}_held_out_worst"] = worst
+            row[f"{quantity}_held_out_at"] = where
+        rows.append(row)
+    return rows, models
+
+
+def held_out_worst(model, measured):
+    """Worst error figure of a model against direct runs, and the point (s, h) where."""
+    if not measured:
+        raise RunError("no held-out point to judge the model on")
+    worst, where = -1.0, None
+    for (transition, h), value in sorted(measured.items()):
+        figure = error_figure(float(model(transition, h)), value)
+        if not np.isfinite(figure):
+            raise RunError(f"held-out point s={transition:g} ns h={h:g}: model {figure} "
+                           f"against a measured {value}")
+        if figure > worst:
+            worst, where = figure, (transition, h)
+    return worst, where
+
+
+def refine_tables(models, indexes, runs, simulate):
+    """Midpoint checks of every arc's table, with points added until each arc settles.
+
+    models, indexes and runs map an arc to its quantity models, its first table index
+    and its direct runs by key(transition, h). simulate(wanted) must add the missing
+    midpoints to runs, wanted mapping an arc to {transition: fan-outs}. Returns the
+    final indexes and the last check of every arc.
+    """
+    indexes = dict(indexes)
+    checks, settled = {}, set()
+    for round_number in range(REFINE_ROUNDS + 1):
+
+        # direct runs still missing
+        wanted = {}
+        for name, index in indexes.items():
+            if name in settled:
+                continue
+            for transition, h in index.midpoints():
+                if key(transition, h) not in runs[name]:
+                    wanted.setdefault(name, {}).setdefault(transition, set()).add(h)
+        if wanted:
+            simulate(wanted)
+
+        # check and refine
+        changed = False
+        for name in list(indexes):
+            if name in settled:
+                continue
+            direct = {}
+            for transition, h in indexes[name].midpoints():
+                entry = runs[name].get(key(transition, h))
+                if entry is None:
+                    raise RunError(f"{name[0]} {name[1]}: no direct run at midpoint "
+                                   f"s={transition:.4g} ns h={h:.4g}")
+                direct[(transition, h)] = {
+                    QUANTITY_OF[(quantity, edge)]: entry[edge][quantity]
+                    for quantity in ("delay", "transition") for edge in EDGES}
+            check = libwrite.check_midpoints(indexes[name], models[name], direct)
+            checks[name] = check
+
+            # A miss of the model alone settles at once, because added points only
+            # bring the table closer to the model.
+            if check.worst <= 1.0 or check.model_worst > 1.0 or round_number == REFINE_ROUNDS:
+                settled.add(name)
+            else:
+                indexes[name] = libwrite.refined(indexes[name], check.additions)
+                changed = True
+        if not changed:
+            break
+    return indexes, checks
+
+
+def decide_cells(cells, fits, checks):
+    """Cells whose every arc meets the bound, and the others with their worst error."""
+    included, excluded = [], []
+    for cell in cells:
+        worst = []
+        for arc in cell.arcs:
+            rows = [row for row in fits if (row["cell"], row["arc"]) == (cell.name, arc.name)]
+            if {row["edge"] for row in rows} != set(EDGES):
+                raise RunError(f"{cell.kit_name} {arc.name}: fits of both edges are needed, "
+                               f"found {sorted(row['edge'] for row in rows)}")
+            for row in rows:
+                for quantity in ("delay", "transition"):
+                    figure = row[f"{quantity}_held_out_worst"]
+                    if figure > 1.0:
+                        transition, h = row[f"{quantity}_held_out_at"]
+                        worst.append((figure, f"{arc.name} {row['edge']} {quantity} at held-out "
+                                              f"fan-out s={transition:g} ns h={h:g}"))
+            check = checks[(cell.name, arc.name)]
+            if check.worst > 1.0:
+                quantity, transition, h = check.where
+                worst.append((check.worst, f"{arc.name} {quantity} table at midpoint "
+                                           f"s={transition:.4g} ns h={h:.4g}"))
+            if check.model_worst > 1.0:
+                quantity, transition, h = check.model_where
+                worst.append((check.model_worst, f"{arc.name} {quantity} model at midpoint "
+                                                 f"s={transition:.4g} ns h={h:.4g}"))
+        if worst:
+            figure, where = max(worst)
+            excluded.append((cell, figure, where))
+        else:
+            included.append(cell)
+    return included, excluded
+
+
+def swept_range(data):
+    transitions = [transition for transition, _h in data]
+    fanouts = [h for _transition, h in data]
+    return (min(fanouts), max(fanouts), min(transitions), max(transitions))
+
+
+def pending_row(cell, corner_name):
+    return f"twigs:liberty:{cell.kit_name}/{corner_name}/present"
+
+
+def update_pending(path, corner_name, characterised, excluded):
+    """Rows of the characterised cells: one for each cell left out, none for the others."""
+    lines = path.read_text().splitlines() if path.exists() else []
+    rows = {pending_row(cell, corner_name) for cell in characterised}
+    kept = [line for line in lines if not line.split() or line.split()[0] not in rows]
+    for cell, figure, where in excluded:
+        kept.append(f"{pending_row(cell, corner_name)}    model misses: worst error figure "
+                    f"{figure:.2f} (1 is 5 % or 2 ps), {where}")
+    write_atomic(path, "\n".join(kept) + "\n")
+
+
+def slowest_side(store, cell, arc, s_ref, fit_h):
+    """The side state with the slowest mean delay at s_ref over the fit fan-outs."""
+    def mean_delay(side):
+        data = store.get((cell.name, arc.name, side), {})
+        try:
+            delays = [data[key(s_ref, h)][edge]["delay"] for h in fit_h for edge in EDGES]
+        except KeyError:
+            delays = []
+        if not delays or not np.all(np.isfinite(delays)):
+            raise RunError(f"{cell.kit_name} {arc.name} side {side}: delays at s={s_ref:g} ns "
+                           f"missing or not finite over h={list(fit_h)}")
+        return np.mean(delays)
+    return max(range(len(arc.sides)), key=mean_delay)
+
+
+def state_key(when):
+    """A Liberty when of literals joined by &, as a set that ignores order and spaces."""
+    return frozenset(literal.strip() for literal in when.split("&"))
+
+
+def run_identifier(job):
+    """Corner and digest of the run's inputs: every deck with the files it loads, the kit
+    description, the kit Liberty and the package version. It holds no path or time."""
+    digest = hashlib.sha256()
+    for part in (job.corner.name, __version__, job.pool.inputs_digest(),
+                 file_digest(job.kit.path), file_digest(job.corner.liberty)):
+        digest.update(str(part).encode() + b"\n")
+    return f"{job.corner.name}-{digest.hexdigest()[:12]}"
