@@ -27,7 +27,7 @@ TWIGS    := $(VENV)/bin/twigs
 clock_start = $(if $(TIMES),@mkdir -p build && date +%s > build/.clock-$(1))
 clock_stop  = $(if $(TIMES),@echo "$(1) $$(( $$(date +%s) - $$(cat build/.clock-$(1)) ))" >> $(TIMES))
 
-.PHONY: all check test run signoff sample bench clean
+.PHONY: all check test run timestep signoff sample bench clean
 
 all: run
 
@@ -46,6 +46,11 @@ run: $(STAMP)
 	$(call clock_start,characterisation)
 	$(TWIGS) run --corner $(CORNER) --jobs $(JOBS)$(if $(CELLS), --cells $(CELLS))$(if $(MAX_RUNS), --max-runs $(MAX_RUNS))
 	$(call clock_stop,characterisation)
+
+timestep: $(STAMP)
+	$(call clock_start,timestep)
+	$(TWIGS) timestep --corner $(CORNER) --jobs $(JOBS)
+	$(call clock_stop,timestep)
 
 # The committed sample is the tt Liberty of the default cells, whatever CORNER and
 # CELLS say.
@@ -71,7 +76,7 @@ signoff:
 	.ci/verdict build/signoff.out > /dev/null
 	$(call clock_stop,signoff)
 
-check: run test signoff
+check: run timestep test signoff
 	@echo
 	@echo "== signoff/pending"
 	@if [[ -s signoff/pending ]]; then cat signoff/pending; else echo "(empty)"; fi

@@ -10,52 +10,55 @@
 .temp {{ corner.temperature }}
 .options {{ options }}
 
-* supplies and input
+* supplies and inputs
+* Each output edge has an instance and input source of its own. A falling input after
+* a rising one would have to move with every step's window, and changing the input
+* edge inside a deck made ngspice stop with "Timestep too small".
 vpower  vpwr 0 {{ corner.vdd }}
 vground vgnd 0 0
-vin     in   0 PWL(0 {{ start }} {{ t_rise }} {{ start }} {{ t_rise + ramp }} {{ stop }} {{ t_fall }} {{ stop }} {{ t_fall + ramp }} {{ start }})
+vin1    in1  0 PWL(0 0 {{ start }} 0 {{ start + ramp }} {{ corner.vdd }})
+vin2    in2  0 PWL(0 {{ corner.vdd }} {{ start }} {{ corner.vdd }} {{ start + ramp }} 0)
 {% for pin, level in sides %}
 vside{{ loop.index }} side{{ loop.index }} 0 {{ level * corner.vdd }}
 {% endfor %}
 
-* device under test and load
-xdut {{ ports }} {{ cell.kit_name }}
-cload out 0 {{ loads[0] }}
+* device under test, once for each input edge, and loads
+xdut1 {{ ports[0] }} {{ cell.kit_name }}
+xdut2 {{ ports[1] }} {{ cell.kit_name }}
+cload1 out1 0 {{ steps[0].load }}
+cload2 out2 0 {{ steps[0].load }}
 
 .control
-{% for load in loads %}
-{% set step = loop.index0 %}
-* step {{ step }}
-alter cload {{ load }}
-tran {{ tstep }} {{ tstop }} 0 {{ tmax }}
-meas tran m_d1 TRIG v(in) VAL={{ in_thr1 }} {{ in_dir1 }}=1 TARG v(out) VAL={{ out_thr1 }} TD={{ t_rise }} {{ out_dir1 }}=1
-meas tran m_t1 TRIG v(out) VAL={{ slew_a1 }} TD={{ t_rise }} {{ out_dir1 }}=1 TARG v(out) VAL={{ slew_b1 }} TD={{ t_rise }} {{ out_dir1 }}=1
-meas tran m_x1 {{ ext1 }} v(out) FROM={{ t_rise }} TO={{ t_fall }}
-meas tran m_e1 FIND v(out) AT={{ t_fall }}
-meas tran m_d2 TRIG v(in) VAL={{ in_thr2 }} {{ in_dir2 }}=1 TARG v(out) VAL={{ out_thr2 }} TD={{ t_fall }} {{ out_dir2 }}=1
-meas tran m_t2 TRIG v(out) VAL={{ slew_a2 }} TD={{ t_fall }} {{ out_dir2 }}=1 TARG v(out) VAL={{ slew_b2 }} TD={{ t_fall }} {{ out_dir2 }}=1
-meas tran m_x2 {{ ext2 }} v(out) FROM={{ t_fall }} TO={{ tstop }}
-meas tran m_e2 FIND v(out) AT={{ t_end }}
-echo "load_{{ loop.index0 }} = {{ load }}"
-echo "delay1_{{ loop.index0 }} = $&m_d1"
-echo "slew1_{{ loop.index0 }} = $&m_t1"
-echo "extreme1_{{ loop.index0 }} = $&m_x1"
-echo "settled1_{{ loop.index0 }} = $&m_e1"
-echo "delay2_{{ loop.index0 }} = $&m_d2"
-echo "slew2_{{ loop.index0 }} = $&m_t2"
-echo "extreme2_{{ loop.index0 }} = $&m_x2"
-echo "settled2_{{ loop.index0 }} = $&m_e2"
+{% for step in steps %}
+{% set index = loop.index0 %}
+* step {{ index }}
+alter cload1 {{ step.load }}
+alter cload2 {{ step.load }}
+tran {{ tstep }} {{ step.stop }} 0 {{ tmax }}
+{% for edge in edges %}
+meas tran m_d{{ edge.n }} TRIG v(in{{ edge.n }}) VAL={{ edge.in_thr }} {{ edge.in_dir }}=1 TARG v(out{{ edge.n }}) VAL={{ edge.out_thr }} TD={{ start }} {{ edge.out_dir }}=1
+meas tran m_t{{ edge.n }} TRIG v(out{{ edge.n }}) VAL={{ edge.slew_a }} TD={{ start }} {{ edge.out_dir }}=1 TARG v(out{{ edge.n }}) VAL={{ edge.slew_b }} TD={{ start }} {{ edge.out_dir }}=1
+meas tran m_x{{ edge.n }} {{ edge.extreme }} v(out{{ edge.n }}) FROM={{ start }} TO={{ step.stop }}
+meas tran m_e{{ edge.n }} FIND v(out{{ edge.n }}) AT={{ step.end }}
+{% endfor %}
+echo "load_{{ index }} = {{ step.load }}"
+{% for edge in edges %}
+echo "delay{{ edge.n }}_{{ index }} = $&m_d{{ edge.n }}"
+echo "slew{{ edge.n }}_{{ index }} = $&m_t{{ edge.n }}"
+echo "extreme{{ edge.n }}_{{ index }} = $&m_x{{ edge.n }}"
+echo "settled{{ edge.n }}_{{ index }} = $&m_e{{ edge.n }}"
+{% endfor %}
 {% for edge in edges %}
 let m_over{{ edge.n }} = {{ edge.over }}
 if m_over{{ edge.n }} > {{ overshoot_floor }}
-  meas tran m_o{{ edge.n }} WHEN v(out)={{ edge.rail }} {{ edge.back }}=1 TD={{ edge.t0 }}
-  echo "return{{ edge.n }}_{{ step }} = $&m_o{{ edge.n }}"
+  meas tran m_o{{ edge.n }} WHEN v(out{{ edge.n }})={{ edge.level }} {{ edge.back }}=1 TD={{ start }}
+  echo "return{{ edge.n }}_{{ index }} = $&m_o{{ edge.n }}"
 else
-  echo "return{{ edge.n }}_{{ step }} = none"
+  echo "return{{ edge.n }}_{{ index }} = none"
 end
 {% endfor %}
 destroy all
 {% endfor %}
-echo "steps = {{ loads|length }}"
+echo "steps = {{ steps|length }}"
 .endc
 .end

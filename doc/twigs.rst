@@ -110,11 +110,17 @@ time.
 3 Simulation
 ------------
 
-Each arc deck drives the input with a straight ramp that rises and then falls, so both
-output edges come from one transient. The ramp lasts s x derate / (upper - lower
-threshold), with the thresholds and derate read from the kit Liberty header. Side inputs
-are held at their non-controlling levels, and the bulk pins are tied to the supplies. The
-values that set each transient are given in the table below.
+Each arc deck holds two instances of the cell. One is driven by a straight ramp that
+rises and the other by one that falls, both starting after the same lead, so both output
+edges come from one transient. Each output has its own load capacitor, and ``alter`` sets
+both to the load of each step. Every step's transient stops at the end of its own window,
+which follows that step's load. Both ramps are written into the deck text and never change
+inside it, because a falling edge after a rising one would have to move with each step's
+window, and changing an input edge inside a deck made ngspice stop with "Timestep too
+small". The ramp lasts s x derate / (upper - lower threshold), with the thresholds and
+derate read from the kit Liberty header. Side inputs are held at their non-controlling
+levels, and the bulk pins are tied to the supplies. The values that set each transient are
+given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -122,17 +128,32 @@ values that set each transient are given in the table below.
    * - value
      - setting
    * - simulator options
-     - reltol 1e-4, abstol 1e-14, vntol 1e-7
-   * - lead before the first edge
+     - reltol 1e-4, abstol 1e-14, vntol 1e-7, trtol 1, chgtol 1e-18 C
+   * - lead before the edge
      - 20 ps
-   * - settling time after each edge
-     - 0.2 ns + ramp + 60 ps/fF x largest load of the deck
+   * - window of a load step
+     - 2 x ramp + 0.2 ns + 60 ps/fF x the step's load
    * - largest time step
-     - ramp / 40, within 0.2 ps to 20 ps
-   * - settled output at the end of each edge
+     - ramp / 8, within 0.2 ps to 20 ps
+   * - settled output at the end of the window
      - within 1 % of VDD of the far rail, else the run fails
    * - overshoot floor
      - 1 uV beyond the starting rail; below it there is no overshoot
+
+ngspice's default chgtol of 1e-14 C is larger than the few femtocoulombs on a cell's
+nodes, so its truncation-error check let the time step grow across fast output edges. With
+chgtol at 1e-18 C and trtol at 1 the check follows every edge, and the step ceiling bounds
+the flat parts of the run.
+
+The time step was chosen by a convergence study, ``twigs timestep``, which ``make check``
+runs on every built cell. Each arc and side state is run at every effort-grid transition
+with zero load and the heaviest load that the arc gets in a run (the larger of 12 x C_in and
+the last load of the kit's table index), together with the C_in deck of each pin, once at
+the chosen step and once at one tenth of it. The study fails where any delay or output
+transition moves by more than 0.05 of the 5 % or 2 ps bound, V_ov by more than 2 mV, t_ov by
+more than 1 ps or C_in by more than 0.25 %. The C_in limit mirrors the delay rule. The
+method, the candidates and the table of the committed run are in doc/results/timestep.md.
+Leakage decks solve operating points only and have no time step.
 
 A run fails on a non-zero exit of ngspice, a measurement that ngspice reports as failed, a
 missing or garbled value, a non-positive transition, a delay longer than the window or an
@@ -181,8 +202,8 @@ tau is the mean of the inverter's rise and fall slopes of delay against h at s_r
 (0.01 ns) on h = 1 to 12. Each arc and edge is fitted at s_ref with
 t_p / tau = g h + p + q / (h + 1) on h = 1, 2, 4, 6, 8, 12, and the form must predict
 every held-out fan-out within 0.05 tau. On the kit's tt tables of all six cells it held
-every one of the 34 arc-edges within 0.048 tau, and in run tt-20261219T2028Z-24c1572e it
-held the drawn cells' arcs within 0.0014 tau.
+every one of the 34 arc-edges within 0.048 tau, and in run tt-23a3a9dc7823 it
+held the drawn cells' arcs within 0.0015 tau.
 
 The transition model gives delay and output transition at any s and h. At each
 effort-grid transition the quantity is a + b h + c sqrt(h + 1/2) + d / (h + 1), fitted by

@@ -8,10 +8,12 @@ from types import SimpleNamespace
 
 import pytest
 
+from twigs import decks
 from twigs.cells import Arc, Cell, get_cell
-from twigs.decks import DeckError, render_arc, timing
+from twigs.decks import (LEAD, SETTLE_BASE, SETTLE_PER_FARAD, STEP_CEILING, STEP_FLOOR,
+                         STEP_SHARE, DeckError, render_arc, time_step, timing)
 from twigs.kit import model_subset
-from twigs.measure import arc_edges, parse_steps
+from twigs.measure import MeasureError, arc_edges, parse_steps
 from twigs.pool import Deck, Pool
 
 # point that stopped ngspice when the input edge was stepped inside the deck
@@ -102,30 +104,85 @@ def test_r11_point_completes(kit, corner, header, subset, tmp_path, side):
 # Deck text
 # ----------------------------------------------------------------------------
 
-def test_arc_deck_writes_edge_and_alters_load(kit, corner, header, subset, tmp_path):
+def pwl(lines, name):
+    """Times and levels of the one PWL source of that name."""
+    source = [line for line in lines if line.split()[:1] == [name]]
+    assert len(source) == 1, name
+    points = [float(value) for value in
+              re.search(r"PWL\(([^)]*)\)", source[0]).group(1).split()]
+    return points[0::2], points[1::2]
+
+
+def test_arc_deck_writes_edges_and_alters_loads(kit, corner, header, subset, tmp_path):
     cell = get_cell(kit, "inv_1")
-    loads = [1e-15, 4e-15, 12e-15]
+    loads = [12e-15, 0.0, 4e-15]
     deck = render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.1, loads, subset,
                       tmp_path / "decks")
     lines = deck.text.splitlines()
     window = timing(header, 0.1, loads)
 
-    # input edge written as a PWL source
-    source = [line for line in lines if line.split()[:1] == ["vin"]]
-    assert len(source) == 1
-    points = [float(value) for value in
-              re.search(r"PWL\(([^)]*)\)", source[0]).group(1).split()]
-    times, levels = points[0::2], points[1::2]
-    assert times == near([0, window["t_rise"], window["t_rise"] + window["ramp"],
-                                   window["t_fall"], window["t_fall"] + window["ramp"]])
-    assert levels == near([0, 0, corner.vdd, corner.vdd, 0])
+    # one instance and input edge for each output edge, both at the lead time
+    edge_times = [0, LEAD, LEAD + window["ramp"]]
+    assert pwl(lines, "vin1") == (near(edge_times), near([0, 0, corner.vdd]))
+    assert pwl(lines, "vin2") == (near(edge_times), near([corner.vdd, corner.vdd, 0]))
+    for number in (1, 2):
+        instance = next(line.split() for line in lines if line.startswith(f"xdut{number} "))
+        assert f"in{number}" in instance and f"out{number}" in instance
+        assert not {"in", "out", f"in{3 - number}", f"out{3 - number}"} & set(instance)
 
-    # load stepped with alter only
+    # both loads stepped with alter, one transient of its own window per step
     alters = [line.split() for line in lines if line.split()[:1] == ["alter"]]
-    assert alters == [["alter", "cload", f"{load:.6g}"] for load in loads]
-    assert sum(line.split()[:1] == ["tran"] for line in lines) == len(loads)
+    assert alters == [["alter", f"cload{number}", f"{load:.6g}"]
+                      for load in loads for number in (1, 2)]
+    runs = [line.split() for line in lines if line.split()[:1] == ["tran"]]
+    assert [float(run[2]) for run in runs] == pytest.approx(
+        [LEAD + window_end for window_end in window["windows"]], rel=1e-5)
+    assert [float(run[4]) for run in runs] == pytest.approx([window["tmax"]] * len(loads),
+                                                            rel=1e-5)
+    settled = [float(line.split("AT=")[1]) for line in lines
+               if line.startswith("meas tran m_e1 ")]
+    assert settled == pytest.approx([LEAD + window_end - window["tmax"]
+                                     for window_end in window["windows"]], rel=1e-5)
+    assert deck.plan["windows"] == near(window["windows"])
     assert "alterparam" not in deck.text.lower()
     assert not any(line.split()[:1] == ["reset"] for line in lines)
+
+
+def test_arc_deck_takes_given_step(kit, corner, header, subset, tmp_path):
+    cell = get_cell(kit, "inv_1")
+    deck = render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.1, [1e-15], subset,
+                      tmp_path / "decks", step=0.125e-12)
+    runs = [line.split() for line in deck.text.splitlines() if line.split()[:1] == ["tran"]]
+    assert [(run[1], run[4]) for run in runs] == [("1.25e-13", "1.25e-13")]
+
+
+def test_every_step_settles_in_its_own_window(kit, corner, header, subset, tmp_path):
+    cell = get_cell(kit, "inv_1")
+    loads = [40e-15, 0.0, 8e-15]
+    deck = render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.04, loads, subset,
+                      tmp_path / "decks")
+    pool = Pool(jobs=2, spiceinit=kit.spiceinit, osdi=kit.osdi, run_root=tmp_path / "run",
+                progress=False)
+    steps = parse_steps(pool.run([Deck(deck.path, deck.text)])[0], deck.path)
+    records = arc_edges(steps, deck.plan, deck.path)
+    assert [record["load"] for record in records] == near([load for load in loads
+                                                           for _edge in (1, 2)])
+    assert [record["edge"] for record in records] == ["fall", "rise"] * len(loads)
+
+
+def test_window_too_short_for_its_load_fails(kit, corner, header, subset, tmp_path,
+                                             monkeypatch):
+    # a sixth of the settling time leaves the rising output of the 30 fF step short
+    # of its rail, while the unloaded step still settles
+    monkeypatch.setattr(decks, "SETTLE_PER_FARAD", SETTLE_PER_FARAD / 6)
+    cell = get_cell(kit, "inv_1")
+    deck = render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.04, [0.0, 30e-15],
+                      subset, tmp_path / "decks")
+    pool = Pool(jobs=2, spiceinit=kit.spiceinit, osdi=kit.osdi, run_root=tmp_path / "run",
+                progress=False)
+    steps = parse_steps(pool.run([Deck(deck.path, deck.text)])[0], deck.path)
+    with pytest.raises(MeasureError, match="step 1 .* has not settled"):
+        arc_edges(steps, deck.plan, deck.path)
 
 
 # ----------------------------------------------------------------------------
@@ -161,22 +218,58 @@ PLAIN_HEADER = SimpleNamespace(time_unit=1e-9, slew_lower=0.2, slew_upper=0.8,
 
 def test_ramp_spans_full_swing():
     window = timing(PLAIN_HEADER, 0.1, [1e-15])
-    assert window["ramp"] == near(0.1e-9 / 0.6)
+    ramp = 0.1e-9 / 0.6
+    assert window["ramp"] == near(ramp)
     assert window["slew_span"] == near(0.6)
-    assert window["t_fall"] - window["t_rise"] == near(window["window"])
-    assert window["tstop"] == near(window["t_fall"] + window["window"])
+    assert window["windows"] == near([2 * ramp + SETTLE_BASE + SETTLE_PER_FARAD * 1e-15])
+    assert window["stops"] == near([LEAD + window["windows"][0]])
 
 
 def test_kit_header_gives_same_ramp(header):
     assert timing(header, 0.1, [1e-15])["ramp"] == near(0.1e-9 / 0.6)
 
 
-def test_window_grows_with_largest_load():
-    light = timing(PLAIN_HEADER, 0.1, [1e-15])
-    heavy = timing(PLAIN_HEADER, 0.1, [1e-15, 20e-15])
-    heaviest = timing(PLAIN_HEADER, 0.1, [50e-15, 1e-15, 20e-15])
-    assert light["window"] < heavy["window"] < heaviest["window"]
-    assert light["tstop"] < heavy["tstop"] < heaviest["tstop"]
-    assert light["ramp"] == heavy["ramp"] == heaviest["ramp"]
-    assert light["tmax"] == heavy["tmax"] == heaviest["tmax"]
-    assert timing(PLAIN_HEADER, 0.1, [20e-15, 1e-15]) == heavy
+def test_window_follows_own_load():
+    loads = [20e-15, 0.0, 50e-15, 1e-15]
+    window = timing(PLAIN_HEADER, 0.1, loads)
+    alone = [timing(PLAIN_HEADER, 0.1, [load])["windows"][0] for load in loads]
+    assert window["windows"] == near(alone)
+    assert window["windows"][1] < window["windows"][3] < window["windows"][0] \
+        < window["windows"][2]
+    assert window["tmax"] == timing(PLAIN_HEADER, 0.1, [0.0])["tmax"]
+
+
+# ----------------------------------------------------------------------------
+# Time step
+# ----------------------------------------------------------------------------
+
+def test_step_is_share_of_ramp():
+    ramp = (STEP_FLOOR + STEP_CEILING) / 2 / STEP_SHARE
+    assert time_step(ramp) == near(ramp * STEP_SHARE)
+    assert timing(PLAIN_HEADER, 0.01, [0.0])["tmax"] == near(0.01e-9 / 0.6 * STEP_SHARE)
+
+
+@pytest.mark.parametrize("bound, inside, past", [
+    (STEP_CEILING, 1 - 1e-6, 1 + 1e-6),
+    (STEP_FLOOR, 1 + 1e-6, 1 - 1e-6),
+])
+def test_step_bounds(bound, inside, past):
+    ramp = bound / STEP_SHARE
+    assert time_step(ramp * inside) == near(bound * inside)
+    assert time_step(ramp * past) == near(bound)
+
+
+def test_given_step_replaces_rule():
+    assert timing(PLAIN_HEADER, 1.5, [0.0], step=1e-13)["tmax"] == 1e-13
+    assert timing(PLAIN_HEADER, 1.5, [0.0], step=1e-13)["tstep"] == 1e-13
+
+
+@pytest.mark.parametrize("transition, loads, step", [
+    (0.1, [], None), (0.1, [-1e-15], None), (0.1, [float("nan")], None),
+    (0.1, ["1e-15"], None), (0.1, [None], None),
+    (0.1, [1e-15], 0.0), (0.1, [1e-15], -1e-12), (0.1, [1e-15], float("inf")),
+    (0.1, [1e-15], "2e-12"), (0.0, [1e-15], None), (float("nan"), [1e-15], None),
+])
+def test_garbled_timing_fails(transition, loads, step):
+    with pytest.raises(DeckError):
+        timing(PLAIN_HEADER, transition, loads, step)

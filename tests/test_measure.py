@@ -15,15 +15,18 @@ SAMPLE = CASES / "ngspice_ok.txt"
 PS = 1e-12
 VDD = 1.8
 WINDOW = 7.853333e-10
+LIGHT_WINDOW = 3.713333e-10
 
-# plan of the deck that printed the sample: inv_1 at 0.01 ns, tt
+# plan of the deck that printed the sample: inv_1 at 0.01 ns, tt, loads 2.3 and 9.2 fF
 PLAN = {
     "vdd": VDD, "slew_span": 0.6, "derate": 1.0,
     "settle_tolerance": SETTLE_TOLERANCE, "overshoot_floor": OVERSHOOT_FLOOR,
+    "windows": [LIGHT_WINDOW, WINDOW],
     "edges": {
-        1: {"edge": "fall", "rail": VDD, "start": 2e-11, "window": WINDOW},
-        2: {"edge": "rise", "rail": 0.0, "start": 8.053333e-10, "window": WINDOW}},
+        1: {"edge": "fall", "rail": VDD, "start": 2e-11},
+        2: {"edge": "rise", "rail": 0.0, "start": 8.053333e-10}},
 }
+ONE_STEP = dict(PLAN, windows=[WINDOW])
 
 # step 0 of the sample, overshoot on both edges
 STEP = {
@@ -44,7 +47,7 @@ def sample():
 
 
 def edges(**changes):
-    return arc_edges([dict(STEP, **changes)], PLAN, "arc.sp")
+    return arc_edges([dict(STEP, **changes)], ONE_STEP, "arc.sp")
 
 
 # ----------------------------------------------------------------------------
@@ -157,7 +160,7 @@ def test_arc_edges_of_sample():
 
 @pytest.mark.parametrize("derate", [1.0, 0.5])
 def test_output_transition_is_threshold_time_over_derate(derate):
-    records = arc_edges([STEP], dict(PLAN, derate=derate), "arc.sp")
+    records = arc_edges([STEP], dict(ONE_STEP, derate=derate), "arc.sp")
     assert records[0]["transition"] == near(1.20722e-11 / derate)
     assert records[1]["transition"] == near(3.01915e-11 / derate)
 
@@ -167,7 +170,7 @@ def test_missing_quantity(name):
     step = dict(STEP)
     del step[name]
     with pytest.raises(MeasureError, match=f"arc.sp: step 0 lacks {name}"):
-        arc_edges([step], PLAN, "arc.sp")
+        arc_edges([step], ONE_STEP, "arc.sp")
 
 
 def test_transition_printed_none():
@@ -201,6 +204,21 @@ def test_delay_longer_than_window(delay):
 
 def test_delay_just_inside_window():
     assert edges(delay1=WINDOW * (1 - 1e-6))[0]["delay"] == near(WINDOW, rel=1e-5)
+
+
+def test_each_step_has_its_own_window():
+    delay = LIGHT_WINDOW * (1 + 1e-6)
+    steps = [dict(STEP), dict(STEP, delay1=delay)]
+    assert arc_edges(steps, PLAN, "arc.sp")[2]["delay"] == near(delay)
+    with pytest.raises(MeasureError, match="step 0 .* longer than the window"):
+        arc_edges([dict(STEP, delay1=delay), dict(STEP)], PLAN, "arc.sp")
+
+
+@pytest.mark.parametrize("windows", [[WINDOW], [LIGHT_WINDOW, WINDOW, WINDOW], []])
+def test_windows_and_steps_differ(windows):
+    steps = parse_steps(sample(), "arc.sp")
+    with pytest.raises(MeasureError, match=f"arc.sp: 2 steps for {len(windows)} windows"):
+        arc_edges(steps, dict(PLAN, windows=windows), "arc.sp")
 
 
 @pytest.mark.parametrize("changes", [{"settled1": 0.019}, {"settled2": VDD - 0.019}])

@@ -89,18 +89,19 @@ def test_overshoot_against_waveform(kit, corner, header, subset, tmp_path):
     deck = decks.render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.04, [load], subset,
                             tmp_path)
     wave = tmp_path / "wave.txt"
-    text = deck.text.replace("\nmeas tran m_d1", f"\nwrdata {wave} v(out)\nmeas tran m_d1", 1)
+    text = deck.text.replace("\nmeas tran m_d1",
+                             f"\nwrdata {wave} v(out1) v(out2)\nmeas tran m_d1", 1)
     assert text != deck.text
     output = ngspice(tmp_path, text)
     records = {r["edge"]: r for r in arc_edges(parse_steps(output, deck.path), deck.plan,
                                                deck.path)}
-    time, volts = np.loadtxt(wave, usecols=(0, 1), unpack=True)
+    time, falling, rising = np.loadtxt(wave, usecols=(0, 1, 3), unpack=True)
     vdd = corner.vdd
     edges = deck.plan["edges"]
 
     # falling output: above VDD, back down through VDD
-    start, end = edges[1]["start"], edges[2]["start"]
-    inside = (time >= start) & (time <= end)
+    start, volts = edges[1]["start"], falling
+    inside = time >= start
     assert records["fall"]["v_ov"] == pytest.approx(volts[inside].max() - vdd, rel=1e-3)
     above = np.nonzero(inside & (volts > vdd))[0]
     last = above[-1] if np.all(np.diff(above) == 1) else above[np.argmax(np.diff(above) > 1)]
@@ -108,7 +109,7 @@ def test_overshoot_against_waveform(kit, corner, header, subset, tmp_path):
     assert records["fall"]["t_ov"] == pytest.approx(t_back - start, abs=0.2e-12)
 
     # rising output: below ground, back up through ground
-    start = edges[2]["start"]
+    start, volts = edges[2]["start"], rising
     inside = time >= start
     assert records["rise"]["v_ov"] == pytest.approx(-volts[inside].min(), rel=1e-3)
     below = np.nonzero(inside & (volts < 0))[0]

@@ -8,7 +8,7 @@ import sys
 
 from . import __version__
 from . import cells as cellmod
-from . import bench, decks, effort, flow, kit as kitmod, liberty, libwrite
+from . import bench, decks, effort, flow, kit as kitmod, liberty, libwrite, timestep
 from .measure import MeasureError
 from .pool import PoolError
 
@@ -17,7 +17,7 @@ INTERRUPTED = 130
 
 ERRORS = (flow.RunError, PoolError, MeasureError, kitmod.KitError, cellmod.CellError,
           liberty.LibertyError, decks.DeckError, effort.FitError, libwrite.WriteError,
-          bench.BenchError)
+          bench.BenchError, timestep.TimestepError)
 
 
 class Interrupt(BaseException):
@@ -79,6 +79,17 @@ def parser():
     timing.add_argument("--baseline", default=bench.BASELINE,
                         help="CSV of group, runs and seconds "
                              "(default: doc/results/bench_baseline.csv in the checkout)")
+
+    study = commands.add_parser(
+        "timestep", help="convergence study of the simulation time step",
+        description="Runs every built cell's arc decks at each effort-grid transition, with "
+                    "zero load and the heaviest load of a run, and its C_in decks, at the "
+                    "chosen time step and at one tenth of it, and fails where they differ by "
+                    "more than the study's limits. Writes BUILD/report/CORNER/timestep.md.",
+        epilog=known_names())
+    selection(study)
+    study.add_argument("--build", default=None,
+                       help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
     return top
 
 
@@ -108,6 +119,11 @@ def main(argv=None):
         if args.command == "run":
             flow.run(args.corner, cell_list(args.cells), jobs=args.jobs,
                      max_runs=args.max_runs, build=args.build)
+        elif args.command == "timestep":
+            name, path, worst = timestep.run(args.corner, cell_list(args.cells), args.jobs,
+                                             args.build)
+            print(f"time-step study {name}: {timestep.worst_line(worst)}")
+            print(f"table written to {path}")
         elif args.command == "bench":
             _summary, text = bench.bench(args.corner, cell_list(args.cells), args.jobs,
                                          args.baseline)

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import itertools
+import math
+import numbers
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,16 +15,21 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "decks"
 
 # simulation settings
-OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-7"
-LEAD = 20e-12                 # flat input before the first edge
+# ngspice's default chgtol of 1e-14 C is larger than the few femtocoulombs on a
+# cell's nodes, so its truncation-error check let steps grow across fast edges. At
+# 1e-18 C, with trtol at 1, the check follows every edge, and the step ceiling
+# bounds the flat parts of the run.
+OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-7 trtol=1 chgtol=1e-18"
+LEAD = 20e-12                 # flat input before the edge
 SETTLE_BASE = 0.2e-9          # settling time added to every edge
 SETTLE_PER_FARAD = 60e-12 / 1e-15
 SETTLE_TOLERANCE = 0.01       # of VDD, output level at the end of each edge
-STEP_SHARE = 1 / 40           # largest time step, as a share of the input ramp
+STEP_SHARE = 1 / 8            # largest time step, as a share of the input ramp
 STEP_FLOOR = 0.2e-12
 STEP_CEILING = 20e-12
 OVERSHOOT_FLOOR = 1e-6        # V; numerical noise on the rail is not an overshoot
 CIN_COPIES = 4
+CIN_LOAD = CIN_COPIES * 5e-15 # F, window of the C_in deck, four pins of up to 5 fF
 
 
 class DeckError(Exception):
@@ -50,14 +57,14 @@ def subckt_ports(netlist_text, name):
     raise DeckError(f"subcircuit {name} not found in the drawn netlist")
 
 
-def wiring(kit, cell, ports, switching, sides, output="out", load_pin=None):
+def wiring(kit, cell, ports, switching, sides, output="out", load_pin=None, input="in"):
     """Nodes of the subcircuit ports for one instance."""
     supplies = kit.supplies
     nodes = {supplies["power"]: "vpwr", supplies["nwell"]: "vpwr",
              supplies["ground"]: "vgnd", supplies["pwell"]: "vgnd",
              cell.output: output}
     if switching is not None:
-        nodes[switching] = "in"
+        nodes[switching] = input
     if load_pin is not None:
         nodes[load_pin] = "out"
     for index, (pin, _level) in enumerate(sides, start=1):
@@ -68,17 +75,32 @@ def wiring(kit, cell, ports, switching, sides, output="out", load_pin=None):
     return " ".join(nodes[port] for port in ports)
 
 
-def timing(header, transition, loads):
-    """Ramp, edge times, window and time step of one deck, in seconds."""
+def time_step(ramp):
+    """Largest time step of a deck with this input ramp, in seconds."""
+    return min(max(ramp * STEP_SHARE, STEP_FLOOR), STEP_CEILING)
+
+
+def timing(header, transition, loads, step=None):
+    """Ramp, time step and the window of every load step of one deck, in seconds.
+
+    A window runs from the start of the input ramp to the end of the settling time
+    of its own load. step replaces the time step of the rule.
+    """
     span = header.slew_upper - header.slew_lower
     ramp = transition * header.time_unit * header.slew_derate_from_library / span
-    settle = SETTLE_BASE + ramp + SETTLE_PER_FARAD * max(loads)
-    t_rise = LEAD
-    t_fall = t_rise + ramp + settle
-    tstop = t_fall + ramp + settle
-    tmax = min(max(ramp * STEP_SHARE, STEP_FLOOR), STEP_CEILING)
-    return {"ramp": ramp, "t_rise": t_rise, "t_fall": t_fall, "tstop": tstop,
-            "tmax": tmax, "tstep": tmax, "window": ramp + settle, "slew_span": span}
+    if not (math.isfinite(ramp) and ramp > 0):
+        raise DeckError(f"input transition {transition!r} ns gives no ramp")
+    tmax = time_step(ramp) if step is None else step
+    if not (isinstance(tmax, numbers.Real) and math.isfinite(tmax) and tmax > 0):
+        raise DeckError(f"time step {tmax!r} s is not a positive number")
+    loads = list(loads)
+    if not loads or not all(isinstance(load, numbers.Real) and math.isfinite(load)
+                            and load >= 0 for load in loads):
+        raise DeckError(f"loads {loads!r} must be one or more capacitances of 0 F or more")
+    windows = [2 * ramp + SETTLE_BASE + SETTLE_PER_FARAD * load for load in loads]
+    return {"ramp": ramp, "start": LEAD, "windows": windows,
+            "stops": [LEAD + window for window in windows],
+            "tmax": tmax, "tstep": tmax, "slew_span": span}
 
 
 def fmt(value):
@@ -101,59 +123,55 @@ class ArcDeck:
     path: Path = field(default=None)
 
 
-def overshoot_edge(number, start, rail):
-    """Control lines of one edge's overshoot: beyond the starting rail, and back through it."""
-    beyond = f"m_x{number} - {fmt(rail)}" if rail > 0 else f"-m_x{number}"
-    return {"n": number, "t0": start, "rail": fmt(rail), "over": beyond,
-            "back": "FALL" if rail > 0 else "RISE"}
-
-
 def side_label(side):
     return "&".join(("" if level else "!") + pin for pin, level in side) or "none"
 
 
+def edge_lines(number, input_rises, negative, header, vdd):
+    """Measurement settings of one output edge: delay, slew, extreme and overshoot."""
+    output_falls = input_rises == negative
+    rail = vdd if output_falls else 0.0
+    direction = "FALL" if output_falls else "RISE"
+    lower, upper = fmt(header.slew_lower * vdd), fmt(header.slew_upper * vdd)
+    threshold = fmt(header.delay_threshold * vdd)
+    return {
+        "n": number, "edge": direction.lower(), "rail": rail,
+        "in_dir": "RISE" if input_rises else "FALL", "in_thr": threshold,
+        "out_dir": direction, "out_thr": threshold,
+        "slew_a": upper if output_falls else lower, "slew_b": lower if output_falls else upper,
+        "extreme": "MAX" if output_falls else "MIN",
+        "over": f"m_x{number} - {fmt(vdd)}" if output_falls else f"-m_x{number}",
+        "level": fmt(rail), "back": direction}
+
+
 def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, subset, folder,
-               netlist=None):
+               netlist=None, step=None):
     netlist = netlist if netlist is not None else cell.netlist_path.read_text()
     ports = subckt_ports(netlist, cell.kit_name)
     side = arc.sides[side_index]
-    window = timing(header, transition, loads)
+    window = timing(header, transition, loads, step)
     vdd = corner.vdd
     negative = arc.sense == "negative_unate"
-    out_start1 = vdd if negative else 0.0
-    lower, upper = header.slew_lower * vdd, header.slew_upper * vdd
+
     # edge 1: input rises; edge 2: input falls
-    out_dir1 = "FALL" if negative else "RISE"
-    out_dir2 = "RISE" if negative else "FALL"
-    slews = {"FALL": (upper, lower), "RISE": (lower, upper)}
-    values = dict(
+    edges = [edge_lines(1, True, negative, header, vdd),
+             edge_lines(2, False, negative, header, vdd)]
+    steps = [{"load": fmt(load), "stop": fmt(stop), "end": fmt(stop - window["tmax"])}
+             for load, stop in zip(loads, window["stops"])]
+    text = template("arc.sp").render(
         cell=cell, arc=arc, side_label=side_label(side), transition=transition, corner=corner,
-        subset=str(subset), netlist=netlist.strip(), options=OPTIONS,
-        start=0, stop=vdd, sides=side, ports=wiring(kit, cell, ports, arc.pin, side),
-        loads=[fmt(load) for load in loads],
-        t_rise=window["t_rise"], t_fall=window["t_fall"], ramp=window["ramp"],
-        tstep=fmt(window["tstep"]), tstop=fmt(window["tstop"]), tmax=fmt(window["tmax"]),
-        t_end=fmt(window["tstop"] - window["tmax"]),
-        in_thr1=fmt(header.delay_threshold * vdd), in_dir1="RISE",
-        in_thr2=fmt(header.delay_threshold * vdd), in_dir2="FALL",
-        out_thr1=fmt(header.delay_threshold * vdd), out_thr2=fmt(header.delay_threshold * vdd),
-        out_dir1=out_dir1, out_dir2=out_dir2,
-        slew_a1=fmt(slews[out_dir1][0]), slew_b1=fmt(slews[out_dir1][1]),
-        slew_a2=fmt(slews[out_dir2][0]), slew_b2=fmt(slews[out_dir2][1]),
-        ext1="MAX" if negative else "MIN", ext2="MIN" if negative else "MAX",
-        edges=[overshoot_edge(1, window["t_rise"], out_start1),
-               overshoot_edge(2, window["t_fall"], vdd - out_start1)],
+        subset=str(subset), netlist=netlist.strip(), options=OPTIONS, sides=side,
+        ports=[wiring(kit, cell, ports, arc.pin, side, output=f"out{edge['n']}",
+                      input=f"in{edge['n']}") for edge in edges],
+        start=window["start"], ramp=window["ramp"], steps=steps, edges=edges,
+        tstep=fmt(window["tstep"]), tmax=fmt(window["tmax"]),
         overshoot_floor=fmt(OVERSHOOT_FLOOR))
-    text = template("arc.sp").render(**values)
-    edges = {1: "fall" if negative else "rise", 2: "rise" if negative else "fall"}
     plan = {
         "vdd": vdd, "derate": header.slew_derate_from_library,
         "settle_tolerance": SETTLE_TOLERANCE, "overshoot_floor": OVERSHOOT_FLOOR,
-        "edges": {
-            1: {"edge": edges[1], "rail": out_start1, "start": window["t_rise"],
-                "window": window["window"]},
-            2: {"edge": edges[2], "rail": vdd - out_start1, "start": window["t_fall"],
-                "window": window["window"]}}}
+        "windows": window["windows"],
+        "edges": {edge["n"]: {"edge": edge["edge"], "rail": edge["rail"],
+                              "start": window["start"]} for edge in edges}}
     name = f"{arc.name}_side{side_index}_s{transition:.4f}.sp"
     return ArcDeck(cell, arc, side_index, transition, list(loads), text, plan,
                    Path(folder) / cell.name / name)
@@ -163,20 +181,23 @@ def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, su
 # Input capacitance and leakage decks
 # ----------------------------------------------------------------------------
 
-def render_cin(kit, corner, header, cell, arc, transition, subset, folder):
+def render_cin(kit, corner, header, cell, arc, transition, subset, folder, step=None):
     netlist = cell.netlist_path.read_text()
     ports = subckt_ports(netlist, cell.kit_name)
     side = arc.sides[0]
-    window = timing(header, transition, [20e-15])
+    window = timing(header, transition, [CIN_LOAD], step)
+    t_rise = window["start"]
+    t_fall = t_rise + window["windows"][0]
+    tstop = t_fall + window["windows"][0]
     load_ports = [wiring(kit, cell, ports, None, side, output=f"dummy{copy}", load_pin=arc.pin)
                   for copy in range(CIN_COPIES)]
     text = template("cin.sp").render(
         cell=cell, pin=arc.pin, transition=transition, corner=corner, subset=str(subset),
         netlist=netlist.strip(), options=OPTIONS, sides=side,
         ports=wiring(kit, cell, ports, arc.pin, side), load_ports=load_ports,
-        t_rise=window["t_rise"], t_fall=window["t_fall"], ramp=window["ramp"],
-        tstep=fmt(window["tstep"]), tstop=fmt(window["tstop"]), tmax=fmt(window["tmax"]),
-        t_end=fmt(window["tstop"] - window["tmax"]))
+        t_rise=t_rise, t_fall=t_fall, ramp=window["ramp"],
+        tstep=fmt(window["tstep"]), tstop=fmt(tstop), tmax=fmt(window["tmax"]),
+        t_end=fmt(tstop - window["tmax"]))
     return text, Path(folder) / cell.name / f"cin_{arc.pin}.sp"
 
 

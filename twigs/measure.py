@@ -162,12 +162,16 @@ ARC_QUANTITIES = ("load", "delay1", "slew1", "extreme1", "settled1", "return1",
 def arc_edges(steps, plan, source):
     """Per step and output edge: delay, transition, V_ov, t_ov and ratio.
 
-    plan gives, for edges 1 and 2, the output edge name, the rail the output
-    starts from, the input ramp start and the window end.
+    plan gives the window of every step, from the input ramp start to the end of
+    the run, and for edges 1 and 2 the output edge name, the rail the output
+    starts from and the input ramp start.
     """
     records = []
     vdd = plan["vdd"]
-    for index, step in enumerate(steps):
+    windows = plan["windows"]
+    if len(windows) != len(steps):
+        raise MeasureError(f"{source}: {len(steps)} steps for {len(windows)} windows")
+    for index, (step, window) in enumerate(zip(steps, windows)):
         missing = [name for name in ARC_QUANTITIES if name not in step]
         if missing:
             raise MeasureError(f"{source}: step {index} lacks {', '.join(missing)}")
@@ -182,7 +186,7 @@ def arc_edges(steps, plan, source):
             slew = step[f"slew{edge}"] / plan["derate"]
             if slew <= 0:
                 raise MeasureError(f"{where}: transition {slew:.4g} s is not positive")
-            if abs(delay) > info["window"]:
+            if abs(delay) > window:
                 raise MeasureError(f"{where}: delay {delay:.4g} s is longer than the window")
             settled = step[f"settled{edge}"]
             end_rail = vdd - info["rail"]
