@@ -12,6 +12,7 @@ from pathlib import Path
 import pytest
 
 from twigs import __version__, cli, flow
+from twigs.files import write_atomic
 from twigs.pool import Pool
 
 from copies import project_copy, run_in, start_in
@@ -196,3 +197,22 @@ def test_concurrent_runs_match_one_run(tmp_path):
     report = json.loads((shared / "build" / "report" / "tt" / "summary.json").read_text())
     assert report["run"] == identifier
     assert re.fullmatch(r"\d{4}-\d\d-\d\d \d\d:\d\d UTC", report["finished"])
+
+
+# ----------------------------------------------------------------------------
+# Whole-file writes
+# ----------------------------------------------------------------------------
+
+def test_failed_write_leaves_old_file(tmp_path):
+    target = tmp_path / "out" / "summary.json"
+    write_atomic(target, "first\n")
+    with pytest.raises(TypeError):
+        write_atomic(target, b"not text")
+    assert target.read_text() == "first\n"
+    assert [path.name for path in target.parent.iterdir()] == ["summary.json"]
+
+
+def test_signal_handlers_restored(tmp_path):
+    before = signal.getsignal(signal.SIGINT), signal.getsignal(signal.SIGTERM)
+    assert cli.main(["run", "--build", str(tmp_path / "build"), "--corner", "nokit"]) == 1
+    assert (signal.getsignal(signal.SIGINT), signal.getsignal(signal.SIGTERM)) == before

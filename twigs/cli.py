@@ -51,7 +51,8 @@ def parser():
     top = argparse.ArgumentParser(
         prog="twigs",
         description="Characterises drawn sky130 cells in ngspice, fits logical-effort terms "
-                    "and writes a Liberty library from the fitted model.")
+                    "and writes a Liberty library from the fitted model.",
+        epilog=f"{known_names()} 'twigs COMMAND --help' gives the options of each command.")
     top.add_argument("--version", action="version", version=f"twigs {__version__}")
     commands = top.add_subparsers(dest="command", required=True, metavar="COMMAND")
 
@@ -113,8 +114,7 @@ def stop(signal_number, _frame):
 
 def main(argv=None):
     args = parser().parse_args(argv)
-    signal.signal(signal.SIGINT, stop)
-    signal.signal(signal.SIGTERM, stop)
+    previous = {number: signal.signal(number, stop) for number in (signal.SIGINT, signal.SIGTERM)}
     try:
         if args.command == "run":
             flow.run(args.corner, cell_list(args.cells), jobs=args.jobs,
@@ -138,6 +138,9 @@ def main(argv=None):
     except OSError as error:
         print(f"twigs: {error}", file=sys.stderr)
         return 1
+    finally:
+        for number, handler in previous.items():
+            signal.signal(number, handler)
     return 0
 
 

@@ -16,6 +16,7 @@ from . import cells as cellmod
 from . import decks, effort, kit as kitmod, liberty, libwrite, report
 from .measure import (MeasureError, arc_edges, error_figure, gmin_disagreement,
                       input_capacitance, leakage_powers, parse_steps, require)
+from .files import write_atomic
 from .pool import Deck, Pool, PoolError, file_digest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,20 +36,6 @@ class RunError(Exception):
 
 def key(transition, h):
     return (round(float(transition), 9), round(float(h), 9))
-
-
-def write_atomic(path, text):
-    """Writes through a temporary name of this process, so concurrent runs never mix."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
 
 
 # ----------------------------------------------------------------------------

@@ -8,6 +8,7 @@ import json
 
 import numpy as np
 
+from .files import write_atomic
 from .measure import GMIN_AGREEMENT
 
 PS = 1e12
@@ -17,14 +18,14 @@ PW = 1e12
 
 def write(folder, summary, store, kit_records):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "summary.json").write_text(json.dumps(summary, indent=1, default=float))
+    write_atomic(folder / "summary.json", json.dumps(summary, indent=1, default=float))
     rows = points(store, kit_records)
     buffer = io.StringIO()
     writer = csv.DictWriter(buffer, fieldnames=list(rows[0]))
     writer.writeheader()
     writer.writerows(rows)
-    (folder / "points.csv").write_text(buffer.getvalue())
-    (folder / "results.md").write_text(results(summary, rows))
+    write_atomic(folder / "points.csv", buffer.getvalue())
+    write_atomic(folder / "results.md", results(summary, rows))
 
 
 def points(store, kit_records):

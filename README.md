@@ -17,7 +17,7 @@ Both commands are run from the repository's root. The first call creates the vir
 | `make` | runs the main job (`twigs run`) on the default cells at corner tt |
 | `make check` | runs the pytest suite, the main job and its own gates, and `signoff run signoff/twigs.toml`, then prints signoff/pending |
 
-The number of parallel simulations defaults to the cores available and is set with `JOBS=N`. CI runs `.ci/run`, which checks the tools and the kit before it calls `make check`. Results are written to build/, which is not committed; `TWIGS_BUILD` or `twigs run --build DIR` names another folder, and `TWIGS_CACHE` another cache. `make sample` copies the written tt Liberty to samples/, and `make bench` prints the ngspice core-seconds of a cold run.
+The number of parallel simulations defaults to the cores available and is set with `JOBS=N`. CI runs `.ci/run`, which checks the tools and the kit before it calls `make check`. Results are written to build/, which is not committed; `TWIGS_BUILD` or `twigs run --build DIR` names another folder, and `TWIGS_CACHE` another cache. `make sample` copies the written tt Liberty to samples/, `make timestep` runs the convergence study of the simulation time step (part of `make check`), and `make bench` prints the ngspice core-seconds of a cold run.
 
 ## 2 Requirements
 
@@ -41,7 +41,7 @@ The repository is laid out by stage of the flow.
 
 | path | contents |
 |---|---|
-| twigs/ | the Python package: flow.py runs the stages, one module for each stage, cli.py for the command line, bench.py for `make bench` |
+| twigs/ | the Python package: flow.py runs the stages, one module for each stage, cli.py for the command line, timestep.py for the time-step study, bench.py for `make bench` |
 | kits/sky130A.toml | kit description: model library, corners, device names, kit Liberty files, cell names |
 | cells/sky130/ | drawn netlists, one SPICE subcircuit for each cell |
 | decks/ | ngspice deck templates |
