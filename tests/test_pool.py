@@ -316,3 +316,11 @@ def test_core_seconds_match_child_usage(tmp_path):
     assert len(pool.seconds) == 2
     assert all(seconds > 0 for _path, seconds in pool.seconds)
     assert sum(seconds for _path, seconds in pool.seconds) == pytest.approx(used, abs=1e-3)
+
+
+def test_file_included_twice_is_no_cycle(tmp_path):
+    (tmp_path / "inner.inc").write_text(".param rval=1k\n")
+    (tmp_path / "params.inc").write_text('.include "inner.inc"\n.include "inner.inc"\n')
+    deck = rc_deck(tmp_path, "rc")
+    assert loaded_files(deck.text) == [tmp_path / "params.inc", tmp_path / "inner.inc"]
+    assert delay(make_pool(tmp_path).run([deck])[0]) > 0

@@ -2,7 +2,6 @@
 # pool.py: ngspice job pool and result cache
 # ----------------------------------------------------------------------------
 
-import collections
 import hashlib
 import json
 import os
@@ -60,30 +59,50 @@ def ngspice_version():
 # Include walk
 # ----------------------------------------------------------------------------
 
-def loaded_files(text, memo=None):
-    """Every file a deck loads through .include and .lib, followed recursively.
+class IncludeWalk:
+    """Digest of a deck's text and of every file it loads through .include and .lib.
 
-    A one-word .lib line opens a section and loads nothing. A relative path in an
-    included file is taken from that file's folder, as ngspice takes it. memo keeps
-    the loads of each file by path, time and size, so a model file is read once.
+    Each include line is replaced by the digest of its file's own content, followed
+    recursively, so the digest holds no path. A one-word .lib line opens a section and
+    loads nothing. A relative path in an included file is taken from that file's
+    folder, as ngspice takes it. Each file is read once, by path, time and size.
     """
-    memo = {} if memo is None else memo
-    found = []
-    pending = collections.deque(path for _line, path in _loads(text, None))
-    while pending:
-        path = pending.popleft()
-        if path in found:
-            continue
+
+    def __init__(self):
+        self._files = {}
+
+    def text(self, text, folder=None, chain=()):
+        """(digest, files loaded in walk order) of a text."""
+        lines, files = text.splitlines(), []
+        for number, path in _loads(text, folder):
+            digest, loaded = self.file(path, chain)
+            match = INCLUDE.match(lines[number])
+            lines[number] = f"{match.group(1)}{digest}{match.group(4) or ''}"
+            files += loaded
+        return hashlib.sha256("\n".join(lines).encode()).hexdigest(), files
+
+    def file(self, path, chain=()):
+        if path in chain:
+            raise PoolError(f"included file {path} includes itself")
         if not path.is_file():
             raise PoolError(f"included file {path} is missing")
-        found.append(path)
         status = path.stat()
         stamp = (path, status.st_mtime_ns, status.st_size)
-        if stamp not in memo:
-            memo[stamp] = [loaded for _line, loaded in
-                           _loads(path.read_text(errors="replace"), path.parent)]
-        pending.extend(memo[stamp])
-    return found
+        if stamp not in self._files:
+            raw = path.read_bytes()
+            try:
+                text = raw.decode()
+            except UnicodeDecodeError:
+                self._files[stamp] = (hashlib.sha256(raw).hexdigest(), [path])
+            else:
+                digest, loaded = self.text(text, path.parent, chain + (path,))
+                self._files[stamp] = (digest, [path] + loaded)
+        return self._files[stamp]
+
+
+def loaded_files(text):
+    """Every file a deck loads, each once, in walk order."""
+    return list(dict.fromkeys(IncludeWalk().text(text)[1]))
 
 
 def _loads(body, folder):
@@ -162,7 +181,7 @@ class Pool:
         self.version = ngspice_version()
         self.keys = set()                 # every key this pool has looked up
         self.seconds = []                 # (deck path, ngspice core-seconds) of each fresh run
-        self._file_keys = {}
+        self._walk = IncludeWalk()
         self._reported = set()
         self._children = set()
         self._children_lock = threading.Lock()
@@ -176,39 +195,14 @@ class Pool:
         and the set of keys of a run is the digest of its inputs.
         """
         digest = hashlib.sha256()
-        digest.update(self._text_key(deck.text, None, ()).encode())
+        digest.update(self._walk.text(deck.text)[0].encode())
         digest.update(self.version.encode())
         digest.update(self.spiceinit.encode())
         for path in self.osdi:
-            digest.update(self._file_key(Path(path), ()).encode())
+            digest.update(self._walk.file(Path(path))[0].encode())
         key = digest.hexdigest()
         self.keys.add(key)
         return key
-
-    def _text_key(self, text, folder, chain):
-        lines = text.splitlines()
-        for number, path in _loads(text, folder):
-            match = INCLUDE.match(lines[number])
-            lines[number] = (f"{match.group(1)}{self._file_key(path, chain)}"
-                             f"{match.group(4) or ''}")
-        return hashlib.sha256("\n".join(lines).encode()).hexdigest()
-
-    def _file_key(self, path, chain):
-        if path in chain:
-            raise PoolError(f"included file {path} includes itself")
-        if not path.is_file():
-            raise PoolError(f"included file {path} is missing")
-        status = path.stat()
-        stamp = (path, status.st_mtime_ns, status.st_size)
-        if stamp not in self._file_keys:
-            raw = path.read_bytes()
-            try:
-                text = raw.decode()
-            except UnicodeDecodeError:
-                self._file_keys[stamp] = hashlib.sha256(raw).hexdigest()
-            else:
-                self._file_keys[stamp] = self._text_key(text, path.parent, chain + (path,))
-        return self._file_keys[stamp]
 
     def inputs_digest(self):
         """Digest of every key looked up so far, in sorted order."""
