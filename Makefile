@@ -16,6 +16,7 @@ JOBS     ?= $(shell nproc)
 CELLS    ?=
 MAX_RUNS ?=
 TIMES    ?=
+BENCH_CELLS := inv_1,nand2_1
 
 VENV     := .venv
 STAMP    := $(VENV)/.installed
@@ -27,7 +28,7 @@ TWIGS    := $(VENV)/bin/twigs
 clock_start = $(if $(TIMES),@mkdir -p build && date +%s > build/.clock-$(1))
 clock_stop  = $(if $(TIMES),@echo "$(1) $$(( $$(date +%s) - $$(cat build/.clock-$(1)) ))" >> $(TIMES))
 
-.PHONY: all check test run timestep signoff sample bench clean
+.PHONY: all check test run timestep map signoff sample bench clean
 
 all: run
 
@@ -52,6 +53,12 @@ timestep: $(STAMP)
 	$(TWIGS) timestep --corner $(CORNER) --jobs $(JOBS)
 	$(call clock_stop,timestep)
 
+# designs/*.v mapped by Yosys's ABC onto the cells of the library that run wrote
+map: $(STAMP)
+	$(call clock_start,mapping)
+	$(TWIGS) map --corner $(CORNER)
+	$(call clock_stop,mapping)
+
 # The committed sample is the tt Liberty of the default cells, whatever CORNER and
 # CELLS say.
 sample: $(STAMP)
@@ -59,8 +66,9 @@ sample: $(STAMP)
 	mkdir -p samples/tt
 	cp build/lib/tt/*.lib samples/tt/
 
+# The bench's baseline holds the first two cells, so they are its default.
 bench: $(STAMP)
-	$(TWIGS) bench --corner $(CORNER) --jobs $(JOBS)$(if $(CELLS), --cells $(CELLS))
+	$(TWIGS) bench --corner $(CORNER) --jobs $(JOBS) --cells $(if $(CELLS),$(CELLS),$(BENCH_CELLS))
 
 test: $(STAMP)
 	$(call clock_start,pytest)
@@ -76,7 +84,7 @@ signoff:
 	.ci/verdict build/signoff.out > /dev/null
 	$(call clock_stop,signoff)
 
-check: run timestep test signoff
+check: run timestep map test signoff
 	@echo
 	@echo "== signoff/pending"
 	@if [[ -s signoff/pending ]]; then cat signoff/pending; else echo "(empty)"; fi

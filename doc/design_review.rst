@@ -57,17 +57,23 @@ The findings are numbered as in the review.
      - One load axis per cell leaves swept loads of other pins outside the table.
      - serious
      - Each arc's tables carry their own load index, h x C_in of that pin.
-     - ``tests/test_libwrite.py::test_index_outside_sweep`` and ``test_read_back``; the
-       ``twigs compare`` run on the clean library belongs to plan step 2
-       (``plan:2:compare``).
+     - ``tests/test_libwrite.py::test_index_outside_sweep`` and ``test_read_back``;
+       ``tests/test_compare.py::test_library_from_the_same_runs_agrees``; the
+       self-consistency gate of ``twigs run``, which compares the clean written library
+       with the runs it came from in every CI run and fails unless every arc-edge agrees
+       (``tests/test_compare.py::test_self_consistency_at_the_slow_median`` and
+       ``test_self_consistency_fails_on_missing_arc_or_nothing``).
    * - R5
      - Reading the kit's tables between transition indices puts the kit 2 to 3 % low and
        invents a transition cause.
      - moderate
      - The headline kit fit reads the kit at its first transition only; the point
        comparison simulates the drawn cells at the kit's own index points.
-     - The kit grid is simulated by ``twigs run`` now; the comparison and its test belong
-       to plan step 2 (``plan:2:compare``).
+     - ``tests/test_compare.py::test_library_from_the_same_runs_agrees`` on a library
+       written on a kit-style transition index from made-up cells whose delay is concave
+       in transition: every arc agrees, so nothing is read between transition indices;
+       ``test_first_transition_must_be_s_ref`` and ``test_kit_point_read_by_hand`` (one
+       kit point read from the kit's text and interpolated by hand against the reader).
    * - R6
      - A second kit's start-up files and compiled models change results without changing
        the cache key.
@@ -143,11 +149,12 @@ run that shows it, as the table says.
    * - S2
      - An arc that is right at s_ref but wrong at slow inputs would be reported as
        agreeing, because rule 6 needs agreeing headline fits and so is never reached.
-     - not built yet
+     - fixed
      - An arc agrees only if g and p agree within 0.05 and the median error at kit-grid
        points of 0.28 ns or more is at most 5 %; otherwise the rules apply.
-     - The findings belong to plan step 2; the rule and the case stand in its row
-       ``plan:2:compare`` on signoff/pending.
+     - ``tests/test_compare.py::test_slow_inputs_off_is_not_agreeing`` (a library right
+       at s_ref and 20 % off from 0.28 ns up gets rule 6 on every arc-edge) and
+       ``tests/test_findings.py::test_case_s2_equal_fits_wrong_at_slow_inputs``.
    * - S3
      - A drawn cell with its stacked inputs exchanged passed the netlist test, which
        compared only device kinds, sizes and count.
@@ -156,3 +163,37 @@ run that shows it, as the table says.
        name, internal nets and source and drain order free.
      - ``tests/test_cells.py`` (nand2_1 with A and B exchanged in the NMOS stack, and the
        kit's own nor3_1 with A and C exchanged in the PMOS stack, both fail).
+
+3 Cases from the third review
+-----------------------------
+
+The third review ran Yosys on the written library. The two cases below stopped ABC and are
+fixed with the first mapped design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 25 33
+
+   * - case
+     - failing case
+     - status
+     - fix
+     - covered by
+   * - T2
+     - ``abc -liberty`` cannot map onto inv_1 and nand2_1 alone ("Library with only 2
+       cell classes cannot be used").
+     - fixed
+     - sky130_fd_sc_hd__buf_1 is drawn and characterised as a seventh cell, with the same
+       gates as the others, and is listed in signoff's cells.
+     - ``tests/test_cells.py`` (buf_1 matches the kit's cell; its output stage driven from
+       the input fails); the mapping check ``make map`` in every CI run, which maps
+       designs/parity4.v onto the written library and fails if any other cell is left;
+       ``tests/test_mapping.py::test_library_without_buffer_fails``.
+   * - T6
+     - ABC's Liberty reader stops with an assertion when a table's index length differs
+       from its template's, and the written library had one two-point template.
+     - fixed
+     - One ``lu_table_template`` for each table size, and each table names the template
+       of its size.
+     - ``tests/test_libwrite.py`` (a template for each size, in both orders) and the
+       mapping check of every CI run.

@@ -13,7 +13,10 @@ library from a fitted effort model. Each cell is a subcircuit of the kit's primi
 devices at the kit cell's sizes and connections. Every arc is simulated over fan-out and
 input transition, reduced to a logical effort g, a parasitic delay p and a light-load
 term q for each output edge, and written as Liberty tables from a transition model. The
-built cells are sky130_fd_sc_hd__inv_1 and sky130_fd_sc_hd__nand2_1 at corner tt.
+same headline fit is made on the tables of any Liberty, the kit's by default, and each arc
+where the two disagree is reported with a likely cause. The built cells are
+sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__buf_1 at corner tt.
+buf_1 is there because Yosys's ABC maps only onto a library that holds a buffer.
 
 The main job is ``twigs run``, whose flow is twigs/flow.py. It is a straight pipeline, and
 every stage reads the files of the one before.
@@ -45,6 +48,10 @@ every stage reads the files of the one before.
    * - liberty
      - twigs/libwrite.py
      - tables refined at their midpoints, the library in BUILD/lib/CORNER/
+   * - compare
+     - twigs/compare.py, twigs/findings.py, twigs/histogram.py
+     - the kit's tables and the written library against the drawn cells: findings and
+       error histograms in BUILD/report/CORNER/
    * - report
      - twigs/report.py
      - BUILD/report/CORNER/: summary, points and a short results page
@@ -67,7 +74,7 @@ corners. ``twigs --version`` prints the package version.
      - tt
      - corner of kits/sky130A.toml
    * - ``--cells``
-     - inv_1,nand2_1
+     - inv_1,nand2_1,buf_1
      - TWIGS cell names; inv_1 must be among them, because it sets tau
    * - ``--jobs``
      - cores available
@@ -103,9 +110,17 @@ summary.json only. The tt library of the built cells is committed as
 samples/tt/twigs_sky130_fd_sc_hd__tt_025C_1v80.lib by ``make sample``, and signoff's
 rebuilt check compares it with every fresh build.
 
+``twigs compare [LIBERTY]`` compares a Liberty with the drawn cells, the kit's library of
+the corner when none is named, and takes ``--corner``, ``--cells``, ``--jobs`` and
+``--build`` as above. It writes BUILD/report/CORNER/compare/NAME.md with the findings and
+the error histogram, NAME.json, NAME.csv with every table entry against its direct run, and
+NAME.png. ``twigs run`` makes the same comparison with the kit's library and with the
+library it has just written.
+
 ``make bench`` runs the main job in a throwaway build and cache folder and prints the
-ngspice core-seconds of each arc beside doc/results/bench_baseline.csv. No test measures
-time.
+ngspice core-seconds of each arc beside doc/results/bench_baseline.csv, the share of those
+core-seconds that loading the models and the cell takes, the time of the same run on the
+warm cache, the time to read the kit Liberty and the peak memory. No test measures time.
 
 3 Simulation
 ------------
@@ -223,7 +238,66 @@ midpoints, for up to four rounds. max_transition is 1.50 ns and max_capacitance 
 smallest top load over the cell's arcs. A cell with any arc that misses at a held-out
 point is left out of the library and stands on signoff/pending with its worst error.
 
-6 Gates
+6 Comparison with a library
+---------------------------
+
+The headline form of section 4 is fitted on a library's delay tables at s_ref, which must
+be the tables' first transition index, at h = 1, 2, 4, 6, 8 and 12 times the library's pin
+capacitance (the mean of rise_capacitance and fall_capacitance). Between load indices a
+table is read linearly, as OpenSTA reads it, and a load outside the index is an error.
+Loads within 1e-5 of the top of the index are read at its end, because a written library
+prints pin capacitance to six digits. tau of the library is measured on its inverter as in
+section 4. The library's split arcs are matched by ``when`` where its timing groups carry
+one, and by ``timing_sense`` otherwise.
+
+The point comparison simulates the drawn cells at every index point of the library's
+tables, so no table is read between its transition indices. Where an arc has more than one
+side state, each point and edge takes the state with the largest delay. The error of a
+table entry is (x - r) / max(|r|, 2 ps), with r the direct run.
+
+A finding is written for every arc and output edge. It holds both headline fits, the gaps
+in g and p (library minus drawn) in the drawn tau and in each side's own tau, the slopes of
+delay against load in ps/fF and their ratio, the ratio of input capacitances and the median
+error of the delay and transition tables of that edge at index points of 0.28 ns and up. An
+arc-edge agrees only if g and p agree within 0.05 and that median is at most 5 %. Every
+other arc-edge gets the first cause below that matches, with a one-line action.
+
+.. list-table::
+   :header-rows: 1
+
+   * - order
+     - cause
+     - rule
+   * - 1
+     - rise and fall exchanged
+     - crossing the edges brings both fits at least three times closer, and the straight
+       gap exceeds 0.1 in g or p
+   * - 2
+     - uniform speed difference
+     - the gaps exceed 0.05 in the drawn tau and fall below 0.05 in each side's own tau
+   * - 3
+     - input capacitance
+     - the slopes agree within 5 % and the input capacitances differ by more than 5 %
+   * - 4
+     - drive strength
+     - the slopes differ by more than 5 % and p agrees within 0.1
+   * - 5
+     - output parasitics
+     - p differs by more than 0.1 and the slopes agree within 5 %
+   * - 6
+     - transition handling
+     - g and p agree within 0.05, and the slow median exceeds 5 % or there is no slow point
+   * - 7
+     - unexplained
+     - none of the above
+
+A cell or arc that the library lacks is reported as missing, and the other arcs are
+compared. The report also holds three error histograms, each as a PNG in
+BUILD/report/CORNER/ and as a table of bins in the results page: the library against the
+drawn cells at its index points, the effort model at the held-out fan-outs, and the written
+tables, read bilinearly, at the held-out midpoints.
+
+7 Gates
 -------
 
 The gates that each run applies are listed below; signoff's own checks are described by
@@ -249,4 +323,7 @@ The gates that each run applies are listed below; signoff's own checks are descr
      - tests/test_kit.py
    * - leakage at the kit's gmin against one tenth of it
      - 1 % in every state
+     - ``twigs run`` fails
+   * - ``twigs compare`` of the written library against the runs it came from
+     - every arc-edge agrees
      - ``twigs run`` fails

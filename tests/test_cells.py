@@ -18,7 +18,12 @@ def kit():
 
 def nand2_copy(kit, tmp_path, *changes):
     """Drawn nand2_1 written to tmp_path with each (old, new) text change made."""
-    cell = get_cell(kit, "nand2_1")
+    return drawn_copy(kit, tmp_path, "nand2_1", *changes)
+
+
+def drawn_copy(kit, tmp_path, name, *changes):
+    """A drawn cell written to tmp_path with each (old, new) text change made."""
+    cell = get_cell(kit, name)
     text = cell.netlist_path.read_text()
     for old, new in changes:
         assert old in text
@@ -40,7 +45,7 @@ def check_fails(kit, cell, path):
 # Matching cells
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1"])
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_1"])
 def test_drawn_cell_matches_kit(kit, name):
     cell = get_cell(kit, name)
     check_netlist(kit, cell)
@@ -126,6 +131,19 @@ def test_extra_internal_net_fails(kit, tmp_path):
     assert "internal nets differ in number: 2 drawn (stack, split), 1 in the reference" in message
     assert "split to nothing" in message
     assert "has no counterpart" in message
+
+
+def test_buf1_output_stage_from_input_fails(kit, tmp_path):
+    cell, path = drawn_copy(kit, tmp_path, "buf_1",
+                            ("Xpullup_out   X   mid", "Xpullup_out   X   A  "),
+                            ("Xpulldown_out X   mid", "Xpulldown_out X   A  "))
+    message = check_fails(kit, cell, path)
+    assert "connections differ under every mapping of internal nets" in message
+    assert ("drawn Xpullup_out (sky130_fd_pr__pfet_01v8_hvt w=0.79 l=0.15 gate A between X "
+            "and VPWR, bulk VPB) has no counterpart") in message
+    assert ("drawn Xpulldown_out (sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 gate A between X "
+            "and VGND, bulk VNB) has no counterpart") in message
+    assert message.count("reference X") == 2
 
 
 def test_kit_nor3_exchanged_stack_fails(kit):

@@ -50,8 +50,8 @@ def test_help_names_defaults_cells_and_folders(capsys):
     with pytest.raises(SystemExit):
         cli.main(["run", "--help"])
     text = " ".join(capsys.readouterr().out.split())
-    for expected in ("(default: tt)", "(default: inv_1,nand2_1)", "(default: 5000)",
-                     "Cells drawn so far: inv_1, nand2_1.", "Corners of sky130A.toml: ff, ss, tt.",
+    for expected in ("(default: tt)", "(default: inv_1,nand2_1,buf_1)", "(default: 5000)",
+                     "Cells drawn so far: inv_1, nand2_1, buf_1.", "Corners of sky130A.toml: ff, ss, tt.",
                      "TWIGS_CACHE", "TWIGS_BUILD", "BUILD/cache"):
         assert expected in text
 
@@ -64,7 +64,7 @@ def test_version(capsys):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["--cells", "inv_1,nokit_cell"], "unknown cell 'nokit_cell'; known cells: inv_1, nand2_1"),
+    (["--cells", "inv_1,nokit_cell"], "unknown cell 'nokit_cell'; known cells: buf_1, inv_1, nand2_1"),
     (["--corner", "nokit"], "unknown corner 'nokit'; known corners: ff, ss, tt"),
     (["--cells", "nand2_1"], "the cell list must include it"),
 ])
@@ -216,3 +216,40 @@ def test_signal_handlers_restored(tmp_path):
     before = signal.getsignal(signal.SIGINT), signal.getsignal(signal.SIGTERM)
     assert cli.main(["run", "--build", str(tmp_path / "build"), "--corner", "nokit"]) == 1
     assert (signal.getsignal(signal.SIGINT), signal.getsignal(signal.SIGTERM)) == before
+
+
+# ----------------------------------------------------------------------------
+# twigs compare
+# ----------------------------------------------------------------------------
+
+def test_compare_kit_inverter(tmp_path):
+    """twigs compare on the kit's library: a finding for both edges of inv_1 A, and the
+    files it names."""
+    copy = project_copy(tmp_path)
+    done = run_in(copy, "-m", "twigs.cli", "compare", "--cells", "inv_1", "--jobs", "2",
+                  "--build", str(copy / "build"))
+    assert done.returncode == 0, done.stderr
+    page = copy / "build" / "report" / "tt" / "compare" / "sky130_fd_sc_hd__tt_025C_1v80.md"
+    assert f"findings written to {page}" in done.stdout
+    text = page.read_text()
+    for edge in ("rise", "fall"):
+        assert f"| sky130_fd_sc_hd__inv_1 A | {edge} |" in text
+    for suffix in (".json", ".csv", ".png"):
+        assert page.with_suffix(suffix).is_file()
+    figures = json.loads(page.with_suffix(".json").read_text())
+    assert figures["points"] == 4 * 49 and figures["tau_library"] > 0
+
+
+def test_compare_garbled_library(tmp_path):
+    copy = project_copy(tmp_path)
+    garbled = tmp_path / "garbled.lib"
+    source = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/lib" \
+        / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    text = source.read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__inv_1")')
+    row = text.index("values(", text.index("cell_rise", start))
+    garbled.write_text(text[:row] + "values(\"0.1, x0.2\");\n" + text[text.index(";", row) + 1:])
+    done = run_in(copy, "-m", "twigs.cli", "compare", str(garbled), "--cells", "inv_1",
+                  "--jobs", "2", "--build", str(copy / "build"))
+    assert done.returncode == 1
+    assert re.search(rf"^twigs: {re.escape(str(garbled))}:\d+: ", done.stderr, re.M), done.stderr

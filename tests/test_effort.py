@@ -29,6 +29,7 @@ ARCS = [
     ("xor2_1", "B", "negative_unate"), ("xor2_1", "B", "positive_unate"),
     ("mux2i_1", "A0", "negative_unate"), ("mux2i_1", "A1", "negative_unate"),
     ("mux2i_1", "S", "negative_unate"), ("mux2i_1", "S", "positive_unate"),
+    ("buf_1", "A", "positive_unate"),
 ]
 EDGES = {"rise": "cell_rise", "fall": "cell_fall"}
 ARC_EDGES = [(*arc, edge) for arc in ARCS for edge in EDGES]
@@ -89,8 +90,8 @@ def kit_arcs():
     return KitArcs()
 
 
-def test_kit_has_34_arc_edges(kit_arcs):
-    assert len(kit_arcs.delays) == 34
+def test_kit_has_36_arc_edges(kit_arcs):
+    assert len(kit_arcs.delays) == 36
     assert sorted(kit_arcs.delays) == sorted(ARC_EDGES)
 
 
@@ -112,7 +113,8 @@ def test_kit_hold(kit_arcs, key):
 def test_form_misses_fewer_than_line(kit_arcs):
     form = sum(kit_arcs.headline(key)[1] > HOLD_BOUND for key in ARC_EDGES)
     line = sum(kit_arcs.line_miss(key) > HOLD_BOUND for key in ARC_EDGES)
-    print(f"\nheld-out misses: form {form} of 34, straight line {line} of 34")
+    print(f"\nheld-out misses: form {form} of {len(ARC_EDGES)}, straight line {line} of "
+          f"{len(ARC_EDGES)}")
     assert form < line
 
 

@@ -4,19 +4,23 @@
 
 import dataclasses
 import math
+import re
 import shutil
+import subprocess
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
+from liberty.parser import parse_liberty
 
 from twigs import effort, flow, libwrite
 from twigs.cells import Arc, Cell
 from twigs.kit import load_kit
 from twigs.libwrite import (QUANTITIES, ArcLiberty, CellLiberty, MidpointCheck, TableIndex,
                             WriteError, bilinear, check_midpoints, library_text, refined)
-from twigs.liberty import Table, read_cells, read_header
+from twigs.liberty import (TABLE_VARIABLES, Table, _numbers, _text, read_cells,
+                           read_header)
 
 PS = 1e-12
 FF = 1e-15
@@ -30,6 +34,8 @@ QUANTITY_OF = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
                ("transition", "fall"): "fall_transition"}
 INVERTER = "sky130_fd_sc_hd__inv_1"
 NOR = "sky130_fd_sc_hd__nor3_1"
+NAND = "sky130_fd_sc_hd__nand2_1"
+BUFFER = "sky130_fd_sc_hd__buf_1"
 CORNER = SimpleNamespace(name="tt", vdd=1.8, temperature=25.0)
 SWEPT = (1.0, 12.0, 0.01, 1.50)
 
@@ -567,3 +573,121 @@ def test_transitions_in_header_time_unit(tmp_path, header):
     table = read.timings[0].tables["cell_rise"]
     assert table.index_1 == pytest.approx([s * 1e3 for s in GRID_S])
     assert read.pins["A"].max_transition == pytest.approx(1500.0)
+
+
+# ----------------------------------------------------------------------------
+# Table templates (design review, T6)
+# ----------------------------------------------------------------------------
+
+GRID_S_REFINED = sorted(GRID_S + [LAST_MIDPOINT])
+GRID_H_REFINED = sorted(GRID_H + [10.0])
+
+
+def written_groups(text):
+    """Templates as name -> (index_1, index_2), and every table as (cell, pin, name, template,
+    index_1, index_2), from liberty-parser's reading of the text."""
+    library = parse_liberty(text)
+    where = "written text"
+    templates = {}
+    for group in library.get_groups("lu_table_template"):
+        assert (_text(group["variable_1"]), _text(group["variable_2"])) == TABLE_VARIABLES
+        templates[_text(group.args[0])] = tuple(_numbers(group[key], where, key)
+                                                for key in ("index_1", "index_2"))
+    tables = []
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for table in timing.groups:
+                    tables.append((_text(cell.args[0]), _text(timing["related_pin"]),
+                                   table.group_name, _text(table.args[0]),
+                                   _numbers(table["index_1"], where, "index_1"),
+                                   _numbers(table["index_2"], where, "index_2")))
+    return templates, tables
+
+
+def two_size_cells():
+    """Inverter, nand2 and buffer; nand2 A refined on both axes, the rest on the plain grid."""
+    inverter = plain_cell(INVERTER, [plain_arc(cin=2.3 * FF)])
+    nand_arcs = [plain_arc(pin="A", cin=2.4 * FF, transitions=GRID_S_REFINED,
+                           fanouts=GRID_H_REFINED),
+                 plain_arc(pin="B", cin=2.5 * FF)]
+    nand = dataclasses.replace(plain_cell(NAND, nand_arcs), function="(!A) | (!B)")
+    buffer_arc = dataclasses.replace(plain_arc(cin=2.1 * FF), sense="positive_unate")
+    buffer = dataclasses.replace(plain_cell(BUFFER, [buffer_arc]), function="A", output="X")
+    return [inverter, nand, buffer]
+
+
+def test_template_for_each_size(header):
+    text = library_text("twigs_probe", header, CORNER, two_size_cells(), "probe")
+    templates, tables = written_groups(text)
+    sizes = {(len(index_1), len(index_2)) for index_1, index_2 in templates.values()}
+    assert len(templates) == 2
+    assert sizes == {(len(GRID_S), len(GRID_H)), (len(GRID_S) + 1, len(GRID_H) + 1)}
+    assert len(tables) == 4 * len(QUANTITIES)
+    for cell, pin, name, template, index_1, index_2 in tables:
+        assert name in QUANTITIES
+        assert (len(templates[template][0]), len(templates[template][1])) == \
+            (len(index_1), len(index_2)), (cell, pin, name)
+    assert {template for *_, template, _index_1, _index_2 in tables} == set(templates)
+
+
+@pytest.mark.parametrize("cins", [(2.3 * FF, 2.5 * FF), (2.5 * FF, 2.3 * FF)])
+def test_template_of_shared_size(tmp_path, header, cins):
+    # two tables of one size and unequal loads, in both orders
+    arcs = [plain_arc(pin="A", cin=cins[0]), plain_arc(pin="B", cin=cins[1])]
+    path = tmp_path / "twigs_probe.lib"
+    path.write_text(library_text("twigs_probe", header, CORNER, [plain_cell(NOR, arcs)],
+                                 "probe"))
+    templates, tables = written_groups(path.read_text())
+    (index_1, index_2), = templates.values()
+    first = [h * cins[0] / header.capacitance_unit for h in GRID_H]
+    assert index_1 == pytest.approx(GRID_S)
+    assert index_2 == pytest.approx(first, rel=1e-6)
+
+    # every table keeps its own loads
+    for timing, cin in zip(read_cells(path, [NOR])[NOR].timings, cins):
+        for table in timing.tables.values():
+            assert table.index_2 == pytest.approx(
+                [h * cin / header.capacitance_unit for h in GRID_H], rel=1e-6)
+
+
+def test_no_cells_no_template(header):
+    text = library_text("twigs_probe", header, CORNER, [], "probe")
+    assert "lu_table_template" not in text
+
+
+def abc_tables(text):
+    """(cell, pin) -> (index_1, index_2) of the first table of each arc in ABC's dump."""
+    found, cell, pin = {}, None, None
+    for line in text.splitlines():
+        if match := re.match(r"\s*cell\s*\((\S+)\)", line):
+            cell = match.group(1)
+        elif match := re.match(r'\s*related_pin\s*:\s*"(\S+)"', line):
+            pin = match.group(1)
+        elif match := re.match(r'\s*(index_[12])\s*\("([^"]*)"\)', line):
+            axes = found.setdefault((cell, pin), {})
+            axes.setdefault(match.group(1), [float(value) for value in match.group(2).split(",")])
+    return {key: (axes["index_1"], axes["index_2"]) for key, axes in found.items()}
+
+
+def test_abc_reads_own_indices(tmp_path, header):
+    # nand2 B and the buffer share a size with the inverter, whose loads the template holds
+    if shutil.which("yosys-abc") is None:
+        pytest.fail("yosys-abc is not on the path, so ABC's reading cannot be checked")
+    cells = two_size_cells()
+    path = tmp_path / "twigs_probe.lib"
+    path.write_text(library_text("twigs_probe", header, CORNER, cells, "probe"))
+    dump = tmp_path / "abc.lib"
+    done = subprocess.run(["yosys-abc", "-c", f"read_lib -w {path}; write_lib {dump}"],
+                          cwd=tmp_path, capture_output=True, text=True, check=False)
+    assert done.returncode == 0 and dump.is_file(), done.stdout + done.stderr
+    tables = abc_tables(dump.read_text())
+
+    # ABC dumps in ps and fF
+    assert len(tables) == 4
+    for cell in cells:
+        for arc in cell.arcs:
+            index_1, index_2 = tables[(cell.name, arc.pin)]
+            assert index_1 == pytest.approx([s * 1e3 for s in arc.index.transitions], rel=1e-5)
+            assert index_2 == pytest.approx([h * arc.cin / FF for h in arc.index.fanouts],
+                                            rel=1e-5)

@@ -278,8 +278,8 @@ CIN_DECK = Path("build/decks/tt/inv_1/cin_A.sp")
 CIN_STEP = {"charge1": -4.14e-15, "charge2": 4.05e-15, "settled1": 0.002, "settled2": 1.799}
 
 
-def capacitance(**changes):
-    return input_capacitance(dict(CIN_STEP, **changes), VDD, SETTLE_TOLERANCE, CIN_DECK)
+def capacitance(sense="negative_unate", **changes):
+    return input_capacitance(dict(CIN_STEP, **changes), VDD, SETTLE_TOLERANCE, CIN_DECK, sense)
 
 
 def test_capacitance_of_both_edges():
@@ -323,7 +323,7 @@ def test_capacitance_quantity_missing_or_none(name):
     step = dict(CIN_STEP)
     del step[name]
     with pytest.raises(MeasureError, match=rf"^{CIN_DECK}: {name} missing"):
-        input_capacitance(step, VDD, SETTLE_TOLERANCE, CIN_DECK)
+        input_capacitance(step, VDD, SETTLE_TOLERANCE, CIN_DECK, "negative_unate")
     with pytest.raises(MeasureError, match=rf"^{CIN_DECK}: {name} missing"):
         capacitance(**{name: None})
 
@@ -332,3 +332,19 @@ def test_capacitance_quantity_missing_or_none(name):
 def test_capacitance_quantity_garbled(name):
     with pytest.raises(MeasureError, match=rf"^{CIN_DECK}: "):
         capacitance(**{name: float("nan")})
+
+
+def test_capacitance_of_a_buffer():
+    """A positive-unate pin ends its rising edge at VDD and its falling edge at ground."""
+    levels = {"settled1": 1.799, "settled2": 0.002}
+    assert capacitance("positive_unate", **levels) == (near(2.3e-15), near(2.25e-15))
+    with pytest.raises(MeasureError, match="has not settled to 1.8 V by the end of edge 1"):
+        capacitance("positive_unate")
+    with pytest.raises(MeasureError, match="has not settled to 0 V by the end of edge 1"):
+        capacitance("negative_unate", **levels)
+
+
+@pytest.mark.parametrize("sense", ["non_unate", "", None])
+def test_capacitance_needs_a_sense(sense):
+    with pytest.raises(MeasureError, match="sets no output level"):
+        capacitance(sense)

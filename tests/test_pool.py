@@ -9,7 +9,7 @@ from pathlib import Path
 import jinja2
 import pytest
 
-from twigs.measure import parse_steps
+from twigs.measure import MeasureError, parse_steps
 from twigs.pool import Deck, Pool, PoolError, loaded_files
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -101,6 +101,23 @@ def test_truncated_output(tmp_path):
         make_pool(tmp_path).run([deck])
     assert str(deck.path) in str(caught.value)
     assert entries(tmp_path) == []
+
+
+def test_failed_stage_check_is_not_cached(tmp_path):
+    """A run whose output parses but fails the stage's own check is never cached."""
+    def late(output):
+        raise MeasureError("rc.sp: output at 1.8 V has not settled to 0 V")
+    plain = rc_deck(tmp_path, "checked")
+    failing = Deck(plain.path, plain.text, late)
+    pool = make_pool(tmp_path)
+    with pytest.raises(PoolError, match="has not settled"):
+        pool.run([failing])
+    assert pool.runs == 0 and entries(tmp_path) == []
+
+    seen = []
+    passing = Deck(plain.path, plain.text, seen.append)
+    assert delay(pool.run([passing])[0]) > 0
+    assert len(seen) == 1 and len(entries(tmp_path)) == 1
 
 
 # ----------------------------------------------------------------------------

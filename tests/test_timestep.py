@@ -306,7 +306,7 @@ def test_render_pairs_every_point(kit, corner, header, tmp_path):
 
 def test_render_needs_every_built_cell(kit, corner, header, tmp_path):
     job = fake_job(kit, corner, header, tmp_path, names=("inv_1",))
-    with pytest.raises(TimestepError, match="nand2_1 not in the job"):
+    with pytest.raises(TimestepError, match="nand2_1, buf_1 not in the job"):
         render(job, capacitance_of(job), {})
 
 
@@ -314,17 +314,21 @@ def canned(rendered, offset_path=None, offset=0.0):
     """Parsed steps of every deck: settled, overshooting edges, and a delay offset."""
     outputs = []
     for text, path in rendered:
+        # a buffer's output follows its input, an inverter's goes the other way
+        follows = path.parent.name == "buf_1"
+        low, high = (VDD, 0.0) if follows else (0.0, VDD)
         if path.name.startswith("cin_"):
-            outputs.append([{"charge1": -4.1 * FF, "charge2": 4.1 * FF, "settled1": 0.0,
-                             "settled2": VDD}])
+            outputs.append([{"charge1": -4.1 * FF, "charge2": 4.1 * FF, "settled1": low,
+                             "settled2": high}])
             continue
         loads = [float(load) for load in
                  re.findall(r"^alter cload1 (\S+)$", text, re.MULTILINE)]
         shift = offset if path == offset_path else 0.0
+        first, second = (-0.2, VDD + 0.2) if follows else (VDD + 0.2, -0.2)
         outputs.append([{"load": load, "delay1": 20 * PS + shift, "slew1": 10 * PS,
-                         "extreme1": VDD + 0.2, "settled1": 0.0, "return1": 40 * PS,
-                         "delay2": 30 * PS, "slew2": 12 * PS, "extreme2": -0.2,
-                         "settled2": VDD, "return2": 45 * PS} for load in loads])
+                         "extreme1": first, "settled1": low, "return1": 40 * PS,
+                         "delay2": 30 * PS, "slew2": 12 * PS, "extreme2": second,
+                         "settled2": high, "return2": 45 * PS} for load in loads])
     return outputs
 
 
@@ -333,7 +337,7 @@ def test_runs_paired_with_their_points(kit, corner, header, tmp_path):
     target = render(job, capacitance_of(job), {})[2][2][1]
     job.run_decks = lambda rendered, label: canned(rendered, target, 0.5 * PS)
     rows = measure_points(job, capacitance_of(job), {})
-    assert len(rows) == len(kit.transitions) * (2 * 3 + 3)
+    assert len(rows) == len(kit.transitions) * (2 * 4 + 4)
     moved = [row for row in rows if row["delay"]]
     assert len(moved) == 2
     assert {(row["cell"], row["arc"], row["input"]) for row in moved} == {

@@ -67,10 +67,15 @@ def _records(kit_names):
         arcs=(Arc("A", "negative_unate", ((("B", 1),),)),
               Arc("B", "negative_unate", ((("A", 1),),))),
     )
-    return {cell.name: cell for cell in (inv, nand2)}
+    buf = Cell(
+        name="buf_1", kit_name=kit_names["buf_1"], inputs=("A",), output="X",
+        function="A",
+        arcs=(Arc("A", "positive_unate", ((),)),),
+    )
+    return {cell.name: cell for cell in (inv, nand2, buf)}
 
 
-BUILT = ("inv_1", "nand2_1")
+BUILT = ("inv_1", "nand2_1", "buf_1")
 PLANNED = ("nor3_1", "a21oi_1", "xor2_1", "mux2i_1")
 
 

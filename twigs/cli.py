@@ -8,7 +8,8 @@ import sys
 
 from . import __version__
 from . import cells as cellmod
-from . import bench, decks, effort, flow, kit as kitmod, liberty, libwrite, timestep
+from . import (bench, compare, decks, effort, findings, flow, histogram, kit as kitmod, liberty,
+               libwrite, mapping, timestep)
 from .measure import MeasureError
 from .pool import PoolError
 
@@ -17,7 +18,8 @@ INTERRUPTED = 130
 
 ERRORS = (flow.RunError, PoolError, MeasureError, kitmod.KitError, cellmod.CellError,
           liberty.LibertyError, decks.DeckError, effort.FitError, libwrite.WriteError,
-          bench.BenchError, timestep.TimestepError)
+          bench.BenchError, timestep.TimestepError, compare.CompareError,
+          findings.FindingsError, histogram.HistogramError, mapping.MappingError)
 
 
 class Interrupt(BaseException):
@@ -81,6 +83,21 @@ def parser():
                         help="CSV of group, runs and seconds "
                              "(default: doc/results/bench_baseline.csv in the checkout)")
 
+    against = commands.add_parser(
+        "compare", help="a Liberty's tables against the drawn cells: findings with likely cause",
+        description="Fits the headline logical-effort form on a Liberty's delay tables at "
+                    "s_ref, simulates the drawn cells at the library's own index points and "
+                    "writes one finding for every arc and output edge, with its likely cause. "
+                    "Writes BUILD/report/CORNER/compare/NAME.md.",
+        epilog=known_names())
+    against.add_argument("liberty", nargs="?", default=None,
+                         help="the Liberty to compare (default: the kit's library of the corner)")
+    selection(against)
+    against.add_argument("--build", default=None,
+                         help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
+
+    mapping.add_parser(commands)
+
     study = commands.add_parser(
         "timestep", help="convergence study of the simulation time step",
         description="Runs every built cell's arc decks at each effort-grid transition, with "
@@ -124,6 +141,13 @@ def main(argv=None):
                                              args.build)
             print(f"time-step study {name}: {timestep.worst_line(worst)}")
             print(f"table written to {path}")
+        elif args.command == "compare":
+            comparison, path, run_id = flow.compare_run(args.corner, cell_list(args.cells),
+                                                        args.liberty, args.jobs, build=args.build)
+            print(compare.console(comparison))
+            print(f"findings written to {path}")
+        elif args.command == "map":
+            return mapping.command(args)
         elif args.command == "bench":
             _summary, text = bench.bench(args.corner, cell_list(args.cells), args.jobs,
                                          args.baseline)

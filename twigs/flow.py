@@ -13,7 +13,7 @@ import numpy as np
 
 from . import __version__
 from . import cells as cellmod
-from . import decks, effort, kit as kitmod, liberty, libwrite, report
+from . import compare, decks, effort, histogram, kit as kitmod, liberty, libwrite, report
 from .measure import (MeasureError, arc_edges, error_figure, gmin_disagreement,
                       input_capacitance, leakage_powers, parse_steps, require)
 from .files import write_atomic
@@ -62,6 +62,11 @@ def require_writable(folder, remedy):
                        f"{remedy}") from None
 
 
+def measured(check, path):
+    """A pool check of raw ngspice output: parse it, then apply the stage's check."""
+    return lambda output: check(parse_steps(output, path))
+
+
 # ----------------------------------------------------------------------------
 # Stages
 # ----------------------------------------------------------------------------
@@ -90,10 +95,13 @@ class Job:
         self._kit_cells = None
         self.groups = {}                  # deck path: what its ngspice time is booked to
 
-    def run_decks(self, rendered, label, groups=None):
+    def run_decks(self, rendered, label, groups=None, checks=None):
+        """Parsed steps of every deck; checks[i](steps) must pass before deck i is cached."""
         for index, (_text, path) in enumerate(rendered):
             self.groups[Path(path)] = groups[index] if groups else label
-        outputs = self.pool.run([Deck(path, text) for text, path in rendered], label=label)
+        pool_decks = [Deck(path, text, None if checks is None else measured(checks[index], path))
+                  for index, (text, path) in enumerate(rendered)]
+        outputs = self.pool.run(pool_decks, label=label)
         return [parse_steps(output, path) for output, (_text, path) in zip(outputs, rendered)]
 
     def core_seconds(self):
@@ -127,17 +135,22 @@ class Job:
         return grids, missing
 
     def input_capacitance(self):
-        rendered, owners = [], []
+        rendered, owners, senses = [], [], {}
         for cell in self.cells:
             for arc in cell.arcs:
                 rendered.append(decks.render_cin(self.kit, self.corner, self.header, cell, arc,
                                                  self.kit.s_ref, self.subset, self.decks))
                 owners.append((cell.name, arc.pin))
+                senses[(cell.name, arc.pin)] = arc.sense
+        def check(owner, path):
+            return lambda steps: input_capacitance(steps[0], self.vdd, decks.SETTLE_TOLERANCE,
+                                                   path, senses[owner])
+        checks = [check(owner, path) for owner, (_text, path) in zip(owners, rendered)]
         capacitance = {}
-        for owner, (_text, path), steps in zip(owners, rendered,
-                                               self.run_decks(rendered, "input capacitance")):
-            capacitance[owner] = input_capacitance(steps[0], self.vdd, decks.SETTLE_TOLERANCE,
-                                                   path)
+        for owner, check_of, steps in zip(owners, checks,
+                                          self.run_decks(rendered, "input capacitance",
+                                                         checks=checks)):
+            capacitance[owner] = check_of(steps)
         return capacitance
 
     def leakage(self):
@@ -150,9 +163,11 @@ class Job:
                                                                self.subset, self.decks, gmin)
                 rendered.append((text, path))
                 states.append(cell_states)
-        powers = [leakage_powers(steps, cell_states, self.vdd, decks.SETTLE_TOLERANCE, path)
-                  for cell_states, (_text, path), steps
-                  in zip(states, rendered, self.run_decks(rendered, "leakage"))]
+        checks = [lambda steps, cell_states=cell_states, path=path: leakage_powers(
+                      steps, cell_states, self.vdd, decks.SETTLE_TOLERANCE, path)
+                  for cell_states, (_text, path) in zip(states, rendered)]
+        powers = [check(steps) for check, steps
+                  in zip(checks, self.run_decks(rendered, "leakage", checks=checks))]
 
         # gmin gate
         result, checks = {}, {}
@@ -193,8 +208,9 @@ class Job:
             meta.append(deck)
         records = []
         groups = [f"{deck.cell.name} {deck.arc.name}" for deck in meta]
+        checks = [lambda steps, deck=deck: arc_edges(steps, deck.plan, deck.path) for deck in meta]
         for deck, request, steps in zip(meta, requests,
-                                        self.run_decks(rendered, label, groups)):
+                                        self.run_decks(rendered, label, groups, checks)):
             fanouts = request[5]
             for record in arc_edges(steps, deck.plan, deck.path):
                 record["h"] = fanouts[record["step"]] if fanouts else None
@@ -226,7 +242,8 @@ def collect(records, store):
             key(record["input"], h), {})[record["edge"]] = record
 
 
-def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=None):
+def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=None,
+        pending=PENDING):
     job = Job(corner_name, cell_names, jobs, max_runs, build=build, cache=cache)
     kit = job.kit
     grid_s, fit_h, held_h = list(kit.transitions), list(kit.fit_fanouts), list(kit.held_out_fanouts)
@@ -234,7 +251,6 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
 
     capacitance = job.input_capacitance()
     leakage, leakage_checks = job.leakage()
-    grids, kit_missing = job.kit_grids()
     kit_leakage = job.kit_leakage()
 
     # effort grid, held-out fan-outs and first midpoints
@@ -251,24 +267,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
     store = {}
     collect(job.sweep(sweep_requests(capacitance, points), "effort grid"), store)
 
-    # kit grid, at the kit's absolute loads
-    kit_requests = []
-    for cell in job.cells:
-        for arc in cell.arcs:
-            if (cell.name, arc.name) not in grids:
-                continue
-            transitions, loads = grids[(cell.name, arc.name)]
-            for side in range(len(arc.sides)):
-                for transition in transitions:
-                    kit_requests.append((cell, arc, side, float(transition), loads, None, "kit"))
-    kit_records = job.sweep(kit_requests, "kit grid")
-
-    # tau from the drawn inverter
-    inverter = next(c for c in job.cells if c.name == "inv_1")
-    inverter_data = store[("inv_1", inverter.arcs[0].name, 0)]
-    tau = effort.measure_tau(
-        fit_h, [inverter_data[key(kit.s_ref, h)]["rise"]["delay"] for h in fit_h],
-        [inverter_data[key(kit.s_ref, h)]["fall"]["delay"] for h in fit_h])
+    tau = project_tau(job, store)
 
     fits, hold_misses = [], []
     arcs_models = {}
@@ -347,14 +346,36 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                "included": [c.kit_name for c in included],
                "excluded": [{"cell": c.kit_name, "error": f, "where": w}
                             for c, f, w in excluded],
-               "kit_grid_missing": kit_missing, "hold_misses": hold_misses}
-    report.write(job.build / "report" / corner_name, summary, store, kit_records)
+               "hold_misses": hold_misses}
+
+    # the kit's tables and the written library against the drawn cells
+    own = compare.OwnSide(tau, capacitance,
+                          {(row["cell"], row["arc"], row["edge"]):
+                           effort.Headline(row["g"], row["p"], row["q"]) for row in fits})
+    kit_comparison = compare_library(job, own, job.corner.liberty, "kit grid")
+    written = compare_library(job, own, liberty_path, "library grid", included)
+    histograms = {"kit": kit_comparison.errors,
+                  "model": model_errors(store, arcs_models, kit),
+                  "tables": table_errors(store, arcs_models, indexes)}
+    summary.update(
+        ngspice_runs=job.pool.runs, cache_hits=job.pool.hits, core_seconds=job.core_seconds(),
+        kit_compare=compare.summary(kit_comparison, tau),
+        self_compare=compare.summary(written, tau),
+        histograms={name: histogram.text_table(entries, HISTOGRAM_TITLES[name])
+                    for name, entries in histograms.items()})
+    report.write(job.build / "report" / corner_name, summary, store, kit_comparison.records)
+    compare.write(job.build / "report" / corner_name / "compare", kit_comparison, run_id, tau)
+    compare.write(job.build / "report" / corner_name / "compare", written, run_id, tau)
+    for name, entries in histograms.items():
+        histogram.png(job.build / "report" / corner_name / f"errors_{name}.png", entries,
+                      HISTOGRAM_TITLES[name])
 
     problems = list(hold_misses)
+    problems += self_consistency(written)
     for cell, figure, where in excluded:
         print(f"left out of the library: {cell.kit_name}, worst error figure {figure:.2f} "
               f"({where})", file=sys.stderr)
-    update_pending(PENDING, corner_name, job.cells, excluded)
+    update_pending(pending, corner_name, job.cells, excluded)
     print(f"run {run_id}: tau {tau * 1e12:.3f} ps, {job.pool.runs} ngspice runs, "
           f"{job.pool.hits} from the cache; library {library} with "
           f"{', '.join(c.kit_name for c in included) or 'no cells'}")
@@ -362,6 +383,126 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
     if problems:
         raise RunError("gates missed:\n  " + "\n  ".join(problems))
     return summary
+
+
+HISTOGRAM_TITLES = {
+    "kit": "kit tables against the drawn cells at the kit's index points",
+    "model": "effort model against direct runs at the held-out fan-outs",
+    "tables": "written tables, read bilinearly, against direct runs at the held-out midpoints"}
+
+
+def self_consistency(comparison):
+    """Gate lines for every arc-edge of a library written by this run that does not
+    agree with the runs it was written from; a comparison with no finding fails."""
+    name = comparison.library.path.name
+    if not comparison.findings:
+        return [f"self-consistency: twigs compare found no arc in {name}"]
+    return [f"self-consistency: {row.arc} {row.edge} of {name} does not agree with the runs "
+            f"it was written from ({row.cause}: {row.action})"
+            for row in comparison.disagreeing()]
+
+
+def project_tau(job, store):
+    """tau from the drawn inverter's delays at s_ref over the fit fan-outs."""
+    kit = job.kit
+    inverter = next(cell for cell in job.cells if cell.name == "inv_1")
+    data = store[("inv_1", inverter.arcs[0].name, 0)]
+    return effort.measure_tau(
+        kit.fit_fanouts, [data[key(kit.s_ref, h)]["rise"]["delay"] for h in kit.fit_fanouts],
+        [data[key(kit.s_ref, h)]["fall"]["delay"] for h in kit.fit_fanouts])
+
+
+def simulator(job, label):
+    """compare.compare's simulate: the drawn cells at a library's points, by the pool."""
+    def simulate(requests):
+        records = job.sweep([(cell, arc, side, transition, loads, None, "compare")
+                             for cell, arc, side, transition, loads in requests], label)
+        loads_of = {(cell.name, arc.name, side, transition): loads
+                    for cell, arc, side, transition, loads in requests}
+        for record in records:
+            # the load asked for, not ngspice's six-digit echo of it
+            record["load"] = loads_of[(record["cell"], record["arc"], record["side"],
+                                       record["input"])][record["step"]]
+        return records
+    return simulate
+
+
+def compare_library(job, own, path, label, cells=None):
+    cells = job.cells if cells is None else cells
+    library = compare.read_library(path, [cell.kit_name for cell in cells], job.header)
+    return compare.compare(library, cells, own, job.kit.s_ref, list(job.kit.fit_fanouts),
+                           simulator(job, label))
+
+
+def own_side(job):
+    """Input capacitance, tau and headline fits of the drawn cells, from the pool."""
+    kit = job.kit
+    capacitance = job.input_capacitance()
+    fanouts = set(kit.table_fanouts) | set(kit.fit_fanouts) | set(kit.held_out_fanouts)
+    points = {(cell, arc, side): {kit.s_ref: set(fanouts)}
+              for cell in job.cells for arc in cell.arcs for side in range(len(arc.sides))}
+    store = {}
+    collect(job.sweep(sweep_requests(capacitance, points), "effort grid"), store)
+    tau = project_tau(job, store)
+    fits = {}
+    for cell in job.cells:
+        for arc in cell.arcs:
+            data = store[(cell.name, arc.name,
+                          slowest_side(store, cell, arc, kit.s_ref, kit.fit_fanouts))]
+            for edge in EDGES:
+                fits[(cell.name, arc.name, edge)] = effort.fit_headline(
+                    kit.fit_fanouts, [data[key(kit.s_ref, h)][edge]["delay"]
+                                      for h in kit.fit_fanouts], tau)
+    return compare.OwnSide(tau, capacitance, fits)
+
+
+def compare_run(corner_name, cell_names, path=None, jobs=None, max_runs=None, build=None,
+                cache=None):
+    """twigs compare: a Liberty, the kit's by default, against the drawn cells."""
+    job = Job(corner_name, cell_names, jobs, max_runs, build=build, cache=cache)
+    path = Path(path) if path else job.corner.liberty
+    own = own_side(job)
+    comparison = compare_library(job, own, path, "library grid")
+    run_id = run_identifier(job, path)
+    folder = job.build / "report" / corner_name / "compare"
+    written = compare.write(folder, comparison, run_id, own.tau)
+    histogram.png(written.with_suffix(".png"), comparison.errors,
+                  f"{path.name} against the drawn cells at its index points")
+    return comparison, written, run_id
+
+
+def model_errors(store, arcs_models, kit):
+    """Errors of the effort model at the held-out fan-outs of every grid transition."""
+    entries = []
+    for (cell, arc), (side, models) in sorted(arcs_models.items()):
+        data = store[(cell, arc, side)]
+        for (quantity, edge), name in QUANTITY_OF.items():
+            for transition in kit.transitions:
+                for h in kit.held_out_fanouts:
+                    direct = data[key(transition, h)][edge][quantity]
+                    value = float(models[name](transition, h))
+                    entries.append(histogram_entry(cell, arc, edge, quantity, value, direct))
+    return entries
+
+
+def table_errors(store, arcs_models, indexes):
+    """Errors of the written tables, read bilinearly, at their held-out midpoints."""
+    entries = []
+    for (cell, arc), (side, models) in sorted(arcs_models.items()):
+        data, index = store[(cell, arc, side)], indexes[(cell, arc)]
+        tables = {name: libwrite.table_values(models[name], index) for name in QUANTITY_OF.values()}
+        for transition, h in index.midpoints():
+            for (quantity, edge), name in QUANTITY_OF.items():
+                value = libwrite.bilinear(index.transitions, index.fanouts, tables[name],
+                                          transition, h)
+                direct = data[key(transition, h)][edge][quantity]
+                entries.append(histogram_entry(cell, arc, edge, quantity, value, direct))
+    return entries
+
+
+def histogram_entry(cell, arc, edge, quantity, value, direct):
+    return {"cell": cell, "arc": arc, "edge": edge, "quantity": quantity,
+            "error_pct": histogram.error_percent(value, direct)}
 
 
 def fit_arc(data, tau, kit):
@@ -535,11 +676,15 @@ def state_key(when):
     return frozenset(literal.strip() for literal in when.split("&"))
 
 
-def run_identifier(job):
+def run_identifier(job, compared=None):
     """Corner and digest of the run's inputs: every deck with the files it loads, the kit
-    description, the kit Liberty and the package version. It holds no path or time."""
+    description, the kit Liberty, a compared Liberty and the package version. It holds no
+    path or time."""
     digest = hashlib.sha256()
-    for part in (job.corner.name, __version__, job.pool.inputs_digest(),
-                 file_digest(job.kit.path), file_digest(job.corner.liberty)):
+    parts = [job.corner.name, __version__, job.pool.inputs_digest(),
+             file_digest(job.kit.path), file_digest(job.corner.liberty)]
+    if compared is not None:
+        parts.append(file_digest(compared))
+    for part in parts:
         digest.update(str(part).encode() + b"\n")
     return f"{job.corner.name}-{digest.hexdigest()[:12]}"

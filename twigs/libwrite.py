@@ -117,9 +117,38 @@ def numbers(values, digits=7):
     return ", ".join(f"{value:.{digits}g}" for value in values)
 
 
+def template_name(index_1, index_2):
+    return f"twigs_delay_{len(index_1)}x{len(index_2)}"
+
+
+def arc_axes(arc, time_unit, cap_unit):
+    """Transition and load index of an arc's tables, in the library's units."""
+    transitions = [transition * NS / time_unit for transition in arc.index.transitions]
+    loads = [h * arc.cin / cap_unit for h in arc.index.fanouts]
+    return transitions, loads
+
+
+def templates(cells, time_unit, cap_unit):
+    """One template for each table size, with the indices of its first table."""
+    found = {}
+    for cell in cells:
+        for arc in cell.arcs:
+            transitions, loads = arc_axes(arc, time_unit, cap_unit)
+            found.setdefault(template_name(transitions, loads), (transitions, loads))
+    return found
+
+
+def template_lines(name, index_1, index_2):
+    return [f"  lu_table_template ({name}) {{",
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{numbers(index_1)}");',
+            f'    index_2 ("{numbers(index_2)}");', "  }"]
+
+
 def write_table(lines, name, index_1, index_2, values, indent):
     pad = " " * indent
-    lines.append(f"{pad}{name} (twigs_delay) {{")
+    lines.append(f"{pad}{name} ({template_name(index_1, index_2)}) {{")
     lines.append(f'{pad}  index_1 ("{numbers(index_1)}");')
     lines.append(f'{pad}  index_2 ("{numbers(index_2)}");')
     rows = [f'"{numbers(row)}"' for row in values]
@@ -187,11 +216,15 @@ def library_text(name, header, corner, cells, provenance):
               f"  operating_conditions ({condition}) {{",
               f"    process : 1;", f"    voltage : {corner.vdd:g};",
               f"    temperature : {corner.temperature:g};", "  }",
-              f"  default_operating_conditions : {condition};",
-              "  lu_table_template (twigs_delay) {",
-              "    variable_1 : input_net_transition;",
-              "    variable_2 : total_output_net_capacitance;",
-              '    index_1 ("1, 2");', '    index_2 ("1, 2");', "  }"]
+              f"  default_operating_conditions : {condition};"]
+
+    # table templates
+    # Every table carries its own indices, which ABC, OpenSTA and twigs.liberty read in
+    # place of the template's. ABC still asserts that the lengths agree with the
+    # template's, so each table size gets a template of its own.
+    for template, (index_1, index_2) in templates(cells, time_unit, cap_unit).items():
+        lines += template_lines(template, index_1, index_2)
+
     for cell in cells:
         lines += cell_lines(cell, time_unit, cap_unit, leak_unit)
     lines.append("}")
@@ -218,14 +251,13 @@ def cell_lines(cell, time_unit, cap_unit, leak_unit):
               f"      max_capacitance : {top / cap_unit:.6g};"]
     for arc in cell.arcs:
         arc.check_index(cell.name)
-        loads = [h * arc.cin / cap_unit for h in arc.index.fanouts]
+        transitions, loads = arc_axes(arc, time_unit, cap_unit)
         lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
                   f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
         if arc.when:
             lines.append(f'        when : "{arc.when}";')
         for quantity in QUANTITIES:
             values = table_values(arc.models[quantity], arc.index) / time_unit
-            transitions = [transition * NS / time_unit for transition in arc.index.transitions]
             write_table(lines, quantity, transitions, loads, values, 8)
         lines.append("      }")
     lines += ["    }", "  }"]

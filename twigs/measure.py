@@ -216,16 +216,21 @@ def arc_edges(steps, plan, source):
 CIN_QUANTITIES = ("charge1", "charge2", "settled1", "settled2")
 
 
-def input_capacitance(step, vdd, settle_tolerance, source):
+def input_capacitance(step, vdd, settle_tolerance, source, sense):
     """Rise and fall capacitance of one pin in F, from the charge of each input edge.
 
-    The input rises on edge 1 and falls on edge 2. The output must end them at ground
-    and at VDD, within settle_tolerance of VDD.
+    The input rises on edge 1 and falls on edge 2. The output must end them at the
+    levels that the arc's sense gives (ground then VDD for negative_unate), within
+    settle_tolerance of VDD.
     """
     require(step, CIN_QUANTITIES, source)
+    if sense not in ("negative_unate", "positive_unate"):
+        raise MeasureError(f"{source}: timing sense {sense!r} sets no output level")
+    high_after_rise = sense == "positive_unate"
 
     # output at its rail
-    for edge, level in ((1, 0.0), (2, vdd)):
+    for edge, level in ((1, vdd if high_after_rise else 0.0),
+                        (2, 0.0 if high_after_rise else vdd)):
         settled = step[f"settled{edge}"]
         if not at_level(settled, level, vdd, settle_tolerance):
             raise MeasureError(f"{source}: output at {settled:.4g} V has not settled to "

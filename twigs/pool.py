@@ -13,7 +13,7 @@ import sys
 import tempfile
 import threading
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from tqdm import tqdm
@@ -38,6 +38,7 @@ class PoolError(Exception):
 class Deck:
     path: Path          # where the rendered deck is kept
     text: str
+    check: object = field(default=None, compare=False)   # check(output), raises MeasureError
 
 
 def cache_root():
@@ -285,8 +286,11 @@ class Pool:
             output = done.stdout + "\n" + done.stderr
             if done.returncode != 0:
                 raise PoolError(f"{deck.path}: ngspice failed: {failure_line(done)}")
+            # the stage's own measurement checks, so that no failed run is cached
             try:
                 parse_steps(output, deck.path)
+                if deck.check is not None:
+                    deck.check(output)
             except MeasureError as error:
                 raise PoolError(str(error)) from None
             return output, done.seconds

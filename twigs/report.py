@@ -148,4 +148,41 @@ def results(summary, rows):
     for item in summary["excluded"]:
         lines.append(f"Left out: {item['cell']}, worst error figure {item['error']:.2f} "
                      f"({item['where']}).")
+    if "kit_compare" in summary:
+        lines += compared(summary)
     return "\n".join(lines) + "\n"
+
+
+def compared(summary):
+    """Findings against the kit, the histograms and the self-consistency gate."""
+    kit, own = summary["kit_compare"], summary["self_compare"]
+    tau, tau_kit = summary["tau"], kit["tau_library"]
+    lines = ["", "## 7 Findings against the kit's tables", "",
+             f"The headline form was fitted on the kit's delay tables at s_ref, its first "
+             f"transition index, at h = 1, 2, 4, 6, 8 and 12 times the kit's mean pin "
+             f"capacitance, read linearly between load indices. "
+             + (f"tau of the kit's inverter is {tau_kit * PS:.3f} ps against {tau * PS:.3f} ps "
+                f"drawn (ratio {tau_kit / tau:.3f}). " if tau_kit else "The kit library holds "
+                "no inverter, so its own tau is not known. ")
+             + f"The drawn cells were simulated at each of the kit's {kit['points']} table "
+               f"entries. {kit['agreeing']} of {len(kit['findings'])} arc-edges agree. Reading "
+               f"the kit library took {kit['read_seconds']:.2f} s in this run.", "",
+             kit["table"].rstrip()]
+    if kit["missing"]:
+        lines += ["", "Arcs missing from the kit library:", ""]
+        lines += [f"- {item}" for item in kit["missing"]]
+    lines += ["", "## 8 Error histograms", "",
+              "Errors are signed, (x - r) / max(|r|, 2 ps) in percent, with r the direct "
+              "ngspice run. The gates allow 5 % or 2 ps, so a point that meets them can show "
+              "up to 100 % here where |r| is 2 ps, and more than 5 % wherever |r| is under "
+              "40 ps.", ""]
+    for number, (name, title) in enumerate((("kit", "Kit tables at the kit's index points"),
+                                             ("model", "Effort model at the held-out fan-outs"),
+                                             ("tables", "Written tables at the held-out "
+                                                        "midpoints")), start=1):
+        lines += [f"### 8.{number} {title}", "", summary["histograms"][name].rstrip(), ""]
+    lines += ["## 9 Self-consistency", "",
+              f"`twigs compare` on the written library of this run: {own['agreeing']} of "
+              f"{len(own['findings'])} arc-edges agree, at {own['points']} table entries "
+              f"simulated again."]
+    return lines

@@ -107,7 +107,7 @@ def render(job, capacitance, kit_grids):
                 arc = next(arc for arc in cell.arcs if arc.pin == pin)
                 point = {"kind": "cin", "cell": cell.name, "arc": pin,
                          "side": decks.side_label(arc.sides[0]), "input": transition,
-                         "loads": None, "step": step}
+                         "loads": None, "step": step, "sense": arc.sense}
                 pair = []
                 for role, role_step in roles:
                     text, path = decks.render_cin(job.kit, job.corner, job.header, cell, arc,
@@ -132,7 +132,8 @@ def measure_points(job, capacitance, kit_grids):
         try:
             if point["kind"] == "cin":
                 vdd = job.corner.vdd
-                values = [input_capacitance(run[0], vdd, decks.SETTLE_TOLERANCE, deck[1])
+                values = [input_capacitance(run[0], vdd, decks.SETTLE_TOLERANCE, deck[1],
+                                            point["sense"])
                           for run, deck in zip(steps, (chosen, reference))]
                 rows.append(compare_capacitance(point, *values))
                 continue

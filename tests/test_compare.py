@@ -1,0 +1,412 @@
+# ----------------------------------------------------------------------------
+# test_compare.py: library tables against the drawn cells
+# ----------------------------------------------------------------------------
+
+import math
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from twigs import compare, effort, findings, flow
+from twigs.cells import Arc, get_cell
+from twigs.compare import CompareError
+from twigs.kit import load_kit
+from twigs.liberty import LibertyError, Timing, read_cells, read_header
+from twigs.libwrite import ArcLiberty, CellLiberty, TableIndex, library_text
+
+NS = 1e-9
+FF = 1e-15
+TAU = 10e-12
+CORNER = SimpleNamespace(name="tt", vdd=1.8, temperature=25.0)
+GRID_S = [0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.50]
+GRID_H = [0, 0.5, 1, 2, 4, 6, 8, 12]
+FIT_H = [1, 2, 4, 6, 8, 12]
+S_REF = 0.01
+KIT_STYLE_S = [0.01, 0.0230506, 0.0531329, 0.122474, 0.282311, 0.650743, 1.5]
+
+# made-up drawn cells: pin capacitance (rise, fall) and headline terms of each edge
+CIN = {("inv_1", "A"): (2.3 * FF, 2.2 * FF), ("nand2_1", "A"): (2.4 * FF, 2.3 * FF),
+       ("nand2_1", "B"): (2.5 * FF, 2.4 * FF)}
+TERMS = {("inv_1", "A", "rise"): (1.20, 0.90, 0.20), ("inv_1", "A", "fall"): (0.80, 0.70, 0.10),
+         ("nand2_1", "A", "rise"): (1.45, 1.30, 0.25),
+         ("nand2_1", "A", "fall"): (1.05, 1.60, 0.30),
+         ("nand2_1", "B", "rise"): (1.40, 1.10, 0.20),
+         ("nand2_1", "B", "fall"): (1.10, 1.90, 0.35)}
+
+
+# ----------------------------------------------------------------------------
+# A made-up world of drawn cells and a library written from it
+# ----------------------------------------------------------------------------
+
+def truth(cell, arc, edge, quantity, transition, load):
+    """Delay or transition in s of a made-up cell at a transition (ns) and a load (F)."""
+    h = load / np.mean(CIN[(cell, arc)])
+    g, p, q = TERMS[(cell, arc, edge)]
+    # concave in transition, as real delays are, so that reading a table between its
+    # transition indices would show as an error
+    if quantity == "delay":
+        return TAU * (g * h + p + q / (h + 1)) + 0.3 * transition * NS + 4e-12 * math.sqrt(
+            transition / 0.01)
+    return TAU * (1.5 * g * h + 2 * p) + 0.5 * transition * NS
+
+
+def simulate(requests):
+    records = []
+    for cell, arc, side, transition, loads in requests:
+        for step, load in enumerate(loads):
+            for edge in ("rise", "fall"):
+                records.append({
+                    "cell": cell.name, "arc": arc.name, "side": side, "input": transition,
+                    "load": load, "step": step, "edge": edge,
+                    "delay": truth(cell.name, arc.pin, edge, "delay", transition, load),
+                    "transition": truth(cell.name, arc.pin, edge, "transition", transition,
+                                        load)})
+    return records
+
+
+def own_side():
+    tau = effort.measure_tau(
+        FIT_H, *[[truth("inv_1", "A", edge, "delay", S_REF, h * np.mean(CIN[("inv_1", "A")]))
+                  for h in FIT_H] for edge in ("rise", "fall")])
+    fits = {}
+    for (cell, pin, edge) in TERMS:
+        cin = np.mean(CIN[(cell, pin)])
+        fits[(cell, pin, edge)] = effort.fit_headline(
+            FIT_H, [truth(cell, pin, edge, "delay", S_REF, h * cin) for h in FIT_H], tau)
+    return compare.OwnSide(tau, dict(CIN), fits)
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+@pytest.fixture(scope="module")
+def header(kit):
+    return read_header(kit.corner("tt").liberty)
+
+
+@pytest.fixture(scope="module")
+def cells(kit):
+    return [get_cell(kit, "inv_1"), get_cell(kit, "nand2_1")]
+
+
+def model(cell, pin, edge, quantity, change):
+    cin = np.mean(CIN[(cell, pin)])
+
+    def evaluate(transition, h):
+        transition, h = np.broadcast_arrays(np.asarray(transition, float), np.asarray(h, float))
+        values = np.vectorize(lambda s, x: truth(cell, pin, edge, quantity, s, x * cin))(
+            transition, h)
+        return change(values, transition)
+    return evaluate
+
+
+def write_library(tmp_path, header, cells, change=lambda values, transition: values,
+                  exchange=(), fanouts=GRID_H, leave_out=(), transitions=GRID_S):
+    """A library written from the made-up cells; exchange names cells with rise and fall
+    swapped, leave_out names cells or (cell, pin) arcs not written."""
+    written = []
+    for cell in cells:
+        if cell.name in leave_out:
+            continue
+        arcs = []
+        for arc in cell.arcs:
+            if (cell.name, arc.pin) in leave_out:
+                continue
+            edges = ("fall", "rise") if cell.name in exchange else ("rise", "fall")
+            models = {"cell_rise": model(cell.name, arc.pin, edges[0], "delay", change),
+                      "cell_fall": model(cell.name, arc.pin, edges[1], "delay", change),
+                      "rise_transition": model(cell.name, arc.pin, edges[0], "transition",
+                                               change),
+                      "fall_transition": model(cell.name, arc.pin, edges[1], "transition",
+                                               change)}
+            arcs.append(ArcLiberty(pin=arc.pin, sense=arc.sense, when=arc.when,
+                                   index=TableIndex(list(transitions), list(fanouts)),
+                                   cin=float(np.mean(CIN[(cell.name, arc.pin)])), models=models,
+                                   swept=(0, 12, 0.01, 1.50)))
+        written.append(CellLiberty(name=cell.kit_name, area=1.0, function=cell.function,
+                                   output=cell.output,
+                                   pins={pin: CIN[(cell.name, pin)] for pin in cell.inputs},
+                                   leakage=[("A", 1e-12)], arcs=arcs))
+    path = tmp_path / "made_up.lib"
+    path.write_text(library_text("made_up", header, CORNER, written, "made-up test library"))
+    return path
+
+
+def run_compare(path, header, cells):
+    library = compare.read_library(path, [cell.kit_name for cell in cells], header)
+    return compare.compare(library, cells, own_side(), S_REF, FIT_H, simulate)
+
+
+def by_arc(comparison):
+    return {(row.arc, row.edge): row for row in comparison.findings}
+
+
+# ----------------------------------------------------------------------------
+# Findings of whole libraries
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("transitions", [GRID_S, KIT_STYLE_S])
+def test_library_from_the_same_runs_agrees(tmp_path, header, cells, transitions):
+    """Design review R4 and R5: a library written from the same runs agrees, on the
+    effort grid and on a kit-style transition index."""
+    comparison = run_compare(write_library(tmp_path, header, cells, transitions=transitions),
+                             header, cells)
+    rows = by_arc(comparison)
+    assert len(rows) == 6 and not comparison.missing
+    for row in rows.values():
+        assert row.agree and row.cause is None
+        assert abs(row.dg) < 1e-5 and abs(row.dp) < 1e-5
+    assert comparison.tau_library == pytest.approx(own_side().tau, rel=1e-9)
+    assert max(abs(item["error_pct"]) for item in comparison.errors) < 1e-4
+    assert len(comparison.errors) == 3 * 4 * len(transitions) * len(GRID_H)
+
+
+def test_slow_inputs_off_is_not_agreeing(tmp_path, header, cells):
+    """Design review case S2: right at s_ref, 20 % off from 0.28 ns up."""
+    def slow_off(values, transition):
+        return np.where(transition >= 0.28, 1.2 * values, values)
+    comparison = run_compare(write_library(tmp_path, header, cells, slow_off), header, cells)
+    for row in comparison.findings:
+        assert abs(row.dg) < 1e-5 and abs(row.dp) < 1e-5
+        assert row.slow_median == pytest.approx(0.2, rel=1e-6)
+        assert not row.agree
+        assert row.cause == findings.CAUSES[6]
+
+
+def test_rise_and_fall_exchanged(tmp_path, header, cells):
+    path = write_library(tmp_path, header, cells, exchange=("nand2_1",))
+    rows = by_arc(run_compare(path, header, cells))
+    for arc in ("A", "B"):
+        for edge in ("rise", "fall"):
+            row = rows[(f"sky130_fd_sc_hd__nand2_1 {arc}", edge)]
+            assert not row.agree and row.cause == findings.CAUSES[1]
+    assert rows[("sky130_fd_sc_hd__inv_1 A", "rise")].agree
+
+
+@pytest.mark.parametrize("leave_out, absent", [
+    (("nand2_1",), ["A", "B"]),
+    ((("nand2_1", "B"),), ["B"])])
+def test_missing_cell_or_arc(tmp_path, header, cells, leave_out, absent):
+    comparison = run_compare(write_library(tmp_path, header, cells, leave_out=leave_out),
+                             header, cells)
+    rows = by_arc(comparison)
+    for arc in absent:
+        for edge in ("rise", "fall"):
+            row = rows[(f"sky130_fd_sc_hd__nand2_1 {arc}", edge)]
+            assert not row.agree and row.cause == findings.MISSING
+    assert len(comparison.missing) == len(absent)
+    assert rows[("sky130_fd_sc_hd__inv_1 A", "fall")].agree
+    if absent == ["B"]:
+        assert rows[("sky130_fd_sc_hd__nand2_1 A", "rise")].agree
+
+
+def test_library_without_inverter_has_no_tau(tmp_path, header, cells):
+    comparison = run_compare(write_library(tmp_path, header, cells, leave_out=("inv_1",)),
+                             header, cells)
+    assert comparison.tau_library is None
+    rows = by_arc(comparison)
+    assert rows[("sky130_fd_sc_hd__nand2_1 A", "rise")].agree
+
+
+def test_garbled_table_names_file_and_line(tmp_path, header, cells):
+    path = write_library(tmp_path, header, cells)
+    lines = path.read_text().splitlines()
+    number = next(i for i, line in enumerate(lines) if "values (" in line)
+    lines[number] = lines[number].replace(", ", ", x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(LibertyError, match=re.escape(str(path)) + r":\d+"):
+        run_compare(path, header, cells)
+
+
+def test_short_load_index_is_an_error(tmp_path, header, cells):
+    path = write_library(tmp_path, header, cells, fanouts=[0, 0.5, 1, 2, 4, 6, 8])
+    with pytest.raises(LibertyError, match="outside the table index"):
+        run_compare(path, header, cells)
+
+
+def test_thresholds_must_match_the_decks(tmp_path, header, cells):
+    path = write_library(tmp_path, header, cells)
+    text = re.sub(r"slew_derate_from_library : [^;]*;", "slew_derate_from_library : 0.5;",
+                  path.read_text())
+    path.write_text(text)
+    with pytest.raises(CompareError, match="slew_derate_from_library"):
+        compare.read_library(path, ["sky130_fd_sc_hd__inv_1"], header)
+
+
+# ----------------------------------------------------------------------------
+# Reading tables
+# ----------------------------------------------------------------------------
+
+def small_table(tmp_path, header, first=0.01):
+    text = header.header_text + f"""
+    cell ("probe") {{
+        area : 1.0;
+        pin ("A") {{ direction : "input"; capacitance : 0.002; }}
+        pin ("Y") {{
+            direction : "output";
+            function : "(!A)";
+            timing () {{
+                related_pin : "A";
+                timing_sense : "negative_unate";
+                cell_rise ("del_1_7_7") {{
+                    index_1("{first}, 0.5");
+                    index_2("0.001, 0.004, 0.010");
+                    values("0.010, 0.025, 0.052", "0.040, 0.061, 0.095");
+                }}
+            }}
+        }}
+    }}
+}}
+"""
+    path = tmp_path / "probe.lib"
+    path.write_text(text)
+    return read_cells(path, ["probe"])["probe"].timings[0].tables["cell_rise"]
+
+
+@pytest.mark.parametrize("load, expected", [
+    (0.010 * (1 + 0.5e-5), 0.052),
+    (0.001 - 0.010 * 0.9e-5, 0.010),
+    (0.007, 0.025 + (0.052 - 0.025) * 0.5)])
+def test_read_load_inside_rounding(tmp_path, header, load, expected):
+    assert compare.read_load(small_table(tmp_path, header), 0, load) == pytest.approx(
+        expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("load", [0.010 * (1 + 1.1e-5), 0.001 - 0.010 * 1.1e-5])
+def test_read_load_past_rounding(tmp_path, header, load):
+    with pytest.raises(LibertyError, match="outside the table index"):
+        compare.read_load(small_table(tmp_path, header), 0, load)
+
+
+def test_first_transition_must_be_s_ref(tmp_path, header):
+    table = small_table(tmp_path, header, first=0.02)
+    with pytest.raises(CompareError, match=r"probe.lib:\d+: first transition index 0.02 ns"):
+        compare.headline_delays(table, 0.001, [1, 2], S_REF, header)
+
+
+def test_kit_point_read_by_hand(kit, header):
+    """inv_1 A falling at s_ref and h = 4, read from the kit's text with plain regular
+    expressions and interpolated by hand, against the reader."""
+    path = kit.corner("tt").liberty
+    text = path.read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__inv_1")')
+    body = text[start:text.index('cell ("', start + 10)]
+    pin = body[body.index('pin ("A")'):]
+    rise_c = float(re.search(r"rise_capacitance : ([0-9.e-]+);", pin).group(1))
+    fall_c = float(re.search(r"fall_capacitance : ([0-9.e-]+);", pin).group(1))
+    group = body[body.index("cell_fall ("):]
+    index_2 = [float(v) for v in re.search(r'index_2\("([^"]*)"\)', group).group(1).split(",")]
+    row = [float(v) for v in re.search(r'values\("([^"]*)"', group).group(1).split(",")]
+    load = 4 * (rise_c + fall_c) / 2
+    upper = next(i for i, value in enumerate(index_2) if value >= load)
+    x0, x1, y0, y1 = index_2[upper - 1], index_2[upper], row[upper - 1], row[upper]
+    by_hand = (y0 + (load - x0) * (y1 - y0) / (x1 - x0)) * NS
+
+    library = compare.read_library(path, ["sky130_fd_sc_hd__inv_1"], header)
+    cell = library.cells["sky130_fd_sc_hd__inv_1"]
+    timing, _ = compare.find_timing(cell, Arc("A", "negative_unate", ((),)))
+    cin = compare.library_cin(cell, "A")
+    assert cin == pytest.approx((rise_c + fall_c) / 2, rel=1e-12)
+    (value,) = compare.headline_delays(timing.tables["cell_fall"], cin, [4], S_REF, header)
+    assert value == pytest.approx(by_hand, rel=1e-9)
+    assert library.read_seconds > 0
+
+
+# ----------------------------------------------------------------------------
+# Matching timing groups and picking the slowest side
+# ----------------------------------------------------------------------------
+
+TABLES = {name: None for name in compare.TABLES}
+
+
+def timing(sense, when="", line=1, pin="A"):
+    return Timing("X", pin, sense, "combinational", when, dict(TABLES), line)
+
+
+def library_cell(*timings):
+    return SimpleNamespace(timings=list(timings), file=Path("lib.lib"))
+
+
+def test_split_arc_matched_by_sense_without_when():
+    negative, positive = timing("negative_unate", line=10), timing("positive_unate", line=20)
+    for order in ((negative, positive), (positive, negative)):
+        found, _ = compare.find_timing(library_cell(*order),
+                                       Arc("A", "positive_unate", ((("B", 0),),), "!B"))
+        assert found is positive
+        found, _ = compare.find_timing(library_cell(*order),
+                                       Arc("A", "negative_unate", ((("B", 1),),), "B"))
+        assert found is negative
+
+
+def test_split_arc_matched_by_when():
+    low = timing("positive_unate", "!B", line=10)
+    high = timing("positive_unate", "B", line=20)
+    for order in ((low, high), (high, low)):
+        found, _ = compare.find_timing(library_cell(*order),
+                                       Arc("A", "positive_unate", ((("B", 1),),), "B"))
+        assert found is high
+
+
+def test_ambiguous_timing_fails():
+    with pytest.raises(CompareError, match="ambiguous"):
+        compare.find_timing(library_cell(timing("negative_unate", line=3),
+                                         timing("negative_unate", line=4)),
+                            Arc("A", "negative_unate", ((),)))
+
+
+def test_unmatched_timing_is_missing():
+    found, reason = compare.find_timing(library_cell(timing("negative_unate", pin="B")),
+                                        Arc("A", "negative_unate", ((),)))
+    assert found is None and "pin A" in reason
+
+
+@pytest.mark.parametrize("first, second", [(30e-12, 40e-12), (40e-12, 30e-12)])
+def test_slowest_side_per_point(first, second):
+    records = [{"input": 0.01, "load": 1e-15, "edge": "rise", "delay": first, "side": 0},
+               {"input": 0.01, "load": 1e-15, "edge": "rise", "delay": second, "side": 1}]
+    chosen = compare.slowest_records(records)
+    assert chosen[(0.01, 1.0, "rise")]["delay"] == 40e-12
+
+
+def test_no_slow_point_gives_none():
+    errors = [{"edge": "rise", "transition": 0.16, "error_pct": 50.0}]
+    assert compare.slow_median(errors, "rise") is None
+    errors.append({"edge": "rise", "transition": 0.28, "error_pct": -4.0})
+    assert compare.slow_median(errors, "rise") == pytest.approx(0.04)
+
+
+# ----------------------------------------------------------------------------
+# Self-consistency gate of twigs run
+# ----------------------------------------------------------------------------
+
+def test_self_consistency_passes_an_agreeing_library(tmp_path, header, cells):
+    comparison = run_compare(write_library(tmp_path, header, cells), header, cells)
+    assert flow.self_consistency(comparison) == []
+
+
+@pytest.mark.parametrize("factor, failing", [(1.049, 0), (1.051, 6)])
+def test_self_consistency_at_the_slow_median(tmp_path, header, cells, factor, failing):
+    """Two of the three slow rows of the effort grid off by the factor."""
+    def slow_off(values, transition):
+        return np.where(transition >= 0.6, factor * values, values)
+    comparison = run_compare(write_library(tmp_path, header, cells, slow_off), header, cells)
+    problems = flow.self_consistency(comparison)
+    assert len(problems) == failing
+    assert all("made_up.lib does not agree" in line and "6 transition handling" in line
+               for line in problems)
+
+
+def test_self_consistency_fails_on_missing_arc_or_nothing(tmp_path, header, cells):
+    comparison = run_compare(write_library(tmp_path, header, cells,
+                                           leave_out=(("nand2_1", "B"),)), header, cells)
+    problems = flow.self_consistency(comparison)
+    assert len(problems) == 2 and all("nand2_1 B" in line and findings.MISSING in line
+                                      for line in problems)
+    comparison.findings = []
+    assert flow.self_consistency(comparison) == [
+        "self-consistency: twigs compare found no arc in made_up.lib"]

@@ -1,0 +1,374 @@
+# ----------------------------------------------------------------------------
+# compare.py: a Liberty's tables against the drawn cells
+# ----------------------------------------------------------------------------
+
+import csv
+import io
+import json
+import math
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import effort, findings, histogram, liberty
+from .files import write_atomic
+from .measure import relative_error
+
+NS = 1e-9
+EDGES = ("rise", "fall")
+TABLES = {"cell_rise": ("rise", "delay"), "cell_fall": ("fall", "delay"),
+          "rise_transition": ("rise", "transition"),
+          "fall_transition": ("fall", "transition")}
+THRESHOLDS = ("delay_threshold", "slew_lower", "slew_upper", "slew_derate_from_library")
+
+# A written library prints pin capacitance to 6 digits and loads to 7, so h times the
+# printed C_in can land up to 5e-6 of the top past the last load index. Loads within
+# this share of the index's top are read at the end point; anything further is an error.
+ROUNDING = 1e-5
+
+
+class CompareError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Records
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class OwnSide:
+    """The drawn cells' headline terms, in the project's tau."""
+    tau: float                              # s
+    capacitance: dict                       # (cell, pin): (rise F, fall F)
+    fits: dict                              # (cell, arc, edge): effort.Headline
+
+
+@dataclass
+class Library:
+    path: Path
+    header: object
+    cells: dict                             # kit name: liberty.LibCell
+    read_seconds: float
+
+
+@dataclass
+class Comparison:
+    library: Library
+    tau_library: object                     # s, or None without an inverter
+    findings: list
+    errors: list                            # point errors, see point_errors
+    records: list                           # direct runs at the library's points
+    missing: list = field(default_factory=list)
+
+    def disagreeing(self):
+        return [row for row in self.findings if not row.agree]
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_library(path, kit_names, header):
+    """The named cells of a Liberty, split into cell groups before parsing.
+
+    Its thresholds and slew derate must be those of the decks (header), because the
+    drawn cells are measured with them.
+    """
+    path = Path(path)
+    start = time.perf_counter()
+    library_header = liberty.read_header(path)
+    cells = liberty.read_cells(path, kit_names)
+    seconds = time.perf_counter() - start
+    for name in THRESHOLDS:
+        ours, theirs = getattr(header, name), getattr(library_header, name)
+        if not math.isclose(ours, theirs, rel_tol=1e-9):
+            raise CompareError(f"{path}: {name} is {theirs}, the decks measure at {ours}; "
+                               f"the library cannot be compared point by point")
+    return Library(path, library_header, cells, seconds)
+
+
+def find_timing(library_cell, arc):
+    """The timing group of an arc: by when where the library has one, else by sense.
+
+    Returns (timing, reason); timing is None and reason says why when there is none.
+    """
+    candidates = [timing for timing in library_cell.timings
+                  if timing.related_pin == arc.pin
+                  and timing.timing_type in ("", "combinational")]
+    if not candidates:
+        return None, f"no timing group related to pin {arc.pin}"
+    if arc.when and any(timing.when for timing in candidates):
+        wanted = state_key(arc.when)
+        chosen = [timing for timing in candidates if state_key(timing.when) == wanted]
+        label = f"when {arc.when}"
+    else:
+        chosen = [timing for timing in candidates if timing.timing_sense == arc.sense]
+        label = f"timing_sense {arc.sense}"
+    if not chosen:
+        return None, f"no timing group of pin {arc.pin} with {label}"
+    if len(chosen) > 1:
+        lines = ", ".join(str(timing.line) for timing in chosen)
+        raise CompareError(f"{library_cell.file}: pin {arc.pin} has {len(chosen)} timing "
+                           f"groups with {label} (lines {lines}); which one is the arc is "
+                           f"ambiguous")
+    absent = [name for name in TABLES if name not in chosen[0].tables]
+    if absent:
+        return None, f"timing group at line {chosen[0].line} has no {', '.join(absent)}"
+    return chosen[0], ""
+
+
+def state_key(when):
+    return frozenset(literal.strip() for literal in when.split("&") if literal.strip())
+
+
+def library_cin(library_cell, pin):
+    """Mean of the pin's rise and fall capacitance, or its capacitance, in F units."""
+    record = library_cell.pins.get(pin)
+    if record is None:
+        return None
+    if record.rise_capacitance is not None and record.fall_capacitance is not None:
+        return (record.rise_capacitance + record.fall_capacitance) / 2
+    return record.capacitance
+
+
+def read_load(table, row, load):
+    """Table value at a transition row and a load, linear between load points."""
+    low, high = table.index_2[0], table.index_2[-1]
+    tolerance = ROUNDING * abs(high)
+    if low - tolerance <= load < low:
+        load = low
+    elif high < load <= high + tolerance:
+        load = high
+    return table.at_load(row, load)
+
+
+def headline_delays(table, cin, fanouts, s_ref, header):
+    """Delays in s at s_ref, the table's first transition index, and loads h x cin."""
+    first = table.index_1[0] * header.time_unit / NS
+    if not math.isclose(first, s_ref, rel_tol=1e-6):
+        raise CompareError(f"{table.file}:{table.line}: first transition index {first:g} ns "
+                           f"is not s_ref {s_ref:g} ns; the headline fit never reads a "
+                           f"table between transition indices")
+    return [read_load(table, 0, h * cin) * header.time_unit for h in fanouts]
+
+
+def library_points(timing, header):
+    """Every index point of an arc's tables: {transition ns: [loads F]}."""
+    points = {}
+    for table in timing.tables.values():
+        for transition in table.index_1:
+            loads = points.setdefault(float(transition * (header.time_unit / NS)), set())
+            loads.update(float(load * header.capacitance_unit) for load in table.index_2)
+    return {transition: sorted(loads) for transition, loads in sorted(points.items())}
+
+
+# ----------------------------------------------------------------------------
+# Point comparison
+# ----------------------------------------------------------------------------
+
+def point_key(transition, load):
+    return (round(transition, 9), round(load * 1e15, 6))
+
+
+def slowest_records(records):
+    """For every point and edge, the record of the side state with the largest delay."""
+    chosen = {}
+    for record in records:
+        index = (*point_key(record["input"], record["load"]), record["edge"])
+        held = chosen.get(index)
+        if held is None or record["delay"] > held["delay"]:
+            chosen[index] = record
+    return chosen
+
+
+def point_errors(cell, arc, timing, header, chosen):
+    """Signed relative error in % of every table entry against the direct run there."""
+    errors = []
+    for name, (edge, quantity) in TABLES.items():
+        table = timing.tables[name]
+        for row, transition in enumerate(table.index_1):
+            transition_ns = float(transition * (header.time_unit / NS))
+            for column, load in enumerate(table.index_2):
+                load_f = float(load * header.capacitance_unit)
+                record = chosen.get((*point_key(transition_ns, load_f), edge))
+                if record is None:
+                    raise CompareError(f"{cell.kit_name} {arc.name}: no direct run at "
+                                       f"{transition_ns:g} ns and {load_f * 1e15:g} fF")
+                value = float(table.values[row, column]) * header.time_unit
+                errors.append({"cell": cell.name, "arc": arc.name, "edge": edge,
+                               "quantity": quantity, "transition": transition_ns,
+                               "load": load_f,
+                               "error_pct": 100 * relative_error(value, record[quantity]),
+                               "library": value, "direct": record[quantity]})
+    return errors
+
+
+def slow_median(errors, edge):
+    """Median |error| as a fraction at points of slow input, or None without one."""
+    slow = [abs(item["error_pct"]) / 100 for item in errors
+            if item["edge"] == edge and item["transition"] >= findings.SLOW_TRANSITION_NS]
+    return float(np.median(slow)) if slow else None
+
+
+# ----------------------------------------------------------------------------
+# Comparison
+# ----------------------------------------------------------------------------
+
+def compare(library, cells, own, s_ref, fanouts, simulate):
+    """Findings and point errors of a library against the drawn cells.
+
+    simulate(requests) runs the drawn cells at the library's points: requests are
+    (cell, arc, side, transition ns, loads F) and the result holds one record per
+    load and output edge with input, load, edge, delay and transition.
+    """
+    header = library.header
+    matched, missing = [], []
+    for cell in cells:
+        library_cell = library.cells.get(cell.kit_name)
+        for arc in cell.arcs:
+            if library_cell is None:
+                missing.append((cell, arc, f"cell {cell.kit_name} is not in the library"))
+                continue
+            timing, reason = find_timing(library_cell, arc)
+            cin = library_cin(library_cell, arc.pin)
+            if timing is not None and cin is None:
+                timing, reason = None, f"pin {arc.pin} has no capacitance"
+            if timing is None:
+                missing.append((cell, arc, reason))
+            else:
+                matched.append((cell, arc, timing, cin * header.capacitance_unit))
+
+    # library tau from its inverter
+    tau_library = None
+    for cell, arc, timing, cin in matched:
+        if cell.name == "inv_1":
+            tau_library = effort.measure_tau(
+                fanouts, headline_delays(timing.tables["cell_rise"], cin / header.capacitance_unit,
+                                         fanouts, s_ref, header),
+                headline_delays(timing.tables["cell_fall"], cin / header.capacitance_unit,
+                                fanouts, s_ref, header))
+
+    # direct runs at the library's points
+    requests = []
+    for cell, arc, timing, _cin in matched:
+        for side in range(len(arc.sides)):
+            for transition, loads in library_points(timing, header).items():
+                requests.append((cell, arc, side, transition, loads))
+    records = simulate(requests) if requests else []
+    by_arc = {}
+    for record in records:
+        by_arc.setdefault((record["cell"], record["arc"]), []).append(record)
+
+    # findings
+    rows, errors = [], []
+    for cell, arc, timing, cin in matched:
+        arc_errors = point_errors(cell, arc, timing, header,
+                                  slowest_records(by_arc.get((cell.name, arc.name), [])))
+        errors += arc_errors
+        sides = {}
+        for edge in EDGES:
+            delays = headline_delays(timing.tables[f"cell_{edge}"],
+                                     cin / header.capacitance_unit, fanouts, s_ref, header)
+            library_fit = effort.fit_headline(fanouts, delays, own.tau)
+            library_own = (effort.fit_headline(fanouts, delays, tau_library)
+                           if tau_library else None)
+            own_fit = own.fits[(cell.name, arc.name, edge)]
+            sides[edge] = {
+                "own": findings.Side(fit=own_fit, own_tau_fit=own_fit,
+                                     cin=float(np.mean(own.capacitance[(cell.name, arc.pin)]))),
+                "library": findings.Side(fit=library_fit, own_tau_fit=library_own, cin=cin),
+                "slow_median": slow_median(arc_errors, edge)}
+        rows += findings.arc_findings(f"{cell.kit_name} {arc.name}", sides, own.tau)
+    for cell, arc, reason in missing:
+        rows += findings.missing_arc(f"{cell.kit_name} {arc.name}", reason)
+    return Comparison(library, tau_library, rows, errors, records,
+                      [f"{cell.kit_name} {arc.name}: {reason}" for cell, arc, reason in missing])
+
+
+# ----------------------------------------------------------------------------
+# Reports
+# ----------------------------------------------------------------------------
+
+def provenance(path):
+    """The first comment of a Liberty, where TWIGS writes the run it came from."""
+    with open(path, errors="replace") as stream:
+        first = stream.readline().strip()
+    return first[2:-2].strip() if first.startswith("/*") and first.endswith("*/") else ""
+
+
+def summary(comparison, tau):
+    """JSON-ready figures of a comparison, for the run's summary."""
+    rows = [dict(vars(row), own=None if row.own is None else vars(row.own),
+                 library=None if row.library is None else vars(row.library))
+            for row in comparison.findings]
+    return {"library": str(comparison.library.path),
+            "provenance": provenance(comparison.library.path),
+            "read_seconds": comparison.library.read_seconds,
+            "tau": tau, "tau_library": comparison.tau_library,
+            "findings": rows, "missing": comparison.missing,
+            "agreeing": sum(row.agree for row in comparison.findings),
+            "points": len(comparison.errors),
+            "table": findings.table(comparison.findings)}
+
+
+def text(comparison, run_id, tau):
+    """Findings page of one library."""
+    library = comparison.library
+    made = provenance(library.path)
+    lines = [f"<!-- generated by twigs.compare from run {run_id} -->", "",
+             f"# {library.path.name} against the drawn cells", "",
+             f"Run {run_id} fitted the headline form on the delay tables of {library.path} "
+             f"at s_ref and simulated the drawn cells at each of its {len(comparison.errors)} "
+             f"table entries. "
+             + (f"The library says: {made}. " if made else "")
+             + f"Reading it took {library.read_seconds:.2f} s (wall time, split into cell "
+               f"groups before parsing).", "",
+             f"tau of the drawn inv_1 is {tau * 1e12:.3f} ps"
+             + (f", and tau of the library's inverter {comparison.tau_library * 1e12:.3f} ps "
+                f"(ratio {comparison.tau_library / tau:.3f})."
+                if comparison.tau_library else ", and the library holds no inverter, so its "
+                                               "own tau is not known."), "",
+             f"{sum(row.agree for row in comparison.findings)} of "
+             f"{len(comparison.findings)} arc-edges agree. Gaps are library minus drawn, in "
+             f"the drawn tau and in each side's own tau; the slow median is the median error "
+             f"of the delay and transition tables at index points of "
+             f"{findings.SLOW_TRANSITION_NS:g} ns and up.", "",
+             findings.table(comparison.findings).rstrip()]
+    if comparison.missing:
+        lines += ["", "Arcs missing from the library:", ""]
+        lines += [f"- {item}" for item in comparison.missing]
+    if comparison.errors:
+        lines += ["", histogram.text_table(
+            comparison.errors, f"{library.path.name} against the drawn cells").rstrip()]
+    return "\n".join(lines) + "\n"
+
+
+def write(folder, comparison, run_id, tau):
+    """Findings page and point errors of one library; returns the page's path."""
+    stem = comparison.library.path.stem
+    page = Path(folder) / f"{stem}.md"
+    write_atomic(page, text(comparison, run_id, tau))
+    write_atomic(page.with_suffix(".json"),
+                 json.dumps(summary(comparison, tau), indent=1, default=float))
+    if comparison.errors:
+        buffer = io.StringIO()
+        fields = ["cell", "arc", "edge", "quantity", "transition", "load", "library",
+                  "direct", "error_pct"]
+        writer = csv.DictWriter(buffer, fieldnames=fields, extrasaction="ignore")
+        writer.writeheader()
+        writer.writerows(comparison.errors)
+        write_atomic(page.with_suffix(".csv"), buffer.getvalue())
+    return page
+
+
+def console(comparison):
+    """Short lines for the terminal: every arc-edge that does not agree."""
+    lines = [f"{comparison.library.path.name}: "
+             f"{sum(row.agree for row in comparison.findings)} of {len(comparison.findings)} "
+             f"arc-edges agree with the drawn cells"]
+    for row in comparison.findings:
+        if not row.agree:
+            lines.append(f"  {row.arc} {row.edge}: {row.cause}; {row.action}")
+    return "\n".join(lines)

@@ -1,0 +1,362 @@
+# ----------------------------------------------------------------------------
+# mapping.py: Yosys ABC mapping onto the written library
+# ----------------------------------------------------------------------------
+
+import json
+import os
+import re
+import shutil
+import signal
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .files import write_atomic
+from .flow import build_root
+
+ROOT = Path(__file__).resolve().parent.parent
+SCRIPT = ROOT / "synth" / "map.ys"
+DESIGNS = ROOT / "designs"
+
+# file names of map.ys in its working folder
+DESIGN_FILE     = "design.v"
+LIBRARY_FILE    = "cells.lib"
+NETLIST_FILE    = "mapped.json"
+VERILOG_FILE    = "mapped.v"
+STATISTICS_FILE = "stat.json"
+LOG_FILE        = "yosys.log"
+
+FIRST_COMMENT = re.compile(r"\A\s*/\*(.*?)\*/", re.S)
+RUN_ID = re.compile(r"\bfrom run ([^\s;,]+)")
+
+
+class MappingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Library:
+    path: Path
+    cells: tuple
+    provenance: str
+    run: str
+    text: str = field(repr=False)
+
+
+@dataclass(frozen=True)
+class Mapped:
+    design: Path
+    top: str
+    counts: dict                    # cell type -> instances
+    area: float
+    folder: Path
+
+
+# ----------------------------------------------------------------------------
+# Library
+# ----------------------------------------------------------------------------
+
+def read_library(path):
+    """Cell names and provenance line of a written Liberty."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise MappingError(f"{path}: cannot read the Liberty ({error.strerror}); expected "
+                           "a library written by twigs run") from None
+
+    comment = FIRST_COMMENT.match(text)
+    provenance = " ".join(comment.group(1).split()) if comment else ""
+    run = RUN_ID.search(provenance)
+    if run is None:
+        raise MappingError(f"{path}: the first comment does not name its run; expected "
+                           "a provenance line with 'from run RUNID'")
+
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise MappingError(f"{path}: cannot parse the Liberty: "
+                           f"{getattr(error, 'e', error)!r}") from None
+    cells = tuple(str(getattr(group.args[0], "value", group.args[0]))
+                  for group in library.get_groups("cell") if group.args)
+    if not cells:
+        raise MappingError(f"{path}: no cell groups; expected the written cells")
+    return Library(path, cells, provenance, run.group(1), text)
+
+
+def default_liberty(build, corner):
+    folder = build / "lib" / corner
+    found = sorted(folder.glob("*.lib"))
+    if len(found) != 1:
+        listed = ", ".join(path.name for path in found) or "none"
+        raise MappingError(f"{folder}: expected exactly one *.lib, written by twigs run "
+                           f"--corner {corner}; found {listed}")
+    return found[0]
+
+
+def default_designs():
+    found = sorted(DESIGNS.glob("*.v"))
+    if not found:
+        raise MappingError(f"{DESIGNS}: no designs; expected at least one *.v")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Yosys results
+# ----------------------------------------------------------------------------
+
+def load_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise MappingError(f"{path}: no {what}; expected Yosys to write it") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise MappingError(f"{path}: {what} cannot be read as JSON ({error})") from None
+
+
+def count_table(value, where):
+    """A dict of cell type to a positive whole count, or an error naming where."""
+    if not isinstance(value, dict):
+        raise MappingError(f"{where}: expected cell counts by type, found {value!r}")
+    for name, number in value.items():
+        if not isinstance(number, int) or isinstance(number, bool) or number < 1:
+            raise MappingError(f"{where}: count of {name} is {number!r}; expected a whole "
+                               "number of at least 1")
+    return dict(value)
+
+
+def read_statistics(path):
+    """Cell counts by type and area of the design, from stat -json."""
+    report = load_json(path, "statistics report")
+    design = report.get("design") if isinstance(report, dict) else None
+    if not isinstance(design, dict):
+        raise MappingError(f"{path}: no 'design' section; expected the output of "
+                           "stat -json")
+    missing = [key for key in ("num_cells", "num_cells_by_type", "area") if key not in design]
+    if missing:
+        raise MappingError(f"{path}: the design section has no {', '.join(missing)}")
+
+    counts = count_table(design["num_cells_by_type"], f"{path}: num_cells_by_type")
+    total, area = design["num_cells"], design["area"]
+    if not isinstance(total, int) or isinstance(total, bool) or total != sum(counts.values()):
+        raise MappingError(f"{path}: num_cells is {total!r} but the counts by type add up "
+                           f"to {sum(counts.values())}")
+    if not isinstance(area, (int, float)) or isinstance(area, bool) or area < 0:
+        raise MappingError(f"{path}: area is {area!r}; expected a number of at least 0")
+    return counts, float(area)
+
+
+def read_netlist(path):
+    """Top module name and its cell counts by type, from write_json."""
+    netlist = load_json(path, "mapped netlist")
+    modules = netlist.get("modules") if isinstance(netlist, dict) else None
+    if not isinstance(modules, dict):
+        raise MappingError(f"{path}: no 'modules' section; expected the output of write_json")
+
+    def blackbox(module):
+        flag = module.get("attributes", {}).get("blackbox", "0")
+        return str(flag).strip("0") != ""
+
+    tops = [name for name, module in modules.items()
+            if isinstance(module, dict) and not blackbox(module)]
+    if len(tops) != 1:
+        raise MappingError(f"{path}: {len(tops)} modules other than library cells "
+                           f"({', '.join(tops) or 'none'}); expected one flat top module")
+
+    counts = {}
+    for name, cell in modules[tops[0]].get("cells", {}).items():
+        if not isinstance(cell, dict) or "type" not in cell:
+            raise MappingError(f"{path}: cell {name} of {tops[0]} has no type")
+        counts[cell["type"]] = counts.get(cell["type"], 0) + 1
+    return tops[0], counts
+
+
+def foreign_cells(counts, library_cells):
+    return sorted(name for name in counts if name not in library_cells)
+
+
+# ----------------------------------------------------------------------------
+# One design
+# ----------------------------------------------------------------------------
+
+def find_yosys():
+    yosys = shutil.which("yosys")
+    if yosys is None:
+        raise MappingError("yosys: not found on the PATH; the mapping check needs "
+                           "Yosys with its ABC")
+    return yosys
+
+
+def last_lines(text, count=4):
+    """The last lines of Yosys's output, warnings left out where others remain."""
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    errors = [line for line in lines if not line.startswith("Warning")]
+    return " | ".join((errors or lines)[-count:]) or "no output"
+
+
+def run_yosys(command, folder, environment, design):
+    """Exit status and output of Yosys, run in a process group of its own.
+
+    Yosys starts yosys-abc as a child, which would keep the pipes open after Yosys
+    alone was stopped, so an interrupt stops the whole group.
+    """
+    try:
+        process = subprocess.Popen(command, cwd=folder, env=environment, text=True,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                   start_new_session=True)
+    except OSError as error:
+        raise MappingError(f"{design}: yosys ({command[0]}) cannot be run: "
+                           f"{error.strerror or error}") from None
+    with process:
+        try:
+            output, _ = process.communicate()
+        except BaseException:
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+            process.communicate()
+            raise
+    return process.returncode, output
+
+
+def map_design(design, library, folder, yosys):
+    """Maps one design with map.ys and checks that only library cells are left."""
+    design = Path(design)
+    if not design.is_file():
+        raise MappingError(f"{design}: no such design; expected a Verilog file")
+    if not SCRIPT.is_file():
+        raise MappingError(f"{SCRIPT}: the mapping script is missing")
+
+    # working folder, without the results of an earlier run
+    # Yosys runs inside it, so TMPDIR must not be relative.
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in (NETLIST_FILE, VERILOG_FILE, STATISTICS_FILE, LOG_FILE):
+        (folder / name).unlink(missing_ok=True)
+    shutil.copyfile(design, folder / DESIGN_FILE)
+    (folder / LIBRARY_FILE).write_text(library.text)
+
+    # Yosys keeps ABC's copy of a Liberty in TMPDIR, keyed by path and checked by
+    # mtime in whole seconds, so a library rewritten within a second of an earlier
+    # run would be read stale. Each run gets an empty TMPDIR of its own.
+    with tempfile.TemporaryDirectory(prefix=".yosys-tmp.", dir=folder) as scratch:
+        environment = dict(os.environ, TMPDIR=scratch)
+        status, output = run_yosys([yosys, "-q", "-l", LOG_FILE, "-s", str(SCRIPT)],
+                                   folder, environment, design)
+    if status != 0:
+        raise MappingError(f"{design}: yosys exited with status {status} mapping onto "
+                           f"{library.path.name}; expected 0 ({last_lines(output)}; log in "
+                           f"{folder / LOG_FILE})")
+
+    # results
+    top, cells = read_netlist(folder / NETLIST_FILE)
+    if not cells:
+        raise MappingError(f"{design}: mapped netlist of {top} holds no cells; expected "
+                           "at least one library cell")
+    counts, area = read_statistics(folder / STATISTICS_FILE)
+    if counts != cells:
+        raise MappingError(f"{folder / STATISTICS_FILE}: cell counts {counts} differ from "
+                           f"the netlist's {cells}")
+    foreign = foreign_cells(cells, library.cells)
+    if foreign:
+        listed = ", ".join(f"{name} ({cells[name]})" for name in foreign)
+        raise MappingError(f"{design}: mapped netlist of {top} holds cells that are not in "
+                           f"{library.path.name}: {listed}; expected library cells only")
+    return Mapped(design, top, cells, area, folder)
+
+
+# ----------------------------------------------------------------------------
+# Every design and the report
+# ----------------------------------------------------------------------------
+
+def short_name(cell):
+    return cell.split("__")[-1]
+
+
+def report_text(library, results, failures):
+    lines = [f"<!-- generated by twigs map (twigs.mapping) on the library of run "
+             f"{library.run} -->", "",
+             "# Mapping onto the written library", "",
+             f"Library: `{library.path.name}`, run {library.run}.", "",
+             f"Provenance line: \"{library.provenance}\"", "",
+             "Each design is mapped by Yosys with `abc -liberty` onto this library's cells "
+             "only (synth/map.ys). The table gives the cells of each mapped netlist.", ""]
+    columns = [short_name(cell) for cell in library.cells]
+    lines.append("| design | result | cells | area | " + " | ".join(columns) + " |")
+    lines.append("|---|---|---:|---:|" + "---:|" * len(columns))
+    for design, mapped in results.items():
+        if mapped is None:
+            lines.append(f"| {design.stem} | failed | | |" + " |" * len(columns))
+            continue
+        counts = " | ".join(str(mapped.counts.get(cell, 0)) for cell in library.cells)
+        lines.append(f"| {design.stem} | mapped | {sum(mapped.counts.values())} | "
+                     f"{mapped.area:g} | {counts} |")
+    if failures:
+        lines += ["", "## Failures", ""] + [f"- {failure}" for failure in failures]
+    return "\n".join(lines) + "\n"
+
+
+def check(designs, liberty, work, report):
+    """Maps every design; writes the report and raises if any design fails."""
+    designs = [Path(design) for design in designs]
+    if not designs:
+        raise MappingError("no designs given; expected at least one Verilog file")
+    stems = [design.stem for design in designs]
+    repeated = sorted({stem for stem in stems if stems.count(stem) > 1})
+    if repeated:
+        raise MappingError(f"designs share the name {', '.join(repeated)}; expected one "
+                           "working folder for each")
+
+    library = read_library(liberty)
+    yosys = find_yosys()
+    results, failures = {}, []
+    for design in designs:
+        try:
+            results[design] = map_design(design, library, Path(work) / design.stem, yosys)
+        except MappingError as error:
+            results[design] = None
+            failures.append(str(error))
+    write_atomic(Path(report), report_text(library, results, failures))
+    if failures:
+        raise MappingError(f"{len(failures)} of {len(designs)} designs failed the mapping "
+                           f"check (report in {report}):\n  " + "\n  ".join(failures))
+    return library, results
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def add_parser(commands):
+    command = commands.add_parser(
+        "map", help="map the designs onto the written library with Yosys and ABC",
+        description="Maps each design with Yosys (synth/map.ys, abc -liberty) onto the "
+                    "cells of one written Liberty and fails if any other cell is left. "
+                    "Writes BUILD/report/CORNER/mapping.md.")
+    command.add_argument("designs", nargs="*",
+                         help="Verilog designs (default: designs/*.v in the checkout)")
+    command.add_argument("--corner", default="tt",
+                         help="corner of the library (default: %(default)s)")
+    command.add_argument("--liberty", default=None,
+                         help="Liberty to map onto (default: the one BUILD/lib/CORNER/*.lib)")
+    command.add_argument("--build", default=None,
+                         help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
+    return command
+
+
+def command(args):
+    build = build_root(args.build)
+    liberty = Path(args.liberty) if args.liberty else default_liberty(build, args.corner)
+    designs = [Path(design) for design in args.designs] or default_designs()
+    report = build / "report" / args.corner / "mapping.md"
+    library, results = check(designs, liberty, build / "map" / args.corner, report)
+    for design, mapped in results.items():
+        counts = ", ".join(f"{mapped.counts[cell]} {short_name(cell)}"
+                           for cell in library.cells if cell in mapped.counts)
+        print(f"{design.stem}: {counts}")
+    print(f"mapped onto {library.path.name} (run {library.run}); report in {report}")
+    return 0

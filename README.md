@@ -6,7 +6,7 @@
 
 # TWIGS
 
-TWIGS is a command-line tool for timing sign-off of sky130 standard cells. It simulates every timing arc of a small set of drawn cells in ngspice over fan-out and input transition, reduces each arc to a logical effort g and a parasitic delay p, and writes a Liberty library from its fitted model. The comparison of that fit with the same fit on the kit's own Liberty tables, and the mapping of small designs onto the written cells with Yosys, are not built yet. They stand on signoff/pending as `plan:2:compare` and `plan:2:mapping`.
+TWIGS is a command-line tool for timing sign-off of sky130 standard cells. It simulates every timing arc of a small set of drawn cells in ngspice over fan-out and input transition, reduces each arc to a logical effort g and a parasitic delay p, and writes a Liberty library from its fitted model. `twigs compare` fits the same terms on the tables of a Liberty, the kit's by default, and reports every arc where the library and the transistors disagree, with a likely cause. `twigs map` maps the small designs of designs/ onto the written cells with Yosys's ABC. The built cells are inv_1, nand2_1 and buf_1 of sky130_fd_sc_hd; the rest of the plan stands on signoff/pending.
 
 ## 1 Set-up
 
@@ -14,10 +14,10 @@ Both commands are run from the repository's root. The first call creates the vir
 
 | command | action |
 |---|---|
-| `make` | runs the main job (`twigs run`) on the default cells at corner tt |
-| `make check` | runs the pytest suite, the main job and its own gates, and `signoff run signoff/twigs.toml`, then prints signoff/pending |
+| `make` | runs the main job (`twigs run`) on the default cells at corner tt: characterisation, the Liberty, and the comparison with the kit's tables |
+| `make check` | runs the main job and its own gates, the time-step study, the mapping check, the pytest suite and `signoff run signoff/twigs.toml`, then prints signoff/pending |
 
-The number of parallel simulations defaults to the cores available and is set with `JOBS=N`. CI runs `.ci/run`, which checks the tools and the kit before it calls `make check`. Results are written to build/, which is not committed; `TWIGS_BUILD` or `twigs run --build DIR` names another folder, and `TWIGS_CACHE` another cache. `make sample` copies the written tt Liberty to samples/, `make timestep` runs the convergence study of the simulation time step (part of `make check`), and `make bench` prints the ngspice core-seconds of a cold run.
+The number of parallel simulations defaults to the cores available and is set with `JOBS=N`. CI runs `.ci/run`, which checks the tools and the kit before it calls `make check`. Results are written to build/, which is not committed; `TWIGS_BUILD` or `twigs run --build DIR` names another folder, and `TWIGS_CACHE` another cache. `make sample` copies the written tt Liberty to samples/, `make timestep` runs the convergence study of the simulation time step, `make map` maps designs/ onto the written library (both part of `make check`), and `make bench` prints the ngspice core-seconds of a cold run, its model-load share, the warm-cache rerun time, the time to read the kit Liberty and the peak memory. The findings against the kit are in build/report/tt/results.md and build/report/tt/compare/.
 
 ## 2 Requirements
 
@@ -27,7 +27,8 @@ The tools below must be on the PATH, and the kit must be installed under `$PDK_R
 |---|---|
 | ngspice 45 | every simulation, run as `ngspice -b` |
 | OpenSTA (`sta`) | used by `signoff` to read the written Liberty |
-| Yosys | used by `signoff` to read the written Liberty |
+| Yosys | maps designs/ onto the written cells (`make map`); used by `signoff` to read the written Liberty |
+| GNU time (`/usr/bin/time`) | measures ngspice's peak memory in `make bench` |
 | sky130A in `$PDK_ROOT` | device models, kit cells and kit Liberty tables |
 | Python 3.11 | the package and its tests |
 | patch | applies the deliberate-bug patches of tests/faults/ in the tests |
@@ -41,10 +42,11 @@ The repository is laid out by stage of the flow.
 
 | path | contents |
 |---|---|
-| twigs/ | the Python package: flow.py runs the stages, one module for each stage, cli.py for the command line, timestep.py for the time-step study, bench.py for `make bench` |
+| twigs/ | the Python package: flow.py runs the stages, one module for each stage, cli.py for the command line, compare.py, findings.py and histogram.py for `twigs compare`, mapping.py for `twigs map`, timestep.py for the time-step study, bench.py for `make bench` |
 | kits/sky130A.toml | kit description: model library, corners, device names, kit Liberty files, cell names |
 | cells/sky130/ | drawn netlists, one SPICE subcircuit for each cell |
 | decks/ | ngspice deck templates |
+| designs/, synth/ | small Verilog designs and the Yosys script that maps them onto the written cells |
 | signoff/ | twigs.toml, the locked twigs.limits.toml, and pending |
 | tests/ | pytest tests, with inputs in cases/ and deliberate-bug patches in faults/ |
 | doc/ | the datasheet twigs.rst, design_review.rst and results/ |
