@@ -223,9 +223,29 @@ def test_each_run_has_empty_tmpdir(tmp_path, monkeypatch, library):
     first, first_entries, second, second_entries = \
         (tmp_path / "map" / "tmpdirs").read_text().split()
     assert first != second
-    assert Path(first).parent == tmp_path / "map" / "parity4"
+    assert Path(first).parent == Path(mapping.SCRATCH_ROOT)
     assert (first_entries, second_entries) == ("0", "0")
     assert not Path(first).exists() and not Path(second).exists()
+
+
+def test_long_folder_without_terminal(tmp_path, monkeypatch, library):
+    """Without TERM, ABC cuts long echo lines and Yosys 0.69 hung on a scratch folder
+    inside a deep working folder; the scratch folder is short whatever the work path."""
+    monkeypatch.delenv("TERM", raising=False)
+    deep = tmp_path / ("w" * 60) / ("x" * 60)
+    _read, results = mapping.check([PARITY], library, deep, tmp_path / "mapping.md")
+    assert sum(results[PARITY].counts.values()) > 0
+
+
+@pytest.mark.parametrize("extra, fails", [(0, False), (1, True)])
+def test_scratch_folder_length(extra, fails):
+    room = mapping.ABC_LINE_LIMIT - len(mapping.ABC_ECHO.format(""))
+    scratch = "/" + "s" * (room - 1 + extra)
+    if fails:
+        with pytest.raises(MappingError, match=f"{mapping.ABC_LINE_LIMIT + 1} columns long"):
+            mapping.require_short(scratch, PARITY)
+    else:
+        mapping.require_short(scratch, PARITY)
 
 
 def test_command_line(tmp_path, library, capsys):

@@ -21,6 +21,14 @@ ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "synth" / "map.ys"
 DESIGNS = ROOT / "designs"
 
+# ABC echoes each command after its prompt. Where its output is no terminal and TERM
+# is unset, as in CI, an echo line of 80 columns or more comes back cut short, and
+# Yosys 0.69 then misses the end of the script and waits for ever (a line of 79 passed
+# and one of 80 hung). The scratch folder is therefore kept short, under /tmp.
+SCRATCH_ROOT = "/tmp"
+ABC_ECHO = "abc 01> source {}/yosys-abc-XXXXXX/abc.script"
+ABC_LINE_LIMIT = 79
+
 # file names of map.ys in its working folder
 DESIGN_FILE     = "design.v"
 LIBRARY_FILE    = "cells.lib"
@@ -223,6 +231,15 @@ def run_yosys(command, folder, environment, design):
     return process.returncode, output
 
 
+def require_short(scratch, design):
+    """Fails where ABC's echo of its script under scratch would be cut short."""
+    line = ABC_ECHO.format(scratch)
+    if len(line) > ABC_LINE_LIMIT:
+        raise MappingError(f"{design}: ABC's scratch folder {scratch} makes its command "
+                           f"echo {len(line)} columns long, more than the "
+                           f"{ABC_LINE_LIMIT} at which Yosys still sees the script end")
+
+
 def map_design(design, library, folder, yosys):
     """Maps one design with map.ys and checks that only library cells are left."""
     design = Path(design)
@@ -243,7 +260,8 @@ def map_design(design, library, folder, yosys):
     # Yosys keeps ABC's copy of a Liberty in TMPDIR, keyed by path and checked by
     # mtime in whole seconds, so a library rewritten within a second of an earlier
     # run would be read stale. Each run gets an empty TMPDIR of its own.
-    with tempfile.TemporaryDirectory(prefix=".yosys-tmp.", dir=folder) as scratch:
+    with tempfile.TemporaryDirectory(prefix="ys", dir=SCRATCH_ROOT) as scratch:
+        require_short(scratch, design)
         environment = dict(os.environ, TMPDIR=scratch)
         status, output = run_yosys([yosys, "-q", "-l", LOG_FILE, "-s", str(SCRIPT)],
                                    folder, environment, design)
