@@ -169,10 +169,20 @@ def test_unbuilt_cells_listed(rows, kit_names):
 
 def test_built_cells_not_pending_as_unbuilt(rows, kit_names):
     stale = [key for name in BUILT for key, reason in rows.items()
-             if kit_names[name] in key and reason.lower().startswith("not built yet")]
+             if (kit_names[name] in key or key.endswith(f":{name}"))
+             and reason.lower().startswith("not built yet")]
     assert stale == []
 
 
-@pytest.mark.parametrize("step", range(2, 10))
+# steps of the plan (architecture 14) built so far
+BUILT_STEPS = (1, 2)
+
+
+@pytest.mark.parametrize("step", [step for step in range(1, 12) if step not in BUILT_STEPS])
 def test_planned_step_listed(rows, step):
     assert any(key.startswith(f"plan:{step}:") for key in rows)
+
+
+@pytest.mark.parametrize("step", BUILT_STEPS)
+def test_built_step_not_listed(rows, step):
+    assert not any(key.startswith(f"plan:{step}:") for key in rows)

@@ -100,8 +100,9 @@ def find_timing(library_cell, arc):
     if not candidates:
         return None, f"no timing group related to pin {arc.pin}"
     if arc.when and any(timing.when for timing in candidates):
-        wanted = state_key(arc.when)
-        chosen = [timing for timing in candidates if state_key(timing.when) == wanted]
+        wanted = liberty.state_key(arc.when)
+        chosen = [timing for timing in candidates
+                  if liberty.state_key(timing.when) == wanted]
         label = f"when {arc.when}"
     else:
         chosen = [timing for timing in candidates if timing.timing_sense == arc.sense]
@@ -117,10 +118,6 @@ def find_timing(library_cell, arc):
     if absent:
         return None, f"timing group at line {chosen[0].line} has no {', '.join(absent)}"
     return chosen[0], ""
-
-
-def state_key(when):
-    return frozenset(literal.strip() for literal in when.split("&") if literal.strip())
 
 
 def library_cin(library_cell, pin):
@@ -238,21 +235,19 @@ def compare(library, cells, own, s_ref, fanouts, simulate):
             if timing is None:
                 missing.append((cell, arc, reason))
             else:
-                matched.append((cell, arc, timing, cin * header.capacitance_unit))
+                delays = {edge: headline_delays(timing.tables[f"cell_{edge}"], cin, fanouts,
+                                                s_ref, header) for edge in EDGES}
+                matched.append((cell, arc, timing, cin * header.capacitance_unit, delays))
 
     # library tau from its inverter
     tau_library = None
-    for cell, arc, timing, cin in matched:
+    for cell, _arc, _timing, _cin, delays in matched:
         if cell.name == "inv_1":
-            tau_library = effort.measure_tau(
-                fanouts, headline_delays(timing.tables["cell_rise"], cin / header.capacitance_unit,
-                                         fanouts, s_ref, header),
-                headline_delays(timing.tables["cell_fall"], cin / header.capacitance_unit,
-                                fanouts, s_ref, header))
+            tau_library = effort.measure_tau(fanouts, delays["rise"], delays["fall"])
 
     # direct runs at the library's points
     requests = []
-    for cell, arc, timing, _cin in matched:
+    for cell, arc, timing, _cin, _delays in matched:
         for side in range(len(arc.sides)):
             for transition, loads in library_points(timing, header).items():
                 requests.append((cell, arc, side, transition, loads))
@@ -263,16 +258,14 @@ def compare(library, cells, own, s_ref, fanouts, simulate):
 
     # findings
     rows, errors = [], []
-    for cell, arc, timing, cin in matched:
+    for cell, arc, timing, cin, delays in matched:
         arc_errors = point_errors(cell, arc, timing, header,
                                   slowest_records(by_arc.get((cell.name, arc.name), [])))
         errors += arc_errors
         sides = {}
         for edge in EDGES:
-            delays = headline_delays(timing.tables[f"cell_{edge}"],
-                                     cin / header.capacitance_unit, fanouts, s_ref, header)
-            library_fit = effort.fit_headline(fanouts, delays, own.tau)
-            library_own = (effort.fit_headline(fanouts, delays, tau_library)
+            library_fit = effort.fit_headline(fanouts, delays[edge], own.tau)
+            library_own = (effort.fit_headline(fanouts, delays[edge], tau_library)
                            if tau_library else None)
             own_fit = own.fits[(cell.name, arc.name, edge)]
             sides[edge] = {

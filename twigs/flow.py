@@ -116,19 +116,15 @@ class Job:
 
     # kit table indices of each arc
     def kit_grids(self):
-        tables = self.kit_cells()
         grids, missing = {}, []
         for cell in self.cells:
+            library_cell = self.kit_cells().get(cell.kit_name)
             for arc in cell.arcs:
-                found = None
-                library_cell = tables.get(cell.kit_name)
-                for timing in library_cell.timings if library_cell else []:
-                    if timing.related_pin == arc.pin and (
-                            timing.when == arc.when if arc.when else timing.timing_sense == arc.sense):
-                        found = timing.tables.get("cell_rise")
-                if found is None:
+                timing = compare.find_timing(library_cell, arc)[0] if library_cell else None
+                if timing is None:
                     missing.append(f"{cell.kit_name} {arc.name}")
                     continue
+                found = timing.tables["cell_rise"]
                 grids[(cell.name, arc.name)] = (list(found.index_1),
                                                 [c * self.header.capacitance_unit
                                                  for c in found.index_2])
@@ -185,7 +181,7 @@ class Job:
         found = {}
         for cell in self.cells:
             library_cell = self.kit_cells().get(cell.kit_name)
-            found[cell.name] = {state_key(when): value * self.header.leakage_power_unit
+            found[cell.name] = {liberty.state_key(when): value * self.header.leakage_power_unit
                                 for when, value in (library_cell.leakage if library_cell else [])
                                 if value is not None}
         return found
@@ -329,13 +325,11 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                "finished": datetime.datetime.now(datetime.timezone.utc).strftime(
                    "%Y-%m-%d %H:%M UTC"),
                "version": __version__, "liberty": str(liberty_path),
-               "ngspice_runs": job.pool.runs, "cache_hits": job.pool.hits,
-               "core_seconds": job.core_seconds(),
                "capacitance": {f"{c} {p}": v for (c, p), v in capacitance.items()},
                "leakage": leakage, "fits": fits,
                "leakage_gmin": kit.leakage_gmin,
                "leakage_checks": leakage_checks,
-               "kit_leakage": {name: [[label, kit_leakage[name].get(state_key(label))]
+               "kit_leakage": {name: [[label, kit_leakage[name].get(liberty.state_key(label))]
                                       for label, _power in rows]
                                for name, rows in leakage.items()},
                "midpoints": {f"{c} {a}": {"worst": check.worst, "where": check.where,
@@ -357,6 +351,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
     histograms = {"kit": kit_comparison.errors,
                   "model": model_errors(store, arcs_models, kit),
                   "tables": table_errors(store, arcs_models, indexes)}
+    # run counts after the comparisons, which simulate too
     summary.update(
         ngspice_runs=job.pool.runs, cache_hits=job.pool.hits, core_seconds=job.core_seconds(),
         kit_compare=compare.summary(kit_comparison, tau),
@@ -669,11 +664,6 @@ def slowest_side(store, cell, arc, s_ref, fit_h):
                            f"missing or not finite over h={list(fit_h)}")
         return np.mean(delays)
     return max(range(len(arc.sides)), key=mean_delay)
-
-
-def state_key(when):
-    """A Liberty when of literals joined by &, as a set that ignores order and spaces."""
-    return frozenset(literal.strip() for literal in when.split("&"))
 
 
 def run_identifier(job, compared=None):

@@ -5,9 +5,7 @@
 import io
 import math
 import numbers
-import os
 import statistics
-import tempfile
 from bisect import bisect_right
 from collections.abc import Mapping, Sequence
 from pathlib import Path
@@ -18,6 +16,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
+from .files import write_atomic
 from .measure import relative_error
 
 # bin edges in percent; each bin is closed below and open above, so an error of
@@ -192,20 +191,6 @@ def text_table(entries, title):
 # Figure
 # ----------------------------------------------------------------------------
 
-def write_bytes_atomic(path, data):
-    """Binary twin of files.write_atomic: a temporary name in the same folder, then a rename."""
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", dir=path.parent)
-    try:
-        with os.fdopen(handle, "wb") as stream:
-            stream.write(data)
-        os.chmod(temporary, 0o644)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-
-
 def png_bytes(entries, title):
     bins = counts(entries, title)
     total = sum(count for _label, count in bins)
@@ -237,5 +222,5 @@ def png_bytes(entries, title):
 def png(path, entries, title):
     """Bar chart over the bins of text_table, written through a temporary name."""
     path = Path(path)
-    write_bytes_atomic(path, png_bytes(entries, title))
+    write_atomic(path, png_bytes(entries, title))
     return path

@@ -461,3 +461,8 @@ def read_cells(path, names):
         group, lines = _parse(text, path, line, wrap=True)
         cells[name] = _cell(group, lines, templates, path)
     return cells
+
+
+def state_key(when):
+    """A Liberty when of literals joined by &, as a set that ignores order and spaces."""
+    return frozenset(literal.strip() for literal in when.split("&") if literal.strip())
