@@ -207,9 +207,15 @@ def test_failed_write_leaves_old_file(tmp_path):
     target = tmp_path / "out" / "summary.json"
     write_atomic(target, "first\n")
     with pytest.raises(TypeError):
-        write_atomic(target, b"not text")
+        write_atomic(target, 12345)
     assert target.read_text() == "first\n"
     assert [path.name for path in target.parent.iterdir()] == ["summary.json"]
+
+
+def test_bytes_written_as_they_are(tmp_path):
+    target = tmp_path / "out" / "figure.png"
+    write_atomic(target, b"\x89PNG\r\n")
+    assert target.read_bytes() == b"\x89PNG\r\n"
 
 
 def test_signal_handlers_restored(tmp_path):
