@@ -2,7 +2,7 @@
 
 # Results at corner tt
 
-The figures below were made by run tt-876a7c774286 of `twigs run`, which simulated every point in ngspice (0 runs, 183 served from the cache).
+The figures below were made by run tt-876a7c774286 of `twigs run`, which simulated every point in ngspice (183 runs, 0 served from the cache).
 
 ## 1 Unit and input capacitance
 
@@ -117,7 +117,7 @@ Cells written: sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd
 
 ## 7 Findings against the kit's tables
 
-The headline form was fitted on the kit's delay tables at s_ref, its first transition index, at h = 1, 2, 4, 6, 8 and 12 times the kit's mean pin capacitance, read linearly between load indices. tau of the kit's inverter is 10.300 ps against 10.860 ps drawn (ratio 0.948). The drawn cells were simulated at each of the kit's 784 table entries. 0 of 8 arc-edges agree. Reading the kit library took 0.19 s in this run.
+The headline form was fitted on the kit's delay tables at s_ref, its first transition index, at h = 1, 2, 4, 6, 8 and 12 times the kit's mean pin capacitance, read linearly between load indices. tau of the kit's inverter is 10.300 ps against 10.860 ps drawn (ratio 0.948). The drawn cells were simulated at each of the kit's 784 table entries. 0 of 8 arc-edges agree. Reading the kit library took 0.11 s in this run.
 
 | arc | edge | own g, p, q | library g, p, q | dg | dp | dg own tau | dp own tau | slopes own, library (ps/fF) | slope ratio | C_in ratio | slow median (%) | cause | action |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
