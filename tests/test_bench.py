@@ -97,7 +97,6 @@ def fake_figures(monkeypatch):
     monkeypatch.setattr(bench, "peak_memory", lambda: 170.0)
     monkeypatch.setattr(bench, "heaviest_deck",
                         lambda folder: folder / "sweep" / "inv_1" / "A_side0_s1.5000.sp")
-    monkeypatch.setattr(bench, "pool_spiceinit", lambda kit, folder: "set num_threads=1\n")
     monkeypatch.setattr(bench, "ngspice_peak", lambda deck, spiceinit, folder: 25600)
 
 
@@ -409,7 +408,7 @@ def tiny(tmp_path):
 
 
 def test_ngspice_peak(tmp_path, kit, tiny):
-    spiceinit = bench.pool_spiceinit(kit, tmp_path / "run")
+    spiceinit = bench.startup_text(kit.spiceinit)
     kilobytes = bench.ngspice_peak(tiny, spiceinit, tmp_path / "run")
     assert isinstance(kilobytes, int) and kilobytes > 0
     assert (tmp_path / "run" / ".spiceinit").read_text() == spiceinit

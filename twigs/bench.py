@@ -18,7 +18,7 @@ import jinja2
 
 from . import cells as cellmod, decks, flow, kit as kitmod, liberty
 from .measure import MeasureError, parse_steps
-from .pool import NGSPICE, Deck, Pool, PoolError, failure_line
+from .pool import NGSPICE, Deck, Pool, PoolError, failure_line, startup_text
 
 BASELINE = flow.ROOT / "doc" / "results" / "bench_baseline.csv"
 FIELDS = ("group", "runs", "seconds")
@@ -321,16 +321,6 @@ def heaviest_deck(folder):
     return max(weights, key=weights.get)
 
 
-def pool_spiceinit(kit, folder):
-    """The .spiceinit text a Pool writes into each of its worker folders."""
-    try:
-        pool = Pool(jobs=1, spiceinit=kit.spiceinit, osdi=kit.osdi, run_root=folder,
-                    progress=False, cache=folder)
-    except PoolError as error:
-        raise BenchError(f"ngspice peak memory: {error}") from None
-    return pool.spiceinit
-
-
 def time_report(path):
     """kB in a GNU time -f %M report; anything but one positive whole number fails."""
     try:
@@ -415,7 +405,7 @@ def bench(corner_name, cell_names, jobs, baseline=BASELINE):
         memory = Path(folder) / "memory"
         deck = heaviest_deck(build / "decks" / corner.name)
         deck_name = deck.relative_to(build)
-        ngspice_megabytes = ngspice_peak(deck, pool_spiceinit(kit, memory),
+        ngspice_megabytes = ngspice_peak(deck, startup_text(kit.spiceinit),
                                          memory) / KILOBYTES_PER_MEGABYTE
 
         # model load

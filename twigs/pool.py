@@ -157,6 +157,11 @@ class Interrupted(Exception):
     pass
 
 
+def startup_text(spiceinit=()):
+    """The .spiceinit of every worker folder: one thread, then the kit's own lines."""
+    return "set num_threads=1\n" + "".join(f"{line}\n" for line in spiceinit)
+
+
 # ----------------------------------------------------------------------------
 # Pool
 # ----------------------------------------------------------------------------
@@ -174,7 +179,7 @@ class Pool:
         self.max_runs = max_runs
         self.runs = 0
         self.hits = 0
-        self.spiceinit = "set num_threads=1\n" + "".join(f"{line}\n" for line in spiceinit)
+        self.spiceinit = startup_text(spiceinit)
         self.osdi = tuple(osdi)
         self.run_root = Path(run_root or ROOT / "build" / "run")
         self.cache = Path(cache) if cache is not None else cache_root()
