@@ -104,7 +104,9 @@ running ngspice processes are killed, so the cache holds whole entries only.
 
 The run identifier in the written Liberty and the results page is the corner and the first
 12 hexadecimal digits of a digest of the run's inputs: the cache keys of every deck of the
-run, the kit description, the kit Liberty and the package version. The same inputs
+run, the kit description, the kit Liberty, the package version and the package's own
+sources (twigs/*.py, decks/*.sp and the drawn netlists, by path and content), so two
+libraries written by different code never share an identifier. The same inputs
 therefore give a byte-identical Liberty, and the time of the run is kept in the report's
 summary.json only. The tt library of the built cells is committed as
 samples/tt/twigs_sky130_fd_sc_hd__tt_025C_1v80.lib by ``make sample``, and signoff's
@@ -112,7 +114,9 @@ rebuilt check compares it with every fresh build.
 
 ``twigs compare [LIBERTY]`` compares a Liberty with the drawn cells, the kit's library of
 the corner when none is named, and takes ``--corner``, ``--cells``, ``--jobs`` and
-``--build`` as above. It writes BUILD/report/CORNER/compare/NAME.md with the findings and
+``--build`` as above. The Liberty is read and checked whole before any deck runs, so a
+missing, cut-short or garbled file fails without a simulation. The command exits with
+status 1 when an arc could not be compared. It writes BUILD/report/CORNER/compare/NAME.md with the findings and
 the error histogram, NAME.json, NAME.csv with every table entry against its direct run, and
 NAME.png. ``twigs run`` makes the same comparison with the kit's library and with the
 library it has just written.
@@ -244,9 +248,13 @@ point is left out of the library and stands on signoff/pending with its worst er
 The headline form of section 4 is fitted on a library's delay tables at s_ref, which must
 be the tables' first transition index, at h = 1, 2, 4, 6, 8 and 12 times the library's pin
 capacitance (the mean of rise_capacitance and fall_capacitance). Between load indices a
-table is read linearly, as OpenSTA reads it, and a load outside the index is an error.
-Loads within 1e-5 of the top of the index are read at its end, because a written library
-prints pin capacitance to six digits. tau of the library is measured on its inverter as in
+table is read linearly, as OpenSTA reads it, and no table is extrapolated. An arc whose
+delay tables end before FO12 of its own pin (or start above FO1) is fitted on the fit
+fan-outs inside them, on both sides, where at least four remain, and its finding names the
+fan-outs used in the column "fit h". With fewer, the arc is reported as not compared with
+its tables' load range, every other arc is still compared, and the command exits with
+status 1. Loads within 1e-5 of the top of the index are read at its end, because a written
+library prints pin capacitance to six digits. tau of the library is measured on its inverter as in
 section 4. The library's split arcs are matched by ``when`` where its timing groups carry
 one, and by ``timing_sense`` otherwise.
 

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import pytest
 
-from twigs import __version__, cli, flow
+from twigs import __version__, cli, findings, flow, liberty
 from twigs.files import write_atomic
 from twigs.pool import Pool
 
@@ -259,3 +259,113 @@ def test_compare_garbled_library(tmp_path):
                   "--jobs", "2", "--build", str(copy / "build"))
     assert done.returncode == 1
     assert re.search(rf"^twigs: {re.escape(str(garbled))}:\d+: ", done.stderr, re.M), done.stderr
+
+
+def scaled_pin(source, target, cell, pin, factor):
+    """A copy of a written library with one pin's capacitances scaled and its tables alone."""
+    text = source.read_text()
+    start = text.index(f"cell ({cell})")
+    block_start = text.index(f"pin ({pin})", start)
+    block_end = text.index("}", block_start)
+    block = re.sub(r"(\b(?:rise_|fall_)?capacitance : )([0-9.e+-]+);",
+                   lambda match: f"{match.group(1)}{float(match.group(2)) * factor:.6g};",
+                   text[block_start:block_end])
+    target.write_text(text[:block_start] + block + text[block_end:])
+    return target
+
+
+def row_cells(text, start):
+    line = next(line for line in text.splitlines() if line.startswith(start))
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def test_compare_short_tables_of_the_written_library(tmp_path):
+    """The committed tt sample with nand2_1 B at 1.25 times its capacitance is fitted up to
+    FO8 on B; at 2.001 times, B is not compared, the command exits 1 and every other arc
+    is still reported."""
+    copy = project_copy(tmp_path)
+    sample = next((flow.ROOT / "samples" / "tt").glob("*.lib"))
+    arguments = ("--cells", "inv_1,nand2_1", "--jobs", "3", "--build", str(copy / "build"))
+    pages = copy / "build" / "report" / "tt" / "compare"
+
+    larger = scaled_pin(sample, tmp_path / "larger.lib", "sky130_fd_sc_hd__nand2_1", "B", 1.25)
+    done = run_in(copy, "-m", "twigs.cli", "compare", str(larger), *arguments)
+    assert done.returncode == 0, done.stderr
+    text = (pages / "larger.md").read_text()
+    for edge in ("rise", "fall"):
+        cells = row_cells(text, f"| sky130_fd_sc_hd__nand2_1 B | {edge} |")
+        assert cells[findings.COLUMNS.index("fit h")] == "1 to 8"
+        assert float(cells[findings.COLUMNS.index("C_in ratio")]) == pytest.approx(1.25,
+                                                                                  abs=1e-3)
+        assert f"| sky130_fd_sc_hd__nand2_1 A | {edge} | 1 to 12 |" in text
+
+    short = scaled_pin(sample, tmp_path / "short.lib", "sky130_fd_sc_hd__nand2_1", "B", 2.001)
+    done = run_in(copy, "-m", "twigs.cli", "compare", str(short), *arguments)
+    assert done.returncode == 1
+    assert "1 arcs not compared" in done.stderr
+    assert "sky130_fd_sc_hd__nand2_1 B: 3 of the fit fan-outs" in done.stderr
+    assert "Traceback" not in done.stderr
+    text = (pages / "short.md").read_text()
+    for edge in ("rise", "fall"):
+        cells = row_cells(text, f"| sky130_fd_sc_hd__nand2_1 B | {edge} |")
+        assert cells[findings.COLUMNS.index("cause")] == findings.NOT_COMPARED
+        assert cells[findings.COLUMNS.index("fit h")] == ""
+    for arc in ("sky130_fd_sc_hd__inv_1 A", "sky130_fd_sc_hd__nand2_1 A"):
+        assert f"| {arc} | fall | 1 to 12 |" in text
+
+
+@pytest.mark.parametrize("kind", ["absent", "truncated"])
+def test_compare_reads_the_library_before_any_run(tmp_path, monkeypatch, kind):
+    def no_run(self, decks, label="ngspice"):
+        raise AssertionError(f"{label}: {len(decks)} decks run before the Liberty was read")
+    monkeypatch.setattr(Pool, "run", no_run)
+    path = tmp_path / "library.lib"
+    if kind == "truncated":
+        text = next((flow.ROOT / "samples" / "tt").glob("*.lib")).read_text()
+        path.write_text(text[:len(text) * 3 // 4])
+    with pytest.raises(liberty.LibertyError, match=re.escape(str(path))):
+        flow.compare_run("tt", ["inv_1", "nand2_1"], path, jobs=1, build=tmp_path / "build",
+                         cache=tmp_path / "cache")
+
+
+# ----------------------------------------------------------------------------
+# Run identifier
+# ----------------------------------------------------------------------------
+
+def identifier_in(copy):
+    done = run_in(copy, "-c", "from twigs import flow; "
+                              "job = flow.Job('tt', ['inv_1'], 1, 0, build='build'); "
+                              "print(flow.run_identifier(job))")
+    assert done.returncode == 0, done.stderr
+    return done.stdout.strip()
+
+
+def test_identifier_follows_the_deck_templates(tmp_path):
+    """A copy with one deck template line changed gets a new identifier before any deck
+    runs; an unchanged copy under another path gets the same one."""
+    first, second = project_copy(tmp_path, "first"), project_copy(tmp_path, "second")
+    changed = project_copy(tmp_path, "changed")
+    template = changed / "decks" / "arc.sp"
+    template.write_text(template.read_text().replace("\n.end\n", "\n* one more line\n.end\n"))
+    names = [identifier_in(copy) for copy in (first, second, changed)]
+    assert re.fullmatch(r"tt-[0-9a-f]{12}", names[0])
+    assert names[0] == names[1] != names[2]
+
+
+@pytest.mark.parametrize("part", ["twigs/effort.py", "decks/cin.sp",
+                                  "cells/sky130/sky130_fd_sc_hd__inv_1.sp"])
+def test_source_digest_covers(tmp_path, part):
+    copy = project_copy(tmp_path)
+    before = flow.source_digest(copy)
+    assert before == flow.source_digest(flow.ROOT)
+    path = copy / part
+    path.write_text(path.read_text() + "\n")
+    assert flow.source_digest(copy) != before
+
+
+def test_source_digest_ignores_other_files(tmp_path):
+    copy = project_copy(tmp_path)
+    before = flow.source_digest(copy)
+    (copy / "decks" / "notes.txt").write_text("not a deck\n")
+    (copy / "signoff" / "pending").write_text("changed\n")
+    assert flow.source_digest(copy) == before

@@ -71,12 +71,14 @@ def own_side():
     tau = effort.measure_tau(
         FIT_H, *[[truth("inv_1", "A", edge, "delay", S_REF, h * np.mean(CIN[("inv_1", "A")]))
                   for h in FIT_H] for edge in ("rise", "fall")])
-    fits = {}
+    fits, delays = {}, {}
     for (cell, pin, edge) in TERMS:
         cin = np.mean(CIN[(cell, pin)])
+        delays[(cell, pin, edge)] = {h: truth(cell, pin, edge, "delay", S_REF, h * cin)
+                                     for h in FIT_H}
         fits[(cell, pin, edge)] = effort.fit_headline(
-            FIT_H, [truth(cell, pin, edge, "delay", S_REF, h * cin) for h in FIT_H], tau)
-    return compare.OwnSide(tau, dict(CIN), fits)
+            FIT_H, [delays[(cell, pin, edge)][h] for h in FIT_H], tau)
+    return compare.OwnSide(tau, dict(CIN), fits, delays)
 
 
 @pytest.fixture(scope="module")
@@ -106,9 +108,11 @@ def model(cell, pin, edge, quantity, change):
 
 
 def write_library(tmp_path, header, cells, change=lambda values, transition: values,
-                  exchange=(), fanouts=GRID_H, leave_out=(), transitions=GRID_S):
+                  exchange=(), fanouts=GRID_H, leave_out=(), transitions=GRID_S, pin_scale=None):
     """A library written from the made-up cells; exchange names cells with rise and fall
-    swapped, leave_out names cells or (cell, pin) arcs not written."""
+    swapped, leave_out names cells or (cell, pin) arcs not written, and pin_scale maps a
+    (cell, pin) to a factor on its written capacitance, its tables left alone."""
+    pin_scale = pin_scale or {}
     written = []
     for cell in cells:
         if cell.name in leave_out:
@@ -130,7 +134,9 @@ def write_library(tmp_path, header, cells, change=lambda values, transition: val
                                    swept=(0, 12, 0.01, 1.50)))
         written.append(CellLiberty(name=cell.kit_name, area=1.0, function=cell.function,
                                    output=cell.output,
-                                   pins={pin: CIN[(cell.name, pin)] for pin in cell.inputs},
+                                   pins={pin: tuple(value * pin_scale.get((cell.name, pin), 1)
+                                                    for value in CIN[(cell.name, pin)])
+                                         for pin in cell.inputs},
                                    leakage=[("A", 1e-12)], arcs=arcs))
     path = tmp_path / "made_up.lib"
     path.write_text(library_text("made_up", header, CORNER, written, "made-up test library"))
@@ -223,10 +229,100 @@ def test_garbled_table_names_file_and_line(tmp_path, header, cells):
         run_compare(path, header, cells)
 
 
-def test_short_load_index_is_an_error(tmp_path, header, cells):
-    path = write_library(tmp_path, header, cells, fanouts=[0, 0.5, 1, 2, 4, 6, 8])
-    with pytest.raises(LibertyError, match="outside the table index"):
-        run_compare(path, header, cells)
+# ----------------------------------------------------------------------------
+# Tables that end before FO12 of their pin
+# ----------------------------------------------------------------------------
+
+NAND_B = "sky130_fd_sc_hd__nand2_1 B"
+
+
+def test_larger_pin_fitted_on_the_fan_outs_inside(tmp_path, header, cells):
+    """nand2_1 B written with 1.25 times its capacitance and its tables alone: the B arcs
+    are fitted up to FO8 on both sides, and every other arc on all six fan-outs."""
+    path = write_library(tmp_path, header, cells, pin_scale={("nand2_1", "B"): 1.25})
+    comparison = run_compare(path, header, cells)
+    assert not comparison.not_compared and not comparison.missing
+    for row in comparison.findings:
+        if row.arc == NAND_B:
+            assert row.fanouts == (1, 2, 4, 6, 8)
+            assert row.cin_ratio == pytest.approx(1.25, rel=1e-6)
+            assert not row.agree
+        else:
+            assert row.fanouts == tuple(FIT_H) and row.agree
+    table = findings.table(comparison.findings)
+    assert f"| {NAND_B} | rise | 1 to 8 |" in table
+    assert "| sky130_fd_sc_hd__inv_1 A | rise | 1 to 12 |" in table
+
+
+def test_own_fit_on_the_same_fan_outs(tmp_path, header, cells):
+    """The drawn side is refitted on the fan-outs the library's fit used."""
+    path = write_library(tmp_path, header, cells, pin_scale={("nand2_1", "B"): 1.25})
+    rows = by_arc(run_compare(path, header, cells))
+    own = own_side()
+    used = [1, 2, 4, 6, 8]
+    for edge in ("rise", "fall"):
+        delays = own.delays[("nand2_1", "B", edge)]
+        expected = effort.fit_headline(used, [delays[h] for h in used], own.tau)
+        assert rows[(NAND_B, edge)].own == expected
+        assert rows[(NAND_B, edge)].own != own.fits[("nand2_1", "B", edge)]
+
+
+def test_table_reaching_exactly_fo12_uses_all(tmp_path, header, cells):
+    rows = by_arc(run_compare(write_library(tmp_path, header, cells), header, cells))
+    assert all(row.fanouts == tuple(FIT_H) for row in rows.values())
+
+
+@pytest.mark.parametrize("scale, used", [(1.999, (1, 2, 4, 6)), (2.001, None)])
+def test_table_at_the_fourth_fit_fan_out(tmp_path, header, cells, scale, used):
+    """A table that ends just past FO6 of its pin is fitted on four fan-outs; one that
+    ends just short of it is not compared, and every other arc still is."""
+    path = write_library(tmp_path, header, cells, pin_scale={("nand2_1", "B"): scale})
+    comparison = run_compare(path, header, cells)
+    rows = by_arc(comparison)
+    for edge in ("rise", "fall"):
+        row = rows[(NAND_B, edge)]
+        if used is None:
+            assert row.cause == findings.NOT_COMPARED and not row.agree
+            assert "3 of the fit fan-outs" in row.action and "a fit needs 4" in row.action
+        else:
+            assert row.fanouts == used
+        assert rows[("sky130_fd_sc_hd__nand2_1 A", edge)].agree
+        assert rows[("sky130_fd_sc_hd__inv_1 A", edge)].agree
+    assert len(comparison.not_compared) == (0 if used else 1)
+    if used is None:
+        assert comparison.not_compared[0].startswith(f"{NAND_B}: 3 of the fit fan-outs")
+        assert not [item for item in comparison.errors if item["arc"] == "B"]
+        page = compare.text(comparison, "tt-probe", own_side().tau)
+        assert "Arcs not compared" in page and f"- {NAND_B}: 3 of the fit" in page
+
+
+def test_short_inverter_table_gives_library_tau_on_its_fan_outs(tmp_path, header, cells):
+    path = write_library(tmp_path, header, cells, pin_scale={("inv_1", "A"): 1.25})
+    comparison = run_compare(path, header, cells)
+    own = own_side()
+    cin = 1.25 * np.mean(CIN[("inv_1", "A")])
+    used = [1, 2, 4, 6, 8]
+    expected = effort.measure_tau(
+        used, *[[truth("inv_1", "A", edge, "delay", S_REF, h * cin) for h in used]
+                for edge in ("rise", "fall")])
+    assert comparison.tau_library == pytest.approx(expected, rel=1e-6)
+    assert comparison.tau_library != pytest.approx(own.tau, rel=1e-3)
+
+
+def test_short_table_at_both_ends(tmp_path, header, cells):
+    """A load index that starts above FO1 and ends below FO12 keeps the fan-outs between."""
+    path = write_library(tmp_path, header, cells, fanouts=[1.5, 2, 4, 6, 8, 10])
+    rows = by_arc(run_compare(path, header, cells))
+    assert all(row.fanouts == (2, 4, 6, 8) for row in rows.values())
+
+
+def test_own_delays_missing_for_a_short_table(tmp_path, header, cells):
+    path = write_library(tmp_path, header, cells, pin_scale={("nand2_1", "B"): 1.25})
+    library = compare.read_library(path, [cell.kit_name for cell in cells], header)
+    own = own_side()
+    del own.delays[("nand2_1", "B", "rise")][8]
+    with pytest.raises(CompareError, match=r"nand2_1 B rise: no drawn delay at h = 8"):
+        compare.compare(library, cells, own, S_REF, FIT_H, simulate)
 
 
 def test_thresholds_must_match_the_decks(tmp_path, header, cells):

@@ -7,8 +7,9 @@ import math
 import pytest
 
 from twigs.effort import Headline
-from twigs.findings import (CAUSES, EDGES, MISSING, NO_SLOW_POINT_ACTION, FindingsError,
-                            Side, arc_findings, missing_arc, table)
+from twigs.findings import (CAUSES, COLUMNS, EDGES, MISSING, NO_SLOW_POINT_ACTION,
+                            NOT_COMPARED, FindingsError, Side, arc_findings, missing_arc,
+                            not_compared, table)
 
 PS = 1e-12
 FF = 1e-15
@@ -26,16 +27,21 @@ def shifted(fit, dg=0.0, dp=0.0, scale=1.0):
     return Headline(fit.g * scale + dg, fit.p + dp, fit.q)
 
 
-def run(rise=None, fall=None, *, cin_ratio=1.0, own_tau=SAME, slow=GOOD, own=OWN):
-    """Findings by edge of a library fitted as rise and fall against the own fits."""
+def run_sides(rise=None, fall=None, *, cin_ratio=1.0, own_tau=SAME, slow=GOOD, own=OWN):
+    """Inputs of arc_findings for a library fitted as rise and fall against the own fits."""
     library = {"rise": rise or own["rise"], "fall": fall or own["fall"]}
     if own_tau is SAME:
         own_tau = library
-    sides = {edge: {"own": Side(own[edge], own[edge], CIN),
-                    "library": Side(library[edge], None if own_tau is None else own_tau[edge],
-                                    CIN * cin_ratio),
-                    "slow_median": slow[edge]} for edge in EDGES}
-    return {finding.edge: finding for finding in arc_findings(ARC, sides, TAU)}
+    return {edge: {"own": Side(own[edge], own[edge], CIN),
+                   "library": Side(library[edge], None if own_tau is None else own_tau[edge],
+                                   CIN * cin_ratio),
+                   "slow_median": slow[edge]} for edge in EDGES}
+
+
+def run(*fits, **changes):
+    """Findings by edge of a library fitted as rise and fall against the own fits."""
+    return {finding.edge: finding
+            for finding in arc_findings(ARC, run_sides(*fits, **changes), TAU)}
 
 
 def rule(**changes):
@@ -258,14 +264,14 @@ def test_ratios_by_hand():
     assert finding.slope_ratio == pytest.approx(0.978261, rel=1e-6)
     assert finding.cin_ratio == pytest.approx(1.15)
 
-    cells = row(table([finding]), ARC, "rise")
-    own_g = float(cells[2].split(",")[0])
-    library_g = float(cells[3].split(",")[0])
-    slopes = [float(value) for value in cells[8].split(",")]
+    cells = dict(zip(COLUMNS, row(table([finding]), ARC, "rise")))
+    own_g = float(cells["own g, p, q"].split(",")[0])
+    library_g = float(cells["library g, p, q"].split(",")[0])
+    slopes = [float(value) for value in cells["slopes own, library (ps/fF)"].split(",")]
     assert slopes[0] == pytest.approx(3.2 * own_g / 2.0, abs=1e-3)
     assert slopes[1] == pytest.approx(3.2 * library_g / 2.3, abs=1e-3)
-    assert float(cells[9]) == pytest.approx(0.978, abs=1e-3)
-    assert float(cells[10]) == pytest.approx(1.150, abs=1e-3)
+    assert float(cells["slope ratio"]) == pytest.approx(0.978, abs=1e-3)
+    assert float(cells["C_in ratio"]) == pytest.approx(1.150, abs=1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -291,9 +297,38 @@ def test_missing_arc():
         assert finding.cause == MISSING == "missing from the library"
         assert finding.own is None and finding.library is None and not finding.agree
         assert "pin C" in finding.action
-        cells = row(text, "nor3_1 C", finding.edge)
-        assert cells[2] == cells[3] == ""
-        assert MISSING in cells
+        cells = dict(zip(COLUMNS, row(text, "nor3_1 C", finding.edge)))
+        assert cells["own g, p, q"] == cells["library g, p, q"] == cells["fit h"] == ""
+        assert MISSING in cells.values()
+
+
+def test_not_compared_arc():
+    reason = "3 of the fit fan-outs lie inside its load index"
+    rows = not_compared("nand2_1 B", reason)
+    assert [finding.edge for finding in rows] == list(EDGES)
+    text = table(rows)
+    for finding in rows:
+        assert finding.cause == NOT_COMPARED and not finding.agree
+        assert finding.own is None and finding.fanouts is None
+        assert finding.action.endswith(f"because {reason}")
+        cells = dict(zip(COLUMNS, row(text, "nand2_1 B", finding.edge)))
+        assert cells["cause"] == NOT_COMPARED and cells["slow median (%)"] == ""
+    with pytest.raises(FindingsError, match="needs its reason"):
+        not_compared("nand2_1 B", "")
+
+
+@pytest.mark.parametrize("fanouts, shown", [((1, 2, 4, 6, 8), "1 to 8"), (None, "")])
+def test_fit_fan_outs_shown(fanouts, shown):
+    sides = run_sides()
+    rows = arc_findings(ARC, sides, TAU, fanouts=fanouts)
+    assert rows[0].fanouts == (None if fanouts is None else tuple(float(h) for h in fanouts))
+    assert dict(zip(COLUMNS, row(table(rows), ARC, "rise")))["fit h"] == shown
+
+
+@pytest.mark.parametrize("fanouts", [(), (1, 2, float("nan")), (1, 0, 4), ("1", 2)])
+def test_bad_fit_fan_outs(fanouts):
+    with pytest.raises(FindingsError, match="fit fan-outs"):
+        arc_findings(ARC, run_sides(), TAU, fanouts=fanouts)
 
 
 # ----------------------------------------------------------------------------

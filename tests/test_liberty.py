@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from twigs.liberty import LibertyError, read_cells, read_header, split_cells
+from twigs.liberty import LibertyError, read_cells, read_header, require_whole, split_cells
 
 INVERTER = "sky130_fd_sc_hd__inv_1"
 NAND = "sky130_fd_sc_hd__nand2_1"
@@ -218,3 +218,41 @@ def test_garbled_table(tmp_path, header_text, old, new):
     path = write(tmp_path, header_text + PROBE.replace(old, new) + "}\n")
     with pytest.raises(LibertyError, match=re.escape(f"{path}:{table_line(path)}:")):
         read_cells(path, ["probe"])
+
+
+# ----------------------------------------------------------------------------
+# Whole library
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("before, after", [
+    ("", ""), ("/* generated */\n", "\n/* end */\n"), ("\n\n", "// note\n")])
+def test_whole_library_accepted(tmp_path, header_text, before, after):
+    path = write(tmp_path, before + header_text + PROBE + "}\n" + after)
+    assert list(read_cells(path, ["probe"])) == ["probe"]
+
+
+def test_truncated_library_refused(tmp_path, kit):
+    """Cut after the inverter's group: the inverter itself is whole, the library is not."""
+    text = kit.read_text()
+    start = text.index(f'cell ("{INVERTER}")')
+    cut = text.index('cell ("', start + 10)
+    path = write(tmp_path, text[:cut])
+    with pytest.raises(LibertyError, match="no closing brace; the file is cut short"):
+        read_cells(path, [INVERTER])
+
+
+@pytest.mark.parametrize("tail, message", [
+    ("}\n}\n", "text after the library group"),
+    ("}\nlibrary (second) { }\n", "text after the library group")])
+def test_text_after_the_library(tmp_path, header_text, tail, message):
+    path = write(tmp_path, header_text + PROBE + tail)
+    line = 1 + (header_text + PROBE + "}\n").count("\n")
+    with pytest.raises(LibertyError, match=re.escape(f"{path}:{line}: {message}")):
+        read_cells(path, ["probe"])
+
+
+@pytest.mark.parametrize("text, line", [
+    ("cell (x) { }\n", 1), ("/* a */\n\ncell (x) { }\n", 3), ("", 1)])
+def test_not_a_library_group(text, line):
+    with pytest.raises(LibertyError, match=re.escape(f"probe.lib:{line}: expected a library")):
+        require_whole(text, "probe.lib")

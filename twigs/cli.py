@@ -146,6 +146,10 @@ def main(argv=None):
                                                         args.liberty, args.jobs, build=args.build)
             print(compare.console(comparison))
             print(f"findings written to {path}")
+            if comparison.not_compared:
+                print(f"twigs: {len(comparison.not_compared)} arcs not compared:\n  "
+                      + "\n  ".join(comparison.not_compared), file=sys.stderr)
+                return 1
         elif args.command == "map":
             return mapping.command(args)
         elif args.command == "bench":

@@ -28,6 +28,9 @@ THRESHOLDS = ("delay_threshold", "slew_lower", "slew_upper", "slew_derate_from_l
 # this share of the index's top are read at the end point; anything further is an error.
 ROUNDING = 1e-5
 
+# fewest fit fan-outs inside a short table for a headline fit
+LEAST_FANOUTS = 4
+
 
 class CompareError(Exception):
     pass
@@ -43,6 +46,19 @@ class OwnSide:
     tau: float                              # s
     capacitance: dict                       # (cell, pin): (rise F, fall F)
     fits: dict                              # (cell, arc, edge): effort.Headline
+    delays: dict                            # (cell, arc, edge): {h: delay s} at s_ref
+
+    def fit(self, cell, arc, edge, fanouts, every):
+        """Headline fit over fanouts: the stored one for every fit fan-out, else a refit."""
+        if list(fanouts) == list(every):
+            return self.fits[(cell, arc, edge)]
+        found = self.delays.get((cell, arc, edge), {})
+        absent = [h for h in fanouts if h not in found]
+        if absent:
+            raise CompareError(f"{cell} {arc} {edge}: no drawn delay at h = "
+                               f"{', '.join(f'{h:g}' for h in absent)} for a fit on a "
+                               f"short table")
+        return effort.fit_headline(fanouts, [found[h] for h in fanouts], self.tau)
 
 
 @dataclass
@@ -61,6 +77,7 @@ class Comparison:
     errors: list                            # point errors, see point_errors
     records: list                           # direct runs at the library's points
     missing: list = field(default_factory=list)
+    not_compared: list = field(default_factory=list)
 
     def disagreeing(self):
         return [row for row in self.findings if not row.agree]
@@ -139,6 +156,29 @@ def read_load(table, row, load):
     elif high < load <= high + tolerance:
         load = high
     return table.at_load(row, load)
+
+
+def fitted_fanouts(tables, cin, fanouts):
+    """Fit fan-outs whose load h x cin lies inside the load index of every table.
+
+    A load within the rounding share of an end counts as inside, as read_load reads it.
+    """
+    inside = []
+    for h in fanouts:
+        load = h * cin
+        if all(table.index_2[0] - ROUNDING * abs(table.index_2[-1]) <= load
+               <= table.index_2[-1] * (1 + ROUNDING) for table in tables):
+            inside.append(h)
+    return inside
+
+
+def load_range(tables, cin, unit):
+    """The loads that every table spans, in fF, and the fan-outs of the pin they reach."""
+    top = min(table.index_2[-1] for table in tables)
+    bottom = max(table.index_2[0] for table in tables)
+    return (f"load index of {bottom * unit * 1e15:.4g} to {top * unit * 1e15:.4g} fF "
+            f"(h = {bottom / cin:.3g} to {top / cin:.3g} of a pin of "
+            f"{cin * unit * 1e15:.4g} fF)")
 
 
 def headline_delays(table, cin, fanouts, s_ref, header):
@@ -221,7 +261,7 @@ def compare(library, cells, own, s_ref, fanouts, simulate):
     load and output edge with input, load, edge, delay and transition.
     """
     header = library.header
-    matched, missing = [], []
+    matched, missing, short = [], [], []
     for cell in cells:
         library_cell = library.cells.get(cell.kit_name)
         for arc in cell.arcs:
@@ -234,20 +274,31 @@ def compare(library, cells, own, s_ref, fanouts, simulate):
                 timing, reason = None, f"pin {arc.pin} has no capacitance"
             if timing is None:
                 missing.append((cell, arc, reason))
-            else:
-                delays = {edge: headline_delays(timing.tables[f"cell_{edge}"], cin, fanouts,
-                                                s_ref, header) for edge in EDGES}
-                matched.append((cell, arc, timing, cin * header.capacitance_unit, delays))
+                continue
+
+            # A table that ends before the last fit fan-out is fitted on the fan-outs
+            # inside it, never extrapolated.
+            delay_tables = [timing.tables[f"cell_{edge}"] for edge in EDGES]
+            used = fitted_fanouts(delay_tables, cin, fanouts)
+            if len(used) < LEAST_FANOUTS:
+                reach = load_range(delay_tables, cin, header.capacitance_unit)
+                short.append((cell, arc, f"{len(used)} of the fit fan-outs h = "
+                                         f"{', '.join(f'{h:g}' for h in fanouts)} lie inside "
+                                         f"its {reach}, and a fit needs {LEAST_FANOUTS}"))
+                continue
+            delays = {edge: headline_delays(timing.tables[f"cell_{edge}"], cin, used,
+                                            s_ref, header) for edge in EDGES}
+            matched.append((cell, arc, timing, cin * header.capacitance_unit, delays, used))
 
     # library tau from its inverter
     tau_library = None
-    for cell, _arc, _timing, _cin, delays in matched:
+    for cell, _arc, _timing, _cin, delays, used in matched:
         if cell.name == "inv_1":
-            tau_library = effort.measure_tau(fanouts, delays["rise"], delays["fall"])
+            tau_library = effort.measure_tau(used, delays["rise"], delays["fall"])
 
     # direct runs at the library's points
     requests = []
-    for cell, arc, timing, _cin, _delays in matched:
+    for cell, arc, timing, _cin, _delays, _used in matched:
         for side in range(len(arc.sides)):
             for transition, loads in library_points(timing, header).items():
                 requests.append((cell, arc, side, transition, loads))
@@ -258,26 +309,30 @@ def compare(library, cells, own, s_ref, fanouts, simulate):
 
     # findings
     rows, errors = [], []
-    for cell, arc, timing, cin, delays in matched:
+    for cell, arc, timing, cin, delays, used in matched:
         arc_errors = point_errors(cell, arc, timing, header,
                                   slowest_records(by_arc.get((cell.name, arc.name), [])))
         errors += arc_errors
         sides = {}
         for edge in EDGES:
-            library_fit = effort.fit_headline(fanouts, delays[edge], own.tau)
-            library_own = (effort.fit_headline(fanouts, delays[edge], tau_library)
+            library_fit = effort.fit_headline(used, delays[edge], own.tau)
+            library_own = (effort.fit_headline(used, delays[edge], tau_library)
                            if tau_library else None)
-            own_fit = own.fits[(cell.name, arc.name, edge)]
+            own_fit = own.fit(cell.name, arc.name, edge, used, fanouts)
             sides[edge] = {
                 "own": findings.Side(fit=own_fit, own_tau_fit=own_fit,
                                      cin=float(np.mean(own.capacitance[(cell.name, arc.pin)]))),
                 "library": findings.Side(fit=library_fit, own_tau_fit=library_own, cin=cin),
                 "slow_median": slow_median(arc_errors, edge)}
-        rows += findings.arc_findings(f"{cell.kit_name} {arc.name}", sides, own.tau)
+        rows += findings.arc_findings(f"{cell.kit_name} {arc.name}", sides, own.tau,
+                                      fanouts=used)
     for cell, arc, reason in missing:
         rows += findings.missing_arc(f"{cell.kit_name} {arc.name}", reason)
+    for cell, arc, reason in short:
+        rows += findings.not_compared(f"{cell.kit_name} {arc.name}", reason)
     return Comparison(library, tau_library, rows, errors, records,
-                      [f"{cell.kit_name} {arc.name}: {reason}" for cell, arc, reason in missing])
+                      [f"{cell.kit_name} {arc.name}: {reason}" for cell, arc, reason in missing],
+                      [f"{cell.kit_name} {arc.name}: {reason}" for cell, arc, reason in short])
 
 
 # ----------------------------------------------------------------------------
@@ -301,6 +356,7 @@ def summary(comparison, tau):
             "read_seconds": comparison.library.read_seconds,
             "tau": tau, "tau_library": comparison.tau_library,
             "findings": rows, "missing": comparison.missing,
+            "not_compared": comparison.not_compared,
             "agreeing": sum(row.agree for row in comparison.findings),
             "points": len(comparison.errors),
             "table": findings.table(comparison.findings)}
@@ -332,6 +388,9 @@ def text(comparison, run_id, tau):
     if comparison.missing:
         lines += ["", "Arcs missing from the library:", ""]
         lines += [f"- {item}" for item in comparison.missing]
+    if comparison.not_compared:
+        lines += ["", "Arcs not compared, because their tables end too early for a fit:", ""]
+        lines += [f"- {item}" for item in comparison.not_compared]
     if comparison.errors:
         lines += ["", histogram.text_table(
             comparison.errors, f"{library.path.name} against the drawn cells").rstrip()]

@@ -65,6 +65,8 @@ NO_SLOW_POINT_ACTION = (
 
 MISSING = "missing from the library"
 MISSING_ACTION = "Add the arc to the library, or check the names used to match it"
+NOT_COMPARED = "not compared"
+NOT_COMPARED_ACTION = "Extend the arc's load index to the pin's FO12, or check its pin capacitance"
 
 
 class FindingsError(Exception):
@@ -109,6 +111,7 @@ class Finding:
     slope_ratio: float | None = None
     cin_ratio: float | None = None
     slow_median: float | None = None
+    fanouts: tuple | None = None            # fit fan-outs of both sides
     agree: bool = False
     rule: int | None = None
     cause: str | None = None
@@ -217,13 +220,17 @@ def first_rule(finding, is_exchanged):
 # Findings of one arc
 # ----------------------------------------------------------------------------
 
-def arc_findings(arc, sides, tau):
+def arc_findings(arc, sides, tau, fanouts=None):
     """One finding per output edge.
 
-    sides maps each edge to its own and library Side and its slow_median, and tau is
-    the project's tau in seconds.
+    sides maps each edge to its own and library Side and its slow_median, tau is the
+    project's tau in seconds and fanouts the fit fan-outs both sides were fitted on.
     """
     check(arc, sides, tau)
+    if fanouts is not None:
+        if not fanouts or not all(positive(h) for h in fanouts):
+            raise FindingsError(f"{arc}: fit fan-outs {fanouts} are not positive numbers")
+        fanouts = tuple(float(h) for h in fanouts)
     own = {edge: sides[edge]["own"] for edge in EDGES}
     library = {edge: sides[edge]["library"] for edge in EDGES}
     is_exchanged = exchanged(own, library)
@@ -248,7 +255,7 @@ def arc_findings(arc, sides, tau):
             dg_own_tau=dg_own_tau, dp_own_tau=dp_own_tau,
             slope_own=slope_own, slope_library=slope_library,
             slope_ratio=slope_library / slope_own, cin_ratio=theirs.cin / mine.cin,
-            slow_median=median)
+            slow_median=median, fanouts=fanouts)
 
         agree = (within(abs(finding.dg), AGREE_GAP) and within(abs(finding.dp), AGREE_GAP)
                  and median is not None and within(abs(median), SLOW_MEDIAN))
@@ -268,11 +275,19 @@ def missing_arc(arc, reason):
     return [Finding(arc=arc, edge=edge, cause=MISSING, action=action) for edge in EDGES]
 
 
+def not_compared(arc, reason):
+    """Rows of an arc whose tables hold too few fit fan-outs for a headline fit."""
+    if not reason:
+        raise FindingsError(f"{arc}: an arc not compared needs its reason")
+    return [Finding(arc=arc, edge=edge, cause=NOT_COMPARED,
+                    action=f"{NOT_COMPARED_ACTION}, because {reason}") for edge in EDGES]
+
+
 # ----------------------------------------------------------------------------
 # Markdown table
 # ----------------------------------------------------------------------------
 
-COLUMNS = ("arc", "edge", "own g, p, q", "library g, p, q", "dg", "dp",
+COLUMNS = ("arc", "edge", "fit h", "own g, p, q", "library g, p, q", "dg", "dp",
            "dg own tau", "dp own tau", "slopes own, library (ps/fF)", "slope ratio",
            "C_in ratio", "slow median (%)", "cause", "action")
 
@@ -285,8 +300,14 @@ def terms(fit):
     return "" if fit is None else f"{fit.g:.3f}, {fit.p:.3f}, {fit.q:.3f}"
 
 
+def span(fanouts):
+    if not fanouts:
+        return ""
+    return f"{fanouts[0]:g} to {fanouts[-1]:g}" if len(fanouts) > 1 else f"{fanouts[0]:g}"
+
+
 def cells(finding):
-    if finding.cause == MISSING:
+    if finding.cause in (MISSING, NOT_COMPARED):
         own_tau = ("", "")
         slow = ""
     else:
@@ -299,7 +320,8 @@ def cells(finding):
 
     slopes = ("" if finding.slope_own is None
               else f"{finding.slope_own:.3f}, {finding.slope_library:.3f}")
-    return (finding.arc, finding.edge, terms(finding.own), terms(finding.library),
+    return (finding.arc, finding.edge, span(finding.fanouts), terms(finding.own),
+            terms(finding.library),
             number(finding.dg, "+.3f"), number(finding.dp, "+.3f"), *own_tau, slopes,
             number(finding.slope_ratio, ".3f"), number(finding.cin_ratio, ".3f"), slow,
             finding.cause or "", finding.action or "")

@@ -22,6 +22,9 @@ from .pool import Deck, Pool, PoolError, file_digest
 ROOT = Path(__file__).resolve().parent.parent
 PENDING = ROOT / "signoff" / "pending"
 
+# sources that make a run's results, for its identifier
+SOURCES = (("twigs", "*.py"), ("decks", "*.sp"), ("cells/sky130", "*.sp"))
+
 # table refinement rounds before an arc is declared a miss
 REFINE_ROUNDS = 4
 EDGES = ("rise", "fall")
@@ -345,7 +348,10 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
     # the kit's tables and the written library against the drawn cells
     own = compare.OwnSide(tau, capacitance,
                           {(row["cell"], row["arc"], row["edge"]):
-                           effort.Headline(row["g"], row["p"], row["q"]) for row in fits})
+                           effort.Headline(row["g"], row["p"], row["q"]) for row in fits},
+                          headline_delays(store, job.cells, kit,
+                                          {name: side for name, (side, _models)
+                                           in arcs_models.items()}))
     kit_comparison = compare_library(job, own, job.corner.liberty, "kit grid")
     written = compare_library(job, own, liberty_path, "library grid", included)
     histograms = {"kit": kit_comparison.errors,
@@ -366,6 +372,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                       HISTOGRAM_TITLES[name])
 
     problems = list(hold_misses)
+    problems += [f"kit comparison: {item}" for item in kit_comparison.not_compared]
     problems += self_consistency(written)
     for cell, figure, where in excluded:
         print(f"left out of the library: {cell.kit_name}, worst error figure {figure:.2f} "
@@ -422,11 +429,16 @@ def simulator(job, label):
     return simulate
 
 
-def compare_library(job, own, path, label, cells=None):
-    cells = job.cells if cells is None else cells
-    library = compare.read_library(path, [cell.kit_name for cell in cells], job.header)
-    return compare.compare(library, cells, own, job.kit.s_ref, list(job.kit.fit_fanouts),
-                           simulator(job, label))
+def headline_delays(store, cells, kit, sides):
+    """Delays at s_ref and every fit fan-out of the tabled side state, by (cell, arc, edge)."""
+    delays = {}
+    for cell in cells:
+        for arc in cell.arcs:
+            data = store[(cell.name, arc.name, sides[(cell.name, arc.name)])]
+            for edge in EDGES:
+                delays[(cell.name, arc.name, edge)] = {
+                    h: data[key(kit.s_ref, h)][edge]["delay"] for h in kit.fit_fanouts}
+    return delays
 
 
 def own_side(job):
@@ -439,25 +451,34 @@ def own_side(job):
     store = {}
     collect(job.sweep(sweep_requests(capacitance, points), "effort grid"), store)
     tau = project_tau(job, store)
-    fits = {}
-    for cell in job.cells:
-        for arc in cell.arcs:
-            data = store[(cell.name, arc.name,
-                          slowest_side(store, cell, arc, kit.s_ref, kit.fit_fanouts))]
-            for edge in EDGES:
-                fits[(cell.name, arc.name, edge)] = effort.fit_headline(
-                    kit.fit_fanouts, [data[key(kit.s_ref, h)][edge]["delay"]
-                                      for h in kit.fit_fanouts], tau)
-    return compare.OwnSide(tau, capacitance, fits)
+    sides = {(cell.name, arc.name): slowest_side(store, cell, arc, kit.s_ref, kit.fit_fanouts)
+             for cell in job.cells for arc in cell.arcs}
+    delays = headline_delays(store, job.cells, kit, sides)
+    fits = {name: effort.fit_headline(kit.fit_fanouts, [by_h[h] for h in kit.fit_fanouts], tau)
+            for name, by_h in delays.items()}
+    return compare.OwnSide(tau, capacitance, fits, delays)
+
+
+def compare_library(job, own, path, label, cells=None, library=None):
+    cells = job.cells if cells is None else cells
+    if library is None:
+        library = compare.read_library(path, [cell.kit_name for cell in cells], job.header)
+    return compare.compare(library, cells, own, job.kit.s_ref, list(job.kit.fit_fanouts),
+                           simulator(job, label))
 
 
 def compare_run(corner_name, cell_names, path=None, jobs=None, max_runs=None, build=None,
                 cache=None):
-    """twigs compare: a Liberty, the kit's by default, against the drawn cells."""
+    """twigs compare: a Liberty, the kit's by default, against the drawn cells.
+
+    The Liberty is read and checked whole before any deck runs, so a wrong or garbled
+    file costs no simulation.
+    """
     job = Job(corner_name, cell_names, jobs, max_runs, build=build, cache=cache)
     path = Path(path) if path else job.corner.liberty
+    library = compare.read_library(path, [cell.kit_name for cell in job.cells], job.header)
     own = own_side(job)
-    comparison = compare_library(job, own, path, "library grid")
+    comparison = compare_library(job, own, path, "library grid", library=library)
     run_id = run_identifier(job, path)
     folder = job.build / "report" / corner_name / "compare"
     written = compare.write(folder, comparison, run_id, own.tau)
@@ -666,12 +687,23 @@ def slowest_side(store, cell, arc, s_ref, fit_h):
     return max(range(len(arc.sides)), key=mean_delay)
 
 
+def source_digest(root=ROOT):
+    """Digest of the package's own sources, deck templates and drawn netlists, by path
+    inside the checkout and content."""
+    digest = hashlib.sha256()
+    for folder, pattern in SOURCES:
+        for path in sorted((root / folder).glob(pattern)):
+            digest.update(f"{path.relative_to(root).as_posix()}\n".encode())
+            digest.update(file_digest(path).encode() + b"\n")
+    return digest.hexdigest()
+
+
 def run_identifier(job, compared=None):
     """Corner and digest of the run's inputs: every deck with the files it loads, the kit
-    description, the kit Liberty, a compared Liberty and the package version. It holds no
-    path or time."""
+    description, the kit Liberty, a compared Liberty, the package version and its own
+    sources. It holds no path or time."""
     digest = hashlib.sha256()
-    parts = [job.corner.name, __version__, job.pool.inputs_digest(),
+    parts = [job.corner.name, __version__, source_digest(), job.pool.inputs_digest(),
              file_digest(job.kit.path), file_digest(job.corner.liberty)]
     if compared is not None:
         parts.append(file_digest(compared))

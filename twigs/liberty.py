@@ -388,6 +388,30 @@ def _find_cells(text, names, path):
     return found
 
 
+LIBRARY_OPEN = re.compile(r"library\s*\([^(){};]*\)\s*\{")
+LEADING = re.compile(r"(?:\s+|/\*.*?\*/|//[^\n]*)*", re.S)
+
+
+def require_whole(text, path):
+    """Fails unless the text is one library group, closed, with nothing after it.
+
+    A file cut short would otherwise give the cells before the cut and drop the rest as
+    missing, so a truncated Liberty is refused as a whole.
+    """
+    start = LEADING.match(text).end()
+    if not LIBRARY_OPEN.match(text, start):
+        line = text.count("\n", 0, start) + 1
+        raise LibertyError(f"{path}:{line}: expected a library group here")
+    end = _group_end(text, start)
+    if end is None:
+        raise LibertyError(f"{path}: the library group has no closing brace; the file is "
+                           "cut short or garbled")
+    rest = LEADING.match(text, end).end()
+    if rest != len(text):
+        line = text.count("\n", 0, rest) + 1
+        raise LibertyError(f"{path}:{line}: text after the library group's closing brace")
+
+
 def split_cells(path, names):
     """Text of each named cell group; a name not in the file is left out."""
     found = _find_cells(_read_text(path), names, path)
@@ -456,8 +480,10 @@ def read_cells(path, names):
     """Parsed records of each named cell; a name not in the file is left out."""
     path = Path(path)
     templates = read_header(path).templates
+    whole = _read_text(path)
+    require_whole(whole, path)
     cells = {}
-    for name, (text, line) in _find_cells(_read_text(path), names, path).items():
+    for name, (text, line) in _find_cells(whole, names, path).items():
         group, lines = _parse(text, path, line, wrap=True)
         cells[name] = _cell(group, lines, templates, path)
     return cells
