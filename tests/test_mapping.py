@@ -20,6 +20,7 @@ from twigs.mapping import MappingError
 ROOT = Path(__file__).resolve().parent.parent
 PARITY = ROOT / "designs" / "parity4.v"
 FOREIGN = ROOT / "tests" / "cases" / "foreign_cells.v"
+INVERTED = ROOT / "tests" / "cases" / "parity4_inverted.v"
 PS = 1e-12
 FF = 1e-15
 RUN = "tt-probe0001"
@@ -101,6 +102,16 @@ def fake_yosys(tmp_path, monkeypatch, after="", before=""):
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
 
 
+def after_proof(line):
+    """Shell line run only after the proof, which alone writes equiv.log."""
+    return f"if [ -f {mapping.EQUIV_LOG_FILE} ]; then {line}; fi"
+
+
+def prove(tmp_path, library, netlist, folder="proof"):
+    return mapping.prove_equal(PARITY, netlist, mapping.read_library(library),
+                               tmp_path / folder, mapping.find_yosys())
+
+
 def edit_statistics(tmp_path, lines):
     """Shell line that runs Python lines on the parsed stat.json, named report."""
     editor = tmp_path / "edit.py"
@@ -126,9 +137,13 @@ def test_parity_maps_onto_library(tmp_path, library):
     report = (tmp_path / "mapping.md").read_text()
     assert PROVENANCE in report
     counts = " | ".join(str(mapped.counts.get(cell, 0)) for cell in read.cells)
-    assert f"| parity4 | mapped | {sum(mapped.counts.values())} | {mapped.area:g} | {counts} |" \
-        in report
+    assert f"| parity4 | mapped | {sum(mapped.counts.values())} | {mapped.area:g} | {counts} " \
+           "| proved |" in report
     assert "Failures" not in report
+
+    # proof log
+    assert mapped.proof == mapped.folder / "equiv.log"
+    assert mapped.proof.read_text().count(mapping.PROOF_PASSED) == 1
 
 
 def test_relative_folders(tmp_path, monkeypatch, library):
@@ -220,12 +235,13 @@ def test_each_run_has_empty_tmpdir(tmp_path, monkeypatch, library):
                before='echo "$TMPDIR $(ls -A "$TMPDIR" | wc -l)" >> ../tmpdirs')
     run_check(tmp_path, library)
     run_check(tmp_path, library)
-    first, first_entries, second, second_entries = \
-        (tmp_path / "map" / "tmpdirs").read_text().split()
-    assert first != second
-    assert Path(first).parent == Path(mapping.SCRATCH_ROOT)
-    assert (first_entries, second_entries) == ("0", "0")
-    assert not Path(first).exists() and not Path(second).exists()
+    # mapping and proof in each check
+    words = (tmp_path / "map" / "tmpdirs").read_text().split()
+    folders, entries = words[0::2], words[1::2]
+    assert len(folders) == 4 and len(set(folders)) == 4
+    assert all(Path(folder).parent == Path(mapping.SCRATCH_ROOT) for folder in folders)
+    assert entries == ["0"] * 4
+    assert not any(Path(folder).exists() for folder in folders)
 
 
 def test_long_folder_without_terminal(tmp_path, monkeypatch, library):
@@ -260,6 +276,63 @@ def test_command_line(tmp_path, library, capsys):
     assert output.startswith("parity4: ") and f"(run {RUN})" in output
     assert (build / "report" / "tt" / "mapping.md").is_file()
     assert (build / "map" / "tt" / "parity4" / "mapped.v").is_file()
+
+
+# ----------------------------------------------------------------------------
+# Equivalence proof with Yosys
+# ----------------------------------------------------------------------------
+
+def test_parity_mapping_proved(tmp_path, library):
+    _read, results = run_check(tmp_path, library)
+    netlist = results[PARITY].folder / "mapped.v"
+    log = prove(tmp_path, library, netlist)
+    assert log == tmp_path / "proof" / "equiv.log"
+    assert log.read_text().count(mapping.PROOF_PASSED) == 1
+    assert (tmp_path / "proof" / "mapped.v").read_text() == netlist.read_text()
+
+
+def test_inverted_mapping_fails(tmp_path, library):
+    with pytest.raises(MappingError, match=r"parity4\.v: mapped netlist is not equal to "
+                       r"the design, counterexample .*gate_y=(\d).*gold_y=(?!\1)\d") as caught:
+        prove(tmp_path, library, INVERTED)
+    assert "in_a=" in str(caught.value)
+
+
+def test_inverted_mapping_fails_check(tmp_path, monkeypatch, library):
+    # map.ys output swapped for the inverted netlist before the proof reads it
+    fake_yosys(tmp_path, monkeypatch, f'cp "{INVERTED}" mapped.v')
+    with pytest.raises(MappingError, match="not equal to the design, counterexample"):
+        run_check(tmp_path, library)
+    report = (tmp_path / "mapping.md").read_text()
+    assert "| parity4 | failed | | | | | | failed |" in report
+
+
+@pytest.mark.parametrize("after, named", [
+    ("sed -i 's/);/)/' mapped.v", r"status 1 proving .*syntax error"),
+    ("rm mapped.v", "no mapped netlist"),
+    (after_proof("rm equiv.log"), "no proof log"),
+    (after_proof("sed -i '/SUCCESS/d' equiv.log"), "holds 0 lines"),
+    (after_proof("sed -i '/SUCCESS/p' equiv.log"), "holds 2 lines"),
+    (after_proof("printf '\\377' >> equiv.log"), "cannot be read"),
+    (after_proof("exit 4"), "exited with status 4 proving"),
+])
+def test_proof_damaged(tmp_path, monkeypatch, library, after, named):
+    fake_yosys(tmp_path, monkeypatch, after)
+    with pytest.raises(MappingError, match=named):
+        run_check(tmp_path, library)
+    assert "| parity4 | failed | | | | | | failed |" in (tmp_path / "mapping.md").read_text()
+
+
+def test_proof_without_netlist(tmp_path, library):
+    with pytest.raises(MappingError, match="no mapped netlist"):
+        prove(tmp_path, library, tmp_path / "absent.v")
+
+
+def test_mapping_failure_leaves_proof_unrun(tmp_path, library):
+    with pytest.raises(MappingError, match="foreign_cells.v"):
+        run_check(tmp_path, library, designs=(FOREIGN,))
+    assert "| foreign_cells | failed | | | | | | not run |" in \
+        (tmp_path / "mapping.md").read_text()
 
 
 # ----------------------------------------------------------------------------
@@ -372,3 +445,39 @@ def test_netlist_needs_one_top(tmp_path):
 def test_foreign_cells(counts, foreign):
     library_cells = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1")
     assert mapping.foreign_cells(counts, library_cells) == foreign
+
+
+def model(count):
+    rows = "".join(f"  \\in_{number:<12} 1 1 1\n" for number in range(count))
+    return f"{mapping.PROOF_FAILED}\n\n  Signal Name Dec Hex Bin\n  ---\n{rows}"
+
+
+@pytest.mark.parametrize("count, shown", [(8, "in_7=1"), (9, "in_7=1 and 1 more")])
+def test_counterexample_rows(count, shown):
+    # the most rows shown (8) and one past it
+    assert mapping.counterexample(model(count)).endswith(shown)
+
+
+def test_counterexample_unreadable():
+    assert mapping.counterexample(mapping.PROOF_FAILED + "\n  garbled\n") == \
+        "no values printed"
+
+
+@pytest.mark.parametrize("log, status, named", [
+    (mapping.PROOF_PASSED, 0, None),
+    ("", 0, "holds 0 lines"),
+    (mapping.PROOF_PASSED + "\n" + mapping.PROOF_PASSED, 0, "holds 2 lines"),
+    (mapping.PROOF_PASSED, 1, "exited with status 1"),
+    (model(2), 0, "counterexample in_0=1, in_1=1"),
+    (model(2), 1, "counterexample in_0=1, in_1=1"),
+    (None, 0, "no proof log"),
+])
+def test_proof_log_read(tmp_path, log, status, named):
+    path = tmp_path / "equiv.log"
+    if log is not None:
+        path.write_text(log)
+    if named is None:
+        mapping.read_proof(PARITY, status, "", path)
+        return
+    with pytest.raises(mapping.ProofError, match=named):
+        mapping.read_proof(PARITY, status, "ERROR: stop", path)

@@ -19,6 +19,7 @@ from .flow import build_root
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "synth" / "map.ys"
+EQUIV_SCRIPT = ROOT / "synth" / "equiv.ys"
 DESIGNS = ROOT / "designs"
 
 # ABC echoes each command after its prompt. Where its output is no terminal and TERM
@@ -36,12 +37,23 @@ NETLIST_FILE    = "mapped.json"
 VERILOG_FILE    = "mapped.v"
 STATISTICS_FILE = "stat.json"
 LOG_FILE        = "yosys.log"
+EQUIV_LOG_FILE  = "equiv.log"
+
+# lines of sat in the proof log
+PROOF_PASSED = "SAT proof finished - no model found: SUCCESS!"
+PROOF_FAILED = "SAT proof finished - model found: FAIL!"
+MODEL_ROW = re.compile(r"^\s*\\(\S+)\s+\S+\s+\S+\s+(\S+)\s*$")
+MODEL_ROWS = 8
 
 FIRST_COMMENT = re.compile(r"\A\s*/\*(.*?)\*/", re.S)
 RUN_ID = re.compile(r"\bfrom run ([^\s;,]+)")
 
 
 class MappingError(Exception):
+    pass
+
+
+class ProofError(MappingError):
     pass
 
 
@@ -61,6 +73,7 @@ class Mapped:
     counts: dict                    # cell type -> instances
     area: float
     folder: Path
+    proof: Path                     # log of the equivalence proof
 
 
 # ----------------------------------------------------------------------------
@@ -240,8 +253,21 @@ def require_short(scratch, design):
                            f"{ABC_LINE_LIMIT} at which Yosys still sees the script end")
 
 
+def run_script(yosys, script, log, folder, design):
+    """Exit status and output of Yosys running one script in folder."""
+    # Yosys keeps ABC's copy of a Liberty in TMPDIR, keyed by path and checked by
+    # mtime in whole seconds, so a library rewritten within a second of an earlier
+    # run would be read stale. Each run gets an empty TMPDIR of its own.
+    with tempfile.TemporaryDirectory(prefix="ys", dir=SCRATCH_ROOT) as scratch:
+        require_short(scratch, design)
+        environment = dict(os.environ, TMPDIR=scratch)
+        return run_yosys([yosys, "-q", "-l", log, "-s", str(script)],
+                         folder, environment, design)
+
+
 def map_design(design, library, folder, yosys):
-    """Maps one design with map.ys and checks that only library cells are left."""
+    """Maps one design with map.ys, checks that only library cells are left and
+    proves the netlist equal to the design."""
     design = Path(design)
     if not design.is_file():
         raise MappingError(f"{design}: no such design; expected a Verilog file")
@@ -257,14 +283,7 @@ def map_design(design, library, folder, yosys):
     shutil.copyfile(design, folder / DESIGN_FILE)
     (folder / LIBRARY_FILE).write_text(library.text)
 
-    # Yosys keeps ABC's copy of a Liberty in TMPDIR, keyed by path and checked by
-    # mtime in whole seconds, so a library rewritten within a second of an earlier
-    # run would be read stale. Each run gets an empty TMPDIR of its own.
-    with tempfile.TemporaryDirectory(prefix="ys", dir=SCRATCH_ROOT) as scratch:
-        require_short(scratch, design)
-        environment = dict(os.environ, TMPDIR=scratch)
-        status, output = run_yosys([yosys, "-q", "-l", LOG_FILE, "-s", str(SCRIPT)],
-                                   folder, environment, design)
+    status, output = run_script(yosys, SCRIPT, LOG_FILE, folder, design)
     if status != 0:
         raise MappingError(f"{design}: yosys exited with status {status} mapping onto "
                            f"{library.path.name}; expected 0 ({last_lines(output)}; log in "
@@ -284,7 +303,77 @@ def map_design(design, library, folder, yosys):
         listed = ", ".join(f"{name} ({cells[name]})" for name in foreign)
         raise MappingError(f"{design}: mapped netlist of {top} holds cells that are not in "
                            f"{library.path.name}: {listed}; expected library cells only")
-    return Mapped(design, top, cells, area, folder)
+    proof = prove_equal(design, folder / VERILOG_FILE, library, folder, yosys)
+    return Mapped(design, top, cells, area, folder, proof)
+
+
+# ----------------------------------------------------------------------------
+# Equivalence proof
+# ----------------------------------------------------------------------------
+
+def counterexample(log):
+    """The values of sat's model after a failed proof, as name=bits."""
+    rows = []
+    for line in log.split(PROOF_FAILED, 1)[-1].splitlines():
+        row = MODEL_ROW.match(line)
+        if row:
+            rows.append(f"{row.group(1)}={row.group(2)}")
+    if not rows:
+        return "no values printed"
+    more = f" and {len(rows) - MODEL_ROWS} more" if len(rows) > MODEL_ROWS else ""
+    return ", ".join(rows[:MODEL_ROWS]) + more
+
+
+def prove_equal(design, mapped_verilog, library, folder, yosys):
+    """Proves with equiv.ys that the mapped netlist equals its design; the log path."""
+    design, mapped_verilog = Path(design), Path(mapped_verilog)
+    if not EQUIV_SCRIPT.is_file():
+        raise ProofError(f"{EQUIV_SCRIPT}: the proof script is missing")
+    if not design.is_file():
+        raise ProofError(f"{design}: no such design; expected a Verilog file")
+    if not mapped_verilog.is_file():
+        raise ProofError(f"{design}: no mapped netlist {mapped_verilog}; expected the "
+                         f"{VERILOG_FILE} that map.ys writes")
+
+    # working folder with design, library and netlist under the names of equiv.ys
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    log_path = folder / EQUIV_LOG_FILE
+    log_path.unlink(missing_ok=True)
+    for source, name in ((design, DESIGN_FILE), (mapped_verilog, VERILOG_FILE)):
+        if source.resolve() != folder / name:
+            shutil.copyfile(source, folder / name)
+    (folder / LIBRARY_FILE).write_text(library.text)
+
+    status, output = run_script(yosys, EQUIV_SCRIPT, EQUIV_LOG_FILE, folder, design)
+    read_proof(design, status, output, log_path)
+    return log_path
+
+
+def read_proof(design, status, output, log_path):
+    """Passes only on a clean exit and one success line of sat in the log."""
+    try:
+        log = Path(log_path).read_text()
+    except FileNotFoundError:
+        log = None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ProofError(f"{design}: the proof log {log_path} cannot be read "
+                         f"({error})") from None
+
+    # a counterexample first, whatever the exit status
+    if log is not None and PROOF_FAILED in log:
+        raise ProofError(f"{design}: mapped netlist is not equal to the design, "
+                         f"counterexample {counterexample(log)} (log in {log_path})")
+    if status != 0:
+        raise ProofError(f"{design}: yosys exited with status {status} proving the mapped "
+                         f"netlist equal to the design; expected 0 ({last_lines(output)}; "
+                         f"log in {log_path})")
+    if log is None:
+        raise ProofError(f"{design}: no proof log {log_path}; expected Yosys to write it")
+    passed = log.count(PROOF_PASSED)
+    if passed != 1:
+        raise ProofError(f"{design}: the proof log {log_path} holds {passed} lines "
+                         f"'{PROOF_PASSED}'; expected exactly one")
 
 
 # ----------------------------------------------------------------------------
@@ -295,24 +384,33 @@ def short_name(cell):
     return cell.split("__")[-1]
 
 
-def report_text(library, results, failures):
+def report_text(library, results, failures, errors=None):
+    errors = errors or {}
     lines = [f"<!-- generated by twigs map (twigs.mapping) on the library of run "
              f"{library.run} -->", "",
              "# Mapping onto the written library", "",
              f"Library: `{library.path.name}`, run {library.run}.", "",
              f"Provenance line: \"{library.provenance}\"", "",
              "Each design is mapped by Yosys with `abc -liberty` onto this library's cells "
-             "only (synth/map.ys). The table gives the cells of each mapped netlist.", ""]
+             "only (synth/map.ys). Each mapped netlist is then proved equal to its design "
+             "by Yosys (synth/equiv.ys), which reads the cells as the logic of their "
+             "Liberty functions, builds a miter of the design and the netlist, and shows "
+             "with `sat -verify -prove trigger 0` that no input value sets their outputs "
+             "apart. The table gives the cells of each mapped netlist and the result of "
+             "the proof.", ""]
     columns = [short_name(cell) for cell in library.cells]
-    lines.append("| design | result | cells | area | " + " | ".join(columns) + " |")
-    lines.append("|---|---|---:|---:|" + "---:|" * len(columns))
+    lines.append("| design | result | cells | area | " + " | ".join(columns)
+                 + " | equal to source |")
+    lines.append("|---|---|---:|---:|" + "---:|" * len(columns) + "---|")
     for design, mapped in results.items():
         if mapped is None:
-            lines.append(f"| {design.stem} | failed | | |" + " |" * len(columns))
+            proof = "failed" if isinstance(errors.get(design), ProofError) else "not run"
+            lines.append(f"| {design.stem} | failed | | |" + " |" * len(columns)
+                         + f" {proof} |")
             continue
         counts = " | ".join(str(mapped.counts.get(cell, 0)) for cell in library.cells)
         lines.append(f"| {design.stem} | mapped | {sum(mapped.counts.values())} | "
-                     f"{mapped.area:g} | {counts} |")
+                     f"{mapped.area:g} | {counts} | proved |")
     if failures:
         lines += ["", "## Failures", ""] + [f"- {failure}" for failure in failures]
     return "\n".join(lines) + "\n"
@@ -331,14 +429,15 @@ def check(designs, liberty, work, report):
 
     library = read_library(liberty)
     yosys = find_yosys()
-    results, failures = {}, []
+    results, failures, errors = {}, [], {}
     for design in designs:
         try:
             results[design] = map_design(design, library, Path(work) / design.stem, yosys)
         except MappingError as error:
             results[design] = None
+            errors[design] = error
             failures.append(str(error))
-    write_atomic(Path(report), report_text(library, results, failures))
+    write_atomic(Path(report), report_text(library, results, failures, errors))
     if failures:
         raise MappingError(f"{len(failures)} of {len(designs)} designs failed the mapping "
                            f"check (report in {report}):\n  " + "\n  ".join(failures))
@@ -353,7 +452,8 @@ def add_parser(commands):
     command = commands.add_parser(
         "map", help="map the designs onto the written library with Yosys and ABC",
         description="Maps each design with Yosys (synth/map.ys, abc -liberty) onto the "
-                    "cells of one written Liberty and fails if any other cell is left. "
+                    "cells of one written Liberty and fails if any other cell is left or "
+                    "if a mapped netlist is not proved equal to its design (synth/equiv.ys). "
                     "Writes BUILD/report/CORNER/mapping.md.")
     command.add_argument("designs", nargs="*",
                          help="Verilog designs (default: designs/*.v in the checkout)")
@@ -375,6 +475,6 @@ def command(args):
     for design, mapped in results.items():
         counts = ", ".join(f"{mapped.counts[cell]} {short_name(cell)}"
                            for cell in library.cells if cell in mapped.counts)
-        print(f"{design.stem}: {counts}")
+        print(f"{design.stem}: {counts}; proved equal to the design")
     print(f"mapped onto {library.path.name} (run {library.run}); report in {report}")
     return 0

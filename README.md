@@ -46,7 +46,7 @@ The repository is laid out by stage of the flow.
 | kits/sky130A.toml | kit description: model library, corners, device names, kit Liberty files, cell names |
 | cells/sky130/ | drawn netlists, one SPICE subcircuit for each cell |
 | decks/ | ngspice deck templates |
-| designs/, synth/ | small Verilog designs and the Yosys script that maps them onto the written cells |
+| designs/, synth/ | small Verilog designs, and the Yosys scripts that map them onto the written cells and prove each mapped netlist equal to its design |
 | signoff/ | twigs.toml, the locked twigs.limits.toml, and pending |
 | tests/ | pytest tests, with inputs in cases/ and deliberate-bug patches in faults/ |
 | doc/ | the datasheet twigs.rst, design_review.rst and results/ |
