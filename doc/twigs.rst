@@ -110,6 +110,39 @@ summary.json only. The tt library of the built cells is committed as
 samples/tt/twigs_sky130_fd_sc_hd__tt_025C_1v80.lib by ``make sample``, and signoff's
 rebuilt check compares it with every fresh build.
 
+Every deck of a run is kept as BUILD/decks/CORNER/STAGE/CELL/DECK.sp, so that any result can
+be run again by hand with ``ngspice -b``. DECK holds the arc, side state and input transition
+of an arc deck (``A_side0_s0.0100``), the pin and transition of a C_in deck (``cin_A_s0.0100``)
+or the gmin of a leakage deck, followed by the first 10 hexadecimal digits of the deck's
+digest. The digest is taken as for the cache key, without the ngspice version and start-up
+file, so a deck keeps its name when the build folder moves, and two decks of a run share a
+path only where their content is the same. Each row of BUILD/report/CORNER/points.csv names
+its deck in the column ``deck``, as a path inside BUILD. The stage folders are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - STAGE
+     - decks
+   * - effort_grid
+     - effort grid, held-out fan-outs and first midpoints of every arc and side state
+   * - midpoints
+     - midpoints added while the written tables are refined
+   * - kit_grid
+     - the drawn cells at the index points of the kit Liberty
+   * - library_grid
+     - the drawn cells at the index points of the written library, or of the Liberty named to
+       ``twigs compare``
+   * - input_capacitance
+     - C_in of every pin at s_ref
+   * - leakage
+     - every input state at the kit's gmin and at one tenth of it
+   * - time_step/chosen, time_step/reference
+     - the time-step study at the chosen step and at one tenth of it
+
+An effort-grid deck of inv_1 at tt is, for example,
+``BUILD/decks/tt/effort_grid/inv_1/A_side0_s0.0100_8697e5555a.sp``.
+
 ``twigs compare [LIBERTY]`` compares a Liberty with the drawn cells, the kit's library of
 the corner when none is named, and takes ``--corner``, ``--cells``, ``--jobs`` and
 ``--build`` as above. It writes BUILD/report/CORNER/compare/NAME.md with the findings and
@@ -173,7 +206,8 @@ Leakage decks solve operating points only and have no time step.
 A run fails on a non-zero exit of ngspice, a measurement that ngspice reports as failed, a
 missing or garbled value, a non-positive transition, a delay longer than the window or an
 output that has not settled. A failed run is never cached, and it stops the stage with the
-deck path and the first error line.
+deck path and the first error line. The decks of the time-step study are checked in the
+same way.
 
 Input capacitance is the charge drawn from the input source over each whole edge divided
 by VDD, at s_ref, with four copies of the same pin as load.

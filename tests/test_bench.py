@@ -96,7 +96,8 @@ def fake_figures(monkeypatch):
     monkeypatch.setattr(bench, "read_kit_liberty", lambda path, names: (0.1, 12.2))
     monkeypatch.setattr(bench, "peak_memory", lambda: 170.0)
     monkeypatch.setattr(bench, "heaviest_deck",
-                        lambda folder: folder / "sweep" / "inv_1" / "A_side0_s1.5000.sp")
+                        lambda folder: folder / "effort_grid" / "inv_1" /
+                        "A_side0_s1.5000_5d0c9e41a7.sp")
     monkeypatch.setattr(bench, "ngspice_peak", lambda deck, spiceinit, folder: 25600)
 
 
@@ -119,8 +120,8 @@ def test_every_section_printed(tmp_path, monkeypatch):
     assert "split into cell groups before parsing" in text
     assert "| twigs (RUSAGE_SELF) | 170.0 |" in text
     assert "| ngspice (/usr/bin/time -f %M) | 25.0 |" in text
-    assert ("ngspice peak resident set on decks/tt/sweep/inv_1/A_side0_s1.5000.sp: 25.0 MB"
-            in text)
+    assert ("ngspice peak resident set on decks/tt/effort_grid/inv_1/"
+            "A_side0_s1.5000_5d0c9e41a7.sp: 25.0 MB" in text)
     assert "RUSAGE_CHILDREN" not in text
 
 
@@ -337,10 +338,10 @@ def test_deck_weight(tmp_path):
     (([1e-10], 3), ([1e-9] * 4, 2), 0),
 ], ids=["time-second", "time-first", "elements-second", "elements-first"])
 def test_heaviest_deck(tmp_path, first, second, heavier):
-    paths = [arc_deck(tmp_path, "sweep/inv_1/A_side0_s0.0100.sp", *first),
-             arc_deck(tmp_path, "compare/nand2_1/B_side0_s1.5000.sp", *second)]
-    arc_deck(tmp_path, "inv_1/cin_A.sp", [1e-6], elements=9,
-             title="* TWIGS input capacitance deck:")
+    paths = [arc_deck(tmp_path, "effort_grid/inv_1/A_side0_s0.0100_8697e5555a.sp", *first),
+             arc_deck(tmp_path, "kit_grid/nand2_1/B_side0_s1.5000_31a47f5ef8.sp", *second)]
+    arc_deck(tmp_path, "input_capacitance/inv_1/cin_A_s0.0100_6119d38455.sp", [1e-6],
+             elements=9, title="* TWIGS input capacitance deck:")
     assert bench.heaviest_deck(tmp_path) == paths[heavier]
 
 
@@ -370,7 +371,8 @@ def test_deck_without_control(tmp_path):
 
 
 def test_no_arc_deck(tmp_path):
-    arc_deck(tmp_path, "inv_1/cin_A.sp", [1e-9], title="* TWIGS input capacitance deck:")
+    arc_deck(tmp_path, "input_capacitance/inv_1/cin_A_s0.0100_6119d38455.sp", [1e-9],
+             title="* TWIGS input capacitance deck:")
     with pytest.raises(bench.BenchError, match="no arc deck"):
         bench.heaviest_deck(tmp_path)
 

@@ -11,7 +11,8 @@ import pytest
 from twigs import decks
 from twigs.cells import Arc, Cell, get_cell
 from twigs.decks import (LEAD, SETTLE_BASE, SETTLE_PER_FARAD, STEP_CEILING, STEP_FLOOR,
-                         STEP_SHARE, DeckError, render_arc, time_step, timing)
+                         STEP_SHARE, DeckError, render_arc, render_cin, render_leakage,
+                         stage_folder, time_step, timing)
 from twigs.kit import model_subset
 from twigs.measure import MeasureError, arc_edges, parse_steps
 from twigs.pool import Deck, Pool
@@ -183,6 +184,93 @@ def test_window_too_short_for_its_load_fails(kit, corner, header, subset, tmp_pa
     steps = parse_steps(pool.run([Deck(deck.path, deck.text)])[0], deck.path)
     with pytest.raises(MeasureError, match="step 1 .* has not settled"):
         arc_edges(steps, deck.plan, deck.path)
+
+
+# ----------------------------------------------------------------------------
+# Deck paths
+# ----------------------------------------------------------------------------
+
+DIGEST = r"_[0-9a-f]{10}\.sp"
+
+
+def inverter_deck(kit, corner, header, subset, folder, loads=(1e-15,), transition=0.1):
+    cell = get_cell(kit, "inv_1")
+    return render_arc(kit, corner, header, cell, cell.arcs[0], 0, transition, list(loads),
+                      subset, folder)
+
+
+def test_path_names_stage_cell_point_and_digest(kit, corner, header, subset, tmp_path):
+    deck = inverter_deck(kit, corner, header, subset, tmp_path / "effort_grid")
+    assert deck.path.parent == tmp_path / "effort_grid" / "inv_1"
+    assert re.fullmatch(r"A_side0_s0\.1000" + DIGEST, deck.path.name)
+
+
+def test_other_loads_get_other_paths(kit, corner, header, subset, tmp_path):
+    first = inverter_deck(kit, corner, header, subset, tmp_path, loads=(1e-15, 4e-15))
+    second = inverter_deck(kit, corner, header, subset, tmp_path, loads=(1e-15, 5e-15))
+    assert first.text != second.text
+    assert first.path != second.path
+    assert first.path.name.rsplit("_", 1)[0] == second.path.name.rsplit("_", 1)[0]
+
+
+def test_other_stages_get_other_paths(kit, corner, header, subset, tmp_path):
+    grid = inverter_deck(kit, corner, header, subset, tmp_path / "kit_grid")
+    library = inverter_deck(kit, corner, header, subset, tmp_path / "library_grid")
+    assert grid.text == library.text
+    assert grid.path != library.path and grid.path.name == library.path.name
+
+
+def test_same_text_gets_same_path(kit, corner, header, subset, tmp_path):
+    first = inverter_deck(kit, corner, header, subset, tmp_path)
+    second = inverter_deck(kit, corner, header, subset, tmp_path)
+    assert (first.text, first.path) == (second.text, second.path)
+
+
+def test_name_follows_subset_content_not_its_path(kit, corner, header, subset, tmp_path):
+    moved = tmp_path / "moved" / "subset.spice"
+    moved.parent.mkdir()
+    moved.write_text(subset.read_text())
+    changed = tmp_path / "changed" / "subset.spice"
+    changed.parent.mkdir()
+    changed.write_text(subset.read_text() + "* one more line\n")
+    here = inverter_deck(kit, corner, header, subset, tmp_path)
+    there = inverter_deck(kit, corner, header, moved, tmp_path)
+    other = inverter_deck(kit, corner, header, changed, tmp_path)
+    assert here.text != there.text and here.path == there.path
+    assert other.path != here.path
+
+
+def test_cin_and_leakage_paths(kit, corner, header, subset, tmp_path):
+    cell = get_cell(kit, "inv_1")
+    fast = render_cin(kit, corner, header, cell, cell.arcs[0], 0.01, subset, tmp_path)[1]
+    slow = render_cin(kit, corner, header, cell, cell.arcs[0], 1.5, subset, tmp_path)[1]
+    assert re.fullmatch(r"cin_A_s0\.0100" + DIGEST, fast.name)
+    assert re.fullmatch(r"cin_A_s1\.5000" + DIGEST, slow.name)
+    gmins = [render_leakage(kit, corner, cell, subset, tmp_path, gmin)[1]
+             for gmin in (1e-16, 1e-17)]
+    assert re.fullmatch(r"leakage_gmin1e-16" + DIGEST, gmins[0].name)
+    assert re.fullmatch(r"leakage_gmin1e-17" + DIGEST, gmins[1].name)
+    assert fast.parent == gmins[0].parent == tmp_path / "inv_1"
+
+
+def test_missing_subset_fails(kit, corner, header, tmp_path):
+    with pytest.raises(DeckError, match="absent.spice is missing"):
+        inverter_deck(kit, corner, header, tmp_path / "absent.spice", tmp_path)
+
+
+@pytest.mark.parametrize("label, folder", [
+    ("effort grid", "effort_grid"), ("midpoints", "midpoints"), ("kit grid", "kit_grid"),
+    ("library grid", "library_grid"), ("time step", "time_step"),
+    ("input capacitance", "input_capacitance"), ("Leakage", "leakage"),
+])
+def test_stage_folder(label, folder):
+    assert stage_folder(label) == folder
+
+
+@pytest.mark.parametrize("label", ["", " - ", "___"])
+def test_stage_folder_without_a_name_fails(label):
+    with pytest.raises(DeckError, match="gives no folder name"):
+        stage_folder(label)
 
 
 # ----------------------------------------------------------------------------

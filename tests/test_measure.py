@@ -274,7 +274,7 @@ def test_require_fails_missing_or_none(step):
 # Input capacitance
 # ----------------------------------------------------------------------------
 
-CIN_DECK = Path("build/decks/tt/inv_1/cin_A.sp")
+CIN_DECK = Path("build/decks/tt/input_capacitance/inv_1/cin_A_s0.0100_6119d38455.sp")
 CIN_STEP = {"charge1": -4.14e-15, "charge2": 4.05e-15, "settled1": 0.002, "settled2": 1.799}
 
 

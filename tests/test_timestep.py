@@ -8,8 +8,11 @@ from types import SimpleNamespace
 
 import pytest
 
-from twigs import timestep
+from twigs import flow, timestep
 from twigs.cells import BUILT, get_cell
+from twigs.kit import model_subset
+from twigs.measure import MeasureError
+from twigs.pool import Deck, PoolError
 from twigs.timestep import (CIN_LIMIT, T_OV_LIMIT, V_OV_LIMIT, TimestepError, check,
                             compare_capacitance, compare_edges, heaviest_loads,
                             measure_points, render, study, table)
@@ -236,10 +239,12 @@ def test_garbled_capacitance_fails(chosen, reference):
 # ----------------------------------------------------------------------------
 
 def fake_job(kit, corner, header, tmp_path, names=BUILT, run_decks=None):
+    # a deck's name holds the digest of the subset it includes, so the subset must exist
+    subset = tmp_path / "subset.spice"
+    subset.write_text(model_subset(kit, corner.section))
     return SimpleNamespace(kit=kit, corner=corner, header=header,
                            cells=[get_cell(kit, name) for name in names],
-                           subset=tmp_path / "subset.spice", decks=tmp_path / "decks",
-                           run_decks=run_decks)
+                           subset=subset, decks=tmp_path / "decks", run_decks=run_decks)
 
 
 def capacitance_of(job, value=2 * FF):
@@ -335,7 +340,7 @@ def canned(rendered, offset_path=None, offset=0.0):
 def test_runs_paired_with_their_points(kit, corner, header, tmp_path):
     job = fake_job(kit, corner, header, tmp_path)
     target = render(job, capacitance_of(job), {})[2][2][1]
-    job.run_decks = lambda rendered, label: canned(rendered, target, 0.5 * PS)
+    job.run_decks = lambda rendered, label, checks: canned(rendered, target, 0.5 * PS)
     rows = measure_points(job, capacitance_of(job), {})
     assert len(rows) == len(kit.transitions) * (2 * 4 + 4)
     moved = [row for row in rows if row["delay"]]
@@ -348,7 +353,7 @@ def test_runs_paired_with_their_points(kit, corner, header, tmp_path):
 
 def test_study_passes_and_names_run(kit, corner, header, tmp_path):
     job = fake_job(kit, corner, header, tmp_path)
-    job.run_decks = lambda rendered, label: canned(rendered)
+    job.run_decks = lambda rendered, label, checks: canned(rendered)
     rows, worst = study(job, capacitance_of(job), {})
     assert worst["delay"][0] == 0
     markdown = table(rows, "tt-test-run")
@@ -361,14 +366,14 @@ def test_study_passes_and_names_run(kit, corner, header, tmp_path):
 def test_study_fails_on_a_miss(kit, corner, header, tmp_path):
     job = fake_job(kit, corner, header, tmp_path)
     target = render(job, capacitance_of(job), {})[0][2][1]
-    job.run_decks = lambda rendered, label: canned(rendered, target, 0.2 * PS)
+    job.run_decks = lambda rendered, label, checks: canned(rendered, target, 0.2 * PS)
     with pytest.raises(TimestepError, match="inv_1 A side none s=0.01 ns 0 fF: fall delay"):
         study(job, capacitance_of(job), {})
 
 
 def test_study_needs_the_effort_grid(kit, corner, header, tmp_path, monkeypatch):
     job = fake_job(kit, corner, header, tmp_path)
-    job.run_decks = lambda rendered, label: canned(rendered)
+    job.run_decks = lambda rendered, label, checks: canned(rendered)
     rows = measure_points(job, capacitance_of(job), {})
     monkeypatch.setattr(timestep, "measure_points", lambda *arguments: [
         row for row in rows if row["input"] != 0.64])
@@ -378,7 +383,7 @@ def test_study_needs_the_effort_grid(kit, corner, header, tmp_path, monkeypatch)
 
 def test_missing_run_fails(kit, corner, header, tmp_path):
     job = fake_job(kit, corner, header, tmp_path)
-    job.run_decks = lambda rendered, label: canned(rendered)[:-1]
+    job.run_decks = lambda rendered, label, checks: canned(rendered)[:-1]
     with pytest.raises(TimestepError, match="results for"):
         measure_points(job, capacitance_of(job), {})
 
@@ -386,7 +391,7 @@ def test_missing_run_fails(kit, corner, header, tmp_path):
 def test_unsettled_run_fails(kit, corner, header, tmp_path):
     job = fake_job(kit, corner, header, tmp_path)
 
-    def run_decks(rendered, label):
+    def run_decks(rendered, label, checks):
         outputs = canned(rendered)
         outputs[0][1]["settled1"] = 0.5
         return outputs
@@ -394,6 +399,76 @@ def test_unsettled_run_fails(kit, corner, header, tmp_path):
     job.run_decks = run_decks
     with pytest.raises(TimestepError, match="step 1 .* has not settled"):
         measure_points(job, capacitance_of(job), {})
+
+
+# ----------------------------------------------------------------------------
+# Stage checks of the study's decks
+# ----------------------------------------------------------------------------
+
+def test_every_study_deck_gets_its_stage_check(kit, corner, header, tmp_path):
+    job = fake_job(kit, corner, header, tmp_path)
+    seen = {}
+
+    def run_decks(rendered, label, checks):
+        seen.update(rendered=rendered, label=label, checks=checks)
+        return canned(rendered)
+
+    job.run_decks = run_decks
+    measure_points(job, capacitance_of(job), {})
+    rendered, checks = seen["rendered"], seen["checks"]
+    assert seen["label"] == "time step"
+    assert len(checks) == len(rendered) == 2 * len(render(job, capacitance_of(job), {}))
+    assert len({path for _text, path in rendered}) == len(rendered)
+
+    # each check passes its own deck's settled output and names the deck when it fails
+    for check, (_text, path), steps in zip(checks, rendered, canned(rendered)):
+        found = check(steps)
+        assert len(found) == 2 * len(steps), path
+        spoiled = [dict(step, settled1=VDD / 2) for step in steps]
+        with pytest.raises(MeasureError, match=re.escape(f"{path}: ") + ".*has not settled"):
+            check(spoiled)
+
+
+def first_points(render_whole, change=None):
+    """render limited to inv_1 A and its C_in at the fastest transition."""
+    def limited(job, capacitance, kit_grids):
+        studied = render_whole(job, capacitance, kit_grids)[:2]
+        fastest = min(job.kit.transitions)
+        assert [(point["kind"], point["cell"], point["input"]) for point, *_pair in studied] \
+            == [("arc", "inv_1", fastest), ("cin", "inv_1", fastest)]
+        return change(studied) if change else studied
+    return limited
+
+
+def test_failed_study_deck_is_not_cached(tmp_path, monkeypatch):
+    job = flow.Job("tt", list(BUILT), 3, None, build=tmp_path / "build",
+                   cache=tmp_path / "cache")
+    capacitance = capacitance_of(job)
+    whole = timestep.render
+    failing = []
+
+    # the reference run of the arc point judged on windows far shorter than its delays
+    def shorten(studied):
+        point, chosen, (text, path, plan) = studied[0]
+        short = dict(plan, windows=[1e-15] * len(plan["windows"]))
+        failing.append(Deck(path, text))
+        return [(point, chosen, (text, path, short))] + studied[1:]
+
+    monkeypatch.setattr(timestep, "render", first_points(whole, shorten))
+    with pytest.raises(PoolError, match="is longer than the window") as raised:
+        measure_points(job, capacitance, {})
+    deck = failing[0]
+    assert str(raised.value).startswith(f"{deck.path}: step 0 ")
+    assert job.pool.lookup(job.pool.key(deck)) is None
+
+    # the same decks with their own plans pass and are cached
+    monkeypatch.setattr(timestep, "render", first_points(whole))
+    rows = measure_points(job, capacitance, {})
+    assert [row["kind"] for row in rows] == ["arc", "arc", "cin"]
+    studied = first_points(whole)(job, capacitance, {})
+    for _point, *pair in studied:
+        for text, path, _plan in pair:
+            assert job.pool.lookup(job.pool.key(Deck(path, text))) is not None, path
 
 
 def test_table_marks_absent_values():

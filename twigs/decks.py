@@ -11,6 +11,8 @@ from pathlib import Path
 
 import jinja2
 
+from .pool import IncludeWalk, PoolError
+
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "decks"
 
@@ -30,6 +32,7 @@ STEP_CEILING = 20e-12
 OVERSHOOT_FLOOR = 1e-6        # V; numerical noise on the rail is not an overshoot
 CIN_COPIES = 4
 CIN_LOAD = CIN_COPIES * 5e-15 # F, window of the C_in deck, four pins of up to 5 fF
+NAME_DIGITS = 10              # hex digits of the content digest in a deck's file name
 
 
 class DeckError(Exception):
@@ -43,6 +46,35 @@ _environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES))
 
 def template(name):
     return _environment.get_template(name)
+
+
+# ----------------------------------------------------------------------------
+# Deck paths
+# ----------------------------------------------------------------------------
+
+_walk = IncludeWalk()
+
+
+def stage_folder(label):
+    """Folder of a stage's decks, named after its pool label (effort grid: effort_grid)."""
+    slug = re.sub(r"[^a-z0-9]+", "_", label.lower()).strip("_")
+    if not slug:
+        raise DeckError(f"stage label {label!r} gives no folder name")
+    return slug
+
+
+def deck_path(folder, cell, readable, text):
+    """FOLDER/CELL/READABLE_DIGEST.sp, the digest taken from the deck's content.
+
+    The digest is taken as the cache key takes it, with every included file replaced by
+    the digest of its content, so a deck keeps its name when the build folder moves.
+    Two decks share a path only where their content is the same.
+    """
+    try:
+        digest = _walk.text(text)[0]
+    except PoolError as error:
+        raise DeckError(f"{cell.name} {readable}: {error}") from None
+    return Path(folder) / cell.name / f"{readable}_{digest[:NAME_DIGITS]}.sp"
 
 
 # ----------------------------------------------------------------------------
@@ -172,9 +204,9 @@ def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, su
         "windows": window["windows"],
         "edges": {edge["n"]: {"edge": edge["edge"], "rail": edge["rail"],
                               "start": window["start"]} for edge in edges}}
-    name = f"{arc.name}_side{side_index}_s{transition:.4f}.sp"
+    readable = f"{arc.name}_side{side_index}_s{transition:.4f}"
     return ArcDeck(cell, arc, side_index, transition, list(loads), text, plan,
-                   Path(folder) / cell.name / name)
+                   deck_path(folder, cell, readable, text))
 
 
 # ----------------------------------------------------------------------------
@@ -198,7 +230,7 @@ def render_cin(kit, corner, header, cell, arc, transition, subset, folder, step=
         t_rise=t_rise, t_fall=t_fall, ramp=window["ramp"],
         tstep=fmt(window["tstep"]), tstop=fmt(tstop), tmax=fmt(window["tmax"]),
         t_end=fmt(tstop - window["tmax"]))
-    return text, Path(folder) / cell.name / f"cin_{arc.pin}.sp"
+    return text, deck_path(folder, cell, f"cin_{arc.pin}_s{transition:.4f}", text)
 
 
 def input_states(cell):
@@ -222,4 +254,4 @@ def render_leakage(kit, corner, cell, subset, folder, gmin):
     text = template("leakage.sp").render(
         cell=cell, corner=corner, subset=str(subset), netlist=netlist.strip(), options=OPTIONS,
         gmin=fmt(gmin), ports=" ".join(nodes[port] for port in ports), states=states)
-    return text, Path(folder) / cell.name / f"leakage_gmin{fmt(gmin)}.sp", states
+    return text, deck_path(folder, cell, f"leakage_gmin{fmt(gmin)}", text), states

@@ -131,11 +131,13 @@ class Job:
         return grids, missing
 
     def input_capacitance(self):
+        label = "input capacitance"
+        folder = self.decks / decks.stage_folder(label)
         rendered, owners, senses = [], [], {}
         for cell in self.cells:
             for arc in cell.arcs:
                 rendered.append(decks.render_cin(self.kit, self.corner, self.header, cell, arc,
-                                                 self.kit.s_ref, self.subset, self.decks))
+                                                 self.kit.s_ref, self.subset, folder))
                 owners.append((cell.name, arc.pin))
                 senses[(cell.name, arc.pin)] = arc.sense
         def check(owner, path):
@@ -144,19 +146,19 @@ class Job:
         checks = [check(owner, path) for owner, (_text, path) in zip(owners, rendered)]
         capacitance = {}
         for owner, check_of, steps in zip(owners, checks,
-                                          self.run_decks(rendered, "input capacitance",
-                                                         checks=checks)):
+                                          self.run_decks(rendered, label, checks=checks)):
             capacitance[owner] = check_of(steps)
         return capacitance
 
     def leakage(self):
         """Leakage of every state at the kit's gmin, and the same at one tenth of it."""
         gmins = (self.kit.leakage_gmin, self.kit.leakage_gmin / 10)
+        folder = self.decks / decks.stage_folder("leakage")
         rendered, states = [], []
         for cell in self.cells:
             for gmin in gmins:
                 text, path, cell_states = decks.render_leakage(self.kit, self.corner, cell,
-                                                               self.subset, self.decks, gmin)
+                                                               self.subset, folder, gmin)
                 rendered.append((text, path))
                 states.append(cell_states)
         checks = [lambda steps, cell_states=cell_states, path=path: leakage_powers(
@@ -194,12 +196,15 @@ class Job:
 
     # arc sweeps: sweep points by h, kit points by absolute load
     def sweep(self, requests, label="arcs"):
-        """requests: list of (cell, arc, side, transition, loads F, fan-outs, tag)."""
+        """requests: list of (cell, arc, side, transition, loads F, fan-outs).
+
+        Every record names its deck by its path in the build folder.
+        """
+        folder = self.decks / decks.stage_folder(label)
         rendered, meta = [], []
-        for cell, arc, side, transition, loads, _fanouts, tag in requests:
+        for cell, arc, side, transition, loads, _fanouts in requests:
             deck = decks.render_arc(self.kit, self.corner, self.header, cell, arc, side,
-                                    transition, loads, self.subset,
-                                    self.decks / tag)
+                                    transition, loads, self.subset, folder)
             rendered.append((deck.text, deck.path))
             meta.append(deck)
         records = []
@@ -211,7 +216,8 @@ class Job:
             for record in arc_edges(steps, deck.plan, deck.path):
                 record["h"] = fanouts[record["step"]] if fanouts else None
                 record.update(cell=deck.cell.name, arc=deck.arc.name, pin=deck.arc.pin,
-                              side=deck.side, input=deck.transition)
+                              side=deck.side, input=deck.transition,
+                              deck=deck.path.relative_to(self.build).as_posix())
                 records.append(record)
         return records
 
@@ -226,8 +232,7 @@ def sweep_requests(capacitance, points_by_arc):
         cin = np.mean(capacitance[(cell.name, arc.pin)])
         for transition, fanouts in sorted(by_transition.items()):
             fanouts = sorted(fanouts)
-            requests.append((cell, arc, side, transition, [h * cin for h in fanouts], fanouts,
-                             "sweep"))
+            requests.append((cell, arc, side, transition, [h * cin for h in fanouts], fanouts))
     return requests
 
 
@@ -410,7 +415,7 @@ def project_tau(job, store):
 def simulator(job, label):
     """compare.compare's simulate: the drawn cells at a library's points, by the pool."""
     def simulate(requests):
-        records = job.sweep([(cell, arc, side, transition, loads, None, "compare")
+        records = job.sweep([(cell, arc, side, transition, loads, None)
                              for cell, arc, side, transition, loads in requests], label)
         loads_of = {(cell.name, arc.name, side, transition): loads
                     for cell, arc, side, transition, loads in requests}

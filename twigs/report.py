@@ -48,7 +48,8 @@ def row(record, group, h):
             "transition_ps": f"{record['transition'] * PS:.6g}",
             "v_ov_mv": f"{record['v_ov'] * 1e3:.6g}",
             "t_ov_ps": "" if record["t_ov"] is None else f"{record['t_ov'] * PS:.6g}",
-            "ratio": "" if record["ratio"] is None else f"{record['ratio']:.6g}"}
+            "ratio": "" if record["ratio"] is None else f"{record['ratio']:.6g}",
+            "deck": record["deck"]}
 
 
 # ----------------------------------------------------------------------------

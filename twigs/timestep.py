@@ -19,6 +19,7 @@ REFERENCE_SHARE = 0.1         # time step of the reference run, of the chosen st
 EDGES = ("rise", "fall")
 ARC_QUANTITIES = ("delay", "transition", "v_ov")
 STUDIED_LOADS = 2             # lightest and heaviest
+LABEL = "time step"           # pool label, and the folder of the study's decks
 
 
 class TimestepError(Exception):
@@ -82,7 +83,7 @@ def render(job, capacitance, kit_grids):
     # Every effort-grid transition is studied, because a rule can pass at the fastest
     # and slowest and still miss in between.
     transitions = tuple(job.kit.transitions)
-    folder = job.decks / "timestep"
+    folder = job.decks / decks.stage_folder(LABEL)
     studied = []
     for transition in transitions:
         step = decks.timing(job.header, transition, [0.0])["tmax"]
@@ -111,39 +112,52 @@ def render(job, capacitance, kit_grids):
                 pair = []
                 for role, role_step in roles:
                     text, path = decks.render_cin(job.kit, job.corner, job.header, cell, arc,
-                                                  transition, job.subset,
-                                                  folder / role / f"s{transition:.4f}",
+                                                  transition, job.subset, folder / role,
                                                   step=role_step)
                     pair.append((text, path, None))
                 studied.append((point, *pair))
     return studied
 
 
+def stage_checks(job, studied):
+    """The stage check of every deck of the study, in the order measure_points runs them.
+
+    Each takes the parsed steps of its deck and returns its records, or C_in as (rise,
+    fall), and raises MeasureError where the sweep's own stage would reject the run.
+    """
+    vdd = job.corner.vdd
+    checks = []
+    for point, *pair in studied:
+        for _text, path, plan in pair:
+            if point["kind"] == "cin":
+                checks.append(lambda steps, path=path, sense=point["sense"]: input_capacitance(
+                    steps[0], vdd, decks.SETTLE_TOLERANCE, path, sense))
+            else:
+                checks.append(lambda steps, path=path, plan=plan: arc_edges(steps, plan, path))
+    return checks
+
+
 def measure_points(job, capacitance, kit_grids):
     """One row per compared point: the chosen step's results against the reference."""
     studied = render(job, capacitance, kit_grids)
     rendered = [(text, path) for _point, *pair in studied for text, path, _plan in pair]
-    outputs = job.run_decks(rendered, "time step")
+    checks = stage_checks(job, studied)
+    outputs = job.run_decks(rendered, LABEL, checks=checks)
     if len(outputs) != len(rendered):
         raise TimestepError(f"{len(outputs)} results for {len(rendered)} decks")
     rows = []
-    for index, (point, chosen, reference) in enumerate(studied):
-        steps = outputs[2 * index], outputs[2 * index + 1]
+    for index, (point, _chosen, _reference) in enumerate(studied):
         try:
-            if point["kind"] == "cin":
-                vdd = job.corner.vdd
-                values = [input_capacitance(run[0], vdd, decks.SETTLE_TOLERANCE, deck[1],
-                                            point["sense"])
-                          for run, deck in zip(steps, (chosen, reference))]
-                rows.append(compare_capacitance(point, *values))
-                continue
-            records = [arc_edges(run, deck[2], deck[1])
-                       for run, deck in zip(steps, (chosen, reference))]
+            chosen, reference = (checks[position](outputs[position])
+                                 for position in (2 * index, 2 * index + 1))
         except MeasureError as error:
             raise TimestepError(str(error)) from None
+        if point["kind"] == "cin":
+            rows.append(compare_capacitance(point, chosen, reference))
+            continue
         for position, load in enumerate(point["loads"]):
             by_step = [[record for record in run if record["step"] == position]
-                       for run in records]
+                       for run in (chosen, reference)]
             rows.append(compare_edges(dict(point, load=load), *by_step))
     return rows
 
