@@ -8,7 +8,7 @@ import pytest
 
 from twigs.decks import OVERSHOOT_FLOOR, SETTLE_TOLERANCE
 from twigs.measure import (MeasureError, arc_edges, error_figure, input_capacitance,
-                           overshoot_ratio, parse_steps, relative_error, require)
+                           only_step, overshoot_ratio, parse_steps, relative_error, require)
 
 CASES = Path(__file__).resolve().parent / "cases"
 SAMPLE = CASES / "ngspice_ok.txt"
@@ -348,3 +348,10 @@ def test_capacitance_of_a_buffer():
 def test_capacitance_needs_a_sense(sense):
     with pytest.raises(MeasureError, match="sets no output level"):
         capacitance(sense)
+
+
+@pytest.mark.parametrize("count", [0, 2])
+def test_single_step_deck_needs_one_step(count):
+    with pytest.raises(MeasureError, match=f"cin_A.sp: expected one step, found {count}"):
+        only_step([{"q": 1.0}] * count, "cin_A.sp")
+    assert only_step([{"q": 1.0}], "cin_A.sp") == {"q": 1.0}

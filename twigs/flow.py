@@ -15,7 +15,7 @@ from . import __version__
 from . import cells as cellmod
 from . import compare, decks, effort, histogram, kit as kitmod, liberty, libwrite, report
 from .measure import (MeasureError, arc_edges, error_figure, gmin_disagreement,
-                      input_capacitance, leakage_powers, parse_steps, require)
+                      input_capacitance, leakage_powers, only_step, parse_steps, require)
 from .files import write_atomic
 from .pool import Deck, Pool, PoolError, file_digest
 
@@ -144,8 +144,8 @@ class Job:
                 owners.append((cell.name, arc.pin))
                 senses[(cell.name, arc.pin)] = arc.sense
         def check(owner, path):
-            return lambda steps: input_capacitance(steps[0], self.vdd, decks.SETTLE_TOLERANCE,
-                                                   path, senses[owner])
+            return lambda steps: input_capacitance(only_step(steps, path), self.vdd,
+                                                   decks.SETTLE_TOLERANCE, path, senses[owner])
         checks = [check(owner, path) for owner, (_text, path) in zip(owners, rendered)]
         capacitance = {}
         for owner, check_of, steps in zip(owners, checks,

@@ -80,6 +80,13 @@ def parse_steps(text, source):
     return [values[step] for step in range(declared)]
 
 
+def only_step(steps, source):
+    """The one step of a single-step deck; any other count is a failed run."""
+    if len(steps) != 1:
+        raise MeasureError(f"{source}: expected one step, found {len(steps)}")
+    return steps[0]
+
+
 def at_level(value, level, vdd, tolerance):
     """True where a node voltage lies within tolerance of VDD from a level; NaN is not."""
     return abs(value - level) <= tolerance * vdd

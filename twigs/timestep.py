@@ -8,7 +8,7 @@ import numpy as np
 
 from . import decks
 from .cells import BUILT
-from .measure import MeasureError, arc_edges, error_figure, input_capacitance
+from .measure import MeasureError, arc_edges, error_figure, input_capacitance, only_step
 
 # limits against the reference run
 FIGURE_LIMIT = 0.05           # of the 5 % or 2 ps bound, delay and transition
@@ -131,7 +131,7 @@ def stage_checks(job, studied):
         for _text, path, plan in pair:
             if point["kind"] == "cin":
                 checks.append(lambda steps, path=path, sense=point["sense"]: input_capacitance(
-                    steps[0], vdd, decks.SETTLE_TOLERANCE, path, sense))
+                    only_step(steps, path), vdd, decks.SETTLE_TOLERANCE, path, sense))
             else:
                 checks.append(lambda steps, path=path, plan=plan: arc_edges(steps, plan, path))
     return checks
