@@ -197,3 +197,46 @@ fixed with the first mapped design.
        of its size.
      - ``tests/test_libwrite.py`` (a template for each size, in both orders) and the
        mapping check of every CI run.
+
+4 Repairs of the compare step
+-----------------------------
+
+Two cases were found on the landed compare step by running it on ordinary inputs. Both
+are fixed where they started and kept as tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 25 33
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - C1
+     - A legal Liberty whose tables end before FO12 of a pin stopped ``twigs compare``
+       with one line and no finding for any arc. The written tt library with the
+       capacitance of nand2_1 pin B multiplied by 1.25, its tables left alone, ended with
+       "load 0.0302 outside the table index [0.0, 0.0241]".
+     - serious
+     - No table is extrapolated. An arc is fitted on the fit fan-outs inside its tables, on
+       both sides, where at least four remain, and its finding names them; with fewer it
+       is reported as not compared with its load range, every other arc is still
+       compared, and the command exits with status 1.
+     - ``tests/test_compare.py::test_larger_pin_fitted_on_the_fan_outs_inside`` (B fitted
+       up to FO8, C_in ratio 1.25), ``test_table_reaching_exactly_fo12_uses_all``,
+       ``test_table_at_the_fourth_fit_fan_out`` (1.999 and 2.001 times the pin: four
+       fan-outs, then not compared), ``test_own_fit_on_the_same_fan_outs``;
+       ``tests/test_cli.py::test_compare_short_tables_of_the_written_library`` on the
+       committed tt sample (exit status 0, then 1).
+   * - C3
+     - ``twigs map`` checked only that ABC left no other cell, so a mapping wrong in
+       function passed.
+     - serious
+     - Yosys proves every mapped netlist equal to its design (synth/equiv.ys: the written
+       Liberty read with its cell functions, ``miter -equiv`` and ``sat -prove``); a
+       counterexample, an undecided proof or a Yosys error fails.
+     - ``tests/test_mapping.py::test_inverted_mapping_fails`` and
+       ``test_inverted_mapping_fails_check`` (tests/cases/parity4_inverted.v, one nand2_1
+       output inverted), ``test_parity_mapping_proved`` and the damaged-proof cases; the
+       mapping check of every CI run.

@@ -389,26 +389,39 @@ def _find_cells(text, names, path):
 
 
 LIBRARY_OPEN = re.compile(r"library\s*\([^(){};]*\)\s*\{")
-LEADING = re.compile(r"(?:\s+|/\*.*?\*/|//[^\n]*)*", re.S)
+COMMENT = re.compile(r"/\*.*?\*/|//[^\n]*", re.S)
+STRING = re.compile(r'"[^"]*"')
+CURLY = re.compile(r"[{}]")
+
+
+def _blank(match):
+    return "\n" * match.group().count("\n")
 
 
 def require_whole(text, path):
     """Fails unless the text is one library group, closed, with nothing after it.
 
     A file cut short would otherwise give the cells before the cut and drop the rest as
-    missing, so a truncated Liberty is refused as a whole.
+    missing, so a truncated Liberty is refused as a whole. Comments and strings are
+    blanked first, keeping their line breaks, so that a brace inside them is no brace.
     """
-    start = LEADING.match(text).end()
-    if not LIBRARY_OPEN.match(text, start):
-        line = text.count("\n", 0, start) + 1
+    plain = STRING.sub(_blank, COMMENT.sub(_blank, text))
+    start = len(plain) - len(plain.lstrip())
+    if not LIBRARY_OPEN.match(plain, start):
+        line = plain.count("\n", 0, start) + 1
         raise LibertyError(f"{path}:{line}: expected a library group here")
-    end = _group_end(text, start)
+    depth, end = 0, None
+    for match in CURLY.finditer(plain, start):
+        depth += 1 if match.group() == "{" else -1
+        if depth == 0:
+            end = match.end()
+            break
     if end is None:
         raise LibertyError(f"{path}: the library group has no closing brace; the file is "
                            "cut short or garbled")
-    rest = LEADING.match(text, end).end()
-    if rest != len(text):
-        line = text.count("\n", 0, rest) + 1
+    rest = len(plain) - len(plain[end:].lstrip())
+    if rest != len(plain):
+        line = plain.count("\n", 0, rest) + 1
         raise LibertyError(f"{path}:{line}: text after the library group's closing brace")
 
 
