@@ -2,7 +2,8 @@
 # cells.py: cell records and drawn netlists
 # ----------------------------------------------------------------------------
 
-from dataclasses import dataclass, field
+import math
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,10 +36,17 @@ class Cell:
     function: str                   # Liberty function of the output
     arcs: tuple
     ports: tuple = field(default=())
+    netlist_file: object = None     # extracted netlist of a layout view
+
+    @property
+    def drawn_path(self):
+        return CELL_DIR / f"{self.kit_name}.sp"
 
     @property
     def netlist_path(self):
-        return CELL_DIR / f"{self.kit_name}.sp"
+        if self.netlist_file is not None:
+            return Path(self.netlist_file)
+        return self.drawn_path
 
     def logic(self, levels):
         """Output level for a dict of input levels."""
@@ -125,6 +133,7 @@ class Subckt:
     name: str
     ports: tuple
     devices: list
+    capacitors: tuple = ()          # layout netlists only
 
 
 def spice_number(text):
@@ -355,3 +364,160 @@ def check_netlist(kit, cell, path=None):
         lines = "\n".join(f"  {line}" for line in differences)
         raise CellError(f"{path}: drawn {cell.kit_name} differs from the kit's cell "
                         f"in {kit.spice}:\n{lines}")
+
+
+# ----------------------------------------------------------------------------
+# Layout netlists
+# ----------------------------------------------------------------------------
+
+# Magic writes source and drain areas and perimeters besides w and l. Any other
+# parameter, such as m or nf, would change the device unseen by the comparison.
+LAYOUT_PARAMETERS = ("w", "l", "ad", "as", "pd", "ps")
+
+
+@dataclass(frozen=True)
+class Capacitor:
+    name: str
+    first: str
+    second: str
+    value: float                    # F
+    line: int
+
+
+def layout_cell(cell, path):
+    """A copy of the cell that simulates the extracted netlist in path."""
+    return replace(cell, netlist_file=Path(path))
+
+
+def _numbered_statements(text):
+    """Logical lines as (number of their first line, text)."""
+    statements = []
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = re.split(r";|\s\$", line, maxsplit=1)[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if statements:
+                first, joined = statements[-1]
+                statements[-1] = (first, joined + " " + line[1:].strip())
+            continue
+        statements.append((number, line))
+    return statements
+
+
+def _layout_device(words, where, name):
+    device = _device(words, where, name)
+    for word in words:
+        if "=" not in word:
+            continue
+        key, value = word.split("=", 1)
+        key = key.lower()
+        if key not in LAYOUT_PARAMETERS:
+            raise CellError(f"{where}: cell {name}: device {words[0]} has parameter {key}; "
+                            f"a layout device may carry only {', '.join(LAYOUT_PARAMETERS)}")
+        try:
+            number = spice_number(value)
+        except ValueError as error:
+            raise CellError(f"{where}: cell {name}: device {words[0]}: {error}") from error
+        if not (math.isfinite(number) and number >= 0):
+            raise CellError(f"{where}: cell {name}: device {words[0]}: {key}={value} is not "
+                            f"a finite value of 0 or more")
+    return device
+
+
+def _capacitor(words, where, name, number):
+    if len(words) != 4:
+        raise CellError(f"{where}: cell {name}: capacitor {words[0]} has {len(words) - 1} "
+                        f"fields; a layout capacitor has two nodes and a value")
+    try:
+        value = spice_number(words[3])
+    except ValueError as error:
+        raise CellError(f"{where}: cell {name}: capacitor {words[0]}: {error}") from error
+    if not (math.isfinite(value) and value >= 0):
+        raise CellError(f"{where}: cell {name}: capacitor {words[0]}: {words[3]} is not a "
+                        f"finite capacitance of 0 F or more")
+    return Capacitor(name=words[0], first=words[1], second=words[2], value=value, line=number)
+
+
+def _check_capacitors(subckt, source):
+    nets = {port.lower() for port in subckt.ports}
+    for device in subckt.devices:
+        nets.update(net.lower() for net in (device.drain, device.gate, device.source,
+                                            device.bulk))
+    for capacitor in subckt.capacitors:
+        where = f"{source}:{capacitor.line}: cell {subckt.name}: capacitor {capacitor.name}"
+        for node in (capacitor.first, capacitor.second):
+            if node.lower() not in nets:
+                raise CellError(f"{where} joins {node}, which is neither a port nor a net "
+                                f"of a device")
+        if capacitor.first.lower() == capacitor.second.lower():
+            raise CellError(f"{where} joins {capacitor.first} to itself")
+
+
+def read_layout_subckt(text, name, source="<text>"):
+    """One extracted subcircuit of transistors and capacitors; errors name file and line."""
+    statements = [(number, re.sub(r"\s*=\s*", "=", line))
+                  for number, line in _numbered_statements(text)]
+
+    for index, (_number, line) in enumerate(statements):
+        words = line.split()
+        if words[0].lower() != ".subckt" or len(words) < 2 or words[1].lower() != name.lower():
+            continue
+        found = words[1]
+        ports = []
+        for word in words[2:]:
+            if "=" in word or word.lower() == "params:":
+                break
+            ports.append(word)
+
+        devices, capacitors = [], []
+        for number, body in statements[index + 1:]:
+            where = f"{source}:{number}"
+            words = body.split()
+            keyword = words[0].lower()
+            if keyword == ".ends":
+                subckt = Subckt(name=found, ports=tuple(ports), devices=devices,
+                                capacitors=tuple(capacitors))
+                _check_capacitors(subckt, source)
+                return subckt
+            if keyword.startswith("."):
+                raise CellError(f"{where}: cell {name}: unexpected '{words[0]}' inside "
+                                f"the subcircuit")
+            if keyword[0] in "xm":
+                devices.append(_layout_device(words, where, name))
+            elif keyword[0] == "c":
+                capacitors.append(_capacitor(words, where, name, number))
+            else:
+                raise CellError(f"{where}: cell {name}: instance {words[0]} is neither a "
+                                f"transistor nor a capacitor")
+        raise CellError(f"{source}: cell {name}: subcircuit is not closed by .ends")
+
+    raise CellError(f"{source}: no subcircuit for cell {name}")
+
+
+def layout_subckt(cell, path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CellError(f"{path}: cannot read layout netlist of cell {cell.kit_name}: "
+                        f"{error}") from error
+    return read_layout_subckt(text, cell.kit_name, source=path)
+
+
+def check_layout(kit, cell, layout_path):
+    """Raise CellError if the extracted layout does not match the drawn cell.
+
+    The drawn netlist is cells/sky130/CELL.sp even for a layout copy of the cell. In
+    the differences, "drawn" is that netlist and "reference" the layout.
+    """
+    drawn_path = cell.drawn_path
+    drawn, layout = drawn_subckt(cell, drawn_path), layout_subckt(cell, layout_path)
+    try:
+        differences = compare_devices(drawn, layout) + compare_connections(drawn, layout)
+    except CellError as error:
+        raise CellError(f"{layout_path}: layout of {cell.kit_name} cannot be compared with "
+                        f"the drawn cell in {drawn_path}: {error}") from error
+    if differences:
+        lines = "\n".join(f"  {line}" for line in differences)
+        raise CellError(f"{layout_path}: layout of {cell.kit_name} differs from the drawn "
+                        f"cell in {drawn_path}, with the layout as the reference:\n{lines}")
