@@ -13,7 +13,7 @@ import numpy as np
 
 from . import __version__
 from . import cells as cellmod
-from . import compare, decks, effort, histogram, kit as kitmod, liberty, libwrite, report
+from . import compare, decks, effort, histogram, kit as kitmod, layout, liberty, libwrite, report
 from .measure import (MeasureError, arc_edges, error_figure, gmin_disagreement,
                       input_capacitance, leakage_powers, only_step, parse_steps, require)
 from .files import write_atomic
@@ -24,6 +24,11 @@ PENDING = ROOT / "signoff" / "pending"
 
 # sources that make a run's results, for its identifier
 SOURCES = (("twigs", "*.py"), ("decks", "*.sp"), ("cells/sky130", "*.sp"))
+
+# netlist views: the drawn cells and the kit's layouts extracted with their capacitances
+VIEWS = ("drawn", "layout")
+LIBRARY_SUFFIX = {"drawn": "", "layout": "_layout"}
+SIGNOFF_NAME = {"drawn": "twigs", "layout": "twigs_layout"}
 
 # table refinement rounds before an arc is declared a miss
 REFINE_ROUNDS = 4
@@ -74,14 +79,33 @@ def measured(check, path):
 # Stages
 # ----------------------------------------------------------------------------
 
+def check_view(view):
+    if view not in VIEWS:
+        raise RunError(f"unknown netlist view '{view}'; known views: {', '.join(VIEWS)}")
+    return view
+
+
+def library_name(header, view):
+    return f"twigs_{header.name}{LIBRARY_SUFFIX[view]}"
+
+
+def report_folder(build, corner_name, view):
+    """BUILD/report/CORNER for the drawn view, and a layout/ folder inside it."""
+    folder = Path(build) / "report" / corner_name
+    return folder if view == "drawn" else folder / view
+
+
 class Job:
     def __init__(self, corner_name, cell_names, jobs, max_runs, kit_path=kitmod.DEFAULT_KIT,
-                 build=None, cache=None):
+                 build=None, cache=None, view="drawn"):
+        self.view = check_view(view)
         self.build = build_root(build)
         self.cache = cache_folder(self.build, cache)
         require_writable(self.build, "name another with --build DIR or TWIGS_BUILD")
         require_writable(self.cache, "name another with TWIGS_CACHE")
         self.kit = kitmod.load_kit(kit_path)
+        if view not in self.kit.leakage_gmin:
+            raise RunError(f"{self.kit.path}: [leakage.gmin] has no entry for the {view} view")
         self.corner = self.kit.corner(corner_name)
         self.header = liberty.read_header(self.corner.liberty)
         self.cells = [cellmod.get_cell(self.kit, name) for name in cell_names]
@@ -89,9 +113,22 @@ class Job:
             raise RunError("tau is measured on inv_1, so the cell list must include it")
         for cell in self.cells:
             cellmod.check_netlist(self.kit, cell)
+
+        # The layout view runs the very netlists that signoff's checks simulate, and each
+        # must match its drawn cell device for device; the drawn netlist never stands in.
+        if view == "layout":
+            extracted = layout.extract(layout.CONFIG, self.cells, self.build / "extracted",
+                                       self.build / "extract" / corner_name,
+                                       jobs or len(os.sched_getaffinity(0)))
+            for cell in self.cells:
+                cellmod.check_layout(self.kit, cell, extracted[cell.name])
+            self.cells = [cellmod.layout_cell(cell, extracted[cell.name])
+                          for cell in self.cells]
+
         self.subset = self.build / "models" / f"{self.corner.name}.spice"
         write_atomic(self.subset, kitmod.model_subset(self.kit, self.corner.section))
-        self.decks = self.build / "decks" / self.corner.name
+        self.decks = self.build / "decks" / self.corner.name / view
+        self.report = report_folder(self.build, corner_name, view)
         self.pool = Pool(jobs=jobs, max_runs=max_runs, spiceinit=self.kit.spiceinit,
                          osdi=self.kit.osdi, run_root=self.build / "run", cache=self.cache)
         self.vdd = self.corner.vdd
@@ -155,7 +192,8 @@ class Job:
 
     def leakage(self):
         """Leakage of every state at the kit's gmin, and the same at one tenth of it."""
-        gmins = (self.kit.leakage_gmin, self.kit.leakage_gmin / 10)
+        gmin = self.kit.leakage_gmin[self.view]
+        gmins = (gmin, gmin / 10)
         folder = self.decks / decks.stage_folder("leakage")
         rendered, states = [], []
         for cell in self.cells:
@@ -175,7 +213,8 @@ class Job:
         for index, cell in enumerate(self.cells):
             at_gmin, at_tenth = powers[2 * index], powers[2 * index + 1]
             gmin_disagreement(at_gmin, at_tenth,
-                              f"{cell.kit_name} leakage at gmin {gmins[0]:g} S of {self.kit.path}")
+                              f"{cell.kit_name} leakage ({self.view} view) at gmin "
+                              f"{gmins[0]:g} S of {self.kit.path}")
             result[cell.name] = at_gmin
             checks[cell.name] = [(label, power, reference) for (label, power), (_label, reference)
                                  in zip(at_gmin, at_tenth)]
@@ -247,8 +286,8 @@ def collect(records, store):
 
 
 def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=None,
-        pending=PENDING):
-    job = Job(corner_name, cell_names, jobs, max_runs, build=build, cache=cache)
+        pending=PENDING, view="drawn"):
+    job = Job(corner_name, cell_names, jobs, max_runs, build=build, cache=cache, view=view)
     kit = job.kit
     grid_s, fit_h, held_h = list(kit.transitions), list(kit.fit_fanouts), list(kit.held_out_fanouts)
     table_h = list(kit.table_fanouts)
@@ -322,20 +361,20 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
             function=cell.function, output=cell.output,
             pins={pin: capacitance[(cell.name, pin)] for pin in cell.inputs},
             leakage=leakage[cell.name], arcs=arcs))
-    library = f"twigs_{job.header.name}"
+    library = library_name(job.header, view)
     text = libwrite.library_text(
         library, job.header, job.corner, libcells,
         f"generated by twigs run (twigs.libwrite) from run {run_id}; do not edit")
     liberty_path = job.build / "lib" / corner_name / f"{library}.lib"
     write_atomic(liberty_path, text)
 
-    summary = {"run": run_id, "corner": corner_name, "tau": tau,
+    summary = {"run": run_id, "corner": corner_name, "view": view, "tau": tau,
                "finished": datetime.datetime.now(datetime.timezone.utc).strftime(
                    "%Y-%m-%d %H:%M UTC"),
                "version": __version__, "liberty": str(liberty_path),
                "capacitance": {f"{c} {p}": v for (c, p), v in capacitance.items()},
                "leakage": leakage, "fits": fits,
-               "leakage_gmin": kit.leakage_gmin,
+               "leakage_gmin": kit.leakage_gmin[view],
                "leakage_checks": leakage_checks,
                "kit_leakage": {name: [[label, kit_leakage[name].get(liberty.state_key(label))]
                                       for label, _power in rows]
@@ -369,21 +408,21 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
         self_compare=compare.summary(written, tau),
         histograms={name: histogram.text_table(entries, HISTOGRAM_TITLES[name])
                     for name, entries in histograms.items()})
-    report.write(job.build / "report" / corner_name, summary, store, kit_comparison.records)
-    compare.write(job.build / "report" / corner_name / "compare", kit_comparison, run_id, tau)
-    compare.write(job.build / "report" / corner_name / "compare", written, run_id, tau)
+    report.write(job.report, summary, store, kit_comparison.records)
+    compare.write(job.report / "compare", kit_comparison, run_id, tau)
+    compare.write(job.report / "compare", written, run_id, tau)
     for name, entries in histograms.items():
-        histogram.png(job.build / "report" / corner_name / f"errors_{name}.png", entries,
-                      HISTOGRAM_TITLES[name])
+        histogram.png(job.report / f"errors_{name}.png", entries,
+                      f"{HISTOGRAM_TITLES[name]} ({view} view)")
 
     problems = list(hold_misses)
     problems += [f"kit comparison: {item}" for item in kit_comparison.not_compared]
     problems += self_consistency(written)
     for cell, figure, where in excluded:
-        print(f"left out of the library: {cell.kit_name}, worst error figure {figure:.2f} "
-              f"({where})", file=sys.stderr)
-    update_pending(pending, corner_name, job.cells, excluded)
-    print(f"run {run_id}: tau {tau * 1e12:.3f} ps, {job.pool.runs} ngspice runs, "
+        print(f"left out of the {view} library: {cell.kit_name}, worst error figure "
+              f"{figure:.2f} ({where})", file=sys.stderr)
+    update_pending(pending, corner_name, job.cells, excluded, SIGNOFF_NAME[view])
+    print(f"run {run_id} ({view} view): tau {tau * 1e12:.3f} ps, {job.pool.runs} ngspice runs, "
           f"{job.pool.hits} from the cache; library {library} with "
           f"{', '.join(c.kit_name for c in included) or 'no cells'}")
     print(f"Liberty written to {liberty_path}")
@@ -393,7 +432,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
 
 
 HISTOGRAM_TITLES = {
-    "kit": "kit tables against the drawn cells at the kit's index points",
+    "kit": "kit tables against the cells at the kit's index points",
     "model": "effort model against direct runs at the held-out fan-outs",
     "tables": "written tables, read bilinearly, against direct runs at the held-out midpoints"}
 
@@ -469,26 +508,25 @@ def compare_library(job, own, path, label, cells=None, library=None):
     if library is None:
         library = compare.read_library(path, [cell.kit_name for cell in cells], job.header)
     return compare.compare(library, cells, own, job.kit.s_ref, list(job.kit.fit_fanouts),
-                           simulator(job, label))
+                           simulator(job, label), job.view)
 
 
 def compare_run(corner_name, cell_names, path=None, jobs=None, max_runs=None, build=None,
-                cache=None):
-    """twigs compare: a Liberty, the kit's by default, against the drawn cells.
+                cache=None, view="drawn"):
+    """twigs compare: a Liberty, the kit's by default, against one view of the cells.
 
     The Liberty is read and checked whole before any deck runs, so a wrong or garbled
     file costs no simulation.
     """
-    job = Job(corner_name, cell_names, jobs, max_runs, build=build, cache=cache)
+    job = Job(corner_name, cell_names, jobs, max_runs, build=build, cache=cache, view=view)
     path = Path(path) if path else job.corner.liberty
     library = compare.read_library(path, [cell.kit_name for cell in job.cells], job.header)
     own = own_side(job)
     comparison = compare_library(job, own, path, "library grid", library=library)
     run_id = run_identifier(job, path)
-    folder = job.build / "report" / corner_name / "compare"
-    written = compare.write(folder, comparison, run_id, own.tau)
+    written = compare.write(job.report / "compare", comparison, run_id, own.tau)
     histogram.png(written.with_suffix(".png"), comparison.errors,
-                  f"{path.name} against the drawn cells at its index points")
+                  f"{path.name} against the {comparison.cells_name} at its index points")
     return comparison, written, run_id
 
 
@@ -662,18 +700,20 @@ def swept_range(data):
     return (min(fanouts), max(fanouts), min(transitions), max(transitions))
 
 
-def pending_row(cell, corner_name):
-    return f"twigs:liberty:{cell.kit_name}/{corner_name}/present"
+def pending_row(cell, corner_name, name="twigs"):
+    return f"{name}:liberty:{cell.kit_name}/{corner_name}/present"
 
 
-def update_pending(path, corner_name, characterised, excluded):
-    """Rows of the characterised cells: one for each cell left out, none for the others."""
+def update_pending(path, corner_name, characterised, excluded, name="twigs"):
+    """Rows of the characterised cells: one for each cell left out, none for the others.
+
+    name is signoff's name of the configuration that judges the library."""
     lines = path.read_text().splitlines() if path.exists() else []
-    rows = {pending_row(cell, corner_name) for cell in characterised}
+    rows = {pending_row(cell, corner_name, name) for cell in characterised}
     kept = [line for line in lines if not line.split() or line.split()[0] not in rows]
     for cell, figure, where in excluded:
-        kept.append(f"{pending_row(cell, corner_name)}    model misses: worst error figure "
-                    f"{figure:.2f} (1 is 5 % or 2 ps), {where}")
+        kept.append(f"{pending_row(cell, corner_name, name)}    model misses: worst error "
+                    f"figure {figure:.2f} (1 is 5 % or 2 ps), {where}")
     write_atomic(path, "\n".join(kept) + "\n")
 
 
@@ -708,7 +748,7 @@ def run_identifier(job, compared=None):
     description, the kit Liberty, a compared Liberty, the package version and its own
     sources. It holds no path or time."""
     digest = hashlib.sha256()
-    parts = [job.corner.name, __version__, source_digest(), job.pool.inputs_digest(),
+    parts = [job.corner.name, job.view, __version__, source_digest(), job.pool.inputs_digest(),
              file_digest(job.kit.path), file_digest(job.corner.liberty)]
     if compared is not None:
         parts.append(file_digest(compared))

@@ -58,7 +58,7 @@ class Kit:
     held_out_fanouts: tuple
     corners: dict
     cells: dict
-    leakage_gmin: float             # S
+    leakage_gmin: dict              # S, by netlist view
 
     def corner(self, name):
         if name not in self.corners:
@@ -98,11 +98,15 @@ def load_kit(path=DEFAULT_KIT):
             table_fanouts=tuple(float(h) for h in grid["table_fanouts"]),
             held_out_fanouts=tuple(float(h) for h in grid["held_out_fanouts"]),
             corners=corners, cells=dict(data["cells"]),
-            leakage_gmin=float(data["leakage"]["gmin"]))
+            leakage_gmin=dict(data["leakage"]["gmin"]))
     except KeyError as error:
         raise KitError(f"{path}: missing entry {error}") from error
-    if not kit.leakage_gmin > 0:
-        raise KitError(f"{path}: leakage gmin {kit.leakage_gmin} S must be positive")
+    except (TypeError, ValueError) as error:
+        raise KitError(f"{path}: garbled entry: {error}") from error
+    for view, gmin in kit.leakage_gmin.items():
+        if isinstance(gmin, bool) or not isinstance(gmin, (int, float)) or not gmin > 0:
+            raise KitError(f"{path}: leakage gmin {gmin!r} S of the {view} view must be "
+                           "positive")
     if kit.s_ref != kit.transitions[0]:
         raise KitError(f"{path}: s_ref {kit.s_ref} must be the first grid transition")
     return kit

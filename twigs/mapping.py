@@ -15,7 +15,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .files import write_atomic
-from .flow import build_root
+from .flow import LIBRARY_SUFFIX, VIEWS, build_root, report_folder
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "synth" / "map.ys"
@@ -108,13 +108,17 @@ def read_library(path):
     return Library(path, cells, provenance, run.group(1), text)
 
 
-def default_liberty(build, corner):
+def default_liberty(build, corner, view="drawn"):
+    """The one library of a netlist view that twigs run wrote for a corner."""
     folder = build / "lib" / corner
-    found = sorted(folder.glob("*.lib"))
+    suffix = LIBRARY_SUFFIX[view]
+    found = sorted(path for path in folder.glob("*.lib")
+                   if any(path.stem.endswith(other) for other in LIBRARY_SUFFIX.values()
+                          if other) == bool(suffix) and path.stem.endswith(suffix))
     if len(found) != 1:
         listed = ", ".join(path.name for path in found) or "none"
-        raise MappingError(f"{folder}: expected exactly one *.lib, written by twigs run "
-                           f"--corner {corner}; found {listed}")
+        raise MappingError(f"{folder}: expected exactly one *{suffix}.lib of the {view} view, "
+                           f"written by twigs run --corner {corner}; found {listed}")
     return found[0]
 
 
@@ -461,6 +465,8 @@ def add_parser(commands):
                          help="corner of the library (default: %(default)s)")
     command.add_argument("--liberty", default=None,
                          help="Liberty to map onto (default: the one BUILD/lib/CORNER/*.lib)")
+    command.add_argument("--view", default="both", choices=(*VIEWS, "both"),
+                         help="netlist view whose library is mapped (default: %(default)s)")
     command.add_argument("--build", default=None,
                          help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
     return command
@@ -468,13 +474,18 @@ def add_parser(commands):
 
 def command(args):
     build = build_root(args.build)
-    liberty = Path(args.liberty) if args.liberty else default_liberty(build, args.corner)
     designs = [Path(design) for design in args.designs] or default_designs()
-    report = build / "report" / args.corner / "mapping.md"
-    library, results = check(designs, liberty, build / "map" / args.corner, report)
-    for design, mapped in results.items():
-        counts = ", ".join(f"{mapped.counts[cell]} {short_name(cell)}"
-                           for cell in library.cells if cell in mapped.counts)
-        print(f"{design.stem}: {counts}; proved equal to the design")
-    print(f"mapped onto {library.path.name} (run {library.run}); report in {report}")
+    views = VIEWS if args.view == "both" else (args.view,)
+    if args.liberty and len(views) > 1:
+        raise MappingError("--liberty names one library, so it needs --view drawn or layout")
+    for view in views:
+        liberty = Path(args.liberty) if args.liberty else default_liberty(build, args.corner,
+                                                                          view)
+        report = report_folder(build, args.corner, view) / "mapping.md"
+        library, results = check(designs, liberty, build / "map" / args.corner / view, report)
+        for design, mapped in results.items():
+            counts = ", ".join(f"{mapped.counts[cell]} {short_name(cell)}"
+                               for cell in library.cells if cell in mapped.counts)
+            print(f"{design.stem} ({view} view): {counts}; proved equal to the design")
+        print(f"mapped onto {library.path.name} (run {library.run}); report in {report}")
     return 0

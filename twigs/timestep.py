@@ -397,16 +397,16 @@ def worst_line(worst):
     return ", ".join(parts)
 
 
-def run(corner_name, cell_names, jobs=None, build=None):
-    """The study on one corner's job; writes BUILD/report/CORNER/timestep.md."""
+def run(corner_name, cell_names, jobs=None, build=None, view="drawn"):
+    """The study on one corner's job and view; writes timestep.md to the view's report."""
     from . import flow
 
-    job = flow.Job(corner_name, cell_names, jobs, None, build=build)
+    job = flow.Job(corner_name, cell_names, jobs, None, build=build, view=view)
     capacitance = job.input_capacitance()
     grids, _missing = job.kit_grids()
     rows, worst = study(job, capacitance, grids)
     name = flow.run_identifier(job)
-    path = job.build / "report" / corner_name / "timestep.md"
+    path = job.report / "timestep.md"
     flow.write_atomic(path, "## Worst over the transitions\n\n" + short_table(rows, name)
                       + "\n## Every point\n\n" + table(rows, name))
     return name, path, worst
