@@ -14,6 +14,7 @@ SHELL         := bash
 CORNER   ?= tt
 JOBS     ?= $(shell nproc)
 CELLS    ?=
+VIEW     ?= both
 MAX_RUNS ?=
 TIMES    ?=
 BENCH_CELLS := inv_1,nand2_1
@@ -45,43 +46,45 @@ $(STAMP): pyproject.toml
 
 run: $(STAMP)
 	$(call clock_start,characterisation)
-	$(TWIGS) run --corner $(CORNER) --jobs $(JOBS)$(if $(CELLS), --cells $(CELLS))$(if $(MAX_RUNS), --max-runs $(MAX_RUNS))
+	$(TWIGS) run --corner $(CORNER) --jobs $(JOBS) --view $(VIEW)$(if $(CELLS), --cells $(CELLS))$(if $(MAX_RUNS), --max-runs $(MAX_RUNS))
 	$(call clock_stop,characterisation)
 
 timestep: $(STAMP)
 	$(call clock_start,timestep)
-	$(TWIGS) timestep --corner $(CORNER) --jobs $(JOBS)
+	$(TWIGS) timestep --corner $(CORNER) --jobs $(JOBS) --view $(VIEW)
 	$(call clock_stop,timestep)
 
-# designs/*.v mapped by Yosys's ABC onto the cells of the library that run wrote
+# designs/*.v mapped by Yosys's ABC onto the cells of the libraries that run wrote
 map: $(STAMP)
 	$(call clock_start,mapping)
-	$(TWIGS) map --corner $(CORNER)
+	$(TWIGS) map --corner $(CORNER) --view $(VIEW)
 	$(call clock_stop,mapping)
 
-# The committed sample is the tt Liberty of the default cells, whatever CORNER and
-# CELLS say.
+# The committed samples are the tt Liberty files of both views and the default cells,
+# whatever CORNER, VIEW and CELLS say.
 sample: $(STAMP)
-	$(TWIGS) run --corner tt --jobs $(JOBS)
+	$(TWIGS) run --corner tt --jobs $(JOBS) --view both
 	mkdir -p samples/tt
 	cp build/lib/tt/*.lib samples/tt/
 
 # The bench's baseline holds the first two cells, so they are its default.
 bench: $(STAMP)
-	$(TWIGS) bench --corner $(CORNER) --jobs $(JOBS) --cells $(if $(CELLS),$(CELLS),$(BENCH_CELLS))
+	$(TWIGS) bench --corner $(CORNER) --jobs $(JOBS) --view $(VIEW) --cells $(if $(CELLS),$(CELLS),$(BENCH_CELLS))
 
 test: $(STAMP)
 	$(call clock_start,pytest)
 	$(PYTHON) -m pytest -q
 	$(call clock_stop,pytest)
 
-# sign-off
+# sign-off, one configuration for each netlist view
 # signoff exits 0 on OPEN and PARTIAL too, so its last line is checked.
 signoff:
 	$(call clock_start,signoff)
 	mkdir -p build
 	signoff run signoff/twigs.toml -j $(JOBS) | tee build/signoff.out
+	signoff run signoff/twigs_layout.toml -j $(JOBS) | tee build/signoff_layout.out
 	.ci/verdict build/signoff.out > /dev/null
+	.ci/verdict build/signoff_layout.out > /dev/null
 	$(call clock_stop,signoff)
 
 check: run timestep map test signoff

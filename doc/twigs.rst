@@ -186,7 +186,7 @@ given in the table below.
    * - window of a load step
      - 2 x ramp + 0.2 ns + 60 ps/fF x the step's load
    * - largest time step
-     - ramp / 8, within 0.2 ps to 20 ps
+     - ramp / 8, within 0.2 ps to 3 ps
    * - settled output at the end of the window
      - within 1 % of VDD of the far rail, else the run fails
    * - overshoot floor

@@ -13,7 +13,7 @@ from twigs.flow import PENDING, ROOT
 from twigs.kit import load_kit
 
 ROW = re.compile(r"^(?P<key>[\w.-]+(?::[\w./-]+)+) {2,}(?P<reason>\S.*)$")
-LEFT_OUT = re.compile(r"^twigs:liberty:[\w.-]+/\w+/present$")
+LEFT_OUT = re.compile(r"^twigs(_layout)?:liberty:[\w.-]+/\w+/present$")
 
 # signoff's own accuracy checks, by key
 SIGNOFF_GATES = ("twigs:arcs*", "twigs:reference*", "*:arcs:*", "*:reference*")
@@ -156,14 +156,15 @@ def test_no_gate_pending(rows):
 # Cells and planned steps
 # ----------------------------------------------------------------------------
 
-def test_unbuilt_cells_listed(rows, kit_names):
-    listed = tomllib.loads((ROOT / "signoff" / "twigs.toml").read_text())["library"]["cells"]
+@pytest.mark.parametrize("name", ["twigs", "twigs_layout"])
+def test_unbuilt_cells_listed(rows, kit_names, name):
+    listed = tomllib.loads((ROOT / "signoff" / f"{name}.toml").read_text())["library"]["cells"]
     by_kit_name = {kit_name: name for name, kit_name in kit_names.items()}
     assert set(listed) <= set(by_kit_name)
     unbuilt = [kit_name for kit_name in listed if by_kit_name[kit_name] not in BUILT]
     assert unbuilt
     missing = [kit_name for kit_name in unbuilt
-               if f"twigs:liberty:{kit_name}/tt/present" not in rows]
+               if f"{name}:liberty:{kit_name}/tt/present" not in rows]
     assert missing == []
 
 

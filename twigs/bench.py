@@ -239,11 +239,11 @@ def percent(part, whole):
 # Warm rerun, kit Liberty and memory
 # ----------------------------------------------------------------------------
 
-def warm_rerun(corner_name, cell_names, jobs, build, cache, expected):
+def warm_rerun(corner_name, cell_names, jobs, build, cache, expected, view="drawn"):
     """Wall seconds of the run again on its own cache; every deck must be a hit."""
     started = time.perf_counter()
     summary = flow.run(corner_name, cell_names, jobs=jobs, build=build, cache=cache,
-                       pending=Path(build) / "pending")
+                       pending=Path(build) / "pending", view=view)
     seconds = time.perf_counter() - started
     if summary["ngspice_runs"] or summary["cache_hits"] != expected:
         raise BenchError(f"warm rerun: {summary['ngspice_runs']} ngspice runs and "
@@ -381,8 +381,14 @@ def ngspice_peak(deck, spiceinit, folder):
 # Bench
 # ----------------------------------------------------------------------------
 
-def bench(corner_name, cell_names, jobs, baseline=BASELINE):
-    """Cold run, model-load runs and warm rerun in a throwaway folder, with their figures."""
+def bench(corner_name, cell_names, jobs, baseline=BASELINE, views=("drawn",)):
+    """Cold run, model-load runs and warm rerun in a throwaway folder, with their figures.
+
+    The first view gets every figure; each further view gets a cold run of its own in the
+    same folders, whose core-seconds are set beside the first view's."""
+    views = tuple(views)
+    if not views or any(view not in flow.VIEWS for view in views):
+        raise BenchError(f"views {views!r} must be one or more of {', '.join(flow.VIEWS)}")
     notes, before = read_baseline(baseline)
     kit = kitmod.load_kit()
     corner = kit.corner(corner_name)
@@ -395,15 +401,24 @@ def bench(corner_name, cell_names, jobs, baseline=BASELINE):
         # cold run
         started = time.perf_counter()
         summary = flow.run(corner_name, cell_names, jobs=jobs, build=build, cache=cache,
-                           pending=build / "pending")
+                           pending=build / "pending", view=views[0])
         cold = time.perf_counter() - started
         if summary["cache_hits"]:
             raise BenchError(f"{summary['cache_hits']} runs came from the cache; the bench "
                              "needs a cold one")
 
+        # further views, cold
+        others = {}
+        for view in views[1:]:
+            others[view] = flow.run(corner_name, cell_names, jobs=jobs, build=build,
+                                    cache=cache, pending=build / "pending", view=view)
+            if others[view]["cache_hits"]:
+                raise BenchError(f"{view} view: {others[view]['cache_hits']} runs came from "
+                                 "the cache; the bench needs a cold one")
+
         # ngspice peak memory
         memory = Path(folder) / "memory"
-        deck = heaviest_deck(build / "decks" / corner.name)
+        deck = heaviest_deck(build / "decks" / corner.name / views[0])
         deck_name = deck.relative_to(build)
         ngspice_megabytes = ngspice_peak(deck, startup_text(kit.spiceinit),
                                          memory) / KILOBYTES_PER_MEGABYTE
@@ -415,16 +430,25 @@ def bench(corner_name, cell_names, jobs, baseline=BASELINE):
         rows, total = load_share(summary["core_seconds"], costs)
 
         # warm rerun
-        warm = warm_rerun(corner_name, cell_names, jobs, build, cache, summary["ngspice_runs"])
+        warm = warm_rerun(corner_name, cell_names, jobs, build, cache, summary["ngspice_runs"],
+                          views[0])
 
     reading, size = read_kit_liberty(corner.liberty, [cell.kit_name for cell in cells])
     own = peak_memory()
 
     sections = [
         ("1. ngspice core-seconds per arc",
-         f"Cold run of {', '.join(cell_names)} at corner {corner_name} with {workers} workers: "
-         f"{summary['ngspice_runs']} ngspice runs. Core-seconds are the user and system time "
-         f"of each ngspice process.\n\n" + table(summary["core_seconds"], before, notes)),
+         f"Cold run of {', '.join(cell_names)} at corner {corner_name}, {views[0]} view, with "
+         f"{workers} workers: {summary['ngspice_runs']} ngspice runs. Core-seconds are the "
+         f"user and system time of each ngspice process.\n\n"
+         + table(summary["core_seconds"], before, notes)),
+        *[(f"1.{number}. ngspice core-seconds per arc, {view} view",
+           f"Cold run of the same cells on the {view} view in the same folders: "
+           f"{others[view]['ngspice_runs']} ngspice runs. The baseline columns here are the "
+           f"{views[0]} view's cold run above, so the ratio is {views[0]} over {view}.\n\n"
+           + table(others[view]["core_seconds"], summary["core_seconds"],
+                   [f"{views[0]} view of this bench"]))
+          for number, view in enumerate(views[1:], start=1)],
         ("2. Model-load share", load_text(samples, rows, total, workers)),
         ("3. Cache-hit rerun",
          f"The same run again on its warm cache took {warm:.2f} s wall time, with every one of "

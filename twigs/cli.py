@@ -8,8 +8,8 @@ import sys
 
 from . import __version__
 from . import cells as cellmod
-from . import (bench, compare, decks, effort, findings, flow, histogram, kit as kitmod, liberty,
-               libwrite, mapping, timestep)
+from . import (bench, compare, decks, effort, findings, flow, histogram, kit as kitmod, layout,
+               liberty, libwrite, mapping, timestep)
 from .measure import MeasureError
 from .pool import PoolError
 
@@ -17,6 +17,7 @@ from .pool import PoolError
 INTERRUPTED = 130
 
 ERRORS = (flow.RunError, PoolError, MeasureError, kitmod.KitError, cellmod.CellError,
+          layout.LayoutError,
           liberty.LibertyError, decks.DeckError, effort.FitError, libwrite.WriteError,
           bench.BenchError, timestep.TimestepError, compare.CompareError,
           findings.FindingsError, histogram.HistogramError, mapping.MappingError)
@@ -67,6 +68,7 @@ def parser():
                "checkout, or TWIGS_BUILD, or --build). ngspice results are cached in "
                "BUILD/cache unless TWIGS_CACHE names another folder.")
     selection(run)
+    views(run, both=True)
     run.add_argument("--max-runs", type=count(0), default=5000,
                      help="stop before a stage would make more ngspice runs in all "
                           "(default: %(default)s)")
@@ -79,6 +81,7 @@ def parser():
                     "ngspice core-seconds of each arc beside a baseline.",
         epilog=known_names())
     selection(timing)
+    views(timing, both=True)
     timing.add_argument("--baseline", default=bench.BASELINE,
                         help="CSV of group, runs and seconds "
                              "(default: doc/results/bench_baseline.csv in the checkout)")
@@ -93,6 +96,7 @@ def parser():
     against.add_argument("liberty", nargs="?", default=None,
                          help="the Liberty to compare (default: the kit's library of the corner)")
     selection(against)
+    views(against, both=False)
     against.add_argument("--build", default=None,
                          help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
 
@@ -106,6 +110,7 @@ def parser():
                     "more than the study's limits. Writes BUILD/report/CORNER/timestep.md.",
         epilog=known_names())
     selection(study)
+    views(study, both=True)
     study.add_argument("--build", default=None,
                        help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
     return top
@@ -121,6 +126,37 @@ def selection(command):
                          help="parallel ngspice runs (default: the cores this process may use)")
 
 
+def views(command, both):
+    if both:
+        command.add_argument("--view", default="both", choices=(*flow.VIEWS, "both"),
+                             help="netlist view: the drawn cells, the kit's extracted layouts, "
+                                  "or both in turn (default: %(default)s)")
+    else:
+        command.add_argument("--view", default="drawn", choices=flow.VIEWS,
+                             help="netlist view of the cells compared with "
+                                  "(default: %(default)s)")
+
+
+def chosen_views(args):
+    return flow.VIEWS if args.view == "both" else (args.view,)
+
+
+def each_view(args, step):
+    """step(view) for every chosen view; gate misses of one view do not stop the next."""
+    missed = []
+    for view in chosen_views(args):
+        try:
+            step(view)
+        except flow.RunError as error:
+            if len(chosen_views(args)) == 1:
+                raise
+            print(f"twigs: {view} view: {error}", file=sys.stderr)
+            missed.append(view)
+    if missed:
+        raise flow.RunError(f"the {' and '.join(missed)} view{'s' if len(missed) > 1 else ''} "
+                            "missed a gate (above)")
+
+
 def cell_list(text):
     return [name for name in text.split(",") if name]
 
@@ -134,16 +170,20 @@ def main(argv=None):
     previous = {number: signal.signal(number, stop) for number in (signal.SIGINT, signal.SIGTERM)}
     try:
         if args.command == "run":
-            flow.run(args.corner, cell_list(args.cells), jobs=args.jobs,
-                     max_runs=args.max_runs, build=args.build)
+            each_view(args, lambda view: flow.run(
+                args.corner, cell_list(args.cells), jobs=args.jobs, max_runs=args.max_runs,
+                build=args.build, view=view))
         elif args.command == "timestep":
-            name, path, worst = timestep.run(args.corner, cell_list(args.cells), args.jobs,
-                                             args.build)
-            print(f"time-step study {name}: {timestep.worst_line(worst)}")
-            print(f"table written to {path}")
+            def study(view):
+                name, path, worst = timestep.run(args.corner, cell_list(args.cells), args.jobs,
+                                                 args.build, view)
+                print(f"time-step study {name} ({view} view): {timestep.worst_line(worst)}")
+                print(f"table written to {path}")
+            each_view(args, study)
         elif args.command == "compare":
             comparison, path, run_id = flow.compare_run(args.corner, cell_list(args.cells),
-                                                        args.liberty, args.jobs, build=args.build)
+                                                        args.liberty, args.jobs, build=args.build,
+                                                        view=args.view)
             print(compare.console(comparison))
             print(f"findings written to {path}")
             if comparison.not_compared:
@@ -154,7 +194,7 @@ def main(argv=None):
             return mapping.command(args)
         elif args.command == "bench":
             _summary, text = bench.bench(args.corner, cell_list(args.cells), args.jobs,
-                                         args.baseline)
+                                         args.baseline, chosen_views(args))
             print(text, end="")
     except Interrupt as caught:
         print(f"twigs: stopped by {caught}; queued runs cancelled, running ngspice stopped",

@@ -21,6 +21,9 @@ TEMPLATES = ROOT / "decks"
 # cell's nodes, so its truncation-error check let steps grow across fast edges. At
 # 1e-18 C, with trtol at 1, the check follows every edge, and the step ceiling
 # bounds the flat parts of the run.
+# The ceiling is 3 ps because measurements interpolate linearly between time points.
+# On the layout view of buf_1 at zero load, a 20 ps ceiling put the 30 ps output edge
+# 0.16 ps off (0.08 of the bound) at 0.64 ns, and 4 ps still 0.06 of it.
 OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-7 trtol=1 chgtol=1e-18"
 LEAD = 20e-12                 # flat input before the edge
 SETTLE_BASE = 0.2e-9          # settling time added to every edge
@@ -28,7 +31,7 @@ SETTLE_PER_FARAD = 60e-12 / 1e-15
 SETTLE_TOLERANCE = 0.01       # of VDD, output level at the end of each edge
 STEP_SHARE = 1 / 8            # largest time step, as a share of the input ramp
 STEP_FLOOR = 0.2e-12
-STEP_CEILING = 20e-12
+STEP_CEILING = 3e-12
 OVERSHOOT_FLOOR = 1e-6        # V; numerical noise on the rail is not an overshoot
 CIN_COPIES = 4
 CIN_LOAD = CIN_COPIES * 5e-15 # F, window of the C_in deck, four pins of up to 5 fF
