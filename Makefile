@@ -29,7 +29,7 @@ TWIGS    := $(VENV)/bin/twigs
 clock_start = $(if $(TIMES),@mkdir -p build && date +%s > build/.clock-$(1))
 clock_stop  = $(if $(TIMES),@echo "$(1) $$(( $$(date +%s) - $$(cat build/.clock-$(1)) ))" >> $(TIMES))
 
-.PHONY: all check test run timestep map signoff sample bench clean
+.PHONY: all check test run timestep map outcap signoff results doc sample bench clean
 
 all: run
 
@@ -60,6 +60,24 @@ map: $(STAMP)
 	$(TWIGS) map --corner $(CORNER) --view $(VIEW)
 	$(call clock_stop,mapping)
 
+# output capacitance that the layout adds, against its hand estimate
+outcap: $(STAMP)
+	$(call clock_start,outcap)
+	$(TWIGS) outcap --corner $(CORNER) --jobs $(JOBS)
+	$(call clock_stop,outcap)
+
+# results page of both views, which needs run, outcap and signoff first
+results: $(STAMP)
+	$(TWIGS) results --corner $(CORNER)
+
+# The committed result pages are copied from a build that ran make check.
+doc:
+	cp build/report/tt/views.md doc/results/tt.md
+	cp build/report/tt/mapping.md doc/results/mapping.md
+	cp build/report/tt/layout/mapping.md doc/results/mapping_layout.md
+	cp build/report/tt/timestep.md doc/results/timestep.md
+	cp build/report/tt/layout/timestep.md doc/results/timestep_layout.md
+
 # The committed samples are the tt Liberty files of both views and the default cells,
 # whatever CORNER, VIEW and CELLS say.
 sample: $(STAMP)
@@ -87,7 +105,7 @@ signoff:
 	.ci/verdict build/signoff_layout.out > /dev/null
 	$(call clock_stop,signoff)
 
-check: run timestep map test signoff
+check: run timestep map outcap test signoff results
 	@echo
 	@echo "== signoff/pending"
 	@if [[ -s signoff/pending ]]; then cat signoff/pending; else echo "(empty)"; fi

@@ -240,3 +240,41 @@ are fixed where they started and kept as tests.
        ``test_inverted_mapping_fails_check`` (tests/cases/parity4_inverted.v, one nand2_1
        output inverted), ``test_parity_mapping_proved`` and the damaged-proof cases; the
        mapping check of every CI run.
+
+5 Cases of the layout view
+--------------------------
+
+The layout view was probed before it was built, and the case below changed the kit
+description.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 25 33
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - At the drawn view's gmin of 1e-16 S the leakage gate fails on the layout view:
+       nand2_1 !A&!B moved 1.77 % against a run at one tenth of the gmin in a probe of the
+       plan, and 1.771 % in the study that set the new value.
+     - moderate
+     - The gmin is set for each view in kits/sky130A.toml ([leakage.gmin], 1e-18 S for
+       the layout view, where no state of inv_1, nand2_1 or buf_1 moved more than 0.013 %
+       against one tenth of it in that study).
+     - The leakage gate of ``twigs run`` on each view in every CI run;
+       ``tests/test_leakage.py::test_gmin_not_positive`` and ``test_view_without_gmin``
+       for the kit entry.
+   * - L2
+     - The time-step rule of ramp / 8 up to 20 ps, which passed on every
+       drawn cell, missed on the layout view: buf_1 at 0.64 ns and zero load gave its
+       rising output transition 0.061 of the bound away from a run at one tenth of the
+       step, because measurements interpolate linearly between time points on a 30 ps
+       edge.
+     - moderate
+     - The largest time step is ramp / 8 within 0.2 ps to 3 ps on both views. At 4 ps the
+       same point still missed (0.06 of the bound).
+     - ``twigs timestep --view both`` in every CI run (doc/results/timestep.md and
+       timestep_layout.md).

@@ -18,6 +18,36 @@ where the two disagree is reported with a likely cause. The built cells are
 sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__buf_1 at corner tt.
 buf_1 is there because Yosys's ABC maps only onto a library that holds a buffer.
 
+Every cell is characterised on two netlist views. The drawn view is the netlist of
+cells/sky130/. The layout view is the kit's own layout of the same cell, extracted by
+Magic with the capacitance of every node and no resistance, as ``signoff extract
+signoff/twigs_layout.toml CELL`` writes it to BUILD/extracted/CELL.spice. That command is
+used because signoff's checks of the layout library simulate exactly that netlist. The
+extracted netlist must match the drawn one device for device and connection by
+connection, with source and drain areas, perimeters and capacitors allowed, and a failed
+extraction stops the run; the drawn netlist never stands in for it. Both views run
+through the same decks, grids, fits, gates and Liberty writer, each with its own tau,
+model, build folders and report, and each writes its own library.
+
+.. list-table::
+   :header-rows: 1
+
+   * - view
+     - library
+     - signoff configuration
+     - kit median limit
+     - report
+   * - drawn
+     - twigs_sky130_fd_sc_hd__tt_025C_1v80
+     - signoff/twigs.toml
+     - 25 %
+     - BUILD/report/CORNER/
+   * - layout
+     - twigs_sky130_fd_sc_hd__tt_025C_1v80_layout
+     - signoff/twigs_layout.toml (``parasitics = "c"``)
+     - 10 %
+     - BUILD/report/CORNER/layout/
+
 The main job is ``twigs run``, whose flow is twigs/flow.py. It is a straight pipeline, and
 every stage reads the files of the one before.
 
@@ -31,8 +61,9 @@ every stage reads the files of the one before.
      - twigs/kit.py, twigs/liberty.py
      - corner record, units and thresholds from the kit Liberty header, model subset
    * - cells
-     - twigs/cells.py
-     - cell records, drawn netlists checked against the kit's cells
+     - twigs/cells.py, twigs/layout.py
+     - cell records, drawn netlists checked against the kit's cells, the layout view's
+       extracted netlists checked against the drawn ones
    * - decks
      - twigs/decks.py, decks/
      - one deck for each arc, side state and input transition, load stepped by ``alter``
@@ -218,8 +249,12 @@ by VDD, at s_ref, with four copies of the same pin as load.
 
 Leakage is VDD times the supply current at the operating point of every input state, with
 the inputs held at the rails. The operating point is solved at the gmin of the kit
-description (1e-16 S on sky130A), because at ngspice's default of 1e-12 S the conductances
-that the simulator adds across the junctions carry more current than the devices. Every
+description for the view (1e-16 S for the drawn and 1e-18 S for the layout view on
+sky130A), because at ngspice's default of 1e-12 S the conductances that the simulator adds
+across the junctions carry more current than the devices. The layout view needs the
+smaller value. In a study of its three cells at 1e-16 to 1e-20 S, nand2_1 !A&!B moved
+1.77 % between 1e-16 and 1e-17 S, and from 1e-18 S on no state moved more than 0.013 %
+against one tenth of the gmin. Every
 state is solved again at one tenth of that gmin, and the run fails where the two differ by
 more than 1 %. A state whose output lies more than 1 % of VDD from the cell's logic level,
 or whose supply current is not drawn from VDD, also fails the run. The results page of each
@@ -369,3 +404,15 @@ The gates that each run applies are listed below; signoff's own checks are descr
    * - ``twigs compare`` of the written library against the runs it came from
      - every arc-edge agrees
      - ``twigs run`` fails
+   * - short kit tables: every kit arc compared
+     - at least four fit fan-outs inside its tables
+     - ``twigs run`` fails
+   * - every mapped design proved equal to its source
+     - no counterexample, a decided proof
+     - ``twigs map`` fails
+   * - hand estimate of the output capacitance that the layout adds to inv_1
+     - 25 % in every held state and edge
+     - ``twigs outcap`` fails
+   * - time step against one tenth of it, both views
+     - 0.05 of the 5 % or 2 ps bound, 2 mV, 1 ps, 0.25 % of C_in
+     - ``twigs timestep`` fails

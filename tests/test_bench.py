@@ -68,8 +68,8 @@ def test_bench_uses_throwaway_folders(tmp_path, monkeypatch):
     seen = {}
     summaries = iter([cold_summary(), {"cache_hits": 43, "ngspice_runs": 0}])
 
-    def fake_run(corner, cells, jobs=None, build=None, cache=None, pending=None):
-        seen.update(build=build, cache=cache, pending=pending)
+    def fake_run(corner, cells, jobs=None, build=None, cache=None, pending=None, view=None):
+        seen.update(build=build, cache=cache, pending=pending, view=view)
         return next(summaries)
     monkeypatch.setattr(bench.flow, "run", fake_run)
     fake_figures(monkeypatch)
@@ -77,6 +77,7 @@ def test_bench_uses_throwaway_folders(tmp_path, monkeypatch):
     assert "| inv_1 A | 41 | 17.72 | 41 | 35.44 | 2.00 |" in text
     assert seen["build"].name == "build" and seen["cache"].name == "cache"
     assert seen["pending"] == seen["build"] / "pending"
+    assert seen["view"] == "drawn"
     assert not seen["build"].parent.exists()
 
 
@@ -120,9 +121,44 @@ def test_every_section_printed(tmp_path, monkeypatch):
     assert "split into cell groups before parsing" in text
     assert "| twigs (RUSAGE_SELF) | 170.0 |" in text
     assert "| ngspice (/usr/bin/time -f %M) | 25.0 |" in text
-    assert ("ngspice peak resident set on decks/tt/effort_grid/inv_1/"
+    assert ("ngspice peak resident set on decks/tt/drawn/effort_grid/inv_1/"
             "A_side0_s1.5000_5d0c9e41a7.sp: 25.0 MB" in text)
     assert "RUSAGE_CHILDREN" not in text
+
+
+def test_each_view_gets_its_core_seconds(tmp_path, monkeypatch):
+    layout = {"cache_hits": 0, "ngspice_runs": 40,
+              "core_seconds": {"inv_1 A": {"runs": 38, "seconds": 17.0},
+                               "leakage": {"runs": 2, "seconds": 0.5}}}
+    views = []
+    summaries = iter([cold_summary(), layout,
+                      {"cache_hits": 43, "ngspice_runs": 0, "core_seconds": {}}])
+
+    def fake_run(*args, view=None, **options):
+        views.append(view)
+        return next(summaries)
+    monkeypatch.setattr(bench.flow, "run", fake_run)
+    fake_figures(monkeypatch)
+    _summary, text = bench.bench("tt", ["inv_1"], 2, write(tmp_path, GOOD),
+                                 ("drawn", "layout"))
+    assert views == ["drawn", "layout", "drawn"]
+    assert "## 1.1. ngspice core-seconds per arc, layout view" in text
+    assert "| inv_1 A | 38 | 17.00 | 41 | 17.72 | 1.04 |" in text
+
+
+def test_layout_view_served_from_cache_refused(tmp_path, monkeypatch):
+    summaries = iter([cold_summary(), {"cache_hits": 5, "ngspice_runs": 35,
+                                       "core_seconds": {}}])
+    monkeypatch.setattr(bench.flow, "run", lambda *args, **options: next(summaries))
+    fake_figures(monkeypatch)
+    with pytest.raises(bench.BenchError, match="layout view: 5 runs came from the cache"):
+        bench.bench("tt", ["inv_1"], 2, write(tmp_path, GOOD), ("drawn", "layout"))
+
+
+@pytest.mark.parametrize("views", [(), ("drawn", "nokit")])
+def test_bench_views_checked(tmp_path, views):
+    with pytest.raises(bench.BenchError, match="must be one or more of drawn, layout"):
+        bench.bench("tt", ["inv_1"], 2, write(tmp_path, GOOD), views)
 
 
 @pytest.mark.parametrize("warm, message", [

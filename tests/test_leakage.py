@@ -2,14 +2,17 @@
 # test_leakage.py: leakage states, gmin gate and its planted fault
 # ----------------------------------------------------------------------------
 
+import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
+from twigs import flow
 from twigs.cells import get_cell
 from twigs.decks import SETTLE_TOLERANCE, input_states
 from twigs.kit import DEFAULT_KIT, KitError, load_kit
+from twigs.flow import RunError
 from twigs.measure import GMIN_AGREEMENT, MeasureError, gmin_disagreement, leakage_powers
 
 from copies import project_copy, run_in
@@ -142,14 +145,29 @@ def test_gmin_gate_garbled(at_gmin, at_tenth):
 # Kit entry
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("value", ["0", "-1e-16"])
-def test_gmin_not_positive(tmp_path, value):
+@pytest.mark.parametrize("view", ["drawn", "layout"])
+@pytest.mark.parametrize("value", ["0", "-1e-16", "true", '"1e-16"'])
+def test_gmin_not_positive(tmp_path, value, view):
     text = DEFAULT_KIT.read_text()
-    assert text.count("\ngmin = ") == 1
+    line = re.search(rf"^{view} +=", text, re.M)
+    assert line and text.count("[leakage.gmin]") == 1
     path = tmp_path / DEFAULT_KIT.name
-    path.write_text(text.replace("\ngmin = ", f"\ngmin = {value}\n# was ", 1))
-    with pytest.raises(KitError, match="leakage gmin .* must be positive"):
+    path.write_text(text[:line.end()] + f" {value}\n# was" + text[line.end():])
+    with pytest.raises(KitError, match=f"leakage gmin .* of the {view} view must be positive"):
         load_kit(path)
+
+
+def test_gmin_of_each_view(kit):
+    assert kit.leakage_gmin == {"drawn": 1e-16, "layout": 1e-18}
+
+
+def test_view_without_gmin(tmp_path):
+    text = DEFAULT_KIT.read_text()
+    path = tmp_path / DEFAULT_KIT.name
+    path.write_text(re.sub(r"^layout +=.*\n", "", text, flags=re.M))
+    with pytest.raises(RunError, match=r"\[leakage.gmin\] has no entry for the layout view"):
+        flow.Job("tt", ["inv_1"], 1, 0, kit_path=path, build=tmp_path / "build",
+                 view="layout")
 
 
 # ----------------------------------------------------------------------------
@@ -179,10 +197,10 @@ def test_gmin_fault_fails_leakage_gate(tmp_path):
     applied = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=copy,
                              capture_output=True, text=True, check=False)
     assert applied.returncode == 0, applied.stdout + applied.stderr
-    assert "gmin = 1e-9" in (copy / "kits" / "sky130A.toml").read_text()
+    assert re.search(r"^drawn += 1e-9$", (copy / "kits" / "sky130A.toml").read_text(), re.M)
 
-    done = run_in(copy, "-m", "twigs.cli", "run", "--cells", "inv_1", "--jobs", "2",
-                  "--max-runs", "20")
+    done = run_in(copy, "-m", "twigs.cli", "run", "--cells", "inv_1", "--view", "drawn",
+                  "--jobs", "2", "--max-runs", "20")
     assert done.returncode == 1, done.stdout + done.stderr
     assert "at one tenth of the gmin" in done.stderr
     assert "Traceback" not in done.stderr

@@ -270,12 +270,43 @@ def test_command_line(tmp_path, library, capsys):
     build = tmp_path / "build"
     (build / "lib" / "tt").mkdir(parents=True)
     shutil.copy(library, build / "lib" / "tt" / library.name)
+    layout = build / "lib" / "tt" / f"{library.stem}_layout.lib"
+    shutil.copy(library, layout)
     args = top.parse_args(["map", "--build", str(build), str(PARITY)])
     assert mapping.command(args) == 0
     output = capsys.readouterr().out
-    assert output.startswith("parity4: ") and f"(run {RUN})" in output
+    assert output.startswith("parity4 (drawn view): ") and f"(run {RUN})" in output
+    assert "parity4 (layout view): " in output and layout.name in output
     assert (build / "report" / "tt" / "mapping.md").is_file()
-    assert (build / "map" / "tt" / "parity4" / "mapped.v").is_file()
+    assert (build / "report" / "tt" / "layout" / "mapping.md").is_file()
+    for view in ("drawn", "layout"):
+        assert (build / "map" / "tt" / view / "parity4" / "mapped.v").is_file()
+
+
+@pytest.mark.parametrize("names, view, found", [
+    (["twigs_x.lib", "twigs_x_layout.lib"], "drawn", "twigs_x.lib"),
+    (["twigs_x_layout.lib", "twigs_x.lib"], "layout", "twigs_x_layout.lib"),
+    (["twigs_x_layout.lib"], "drawn", None),
+    (["twigs_x.lib", "twigs_y.lib"], "drawn", None),
+    (["twigs_x.lib"], "layout", None)])
+def test_default_liberty_of_a_view(tmp_path, names, view, found):
+    folder = tmp_path / "lib" / "tt"
+    folder.mkdir(parents=True)
+    for name in names:
+        (folder / name).write_text("library (x) { }\n")
+    if found is None:
+        with pytest.raises(MappingError, match=f"of the {view} view"):
+            mapping.default_liberty(tmp_path, "tt", view)
+    else:
+        assert mapping.default_liberty(tmp_path, "tt", view) == folder / found
+
+
+def test_named_liberty_needs_one_view(tmp_path, library):
+    top = argparse.ArgumentParser()
+    mapping.add_parser(top.add_subparsers(dest="command"))
+    args = top.parse_args(["map", "--build", str(tmp_path), "--liberty", str(library)])
+    with pytest.raises(MappingError, match="needs --view drawn or layout"):
+        mapping.command(args)
 
 
 # ----------------------------------------------------------------------------

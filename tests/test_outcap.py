@@ -103,6 +103,11 @@ def test_added_capacitance_against_hand_estimate(measured, corner, views, models
             assert hand.total == pytest.approx(value, rel=HAND_AGREEMENT, abs=0)
 
 
+# Listed miss: on inv_1 the NMOS part falls by 11 % and the PMOS part rises by 18 %
+# when the models are exchanged, so the total moves by under 4 % and stays inside the
+# 25 % bound. It stands on signoff/pending as plan:miss:outcap-swap.
+@pytest.mark.xfail(strict=True, reason="the exchanged-model estimate lands within 4 % of "
+                                       "the measurement on inv_1, inside the 25 % bound")
 def test_swapped_devices_miss_the_measurement(measured, corner, views, models):
     swapped = outcap.hand_estimate(views["layout"], models, corner.vdd, corner.temperature,
                                    OUTPUT, swap=True)

@@ -17,13 +17,14 @@ STAGES = {"effort_grid", "midpoints", "kit_grid", "library_grid", "input_capacit
 
 def test_every_deck_file_reproduces_its_cache_entry(tmp_path):
     copy = project_copy(tmp_path)
-    done = run_in(copy, "-m", "twigs.cli", "run", "--cells", "inv_1", "--jobs", "3")
+    done = run_in(copy, "-m", "twigs.cli", "run", "--cells", "inv_1", "--jobs", "3",
+                  "--view", "drawn")
     assert done.returncode == 0, done.stdout + done.stderr
     build = copy / "build"
     summary = json.loads((build / "report" / "tt" / "summary.json").read_text())
 
     # one file for every deck the run asked for
-    root = build / "decks" / "tt"
+    root = build / "decks" / "tt" / "drawn"
     files = sorted(root.rglob("*.sp"))
     assert len(files) == summary["ngspice_runs"] + summary["cache_hits"]
     stages = {path.relative_to(root).parts[0] for path in files}

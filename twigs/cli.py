@@ -9,7 +9,7 @@ import sys
 from . import __version__
 from . import cells as cellmod
 from . import (bench, compare, decks, effort, findings, flow, histogram, kit as kitmod, layout,
-               liberty, libwrite, mapping, timestep)
+               liberty, libwrite, mapping, outcap, timestep)
 from .measure import MeasureError
 from .pool import PoolError
 
@@ -17,7 +17,7 @@ from .pool import PoolError
 INTERRUPTED = 130
 
 ERRORS = (flow.RunError, PoolError, MeasureError, kitmod.KitError, cellmod.CellError,
-          layout.LayoutError,
+          layout.LayoutError, outcap.OutcapError,
           liberty.LibertyError, decks.DeckError, effort.FitError, libwrite.WriteError,
           bench.BenchError, timestep.TimestepError, compare.CompareError,
           findings.FindingsError, histogram.HistogramError, mapping.MappingError)
@@ -101,6 +101,27 @@ def parser():
                          help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
 
     mapping.add_parser(commands)
+
+    page = commands.add_parser(
+        "results", help="results page of both views, with signoff's kit median",
+        description="Writes BUILD/report/CORNER/views.md from the reports of twigs run on "
+                    "both views, twigs outcap and signoff's report.json of both "
+                    "configurations. Runs no simulation.")
+    page.add_argument("--corner", default="tt", help="corner (default: %(default)s)")
+    page.add_argument("--build", default=None,
+                      help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
+
+    charge = commands.add_parser(
+        "outcap", help="output capacitance that the layout adds, against a hand estimate",
+        description="Forces the output of every cell through a full swing with its inputs "
+                    "held, on the drawn and the layout view, and writes the capacitance that "
+                    "the layout adds beside a hand estimate from the extracted netlist. Fails "
+                    f"where the estimate misses inv_1 by more than "
+                    f"{flow.OUTCAP_AGREEMENT:.0%}. Writes BUILD/report/CORNER/outcap.md.",
+        epilog=known_names())
+    selection(charge)
+    charge.add_argument("--build", default=None,
+                        help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
 
     study = commands.add_parser(
         "timestep", help="convergence study of the simulation time step",
@@ -190,6 +211,20 @@ def main(argv=None):
                 print(f"twigs: {len(comparison.not_compared)} arcs not compared:\n  "
                       + "\n  ".join(comparison.not_compared), file=sys.stderr)
                 return 1
+        elif args.command == "outcap":
+            rows, run_id, path = flow.outcap_run(args.corner, cell_list(args.cells), args.jobs,
+                                                 args.build)
+            held = [row for row in rows if row["cell"] == flow.OUTCAP_CELL]
+            print(f"output capacitance {run_id}: {flow.OUTCAP_CELL} adds "
+                  f"{min(row['measured'] for row in held):.4f} to "
+                  f"{max(row['measured'] for row in held):.4f} fF, hand estimate "
+                  f"{held[0]['hand']:.4f} fF")
+            print(f"table written to {path}")
+        elif args.command == "results":
+            path, medians = flow.results_run(args.corner, args.build)
+            print(", ".join(f"{view} view: signoff {name} {value:.2f} %"
+                            for view, (name, value) in medians.items()))
+            print(f"page written to {path}")
         elif args.command == "map":
             return mapping.command(args)
         elif args.command == "bench":

@@ -2,8 +2,10 @@
 # flow.py: characterisation flow of one corner
 # ----------------------------------------------------------------------------
 
+import csv
 import datetime
 import hashlib
+import json
 import os
 import sys
 import tempfile
@@ -13,7 +15,8 @@ import numpy as np
 
 from . import __version__
 from . import cells as cellmod
-from . import compare, decks, effort, histogram, kit as kitmod, layout, liberty, libwrite, report
+from . import (compare, decks, effort, histogram, kit as kitmod, layout, liberty, libwrite,
+               outcap, report)
 from .measure import (MeasureError, arc_edges, error_figure, gmin_disagreement,
                       input_capacitance, leakage_powers, only_step, parse_steps, require)
 from .files import write_atomic
@@ -755,3 +758,130 @@ def run_identifier(job, compared=None):
     for part in parts:
         digest.update(str(part).encode() + b"\n")
     return f"{job.corner.name}-{digest.hexdigest()[:12]}"
+
+
+# ----------------------------------------------------------------------------
+# Output capacitance that the layout adds
+# ----------------------------------------------------------------------------
+
+# The hand estimate is held to the measured figure on this cell, every held state and
+# edge. Other cells are reported beside it.
+OUTCAP_CELL = "inv_1"
+OUTCAP_AGREEMENT = 0.25
+
+
+def output_charges(job, cells):
+    """Charge into each cell's output over a forced swing, by held state, on the job's view."""
+    rendered = []
+    for cell in cells:
+        netlist = cell.netlist_path.read_text()
+        for state in decks.input_states(cell):
+            rendered.append(outcap.render_cout(
+                job.kit, job.corner, cell.kit_name, cell.output, netlist,
+                dict(zip(cell.inputs, state["levels"])), job.subset,
+                job.decks / decks.stage_folder("output charge"), job.view))
+    pool_decks = [Deck(deck.path, deck.text,
+                       lambda output, deck=deck: outcap.output_charge([(deck, output)]))
+                  for deck in rendered]
+    for deck in rendered:
+        job.groups[Path(deck.path)] = "output charge"
+    outputs = job.pool.run(pool_decks, label="output charge")
+    charges = {}
+    for cell in cells:
+        runs = [(deck, output) for deck, output in zip(rendered, outputs)
+                if deck.kit_name == cell.kit_name]
+        charges[cell.name] = outcap.output_charge(runs)
+    return charges
+
+
+def outcap_check(rows):
+    """Gate lines of the hand check: every state and edge of OUTCAP_CELL within bound."""
+    checked = [row for row in rows if row["cell"] == OUTCAP_CELL]
+    if not checked:
+        return [f"output capacitance: no figure of {OUTCAP_CELL} to hold the hand estimate to"]
+    return [f"output capacitance: {row['cell']} {row['state']} {row['edge']}: hand estimate "
+            f"{row['hand']:.4f} fF against {row['measured']:.4f} fF measured, "
+            f"{row['hand'] / row['measured'] - 1:+.1%}, bound {OUTCAP_AGREEMENT:.0%}"
+            for row in checked
+            if not abs(row["hand"] / row["measured"] - 1) <= OUTCAP_AGREEMENT]
+
+
+def outcap_run(corner_name, cell_names, jobs=None, build=None, cache=None):
+    """Output capacitance that each cell's layout adds, measured on both views and
+    estimated by hand from the extracted netlist and the kit's junction models."""
+    drawn = Job(corner_name, cell_names, jobs, None, build=build, cache=cache, view="drawn")
+    laid = Job(corner_name, cell_names, jobs, None, build=build, cache=cache, view="layout")
+    charges = {view: output_charges(job, job.cells)
+               for view, job in (("drawn", drawn), ("layout", laid))}
+    rows = []
+    for cell in laid.cells:
+        added = outcap.added_capacitance(charges["drawn"][cell.name],
+                                         charges["layout"][cell.name], laid.vdd)
+        text = cell.netlist_path.read_text()
+        hand = outcap.hand_estimate(text, laid.subset, laid.vdd, laid.corner.temperature,
+                                    cell.output)
+        swapped = outcap.hand_estimate(text, laid.subset, laid.vdd, laid.corner.temperature,
+                                       cell.output, swap=True)
+        for state, edges in added.items():
+            for edge, value in edges.items():
+                rows.append({"cell": cell.name, "state": state, "edge": edge,
+                             "measured": value, "hand": hand.total, "wiring": hand.wiring,
+                             "nmos": hand.nmos, "pmos": hand.pmos, "swapped": swapped.total})
+    run_id = run_identifier(laid)
+    folder = report_folder(laid.build, corner_name, "drawn")
+    write_atomic(folder / "outcap.json", json.dumps({"run": run_id, "rows": rows,
+                                                     "bound": OUTCAP_AGREEMENT,
+                                                     "held_cell": OUTCAP_CELL}, indent=1))
+    write_atomic(folder / "outcap.md", report.outcap_text(rows, run_id, OUTCAP_CELL,
+                                                          OUTCAP_AGREEMENT))
+    problems = outcap_check(rows)
+    if problems:
+        raise RunError("hand check missed:\n  " + "\n  ".join(problems))
+    return rows, run_id, folder / "outcap.md"
+
+
+# ----------------------------------------------------------------------------
+# Results page of both views
+# ----------------------------------------------------------------------------
+
+def read_json(path, what):
+    try:
+        return json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise RunError(f"{path}: no {what}; {RESULTS_ORDER}") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise RunError(f"{path}: {what} cannot be read ({error})") from None
+
+
+RESULTS_ORDER = ("the page needs twigs run and twigs outcap on both views and signoff run "
+                 "on both configurations first (make run outcap signoff)")
+
+
+def results_run(corner_name, build=None):
+    """BUILD/report/CORNER/views.md from the reports of both views and signoff's."""
+    build = build_root(build)
+    summaries, rows, medians = {}, {}, {}
+    for view in VIEWS:
+        path = report_folder(build, corner_name, view) / "summary.json"
+        summaries[view] = read_json(path, f"{view} run summary")
+        found = (summaries[view].get("corner"), summaries[view].get("view", "drawn"))
+        if found != (corner_name, view):
+            raise RunError(f"{path}: a run of corner {found[0]} and view {found[1]}, not "
+                           f"{corner_name} {view}")
+    for view in VIEWS:
+        folder = report_folder(build, corner_name, view)
+        points = folder / "points.csv"
+        try:
+            rows[view] = list(csv.DictReader(points.open()))
+        except FileNotFoundError:
+            raise RunError(f"{points}: no points of the {view} view; {RESULTS_ORDER}") from None
+        signed = build / "signoff" / SIGNOFF_NAME[view] / "report.json"
+        try:
+            medians[view] = report.kit_median(read_json(signed, "signoff report"), corner_name)
+        except ValueError as error:
+            raise RunError(f"{signed}: {error}") from None
+    outcap_record = read_json(report_folder(build, corner_name, "drawn") / "outcap.json",
+                              "output capacitance record")
+    page = report_folder(build, corner_name, "drawn") / "views.md"
+    write_atomic(page, report.views_page(corner_name, summaries, rows, medians, outcap_record))
+    return page, medians

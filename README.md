@@ -6,7 +6,7 @@
 
 # TWIGS
 
-TWIGS is a command-line tool for timing sign-off of sky130 standard cells. It simulates every timing arc of a small set of drawn cells in ngspice over fan-out and input transition, reduces each arc to a logical effort g and a parasitic delay p, and writes a Liberty library from its fitted model. `twigs compare` fits the same terms on the tables of a Liberty, the kit's by default, and reports every arc where the library and the transistors disagree, with a likely cause. `twigs map` maps the small designs of designs/ onto the written cells with Yosys's ABC. The built cells are inv_1, nand2_1 and buf_1 of sky130_fd_sc_hd; the rest of the plan stands on signoff/pending.
+TWIGS is a command-line tool for timing sign-off of sky130 standard cells. It simulates every timing arc of a small set of cells in ngspice over fan-out and input transition, reduces each arc to a logical effort g and a parasitic delay p, and writes a Liberty library from its fitted model. Every cell is characterised on two netlist views: the drawn netlist of cells/sky130/, and the kit's own layout extracted by Magic with the capacitance of every node (`signoff extract`). Each view gets its own fits, gates and library. `twigs compare` fits the same terms on the tables of a Liberty, the kit's by default, and reports every arc where the library and the transistors disagree, with a likely cause. `twigs map` maps the small designs of designs/ onto the written cells with Yosys's ABC and proves each mapped netlist equal to its design. The built cells are inv_1, nand2_1 and buf_1 of sky130_fd_sc_hd; the rest of the plan stands on signoff/pending.
 
 ## 1 Set-up
 
@@ -14,10 +14,10 @@ Both commands are run from the repository's root. The first call creates the vir
 
 | command | action |
 |---|---|
-| `make` | runs the main job (`twigs run`) on the default cells at corner tt: characterisation, the Liberty, and the comparison with the kit's tables |
-| `make check` | runs the main job and its own gates, the time-step study, the mapping check, the pytest suite and `signoff run signoff/twigs.toml`, then prints signoff/pending |
+| `make` | runs the main job (`twigs run`) on the default cells at corner tt on both views: characterisation, the two Liberty files, and the comparison with the kit's tables |
+| `make check` | runs the main job and its own gates, the time-step study, the mapping check, the output-capacitance check, the pytest suite and `signoff run` on signoff/twigs.toml and signoff/twigs_layout.toml, writes the results page, then prints signoff/pending |
 
-The number of parallel simulations defaults to the cores available and is set with `JOBS=N`. CI runs `.ci/run`, which checks the tools and the kit before it calls `make check`. Results are written to build/, which is not committed; `TWIGS_BUILD` or `twigs run --build DIR` names another folder, and `TWIGS_CACHE` another cache. `make sample` copies the written tt Liberty to samples/, `make timestep` runs the convergence study of the simulation time step, `make map` maps designs/ onto the written library (both part of `make check`), and `make bench` prints the ngspice core-seconds of a cold run, its model-load share, the warm-cache rerun time, the time to read the kit Liberty and the peak memory. The findings against the kit are in build/report/tt/results.md and build/report/tt/compare/.
+The number of parallel simulations defaults to the cores available and is set with `JOBS=N`. `VIEW=drawn` or `VIEW=layout` (`twigs run --view`) runs one netlist view instead of both. The drawn view writes build/lib/tt/twigs_sky130_fd_sc_hd__tt_025C_1v80.lib and the layout view the same name with `_layout`, each judged by its own signoff configuration. CI runs `.ci/run`, which checks the tools and the kit before it calls `make check`. Results are written to build/, which is not committed; `TWIGS_BUILD` or `twigs run --build DIR` names another folder, and `TWIGS_CACHE` another cache. `make sample` copies the written tt Liberty files of both views to samples/, `make timestep` runs the convergence study of the simulation time step on both views, `make map` maps designs/ onto both written libraries, `make outcap` measures the output capacitance that the layout adds against a hand estimate, `make results` writes the results page of both views with signoff's kit median (these four are part of `make check`), `make doc` copies the result pages to doc/results/, and `make bench` prints the ngspice core-seconds of a cold run, its model-load share, the warm-cache rerun time, the time to read the kit Liberty and the peak memory. The findings against the kit are in build/report/tt/results.md and build/report/tt/compare/ for the drawn view, and in build/report/tt/layout/ for the layout view.
 
 ## 2 Requirements
 
@@ -27,14 +27,15 @@ The tools below must be on the PATH, and the kit must be installed under `$PDK_R
 |---|---|
 | ngspice 45 | every simulation, run as `ngspice -b` |
 | OpenSTA (`sta`) | used by `signoff` to read the written Liberty |
-| Yosys | maps designs/ onto the written cells (`make map`); used by `signoff` to read the written Liberty |
+| Yosys | maps designs/ onto the written cells and proves each mapping (`make map`); used by `signoff` to read the written Liberty |
+| Magic | extracts the kit's layouts for the layout view, run by `signoff extract` |
 | GNU time (`/usr/bin/time`) | measures ngspice's peak memory in `make bench` |
 | sky130A in `$PDK_ROOT` | device models, kit cells and kit Liberty tables |
 | Python 3.11 | the package and its tests |
 | patch | applies the deliberate-bug patches of tests/faults/ in the tests |
 | `signoff` | sign-off tool of the project |
 
-`signoff` judges the written Liberty against its own ngspice runs and the kit's tables, and the verdict is its last line. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed on signoff/pending. CI accepts PASS or OPEN and prints signoff/pending.
+`signoff` judges each written Liberty against its own ngspice runs and the kit's tables, and the verdict is its last line. `signoff extract signoff/twigs_layout.toml CELL` is also the extractor of the layout view, because signoff's checks of the layout library simulate exactly that netlist. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fails is listed on signoff/pending. CI accepts PASS or OPEN from both configurations and prints signoff/pending. `.ci/run` checks that magic is on the PATH and that `signoff extract` extracts one cell before it calls `make check`.
 
 ## 3 Repository layout
 
@@ -42,13 +43,13 @@ The repository is laid out by stage of the flow.
 
 | path | contents |
 |---|---|
-| twigs/ | the Python package: flow.py runs the stages, one module for each stage, cli.py for the command line, compare.py, findings.py and histogram.py for `twigs compare`, mapping.py for `twigs map`, timestep.py for the time-step study, bench.py for `make bench` |
-| kits/sky130A.toml | kit description: model library, corners, device names, kit Liberty files, cell names |
+| twigs/ | the Python package: flow.py runs the stages, one module for each stage, cli.py for the command line, layout.py for the extraction of the layout view, compare.py, findings.py and histogram.py for `twigs compare`, mapping.py for `twigs map`, timestep.py for the time-step study, outcap.py for the output capacitance of the layout, bench.py for `make bench` |
+| kits/sky130A.toml | kit description: model library, corners, device names, kit Liberty files, cell names, the leakage gmin of each view |
 | cells/sky130/ | drawn netlists, one SPICE subcircuit for each cell |
 | decks/ | ngspice deck templates |
 | designs/, synth/ | small Verilog designs, and the Yosys scripts that map them onto the written cells and prove each mapped netlist equal to its design |
-| signoff/ | twigs.toml, the locked twigs.limits.toml, and pending |
+| signoff/ | twigs.toml (drawn view) and twigs_layout.toml (layout view), the locked limits files, and pending |
 | tests/ | pytest tests, with inputs in cases/ and deliberate-bug patches in faults/ |
 | doc/ | the datasheet twigs.rst, design_review.rst and results/ |
-| samples/ | the generated tt Liberty of the built cells, which signoff compares with each build |
+| samples/ | the generated tt Liberty files of the built cells on both views, which signoff compares with each build |
 | Makefile, pyproject.toml, .ci/run | set-up, main job, tests and CI |
