@@ -29,6 +29,12 @@ cload1 out1 0 {{ steps[0].load }}
 cload2 out2 0 {{ steps[0].load }}
 
 .control
+{% if shift_lines %}
+* threshold shifts of a rerun
+{% for line in shift_lines %}
+{{ line }}
+{% endfor %}
+{% endif %}
 {% for step in steps %}
 {% set index = loop.index0 %}
 * step {{ index }}

@@ -8,8 +8,8 @@ import sys
 
 from . import __version__
 from . import cells as cellmod
-from . import (bench, compare, decks, effort, findings, flow, histogram, kit as kitmod, layout,
-               liberty, libwrite, mapping, outcap, timestep)
+from . import (bench, compare, decks, effort, findings, flow, histogram, kit as kitmod, ladder,
+               layout, liberty, libwrite, mapping, outcap, timestep)
 from .measure import MeasureError
 from .pool import PoolError
 
@@ -96,7 +96,7 @@ def parser():
     against.add_argument("liberty", nargs="?", default=None,
                          help="the Liberty to compare (default: the kit's library of the corner)")
     selection(against)
-    views(against, both=False)
+    views(against, both=True)
     against.add_argument("--build", default=None,
                          help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
 
@@ -202,14 +202,17 @@ def main(argv=None):
                 print(f"table written to {path}")
             each_view(args, study)
         elif args.command == "compare":
-            comparison, path, run_id = flow.compare_run(args.corner, cell_list(args.cells),
-                                                        args.liberty, args.jobs, build=args.build,
-                                                        view=args.view)
-            print(compare.console(comparison))
+            comparisons, rows, path, run_id = flow.compare_run(
+                args.corner, cell_list(args.cells), args.liberty, args.jobs, build=args.build,
+                views=chosen_views(args))
+            for comparison in comparisons.values():
+                print(compare.console(comparison))
+            print(f"ladder {run_id}: {ladder.console(rows)}")
             print(f"findings written to {path}")
-            if comparison.not_compared:
-                print(f"twigs: {len(comparison.not_compared)} arcs not compared:\n  "
-                      + "\n  ".join(comparison.not_compared), file=sys.stderr)
+            not_compared = next(iter(comparisons.values())).not_compared
+            if not_compared:
+                print(f"twigs: {len(not_compared)} arcs not compared:\n  "
+                      + "\n  ".join(not_compared), file=sys.stderr)
                 return 1
         elif args.command == "outcap":
             rows, run_id, path = flow.outcap_run(args.corner, cell_list(args.cells), args.jobs,

@@ -31,6 +31,12 @@ ROUNDING = 1e-5
 # fewest fit fan-outs inside a short table for a headline fit
 LEAST_FANOUTS = 4
 
+# threshold search of the decomposition
+SLOPE_MATCH = 0.01            # a rerun's slope meets the library's within this share
+RERUNS      = 8               # reruns of one arc, both searches together
+FIRST_SHIFT = 0.05            # V, first step from the nominal threshold
+LARGEST_STEP = 0.3            # V, a secant step is clipped to this
+
 
 class CompareError(Exception):
     pass
@@ -42,11 +48,12 @@ class CompareError(Exception):
 
 @dataclass(frozen=True)
 class OwnSide:
-    """The drawn cells' headline terms, in the project's tau."""
+    """The cells' headline terms on one view, in that view's tau."""
     tau: float                              # s
     capacitance: dict                       # (cell, pin): (rise F, fall F)
     fits: dict                              # (cell, arc, edge): effort.Headline
     delays: dict                            # (cell, arc, edge): {h: delay s} at s_ref
+    sides: dict = field(default_factory=dict)   # (cell, arc): tabled side state
 
     def fit(self, cell, arc, edge, fanouts, every):
         """Headline fit over fanouts: the stored one for every fit fan-out, else a refit."""
@@ -255,15 +262,102 @@ def slow_median(errors, edge):
 
 
 # ----------------------------------------------------------------------------
+# Decomposition by reruns
+# ----------------------------------------------------------------------------
+
+def slope(fanouts, delays, tau, cin):
+    """Delay per load in s/F of the headline fit of delays at fan-outs of a pin."""
+    return effort.fit_headline(fanouts, delays, tau).g * tau / cin
+
+
+def decompose(fanouts, own_delays, cin, library_slopes, library_delay, tau, rerun):
+    """The gap of each edge split into a threshold shift and an output capacitance.
+
+    own_delays maps each edge to the delays at the fit fan-outs, library_slopes to the
+    library's slope in s/F, and library_delay(edge, load) reads the library's table at
+    s_ref. rerun(shifts) gives the delays of both edges at the same loads with every
+    FET of a kind moved by its shift in V (nfet, pfet). The rising slope sets the
+    pfet shift and then the falling slope the nfet shift, each by secant steps, in at
+    most RERUNS reruns together. dC is (library delay - matched delay) / S_lib at each
+    fit fan-out.
+    """
+    loads = [h * cin for h in fanouts]
+    current = {edge: list(own_delays[edge]) for edge in EDGES}
+    shifts = {"pfet": 0.0, "nfet": 0.0}
+    reruns, note = 0, ""
+
+    def off(edge, delays):
+        return slope(fanouts, delays, tau, cin) / library_slopes[edge] - 1
+
+    for edge, kind in (("rise", "pfet"), ("fall", "nfet")):
+        target = library_slopes[edge]
+        gap = off(edge, current[edge])
+        if abs(gap) <= SLOPE_MATCH:
+            continue
+        last_shift, last_slope = shifts[kind], slope(fanouts, current[edge], tau, cin)
+        trial = last_shift + (FIRST_SHIFT if last_slope < target else -FIRST_SHIFT)
+        while True:
+            if reruns == RERUNS:
+                note = (f"{edge} slope still {gap:+.1%} from the library's after {RERUNS} "
+                        "reruns")
+                break
+            delays = rerun(dict(shifts, **{kind: trial}))
+            reruns += 1
+            measured = slope(fanouts, delays[edge], tau, cin)
+            gap = measured / target - 1
+            if abs(gap) <= SLOPE_MATCH:
+                shifts[kind], current = trial, delays
+                break
+            if measured == last_slope:
+                note = f"{edge} slope does not move with the {kind} threshold"
+                break
+            step = (target - measured) * (trial - last_shift) / (measured - last_slope)
+            step = max(-LARGEST_STEP, min(LARGEST_STEP, step))
+            last_shift, last_slope, trial = trial, measured, trial + step
+        if note:
+            break
+
+    # both slopes at the final shifts
+    if not note:
+        for edge in EDGES:
+            gap = off(edge, current[edge])
+            if abs(gap) > SLOPE_MATCH:
+                note = (f"{edge} slope {gap:+.1%} from the library's at the final shifts")
+    parts = {}
+    for edge, kind in (("rise", "pfet"), ("fall", "nfet")):
+        k = slope(fanouts, own_delays[edge], tau, cin)
+        k = library_slopes[edge] / k
+        if note:
+            parts[edge] = findings.Decomposition(k=k, reruns=reruns, note=note)
+            continue
+        # A load beyond the library's table is left out, never extrapolated.
+        delta = [(library_delay(edge, load) - delay) / library_slopes[edge]
+                 for load, delay in zip(loads, current[edge])
+                 if library_delay(edge, load) is not None]
+        if not delta:
+            parts[edge] = findings.Decomposition(
+                k=k, shift=shifts[kind], reruns=reruns,
+                note="no fit fan-out of the pin lies inside the library's load index")
+            continue
+        worst = max(abs(value) * library_slopes[edge] for value in delta)
+        parts[edge] = findings.Decomposition(k=k, shift=shifts[kind],
+                                             delta_c=(min(delta), max(delta)),
+                                             worst_gap=worst, reruns=reruns)
+    return parts
+
+
+# ----------------------------------------------------------------------------
 # Comparison
 # ----------------------------------------------------------------------------
 
-def compare(library, cells, own, s_ref, fanouts, simulate, view="drawn"):
-    """Findings and point errors of a library against the drawn cells.
+def compare(library, cells, own, s_ref, fanouts, simulate, view="drawn", rerun=True):
+    """Findings and point errors of a library against one view of the cells.
 
-    simulate(requests) runs the drawn cells at the library's points: requests are
+    simulate(requests) runs the cells at the library's points: requests are
     (cell, arc, side, transition ns, loads F) and the result holds one record per
-    load and output edge with input, load, edge, delay and transition.
+    load and output edge with input, load, edge, delay and transition. A request may
+    carry a sixth element, the threshold shifts of a rerun, which the decomposition
+    of every arc that does not agree uses; rerun=False leaves it out.
     """
     header = library.header
     matched, missing, short = [], [], []
@@ -329,8 +423,10 @@ def compare(library, cells, own, s_ref, fanouts, simulate, view="drawn"):
                                      cin=float(np.mean(own.capacitance[(cell.name, arc.pin)]))),
                 "library": findings.Side(fit=library_fit, own_tau_fit=library_own, cin=cin),
                 "slow_median": slow_median(arc_errors, edge)}
-        rows += findings.arc_findings(f"{cell.kit_name} {arc.name}", sides, own.tau,
-                                      fanouts=used)
+        rows += findings.arc_findings(
+            f"{cell.kit_name} {arc.name}", sides, own.tau, fanouts=used,
+            decompose=(decomposer(cell, arc, timing, cin, used, sides, own, s_ref, header,
+                                  simulate) if rerun else None))
     for cell, arc, reason in missing:
         rows += findings.missing_arc(f"{cell.kit_name} {arc.name}", reason)
     for cell, arc, reason in short:
@@ -339,6 +435,43 @@ def compare(library, cells, own, s_ref, fanouts, simulate, view="drawn"):
                       [f"{cell.kit_name} {arc.name}: {reason}" for cell, arc, reason in missing],
                       [f"{cell.kit_name} {arc.name}: {reason}" for cell, arc, reason in short],
                       view)
+
+
+def decomposer(cell, arc, timing, cin_library, used, sides, own, s_ref, header, simulate):
+    """decompose() of one arc: reruns of its tabled side at s_ref through simulate."""
+    def run():
+        side = own.sides.get((cell.name, arc.name), 0)
+        cin = sides["rise"]["own"].cin
+        own_delays = {}
+        for edge in EDGES:
+            found = own.delays.get((cell.name, arc.name, edge), {})
+            missing = [h for h in used if h not in found]
+            if missing:
+                raise CompareError(f"{cell.kit_name} {arc.name} {edge}: no delay at h = "
+                                   f"{', '.join(f'{h:g}' for h in missing)} to decompose")
+            own_delays[edge] = [found[h] for h in used]
+        slopes = {edge: own.tau * sides[edge]["library"].fit.g / cin_library
+                  for edge in EDGES}
+        loads = [h * cin for h in used]
+
+        def library_delay(edge, load):
+            table = timing.tables[f"cell_{edge}"]
+            try:
+                return read_load(table, 0, load / header.capacitance_unit) * header.time_unit
+            except liberty.LibertyError:
+                return None
+
+        def rerun(shifts):
+            records = simulate([(cell, arc, side, s_ref, loads, shifts)])
+            delays = {edge: [None] * len(loads) for edge in EDGES}
+            for record in records:
+                delays[record["edge"]][record["step"]] = record["delay"]
+            if any(value is None for values in delays.values() for value in values):
+                raise CompareError(f"{cell.kit_name} {arc.name}: a rerun at {shifts} "
+                                   "returned too few delays")
+            return delays
+        return decompose(used, own_delays, cin, slopes, library_delay, own.tau, rerun)
+    return run
 
 
 # ----------------------------------------------------------------------------
@@ -355,7 +488,9 @@ def provenance(path):
 def summary(comparison, tau):
     """JSON-ready figures of a comparison, for the run's summary."""
     rows = [dict(vars(row), own=None if row.own is None else vars(row.own),
-                 library=None if row.library is None else vars(row.library))
+                 library=None if row.library is None else vars(row.library),
+                 decomposition=(None if row.decomposition is None
+                                else vars(row.decomposition)))
             for row in comparison.findings]
     return {"library": str(comparison.library.path), "view": comparison.view,
             "provenance": provenance(comparison.library.path),
@@ -431,5 +566,5 @@ def console(comparison):
              f"arc-edges agree with the {comparison.cells_name}"]
     for row in comparison.findings:
         if not row.agree:
-            lines.append(f"  {row.arc} {row.edge}: {row.cause}; {row.action}")
+            lines.append(f"  {row.arc} {row.edge}: {row.cause}")
     return "\n".join(lines)

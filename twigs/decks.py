@@ -179,10 +179,54 @@ def edge_lines(number, input_rises, negative, header, vdd):
         "level": fmt(rail), "back": direction}
 
 
+def threshold_lines(kit, netlist, kit_name, instances, shifts):
+    """Control lines that move the threshold magnitude of every FET of each instance.
+
+    shifts maps the kit's device kinds (nfet, pfet) to a shift in V; a positive shift
+    raises the magnitude, so it slows the device. Each device keeps its own nominal
+    value and the shift is added to it.
+    """
+    from .cells import CellError, read_layout_subckt
+
+    shifts = dict(shifts or {})
+    if not shifts:
+        return []
+    unknown = sorted(set(shifts) - {"nfet", "pfet"})
+    if unknown:
+        raise DeckError(f"threshold shifts of {', '.join(unknown)}; only nfet and pfet shift")
+    for kind, shift in shifts.items():
+        if isinstance(shift, bool) or not isinstance(shift, numbers.Real) \
+                or not math.isfinite(shift):
+            raise DeckError(f"threshold shift of the {kind} devices {shift!r} V is not a number")
+    try:
+        devices = read_layout_subckt(netlist, kit_name).devices
+    except CellError as error:
+        raise DeckError(f"threshold shift of {kit_name}: {error}") from None
+    kinds = {getattr(kit, kind): kind for kind in ("nfet", "pfet")}
+    threshold = kit.threshold
+    lines = []
+    for instance in instances:
+        for device in devices:
+            kind = kinds.get(device.model)
+            if kind is None:
+                raise DeckError(f"{kit_name}: device {device.name} is a {device.model}, "
+                                f"neither the kit's nfet nor its pfet")
+            if not shifts.get(kind):
+                continue
+            path = threshold["device"].format(instance=f"{instance}.{device.name}".lower(),
+                                              model=device.model.lower())
+            name = f"nominal_{instance}_{device.name}".lower()
+            shift = threshold["sign"][kind] * shifts[kind]
+            lines += [f"let {name} = @{path}[{threshold['parameter']}]",
+                      f"alter @{path}[{threshold['parameter']}] = {name} + ({fmt(shift)})"]
+    return lines
+
+
 def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, subset, folder,
-               netlist=None, step=None):
+               netlist=None, step=None, shifts=None):
     netlist = netlist if netlist is not None else cell.netlist_path.read_text()
     ports = subckt_ports(netlist, cell.kit_name)
+    shift_lines = threshold_lines(kit, netlist, cell.kit_name, ("xdut1", "xdut2"), shifts)
     side = arc.sides[side_index]
     window = timing(header, transition, loads, step)
     vdd = corner.vdd
@@ -200,7 +244,7 @@ def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, su
                       input=f"in{edge['n']}") for edge in edges],
         start=window["start"], ramp=window["ramp"], steps=steps, edges=edges,
         tstep=fmt(window["tstep"]), tmax=fmt(window["tmax"]),
-        overshoot_floor=fmt(OVERSHOOT_FLOOR))
+        overshoot_floor=fmt(OVERSHOOT_FLOOR), shift_lines=shift_lines)
     plan = {
         "vdd": vdd, "derate": header.slew_derate_from_library,
         "settle_tolerance": SETTLE_TOLERANCE, "overshoot_floor": OVERSHOOT_FLOOR,
@@ -208,6 +252,9 @@ def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, su
         "edges": {edge["n"]: {"edge": edge["edge"], "rail": edge["rail"],
                               "start": window["start"]} for edge in edges}}
     readable = f"{arc.name}_side{side_index}_s{transition:.4f}"
+    if shift_lines:
+        readable += "".join(f"_{kind}{shifts[kind] * 1e3:+.1f}mV"
+                            for kind in ("nfet", "pfet") if shifts.get(kind))
     return ArcDeck(cell, arc, side_index, transition, list(loads), text, plan,
                    deck_path(folder, cell, readable, text))
 

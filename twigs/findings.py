@@ -18,10 +18,9 @@ AGREE_GAP          = 0.05    # |dg|, |dp| in project tau
 EXCHANGE_RATIO     = 3       # straight over crossed distance
 EXCHANGE_GAP       = 0.1     # straight distance in project tau
 UNIFORM_GAP        = 0.05    # |dg|, |dp| in each side's own tau
-SLOPE_AGREE        = 0.05    # |slope ratio - 1|
-CIN_DIFFER         = 0.05    # |C_in ratio - 1|
-P_AGREE            = 0.1     # |dp| in project tau
-P_DIFFER           = 0.1     # |dp| in project tau
+CIN_EFFECT         = 0.05    # |C_in ratio - 1| x g, the change in g a pin capacitance makes
+DRIVE_DIFFER       = 0.05    # |k - 1|, k the library's slope over the transistors'
+PARASITIC_GAP      = 0.05    # largest |dC| x S_lib over the fit fan-outs, in project tau
 SLOW_MEDIAN        = 0.05    # median relative error at slow inputs
 SLOW_TRANSITION_NS = 0.28    # slow inputs start here
 
@@ -44,20 +43,21 @@ CAUSES = {
 
 ACTIONS = {
     1: "Check the timing sense and the cell_rise and cell_fall tables of this arc, "
-       "because the library's rise matches the drawn fall and its fall the drawn rise",
+       "because the library's rise matches the transistors' fall and its fall their rise",
     2: "Check the library's corner against the project's, because every gap vanishes "
        "once each side is measured in its own tau",
-    3: "Compare the pin capacitance in the library with the drawn gate area, because "
-       "the drive agrees but the load on the input does not",
-    4: "Compare the drawn output-stage widths with the kit's netlist, because the "
-       "delay per load differs while p agrees",
-    5: "Compare with the kit's extracted layout netlist, because the library was "
-       "characterised with layout parasitics that a plain netlist lacks",
+    3: "Compare the pin capacitance in the library with the gate area of the netlist, "
+       "because it alone moves g by more than 0.05",
+    4: "Compare the {stage} of the netlist with the library's corner and models, because "
+       "the delay per load differs; the library behaves as a threshold shift of {shift}",
+    5: "Compare the output load of the netlist with the library's, because the rest of "
+       "the gap behaves as {delta} at the output",
     6: "Compare the tables point by point at input transitions of "
-       f"{SLOW_TRANSITION_NS} ns and up, because the headline fits agree there "
-       "but slow inputs do not",
+       f"{SLOW_TRANSITION_NS} ns and up, where their median error exceeds 5 %",
     7: "Inspect the arc's tables and netlist by hand, because no rule explains the gap",
 }
+STAGE = {"rise": "pull-up", "fall": "pull-down"}
+DEVICE = {"rise": "pfet", "fall": "nfet"}
 
 NO_SLOW_POINT_ACTION = (
     f"Add library index points at input transitions of {SLOW_TRANSITION_NS} ns or "
@@ -97,6 +97,17 @@ class Side:
 
 
 @dataclass(frozen=True)
+class Decomposition:
+    """The gap of one edge split into drive and output capacitance by reruns."""
+    k: float                                # S_lib / S_own
+    shift: float | None = None              # V, threshold magnitude of the edge's devices
+    delta_c: tuple | None = None            # (least, largest) F over the fit fan-outs
+    worst_gap: float | None = None          # s, largest |dC| x S_lib there
+    reruns: int = 0
+    note: str = ""                          # why shift and delta_c are absent
+
+
+@dataclass(frozen=True)
 class Finding:
     arc: str
     edge: str
@@ -112,8 +123,10 @@ class Finding:
     cin_ratio: float | None = None
     slow_median: float | None = None
     fanouts: tuple | None = None            # fit fan-outs of both sides
+    decomposition: Decomposition | None = None
     agree: bool = False
-    rule: int | None = None
+    rule: int | None = None                 # the first of rules
+    rules: tuple = ()
     cause: str | None = None
     action: str | None = None
 
@@ -188,43 +201,79 @@ def exchanged(own, library):
     return within(crossed * EXCHANGE_RATIO, straight) and exceeds(straight, EXCHANGE_GAP)
 
 
-def first_rule(finding, is_exchanged):
+def matching_rules(finding, is_exchanged, tau):
+    """Every rule that matches a finding that does not agree, in order."""
     gap_g, gap_p = abs(finding.dg), abs(finding.dp)
-    slopes_agree = within(abs(finding.slope_ratio - 1), SLOPE_AGREE)
     fits_agree = within(gap_g, AGREE_GAP) and within(gap_p, AGREE_GAP)
 
     if is_exchanged:
-        return 1
+        return (1,)
 
     if (finding.dg_own_tau is not None and not fits_agree
             and below(abs(finding.dg_own_tau), UNIFORM_GAP)
             and below(abs(finding.dp_own_tau), UNIFORM_GAP)):
-        return 2
+        return (2,)
 
-    if slopes_agree and exceeds(abs(finding.cin_ratio - 1), CIN_DIFFER):
-        return 3
+    rules = []
+    if exceeds(abs(finding.cin_ratio - 1) * finding.own.g, CIN_EFFECT):
+        rules.append(3)
+    if exceeds(abs(finding.slope_ratio - 1), DRIVE_DIFFER):
+        rules.append(4)
+    found = finding.decomposition
+    if found is not None and found.worst_gap is not None \
+            and exceeds(found.worst_gap / tau, PARASITIC_GAP):
+        rules.append(5)
+    if finding.slow_median is None or exceeds(abs(finding.slow_median), SLOW_MEDIAN):
+        rules.append(6)
+    return tuple(rules) or (7,)
 
-    if not slopes_agree and within(gap_p, P_AGREE):
-        return 4
 
-    if exceeds(gap_p, P_DIFFER) and slopes_agree:
-        return 5
+def millivolts(shift):
+    return "absent (no match within 1 %)" if shift is None else f"{shift * 1e3:+.0f} mV"
 
-    if fits_agree:
-        return 6
 
-    return 7
+def femtofarads(delta_c):
+    if delta_c is None:
+        return "absent"
+    low, high = (value * 1e15 for value in delta_c)
+    return f"{low:+.2f} fF" if math.isclose(low, high, abs_tol=5e-3) else \
+        f"{low:+.2f} to {high:+.2f} fF"
+
+
+def cause_text(rule, finding):
+    found = finding.decomposition
+    if rule == 4:
+        return (f"{CAUSES[4]} ({STAGE[finding.edge]}, k {finding.slope_ratio:.3f}, "
+                f"threshold shift {millivolts(found.shift if found else None)})")
+    if rule == 5:
+        return f"{CAUSES[5]} (dC {femtofarads(found.delta_c)})"
+    return CAUSES[rule]
+
+
+def action_text(rule, finding):
+    found = finding.decomposition
+    if rule == 4:
+        return ACTIONS[4].format(stage=STAGE[finding.edge],
+                                 shift=millivolts(found.shift if found else None))
+    if rule == 5:
+        return ACTIONS[5].format(delta=femtofarads(found.delta_c))
+    if rule == 6 and finding.slow_median is None:
+        return NO_SLOW_POINT_ACTION
+    return ACTIONS[rule]
 
 
 # ----------------------------------------------------------------------------
 # Findings of one arc
 # ----------------------------------------------------------------------------
 
-def arc_findings(arc, sides, tau, fanouts=None):
+def arc_findings(arc, sides, tau, fanouts=None, decompose=None, exchange=None):
     """One finding per output edge.
 
     sides maps each edge to its own and library Side and its slow_median, tau is the
     project's tau in seconds and fanouts the fit fan-outs both sides were fitted on.
+    decompose() gives the Decomposition of each edge and is called only where an
+    edge does not agree. exchange, where given, overrides rule 1's test on these
+    sides (the ladder tries it on every view).
     """
     check(arc, sides, tau)
     if fanouts is not None:
@@ -233,9 +282,9 @@ def arc_findings(arc, sides, tau, fanouts=None):
         fanouts = tuple(float(h) for h in fanouts)
     own = {edge: sides[edge]["own"] for edge in EDGES}
     library = {edge: sides[edge]["library"] for edge in EDGES}
-    is_exchanged = exchanged(own, library)
+    is_exchanged = exchanged(own, library) if exchange is None else bool(exchange)
 
-    result = []
+    findings = {}
     for edge in EDGES:
         mine, theirs = own[edge], library[edge]
         slope_own = tau * mine.fit.g / mine.cin * PS_PER_FF
@@ -256,16 +305,30 @@ def arc_findings(arc, sides, tau, fanouts=None):
             slope_own=slope_own, slope_library=slope_library,
             slope_ratio=slope_library / slope_own, cin_ratio=theirs.cin / mine.cin,
             slow_median=median, fanouts=fanouts)
-
         agree = (within(abs(finding.dg), AGREE_GAP) and within(abs(finding.dp), AGREE_GAP)
                  and median is not None and within(abs(median), SLOW_MEDIAN))
-        if agree:
-            result.append(replace(finding, agree=True))
-            continue
+        findings[edge] = replace(finding, agree=agree)
 
-        rule = first_rule(finding, is_exchanged)
-        action = NO_SLOW_POINT_ACTION if rule == 6 and median is None else ACTIONS[rule]
-        result.append(replace(finding, rule=rule, cause=CAUSES[rule], action=action))
+    # decomposition of an arc with an edge that does not agree
+    if decompose is not None and not all(finding.agree for finding in findings.values()):
+        parts = decompose()
+        for edge in EDGES:
+            part = parts.get(edge)
+            if not isinstance(part, Decomposition):
+                raise FindingsError(f"{arc} {edge}: decomposition {part!r} is not one")
+            findings[edge] = replace(findings[edge], decomposition=part)
+
+    result = []
+    for edge in EDGES:
+        finding = findings[edge]
+        if finding.agree:
+            result.append(finding)
+            continue
+        rules = matching_rules(finding, is_exchanged, tau)
+        result.append(replace(
+            finding, rule=rules[0], rules=rules,
+            cause="; ".join(cause_text(rule, finding) for rule in rules),
+            action=". ".join(action_text(rule, finding) for rule in rules)))
     return result
 
 
@@ -288,8 +351,9 @@ def not_compared(arc, reason):
 # ----------------------------------------------------------------------------
 
 COLUMNS = ("arc", "edge", "fit h", "own g, p, q", "library g, p, q", "dg", "dp",
-           "dg own tau", "dp own tau", "slopes own, library (ps/fF)", "slope ratio",
-           "C_in ratio", "slow median (%)", "cause", "action")
+           "dg own tau", "dp own tau", "slopes own, library (ps/fF)", "k",
+           "threshold shift (mV)", "dC (fF)", "C_in ratio", "slow median (%)", "cause",
+           "action")
 
 
 def number(value, form):
@@ -320,11 +384,19 @@ def cells(finding):
 
     slopes = ("" if finding.slope_own is None
               else f"{finding.slope_own:.3f}, {finding.slope_library:.3f}")
+    found = finding.decomposition
+    if found is None:
+        shift = delta = ""
+    elif found.note:
+        shift = delta = f"absent: {found.note}"
+    else:
+        shift = "" if found.shift is None else f"{found.shift * 1e3:+.1f}"
+        delta = femtofarads(found.delta_c)[:-3] if found.delta_c else "absent"
     return (finding.arc, finding.edge, span(finding.fanouts), terms(finding.own),
             terms(finding.library),
             number(finding.dg, "+.3f"), number(finding.dp, "+.3f"), *own_tau, slopes,
-            number(finding.slope_ratio, ".3f"), number(finding.cin_ratio, ".3f"), slow,
-            finding.cause or "", finding.action or "")
+            number(finding.slope_ratio, ".3f"), shift, delta,
+            number(finding.cin_ratio, ".3f"), slow, finding.cause or "", finding.action or "")
 
 
 def table(rows):

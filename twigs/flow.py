@@ -15,8 +15,8 @@ import numpy as np
 
 from . import __version__
 from . import cells as cellmod
-from . import (compare, decks, effort, histogram, kit as kitmod, layout, liberty, libwrite,
-               outcap, report)
+from . import (compare, decks, effort, histogram, kit as kitmod, ladder, layout, liberty,
+               libwrite, outcap, report)
 from .measure import (MeasureError, arc_edges, error_figure, gmin_disagreement,
                       input_capacitance, leakage_powers, only_step, parse_steps, require)
 from .files import write_atomic
@@ -241,15 +241,18 @@ class Job:
 
     # arc sweeps: sweep points by h, kit points by absolute load
     def sweep(self, requests, label="arcs"):
-        """requests: list of (cell, arc, side, transition, loads F, fan-outs).
+        """requests: list of (cell, arc, side, transition, loads F, fan-outs), each with
+        an optional seventh element, the threshold shifts of a rerun.
 
         Every record names its deck by its path in the build folder.
         """
         folder = self.decks / decks.stage_folder(label)
         rendered, meta = [], []
-        for cell, arc, side, transition, loads, _fanouts in requests:
+        for request in requests:
+            cell, arc, side, transition, loads, _fanouts = request[:6]
+            shifts = request[6] if len(request) > 6 else None
             deck = decks.render_arc(self.kit, self.corner, self.header, cell, arc, side,
-                                    transition, loads, self.subset, folder)
+                                    transition, loads, self.subset, folder, shifts=shifts)
             rendered.append((deck.text, deck.path))
             meta.append(deck)
         records = []
@@ -392,13 +395,12 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                             for c, f, w in excluded],
                "hold_misses": hold_misses}
 
-    # the kit's tables and the written library against the drawn cells
+    # the kit's tables and the written library against the view's cells
+    tabled = {name: side for name, (side, _models) in arcs_models.items()}
     own = compare.OwnSide(tau, capacitance,
                           {(row["cell"], row["arc"], row["edge"]):
                            effort.Headline(row["g"], row["p"], row["q"]) for row in fits},
-                          headline_delays(store, job.cells, kit,
-                                          {name: side for name, (side, _models)
-                                           in arcs_models.items()}))
+                          headline_delays(store, job.cells, kit, tabled), tabled)
     kit_comparison = compare_library(job, own, job.corner.liberty, "kit grid")
     written = compare_library(job, own, liberty_path, "library grid", included)
     histograms = {"kit": kit_comparison.errors,
@@ -462,16 +464,32 @@ def project_tau(job, store):
 
 
 def simulator(job, label):
-    """compare.compare's simulate: the drawn cells at a library's points, by the pool."""
-    def simulate(requests):
-        records = job.sweep([(cell, arc, side, transition, loads, None)
-                             for cell, arc, side, transition, loads in requests], label)
+    """compare.compare's simulate: the view's cells at a library's points, by the pool.
+
+    Requests with threshold shifts are the decomposition's reruns, kept in a stage of
+    their own."""
+    def group(requests, stage):
+        shifted = [tuple(request[5].items()) if len(request) > 5 and request[5] else ()
+                   for request in requests]
+        records = job.sweep([(cell, arc, side, transition, loads, None, dict(shifts))
+                             for (cell, arc, side, transition, loads, *_), shifts
+                             in zip(requests, shifted)], stage)
         loads_of = {(cell.name, arc.name, side, transition): loads
-                    for cell, arc, side, transition, loads in requests}
+                    for cell, arc, side, transition, loads, *_ in requests}
+        if len(loads_of) != len(requests):
+            raise RunError(f"{stage}: two requests share a cell, arc, side and transition")
         for record in records:
             # the load asked for, not ngspice's six-digit echo of it
             record["load"] = loads_of[(record["cell"], record["arc"], record["side"],
                                        record["input"])][record["step"]]
+        return records
+
+    def simulate(requests):
+        plain = [request for request in requests if len(request) < 6 or not request[5]]
+        reruns = [request for request in requests if len(request) > 5 and request[5]]
+        records = group(plain, label) if plain else []
+        for request in reruns:
+            records += group([request], "decomposition")
         return records
     return simulate
 
@@ -503,7 +521,7 @@ def own_side(job):
     delays = headline_delays(store, job.cells, kit, sides)
     fits = {name: effort.fit_headline(kit.fit_fanouts, [by_h[h] for h in kit.fit_fanouts], tau)
             for name, by_h in delays.items()}
-    return compare.OwnSide(tau, capacitance, fits, delays)
+    return compare.OwnSide(tau, capacitance, fits, delays, sides)
 
 
 def compare_library(job, own, path, label, cells=None, library=None):
@@ -515,22 +533,43 @@ def compare_library(job, own, path, label, cells=None, library=None):
 
 
 def compare_run(corner_name, cell_names, path=None, jobs=None, max_runs=None, build=None,
-                cache=None, view="drawn"):
-    """twigs compare: a Liberty, the kit's by default, against one view of the cells.
+                cache=None, views=VIEWS):
+    """twigs compare: a Liberty, the kit's by default, against each view of the cells,
+    and the ladder of both.
 
     The Liberty is read and checked whole before any deck runs, so a wrong or garbled
     file costs no simulation.
     """
-    job = Job(corner_name, cell_names, jobs, max_runs, build=build, cache=cache, view=view)
-    path = Path(path) if path else job.corner.liberty
-    library = compare.read_library(path, [cell.kit_name for cell in job.cells], job.header)
-    own = own_side(job)
-    comparison = compare_library(job, own, path, "library grid", library=library)
-    run_id = run_identifier(job, path)
-    written = compare.write(job.report / "compare", comparison, run_id, own.tau)
-    histogram.png(written.with_suffix(".png"), comparison.errors,
-                  f"{path.name} against the {comparison.cells_name} at its index points")
-    return comparison, written, run_id
+    views = [check_view(view) for view in views]
+    job_of = {view: Job(corner_name, cell_names, jobs, max_runs, build=build, cache=cache,
+                        view=view) for view in views}
+    first = job_of[views[0]]
+    path = Path(path) if path else first.corner.liberty
+    library = compare.read_library(path, [cell.kit_name for cell in first.cells], first.header)
+    comparisons, taus, pages = {}, {}, {}
+    for view in views:
+        job = job_of[view]
+        own = own_side(job)
+        comparisons[view] = compare_library(job, own, path, "library grid", library=library)
+        taus[view] = own.tau
+        run_id = run_identifier(job, path)
+        pages[view] = compare.write(job.report / "compare", comparisons[view], run_id, own.tau)
+        histogram.png(pages[view].with_suffix(".png"), comparisons[view].errors,
+                      f"{path.name} against the {comparisons[view].cells_name} at its index "
+                      "points")
+    rows = ladder.ladder(comparisons)
+    run_id = ladder_identifier(job_of, path)
+    page = ladder.write(first.report / "compare", rows, comparisons, run_id, taus)
+    return comparisons, rows, page, run_id
+
+
+def ladder_identifier(job_of, path):
+    """Corner and digest of the identifiers of every view's comparison."""
+    digest = hashlib.sha256()
+    for view, job in job_of.items():
+        digest.update(f"{view} {run_identifier(job, path)}\n".encode())
+    first = next(iter(job_of.values()))
+    return f"{first.corner.name}-{digest.hexdigest()[:12]}"
 
 
 def model_errors(store, arcs_models, kit):

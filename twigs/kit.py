@@ -59,6 +59,7 @@ class Kit:
     corners: dict
     cells: dict
     leakage_gmin: dict              # S, by netlist view
+    threshold: dict                 # parameter, device path and sign of a threshold shift
 
     def corner(self, name):
         if name not in self.corners:
@@ -98,11 +99,22 @@ def load_kit(path=DEFAULT_KIT):
             table_fanouts=tuple(float(h) for h in grid["table_fanouts"]),
             held_out_fanouts=tuple(float(h) for h in grid["held_out_fanouts"]),
             corners=corners, cells=dict(data["cells"]),
-            leakage_gmin=dict(data["leakage"]["gmin"]))
+            leakage_gmin=dict(data["leakage"]["gmin"]),
+            threshold=dict(data["threshold"]))
     except KeyError as error:
         raise KitError(f"{path}: missing entry {error}") from error
     except (TypeError, ValueError) as error:
         raise KitError(f"{path}: garbled entry: {error}") from error
+    threshold = kit.threshold
+    if not (isinstance(threshold.get("parameter"), str) and threshold["parameter"].isidentifier()
+            and isinstance(threshold.get("device"), str)
+            and "{instance}" in threshold["device"] and "{model}" in threshold["device"]
+            and isinstance(threshold.get("sign"), dict)
+            and sorted(threshold["sign"]) == ["nfet", "pfet"]
+            and all(value in (1, -1) for value in threshold["sign"].values())):
+        raise KitError(f"{path}: [threshold] needs a parameter name, a device path with "
+                       "{instance} and {model}, and a sign of 1 or -1 for nfet and pfet; "
+                       f"found {threshold}")
     for view, gmin in kit.leakage_gmin.items():
         if isinstance(gmin, bool) or not isinstance(gmin, (int, float)) or not gmin > 0:
             raise KitError(f"{path}: leakage gmin {gmin!r} S of the {view} view must be "
