@@ -182,7 +182,7 @@ def test_leakage_against_off_device_currents(kit, corner, subset, summary, tmp_p
     # add up to the supply current that the written leakage was taken from
     cell = cells.get_cell(kit, "nand2_1")
     text, _path, states = decks.render_leakage(kit, corner, cell, subset, tmp_path,
-                                               kit.leakage_gmin)
+                                               kit.leakage_gmin["drawn"])
     state = next(index for index, state in enumerate(states) if state["label"] == HAND_STATE)
     levels = dict(zip(cell.inputs, states[state]["levels"]))
     off = [device for device in cells.drawn_subckt(cell).devices
