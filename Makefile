@@ -29,7 +29,7 @@ TWIGS    := $(VENV)/bin/twigs
 clock_start = $(if $(TIMES),@mkdir -p build && date +%s > build/.clock-$(1))
 clock_stop  = $(if $(TIMES),@echo "$(1) $$(( $$(date +%s) - $$(cat build/.clock-$(1)) ))" >> $(TIMES))
 
-.PHONY: all check test run timestep map outcap signoff results doc sample bench clean
+.PHONY: all check test run compare timestep map outcap signoff results doc sample bench clean
 
 all: run
 
@@ -59,6 +59,12 @@ map: $(STAMP)
 	$(call clock_start,mapping)
 	$(TWIGS) map --corner $(CORNER) --view $(VIEW)
 	$(call clock_stop,mapping)
+
+# the kit's library on the netlist ladder, both views
+compare: $(STAMP)
+	$(call clock_start,compare)
+	$(TWIGS) compare --corner $(CORNER) --jobs $(JOBS)
+	$(call clock_stop,compare)
 
 # output capacitance that the layout adds, against its hand estimate
 outcap: $(STAMP)
@@ -105,7 +111,7 @@ signoff:
 	.ci/verdict build/signoff_layout.out > /dev/null
 	$(call clock_stop,signoff)
 
-check: run timestep map outcap test signoff results
+check: run compare timestep map outcap test signoff results
 	@echo
 	@echo "== signoff/pending"
 	@if [[ -s signoff/pending ]]; then cat signoff/pending; else echo "(empty)"; fi

@@ -278,3 +278,61 @@ description.
        same point still missed (0.06 of the bound).
      - ``twigs timestep --view both`` in every CI run (doc/results/timestep.md and
        timestep_layout.md).
+
+6 Review of the netlist ladder
+------------------------------
+
+The review of the ladder gave four cases. Each is built into the decomposition and the
+rules of ``twigs compare``, and covered as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 12 25 33
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Scaling the own delay by the ratio of slopes also scales the input stage of a
+       two-stage arc by the output stage's drive, so buf_1 against its layout gave about
+       -2 fF on the falling edge where the extraction adds about 0.4 fF at the output.
+     - serious
+     - The decomposition reruns the view's netlist with every PMOS and then every NMOS
+       threshold shifted until both slopes meet the library's within 1 %, and takes dC
+       from the rerun.
+     - ``tests/test_ladder.py::test_planted_pfet_on_buf_1`` (a library written from the
+       drawn view with every PMOS 60 mV slower: rule 4 with +61 mV and no rule 5 on buf_1);
+       on inv_1 the reruns find +60.8 mV and no dC
+       (``test_planted_pfet_decomposition_on_inv_1``), but rule 2 stands alone there,
+       because the library's tau comes from the same planted inverter
+       (``test_planted_pfet_on_inv_1``, a listed miss on signoff/pending);
+       ``test_planted_load`` (1 fF at the output of inv_1 and nand2_1: rule 5 with dC of
+       0.99 to 1.07 fF and no rule 4).
+   * - V2
+     - A drawn-view library with rise and fall exchanged agrees with neither view, and
+       against the layout view of inv_1 the crossed distance is not a third of the
+       straight one, so rule 1 did not fire there.
+     - serious
+     - Rule 1 is tried on both views and stands alone where either fires; the other causes
+       are taken against the nearer view.
+     - ``tests/test_ladder.py::test_drawn_library_with_an_exchanged_arc`` (the tt sample
+       with inv_1 A exchanged: rule 1 on both edges) and
+       ``test_exchange_tried_on_every_view``.
+   * - V3
+     - The output-parasitics rule sat at the decomposition's own error, so only
+       "unexplained" remained on inv_1 A falling against the layout view.
+     - moderate
+     - Rule 5 fires where the largest \|dC\| x library slope over the fit fan-outs exceeds
+       0.05 tau, dC is given as its range, and "unexplained" stands only where no other
+       rule matches.
+     - ``tests/test_findings.py::test_output_parasitics_at_the_bound`` (0.05 and 0.0501
+       tau) and ``test_every_matching_rule_in_order``.
+   * - V4
+     - A pin capacitance off by a few per cent moves g by g times that, and the 5 % rule on
+       the ratio did not fire for dg of -0.069 and -0.052.
+     - moderate
+     - Rule 3 fires where \|C_in ratio - 1\| x g exceeds 0.05.
+     - ``tests/test_findings.py::test_input_capacitance_effect_on_g`` (just inside and just
+       past 0.05, in both directions).

@@ -327,17 +327,31 @@ library prints pin capacitance to six digits. tau of the library is measured on 
 section 4. The library's split arcs are matched by ``when`` where its timing groups carry
 one, and by ``timing_sense`` otherwise.
 
-The point comparison simulates the drawn cells at every index point of the library's
+The point comparison simulates the view's cells at every index point of the library's
 tables, so no table is read between its transition indices. Where an arc has more than one
 side state, each point and edge takes the state with the largest delay. The error of a
 table entry is (x - r) / max(|r|, 2 ps), with r the direct run.
 
-A finding is written for every arc and output edge. It holds both headline fits, the gaps
-in g and p (library minus drawn) in the drawn tau and in each side's own tau, the slopes of
-delay against load in ps/fF and their ratio, the ratio of input capacitances and the median
-error of the delay and transition tables of that edge at index points of 0.28 ns and up. An
-arc-edge agrees only if g and p agree within 0.05 and that median is at most 5 %. Every
-other arc-edge gets the first cause below that matches, with a one-line action.
+A finding is written for every arc and output edge against each view. It holds both
+headline fits, the gaps in g and p (library minus view) in the view's tau and in each
+side's own tau, the slopes of delay against load in ps/fF and their ratio k, the ratio of
+input capacitances and the median error of the delay and transition tables of that edge at
+index points of 0.28 ns and up. An arc-edge agrees only if g and p agree within 0.05 and
+that median is at most 5 %.
+
+Every arc with an edge that does not agree is decomposed by reruns of the view at s_ref
+over the fit fan-outs, through the pool and cache like every other deck. Every PMOS
+threshold of the cell is moved (``delvto``, the parameter named in the kit description's
+[threshold] entry) until the rising slope meets the library's within 1 %, and then every
+NMOS threshold until the falling slope does, by secant steps from a first step of 50 mV, in
+at most 8 reruns of the arc together. A shift is given as the change of the threshold's
+magnitude, so a positive shift is a weaker device. At the matched shifts, the output
+capacitance dC = (library delay - rerun delay) / library slope is taken at every fit
+fan-out whose load lies inside the library's table. A search that does not meet 1 % leaves
+the arc's shifts and dC absent, says so in the finding and is counted in the report.
+
+Every cause below that matches is given, in this order, each with a one-line action. Rules
+1 and 2 stand alone.
 
 .. list-table::
    :header-rows: 1
@@ -351,22 +365,35 @@ other arc-edge gets the first cause below that matches, with a one-line action.
        gap exceeds 0.1 in g or p
    * - 2
      - uniform speed difference
-     - the gaps exceed 0.05 in the drawn tau and fall below 0.05 in each side's own tau
+     - the gaps exceed 0.05 in the view's tau and fall below 0.05 in each side's own tau
    * - 3
      - input capacitance
-     - the slopes agree within 5 % and the input capacitances differ by more than 5 %
+     - \|C_in ratio - 1\| x g exceeds 0.05, the change in g that a wrong pin capacitance
+       alone makes
    * - 4
      - drive strength
-     - the slopes differ by more than 5 % and p agrees within 0.1
+     - k is more than 5 % from 1; the finding names the pull-up or pull-down and its
+       threshold shift in mV
    * - 5
      - output parasitics
-     - p differs by more than 0.1 and the slopes agree within 5 %
+     - the largest \|dC\| x library slope over the fit fan-outs exceeds 0.05 tau; the
+       finding gives the dC range
    * - 6
      - transition handling
-     - g and p agree within 0.05, and the slow median exceeds 5 % or there is no slow point
+     - the slow median exceeds 5 % or there is no slow point
    * - 7
      - unexplained
      - none of the above
+
+``twigs compare`` makes the comparison against both views and places every arc-edge on the
+netlist ladder. An arc-edge that agrees with the layout view agrees with its own layout,
+and its gap to the drawn view is given as dC. One that agrees with the drawn view alone
+agrees with a netlist without parasitics, which is itself a finding. One that agrees with
+neither takes its causes from the nearer view, the one with the smaller straight distance
+in g and p with each side in its own tau (a tie goes to the layout view), and rule 1 is
+tried on both views. The ladder is written to BUILD/report/CORNER/compare/NAME_ladder.md
+and .json, and the results page gives it for the kit's library with a few sentences made
+from its figures.
 
 A cell or arc that the library lacks is reported as missing, and the other arcs are
 compared. The report also holds three error histograms, each as a PNG in

@@ -41,10 +41,17 @@ TERMS = {("inv_1", "A", "rise"): (1.20, 0.90, 0.20), ("inv_1", "A", "fall"): (0.
 # A made-up world of drawn cells and a library written from it
 # ----------------------------------------------------------------------------
 
-def truth(cell, arc, edge, quantity, transition, load):
+# made-up drive: a threshold shift of x V scales the slope of the edge it drives by
+# 1 + SENSITIVITY x (pfet for rising outputs, nfet for falling ones)
+SENSITIVITY = 2.0
+DRIVER = {"rise": "pfet", "fall": "nfet"}
+
+
+def truth(cell, arc, edge, quantity, transition, load, shifts=None):
     """Delay or transition in s of a made-up cell at a transition (ns) and a load (F)."""
     h = load / np.mean(CIN[(cell, arc)])
     g, p, q = TERMS[(cell, arc, edge)]
+    g *= 1 + SENSITIVITY * (shifts or {}).get(DRIVER[edge], 0.0)
     # concave in transition, as real delays are, so that reading a table between its
     # transition indices would show as an error
     if quantity == "delay":
@@ -55,15 +62,16 @@ def truth(cell, arc, edge, quantity, transition, load):
 
 def simulate(requests):
     records = []
-    for cell, arc, side, transition, loads in requests:
+    for cell, arc, side, transition, loads, *rest in requests:
+        shifts = rest[0] if rest else None
         for step, load in enumerate(loads):
             for edge in ("rise", "fall"):
                 records.append({
                     "cell": cell.name, "arc": arc.name, "side": side, "input": transition,
                     "load": load, "step": step, "edge": edge,
-                    "delay": truth(cell.name, arc.pin, edge, "delay", transition, load),
+                    "delay": truth(cell.name, arc.pin, edge, "delay", transition, load, shifts),
                     "transition": truth(cell.name, arc.pin, edge, "transition", transition,
-                                        load)})
+                                        load, shifts)})
     return records
 
 
@@ -506,3 +514,151 @@ def test_self_consistency_fails_on_missing_arc_or_nothing(tmp_path, header, cell
     comparison.findings = []
     assert flow.self_consistency(comparison) == [
         "self-consistency: twigs compare found no arc in made_up.lib"]
+
+
+# ----------------------------------------------------------------------------
+# Decomposition by reruns in the made-up world
+# ----------------------------------------------------------------------------
+
+def shifted_library(tmp_path, header, cells, shifts=None, extra_load=0.0, name="made_up"):
+    """A library written from the made-up cells with their thresholds shifted and a load
+    added at every output."""
+    def model_of(cell, pin, edge, quantity):
+        cin = np.mean(CIN[(cell, pin)])
+
+        def evaluate(transition, h):
+            transition, h = np.broadcast_arrays(np.asarray(transition, float),
+                                                np.asarray(h, float))
+            return np.vectorize(lambda s, x: truth(cell, pin, edge, quantity, s,
+                                                   x * cin + extra_load, shifts))(transition, h)
+        return evaluate
+
+    written = []
+    for cell in cells:
+        arcs = []
+        for arc in cell.arcs:
+            models = {"cell_rise": model_of(cell.name, arc.pin, "rise", "delay"),
+                      "cell_fall": model_of(cell.name, arc.pin, "fall", "delay"),
+                      "rise_transition": model_of(cell.name, arc.pin, "rise", "transition"),
+                      "fall_transition": model_of(cell.name, arc.pin, "fall", "transition")}
+            arcs.append(ArcLiberty(pin=arc.pin, sense=arc.sense, when=arc.when,
+                                   index=TableIndex(list(GRID_S), list(GRID_H)),
+                                   cin=float(np.mean(CIN[(cell.name, arc.pin)])),
+                                   models=models, swept=(0, 12, 0.01, 1.50)))
+        written.append(CellLiberty(name=cell.kit_name, area=1.0, function=cell.function,
+                                   output=cell.output,
+                                   pins={pin: CIN[(cell.name, pin)] for pin in cell.inputs},
+                                   leakage=[("A", 1e-12)], arcs=arcs))
+    path = tmp_path / f"{name}.lib"
+    path.write_text(library_text(name, header, CORNER, written, "made-up test library"))
+    return path
+
+
+@pytest.mark.parametrize("kind, edge", [("pfet", "rise"), ("nfet", "fall")])
+def test_threshold_shift_recovered(tmp_path, header, cells, kind, edge):
+    """A library of the world with one kind of device 50 mV slower gives rule 4 on the
+    edge that kind drives, with the shift found by reruns, and no rule 5."""
+    path = shifted_library(tmp_path, header, cells[1:], {kind: 0.05})
+    rows = by_arc(run_compare(path, header, cells[1:]))
+    for arc in ("A", "B"):
+        row = rows[(f"sky130_fd_sc_hd__nand2_1 {arc}", edge)]
+        assert 4 in row.rules and 5 not in row.rules
+        assert row.decomposition.shift == pytest.approx(0.05, abs=5e-4)
+        assert row.slope_ratio == pytest.approx(1.1, rel=1e-6)
+        assert max(abs(value) for value in row.decomposition.delta_c) < 0.01e-15
+        other = rows[(f"sky130_fd_sc_hd__nand2_1 {arc}", "fall" if edge == "rise" else "rise")]
+        assert other.agree
+
+
+def test_output_load_recovered(tmp_path, header, cells):
+    """1 fF added at every output gives rule 5 with dC within 10 % of 1 fF on both edges,
+    and no rule 4."""
+    path = shifted_library(tmp_path, header, cells, extra_load=1e-15)
+    comparison = run_compare(path, header, cells)
+    for row in comparison.findings:
+        assert 5 in row.rules and 4 not in row.rules, (row.arc, row.edge, row.rules)
+        low, high = row.decomposition.delta_c
+        assert 0.9e-15 <= low <= high <= 1.1e-15
+        assert row.decomposition.reruns == 0
+
+
+def test_delta_c_by_hand(tmp_path, header, cells):
+    """dC at FO4 of inv_1 rising, from the world's delays and the library's printed
+    slope: (d_lib(L) - d_own(L)) / S_lib with L = 4 C_in."""
+    path = shifted_library(tmp_path, header, cells[:1], extra_load=1e-15)
+    row = by_arc(run_compare(path, header, cells[:1]))[("sky130_fd_sc_hd__inv_1 A", "rise")]
+    cin = np.mean(CIN[("inv_1", "A")])
+    load = 4 * cin
+    slope_library = row.slope_library * 1e3           # ps/fF to s/F
+    by_hand = (truth("inv_1", "A", "rise", "delay", S_REF, load + 1e-15)
+               - truth("inv_1", "A", "rise", "delay", S_REF, load)) / slope_library
+    low, high = row.decomposition.delta_c
+    assert low - 1e-19 <= by_hand <= high + 1e-19
+    assert 0.9e-15 < by_hand < 1.1e-15
+
+
+def decompose_world(shift, sensitivity=SENSITIVITY, k=None, top=20e-15):
+    """compare.decompose on a made-up edge pair: own slope 10 ps/fF for both edges, the
+    library's rising slope k times that, and no library table above top."""
+    fanouts = [1, 2, 4, 6, 8, 12]
+    cin = 2e-15
+    slope_own = 10e-12 / 1e-15
+    k = 1 + SENSITIVITY * shift if k is None else k
+    slopes = {"rise": k * slope_own, "fall": slope_own}
+
+    def delays(shifts):
+        return {edge: [slope_own * (1 + sensitivity * shifts.get(DRIVER[edge], 0.0))
+                       * h * cin + 5e-12 for h in fanouts] for edge in EDGES_}
+
+    def library_delay(edge, load):
+        return None if load > top else slopes[edge] * load + 5e-12
+
+    calls = []
+
+    def rerun(shifts):
+        calls.append(dict(shifts))
+        return delays(shifts)
+    parts = compare.decompose(fanouts, delays({}), cin, slopes, library_delay, 10e-12, rerun)
+    return parts, calls
+
+
+EDGES_ = ("rise", "fall")
+
+
+@pytest.mark.parametrize("shift, reruns", [(2.0, 8), (2.3, None)])
+def test_rerun_count_limit(shift, reruns):
+    """Secant steps are clipped to 0.3 V, so 2.0 V is met on the eighth rerun and 2.3 V
+    is still off after it."""
+    parts, calls = decompose_world(shift)
+    if reruns is None:
+        assert len(calls) == compare.RERUNS
+        assert parts["rise"].shift is None and parts["rise"].delta_c is None
+        assert "after 8 reruns" in parts["rise"].note and parts["fall"].note
+    else:
+        assert len(calls) == reruns
+        assert parts["rise"].shift == pytest.approx(shift, abs=1e-6)
+        assert parts["fall"].shift == 0.0 and not parts["rise"].note
+
+
+@pytest.mark.parametrize("k, reruns", [(1.0101, 0), (1.0102, 2), (0.9901, 0), (0.99, 2)])
+def test_slope_match_limit(k, reruns):
+    parts, calls = decompose_world(0.0, k=k)
+    assert len(calls) == reruns
+    assert not parts["rise"].note
+    assert parts["rise"].k == pytest.approx(k, rel=1e-9)
+
+
+def test_slope_that_does_not_move():
+    parts, calls = decompose_world(0.05, sensitivity=0.0)
+    assert len(calls) == 1
+    assert "does not move with the pfet threshold" in parts["rise"].note
+    assert parts["fall"].shift is None and parts["fall"].delta_c is None
+
+
+def test_load_outside_the_library_is_left_out():
+    # loads of 2 to 24 fF; the made-up library reads nothing above 20 fF
+    parts, _calls = decompose_world(0.05)
+    assert parts["rise"].delta_c == pytest.approx((0.0, 0.0), abs=1e-21)
+    parts, _calls = decompose_world(0.05, top=1e-15)
+    assert parts["rise"].delta_c is None and "no fit fan-out" in parts["rise"].note
+    assert parts["rise"].shift == pytest.approx(0.05, abs=1e-6)

@@ -8,8 +8,8 @@ import pytest
 
 from twigs.effort import Headline
 from twigs.findings import (CAUSES, COLUMNS, EDGES, MISSING, NO_SLOW_POINT_ACTION,
-                            NOT_COMPARED, FindingsError, Side, arc_findings, missing_arc,
-                            not_compared, table)
+                            NOT_COMPARED, Decomposition, FindingsError, Side, arc_findings,
+                            missing_arc, not_compared, table)
 
 PS = 1e-12
 FF = 1e-15
@@ -38,10 +38,19 @@ def run_sides(rise=None, fall=None, *, cin_ratio=1.0, own_tau=SAME, slow=GOOD, o
                    "slow_median": slow[edge]} for edge in EDGES}
 
 
-def run(*fits, **changes):
-    """Findings by edge of a library fitted as rise and fall against the own fits."""
+def run(*fits, parts=None, **changes):
+    """Findings by edge of a library fitted as rise and fall against the own fits;
+    parts are the decomposition of each edge, given where an edge does not agree."""
+    decompose = None if parts is None else (lambda: parts)
     return {finding.edge: finding
-            for finding in arc_findings(ARC, run_sides(*fits, **changes), TAU)}
+            for finding in arc_findings(ARC, run_sides(*fits, **changes), TAU,
+                                        decompose=decompose)}
+
+
+def parts(k=1.0, shift=0.0, delta_c=(0.0, 0.0), worst=0.0, note=""):
+    found = Decomposition(k=k, shift=shift, delta_c=delta_c, worst_gap=worst, reruns=3,
+                          note=note)
+    return {edge: found for edge in EDGES}
 
 
 def rule(**changes):
@@ -113,13 +122,14 @@ def test_exchanged_pair_in_both_orders():
 
 
 @pytest.mark.parametrize("edge, sign", [("rise", 1), ("fall", -1)])
-@pytest.mark.parametrize("crossed, expected", [(0.4 / 3, 1), (0.1334, 7)])
+@pytest.mark.parametrize("crossed, expected", [(0.4 / 3, True), (0.1334, False)])
 def test_exchange_ratio(edge, sign, crossed, expected):
     # straight distance 0.4 in both pairs, crossed distance carried by one edge
     library = {"rise": OWN["fall"], "fall": OWN["rise"]}
     library[edge] = shifted(library[edge], dp=sign * crossed)
     result = run(**library)
-    assert result[edge].rule == expected
+    assert (result[edge].rules == (1,)) is expected
+    assert 1 not in result[edge].rules or expected
 
 
 @pytest.mark.parametrize("edge", EDGES)
@@ -163,11 +173,13 @@ def test_uniform_speed_difference():
 
 
 @pytest.mark.parametrize("dg_own_tau, dp_own_tau, expected", [
-    (0.0499, 0.0, 2), (0.05, 0.0, 7), (-0.0499, 0.0, 2), (-0.05, 0.0, 7),
-    (0.0, 0.0499, 2), (0.0, 0.05, 7), (0.0, -0.0499, 2), (0.0, -0.05, 7),
+    (0.0499, 0.0, True), (0.05, 0.0, False), (-0.0499, 0.0, True), (-0.05, 0.0, False),
+    (0.0, 0.0499, True), (0.0, 0.05, False), (0.0, -0.0499, True), (0.0, -0.05, False),
 ])
 def test_uniform_gap(dg_own_tau, dp_own_tau, expected):
-    assert rule(**slower(1.2, dg_own_tau, dp_own_tau)) == expected
+    rules = run(**slower(1.2, dg_own_tau, dp_own_tau))["rise"].rules
+    assert (rules == (2,)) is expected
+    assert 2 not in rules or expected
 
 
 @pytest.mark.parametrize("dg, expected", [(0.05, 6), (0.0501, 2)])
@@ -181,7 +193,7 @@ def test_uniform_needs_a_gap_in_project_tau(dg, expected):
 
 def test_no_library_inverter():
     result = run(**dict(slower(1.2), own_tau=None))
-    assert result["rise"].rule == 7
+    assert 2 not in result["rise"].rules
     assert result["rise"].dg_own_tau is None
     assert "no library inverter" in table(result.values())
 
@@ -191,54 +203,105 @@ def test_no_library_inverter():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("cin_ratio, expected", [
-    (1.05, 7), (1.0501, 3), (0.95, 7), (0.9499, 3),
+    (1 + 0.05 / 1.2, (7,)), (1 + 0.0501 / 1.2, (3,)),
+    (1 - 0.05 / 1.2, (7,)), (1 - 0.0501 / 1.2, (3,)),
 ])
-def test_input_capacitance_differs(cin_ratio, expected):
+def test_input_capacitance_effect_on_g(cin_ratio, expected):
+    """Case V4: rule 3 fires where |ratio - 1| x g passes 0.05; g is 1.2 here."""
     # slopes equal, g scaled with C_in so that the fits disagree
-    assert rule(rise=shifted(OWN["rise"], scale=cin_ratio), cin_ratio=cin_ratio) == expected
+    found = run(rise=shifted(OWN["rise"], dp=0.2, scale=cin_ratio), cin_ratio=cin_ratio,
+                parts=parts())["rise"]
+    assert found.rules == expected
 
 
-@pytest.mark.parametrize("slope_ratio, expected", [
-    (1.05, 3), (1.0501, 4), (0.95, 3), (0.9499, 4),
-])
-def test_input_capacitance_slopes(slope_ratio, expected):
-    g = OWN["rise"].g * 1.2 * slope_ratio
-    assert rule(rise=Headline(g, OWN["rise"].p, OWN["rise"].q), cin_ratio=1.2) == expected
+@pytest.mark.parametrize("k, expected", [(1.05, (7,)), (1.0501, (4,)), (0.95, (7,)),
+                                         (0.9499, (4,))])
+def test_drive_strength_at_five_percent(k, expected):
+    found = run(rise=shifted(OWN["rise"], scale=k), parts=parts(k=k, shift=0.02))["rise"]
+    assert found.rules == expected
 
 
-@pytest.mark.parametrize("dp, expected", [(0.1, 4), (0.1001, 7), (-0.1, 4), (-0.1001, 7)])
-def test_drive_strength(dp, expected):
-    assert rule(rise=shifted(OWN["rise"], dp=dp, scale=1.5)) == expected
+@pytest.mark.parametrize("edge, stage", [("rise", "pull-up"), ("fall", "pull-down")])
+def test_drive_strength_names_the_stage_and_shift(edge, stage):
+    fits = {edge: shifted(OWN[edge], scale=1.2)}
+    found = run(**fits, parts=parts(k=1.2, shift=0.0583))[edge]
+    assert found.rules == (4,)
+    assert f"4 drive strength ({stage}, k 1.200, threshold shift +58 mV)" == found.cause
+    assert stage in found.action and "+58 mV" in found.action
 
 
-@pytest.mark.parametrize("dp, expected", [(0.1, 7), (0.1001, 5), (-0.1, 7), (-0.1001, 5)])
-def test_output_parasitics(dp, expected):
-    assert rule(rise=shifted(OWN["rise"], dp=dp)) == expected
+def test_drive_strength_without_a_matched_shift():
+    found = run(rise=shifted(OWN["rise"], scale=1.2),
+                parts=parts(k=1.2, shift=None, delta_c=None, worst=None,
+                            note="rise slope still +3.0% from the library's"))["rise"]
+    assert found.rules == (4,)
+    assert "threshold shift absent (no match within 1 %)" in found.cause
+    assert "absent: rise slope still" in table([found])
 
 
-@pytest.mark.parametrize("slope_ratio, expected", [
-    (1.05, 5), (1.0501, 7), (0.95, 5), (0.9499, 7),
-])
-def test_output_parasitics_slopes(slope_ratio, expected):
-    finding = run(rise=shifted(OWN["rise"], dp=0.2, scale=slope_ratio))["rise"]
-    assert finding.rule == expected
-    if expected == 5:
-        assert "extracted layout netlist" in finding.action
+@pytest.mark.parametrize("worst, expected", [(0.05, (7,)), (0.0501, (5,))])
+def test_output_parasitics_at_the_bound(worst, expected):
+    """Case V3: rule 5 at 0.05 tau of the largest |dC| x S_lib over the fit fan-outs."""
+    found = run(rise=shifted(OWN["rise"], dp=0.2),
+                parts=parts(delta_c=(0.1e-15, 0.3e-15), worst=worst * TAU))["rise"]
+    assert found.rules == expected
+    if expected == (5,):
+        assert found.cause == "5 output parasitics (dC +0.10 to +0.30 fF)"
+
+
+def test_output_parasitics_need_a_decomposition():
+    found = run(rise=shifted(OWN["rise"], dp=0.2))["rise"]
+    assert found.decomposition is None and found.rules == (7,)
+
+
+def test_every_matching_rule_in_order():
+    found = run(rise=shifted(OWN["rise"], dp=0.2, scale=1.3), cin_ratio=1.1,
+                slow={"rise": 0.2, "fall": 0.0},
+                parts=parts(k=1.3 / 1.1, shift=0.05, delta_c=(1e-15, 1.2e-15),
+                            worst=0.3 * TAU))["rise"]
+    assert found.rules == (3, 4, 5, 6) and found.rule == 3
+    assert found.cause.startswith("3 input capacitance; 4 drive strength")
+    assert found.action.count(". ") >= 3
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.08), (0.08, 0.02)])
+def test_worst_gap_decides_in_both_orders(first, second):
+    part = {"rise": Decomposition(k=1.0, shift=0.0, delta_c=(0.0, 0.0), worst_gap=first * TAU),
+            "fall": Decomposition(k=1.0, shift=0.0, delta_c=(0.0, 0.0), worst_gap=second * TAU)}
+    found = run(rise=shifted(OWN["rise"], dp=0.2), fall=shifted(OWN["fall"], dp=0.2),
+                parts=part)
+    assert (5 in found["rise"].rules) == (first > 0.05)
+    assert (5 in found["fall"].rules) == (second > 0.05)
+
+
+@pytest.mark.parametrize("bad", [None, {"rise": "x"}, 1.0])
+def test_garbled_decomposition_fails(bad):
+    with pytest.raises((FindingsError, AttributeError)):
+        run(rise=shifted(OWN["rise"], dp=0.2),
+            parts=bad if isinstance(bad, dict) else {"rise": bad, "fall": bad})
+
+
+def test_agreeing_arc_is_not_decomposed():
+    called = []
+    arc_findings(ARC, run_sides(), TAU, decompose=lambda: called.append(1) or parts())
+    assert called == []
 
 
 # ----------------------------------------------------------------------------
 # Rules 6 and 7
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("dg, expected", [(0.05, 6), (-0.05, 6), (0.0501, 7), (-0.0501, 7)])
-def test_transition_handling_needs_agreeing_fits(dg, expected):
-    slow = {"rise": 0.2, "fall": 0.0}
-    assert rule(rise=shifted(OWN["rise"], dg=dg), slow=slow) == expected
+@pytest.mark.parametrize("median, expected", [(0.05, (7,)), (0.0501, (6,)), (-0.0501, (6,))])
+def test_transition_handling_at_the_bound(median, expected):
+    found = run(rise=shifted(OWN["rise"], dp=0.2), slow={"rise": median, "fall": 0.0},
+                parts=parts())["rise"]
+    assert found.rules == expected
 
 
 def test_unexplained():
-    finding = run(rise=shifted(OWN["rise"], dg=0.2, dp=0.2))["rise"]
+    finding = run(rise=shifted(OWN["rise"], dp=0.2), parts=parts())["rise"]
     assert finding.rule == 7 and finding.cause == CAUSES[7] == "7 unexplained"
+    assert finding.rules == (7,)
     assert finding.action
 
 
@@ -270,7 +333,7 @@ def test_ratios_by_hand():
     slopes = [float(value) for value in cells["slopes own, library (ps/fF)"].split(",")]
     assert slopes[0] == pytest.approx(3.2 * own_g / 2.0, abs=1e-3)
     assert slopes[1] == pytest.approx(3.2 * library_g / 2.3, abs=1e-3)
-    assert float(cells["slope ratio"]) == pytest.approx(0.978, abs=1e-3)
+    assert float(cells["k"]) == pytest.approx(0.978, abs=1e-3)
     assert float(cells["C_in ratio"]) == pytest.approx(1.150, abs=1e-3)
 
 

@@ -12,7 +12,7 @@ import pytest
 
 from twigs import cells, decks, kit as kitmod, liberty
 from twigs.flow import build_root
-from twigs.measure import arc_edges, parse_steps
+from twigs.measure import arc_edges, error_figure, parse_steps
 
 BUILD = build_root()
 REPORT = BUILD / "report" / "tt"
@@ -217,3 +217,73 @@ def test_leakage_against_off_device_currents(kit, corner, subset, summary, tmp_p
           f"{drains * 1e12:.4f} pA, written {written * 1e12:.4f} pW")
     assert drains == pytest.approx(supply, rel=0.01)
     assert written == pytest.approx(corner.vdd * drains, rel=0.01)
+
+
+# ----------------------------------------------------------------------------
+# The kit's ladder: one row by hand and a second simulation
+# ----------------------------------------------------------------------------
+
+LADDER = REPORT / "compare" / "sky130_fd_sc_hd__tt_025C_1v80_ladder.json"
+
+
+@pytest.fixture(scope="module")
+def kit_ladder():
+    assert LADDER.is_file(), f"{LADDER} is missing: run twigs compare (make compare) first"
+    return json.loads(LADDER.read_text())
+
+
+def ladder_row(record, arc, edge):
+    rows = [row for row in record["rows"] if (row["arc"], row["edge"]) == (arc, edge)]
+    assert len(rows) == 1, f"expected one ladder row of {arc} {edge}"
+    return rows[0]
+
+
+def test_ladder_row_by_hand(kit_ladder):
+    """inv_1 A falling against the layout view: k from the printed slopes, dC at FO4 from
+    the printed library and rerun delays, and rule 5 from the largest dC."""
+    row = ladder_row(kit_ladder, "sky130_fd_sc_hd__inv_1 A", "fall")
+    view = row["view"]
+    found = row["by_view"][view]
+    part = found["decomposition"]
+    assert found["slope_ratio"] == pytest.approx(found["slope_library"] / found["slope_own"],
+                                                 rel=1e-9)
+    slope = found["slope_library"] * 1e3                      # ps/fF to s/F
+    point = next(point for point in part["points"] if point[0] == 4)
+    h, load, library, rerun, delta = point
+    assert delta == pytest.approx((library - rerun) / slope, rel=1e-9)
+    assert part["delta_c"][0] <= delta <= part["delta_c"][1]
+    largest = max(abs(point[4]) for point in part["points"]) * slope
+    fires = largest / kit_ladder["taus"][view] > 0.05
+    assert fires == (5 in row["rules"])
+
+
+def test_ladder_second_simulation(kit, corner, header, subset, kit_ladder, tmp_path):
+    """The drawn inv_1 with its NMOS threshold moved by the falling edge's shift and the
+    falling dC at FO4 added as a capacitor, simulated at s_ref and FO4, must meet the
+    kit's table at that load within 5 % or 2 ps."""
+    row = ladder_row(kit_ladder, "sky130_fd_sc_hd__inv_1 A", "fall")
+    part = row["by_view"]["drawn"]["decomposition"]
+    assert part and not part["note"], "no decomposition against the drawn view"
+    h, load, _library, _rerun, delta = next(p for p in part["points"] if p[0] == 4)
+    cell = cells.get_cell(kit, "inv_1")
+    deck = decks.render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.01, [load + delta],
+                            subset, tmp_path, shifts={"nfet": part["shift"]})
+    output = ngspice(tmp_path, deck.text)
+    records = arc_edges(parse_steps(output, deck.path), deck.plan, deck.path)
+    simulated = next(record["delay"] for record in records if record["edge"] == "fall")
+
+    library = liberty.read_cells(corner.liberty, [cell.kit_name])[cell.kit_name]
+    from twigs import compare
+    timing, _reason = compare.find_timing(library, cell.arcs[0])
+    table = timing.tables["cell_fall"]
+    expected = compare.read_load(table, 0, load / header.capacitance_unit) * header.time_unit
+    assert error_figure(simulated, expected) <= 1.0, (simulated, expected)
+
+    # and without the capacitor the same run misses, so the dC is what closes the gap
+    plain = decks.render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.01, [load], subset,
+                             tmp_path / "plain", shifts={"nfet": part["shift"]})
+    (tmp_path / "plain").mkdir(exist_ok=True)
+    records = arc_edges(parse_steps(ngspice(tmp_path / "plain", plain.text), plain.path),
+                        plain.plan, plain.path)
+    without = next(record["delay"] for record in records if record["edge"] == "fall")
+    assert error_figure(without, expected) > 1.0, (without, expected)

@@ -331,9 +331,12 @@ def decompose(fanouts, own_delays, cin, library_slopes, library_delay, tau, reru
             parts[edge] = findings.Decomposition(k=k, reruns=reruns, note=note)
             continue
         # A load beyond the library's table is left out, never extrapolated.
-        delta = [(library_delay(edge, load) - delay) / library_slopes[edge]
-                 for load, delay in zip(loads, current[edge])
-                 if library_delay(edge, load) is not None]
+        points = []
+        for h, load, delay in zip(fanouts, loads, current[edge]):
+            found = library_delay(edge, load)
+            if found is not None:
+                points.append((h, load, found, delay, (found - delay) / library_slopes[edge]))
+        delta = [point[-1] for point in points]
         if not delta:
             parts[edge] = findings.Decomposition(
                 k=k, shift=shifts[kind], reruns=reruns,
@@ -342,7 +345,8 @@ def decompose(fanouts, own_delays, cin, library_slopes, library_delay, tau, reru
         worst = max(abs(value) * library_slopes[edge] for value in delta)
         parts[edge] = findings.Decomposition(k=k, shift=shifts[kind],
                                              delta_c=(min(delta), max(delta)),
-                                             worst_gap=worst, reruns=reruns)
+                                             worst_gap=worst, reruns=reruns,
+                                             points=tuple(points))
     return parts
 
 

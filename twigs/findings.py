@@ -105,6 +105,7 @@ class Decomposition:
     worst_gap: float | None = None          # s, largest |dC| x S_lib there
     reruns: int = 0
     note: str = ""                          # why shift and delta_c are absent
+    points: tuple = ()                      # (h, load F, library s, rerun s, dC F) each
 
 
 @dataclass(frozen=True)

@@ -892,8 +892,8 @@ def read_json(path, what):
         raise RunError(f"{path}: {what} cannot be read ({error})") from None
 
 
-RESULTS_ORDER = ("the page needs twigs run and twigs outcap on both views and signoff run "
-                 "on both configurations first (make run outcap signoff)")
+RESULTS_ORDER = ("the page needs twigs run, twigs compare and twigs outcap on both views and "
+                 "signoff run on both configurations first (make run compare outcap signoff)")
 
 
 def results_run(corner_name, build=None):
@@ -921,6 +921,10 @@ def results_run(corner_name, build=None):
             raise RunError(f"{signed}: {error}") from None
     outcap_record = read_json(report_folder(build, corner_name, "drawn") / "outcap.json",
                               "output capacitance record")
+    kit = Path(summaries["drawn"]["kit_compare"]["library"]).stem
+    compared = report_folder(build, corner_name, "drawn") / "compare" / f"{kit}_ladder.json"
+    ladder_record = read_json(compared, "ladder of the kit's library (twigs compare)")
     page = report_folder(build, corner_name, "drawn") / "views.md"
-    write_atomic(page, report.views_page(corner_name, summaries, rows, medians, outcap_record))
+    write_atomic(page, report.views_page(corner_name, summaries, rows, medians, outcap_record,
+                                         ladder_record, compared.with_suffix(".md").read_text()))
     return page, medians

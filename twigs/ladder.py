@@ -16,6 +16,8 @@ VIEWS = ("drawn", "layout")
 AGREES_LAYOUT = "agrees with its own layout"
 AGREES_DRAWN = "agrees with the drawn view only"
 AGREES_NEITHER = "agrees with neither view"
+AGREES_VIEW = "agrees with the {view} view"            # only that view compared
+AGREES_NONE = "does not agree"                          # only one view compared
 
 DRAWN_ONLY_ACTION = ("Check how the library was characterised, because it agrees with a "
                      "netlist without parasitics and not with the kit's own layout")
@@ -84,18 +86,22 @@ def rung(by_view):
         return Rung(first.arc, first.edge, AGREES_LAYOUT, "layout", dict(by_view),
                     action=action)
     if by_view.get("drawn") is not None and by_view["drawn"].agree:
+        if "layout" not in by_view:
+            return Rung(first.arc, first.edge, AGREES_VIEW.format(view="drawn"), "drawn",
+                        dict(by_view))
         return Rung(first.arc, first.edge, AGREES_DRAWN, "drawn", dict(by_view),
                     action=DRAWN_ONLY_ACTION)
 
+    result = AGREES_NEITHER if len(views) > 1 else AGREES_NONE
     view, distances = nearer(by_view)
     exchanged = [name for name in views if by_view[name].rules == (1,)]
     if exchanged:
         finding = by_view[exchanged[0]]
-        return Rung(first.arc, first.edge, AGREES_NEITHER, exchanged[0], dict(by_view),
+        return Rung(first.arc, first.edge, result, exchanged[0], dict(by_view),
                     distances, (1,), f"{CAUSES[1]} (on the {exchanged[0]} view)",
                     finding.action)
     finding = by_view[view]
-    return Rung(first.arc, first.edge, AGREES_NEITHER, view, dict(by_view), distances,
+    return Rung(first.arc, first.edge, result, view, dict(by_view), distances,
                 finding.rules, finding.cause, finding.action)
 
 
@@ -208,7 +214,7 @@ def console(rows):
     counts, absent = summary(rows)
     lines = [", ".join(f"{count} {result}" for result, count in counts.items())]
     for row in rows:
-        if row.result == AGREES_NEITHER or row.result in (MISSING, NOT_COMPARED):
+        if row.result in (AGREES_NEITHER, AGREES_NONE, MISSING, NOT_COMPARED):
             lines.append(f"  {row.arc} {row.edge}: {row.cause} (against the {row.view} view)"
                          if row.view else f"  {row.arc} {row.edge}: {row.cause}")
     return "\n".join(lines)

@@ -258,12 +258,58 @@ def kit_median(report, corner):
     return name, float(value)
 
 
-def views_page(corner, summaries, rows, medians, outcap):
-    """Results of both netlist views: side by side, signoff's kit median, the output
-    capacitance that the layout adds, then each view's own page.
+def span_text(values, scale, unit, digits=0):
+    low, high = min(values) * scale, max(values) * scale
+    if round(low, digits) == round(high, digits):
+        return f"{low:+.{digits}f} {unit}"
+    return f"{low:+.{digits}f} to {high:+.{digits}f} {unit}"
+
+
+def ladder_sentences(record):
+    """Plain sentences of what the ladder of a library shows, from its record."""
+    rows = record["rows"]
+    total = len(rows)
+    layout = sum(1 for row in rows if row["result"] == "agrees with its own layout")
+    drawn = sum(1 for row in rows if row["result"].startswith("agrees with the drawn view"))
+    lines = [f"The library agrees with its own layout on {layout} of {total} arc-edges and "
+             f"with the drawn view alone on {drawn}."]
+
+    # drive, by edge, against the view the causes were taken on
+    for edge, device, stage in (("rise", "PMOS", "pull-up"), ("fall", "NMOS", "pull-down")):
+        shifts = [row["by_view"][row["view"]]["decomposition"]["shift"] for row in rows
+                  if row["edge"] == edge and 4 in row["rules"] and row["view"]
+                  and row["by_view"][row["view"]]["decomposition"]
+                  and row["by_view"][row["view"]]["decomposition"]["shift"] is not None]
+        if shifts:
+            sense = ("stronger" if max(shifts) < 0 else "weaker" if min(shifts) > 0
+                     else "stronger on some arcs and weaker on others")
+            lines.append(f"Its {stage} is {sense} than the kit's {device} model on the "
+                         f"{len(shifts)} {'rising' if edge == 'rise' else 'falling'} "
+                         f"arc-edges where drive differs (rule 4), as a threshold shift of "
+                         f"{span_text(shifts, 1e3, 'mV')}.")
+
+    # output capacitance left after the threshold match, by view
+    left = []
+    for view in ("layout", "drawn"):
+        values = [value for row in rows
+                  for found in [(row["by_view"].get(view) or {}).get("decomposition")]
+                  if found and found["delta_c"] for value in found["delta_c"]]
+        if values:
+            left.append(f"{span_text(values, 1e15, 'fF', 2)} against the {view} view")
+    if left:
+        lines.append("With the thresholds matched, the output capacitance left is "
+                     + " and ".join(left) + ".")
+    return " ".join(lines)
+
+
+def views_page(corner, summaries, rows, medians, outcap, ladder_record=None, ladder_text=""):
+    """Results of both netlist views: side by side, signoff's kit median, the kit's
+    library on the ladder, the output capacitance that the layout adds, then each
+    view's own page.
 
     summaries, rows and medians map a view to its summary.json, its points.csv rows and
-    (signoff name, report.json); outcap is the output capacitance record (outcap.json).
+    (signoff name, report.json); outcap is the output capacitance record (outcap.json)
+    and ladder_record and ladder_text the kit's ladder from twigs compare.
     """
     views = list(summaries)
     runs = ", ".join(f"{summaries[view]['run']} ({view})" for view in views)
@@ -307,10 +353,15 @@ def views_page(corner, summaries, rows, medians, outcap):
         lines.append(f"| {view} | {Path(summaries[view]['liberty']).name} | {name} "
                      f"| {value:.2f} | {limits.get(view, '')} |")
 
-    lines += ["", "## 3 Output capacitance added by the layout", "",
+    number = 3
+    if ladder_record is not None:
+        lines += ["", f"## {number} The kit's library on the netlist ladder", "",
+                  ladder_sentences(ladder_record), "", nested(ladder_text, number)]
+        number += 1
+    lines += ["", f"## {number} Output capacitance added by the layout", "",
               nested(outcap_text(outcap["rows"], outcap["run"], outcap["held_cell"],
-                                 outcap["bound"]), 3)]
-    for number, view in enumerate(views, start=4):
+                                 outcap["bound"]), number)]
+    for number, view in enumerate(views, start=number + 1):
         lines += ["", f"## {number} {view.capitalize()} view", "",
                   nested(results(summaries[view], rows[view]), number)]
     return "\n".join(lines) + "\n"
