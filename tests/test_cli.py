@@ -230,21 +230,27 @@ def test_signal_handlers_restored(tmp_path):
 # ----------------------------------------------------------------------------
 
 def test_compare_kit_inverter(tmp_path):
-    """twigs compare on the kit's library: a finding for both edges of inv_1 A, and the
-    files it names."""
+    """twigs compare on the kit's library: a finding for both edges of inv_1 A against
+    each view, the ladder of both, and the files it names."""
     copy = project_copy(tmp_path)
-    done = run_in(copy, "-m", "twigs.cli", "compare", "--cells", "inv_1", "--jobs", "2",
+    done = run_in(copy, "-m", "twigs.cli", "compare", "--cells", "inv_1", "--jobs", "3",
                   "--build", str(copy / "build"))
     assert done.returncode == 0, done.stderr
-    page = copy / "build" / "report" / "tt" / "compare" / "sky130_fd_sc_hd__tt_025C_1v80.md"
-    assert f"findings written to {page}" in done.stdout
-    text = page.read_text()
+    report = copy / "build" / "report" / "tt"
+    ladder_page = report / "compare" / "sky130_fd_sc_hd__tt_025C_1v80_ladder.md"
+    assert f"findings written to {ladder_page}" in done.stdout
+    text = ladder_page.read_text()
     for edge in ("rise", "fall"):
-        assert f"| sky130_fd_sc_hd__inv_1 A | {edge} |" in text
-    for suffix in (".json", ".csv", ".png"):
-        assert page.with_suffix(suffix).is_file()
-    figures = json.loads(page.with_suffix(".json").read_text())
-    assert figures["points"] == 4 * 49 and figures["tau_library"] > 0
+        assert f"| sky130_fd_sc_hd__inv_1 A | {edge} | agrees with neither view |" in text
+    record = json.loads(ladder_page.with_suffix(".json").read_text())
+    assert [row["edge"] for row in record["rows"]] == ["rise", "fall"]
+    assert sorted(record["taus"]) == ["drawn", "layout"]
+    for folder in (report / "compare", report / "layout" / "compare"):
+        page = folder / "sky130_fd_sc_hd__tt_025C_1v80.md"
+        for suffix in (".md", ".json", ".csv", ".png"):
+            assert page.with_suffix(suffix).is_file()
+        figures = json.loads(page.with_suffix(".json").read_text())
+        assert figures["points"] == 4 * 49 and figures["tau_library"] > 0
 
 
 def test_compare_garbled_library(tmp_path):

@@ -113,7 +113,7 @@ def test_other_errors_stop_at_once():
 
 
 @pytest.mark.parametrize("command, default", [("run", "both"), ("timestep", "both"),
-                                              ("bench", "both"), ("compare", "drawn")])
+                                              ("bench", "both"), ("compare", "both")])
 def test_view_option(command, default):
     assert cli.parser().parse_args([command]).view == default
     with pytest.raises(SystemExit):
