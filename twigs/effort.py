@@ -73,14 +73,17 @@ def hold(model, h, delay, tau):
 # Transition model
 # ----------------------------------------------------------------------------
 
-# At each effort-grid transition the quantity is a + b h + c sqrt(h + 1/2) + d / (h + 1),
-# from zero load up; the four coefficients follow a cubic spline in log s between grid
-# transitions. The square root follows the bend of slow-input delay near zero load, where
-# sqrt(h) alone bends too sharply.
+# At each effort-grid transition the quantity is a + b h + c sqrt(h + 1/2) + d / (h + 1)
+# + e log(h + 1), from zero load up; the five coefficients follow a cubic spline in log s
+# between grid transitions. The square root follows the bend of slow-input delay near
+# zero load, where sqrt(h) alone bends too sharply. The logarithm was added with tables
+# that reach h = 70: over that range the four other terms left inv_1's rising transition
+# at the top 1.18 times the bound away from the run, and with it 0.47.
 
 def transition_basis(h):
     h = np.asarray(h, dtype=float)
-    return np.column_stack([np.ones_like(h), h, np.sqrt(h + 0.5), 1.0 / (h + 1.0)])
+    return np.column_stack([np.ones_like(h), h, np.sqrt(h + 0.5), 1.0 / (h + 1.0),
+                            np.log(h + 1.0)])
 
 
 TERMS = transition_basis(np.array([1.0])).shape[1]

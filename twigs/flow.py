@@ -6,6 +6,7 @@ import csv
 import datetime
 import hashlib
 import json
+import math
 import os
 import sys
 import tempfile
@@ -35,6 +36,15 @@ SIGNOFF_NAME = {"drawn": "twigs", "layout": "twigs_layout"}
 
 # table refinement rounds before an arc is declared a miss
 REFINE_ROUNDS = 4
+
+# load range of the tables
+# Each arc's table runs from zero load to the load where its slowest output transition
+# reaches the kit's max_transition. That load is found by probing the fan-outs of each
+# round in turn (a round only where the one before found no crossing), and the table's
+# fan-outs above the kit grid's grow by RANGE_GROWTH up to it.
+PROBE_ROUNDS = ((16, 24, 32, 48, 64, 96, 128), (192, 256, 384, 512))
+RANGE_GROWTH = 1.5
+FAR_FANOUTS = (24, 48)       # the headline form is measured against these and the top
 EDGES = ("rise", "fall")
 QUANTITY_OF = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
                ("transition", "rise"): "rise_transition",
@@ -233,6 +243,24 @@ class Job:
                                 if value is not None}
         return found
 
+    def max_transitions(self):
+        """The kit's max_transition of each cell in s: the least over its input pins."""
+        limits = {}
+        for cell in self.cells:
+            library_cell = self.kit_cells().get(cell.kit_name)
+            if library_cell is None:
+                raise RunError(f"{self.corner.liberty}: no cell {cell.kit_name}, whose "
+                               "max_transition sets the top of its tables")
+            values = []
+            for pin in cell.inputs:
+                record = library_cell.pins.get(pin)
+                if record is None or record.max_transition is None:
+                    raise RunError(f"{self.corner.liberty}: pin {pin} of {cell.kit_name} has "
+                                   "no max_transition, which sets the top of its tables")
+                values.append(record.max_transition * self.header.time_unit)
+            limits[cell.name] = min(values)
+        return limits
+
     def kit_cells(self):
         if self._kit_cells is None:
             self._kit_cells = liberty.read_cells(self.corner.liberty,
@@ -284,6 +312,85 @@ def sweep_requests(capacitance, points_by_arc):
     return requests
 
 
+def max_capacitance(job, tops, capacitance):
+    """Each cell's max_capacitance, the least top load over its arcs, beside the kit's."""
+    found = {}
+    for cell in job.cells:
+        own = min(tops[(cell.name, arc.name)]["h"] * float(np.mean(capacitance[(cell.name,
+                                                                                  arc.pin)]))
+                  for arc in cell.arcs)
+        library_cell = job.kit_cells().get(cell.kit_name)
+        pin = library_cell.pins.get(cell.output) if library_cell else None
+        kit = (None if pin is None or pin.max_capacitance is None
+               else pin.max_capacitance * job.header.capacitance_unit)
+        found[cell.name] = {"twigs": own, "kit": kit}
+    return found
+
+
+def arcs_named(cells):
+    return [(cell.name, arc.name) for cell in cells for arc in cell.arcs]
+
+
+def arc_top(datas, limit, transitions=None):
+    """Fan-out where the slowest output transition of an arc reaches limit (s).
+
+    datas holds the runs of each side state, by key(transition, h). Each side, grid
+    transition and edge gives a crossing, read linearly between the two fan-outs around
+    it; the arc's top is the least of them. Returns {"h", "side", "transition", "edge"},
+    or None where some curve stays below limit over the fan-outs run so far.
+    """
+    if not (isinstance(limit, float) and math.isfinite(limit) and limit > 0):
+        raise RunError(f"max_transition {limit!r} s is not a positive time")
+    found = None
+    for side, data in enumerate(datas):
+        by_curve = {}
+        for (transition, h), edges in data.items():
+            if transitions is not None and not any(
+                    math.isclose(transition, grid, rel_tol=1e-9) for grid in transitions):
+                continue
+            for edge, record in edges.items():
+                by_curve.setdefault((transition, edge), []).append((h, record["transition"]))
+        if not by_curve:
+            raise RunError("no run to find the top of the load range from")
+        for (transition, edge), curve in sorted(by_curve.items()):
+            curve.sort()
+            above = next((index for index, (_h, value) in enumerate(curve) if value >= limit),
+                         None)
+            if above is None:
+                return None
+            if above == 0:
+                raise RunError(f"the {edge} output transition at s={transition:g} ns is "
+                               f"{curve[0][1] * 1e12:.4g} ps at h={curve[0][0]:g}, already "
+                               f"at or past max_transition {limit * 1e12:.4g} ps")
+            (h0, t0), (h1, t1) = curve[above - 1], curve[above]
+            crossing = h0 + (limit - t0) * (h1 - h0) / (t1 - t0)
+            if found is None or crossing < found["h"]:
+                found = {"h": crossing, "side": side, "transition": transition, "edge": edge}
+    return found
+
+
+def load_range(table_h, top):
+    """Table fan-outs from zero to top and the held-out fan-outs above the kit grid's.
+
+    Fan-outs beyond the kit grid grow by RANGE_GROWTH and stop short of the top by at
+    least a fifth of it, so the last interval is not a sliver; the held-out fan-outs are
+    the middles of those intervals.
+    """
+    table_h = sorted(table_h)
+    if not top > table_h[-1]:
+        raise RunError(f"the load range ends at h = {top:.4g}, inside the kit grid's "
+                       f"fan-outs up to {table_h[-1]:g}")
+    fanouts = list(table_h)
+    h = table_h[-1] * RANGE_GROWTH
+    while h < top / 1.2:
+        fanouts.append(h)
+        h *= RANGE_GROWTH
+    fanouts.append(top)
+    extended = [h for h in fanouts if h >= table_h[-1]]
+    held = [(low + high) / 2 for low, high in zip(extended, extended[1:])]
+    return fanouts, held
+
+
 def collect(records, store):
     for record in records:
         h = record["h"]
@@ -297,24 +404,74 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
     kit = job.kit
     grid_s, fit_h, held_h = list(kit.transitions), list(kit.fit_fanouts), list(kit.held_out_fanouts)
     table_h = list(kit.table_fanouts)
+    limits = job.max_transitions()
 
     capacitance = job.input_capacitance()
     leakage, leakage_checks = job.leakage()
     kit_leakage = job.kit_leakage()
 
-    # effort grid, held-out fan-outs and first midpoints
-    first_index = libwrite.TableIndex(grid_s, table_h)
+    # effort grid, held-out fan-outs and the first probe of the load range
     points = {}
     for cell in job.cells:
         for arc in cell.arcs:
             for side in range(len(arc.sides)):
                 wanted = points.setdefault((cell, arc, side), {})
                 for transition in grid_s:
-                    wanted.setdefault(transition, set()).update(table_h + fit_h + held_h)
-                for transition, h in first_index.midpoints():
-                    wanted.setdefault(transition, set()).add(h)
+                    wanted.setdefault(transition, set()).update(
+                        table_h + fit_h + held_h + list(PROBE_ROUNDS[0]))
     store = {}
     collect(job.sweep(sweep_requests(capacitance, points), "effort grid"), store)
+
+    # load range, further probe rounds only where no crossing was found
+    tops = {}
+    for number, probes in enumerate(PROBE_ROUNDS):
+        if number:
+            open_arcs = {name for name in arcs_named(job.cells) if name not in tops}
+            if not open_arcs:
+                break
+            points = {(cell, arc, side): {s: set(probes) for s in grid_s}
+                      for cell in job.cells for arc in cell.arcs
+                      for side in range(len(arc.sides)) if (cell.name, arc.name) in open_arcs}
+            collect(job.sweep(sweep_requests(capacitance, points), "load range"), store)
+        for cell in job.cells:
+            for arc in cell.arcs:
+                if (cell.name, arc.name) in tops:
+                    continue
+                found = arc_top([store[(cell.name, arc.name, side)]
+                                 for side in range(len(arc.sides))], limits[cell.name],
+                                grid_s)
+                if found is not None:
+                    tops[(cell.name, arc.name)] = found
+    unreached = [f"{cell.kit_name} {arc.name}" for cell in job.cells for arc in cell.arcs
+                 if (cell.name, arc.name) not in tops]
+    if unreached:
+        raise RunError(f"the output transition of {', '.join(unreached)} stays below "
+                       f"max_transition up to h = {PROBE_ROUNDS[-1][-1]:g}, the last probe")
+
+    # extended range, its held-out fan-outs and the first midpoints
+    ranges = {name: load_range(table_h, top["h"]) for name, top in tops.items()}
+    points = {}
+    for cell in job.cells:
+        for arc in cell.arcs:
+            fanouts, held = ranges[(cell.name, arc.name)]
+            index = libwrite.TableIndex(grid_s, fanouts)
+            for side in range(len(arc.sides)):
+                have = store[(cell.name, arc.name, side)]
+                wanted = {}
+                for transition in grid_s:
+                    for h in fanouts + held:
+                        wanted.setdefault(transition, set()).add(h)
+                for h in FAR_FANOUTS:
+                    if h < fanouts[-1]:
+                        wanted.setdefault(kit.s_ref, set()).add(h)
+                for transition, h in index.midpoints():
+                    wanted.setdefault(transition, set()).add(h)
+                wanted = {transition: {h for h in values if key(transition, h) not in have}
+                          for transition, values in wanted.items()}
+                wanted = {transition: values for transition, values in wanted.items() if values}
+                if wanted:
+                    points[(cell, arc, side)] = wanted
+    collect(job.sweep(sweep_requests(capacitance, points), "extended range"), store)
 
     tau = project_tau(job, store)
 
@@ -323,7 +480,9 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
     for cell in job.cells:
         for arc in cell.arcs:
             side = slowest_side(store, cell, arc, kit.s_ref, fit_h)
-            rows, models = fit_arc(store[(cell.name, arc.name, side)], tau, kit)
+            fanouts, held = ranges[(cell.name, arc.name)]
+            rows, models = fit_arc(store[(cell.name, arc.name, side)], tau, kit, fanouts,
+                                   held_h + held)
             for row in rows:
                 row.update(cell=cell.name, arc=arc.name, side=side)
                 if row["hold_worst"] > effort.HOLD_BOUND:
@@ -344,7 +503,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
 
     indexes, checks = refine_tables(
         {name: models for name, (_side, models) in arcs_models.items()},
-        {name: libwrite.TableIndex(list(grid_s), list(table_h)) for name in arcs_models},
+        {name: libwrite.TableIndex(list(grid_s), list(ranges[name][0])) for name in arcs_models},
         {name: store[(*name, side)] for name, (side, _models) in arcs_models.items()},
         simulate)
 
@@ -390,6 +549,14 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                                           "transitions": indexes[(c, a)].transitions,
                                           "fanouts": indexes[(c, a)].fanouts}
                              for (c, a), check in checks.items()},
+               "ranges": {f"{c} {a}": {**tops[(c, a)],
+                                        "load": tops[(c, a)]["h"] * float(np.mean(
+                                            capacitance[(c, arcs_by_name[(c, a)][1].pin)])),
+                                        "fanouts": ranges[(c, a)][0],
+                                        "held_out": ranges[(c, a)][1]}
+                          for (c, a) in ranges},
+               "max_transition": limits,
+               "max_capacitance": max_capacitance(job, tops, capacitance),
                "included": [c.kit_name for c in included],
                "excluded": [{"cell": c.kit_name, "error": f, "where": w}
                             for c, f, w in excluded],
@@ -404,7 +571,8 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
     kit_comparison = compare_library(job, own, job.corner.liberty, "kit grid")
     written = compare_library(job, own, liberty_path, "library grid", included)
     histograms = {"kit": kit_comparison.errors,
-                  "model": model_errors(store, arcs_models, kit),
+                  "model": model_errors(store, arcs_models, kit,
+                                        {name: ranges[name][1] for name in ranges}),
                   "tables": table_errors(store, arcs_models, indexes)}
     # run counts after the comparisons, which simulate too
     summary.update(
@@ -572,14 +740,15 @@ def ladder_identifier(job_of, path):
     return f"{first.corner.name}-{digest.hexdigest()[:12]}"
 
 
-def model_errors(store, arcs_models, kit):
-    """Errors of the effort model at the held-out fan-outs of every grid transition."""
+def model_errors(store, arcs_models, kit, held=None):
+    """Errors of the effort model at the held-out fan-outs of every grid transition;
+    held maps an arc to its held-out fan-outs above the kit grid's."""
     entries = []
     for (cell, arc), (side, models) in sorted(arcs_models.items()):
         data = store[(cell, arc, side)]
         for (quantity, edge), name in QUANTITY_OF.items():
             for transition in kit.transitions:
-                for h in kit.held_out_fanouts:
+                for h in [*kit.held_out_fanouts, *(held or {}).get((cell, arc), [])]:
                     direct = data[key(transition, h)][edge][quantity]
                     value = float(models[name](transition, h))
                     entries.append(histogram_entry(cell, arc, edge, quantity, value, direct))
@@ -606,10 +775,15 @@ def histogram_entry(cell, arc, edge, quantity, value, direct):
             "error_pct": histogram.error_percent(value, direct)}
 
 
-def fit_arc(data, tau, kit):
-    """Headline fit, hold and transition models of one arc, both edges."""
+def fit_arc(data, tau, kit, table_h=None, held_out=None):
+    """Headline fit, hold and transition models of one arc, both edges.
+
+    table_h are the arc's table fan-outs, which the transition model is fitted on, and
+    held_out the fan-outs it is judged on at every grid transition; both default to the
+    kit grid's."""
     grid_s, fit_h, held_h = kit.transitions, kit.fit_fanouts, kit.held_out_fanouts
-    table_h = kit.table_fanouts
+    table_h = kit.table_fanouts if table_h is None else table_h
+    held_out = held_h if held_out is None else held_out
     rows, models = [], {}
     for edge in EDGES:
         delays = [data[key(kit.s_ref, h)][edge]["delay"] for h in fit_h]
@@ -619,14 +793,19 @@ def fit_arc(data, tau, kit):
         stability = effort.fit_headline(held_h, held, tau)
         row = {"edge": edge, "g": headline.g, "p": headline.p, "q": headline.q,
                "hold_worst": worst_hold, "hold_at_h": worst_h,
-               "g_held_out": stability.g, "p_held_out": stability.p}
+               "g_held_out": stability.g, "p_held_out": stability.p,
+               "headline_far": {f"{h:g}": float(abs(headline.predict([h])[0]
+                                                    - data[key(kit.s_ref, h)][edge]["delay"] / tau))
+                                for h in [*FAR_FANOUTS, table_h[-1]]
+                                if h <= table_h[-1] and key(kit.s_ref, h) in data}}
         for quantity in ("delay", "transition"):
             fit_points = [(s, h, data[key(s, h)][edge][quantity])
                           for s in grid_s for h in table_h]
             s_values, h_values, values = map(np.array, zip(*fit_points))
             model = effort.fit_transition_model(s_values, h_values, values, grid_s)
             models[QUANTITY_OF[(quantity, edge)]] = model
-            measured = {(s, h): data[key(s, h)][edge][quantity] for s in grid_s for h in held_h}
+            measured = {(s, h): data[key(s, h)][edge][quantity] for s in grid_s
+                        for h in held_out}
             worst, where = held_out_worst(model, measured)
             row[f"{quantity}_coefficients"] = model.count
             row[f"{quantity}_held_out_worst"] = worst
