@@ -794,9 +794,10 @@ def fit_arc(data, tau, kit, table_h=None, held_out=None):
         row = {"edge": edge, "g": headline.g, "p": headline.p, "q": headline.q,
                "hold_worst": worst_hold, "hold_at_h": worst_h,
                "g_held_out": stability.g, "p_held_out": stability.p,
-               "headline_far": {f"{h:g}": float(abs(headline.predict([h])[0]
-                                                    - data[key(kit.s_ref, h)][edge]["delay"] / tau))
-                                for h in [*FAR_FANOUTS, table_h[-1]]
+               "headline_far": {label: float(abs(headline.predict([h])[0]
+                                                  - data[key(kit.s_ref, h)][edge]["delay"] / tau))
+                                for label, h in [*((f"{h:g}", h) for h in FAR_FANOUTS),
+                                                 ("top", table_h[-1])]
                                 if h <= table_h[-1] and key(kit.s_ref, h) in data}}
         for quantity in ("delay", "transition"):
             fit_points = [(s, h, data[key(s, h)][edge][quantity])

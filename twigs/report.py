@@ -151,9 +151,53 @@ def results(summary, rows):
     for item in summary["excluded"]:
         lines.append(f"Left out: {item['cell']}, worst error figure {item['error']:.2f} "
                      f"({item['where']}).")
+    if "ranges" in summary:
+        lines += range_lines(summary)
     if "kit_compare" in summary:
         lines += compared(summary)
     return "\n".join(lines) + "\n"
+
+
+def range_lines(summary):
+    """Load range of every arc, max_capacitance against the kit's, and the headline form
+    far beyond its fit fan-outs."""
+    limits = summary["max_transition"]
+    lines = ["", "Each arc's table runs from zero load to the load where its slowest output "
+             "transition, over both edges, every side state and every grid transition, "
+             "reaches the kit's max_transition ("
+             + ", ".join(f"{cell} {value * PS:.0f} ps" for cell, value in limits.items())
+             + "), read linearly between the probed fan-outs. The fan-outs above 12 grow by "
+               "half each step; the held-out fan-outs above 12 are the middles of their "
+               "intervals.", "",
+             "| arc | top h | top load (fF) | set by | table fan-outs above 12 |",
+             "|---|---|---|---|---|"]
+    for name, found in summary["ranges"].items():
+        above = ", ".join(f"{h:.4g}" for h in found["fanouts"] if h > 12)
+        lines.append(f"| {name} | {found['h']:.2f} | {found['load'] * FF:.2f} "
+                     f"| {found['edge']} at {found['transition']:g} ns, side {found['side']} "
+                     f"| {above} |")
+    lines += ["", "The cell's max_capacitance is the least top load over its arcs.", "",
+              "| cell | max_capacitance (fF) | kit's (fF) | ratio |", "|---|---|---|---|"]
+    for cell, found in summary["max_capacitance"].items():
+        kit = found["kit"]
+        lines.append(f"| {cell} | {found['twigs'] * FF:.2f} | "
+                     + ("none |  |" if kit is None
+                        else f"{kit * FF:.2f} | {found['twigs'] / kit:.3f} |"))
+    far = [fit for fit in summary["fits"] if fit.get("headline_far")]
+    if far:
+        marks = list(far[0]["headline_far"])
+        lines += ["", "The headline form g h + p + q / (h + 1), fitted on FO1 to FO12, against "
+                  "the direct runs at s_ref far beyond those fan-outs, in tau (a figure, not a "
+                  "gate; the last column is the arc's top).", "",
+                  "| cell | arc | edge | " + " | ".join(f"h = {mark}" if mark != "top" else "top"
+                                                       for mark in marks) + " |",
+                  "|---|---|---|" + "---|" * len(marks)]
+        for fit in far:
+            values = [fit["headline_far"].get(mark) for mark in marks]
+            lines.append(f"| {fit['cell']} | {fit['arc']} | {fit['edge']} | "
+                         + " | ".join("" if value is None else f"{value:.3f}"
+                                      for value in values) + " |")
+    return lines
 
 
 def compared(summary):

@@ -1,0 +1,230 @@
+# ----------------------------------------------------------------------------
+# test_range.py: load range of the written tables
+# ----------------------------------------------------------------------------
+
+import re
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from twigs import effort, flow, libwrite
+from twigs.flow import RunError, arc_top, key, load_range
+from twigs.kit import DEFAULT_KIT
+
+PS = 1e-12
+LIMIT = 1500 * PS
+GRID_S = [0.01, 0.16, 1.50]
+
+
+def curve(slope_ps, offset_ps=10.0, fanouts=(0, 1, 4, 12, 16, 24, 32, 48, 64, 96, 128),
+          transitions=GRID_S, lag=0.0):
+    """Runs of one side state whose output transition is offset + slope h, in ps, slower
+    by lag ps per ns of input transition."""
+    data = {}
+    for transition in transitions:
+        for h in fanouts:
+            value = (offset_ps + slope_ps * h + lag * transition) * PS
+            data[key(transition, h)] = {"rise": {"transition": value},
+                                        "fall": {"transition": 0.8 * value}}
+    return data
+
+
+# ----------------------------------------------------------------------------
+# Top of the range
+# ----------------------------------------------------------------------------
+
+def test_top_where_the_slowest_curve_crosses():
+    # rise crosses at (1500 - 10 - 15) / 20 = 73.75 at 1.5 ns, the slowest transition
+    found = arc_top([curve(20.0, lag=10.0)], LIMIT, GRID_S)
+    assert found["h"] == pytest.approx(73.75)
+    assert (found["edge"], found["transition"], found["side"]) == ("rise", 1.5, 0)
+
+
+@pytest.mark.parametrize("first, second", [(20.0, 25.0), (25.0, 20.0)])
+def test_top_takes_the_least_side(first, second):
+    found = arc_top([curve(first), curve(second)], LIMIT, GRID_S)
+    assert found["h"] == pytest.approx((1500 - 10) / 25.0)
+    assert found["side"] == (0 if first == 25.0 else 1)
+
+
+def test_top_between_probes_read_linearly():
+    data = curve(20.0, fanouts=(0, 64, 96))
+    data[key(0.01, 96)]["rise"]["transition"] = 2000 * PS
+    found = arc_top([data], LIMIT, [0.01])
+    # between (64, 1290 ps) and (96, 2000 ps)
+    assert found["h"] == pytest.approx(64 + (1500 - 1290) * 32 / (2000 - 1290))
+
+
+def test_no_crossing_yet():
+    assert arc_top([curve(5.0)], LIMIT, GRID_S) is None
+
+
+def test_crossing_at_zero_load_fails():
+    with pytest.raises(RunError, match="already at or past max_transition"):
+        arc_top([curve(1.0, offset_ps=2000.0)], LIMIT, GRID_S)
+
+
+@pytest.mark.parametrize("limit", [0.0, -1.0, float("nan"), 1])
+def test_bad_limit(limit):
+    with pytest.raises(RunError, match="is not a positive time"):
+        arc_top([curve(20.0)], limit, GRID_S)
+
+
+def test_midpoint_transitions_left_out():
+    data = curve(20.0)
+    data[key(0.5, 50)] = {"rise": {"transition": 5000 * PS}}
+    assert arc_top([data], LIMIT, GRID_S)["h"] == pytest.approx(74.5)
+
+
+def test_no_runs_fail():
+    with pytest.raises(RunError, match="no run to find the top"):
+        arc_top([{}], LIMIT, GRID_S)
+
+
+# ----------------------------------------------------------------------------
+# Fan-outs of the range
+# ----------------------------------------------------------------------------
+
+TABLE_H = [0, 0.5, 1, 2, 4, 6, 8, 12]
+
+
+def test_range_grows_to_the_top():
+    fanouts, held = load_range(TABLE_H, 68.52)
+    assert fanouts == pytest.approx(TABLE_H + [18, 27, 40.5, 68.52])
+    assert held == pytest.approx([15, 22.5, 33.75, (40.5 + 68.52) / 2])
+
+
+@pytest.mark.parametrize("top, last", [(18 * 1.2 + 0.01, 18), (18 * 1.2 - 0.01, 12)])
+def test_no_sliver_below_the_top(top, last):
+    fanouts, _held = load_range(TABLE_H, top)
+    assert fanouts[-2] == last and fanouts[-1] == top
+
+
+@pytest.mark.parametrize("top", [12, 11.9])
+def test_top_inside_the_kit_grid_fails(top):
+    with pytest.raises(RunError, match="inside the kit grid"):
+        load_range(TABLE_H, top)
+
+
+# ----------------------------------------------------------------------------
+# max_transition and max_capacitance
+# ----------------------------------------------------------------------------
+
+def test_kit_liberty_without_max_transition(tmp_path, kit):
+    text = kit.corner("tt").liberty.read_text()
+    start = text.index('cell ("sky130_fd_sc_hd__inv_1")')
+    end = text.index('pin ("Y")', start)
+    body = re.sub(r"\n\s*max_transition : [0-9.]+;", "", text[start:end])
+    library = tmp_path / "sky130_fd_sc_hd__tt_025C_1v80.lib"
+    library.write_text(text[:start] + body + text[end:])
+    kit_text = DEFAULT_KIT.read_text().replace(
+        '"$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"', f'"{tmp_path}"')
+    kit_path = tmp_path / "kit.toml"
+    kit_path.write_text(kit_text)
+    job = flow.Job("tt", ["inv_1"], 1, 0, kit_path=kit_path, build=tmp_path / "build")
+    with pytest.raises(RunError, match="pin A of sky130_fd_sc_hd__inv_1 has no max_transition"):
+        job.max_transitions()
+
+
+def test_max_transition_read_from_the_kit(tmp_path):
+    job = flow.Job("tt", ["inv_1", "nand2_1"], 1, 0, build=tmp_path / "build")
+    assert job.max_transitions() == {"inv_1": pytest.approx(1.5e-9), "nand2_1": pytest.approx(1.5e-9)}
+
+
+def written_arc(pin, top, cin):
+    def model(transition, h):
+        return np.broadcast_to(np.asarray(h, float) * 1e-12 + 1e-12, np.broadcast(
+            np.asarray(transition), np.asarray(h)).shape)
+    return libwrite.ArcLiberty(pin=pin, sense="negative_unate", when="",
+                               index=libwrite.TableIndex([0.01, 1.5], [0.0, 12.0, top]),
+                               cin=cin, models={name: model for name in libwrite.QUANTITIES},
+                               swept=(0, 200, 0.01, 1.5))
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 70.0), (70.0, 60.0)])
+def test_cell_max_capacitance_is_the_least_top(header, first, second):
+    cell = libwrite.CellLiberty(
+        name="sky130_fd_sc_hd__nand2_1", area=3.75, function="(!A) | (!B)", output="Y",
+        pins={"A": (2e-15, 2e-15), "B": (2e-15, 2e-15)}, leakage=[("A&B", 1e-12)],
+        arcs=[written_arc("A", first, 2e-15), written_arc("B", second, 2e-15)])
+    text = libwrite.library_text("probe", header, SimpleNamespace(vdd=1.8, temperature=25.0),
+                                 [cell], "test")
+    value = float(re.search(r"max_capacitance : ([0-9.e-]+);", text).group(1))
+    assert value == pytest.approx(60.0 * 2e-15 / 1e-12, rel=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# The written run
+# ----------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def summary():
+    import json
+    path = flow.build_root() / "report" / "tt" / "summary.json"
+    assert path.is_file(), f"{path} is missing: run the main job (make run) first"
+    return json.loads(path.read_text())
+
+
+def test_written_transition_reaches_max_transition_at_the_top(summary):
+    """The written library's slowest output transition at the top of each arc's table
+    is max_transition, within the 5 % or 2 ps bound."""
+    from twigs import liberty
+    library = liberty.read_cells(summary["liberty"], summary["included"])
+    for name, found in summary["ranges"].items():
+        cell, arc = name.split()
+        kit_name = f"sky130_fd_sc_hd__{cell}"
+        if kit_name not in library:
+            continue
+        timing = next(timing for timing in library[kit_name].timings
+                      if timing.related_pin == arc.split("_")[0])
+        slowest = max(float(timing.tables[table].values[:, -1].max())
+                      for table in ("rise_transition", "fall_transition")) * 1e-9
+        limit = summary["max_transition"][cell]
+        assert abs(slowest - limit) <= max(0.05 * limit, 2e-12), (name, slowest, limit)
+
+
+def test_model_rises_with_load_over_the_range(summary):
+    """Every written delay and transition table is finite and rises with the load."""
+    from twigs import liberty
+    library = liberty.read_cells(summary["liberty"], summary["included"])
+    for cell in library.values():
+        for timing in cell.timings:
+            for name, table in timing.tables.items():
+                values = table.values
+                assert np.all(np.isfinite(values)), (cell.name, name)
+                assert np.all(np.diff(values, axis=1) > 0), (cell.name, name)
+
+
+# ----------------------------------------------------------------------------
+# A miss at the heaviest loads only
+# ----------------------------------------------------------------------------
+
+def test_miss_at_the_heaviest_loads_leaves_the_cell_out(kit, tmp_path):
+    """A model that meets the bound everywhere but 8 % off at the held-out fan-out
+    above the last table fan-out but one: the cell is left out and listed with it."""
+    from twigs.cells import get_cell
+    fanouts, held = load_range(kit.table_fanouts, 68.52)
+    heavy = held[-1]
+    data = {}
+    for transition in kit.transitions:
+        for h in {*fanouts, *held, *kit.fit_fanouts, *kit.held_out_fanouts}:
+            scale = 1.08 if (h == heavy and transition == kit.transitions[-1]) else 1.0
+            data[key(transition, h)] = {
+                edge: {"delay": (10 + 7 * h + 20 * transition) * PS * scale,
+                       "transition": (15 + 14 * h + 30 * transition) * PS}
+                for edge in ("rise", "fall")}
+    rows, _models = flow.fit_arc(data, 10 * PS, kit, fanouts, list(kit.held_out_fanouts) + held)
+    cell = get_cell(kit, "inv_1")
+    for row in rows:
+        row.update(cell="inv_1", arc="A", side=0)
+        assert row["transition_held_out_worst"] < 0.01
+    checks = {("inv_1", "A"): libwrite.MidpointCheck(worst=0.4, where=("cell_rise", 1.07, 3.0))}
+    included, excluded = flow.decide_cells([cell], rows, checks)
+    assert included == []
+    (found, worst, where), = excluded
+    assert worst == pytest.approx(0.08 / (0.05 * 1.08), rel=1e-6)
+    assert f"h={heavy:g}" in where and "s=1.5 " in where
+    pending = tmp_path / "pending"
+    flow.update_pending(pending, "tt", [cell], excluded)
+    assert f"h={heavy:g}" in pending.read_text()
