@@ -275,10 +275,14 @@ fit.
      - electrical effort h
    * - effort grid
      - 0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.50
-     - 0, 0.5, 1, 2, 4, 6, 8, 12
+     - 0, 0.5, 1, 2, 4, 6, 8, 12, then 18, 27, 40.5 and so on by half each step, and the
+       arc's top (below)
+   * - load probes
+     - every effort-grid transition
+     - 16, 24, 32, 48, 64, 96, 128, then 192, 256, 384 and 512 where no crossing was found
    * - held-out fan-outs
      - every effort-grid transition
-     - 3, 5, 7, 9, 10, 11
+     - 3, 5, 7, 9, 10, 11, and the middle of every interval above 12
    * - held-out midpoints
      - the centre of every cell of the written table
      - the centre of every cell of the written table
@@ -293,22 +297,32 @@ every held-out fan-out within 0.05 tau. On the kit's tt tables of all six cells 
 every one of the 34 arc-edges within 0.048 tau, and in run tt-23a3a9dc7823 it
 held the drawn cells' arcs within 0.0015 tau.
 
+Each arc's load range runs from zero to its top, the load where its slowest output
+transition (both edges, every side state and grid transition) reaches the kit's
+max_transition of the cell's input pins (1.50 ns on sky130_fd_sc_hd). The crossing is read
+linearly between the two load probes around it. Above h = 12 the table's fan-outs grow by
+half each step and stop short of the top by at least a fifth of it, and the top itself is
+the last one. The headline form stays fitted on FO1 to FO12; its distance from the direct
+runs at h = 24, 48 and the top is reported as a figure.
+
 The transition model gives delay and output transition at any s and h. At each
-effort-grid transition the quantity is a + b h + c sqrt(h + 1/2) + d / (h + 1), fitted by
-weighted least squares on the effort grid, and the four coefficients follow a cubic spline
-in log s between grid transitions. Each arc and edge therefore has 32 coefficients for
-delay and 32 for transition.
+effort-grid transition the quantity is a + b h + c sqrt(h + 1/2) + d / (h + 1)
++ e log(h + 1), fitted by weighted least squares on the table's fan-outs, and the five
+coefficients follow a cubic spline in log s between grid transitions. Each arc and edge
+therefore has 40 coefficients for delay and 40 for transition. The logarithm came with the
+load range to the top: with four terms fitted on the points of run tt-be2d0bfd4f45,
+inv_1's rising transition at the top was 1.18 times the bound away from its run.
 
 5 Written library
 -----------------
 
 The library carries the kit header's units and thresholds and the corner's operating
-conditions. Each arc's tables start on the effort grid in transition and on
-h = 0, 0.5, 1, 2, 4, 6, 8, 12 times the C_in of its own pin in load. A midpoint where the
+conditions. Each arc's tables start on the effort grid in transition and on its table
+fan-outs, from zero to its top, times the C_in of its own pin in load. A midpoint where the
 table, read bilinearly, misses the direct run by more than 5 % or 2 ps gets a point on the
 axis where a straight chord misses the model more, and the new intervals get their own
 midpoints, for up to four rounds. max_transition is 1.50 ns and max_capacitance is the
-smallest top load over the cell's arcs. A cell with any arc that misses at a held-out
+smallest top load over the cell's arcs, which the results page sets beside the kit's. A cell with any arc that misses at a held-out
 point is left out of the library and stands on signoff/pending with its worst error.
 
 6 Comparison with a library

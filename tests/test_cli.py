@@ -286,27 +286,41 @@ def row_cells(text, start):
     return [cell.strip() for cell in line.strip().strip("|").split("|")]
 
 
+def table_top(sample, cell, pin):
+    """Top of a pin's load index in the sample, in fan-outs of the pin's capacitance."""
+    from twigs import compare
+    read = liberty.read_cells(sample, [cell])[cell]
+    timing = next(timing for timing in read.timings if timing.related_pin == pin)
+    return timing.tables["cell_rise"].index_2[-1] / compare.library_cin(read, pin)
+
+
 def test_compare_short_tables_of_the_written_library(tmp_path):
-    """The committed tt sample with nand2_1 B at 1.25 times its capacitance is fitted up to
-    FO8 on B; at 2.001 times, B is not compared, the command exits 1 and every other arc
-    is still reported."""
+    """The committed tt sample with nand2_1 B's capacitance scaled so that its tables end
+    between FO8 and FO12 of the pin is fitted up to FO8 on B; scaled so that they end
+    between FO4 and FO6, B is not compared, the command exits 1 and every other arc is
+    still reported."""
     copy = project_copy(tmp_path)
     sample = flow.ROOT / "samples" / "tt" / SAMPLE
-    arguments = ("--cells", "inv_1,nand2_1", "--jobs", "3", "--build", str(copy / "build"))
+    arguments = ("--cells", "inv_1,nand2_1", "--jobs", "3", "--view", "drawn",
+                 "--build", str(copy / "build"))
     pages = copy / "build" / "report" / "tt" / "compare"
+    top = table_top(sample, "sky130_fd_sc_hd__nand2_1", "B")
 
-    larger = scaled_pin(sample, tmp_path / "larger.lib", "sky130_fd_sc_hd__nand2_1", "B", 1.25)
+    factor = top / 10
+    larger = scaled_pin(sample, tmp_path / "larger.lib", "sky130_fd_sc_hd__nand2_1", "B",
+                        factor)
     done = run_in(copy, "-m", "twigs.cli", "compare", str(larger), *arguments)
     assert done.returncode == 0, done.stderr
     text = (pages / "larger.md").read_text()
     for edge in ("rise", "fall"):
         cells = row_cells(text, f"| sky130_fd_sc_hd__nand2_1 B | {edge} |")
         assert cells[findings.COLUMNS.index("fit h")] == "1 to 8"
-        assert float(cells[findings.COLUMNS.index("C_in ratio")]) == pytest.approx(1.25,
-                                                                                  abs=1e-3)
+        assert float(cells[findings.COLUMNS.index("C_in ratio")]) == pytest.approx(
+            factor, rel=1e-3)
         assert f"| sky130_fd_sc_hd__nand2_1 A | {edge} | 1 to 12 |" in text
 
-    short = scaled_pin(sample, tmp_path / "short.lib", "sky130_fd_sc_hd__nand2_1", "B", 2.001)
+    short = scaled_pin(sample, tmp_path / "short.lib", "sky130_fd_sc_hd__nand2_1", "B",
+                       top / 5)
     done = run_in(copy, "-m", "twigs.cli", "compare", str(short), *arguments)
     assert done.returncode == 1
     assert "1 arcs not compared" in done.stderr
