@@ -251,6 +251,7 @@ def test_transition_outside_grid(model, transition):
 
 
 def test_transition_too_few_points():
-    transition, h = (axis.ravel() for axis in np.meshgrid(GRID, FIT[:3], indexing="ij"))
-    with pytest.raises(FitError, match="the model needs 4"):
+    transition, h = (axis.ravel() for axis in np.meshgrid(GRID, FIT[:effort.TERMS - 1],
+                                                          indexing="ij"))
+    with pytest.raises(FitError, match=f"the model needs {effort.TERMS}"):
         fit_transition_model(transition, h, own_form(transition, h), GRID)

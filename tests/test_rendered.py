@@ -12,7 +12,7 @@ from twigs.pool import Deck, Pool
 from copies import project_copy, run_in
 
 STAGES = {"effort_grid", "midpoints", "kit_grid", "library_grid", "input_capacitance",
-          "leakage", "decomposition"}
+          "leakage", "decomposition", "extended_range", "load_range"}
 
 
 def test_every_deck_file_reproduces_its_cache_entry(tmp_path):
@@ -28,7 +28,8 @@ def test_every_deck_file_reproduces_its_cache_entry(tmp_path):
     files = sorted(root.rglob("*.sp"))
     assert len(files) == summary["ngspice_runs"] + summary["cache_hits"]
     stages = {path.relative_to(root).parts[0] for path in files}
-    assert stages <= STAGES and STAGES - {"midpoints", "decomposition"} <= stages, stages
+    optional = {"midpoints", "decomposition", "load_range"}
+    assert stages <= STAGES and STAGES - optional <= stages, stages
 
     # each file keyed as the run keyed it, and every cache entry of the run found
     kit = load_kit(copy / "kits" / "sky130A.toml")
