@@ -21,6 +21,7 @@ class Arc:
     sense: str                      # negative_unate, positive_unate
     sides: tuple                    # non-controlling side states, each a tuple of (pin, level)
     when: str = ""                  # Liberty when, for split arcs only
+    stages: int = 1                 # inverting stages from the pin to the output
 
     @property
     def name(self):
@@ -78,7 +79,7 @@ def _records(kit_names):
     buf = Cell(
         name="buf_1", kit_name=kit_names["buf_1"], inputs=("A",), output="X",
         function="A",
-        arcs=(Arc("A", "positive_unate", ((),)),),
+        arcs=(Arc("A", "positive_unate", ((),), stages=2),),
     )
     return {cell.name: cell for cell in (inv, nand2, buf)}
 

@@ -16,8 +16,8 @@ import numpy as np
 
 from . import __version__
 from . import cells as cellmod
-from . import (compare, decks, effort, histogram, kit as kitmod, ladder, layout, liberty,
-               libwrite, outcap, report)
+from . import (compact, compare, decks, effort, histogram, kit as kitmod, ladder, layout,
+               liberty, libwrite, outcap, report)
 from .measure import (MeasureError, arc_edges, error_figure, gmin_disagreement,
                       input_capacitance, leakage_powers, only_step, parse_steps, require)
 from .files import write_atomic
@@ -476,13 +476,15 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
     tau = project_tau(job, store)
 
     fits, hold_misses = [], []
-    arcs_models = {}
+    arcs_models, spares = {}, {}
     for cell in job.cells:
         for arc in cell.arcs:
             side = slowest_side(store, cell, arc, kit.s_ref, fit_h)
             fanouts, held = ranges[(cell.name, arc.name)]
+            spares[(cell.name, arc.name)] = {}
             rows, models = fit_arc(store[(cell.name, arc.name, side)], tau, kit, fanouts,
-                                   held_h + held)
+                                   held_h + held, arc.stages, f"{cell.kit_name} {arc.name}",
+                                   spares[(cell.name, arc.name)])
             for row in rows:
                 row.update(cell=cell.name, arc=arc.name, side=side)
                 if row["hold_worst"] > effort.HOLD_BOUND:
@@ -501,11 +503,23 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
             points[(cell, arc, arcs_models[name][0])] = by_transition
         collect(job.sweep(sweep_requests(capacitance, points), "midpoints"), store)
 
+    first = {name: libwrite.TableIndex(list(grid_s), list(ranges[name][0]))
+             for name in arcs_models}
     indexes, checks = refine_tables(
         {name: models for name, (_side, models) in arcs_models.items()},
-        {name: libwrite.TableIndex(list(grid_s), list(ranges[name][0])) for name in arcs_models},
-        {name: store[(*name, side)] for name, (side, _models) in arcs_models.items()},
+        first, {name: store[(*name, side)] for name, (side, _models) in arcs_models.items()},
         simulate)
+
+    # A table whose compact form misses at a midpoint goes back to the spline, and its
+    # arc is refined again from the first index.
+    switched = compact_misses(arcs_models, spares, indexes, store, fits)
+    if switched:
+        again, again_checks = refine_tables(
+            {name: arcs_models[name][1] for name in switched},
+            {name: first[name] for name in switched},
+            {name: store[(*name, arcs_models[name][0])] for name in switched}, simulate)
+        indexes.update(again)
+        checks.update(again_checks)
 
     # cells in and out of the library
     included, excluded = decide_cells(job.cells, fits, checks)
@@ -595,6 +609,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
         print(f"left out of the {view} library: {cell.kit_name}, worst error figure "
               f"{figure:.2f} ({where})", file=sys.stderr)
     update_pending(pending, corner_name, job.cells, excluded, SIGNOFF_NAME[view])
+    update_goal(pending, view, fits)
     print(f"run {run_id} ({view} view): tau {tau * 1e12:.3f} ps, {job.pool.runs} ngspice runs, "
           f"{job.pool.hits} from the cache; library {library} with "
           f"{', '.join(c.kit_name for c in included) or 'no cells'}")
@@ -775,12 +790,15 @@ def histogram_entry(cell, arc, edge, quantity, value, direct):
             "error_pct": histogram.error_percent(value, direct)}
 
 
-def fit_arc(data, tau, kit, table_h=None, held_out=None):
+def fit_arc(data, tau, kit, table_h=None, held_out=None, stages=1, label="", spare=None):
     """Headline fit, hold and transition models of one arc, both edges.
 
-    table_h are the arc's table fan-outs, which the transition model is fitted on, and
-    held_out the fan-outs it is judged on at every grid transition; both default to the
-    kit grid's."""
+    table_h are the arc's table fan-outs, which the models are fitted on, and held_out
+    the fan-outs they are judged on at every grid transition; both default to the kit
+    grid's. Each table is written from the kit's compact form where it meets the bound
+    at every held-out fan-out, and from the spline model otherwise; spare, where given,
+    receives the spline model of every table written from the compact form.
+    """
     grid_s, fit_h, held_h = kit.transitions, kit.fit_fanouts, kit.held_out_fanouts
     table_h = kit.table_fanouts if table_h is None else table_h
     held_out = held_h if held_out is None else held_out
@@ -803,16 +821,64 @@ def fit_arc(data, tau, kit, table_h=None, held_out=None):
             fit_points = [(s, h, data[key(s, h)][edge][quantity])
                           for s in grid_s for h in table_h]
             s_values, h_values, values = map(np.array, zip(*fit_points))
-            model = effort.fit_transition_model(s_values, h_values, values, grid_s)
-            models[QUANTITY_OF[(quantity, edge)]] = model
+            spline = effort.fit_transition_model(s_values, h_values, values, grid_s)
             measured = {(s, h): data[key(s, h)][edge][quantity] for s in grid_s
                         for h in held_out}
-            worst, where = held_out_worst(model, measured)
+            worst, where = held_out_worst(spline, measured)
+
+            # compact form of the kit, kept where it meets the bound
+            form = kit.forms[quantity + ("_two_stage" if stages > 1 else "")]
+            row[f"{quantity}_form"] = form
+            try:
+                found = compact.fit(quantity, s_values, h_values, values, tau, form,
+                                    arc=f"{label} {edge}".strip())
+                compact_worst, compact_where = held_out_worst(found, measured)
+            except compact.CompactError as error:
+                found, compact_worst, compact_where = None, None, None
+                row[f"{quantity}_compact_note"] = str(error)
+            row[f"{quantity}_compact_worst"] = compact_worst
+            row[f"{quantity}_compact_at"] = compact_where
+            row[f"{quantity}_compact_coefficients"] = (None if found is None
+                                                       else dict(found.coefficients))
+            name = QUANTITY_OF[(quantity, edge)]
+            if found is not None and compact_worst <= 1.0:
+                model, worst, where = found, compact_worst, compact_where
+                if spare is not None:
+                    spare[name] = (spline, *held_out_worst(spline, measured))
+            else:
+                model = spline
+            models[name] = model
+            row[f"{quantity}_model"] = "compact" if model is found else "spline"
             row[f"{quantity}_coefficients"] = model.count
             row[f"{quantity}_held_out_worst"] = worst
             row[f"{quantity}_held_out_at"] = where
         rows.append(row)
     return rows, models
+
+
+def compact_misses(arcs_models, spares, indexes, store, fits):
+    """Arcs with a table whose compact form misses at a held-out midpoint of its final
+    index; those tables are put back on their spline model, and their rows say so."""
+    switched = set()
+    for name, (side, models) in arcs_models.items():
+        data = store[(*name, side)]
+        for table, (spline, spline_worst, spline_where) in spares.get(name, {}).items():
+            (quantity, edge), = [pair for pair, value in QUANTITY_OF.items() if value == table]
+            measured = {(s, h): data[key(s, h)][edge][quantity]
+                        for s, h in indexes[name].midpoints()}
+            worst, where = held_out_worst(models[table], measured)
+            row = next(row for row in fits if (row["cell"], row["arc"], row["edge"])
+                       == (*name, edge))
+            row[f"{quantity}_compact_midpoint_worst"] = worst
+            row[f"{quantity}_compact_midpoint_at"] = where
+            if worst > 1.0:
+                models[table] = spline
+                row[f"{quantity}_model"] = "spline"
+                row[f"{quantity}_coefficients"] = spline.count
+                row[f"{quantity}_held_out_worst"] = spline_worst
+                row[f"{quantity}_held_out_at"] = spline_where
+                switched.add(name)
+    return switched
 
 
 def held_out_worst(model, measured):
@@ -936,6 +1002,42 @@ def update_pending(path, corner_name, characterised, excluded, name="twigs"):
     for cell, figure, where in excluded:
         kept.append(f"{pending_row(cell, corner_name, name)}    model misses: worst error "
                     f"figure {figure:.2f} (1 is 5 % or 2 ps), {where}")
+    write_atomic(path, "\n".join(kept) + "\n")
+
+
+GOAL_COEFFICIENTS = 8
+GOAL_KEY = {"drawn": "plan:goal:coefficients", "layout": "plan:goal:coefficients-layout"}
+
+
+def goal_text(fits):
+    """Reason of the coefficient goal's row, or None where every table meets it."""
+    misses = []
+    for row in fits:
+        for quantity in ("delay", "transition"):
+            if row[f"{quantity}_coefficients"] <= GOAL_COEFFICIENTS:
+                continue
+            held = row.get(f"{quantity}_compact_worst")
+            middle = row.get(f"{quantity}_compact_midpoint_worst")
+            figure = ("did not fit" if held is None
+                      else f"worst {held:.2f} at the held-out fan-outs"
+                      + ("" if middle is None else f" and {middle:.2f} at the midpoints"))
+            misses.append(f"{row['cell']} {row['arc']} {row['edge']} {quantity} "
+                          f"({row[f'{quantity}_form']} {figure})")
+    if not misses:
+        return None
+    return (f"unmet goal: {len(misses)} tables are written from the spline model of "
+            f"{max(row[f'{quantity}_coefficients'] for row in fits for quantity in ('delay', 'transition'))} "
+            f"coefficients, against at most {GOAL_COEFFICIENTS}, because the compact form "
+            "misses 5 % or 2 ps there (1 is the bound): " + "; ".join(misses))
+
+
+def update_goal(path, view, fits):
+    """The coefficient goal's row of a view: written where a table misses it, else gone."""
+    lines = path.read_text().splitlines() if path.exists() else []
+    kept = [line for line in lines if not line.split() or line.split()[0] != GOAL_KEY[view]]
+    reason = goal_text(fits)
+    if reason is not None:
+        kept.append(f"{GOAL_KEY[view]}  {reason}")
     write_atomic(path, "\n".join(kept) + "\n")
 
 

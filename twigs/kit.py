@@ -60,6 +60,7 @@ class Kit:
     cells: dict
     leakage_gmin: dict              # S, by netlist view
     threshold: dict                 # parameter, device path and sign of a threshold shift
+    forms: dict                     # compact form of each quantity, single and two-stage
 
     def corner(self, name):
         if name not in self.corners:
@@ -100,7 +101,8 @@ def load_kit(path=DEFAULT_KIT):
             held_out_fanouts=tuple(float(h) for h in grid["held_out_fanouts"]),
             corners=corners, cells=dict(data["cells"]),
             leakage_gmin=dict(data["leakage"]["gmin"]),
-            threshold=dict(data["threshold"]))
+            threshold=dict(data["threshold"]),
+            forms=dict(data["forms"]))
     except KeyError as error:
         raise KitError(f"{path}: missing entry {error}") from error
     except (TypeError, ValueError) as error:
@@ -115,6 +117,11 @@ def load_kit(path=DEFAULT_KIT):
         raise KitError(f"{path}: [threshold] needs a parameter name, a device path with "
                        "{instance} and {model}, and a sign of 1 or -1 for nfet and pfet; "
                        f"found {threshold}")
+    wanted = ("delay", "transition", "delay_two_stage", "transition_two_stage")
+    if sorted(kit.forms) != sorted(wanted) or not all(isinstance(value, str)
+                                                      for value in kit.forms.values()):
+        raise KitError(f"{path}: [forms] needs a form name for each of {', '.join(wanted)}; "
+                       f"found {kit.forms}")
     for view, gmin in kit.leakage_gmin.items():
         if isinstance(gmin, bool) or not isinstance(gmin, (int, float)) or not gmin > 0:
             raise KitError(f"{path}: leakage gmin {gmin!r} S of the {view} view must be "
