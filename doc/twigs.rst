@@ -305,11 +305,47 @@ half each step and stop short of the top by at least a fifth of it, and the top 
 the last one. The headline form stays fitted on FO1 to FO12; its distance from the direct
 runs at h = 24, 48 and the top is reported as a figure.
 
-The transition model gives delay and output transition at any s and h. At each
-effort-grid transition the quantity is a + b h + c sqrt(h + 1/2) + d / (h + 1)
-+ e log(h + 1), fitted by weighted least squares on the table's fan-outs, and the five
-coefficients follow a cubic spline in log s between grid transitions. Each arc and edge
-therefore has 40 coefficients for delay and 40 for transition. The logarithm came with the
+Each table is written from one of two models of delay or output transition at any s and
+h. The compact form joins the step-input logical-effort line t0 = tau (g h + p) to the
+slow-ramp limit of the alpha-power law, with t1 = tau (g h + p1) the time constant the
+output sees while the input still moves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - form
+     - coefficients
+   * - delay
+     - (t0 + K s) [1 + (K s / (c t1))^m]^(-(1 - beta)/m) - a s, beta fixed at 0.57
+     - g, p, p1, a, K, c, m (7)
+   * - output transition
+     - [t0^m + ((b s)^beta t1^(1 - beta))^m]^(1/m) + c s, m fixed at 8
+     - g, p, p1, b, beta, c (6)
+   * - delay of a two-stage arc (buf_1)
+     - the delay form at sqrt(s0^2 + s^2), plus k1 s
+     - the seven, s0 and k1 (9)
+
+For a fast input the delay tends to t0 + (K - a) s. a is the share of the ramp that is
+subtracted because the output switches before the input has finished. s0 is the input
+transition below which the output stage of a two-stage arc sees a fixed internal edge, and
+k1 the input stage's own delay per unit of input transition. The forms are fitted by least
+squares in the error figure (SciPy's least_squares, from a fixed list of starting points,
+so the fit is reproducible) on the table's fan-outs at every grid transition, from zero
+load to the top. They and the fixed values are named in the kit description's [forms],
+chosen by measurement on the drawn and layout points of the first cells: with beta fixed
+the worst held-out figure over the single-stage arcs was 0.65 against 0.87 free, and with m
+fixed 0.56 against 0.60.
+
+The spline model is the fallback. At each effort-grid transition the quantity is
+a + b h + c sqrt(h + 1/2) + d / (h + 1) + e log(h + 1), fitted by weighted least squares on
+the table's fan-outs, and the five coefficients follow a cubic spline in log s between grid
+transitions, 40 coefficients in all. A table is written from the compact form where the
+form meets 5 % or 2 ps at every held-out fan-out and every held-out midpoint of the final
+table and, for delay, its headline g and p at s_ref stay within 0.05 of the runs', which
+the self-consistency gate holds the written library to; otherwise from the spline. The
+goal of at most 8 coefficients for each table stands on signoff/pending, one row for each
+view, until every table meets it. The logarithm came with the
 load range to the top: with four terms fitted on the points of run tt-be2d0bfd4f45,
 inv_1's rising transition at the top was 1.18 times the bound away from its run.
 

@@ -228,3 +228,119 @@ def test_miss_at_the_heaviest_loads_leaves_the_cell_out(kit, tmp_path):
     pending = tmp_path / "pending"
     flow.update_pending(pending, "tt", [cell], excluded)
     assert f"h={heavy:g}" in pending.read_text()
+
+
+# ----------------------------------------------------------------------------
+# Compact forms in the written tables
+# ----------------------------------------------------------------------------
+
+from twigs import compact  # noqa: E402
+
+
+def form_data(kit, fanouts, delay_form, transition_form, tau, noise=0.0):
+    """Runs of an arc whose delay and transition follow compact forms exactly, with a
+    relative noise that alternates in sign from point to point."""
+    delay = compact.from_coefficients(delay_form, DELAY7, tau, (0.01, 1.5))
+    transition = compact.from_coefficients(transition_form, TRANSITION6, tau, (0.01, 1.5))
+    data = {}
+    sign = 1.0
+    for s in kit.transitions:
+        for h in sorted({*fanouts, *kit.fit_fanouts, *kit.held_out_fanouts, 15.0, 22.5}):
+            sign = -sign
+            data[key(s, h)] = {edge: {"delay": float(delay(s, h)) * (1 + sign * noise),
+                                      "transition": float(transition(s, h)) * (1 + sign * noise)}
+                               for edge in ("rise", "fall")}
+    return data
+
+
+DELAY7 = {"g": 1.4, "p": 0.9, "p1": 0.45, "a": 0.05, "K": 0.42, "c": 3.4, "beta": 0.57,
+          "m": 2.2}
+TRANSITION6 = {"g": 2.0, "p": 0.5, "p1": 0.45, "b": 0.48, "beta": 0.55, "m": 8.0, "c": 0.02}
+
+
+def test_compact_form_written_where_it_meets_every_gate(kit):
+    fanouts = [0, 0.5, 1, 2, 4, 6, 8, 12, 18, 27]
+    data = form_data(kit, fanouts, "delay7", "transition6", 10 * PS)
+    spare = {}
+    rows, models = flow.fit_arc(data, 10 * PS, kit, fanouts, list(kit.held_out_fanouts) +
+                                [15.0, 22.5], 1, "probe A", spare)
+    for row in rows:
+        assert row["delay_model"] == row["transition_model"] == "compact"
+        assert row["delay_coefficients"] == 7 and row["transition_coefficients"] == 6
+        assert row["delay_compact_headline_gap"] < 1e-6
+    assert sorted(spare) == sorted(libwrite.QUANTITIES)
+    assert flow.goal_text([dict(row, cell="probe", arc="A") for row in rows]) is None
+
+
+def test_spline_where_the_compact_form_misses(kit):
+    """Runs 8 % off in alternate signs: no smooth form meets 5 %, so both tables go to
+    the spline model, which the goal row then names."""
+    fanouts = [0, 0.5, 1, 2, 4, 6, 8, 12, 18, 27]
+    data = form_data(kit, fanouts, "delay7", "transition6", 10 * PS, noise=0.08)
+    rows, _models = flow.fit_arc(data, 10 * PS, kit, fanouts, list(kit.held_out_fanouts),
+                                 1, "probe A", {})
+    for row in rows:
+        assert row["delay_model"] == row["transition_model"] == "spline"
+        assert row["delay_compact_worst"] > 1.0 or row.get("delay_compact_note")
+    text = flow.goal_text([dict(row, cell="probe", arc="A") for row in rows])
+    assert text.startswith("unmet goal: 4 tables have more than 8 coefficients")
+    assert "probe A rise delay (spline of 40; delay7" in text
+
+
+def test_compact_miss_at_a_midpoint_goes_back_to_the_spline():
+    class Fixed:
+        count = 7
+
+        def __init__(self, value):
+            self.value = value
+
+        def __call__(self, transition, h):
+            return np.full(np.broadcast(np.asarray(transition), np.asarray(h)).shape,
+                           self.value)
+
+    index = libwrite.TableIndex([0.01, 1.5], [0.0, 12.0])
+    data = {key(s, h): {"rise": {"delay": 100 * PS}, "fall": {"delay": 100 * PS}}
+            for s, h in index.midpoints()}
+    spline = Fixed(100 * PS)
+    spline.count = 40
+    models = {"cell_rise": Fixed(100 * PS), "cell_fall": Fixed(108 * PS)}
+    spares = {("inv_1", "A"): {name: (spline, 0.1, (0.01, 3.0)) for name in models}}
+    fits = [{"cell": "inv_1", "arc": "A", "edge": edge, "delay_model": "compact",
+             "delay_coefficients": 7} for edge in ("rise", "fall")]
+    switched = flow.compact_misses({("inv_1", "A"): (0, models)}, spares,
+                                   {("inv_1", "A"): index}, {("inv_1", "A", 0): data}, fits)
+    assert switched == {("inv_1", "A")}
+    assert models["cell_rise"] is not spline and models["cell_fall"] is spline
+    assert fits[0]["delay_model"] == "compact" and fits[1]["delay_model"] == "spline"
+    assert fits[1]["delay_compact_midpoint_worst"] == pytest.approx(0.08 / (0.05 * 1.0))
+
+
+def test_goal_rows_of_each_view(tmp_path):
+    rows = [{"cell": "inv_1", "arc": "A", "edge": "rise", "delay_model": "spline",
+             "delay_coefficients": 40, "delay_form": "delay7", "delay_compact_worst": 1.2,
+             "transition_model": "compact", "transition_coefficients": 6,
+             "transition_form": "transition6"}]
+    path = tmp_path / "pending"
+    path.write_text("plan:9:dask   not built yet\n")
+    flow.update_goal(path, "layout", rows)
+    flow.update_goal(path, "drawn", rows)
+    text = path.read_text()
+    assert text.startswith("plan:9:dask")
+    assert "plan:goal:coefficients-layout  unmet goal: 1 tables" in text
+    assert "plan:goal:coefficients  unmet goal: 1 tables" in text
+    rows[0].update(delay_model="compact", delay_coefficients=7)
+    flow.update_goal(path, "drawn", rows)
+    assert "plan:goal:coefficients  " not in path.read_text()
+    assert "plan:goal:coefficients-layout" in path.read_text()
+
+
+@pytest.mark.parametrize("change", ['delay                = "delay7"\n', ""])
+def test_garbled_forms_entry(tmp_path, change):
+    from twigs.kit import KitError, load_kit
+    text = DEFAULT_KIT.read_text()
+    old = 'delay                = "delay7"\n'
+    assert old in text
+    path = tmp_path / "kit.toml"
+    path.write_text(text.replace(old, change.replace('"delay7"', "7") if change else ""))
+    with pytest.raises(KitError, match=r"\[forms\] needs a form name"):
+        load_kit(path)

@@ -16,8 +16,8 @@ import numpy as np
 
 from . import __version__
 from . import cells as cellmod
-from . import (compact, compare, decks, effort, histogram, kit as kitmod, ladder, layout,
-               liberty, libwrite, outcap, report)
+from . import (compact, compare, decks, effort, findings, histogram, kit as kitmod, ladder,
+               layout, liberty, libwrite, outcap, report)
 from .measure import (MeasureError, arc_edges, error_figure, gmin_disagreement,
                       input_capacitance, leakage_powers, only_step, parse_steps, require)
 from .files import write_atomic
@@ -836,6 +836,19 @@ def fit_arc(data, tau, kit, table_h=None, held_out=None, stages=1, label="", spa
             except compact.CompactError as error:
                 found, compact_worst, compact_where = None, None, None
                 row[f"{quantity}_compact_note"] = str(error)
+
+            # A delay table must keep the headline g and p of the runs it came from,
+            # because twigs compare holds the written library to them within 0.05.
+            if found is not None and quantity == "delay":
+                written = effort.fit_headline(
+                    fit_h, found(np.full(len(fit_h), kit.s_ref), np.asarray(fit_h)), tau)
+                gap = max(abs(written.g - headline.g), abs(written.p - headline.p))
+                row["delay_compact_headline_gap"] = gap
+                if gap > findings.AGREE_GAP:
+                    row["delay_compact_note"] = (f"its headline g and p lie {gap:.3f} tau from "
+                                                 "the runs', more than the 0.05 that the "
+                                                 "written library is held to")
+                    compact_worst = max(compact_worst, math.inf)
             row[f"{quantity}_compact_worst"] = compact_worst
             row[f"{quantity}_compact_at"] = compact_where
             row[f"{quantity}_compact_coefficients"] = (None if found is None
@@ -1014,21 +1027,26 @@ def goal_text(fits):
     misses = []
     for row in fits:
         for quantity in ("delay", "transition"):
-            if row[f"{quantity}_coefficients"] <= GOAL_COEFFICIENTS:
+            count = row[f"{quantity}_coefficients"]
+            if count <= GOAL_COEFFICIENTS:
                 continue
-            held = row.get(f"{quantity}_compact_worst")
-            middle = row.get(f"{quantity}_compact_midpoint_worst")
-            figure = ("did not fit" if held is None
-                      else f"worst {held:.2f} at the held-out fan-outs"
-                      + ("" if middle is None else f" and {middle:.2f} at the midpoints"))
-            misses.append(f"{row['cell']} {row['arc']} {row['edge']} {quantity} "
-                          f"({row[f'{quantity}_form']} {figure})")
+            form = row[f"{quantity}_form"]
+            if row[f"{quantity}_model"] == "compact":
+                why = f"{form} has {count}"
+            else:
+                held = row.get(f"{quantity}_compact_worst")
+                middle = row.get(f"{quantity}_compact_midpoint_worst")
+                note = row.get(f"{quantity}_compact_note")
+                why = (f"spline of {count}; {form} " + (
+                    note if note else f"worst {held:.2f} at the held-out fan-outs"
+                    + ("" if middle is None else f" and {middle:.2f} at the midpoints")))
+            misses.append(f"{row['cell']} {row['arc']} {row['edge']} {quantity} ({why})")
     if not misses:
         return None
-    return (f"unmet goal: {len(misses)} tables are written from the spline model of "
-            f"{max(row[f'{quantity}_coefficients'] for row in fits for quantity in ('delay', 'transition'))} "
-            f"coefficients, against at most {GOAL_COEFFICIENTS}, because the compact form "
-            "misses 5 % or 2 ps there (1 is the bound): " + "; ".join(misses))
+    return (f"unmet goal: {len(misses)} tables have more than {GOAL_COEFFICIENTS} "
+            "coefficients, each written from the compact form where it meets every gate "
+            "and from the spline model otherwise (1 is the 5 % or 2 ps bound): "
+            + "; ".join(misses))
 
 
 def update_goal(path, view, fits):

@@ -91,16 +91,50 @@ def results(summary, rows):
                      f"| {fit['p']:.3f} | {fit['q']:.3f} | {fit['hold_worst']:.4f} "
                      f"| {fit['g_held_out']:.3f} | {fit['p_held_out']:.3f} |")
     lines += ["", "## 3 Transition model and written tables", "",
-              "The model's worst error figure, |x - r| / max(5 % of r, 2 ps), is given at the "
-              "held-out fan-outs of every effort-grid transition, and for the written tables "
-              "read bilinearly at every held-out midpoint; 1 meets the bound.", "",
-              "| cell | arc | edge | delay coefficients | delay worst | transition coefficients "
-              "| transition worst |", "|---|---|---|---|---|---|---|"]
+              "Each table is written from the kit's compact form where that form meets the "
+              "bound at every held-out fan-out and midpoint and, for delay, keeps the headline "
+              "g and p of the runs within 0.05, and from the spline model otherwise. The "
+              "model's worst error figure, |x - r| / max(5 % of r, 2 ps), is given at the "
+              "held-out fan-outs of every effort-grid transition (those above 12 included), "
+              "and for the written tables read bilinearly at every held-out midpoint; 1 meets "
+              "the bound. The compact forms are fitted on the table's own fan-outs, from zero "
+              "load to the top.", "",
+              "| cell | arc | edge | delay model | delay coefficients | delay worst "
+              "| compact delay worst | transition model | transition coefficients "
+              "| transition worst | compact transition worst |",
+              "|---|---|---|---|---|---|---|---|---|---|---|"]
+
+    def compact_figure(fit, quantity):
+        note = fit.get(f"{quantity}_compact_note")
+        if note:
+            return f"not used: {note}"
+        worst = fit.get(f"{quantity}_compact_worst")
+        middle = fit.get(f"{quantity}_compact_midpoint_worst")
+        return ("" if worst is None else f"{worst:.2f}"
+                + ("" if middle is None else f" ({middle:.2f} at midpoints)"))
     for fit in summary["fits"]:
         lines.append(f"| {fit['cell']} | {fit['arc']} | {fit['edge']} "
+                     f"| {fit.get('delay_model', 'spline')} {fit.get('delay_form', '')} "
                      f"| {fit['delay_coefficients']} | {fit['delay_held_out_worst']:.2f} "
+                     f"| {compact_figure(fit, 'delay')} "
+                     f"| {fit.get('transition_model', 'spline')} {fit.get('transition_form', '')} "
                      f"| {fit['transition_coefficients']} "
-                     f"| {fit['transition_held_out_worst']:.2f} |")
+                     f"| {fit['transition_held_out_worst']:.2f} "
+                     f"| {compact_figure(fit, 'transition')} |")
+    compacts = [(fit, quantity) for fit in summary["fits"] for quantity in ("delay", "transition")
+                if fit.get(f"{quantity}_compact_coefficients")]
+    if compacts:
+        lines += ["", "The compact coefficients of every arc and edge follow, whether or not the "
+                  "table is written from them; g and p of the delay form stand beside the "
+                  "headline's. g, p and p1 are in tau, K, a, b, c and k1 in ns/ns, s0 in ns.",
+                  "", "| cell | arc | edge | quantity | form | coefficients | headline g, p |",
+                  "|---|---|---|---|---|---|---|"]
+        for fit, quantity in compacts:
+            values = ", ".join(f"{name} {value:.4g}" for name, value
+                               in fit[f"{quantity}_compact_coefficients"].items())
+            headline = f"{fit['g']:.3f}, {fit['p']:.3f}" if quantity == "delay" else ""
+            lines.append(f"| {fit['cell']} | {fit['arc']} | {fit['edge']} | {quantity} "
+                         f"| {fit[f'{quantity}_form']} | {values} | {headline} |")
     lines += ["", "| arc | table (s x h) | worst table at midpoints | worst model at midpoints |",
               "|---|---|---|---|"]
     for name, check in summary["midpoints"].items():
