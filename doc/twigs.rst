@@ -333,9 +333,10 @@ k1 the input stage's own delay per unit of input transition. The forms are fitte
 squares in the error figure (SciPy's least_squares, from a fixed list of starting points,
 so the fit is reproducible) on the table's fan-outs at every grid transition, from zero
 load to the top. They and the fixed values are named in the kit description's [forms],
-chosen by measurement on the drawn and layout points of the first cells: with beta fixed
-the worst held-out figure over the single-stage arcs was 0.65 against 0.87 free, and with m
-fixed 0.56 against 0.60.
+chosen by measurement on the points of runs tt-e7694fdab395 (drawn) and tt-591a48433c4a
+(layout), fitted on the 8 x 8 effort grid and judged at every other point, the kit's
+included: with beta fixed the worst figure over the single-stage arcs was 0.65 against
+0.87 free, and with m fixed 0.56 against 0.60.
 
 The spline model is the fallback. At each effort-grid transition the quantity is
 a + b h + c sqrt(h + 1/2) + d / (h + 1) + e log(h + 1), fitted by weighted least squares on
