@@ -1038,8 +1038,8 @@ def goal_text(fits):
                 middle = row.get(f"{quantity}_compact_midpoint_worst")
                 note = row.get(f"{quantity}_compact_note")
                 why = (f"spline of {count}; {form} " + (
-                    note if note else f"worst {held:.2f} at the held-out fan-outs"
-                    + ("" if middle is None else f" and {middle:.2f} at the midpoints")))
+                    note if note else f"worst {held:.2f} at loads it was not fitted on"
+                    + ("" if middle is None else f", {middle:.2f} between table points")))
             misses.append(f"{row['cell']} {row['arc']} {row['edge']} {quantity} ({why})")
     if not misses:
         return None
