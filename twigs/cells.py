@@ -146,19 +146,9 @@ def spice_number(text):
     return float(value) * SUFFIXES.get((suffix or "").lower(), 1.0)
 
 
-def _statements(text):
+def logical_lines(text):
     """Logical lines: comments dropped, continuation lines joined."""
-    statements = []
-    for line in text.splitlines():
-        line = re.split(r";|\s\$", line, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if statements:
-                statements[-1] += " " + line[1:].strip()
-            continue
-        statements.append(line)
-    return statements
+    return [line for _number, line in _numbered_statements(text)]
 
 
 def _device(words, source, name):
@@ -184,7 +174,7 @@ def _device(words, source, name):
 def read_subckt(text, name, source="<text>"):
     """One subcircuit from SPICE text; source names the file in errors."""
     # Assignments such as "w = 0.65" are closed up so that each is one word.
-    statements = [re.sub(r"\s*=\s*", "=", line) for line in _statements(text)]
+    statements = [re.sub(r"\s*=\s*", "=", line) for line in logical_lines(text)]
 
     for index, line in enumerate(statements):
         words = line.split()

@@ -9,6 +9,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from .cells import logical_lines
 from .decks import OPTIONS, fmt, template
 from .measure import MeasureError, parse_steps, require
 
@@ -35,21 +36,6 @@ class OutcapError(Exception):
 # Subcircuit text
 # ----------------------------------------------------------------------------
 
-def _logical_lines(text):
-    """Statements of SPICE text: comments dropped, continuation lines joined."""
-    statements = []
-    for line in text.splitlines():
-        line = re.split(r";|\s\$", line, maxsplit=1)[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if statements:
-                statements[-1] += " " + line[1:].strip()
-            continue
-        statements.append(line)
-    return statements
-
-
 @dataclass(frozen=True)
 class Instance:
     name: str
@@ -68,7 +54,7 @@ class Netlist:
 
 def read_netlist(text, source="<text>"):
     """The one subcircuit of a cell netlist: ports, transistors and capacitors."""
-    statements = [re.sub(r"\s*=\s*", "=", line) for line in _logical_lines(text)]
+    statements = [re.sub(r"\s*=\s*", "=", line) for line in logical_lines(text)]
     heads = [index for index, line in enumerate(statements)
              if line.split()[0].lower() == ".subckt"]
     if len(heads) != 1:
@@ -410,7 +396,7 @@ def read_models(source):
 
 def _walk(text, folder, models, chain):
     subckt = None
-    for statement in _logical_lines(text):
+    for statement in logical_lines(text):
         words = statement.split()
         keyword = words[0].lower()
         if keyword in (".include", ".inc"):
