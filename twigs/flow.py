@@ -848,19 +848,23 @@ def fit_arc(data, tau, kit, table_h=None, held_out=None, stages=1, label="", spa
                     row["delay_compact_note"] = (f"its headline g and p lie {gap:.3f} tau from "
                                                  "the runs', more than the 0.05 that the "
                                                  "written library is held to")
-                    compact_worst = max(compact_worst, math.inf)
             row[f"{quantity}_compact_worst"] = compact_worst
             row[f"{quantity}_compact_at"] = compact_where
             row[f"{quantity}_compact_coefficients"] = (None if found is None
                                                        else dict(found.coefficients))
             name = QUANTITY_OF[(quantity, edge)]
-            if found is not None and compact_worst <= 1.0:
+            if found is not None and compact_worst <= 1.0 \
+                    and not row.get(f"{quantity}_compact_note"):
                 model, worst, where = found, compact_worst, compact_where
                 if spare is not None:
                     spare[name] = (spline, *held_out_worst(spline, measured))
             else:
                 model = spline
             models[name] = model
+            heavy = {point: value for point, value in measured.items()
+                     if point[1] > max(kit.table_fanouts)}
+            row[f"{quantity}_above_grid_worst"] = (held_out_worst(model, heavy)[0]
+                                                   if heavy else None)
             row[f"{quantity}_model"] = "compact" if model is found else "spline"
             row[f"{quantity}_coefficients"] = model.count
             row[f"{quantity}_held_out_worst"] = worst

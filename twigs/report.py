@@ -100,9 +100,14 @@ def results(summary, rows):
               "the bound. The compact forms are fitted on the table's own fan-outs, from zero "
               "load to the top.", "",
               "| cell | arc | edge | delay model | delay coefficients | delay worst "
-              "| compact delay worst | transition model | transition coefficients "
-              "| transition worst | compact transition worst |",
-              "|---|---|---|---|---|---|---|---|---|---|---|"]
+              "| delay worst above h = 12 | compact delay worst | transition model "
+              "| transition coefficients | transition worst | transition worst above h = 12 "
+              "| compact transition worst |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+
+    def above(fit, quantity):
+        value = fit.get(f"{quantity}_above_grid_worst")
+        return "" if value is None else f"{value:.2f}"
 
     def compact_figure(fit, quantity):
         note = fit.get(f"{quantity}_compact_note")
@@ -116,10 +121,10 @@ def results(summary, rows):
         lines.append(f"| {fit['cell']} | {fit['arc']} | {fit['edge']} "
                      f"| {fit.get('delay_model', 'spline')} {fit.get('delay_form', '')} "
                      f"| {fit['delay_coefficients']} | {fit['delay_held_out_worst']:.2f} "
-                     f"| {compact_figure(fit, 'delay')} "
+                     f"| {above(fit, 'delay')} | {compact_figure(fit, 'delay')} "
                      f"| {fit.get('transition_model', 'spline')} {fit.get('transition_form', '')} "
                      f"| {fit['transition_coefficients']} "
-                     f"| {fit['transition_held_out_worst']:.2f} "
+                     f"| {fit['transition_held_out_worst']:.2f} | {above(fit, 'transition')} "
                      f"| {compact_figure(fit, 'transition')} |")
     compacts = [(fit, quantity) for fit in summary["fits"] for quantity in ("delay", "transition")
                 if fit.get(f"{quantity}_compact_coefficients")]
