@@ -172,38 +172,8 @@ def _device(words, source, name):
 
 
 def read_subckt(text, name, source="<text>"):
-    """One subcircuit from SPICE text; source names the file in errors."""
-    # Assignments such as "w = 0.65" are closed up so that each is one word.
-    statements = [re.sub(r"\s*=\s*", "=", line) for line in logical_lines(text)]
-
-    for index, line in enumerate(statements):
-        words = line.split()
-        if words[0].lower() != ".subckt" or len(words) < 2 or words[1].lower() != name.lower():
-            continue
-        found = words[1]
-        ports = []
-        for word in words[2:]:
-            if "=" in word or word.lower() == "params:":
-                break
-            ports.append(word)
-
-        devices = []
-        for body in statements[index + 1:]:
-            words = body.split()
-            keyword = words[0].lower()
-            if keyword == ".ends":
-                return Subckt(name=found, ports=tuple(ports), devices=devices)
-            if keyword.startswith("."):
-                raise CellError(f"{source}: cell {name}: unexpected '{words[0]}' inside "
-                                f"the subcircuit")
-            if keyword[0] in "xm":
-                devices.append(_device(words, source, name))
-            else:
-                raise CellError(f"{source}: cell {name}: instance {words[0]} is not a "
-                                f"transistor")
-        raise CellError(f"{source}: cell {name}: subcircuit is not closed by .ends")
-
-    raise CellError(f"{source}: no subcircuit for cell {name}")
+    """One subcircuit of transistors from SPICE text; source names the file in errors."""
+    return _parse_subckt(text, name, source, layout=False)
 
 
 def _read_file(path, name):
@@ -447,6 +417,13 @@ def _check_capacitors(subckt, source):
 
 def read_layout_subckt(text, name, source="<text>"):
     """One extracted subcircuit of transistors and capacitors; errors name file and line."""
+    return _parse_subckt(text, name, source, layout=True)
+
+
+def _parse_subckt(text, name, source, layout):
+    """A drawn subcircuit (transistors only, errors by file) or an extracted one
+    (capacitors and source and drain geometry allowed, errors by file and line)."""
+    # Assignments such as "w = 0.65" are closed up so that each is one word.
     statements = [(number, re.sub(r"\s*=\s*", "=", line))
                   for number, line in _numbered_statements(text)]
 
@@ -463,24 +440,29 @@ def read_layout_subckt(text, name, source="<text>"):
 
         devices, capacitors = [], []
         for number, body in statements[index + 1:]:
-            where = f"{source}:{number}"
+            where = f"{source}:{number}" if layout else str(source)
             words = body.split()
             keyword = words[0].lower()
             if keyword == ".ends":
                 subckt = Subckt(name=found, ports=tuple(ports), devices=devices,
                                 capacitors=tuple(capacitors))
-                _check_capacitors(subckt, source)
+                if layout:
+                    _check_capacitors(subckt, source)
                 return subckt
             if keyword.startswith("."):
                 raise CellError(f"{where}: cell {name}: unexpected '{words[0]}' inside "
                                 f"the subcircuit")
             if keyword[0] in "xm":
-                devices.append(_layout_device(words, where, name))
-            elif keyword[0] == "c":
+                devices.append(_layout_device(words, where, name) if layout
+                               else _device(words, where, name))
+            elif keyword[0] == "c" and layout:
                 capacitors.append(_capacitor(words, where, name, number))
-            else:
+            elif layout:
                 raise CellError(f"{where}: cell {name}: instance {words[0]} is neither a "
                                 f"transistor nor a capacitor")
+            else:
+                raise CellError(f"{where}: cell {name}: instance {words[0]} is not a "
+                                f"transistor")
         raise CellError(f"{source}: cell {name}: subcircuit is not closed by .ends")
 
     raise CellError(f"{source}: no subcircuit for cell {name}")

@@ -512,14 +512,18 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
 
     # A table whose compact form misses at a midpoint goes back to the spline, and its
     # arc is refined again from the first index.
+    # Each pass puts at least one table back for good, so the passes are bounded by the
+    # count of compact tables.
     switched = compact_misses(arcs_models, spares, indexes, store, fits)
-    if switched:
+    while switched:
         again, again_checks = refine_tables(
             {name: arcs_models[name][1] for name in switched},
             {name: first[name] for name in switched},
             {name: store[(*name, arcs_models[name][0])] for name in switched}, simulate)
         indexes.update(again)
         checks.update(again_checks)
+        switched = compact_misses({name: arcs_models[name] for name in switched}, spares,
+                                  indexes, store, fits)
 
     # cells in and out of the library
     included, excluded = decide_cells(job.cells, fits, checks)
@@ -880,6 +884,8 @@ def compact_misses(arcs_models, spares, indexes, store, fits):
     for name, (side, models) in arcs_models.items():
         data = store[(*name, side)]
         for table, (spline, spline_worst, spline_where) in spares.get(name, {}).items():
+            if models[table] is spline:
+                continue
             (quantity, edge), = [pair for pair, value in QUANTITY_OF.items() if value == table]
             measured = {(s, h): data[key(s, h)][edge][quantity]
                         for s, h in indexes[name].midpoints()}
