@@ -307,16 +307,16 @@ def test_compact_miss_at_a_midpoint_goes_back_to_the_spline():
     spares = {("inv_1", "A"): {name: (spline, 0.1, (0.01, 3.0)) for name in models}}
     fits = [{"cell": "inv_1", "arc": "A", "edge": edge, "delay_model": "compact",
              "delay_coefficients": 7} for edge in ("rise", "fall")]
-    switched = flow.compact_misses({("inv_1", "A"): (0, models)}, spares,
-                                   {("inv_1", "A"): index}, {("inv_1", "A", 0): data}, fits)
+    switched = flow.compact_misses({("inv_1", "A"): models}, spares,
+                                   {("inv_1", "A"): index}, {("inv_1", "A"): data}, fits)
     assert switched == {("inv_1", "A")}
     assert models["cell_rise"] is not spline and models["cell_fall"] is spline
     assert fits[0]["delay_model"] == "compact" and fits[1]["delay_model"] == "spline"
     assert fits[1]["delay_compact_midpoint_worst"] == pytest.approx(0.08 / (0.05 * 1.0))
 
     # a second pass leaves the tables already put back alone and ends the passes
-    assert flow.compact_misses({("inv_1", "A"): (0, models)}, spares,
-                               {("inv_1", "A"): index}, {("inv_1", "A", 0): data}, fits) == set()
+    assert flow.compact_misses({("inv_1", "A"): models}, spares,
+                               {("inv_1", "A"): index}, {("inv_1", "A"): data}, fits) == set()
 
 
 def test_goal_rows_of_each_view(tmp_path):

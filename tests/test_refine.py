@@ -33,45 +33,75 @@ def a21oi():
 
 
 # ----------------------------------------------------------------------------
-# Slowest side state
+# Slowest side state, by edge and point (design review T1)
 # ----------------------------------------------------------------------------
 
-def side_store(cell, delays):
-    """Store of the first arc, delays[side] = (rise, fall) in ps at h = 1, growing with h."""
+def side_store(cell, delays, points=FIT_H):
+    """Store of the first arc, delays[side] = (rise, fall) in ps at h = 1, each growing
+    with h at a slope of its own: rise 5 ps and fall 4 ps per h, plus 1 ps for side 1."""
     arc = cell.arcs[0]
     store = {}
     for side, (rise, fall) in enumerate(delays):
         data = store.setdefault((cell.name, arc.name, side), {})
-        for h in FIT_H:
-            data[key(S_REF, h)] = {"rise": {"delay": (rise + 5.0 * h) * PS},
-                                   "fall": {"delay": (fall + 4.0 * h) * PS}}
+        for h in points:
+            data[key(S_REF, h)] = {
+                "rise": {"delay": (rise + (5.0 + side) * h) * PS, "side": side},
+                "fall": {"delay": (fall + (4.0 + side) * h) * PS, "side": side}}
     return store
 
 
-@pytest.mark.parametrize("delays, slowest", [
-    (((30.0, 28.0), (34.0, 31.0)), 1),
-    (((34.0, 31.0), (30.0, 28.0)), 0),
-])
-def test_slowest_side_in_both_orders(a21oi, delays, slowest):
-    arc = a21oi.arcs[0]
-    assert flow.slowest_side(side_store(a21oi, delays), a21oi, arc, S_REF, FIT_H) == slowest
+def chosen(store, cell):
+    data = flow.side_data(store, cell, cell.arcs[0])
+    return {h: (data[key(S_REF, h)]["rise"]["side"], data[key(S_REF, h)]["fall"]["side"])
+            for h in FIT_H}
 
 
 @pytest.mark.parametrize("delays, slowest", [
-    (((30.0, 28.0), (30.0, 28.01)), 1),
-    (((30.0, 28.01), (30.0, 28.0)), 0),
+    (((30.0, 28.0), (40.0, 38.0)), (1, 1)),
+    (((50.0, 48.0), (30.0, 28.0)), (0, 0)),
 ])
-def test_slowest_side_by_one_edge(a21oi, delays, slowest):
-    arc = a21oi.arcs[0]
-    assert flow.slowest_side(side_store(a21oi, delays), a21oi, arc, S_REF, FIT_H) == slowest
+def test_slowest_state_in_both_orders(a21oi, delays, slowest):
+    """Side 0 far slower, then side 1 far slower: every point takes the slower one."""
+    found = chosen(side_store(a21oi, delays), a21oi)
+    assert set(found.values()) == {slowest}
+    data = flow.side_data(side_store(a21oi, delays), a21oi, a21oi.arcs[0])
+    expected = max(delays[0][0] + 5.0 * 4.0, delays[1][0] + 6.0 * 4.0) * PS
+    assert data[key(S_REF, 4.0)]["rise"]["delay"] == pytest.approx(expected)
+
+
+def test_slowest_state_differs_by_edge(a21oi):
+    """Rise slower on side 0 and fall slower on side 1 at every point."""
+    found = chosen(side_store(a21oi, ((60.0, 20.0), (30.0, 40.0))), a21oi)
+    assert set(found.values()) == {(0, 1)}
+
+
+@pytest.mark.parametrize("delays", [((34.0, 30.0), (30.0, 27.0)), ((30.0, 27.0), (34.0, 30.0))])
+def test_states_that_cross_between_points(a21oi, delays):
+    """Side 1 grows 1 ps per h faster, so whichever starts slower is overtaken or pulls
+    away: each fan-out takes the state that is slower there."""
+    store = side_store(a21oi, delays)
+    found = chosen(store, a21oi)
+    for h in FIT_H:
+        for index, edge in enumerate(EDGES):
+            values = [store[("a21oi_1", "B1", side)][key(S_REF, h)][edge]["delay"]
+                      for side in (0, 1)]
+            assert found[h][index] == int(np.argmax(values))
+    if delays[0][0] > delays[1][0]:
+        # 34 + 5h against 30 + 6h: side 0 below h = 4, side 1 above it
+        assert found[1.0] == (0, 0) and found[12.0] == (1, 1)
+    else:
+        assert set(found.values()) == {(1, 1)}
+
+
+def test_only_points_of_every_state_are_tabled(a21oi):
+    store = side_store(a21oi, ((30.0, 28.0), (34.0, 31.0)))
+    del store[("a21oi_1", "B1", 1)][key(S_REF, 12.0)]
+    data = flow.side_data(store, a21oi, a21oi.arcs[0])
+    assert key(S_REF, 12.0) not in data and key(S_REF, 8.0) in data
 
 
 def drop_side(store):
     del store[("a21oi_1", "B1", 1)]
-
-
-def drop_fanout(store):
-    del store[("a21oi_1", "B1", 0)][key(S_REF, 12.0)]
 
 
 def drop_edge(store):
@@ -82,12 +112,20 @@ def garble_delay(store):
     store[("a21oi_1", "B1", 0)][key(S_REF, 4.0)]["rise"]["delay"] = math.nan
 
 
-@pytest.mark.parametrize("damage", [drop_side, drop_fanout, drop_edge, garble_delay])
-def test_slowest_side_missing_data(a21oi, damage):
+@pytest.mark.parametrize("damage", [drop_side, drop_edge, garble_delay])
+def test_slowest_state_missing_data(a21oi, damage):
     store = side_store(a21oi, ((30.0, 28.0), (34.0, 31.0)))
     damage(store)
     with pytest.raises(flow.RunError, match="sky130_fd_sc_hd__a21oi_1 B1 side"):
-        flow.slowest_side(store, a21oi, a21oi.arcs[0], S_REF, FIT_H)
+        flow.side_data(store, a21oi, a21oi.arcs[0])
+
+
+def test_side_counts_per_edge(a21oi):
+    store = side_store(a21oi, ((34.0, 30.0), (30.0, 27.0)))
+    data = flow.side_data(store, a21oi, a21oi.arcs[0])
+    counts = flow.side_counts(data, a21oi.arcs[0], "rise")
+    # 34 + 5h against 30 + 6h: side 0 at h = 1 and 2, equal at 4 (the first kept), side 1 above
+    assert counts == {"A1&!A2": 3, "!A1&A2": 3}
 
 
 # ----------------------------------------------------------------------------

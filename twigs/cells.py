@@ -76,16 +76,34 @@ def _records(kit_names):
         arcs=(Arc("A", "negative_unate", ((("B", 1),),)),
               Arc("B", "negative_unate", ((("A", 1),),))),
     )
+    nor3 = Cell(
+        name="nor3_1", kit_name=kit_names["nor3_1"], inputs=("A", "B", "C"), output="Y",
+        function="(!A&!B&!C)",
+        arcs=(Arc("A", "negative_unate", ((("B", 0), ("C", 0)),)),
+              Arc("B", "negative_unate", ((("A", 0), ("C", 0)),)),
+              Arc("C", "negative_unate", ((("A", 0), ("B", 0)),))),
+    )
+    # B1 switches the output with A1 and A2 in any state but both high; each of the
+    # three is measured, and every edge and point is tabled from the slowest.
+    a21oi = Cell(
+        name="a21oi_1", kit_name=kit_names["a21oi_1"], inputs=("A1", "A2", "B1"), output="Y",
+        function="(!A1&!B1) | (!A2&!B1)",
+        arcs=(Arc("A1", "negative_unate", ((("A2", 1), ("B1", 0)),)),
+              Arc("A2", "negative_unate", ((("A1", 1), ("B1", 0)),)),
+              Arc("B1", "negative_unate", ((("A1", 1), ("A2", 0)),
+                                           (("A1", 0), ("A2", 1)),
+                                           (("A1", 0), ("A2", 0))))),
+    )
     buf = Cell(
         name="buf_1", kit_name=kit_names["buf_1"], inputs=("A",), output="X",
         function="A",
         arcs=(Arc("A", "positive_unate", ((),), stages=2),),
     )
-    return {cell.name: cell for cell in (inv, nand2, buf)}
+    return {cell.name: cell for cell in (inv, nand2, nor3, a21oi, buf)}
 
 
-BUILT = ("inv_1", "nand2_1", "buf_1")
-PLANNED = ("nor3_1", "a21oi_1", "xor2_1", "mux2i_1")
+BUILT = ("inv_1", "nand2_1", "nor3_1", "a21oi_1", "buf_1")
+PLANNED = ("xor2_1", "mux2i_1")
 
 
 def cell_records(kit):
@@ -325,6 +343,45 @@ def check_netlist(kit, cell, path=None):
         lines = "\n".join(f"  {line}" for line in differences)
         raise CellError(f"{path}: drawn {cell.kit_name} differs from the kit's cell "
                         f"in {kit.spice}:\n{lines}")
+
+
+def series_depth(subckt, output, rails):
+    """The most transistors in series on a channel path from output to any of rails.
+
+    A path runs from drain to source (either way) through nets that are not ports, so
+    it ends at the first rail it meets; a net never appears twice on it.
+    """
+    ports = {port.lower() for port in subckt.ports}
+    rails = {rail.lower() for rail in rails}
+    if output.lower() not in ports:
+        raise CellError(f"cell {subckt.name}: output {output} is not a port")
+    links = {}
+    for device in subckt.devices:
+        ends = (device.drain.lower(), device.source.lower())
+        for here, there in (ends, ends[::-1]):
+            links.setdefault(here, []).append(there)
+
+    def deepest(net, seen):
+        best = None
+        for there in links.get(net, []):
+            if there in seen:
+                continue
+            if there in rails:
+                below = 1
+            elif there in ports:
+                continue
+            else:
+                further = deepest(there, seen | {there})
+                below = None if further is None else further + 1
+            if below is not None and (best is None or below > best):
+                best = below
+        return best
+
+    found = deepest(output.lower(), {output.lower()})
+    if found is None:
+        raise CellError(f"cell {subckt.name}: no channel path from {output} to "
+                        f"{' or '.join(sorted(rails))}")
+    return found
 
 
 # ----------------------------------------------------------------------------

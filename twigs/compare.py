@@ -52,8 +52,8 @@ class OwnSide:
     tau: float                              # s
     capacitance: dict                       # (cell, pin): (rise F, fall F)
     fits: dict                              # (cell, arc, edge): effort.Headline
-    delays: dict                            # (cell, arc, edge): {h: delay s} at s_ref
-    sides: dict = field(default_factory=dict)   # (cell, arc): tabled side state
+    delays: dict                            # (cell, arc, edge): {h: delay s} at s_ref,
+                                            # each of the slowest side state there
 
     def fit(self, cell, arc, edge, fanouts, every):
         """Headline fit over fanouts: the stored one for every fit fan-out, else a refit."""
@@ -442,9 +442,9 @@ def compare(library, cells, own, s_ref, fanouts, simulate, view="drawn", rerun=T
 
 
 def decomposer(cell, arc, timing, cin_library, used, sides, own, s_ref, header, simulate):
-    """decompose() of one arc: reruns of its tabled side at s_ref through simulate."""
+    """decompose() of one arc: reruns at s_ref through simulate. Each rerun runs every
+    side state and keeps, at each load and edge, the slowest, as the tables are made."""
     def run():
-        side = own.sides.get((cell.name, arc.name), 0)
         cin = sides["rise"]["own"].cin
         own_delays = {}
         for edge in EDGES:
@@ -466,13 +466,17 @@ def decomposer(cell, arc, timing, cin_library, used, sides, own, s_ref, header, 
                 return None
 
         def rerun(shifts):
-            records = simulate([(cell, arc, side, s_ref, loads, shifts)])
             delays = {edge: [None] * len(loads) for edge in EDGES}
-            for record in records:
-                delays[record["edge"]][record["step"]] = record["delay"]
-            if any(value is None for values in delays.values() for value in values):
-                raise CompareError(f"{cell.kit_name} {arc.name}: a rerun at {shifts} "
-                                   "returned too few delays")
+            for side in range(len(arc.sides)):
+                found = {edge: [None] * len(loads) for edge in EDGES}
+                for record in simulate([(cell, arc, side, s_ref, loads, shifts)]):
+                    found[record["edge"]][record["step"]] = record["delay"]
+                if any(value is None for values in found.values() for value in values):
+                    raise CompareError(f"{cell.kit_name} {arc.name} side {side}: a rerun at "
+                                       f"{shifts} returned too few delays")
+                for edge in EDGES:
+                    delays[edge] = [value if slowest is None else max(slowest, value)
+                                    for slowest, value in zip(delays[edge], found[edge])]
             return delays
         return decompose(used, own_delays, cin, slopes, library_delay, own.tau, rerun)
     return run

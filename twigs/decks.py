@@ -115,12 +115,16 @@ def time_step(ramp):
     return min(max(ramp * STEP_SHARE, STEP_FLOOR), STEP_CEILING)
 
 
-def timing(header, transition, loads, step=None):
+def timing(header, transition, loads, step=None, depth=1):
     """Ramp, time step and the window of every load step of one deck, in seconds.
 
     A window runs from the start of the input ramp to the end of the settling time
-    of its own load. step replaces the time step of the rule.
+    of its own load. step replaces the time step of the rule. depth is the most devices
+    in series from the output to a rail (series_depth): the settling time grows with
+    it, because a stack of n devices of one width drives about 1/n of one.
     """
+    if isinstance(depth, bool) or not isinstance(depth, int) or depth < 1:
+        raise DeckError(f"series depth {depth!r} is not a whole number of 1 or more")
     span = header.slew_upper - header.slew_lower
     ramp = transition * header.time_unit * header.slew_derate_from_library / span
     if not (math.isfinite(ramp) and ramp > 0):
@@ -132,7 +136,7 @@ def timing(header, transition, loads, step=None):
     if not loads or not all(isinstance(load, numbers.Real) and math.isfinite(load)
                             and load >= 0 for load in loads):
         raise DeckError(f"loads {loads!r} must be one or more capacitances of 0 F or more")
-    windows = [2 * ramp + SETTLE_BASE + SETTLE_PER_FARAD * load for load in loads]
+    windows = [2 * ramp + depth * (SETTLE_BASE + SETTLE_PER_FARAD * load) for load in loads]
     return {"ramp": ramp, "start": LEAD, "windows": windows,
             "stops": [LEAD + window for window in windows],
             "tmax": tmax, "tstep": tmax, "slew_span": span}
@@ -222,13 +226,25 @@ def threshold_lines(kit, netlist, kit_name, instances, shifts):
     return lines
 
 
+def output_depth(kit, cell, netlist):
+    """series_depth of a cell's netlist text, from its output to the power or ground rail."""
+    from .cells import CellError, read_layout_subckt, series_depth
+
+    try:
+        subckt = read_layout_subckt(netlist, cell.kit_name)
+        return series_depth(subckt, cell.output,
+                            (kit.supplies["power"], kit.supplies["ground"]))
+    except CellError as error:
+        raise DeckError(f"{cell.kit_name}: {error}") from None
+
+
 def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, subset, folder,
                netlist=None, step=None, shifts=None):
     netlist = netlist if netlist is not None else cell.netlist_path.read_text()
     ports = subckt_ports(netlist, cell.kit_name)
     shift_lines = threshold_lines(kit, netlist, cell.kit_name, ("xdut1", "xdut2"), shifts)
     side = arc.sides[side_index]
-    window = timing(header, transition, loads, step)
+    window = timing(header, transition, loads, step, output_depth(kit, cell, netlist))
     vdd = corner.vdd
     negative = arc.sense == "negative_unate"
 

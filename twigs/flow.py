@@ -475,55 +475,65 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
 
     tau = project_tau(job, store)
 
+    # Every arc is tabled, fitted and judged on the slowest side state of each edge at
+    # each point (design review T1); tabled[name] is kept up to date as points are added.
+    arcs_by_name = {(cell.name, arc.name): (cell, arc) for cell in job.cells for arc in cell.arcs}
+    tabled = {}
+
+    def refresh(names):
+        for name in names:
+            cell, arc = arcs_by_name[name]
+            tabled.setdefault(name, {}).update(side_data(store, cell, arc))
+    refresh(arcs_by_name)
+
     fits, hold_misses = [], []
     arcs_models, spares = {}, {}
     for cell in job.cells:
         for arc in cell.arcs:
-            side = slowest_side(store, cell, arc, kit.s_ref, fit_h)
-            fanouts, held = ranges[(cell.name, arc.name)]
-            spares[(cell.name, arc.name)] = {}
-            rows, models = fit_arc(store[(cell.name, arc.name, side)], tau, kit, fanouts,
-                                   held_h + held, arc.stages, f"{cell.kit_name} {arc.name}",
-                                   spares[(cell.name, arc.name)])
+            name = (cell.name, arc.name)
+            fanouts, held = ranges[name]
+            spares[name] = {}
+            rows, models = fit_arc(tabled[name], tau, kit, fanouts, held_h + held, arc.stages,
+                                   f"{cell.kit_name} {arc.name}", spares[name])
             for row in rows:
-                row.update(cell=cell.name, arc=arc.name, side=side)
+                row.update(cell=cell.name, arc=arc.name,
+                           sides=side_counts(tabled[name], arc, row["edge"]))
                 if row["hold_worst"] > effort.HOLD_BOUND:
                     hold_misses.append(f"{cell.kit_name} {arc.name} {row['edge']}: hold "
                                        f"{row['hold_worst']:.3f} tau at h={row['hold_at_h']:g}")
             fits += rows
-            arcs_models[(cell.name, arc.name)] = (side, models)
+            arcs_models[name] = models
 
-    # written tables, refined until every midpoint meets the bound
-    arcs_by_name = {(cell.name, arc.name): (cell, arc) for cell in job.cells for arc in cell.arcs}
-
+    # written tables, refined until every midpoint meets the bound; a midpoint is run on
+    # every side state of its arc
     def simulate(wanted):
         points = {}
         for name, by_transition in wanted.items():
             cell, arc = arcs_by_name[name]
-            points[(cell, arc, arcs_models[name][0])] = by_transition
+            for side in range(len(arc.sides)):
+                points[(cell, arc, side)] = by_transition
         collect(job.sweep(sweep_requests(capacitance, points), "midpoints"), store)
+        refresh(wanted)
 
     first = {name: libwrite.TableIndex(list(grid_s), list(ranges[name][0]))
              for name in arcs_models}
-    indexes, checks = refine_tables(
-        {name: models for name, (_side, models) in arcs_models.items()},
-        first, {name: store[(*name, side)] for name, (side, _models) in arcs_models.items()},
-        simulate)
+    indexes, checks = refine_tables(dict(arcs_models), first,
+                                    {name: tabled[name] for name in arcs_models}, simulate)
 
     # A table whose compact form misses at a midpoint goes back to the spline, and its
     # arc is refined again from the first index.
     # Each pass puts at least one table back for good, so the passes are bounded by the
     # count of compact tables.
-    switched = compact_misses(arcs_models, spares, indexes, store, fits)
+    switched = compact_misses(arcs_models, spares, indexes, tabled, fits)
     while switched:
         again, again_checks = refine_tables(
-            {name: arcs_models[name][1] for name in switched},
+            {name: arcs_models[name] for name in switched},
             {name: first[name] for name in switched},
-            {name: store[(*name, arcs_models[name][0])] for name in switched}, simulate)
+            {name: tabled[name] for name in switched}, simulate)
         indexes.update(again)
         checks.update(again_checks)
         switched = compact_misses({name: arcs_models[name] for name in switched}, spares,
-                                  indexes, store, fits)
+                                  indexes, tabled, fits)
 
     # cells in and out of the library
     included, excluded = decide_cells(job.cells, fits, checks)
@@ -533,12 +543,11 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
     for cell in included:
         arcs = []
         for arc in cell.arcs:
-            side, models = arcs_models[(cell.name, arc.name)]
+            name = (cell.name, arc.name)
             arcs.append(libwrite.ArcLiberty(
-                pin=arc.pin, sense=arc.sense, when=arc.when,
-                index=indexes[(cell.name, arc.name)],
-                cin=float(np.mean(capacitance[(cell.name, arc.pin)])), models=models,
-                swept=swept_range(store[(cell.name, arc.name, side)])))
+                pin=arc.pin, sense=arc.sense, when=arc.when, index=indexes[name],
+                cin=float(np.mean(capacitance[(cell.name, arc.pin)])),
+                models=arcs_models[name], swept=swept_range(tabled[name])))
         libcells.append(libwrite.CellLiberty(
             name=cell.kit_name, area=kitmod.cell_area(kit, cell.kit_name),
             function=cell.function, output=cell.output,
@@ -578,20 +587,20 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                "included": [c.kit_name for c in included],
                "excluded": [{"cell": c.kit_name, "error": f, "where": w}
                             for c, f, w in excluded],
-               "hold_misses": hold_misses}
+               "hold_misses": hold_misses,
+               "side_states": side_states(store, job.cells, kit, tau)}
 
     # the kit's tables and the written library against the view's cells
-    tabled = {name: side for name, (side, _models) in arcs_models.items()}
     own = compare.OwnSide(tau, capacitance,
                           {(row["cell"], row["arc"], row["edge"]):
                            effort.Headline(row["g"], row["p"], row["q"]) for row in fits},
-                          headline_delays(store, job.cells, kit, tabled), tabled)
+                          headline_delays(tabled, job.cells, kit))
     kit_comparison = compare_library(job, own, job.corner.liberty, "kit grid")
     written = compare_library(job, own, liberty_path, "library grid", included)
     histograms = {"kit": kit_comparison.errors,
-                  "model": model_errors(store, arcs_models, kit,
+                  "model": model_errors(tabled, arcs_models, kit,
                                         {name: ranges[name][1] for name in ranges}),
-                  "tables": table_errors(store, arcs_models, indexes)}
+                  "tables": table_errors(tabled, arcs_models, indexes)}
     # run counts after the comparisons, which simulate too
     summary.update(
         ngspice_runs=job.pool.runs, cache_hits=job.pool.hits, core_seconds=job.core_seconds(),
@@ -681,12 +690,13 @@ def simulator(job, label):
     return simulate
 
 
-def headline_delays(store, cells, kit, sides):
-    """Delays at s_ref and every fit fan-out of the tabled side state, by (cell, arc, edge)."""
+def headline_delays(tabled, cells, kit):
+    """Delays at s_ref and every fit fan-out of the tabled (slowest) side states, by
+    (cell, arc, edge)."""
     delays = {}
     for cell in cells:
         for arc in cell.arcs:
-            data = store[(cell.name, arc.name, sides[(cell.name, arc.name)])]
+            data = tabled[(cell.name, arc.name)]
             for edge in EDGES:
                 delays[(cell.name, arc.name, edge)] = {
                     h: data[key(kit.s_ref, h)][edge]["delay"] for h in kit.fit_fanouts}
@@ -703,12 +713,12 @@ def own_side(job):
     store = {}
     collect(job.sweep(sweep_requests(capacitance, points), "effort grid"), store)
     tau = project_tau(job, store)
-    sides = {(cell.name, arc.name): slowest_side(store, cell, arc, kit.s_ref, kit.fit_fanouts)
-             for cell in job.cells for arc in cell.arcs}
-    delays = headline_delays(store, job.cells, kit, sides)
+    tabled = {(cell.name, arc.name): side_data(store, cell, arc)
+              for cell in job.cells for arc in cell.arcs}
+    delays = headline_delays(tabled, job.cells, kit)
     fits = {name: effort.fit_headline(kit.fit_fanouts, [by_h[h] for h in kit.fit_fanouts], tau)
             for name, by_h in delays.items()}
-    return compare.OwnSide(tau, capacitance, fits, delays, sides)
+    return compare.OwnSide(tau, capacitance, fits, delays)
 
 
 def compare_library(job, own, path, label, cells=None, library=None):
@@ -759,12 +769,12 @@ def ladder_identifier(job_of, path):
     return f"{first.corner.name}-{digest.hexdigest()[:12]}"
 
 
-def model_errors(store, arcs_models, kit, held=None):
+def model_errors(tabled, arcs_models, kit, held=None):
     """Errors of the effort model at the held-out fan-outs of every grid transition;
     held maps an arc to its held-out fan-outs above the kit grid's."""
     entries = []
-    for (cell, arc), (side, models) in sorted(arcs_models.items()):
-        data = store[(cell, arc, side)]
+    for (cell, arc), models in sorted(arcs_models.items()):
+        data = tabled[(cell, arc)]
         for (quantity, edge), name in QUANTITY_OF.items():
             for transition in kit.transitions:
                 for h in [*kit.held_out_fanouts, *(held or {}).get((cell, arc), [])]:
@@ -774,11 +784,11 @@ def model_errors(store, arcs_models, kit, held=None):
     return entries
 
 
-def table_errors(store, arcs_models, indexes):
+def table_errors(tabled, arcs_models, indexes):
     """Errors of the written tables, read bilinearly, at their held-out midpoints."""
     entries = []
-    for (cell, arc), (side, models) in sorted(arcs_models.items()):
-        data, index = store[(cell, arc, side)], indexes[(cell, arc)]
+    for (cell, arc), models in sorted(arcs_models.items()):
+        data, index = tabled[(cell, arc)], indexes[(cell, arc)]
         tables = {name: libwrite.table_values(models[name], index) for name in QUANTITY_OF.values()}
         for transition, h in index.midpoints():
             for (quantity, edge), name in QUANTITY_OF.items():
@@ -877,12 +887,12 @@ def fit_arc(data, tau, kit, table_h=None, held_out=None, stages=1, label="", spa
     return rows, models
 
 
-def compact_misses(arcs_models, spares, indexes, store, fits):
+def compact_misses(arcs_models, spares, indexes, tabled, fits):
     """Arcs with a table whose compact form misses at a held-out midpoint of its final
     index; those tables are put back on their spline model, and their rows say so."""
     switched = set()
-    for name, (side, models) in arcs_models.items():
-        data = store[(*name, side)]
+    for name, models in arcs_models.items():
+        data = tabled[name]
         for table, (spline, spline_worst, spline_where) in spares.get(name, {}).items():
             if models[table] is spline:
                 continue
@@ -1069,19 +1079,73 @@ def update_goal(path, view, fits):
     write_atomic(path, "\n".join(kept) + "\n")
 
 
-def slowest_side(store, cell, arc, s_ref, fit_h):
-    """The side state with the slowest mean delay at s_ref over the fit fan-outs."""
-    def mean_delay(side):
-        data = store.get((cell.name, arc.name, side), {})
-        try:
-            delays = [data[key(s_ref, h)][edge]["delay"] for h in fit_h for edge in EDGES]
-        except KeyError:
-            delays = []
-        if not delays or not np.all(np.isfinite(delays)):
-            raise RunError(f"{cell.kit_name} {arc.name} side {side}: delays at s={s_ref:g} ns "
-                           f"missing or not finite over h={list(fit_h)}")
-        return np.mean(delays)
-    return max(range(len(arc.sides)), key=mean_delay)
+def slowest_data(datas, label):
+    """The tabled runs of an arc from the runs of each of its side states.
+
+    datas holds each state's runs by key(transition, h). Every point that all states
+    have run is kept, and at it each output edge takes the record of the state whose
+    delay is the largest there, as signoff's arcs check expects (design review T1: the
+    slowest state can differ by edge and by point). A record names its state by "side";
+    of two equal delays the first state is kept.
+    """
+    if not datas:
+        raise RunError(f"{label}: no side state has run")
+    common = set(datas[0]).intersection(*datas[1:])
+    found = {}
+    for point in sorted(common):
+        edges = {}
+        for edge in EDGES:
+            best = None
+            for side, data in enumerate(datas):
+                record = data[point].get(edge)
+                delay = None if record is None else record.get("delay")
+                if delay is None or not math.isfinite(delay):
+                    raise RunError(f"{label} side {side}: {edge} delay at s={point[0]:g} ns "
+                                   f"h={point[1]:g} missing or not finite ({delay!r})")
+                if best is None or delay > best["delay"]:
+                    best = record
+            edges[edge] = best
+        found[point] = edges
+    return found
+
+
+def side_data(store, cell, arc):
+    """slowest_data of one arc's side states in the store."""
+    label = f"{cell.kit_name} {arc.name}"
+    missing = [side for side in range(len(arc.sides)) if (cell.name, arc.name, side) not in store]
+    if missing:
+        raise RunError(f"{label} side {missing[0]}: no run of this side state")
+    return slowest_data([store[(cell.name, arc.name, side)] for side in range(len(arc.sides))],
+                        label)
+
+
+def side_counts(tabled, arc, edge):
+    """Points of a tabled arc at which each side state is the slowest for edge, by label."""
+    counts = {decks.side_label(side): 0 for side in arc.sides}
+    for edges in tabled.values():
+        counts[decks.side_label(arc.sides[edges[edge]["side"]])] += 1
+    return counts
+
+
+def side_states(store, cells, kit, tau):
+    """Headline terms and s_ref delays of every side state of the arcs that have more
+    than one, for the findings; the tabled (slowest) state is not always one of them."""
+    found = []
+    for cell in cells:
+        for arc in cell.arcs:
+            if len(arc.sides) < 2:
+                continue
+            for side, levels in enumerate(arc.sides):
+                data = store[(cell.name, arc.name, side)]
+                for edge in EDGES:
+                    delays = [data[key(kit.s_ref, h)][edge]["delay"] for h in kit.fit_fanouts]
+                    fit = effort.fit_headline(kit.fit_fanouts, delays, tau)
+                    found.append({"cell": cell.name, "arc": arc.name, "side": side,
+                                  "state": decks.side_label(levels), "edge": edge,
+                                  "g": fit.g, "p": fit.p, "q": fit.q,
+                                  "delays": dict(zip((f"{h:g}" for h in kit.fit_fanouts),
+                                                     delays))})
+    return found
 
 
 def source_digest(root=ROOT):
