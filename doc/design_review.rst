@@ -161,8 +161,9 @@ run that shows it, as the table says.
      - fixed
      - The drawn netlist must match the kit's cell connection by connection: ports by
        name, internal nets and source and drain order free.
-     - ``tests/test_cells.py`` (nand2_1 with A and B exchanged in the NMOS stack, and the
-       kit's own nor3_1 with A and C exchanged in the PMOS stack, both fail).
+     - ``tests/test_cells.py`` (nand2_1 with A and B exchanged in the NMOS stack, the
+       kit's own nor3_1 with A and C exchanged in the PMOS stack, and the drawn a21oi_1
+       with A1 and A2 exchanged in its NMOS stack, all fail).
 
 3 Cases from the third review
 -----------------------------

@@ -15,8 +15,16 @@ input transition, reduced to a logical effort g, a parasitic delay p and a light
 term q for each output edge, and written as Liberty tables from a transition model. The
 same headline fit is made on the tables of any Liberty, the kit's by default, and each arc
 where the two disagree is reported with a likely cause. The built cells are
-sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 and sky130_fd_sc_hd__buf_1 at corner tt.
-buf_1 is there because Yosys's ABC maps only onto a library that holds a buffer.
+sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor3_1,
+sky130_fd_sc_hd__a21oi_1 and sky130_fd_sc_hd__buf_1 at corner tt. buf_1 is there because
+Yosys's ABC maps only onto a library that holds a buffer.
+
+An arc whose side pins can take more than one non-controlling state (a21oi_1 B1, with
+A1 and A2 in any state but both high) is run in every state. Each output edge is tabled
+at every point from the state that is slowest for that edge there, and the fits, gates,
+kit comparison and decomposition reruns use the same slowest values. The run report
+gives every state's headline terms, its delays at s_ref and the count of table points
+where it is the slowest.
 
 Every cell is characterised on two netlist views. The drawn view is the netlist of
 cells/sky130/. The layout view is the kit's own layout of the same cell, extracted by
@@ -105,7 +113,7 @@ corners. ``twigs --version`` prints the package version.
      - tt
      - corner of kits/sky130A.toml
    * - ``--cells``
-     - inv_1,nand2_1,buf_1
+     - inv_1,nand2_1,nor3_1,a21oi_1,buf_1
      - TWIGS cell names; inv_1 must be among them, because it sets tau
    * - ``--jobs``
      - cores available
@@ -215,13 +223,19 @@ given in the table below.
    * - lead before the edge
      - 20 ps
    * - window of a load step
-     - 2 x ramp + 0.2 ns + 60 ps/fF x the step's load
+     - 2 x ramp + n x (0.2 ns + 60 ps/fF x the step's load), n the most devices in series
+       from the output to a rail (1 for inv_1 and buf_1, 2 for nand2_1 and a21oi_1, 3 for
+       nor3_1)
    * - largest time step
      - ramp / 8, within 0.2 ps to 3 ps
    * - settled output at the end of the window
      - within 1 % of VDD of the far rail, else the run fails
    * - overshoot floor
      - 1 uV beyond the starting rail; below it there is no overshoot
+
+The settling time grows with the stack because a stack of n devices of one width drives
+about 1/n of one. nor3_1 A at 0.02 ns and about h = 0.5 stopped at 1.778 V, short of its
+1.782 V settling level, in the window of a single device.
 
 ngspice's default chgtol of 1e-14 C is larger than the few femtocoulombs on a cell's
 nodes, so its truncation-error check let the time step grow across fast output edges. With

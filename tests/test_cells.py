@@ -7,7 +7,8 @@ from dataclasses import replace
 import pytest
 
 from twigs.cells import (CellError, Device, Subckt, check_netlist, compare_connections,
-                         drawn_subckt, get_cell, kit_subckt, read_subckt, spice_number)
+                         drawn_subckt, get_cell, kit_subckt, read_subckt, series_depth,
+                         spice_number)
 from twigs.kit import load_kit
 
 
@@ -45,7 +46,7 @@ def check_fails(kit, cell, path):
 # Matching cells
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "buf_1"])
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "nor3_1", "a21oi_1", "buf_1"])
 def test_drawn_cell_matches_kit(kit, name):
     cell = get_cell(kit, name)
     check_netlist(kit, cell)
@@ -164,6 +165,60 @@ def test_kit_nor3_exchanged_stack_fails(kit):
     assert any(line.startswith("drawn ") and "gate A" in line for line in unmatched)
     assert any(line.startswith("drawn ") and "gate C" in line for line in unmatched)
     assert all("pfet" in line for line in unmatched)
+
+
+def test_a21oi_exchanged_nmos_stack_fails(kit, tmp_path):
+    """A1 and A2 exchanged in the NMOS stack only: A2 next to the output."""
+    cell, path = drawn_copy(kit, tmp_path, "a21oi_1",
+                            ("Xpulldown_a1 Y      A1 stack", "Xpulldown_a1 Y      A2 stack"),
+                            ("Xpulldown_a2 stack  A2 VGND", "Xpulldown_a2 stack  A1 VGND"))
+    message = check_fails(kit, cell, path)
+    assert "connections differ under every mapping of internal nets" in message
+    assert ("drawn Xpulldown_a1 (sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 gate A2 between Y "
+            "and stack, bulk VNB) has no counterpart") in message
+    assert ("drawn Xpulldown_a2 (sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 gate A1 between stack "
+            "and VGND, bulk VNB) has no counterpart") in message
+
+
+# ----------------------------------------------------------------------------
+# Series depth
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, depth", [("inv_1", 1), ("nand2_1", 2), ("nor3_1", 3),
+                                         ("a21oi_1", 2), ("buf_1", 1)])
+def test_series_depth_of_drawn_cells(kit, name, depth):
+    cell = get_cell(kit, name)
+    assert series_depth(drawn_subckt(cell), cell.output, ("VPWR", "VGND")) == depth
+
+
+def chain(*devices, ports=("A", "B", "Y", "VDD", "VSS")):
+    return Subckt(name="chain", ports=ports,
+                  devices=[Device(name=f"X{index}", drain=drain, gate=gate, source=source,
+                                  bulk="VSS", model="nfet", w=1.0, l=0.15)
+                           for index, (drain, gate, source) in enumerate(devices)])
+
+
+def test_series_depth_takes_the_longest_path_in_either_order():
+    short, long = ("Y", "A", "VSS"), [("Y", "A", "n1"), ("n1", "B", "n2"), ("n2", "A", "VSS")]
+    assert series_depth(chain(short, *long), "Y", ("VSS",)) == 3
+    assert series_depth(chain(*long, short), "Y", ("VSS",)) == 3
+    # source and drain written the other way round
+    flipped = [(source, gate, drain) for drain, gate, source in long]
+    assert series_depth(chain(*flipped), "Y", ("VSS",)) == 3
+
+
+def test_series_depth_stops_at_rails_and_ports():
+    # a path through the input port B or on past the first rail is no path
+    subckt = chain(("Y", "A", "B"), ("B", "A", "VSS"), ("Y", "A", "VDD"), ("VDD", "A", "n1"),
+                   ("n1", "A", "VSS"))
+    assert series_depth(subckt, "Y", ("VDD", "VSS")) == 1
+
+
+def test_series_depth_without_a_path_fails():
+    with pytest.raises(CellError, match="no channel path from Y"):
+        series_depth(chain(("Y", "A", "n1"), ("n1", "B", "n1")), "Y", ("VSS",))
+    with pytest.raises(CellError, match="output Z is not a port"):
+        series_depth(chain(("Y", "A", "VSS")), "Z", ("VSS",))
 
 
 def test_too_many_internal_nets_refused():

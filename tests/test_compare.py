@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from twigs import compare, effort, findings, flow
-from twigs.cells import Arc, get_cell
+from twigs.cells import Arc, Cell, get_cell
 from twigs.compare import CompareError
 from twigs.kit import load_kit
 from twigs.liberty import LibertyError, Timing, read_cells, read_header
@@ -662,3 +662,72 @@ def test_load_outside_the_library_is_left_out():
     parts, _calls = decompose_world(0.05, top=1e-15)
     assert parts["rise"].delta_c is None and "no fit fan-out" in parts["rise"].note
     assert parts["rise"].shift == pytest.approx(0.05, abs=1e-6)
+
+
+# ----------------------------------------------------------------------------
+# Decomposition reruns of an arc with several side states
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slow_rise, slow_fall", [(0, 1), (1, 0)])
+def test_decomposition_rerun_keeps_the_slowest_state(monkeypatch, slow_rise, slow_fall):
+    """Each rerun runs every side state and keeps, at each load and edge, the slower."""
+    arc = Arc("B1", "negative_unate", ((("A1", 1), ("A2", 0)), (("A1", 0), ("A2", 0))))
+    cell = Cell(name="a21oi_1", kit_name="sky130_fd_sc_hd__a21oi_1",
+                inputs=("A1", "A2", "B1"), output="Y",
+                function="(!A1&!B1) | (!A2&!B1)", arcs=(arc,))
+    slow = {"rise": slow_rise, "fall": slow_fall}
+    asked = []
+
+    def fake_simulate(requests):
+        (_cell, _arc, side, _transition, loads, shifts), = requests
+        asked.append((side, shifts))
+        return [{"edge": edge, "step": step,
+                 "delay": (50.0 + 10.0 * step + (7.0 if side == slow[edge] else 0.0)) * 1e-12}
+                for step in range(len(loads)) for edge in ("rise", "fall")]
+
+    captured = {}
+
+    def fake_decompose(used, own_delays, cin, slopes, library_delay, tau, rerun):
+        captured["rerun"] = rerun
+    monkeypatch.setattr(compare, "decompose", fake_decompose)
+
+    used = [1, 2, 4, 6]
+    own = compare.OwnSide(TAU, {("a21oi_1", "B1"): (2e-15, 2e-15)}, {},
+                          {("a21oi_1", "B1", edge): {h: 1e-11 for h in used}
+                           for edge in ("rise", "fall")})
+    library_side = SimpleNamespace(fit=SimpleNamespace(g=1.0))
+    sides = {edge: {"own": SimpleNamespace(cin=2e-15), "library": library_side}
+             for edge in ("rise", "fall")}
+    compare.decomposer(cell, arc, None, 2e-15, used, sides, own, S_REF, None,
+                       fake_simulate)()
+    delays = captured["rerun"]({"pfet": 0.01})
+    assert sorted(side for side, _shifts in asked) == [0, 1]
+    for edge in ("rise", "fall"):
+        assert delays[edge] == pytest.approx([(57.0 + 10.0 * step) * 1e-12
+                                              for step in range(len(used))])
+
+
+def test_decomposition_rerun_with_a_short_state_fails(monkeypatch):
+    arc = Arc("B1", "negative_unate", ((("A1", 1), ("A2", 0)), (("A1", 0), ("A2", 0))))
+    cell = Cell(name="a21oi_1", kit_name="sky130_fd_sc_hd__a21oi_1",
+                inputs=("A1", "A2", "B1"), output="Y",
+                function="(!A1&!B1) | (!A2&!B1)", arcs=(arc,))
+
+    def fake_simulate(requests):
+        (_cell, _arc, side, _transition, loads, _shifts), = requests
+        steps = range(len(loads) - side)
+        return [{"edge": edge, "step": step, "delay": 5e-11} for step in steps
+                for edge in ("rise", "fall")]
+
+    captured = {}
+    monkeypatch.setattr(compare, "decompose",
+                        lambda *args: captured.setdefault("rerun", args[-1]))
+    used = [1, 2, 4, 6]
+    own = compare.OwnSide(TAU, {}, {}, {("a21oi_1", "B1", edge): {h: 1e-11 for h in used}
+                                        for edge in ("rise", "fall")})
+    sides = {edge: {"own": SimpleNamespace(cin=2e-15),
+                    "library": SimpleNamespace(fit=SimpleNamespace(g=1.0))}
+             for edge in ("rise", "fall")}
+    compare.decomposer(cell, arc, None, 2e-15, used, sides, own, S_REF, None, fake_simulate)()
+    with pytest.raises(CompareError, match="B1 side 1: a rerun .* too few delays"):
+        captured["rerun"]({"nfet": 0.01})

@@ -186,6 +186,36 @@ def test_window_too_short_for_its_load_fails(kit, corner, header, subset, tmp_pa
         arc_edges(steps, deck.plan, deck.path)
 
 
+def nor3_rise_deck(kit, corner, header, subset, folder):
+    """nor3_1 A at 0.02 ns and about h = 0.5, where the three-high stack settles slowly."""
+    cell = get_cell(kit, "nor3_1")
+    return render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.02, [0.0, 1.2e-15],
+                      subset, folder)
+
+
+def test_three_high_stack_settles_in_its_window(kit, corner, header, subset, tmp_path):
+    deck = nor3_rise_deck(kit, corner, header, subset, tmp_path / "decks")
+    assert deck.plan["windows"] == near(
+        [2 * (0.02e-9 / 0.6) + 3 * (SETTLE_BASE + SETTLE_PER_FARAD * load)
+         for load in (0.0, 1.2e-15)])
+    pool = Pool(jobs=2, spiceinit=kit.spiceinit, osdi=kit.osdi, run_root=tmp_path / "run",
+                progress=False)
+    steps = parse_steps(pool.run([Deck(deck.path, deck.text)])[0], deck.path)
+    records = arc_edges(steps, deck.plan, deck.path)
+    assert sorted(record["edge"] for record in records) == ["fall", "fall", "rise", "rise"]
+
+
+def test_three_high_stack_in_a_one_device_window_fails(kit, corner, header, subset,
+                                                       tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "output_depth", lambda *_args: 1)
+    deck = nor3_rise_deck(kit, corner, header, subset, tmp_path / "decks")
+    pool = Pool(jobs=2, spiceinit=kit.spiceinit, osdi=kit.osdi, run_root=tmp_path / "run",
+                progress=False)
+    steps = parse_steps(pool.run([Deck(deck.path, deck.text)])[0], deck.path)
+    with pytest.raises(MeasureError, match="rise output.*has not settled"):
+        arc_edges(steps, deck.plan, deck.path)
+
+
 # ----------------------------------------------------------------------------
 # Deck paths
 # ----------------------------------------------------------------------------
@@ -315,6 +345,20 @@ def test_ramp_spans_full_swing():
 
 def test_kit_header_gives_same_ramp(header):
     assert timing(header, 0.1, [1e-15])["ramp"] == near(0.1e-9 / 0.6)
+
+
+@pytest.mark.parametrize("depth", [1, 2, 3])
+def test_window_grows_with_series_depth(depth):
+    window = timing(PLAIN_HEADER, 0.1, [0.0, 2e-15], depth=depth)
+    ramp = 0.1e-9 / 0.6
+    assert window["windows"] == near([2 * ramp + depth * (SETTLE_BASE + SETTLE_PER_FARAD * load)
+                                      for load in (0.0, 2e-15)])
+
+
+@pytest.mark.parametrize("depth", [0, -1, 1.5, True, None, "2"])
+def test_bad_series_depth_fails(depth):
+    with pytest.raises(decks.DeckError, match="series depth"):
+        timing(PLAIN_HEADER, 0.1, [0.0], depth=depth)
 
 
 def test_window_follows_own_load():

@@ -128,6 +128,45 @@ def test_side_counts_per_edge(a21oi):
     assert counts == {"A1&!A2": 3, "!A1&A2": 3}
 
 
+def test_side_states_report_every_state(a21oi):
+    """Each state's own headline terms and delays, whichever is tabled."""
+    from types import SimpleNamespace
+
+    from twigs import effort, report
+
+    store = side_store(a21oi, ((34.0, 30.0), (30.0, 27.0)))
+    kit = SimpleNamespace(s_ref=S_REF, fit_fanouts=FIT_H)
+    tau = 10 * PS
+    found = flow.side_states(store, [a21oi], kit, tau)
+    assert [(item["state"], item["edge"]) for item in found] == [
+        ("A1&!A2", "rise"), ("A1&!A2", "fall"), ("!A1&A2", "rise"), ("!A1&A2", "fall")]
+
+    # side 1 rises by 6 ps per h: g is 0.6 in a 10 ps tau, before the q term
+    rise_1 = found[2]
+    expected = effort.fit_headline(FIT_H, [(30.0 + 6.0 * h) * PS for h in FIT_H], tau)
+    assert (rise_1["g"], rise_1["p"]) == (pytest.approx(expected.g), pytest.approx(expected.p))
+    assert rise_1["delays"]["4"] == pytest.approx(54.0 * PS)
+
+    data = flow.side_data(store, a21oi, a21oi.arcs[0])
+    fits = [{"cell": "a21oi_1", "arc": "B1", "edge": edge,
+             "sides": flow.side_counts(data, a21oi.arcs[0], edge)} for edge in EDGES]
+    lines = report.side_state_lines({"side_states": found, "fits": fits})
+    row = next(line for line in lines if line.startswith("| a21oi_1 | B1 | !A1&A2 | rise"))
+    assert row.split("|")[-2].strip() == "3"
+    assert "| 54.00 |" in row
+
+
+def test_one_state_arcs_have_no_side_report(a21oi):
+    from types import SimpleNamespace
+
+    single = Cell(name="inv_1", kit_name="sky130_fd_sc_hd__inv_1", inputs=("A",), output="Y",
+                  function="(!A)", arcs=(Arc("A", "negative_unate", ((),)),))
+    store = {("inv_1", "A", 0): {key(S_REF, h): {"rise": {"delay": h * PS},
+                                                  "fall": {"delay": h * PS}} for h in FIT_H}}
+    kit = SimpleNamespace(s_ref=S_REF, fit_fanouts=FIT_H)
+    assert flow.side_states(store, [single], kit, 10 * PS) == []
+
+
 # ----------------------------------------------------------------------------
 # Table refinement
 # ----------------------------------------------------------------------------

@@ -239,6 +239,33 @@ def range_lines(summary):
     return lines
 
 
+def side_state_lines(summary):
+    """Every side state of the arcs that have more than one: its headline terms, its
+    delays at s_ref and the points of the tables where it is the slowest."""
+    states = summary.get("side_states") or []
+    if not states:
+        return []
+    counts = {(fit["cell"], fit["arc"], fit["edge"]): fit.get("sides") or {}
+              for fit in summary["fits"]}
+    marks = list(states[0]["delays"])
+    lines = ["", "Arcs with more than one non-controlling side state are tabled, at every "
+             "point and for each edge, from the state that is slowest there. Every state "
+             "was run, and the table below gives each one's headline terms and delays at "
+             "s_ref, and the count of table points (grid, held-out and midpoints) where it "
+             "is the slowest.", "",
+             "| cell | arc | side state | edge | g | p | q | "
+             + " | ".join(f"t_p at h = {mark} (ps)" for mark in marks)
+             + " | slowest at points |",
+             "|---|---|---|---|---|---|---|" + "---|" * len(marks) + "---|"]
+    for item in states:
+        slowest = counts.get((item["cell"], item["arc"], item["edge"]), {}).get(item["state"])
+        lines.append(f"| {item['cell']} | {item['arc']} | {item['state']} | {item['edge']} "
+                     f"| {item['g']:.3f} | {item['p']:.3f} | {item['q']:.3f} | "
+                     + " | ".join(f"{item['delays'][mark] * PS:.2f}" for mark in marks)
+                     + f" | {'' if slowest is None else slowest} |")
+    return lines
+
+
 def compared(summary):
     """Findings against the kit, the histograms and the self-consistency gate."""
     kit, own = summary["kit_compare"], summary["self_compare"]
@@ -258,6 +285,7 @@ def compared(summary):
     if kit["missing"]:
         lines += ["", "Arcs missing from the kit library:", ""]
         lines += [f"- {item}" for item in kit["missing"]]
+    lines += side_state_lines(summary)
     lines += ["", "## 8 Error histograms", "",
               "Errors are signed, (x - r) / max(|r|, 2 ps) in percent, with r the direct "
               "ngspice run. The gates allow 5 % or 2 ps, so a point that meets them can show "
