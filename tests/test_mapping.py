@@ -19,6 +19,10 @@ from twigs.mapping import MappingError
 
 ROOT = Path(__file__).resolve().parent.parent
 PARITY = ROOT / "designs" / "parity4.v"
+COMPARE = ROOT / "designs" / "compare4.v"
+CLA = ROOT / "designs" / "cla4.v"
+CLA_WRONG = ROOT / "tests" / "cases" / "cla4_wrong.v"
+CLA_RIPPLE = ROOT / "tests" / "cases" / "cla4_ripple.v"
 FOREIGN = ROOT / "tests" / "cases" / "foreign_cells.v"
 INVERTED = ROOT / "tests" / "cases" / "parity4_inverted.v"
 PS = 1e-12
@@ -50,7 +54,12 @@ CELLS = {   # kit name, function, output, inputs, sense, C_in fF, p, g, k
                 "negative_unate", 2.4, 11.0, 6.0, 70.0),
     "buf_1":   ("sky130_fd_sc_hd__buf_1", "A", "X", ("A",),
                 "positive_unate", 2.1, 30.0, 3.5, 40.0),
+    "nor3_1":  ("sky130_fd_sc_hd__nor3_1", "(!A&!B&!C)", "Y", ("A", "B", "C"),
+                "negative_unate", 2.4, 18.0, 9.0, 90.0),
+    "a21oi_1": ("sky130_fd_sc_hd__a21oi_1", "(!A1&!B1) | (!A2&!B1)", "Y", ("A1", "A2", "B1"),
+                "negative_unate", 2.3, 15.0, 7.5, 80.0),
 }
+FIRST = ("inv_1", "nand2_1", "buf_1")
 
 
 def linear(p, g, k):
@@ -71,10 +80,10 @@ def probe_cell(name):
             for number, pin in enumerate(inputs)]
     return CellLiberty(name=kit_name, area=3.75 + 1.25 * (len(inputs) - 1), function=function,
                        output=output, pins={arc.pin: (arc.cin, arc.cin) for arc in arcs},
-                       leakage=[("!A", 1.0e-12), ("A", 2.0e-12)], arcs=arcs)
+                       leakage=[(f"!{inputs[0]}", 1.0e-12), (inputs[0], 2.0e-12)], arcs=arcs)
 
 
-def write_library(path, names=("inv_1", "nand2_1", "buf_1"), provenance=PROVENANCE):
+def write_library(path, names=FIRST, provenance=PROVENANCE):
     path.write_text(library_text("twigs_probe", HEADER, CORNER,
                                  [probe_cell(name) for name in names], provenance))
     return path
@@ -83,6 +92,19 @@ def write_library(path, names=("inv_1", "nand2_1", "buf_1"), provenance=PROVENAN
 @pytest.fixture(scope="module")
 def library(tmp_path_factory):
     return write_library(tmp_path_factory.mktemp("lib") / "twigs_probe.lib")
+
+
+@pytest.fixture(scope="module")
+def full_library(tmp_path_factory):
+    """Every built cell, nor3_1 and a21oi_1 among them."""
+    return write_library(tmp_path_factory.mktemp("lib") / "twigs_probe.lib", names=tuple(CELLS))
+
+
+@pytest.fixture(scope="module")
+def three_designs(tmp_path_factory, full_library):
+    folder = tmp_path_factory.mktemp("three")
+    read, results = run_check(folder, full_library, designs=(PARITY, COMPARE, CLA))
+    return read, results, (folder / "mapping.md").read_text()
 
 
 def run_check(tmp_path, liberty, designs=(PARITY,)):
@@ -107,16 +129,16 @@ def after_proof(line):
     return f"if [ -f {mapping.EQUIV_LOG_FILE} ]; then {line}; fi"
 
 
-def prove(tmp_path, library, netlist, folder="proof"):
-    return mapping.prove_equal(PARITY, netlist, mapping.read_library(library),
+def prove(tmp_path, library, netlist, folder="proof", design=PARITY):
+    return mapping.prove_equal(design, netlist, mapping.read_library(library),
                                tmp_path / folder, mapping.find_yosys())
 
 
-def edit_statistics(tmp_path, lines):
-    """Shell line that runs Python lines on the parsed stat.json, named report."""
+def edit_statistics(tmp_path, lines, name="stat.json"):
+    """Shell line that runs Python lines on a parsed statistics report, named report."""
     editor = tmp_path / "edit.py"
-    editor.write_text("import json\nreport = json.load(open('stat.json'))\n" + lines
-                      + "\njson.dump(report, open('stat.json', 'w'))\n")
+    editor.write_text(f"import json\nreport = json.load(open('{name}'))\n" + lines
+                      + f"\njson.dump(report, open('{name}', 'w'))\n")
     return f'"{sys.executable}" "{editor}"'
 
 
@@ -310,6 +332,206 @@ def test_named_liberty_needs_one_view(tmp_path, library):
 
 
 # ----------------------------------------------------------------------------
+# Comparator and carry-lookahead stage
+# ----------------------------------------------------------------------------
+
+A21OI = CELLS["a21oi_1"][0]
+
+
+def test_compare_and_lookahead_map_and_prove(three_designs):
+    read, results, report = three_designs
+    for design, top in ((PARITY, "parity4"), (COMPARE, "compare4"), (CLA, "cla4")):
+        mapped = results[design]
+        assert mapped.top == top
+        assert set(mapped.counts) <= set(read.cells)
+        assert mapped.proof.read_text().count(mapping.PROOF_PASSED) == 1
+        assert f"| {top} | mapped | {sum(mapped.counts.values())} |" in report
+    assert results[PARITY].named == {} and results[COMPARE].named == {}
+    assert "Failures" not in report
+
+
+def test_lookahead_keeps_its_named_cells(three_designs):
+    read, results, report = three_designs
+    mapped = results[CLA]
+    assert mapped.named == {A21OI: 4}
+    assert mapped.counts[A21OI] >= 4
+    assert mapped.placed_by_abc.get(A21OI, 0) == mapped.counts[A21OI] - 4
+
+    # the four instances, by name, in both netlists that map.ys writes
+    netlist = json.loads((mapped.folder / "mapped.json").read_text())
+    cells = netlist["modules"]["cla4"]["cells"]
+    for number in range(1, 5):
+        assert cells[f"carry{number}"]["type"] == A21OI
+        assert set(cells[f"carry{number}"]["connections"]) == {"A1", "A2", "B1", "Y"}
+        assert f"{A21OI} carry{number} (" in (mapped.folder / "mapped.v").read_text()
+
+    # origin row and the sentence on the named cells
+    total = mapped.counts[A21OI]
+    abc = mapping.counted(mapped.placed_by_abc, read.cells)
+    assert f"| cla4 | {abc} | 4 a21oi_1 |" in report
+    held = "all 4" if total == 4 else f"these 4 among {total} in all"
+    assert f"cla4 instantiates 4 a21oi_1 by name, and its mapped netlist holds {held}." \
+        in report
+    assert "| parity4 | " in report and "| compare4 | " in report
+    assert "compare4 instantiates" not in report
+
+
+def test_wrong_lookahead_fails_proof(tmp_path, full_library):
+    with pytest.raises(mapping.ProofError, match=r"cla4\.v: mapped netlist is not equal to "
+                       r"the design, counterexample .*gate_c=(\d+).*gold_c=(?!\1\b)\d+") \
+            as caught:
+        prove(tmp_path, full_library, CLA_WRONG, design=CLA)
+    assert "in_c0=" in str(caught.value) and "in_g=" in str(caught.value)
+
+
+def test_wrong_lookahead_fails_check(tmp_path, monkeypatch, full_library):
+    fake_yosys(tmp_path, monkeypatch, f'cp "{CLA_WRONG}" mapped.v')
+    with pytest.raises(MappingError, match="not equal to the design, counterexample"):
+        run_check(tmp_path, full_library, designs=(CLA,))
+    assert "| cla4 | failed | | | | | | | | failed |" in (tmp_path / "mapping.md").read_text()
+
+
+def test_lookahead_is_the_carry_recurrence(tmp_path, full_library):
+    # named cells on the gold side only, read as their function
+    log = prove(tmp_path, full_library, CLA_RIPPLE, design=CLA)
+    assert log.read_text().count(mapping.PROOF_PASSED) == 1
+
+    # and on both sides
+    log = prove(tmp_path, full_library, CLA, folder="itself", design=CLA)
+    assert log.read_text().count(mapping.PROOF_PASSED) == 1
+
+
+def test_wrong_lookahead_is_not_the_recurrence(tmp_path, full_library):
+    with pytest.raises(mapping.ProofError, match="counterexample"):
+        prove(tmp_path, full_library, CLA_RIPPLE, design=CLA_WRONG)
+
+
+def test_named_cell_missing_from_library(tmp_path, library):
+    with pytest.raises(MappingError, match=r"cla4\.v: yosys exited with status [1-9]") as caught:
+        run_check(tmp_path, library, designs=(PARITY, CLA))
+    message = str(caught.value)
+    assert "1 of 2 designs failed" in message
+    assert r"Module `\sky130_fd_sc_hd__a21oi_1' referenced in module `\cla4'" in message
+    report = (tmp_path / "mapping.md").read_text()
+    assert "| cla4 | failed | | | | | | not run |" in report
+    assert "Over the 1 mapped design (1 failed and is not counted), ABC placed" in report
+
+
+def test_named_cell_with_unknown_pin(tmp_path, full_library):
+    garbled = tmp_path / "cla4.v"
+    garbled.write_text(CLA.read_text().replace(".A2(c0), .B1(group_g[2])",
+                                               ".A3(c0), .B1(group_g[2])"))
+    with pytest.raises(MappingError, match=r"yosys exited with status [1-9].*A3"):
+        run_check(tmp_path, full_library, designs=(garbled,))
+
+
+@pytest.mark.parametrize("named, lost", [(4, []), (5, [A21OI])])
+def test_lost_named_instances(named, lost):
+    # as many named as mapped, and one more
+    counts = {A21OI: 4, CELLS["inv_1"][0]: 5}
+    assert mapping.lost_instances({A21OI: named}, counts) == lost
+
+
+def test_named_instances_lost_by_yosys(tmp_path, monkeypatch, full_library):
+    fake_yosys(tmp_path, monkeypatch, edit_statistics(tmp_path, (
+        f"report['design']['num_cells_by_type']['{A21OI}'] = 99"), mapping.NAMED_FILE))
+    with pytest.raises(MappingError, match=r"lost cells placed by name in the source: "
+                                           r"a21oi_1 \(\d+ of 99\)"):
+        run_check(tmp_path, full_library, designs=(CLA,))
+
+
+@pytest.mark.parametrize("after, named", [
+    ("rm named.json", "no statistics report before ABC"),
+    ("printf '{\"design\": {' > named.json", "before ABC cannot be read as JSON"),
+    ("printf '{\"design\": {}}' > named.json", "no num_cells_by_type"),
+])
+def test_unreadable_named_report(tmp_path, monkeypatch, full_library, after, named):
+    fake_yosys(tmp_path, monkeypatch, f"if [ ! -f {mapping.EQUIV_LOG_FILE} ]; then {after}; fi")
+    with pytest.raises(MappingError, match=named):
+        run_check(tmp_path, full_library, designs=(CLA,))
+
+
+def test_lookahead_command_line(tmp_path, full_library, capsys):
+    top = argparse.ArgumentParser()
+    mapping.add_parser(top.add_subparsers(dest="command"))
+    args = top.parse_args(["map", "--build", str(tmp_path), "--liberty", str(full_library),
+                           "--view", "drawn", str(CLA)])
+    assert mapping.command(args) == 0
+    output = capsys.readouterr().out
+    assert "; 4 a21oi_1 instantiated by name; proved equal to the design" in output
+    assert "no design holds buf_1" in output
+
+
+# ----------------------------------------------------------------------------
+# Cells used, read without Yosys
+# ----------------------------------------------------------------------------
+
+def made_up_result(stem, counts, named=None):
+    return mapping.Mapped(Path(f"{stem}.v"), stem, counts, 10.0, Path(stem),
+                          Path(stem) / "equiv.log", named or {})
+
+
+USAGE_LIBRARY = mapping.Library(Path("twigs_probe.lib"), tuple(CELLS[name][0] for name in CELLS),
+                                PROVENANCE, RUN, "")
+INV, NAND, BUF, NOR = (CELLS[name][0] for name in ("inv_1", "nand2_1", "buf_1", "nor3_1"))
+NARROW = made_up_result("narrow", {INV: 4, NAND: 15})
+WIDE = made_up_result("wide", {INV: 2, NOR: 1, A21OI: 5}, named={A21OI: 4})
+
+
+@pytest.mark.parametrize("order", [(NARROW, WIDE), (WIDE, NARROW)])
+def test_cells_used_over_designs(order):
+    placed, never, unused = mapping.cell_usage(USAGE_LIBRARY.cells, order)
+    assert placed == [INV, NAND, NOR, A21OI]
+    assert never == [BUF]
+    assert unused == [BUF]
+
+    results = {result.design: result for result in order}
+    report = mapping.report_text(USAGE_LIBRARY, results, [])
+    assert "Over the 2 mapped designs, ABC placed inv_1, nand2_1, nor3_1 and a21oi_1 and " \
+           "never placed buf_1. No mapped design holds buf_1." in report
+    assert "| narrow | 4 inv_1, 15 nand2_1 | none |" in report
+    assert "| wide | 2 inv_1, 1 nor3_1, 1 a21oi_1 | 4 a21oi_1 |" in report
+    assert "wide instantiates 4 a21oi_1 by name, and its mapped netlist holds these 4 " \
+           "among 5 in all." in report
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_cells_used_only_by_name(order):
+    # a21oi_1 held by one design through its named instances alone
+    designs = (made_up_result("named", {INV: 4, A21OI: 4}, named={A21OI: 4}),
+               made_up_result("other", {NAND: 3, BUF: 1, NOR: 2}))
+    results = {designs[number].design: designs[number] for number in order}
+    placed, never, unused = mapping.cell_usage(USAGE_LIBRARY.cells, results.values())
+    assert (placed, never, unused) == ([INV, NAND, BUF, NOR], [A21OI], [])
+    report = mapping.report_text(USAGE_LIBRARY, results, [])
+    assert "ABC placed inv_1, nand2_1, buf_1 and nor3_1 and never placed a21oi_1. Every " \
+           "written cell is held by at least one mapped design." in report
+    assert "named instantiates 4 a21oi_1 by name, and its mapped netlist holds all 4." \
+        in report
+
+
+def test_cells_used_leaves_failed_designs_out():
+    results = {Path("failed.v"): None, NARROW.design: NARROW}
+    report = mapping.report_text(USAGE_LIBRARY, results, ["failed.v: made up"])
+    assert "Over the 1 mapped design (1 failed and is not counted), ABC placed inv_1 and " \
+           "nand2_1 and never placed buf_1, nor3_1 or a21oi_1." in report
+    origin = report.split("| instantiated by name |")[1].split("Over the")[0]
+    assert "| narrow |" in origin and "| failed |" not in origin
+
+
+def test_no_usage_without_mapped_designs():
+    report = mapping.report_text(USAGE_LIBRARY, {Path("failed.v"): None}, ["failed.v: x"])
+    assert "placed by ABC" not in report and "Over the" not in report
+
+
+@pytest.mark.parametrize("names, spoken", [
+    ([], ""), (["inv_1"], "inv_1"), (["inv_1", "buf_1"], "inv_1 or buf_1"),
+    (["inv_1", "buf_1", "nor3_1"], "inv_1, buf_1 or nor3_1")])
+def test_spoken_list(names, spoken):
+    assert mapping.spoken_list(names, "or") == spoken
+
+
+# ----------------------------------------------------------------------------
 # Equivalence proof with Yosys
 # ----------------------------------------------------------------------------
 
@@ -372,7 +594,7 @@ def test_mapping_failure_leaves_proof_unrun(tmp_path, library):
 
 def test_library_cells_and_run(library):
     read = mapping.read_library(library)
-    assert read.cells == tuple(CELLS[name][0] for name in CELLS)
+    assert read.cells == tuple(CELLS[name][0] for name in FIRST)
     assert read.run == RUN and read.provenance == PROVENANCE
 
 

@@ -34,6 +34,7 @@ ABC_LINE_LIMIT = 79
 DESIGN_FILE     = "design.v"
 LIBRARY_FILE    = "cells.lib"
 NETLIST_FILE    = "mapped.json"
+NAMED_FILE      = "named.json"
 VERILOG_FILE    = "mapped.v"
 STATISTICS_FILE = "stat.json"
 LOG_FILE        = "yosys.log"
@@ -74,6 +75,14 @@ class Mapped:
     area: float
     folder: Path
     proof: Path                     # log of the equivalence proof
+    named: dict = field(default_factory=dict)   # library cell -> instances placed by name
+
+    @property
+    def placed_by_abc(self):
+        """Cell type -> instances that ABC placed, the named ones left out."""
+        placed = {cell: number - self.named.get(cell, 0)
+                  for cell, number in self.counts.items()}
+        return {cell: number for cell, number in placed.items() if number > 0}
 
 
 # ----------------------------------------------------------------------------
@@ -203,6 +212,22 @@ def foreign_cells(counts, library_cells):
     return sorted(name for name in counts if name not in library_cells)
 
 
+def read_named(path, library_cells):
+    """Library cells placed by name in the source, from stat -json before ABC."""
+    report = load_json(path, "statistics report before ABC")
+    design = report.get("design") if isinstance(report, dict) else None
+    if not isinstance(design, dict) or "num_cells_by_type" not in design:
+        raise MappingError(f"{path}: no num_cells_by_type in a 'design' section; expected "
+                           "the output of stat -json")
+    counts = count_table(design["num_cells_by_type"], f"{path}: num_cells_by_type")
+    return {cell: counts[cell] for cell in library_cells if cell in counts}
+
+
+def lost_instances(named, counts):
+    """Named cells of which the mapped netlist holds fewer than the source placed."""
+    return sorted(cell for cell, number in named.items() if counts.get(cell, 0) < number)
+
+
 # ----------------------------------------------------------------------------
 # One design
 # ----------------------------------------------------------------------------
@@ -282,7 +307,7 @@ def map_design(design, library, folder, yosys):
     # Yosys runs inside it, so TMPDIR must not be relative.
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    for name in (NETLIST_FILE, VERILOG_FILE, STATISTICS_FILE, LOG_FILE):
+    for name in (NETLIST_FILE, NAMED_FILE, VERILOG_FILE, STATISTICS_FILE, LOG_FILE):
         (folder / name).unlink(missing_ok=True)
     shutil.copyfile(design, folder / DESIGN_FILE)
     (folder / LIBRARY_FILE).write_text(library.text)
@@ -307,8 +332,15 @@ def map_design(design, library, folder, yosys):
         listed = ", ".join(f"{name} ({cells[name]})" for name in foreign)
         raise MappingError(f"{design}: mapped netlist of {top} holds cells that are not in "
                            f"{library.path.name}: {listed}; expected library cells only")
+    named = read_named(folder / NAMED_FILE, library.cells)
+    lost = lost_instances(named, cells)
+    if lost:
+        listed = ", ".join(f"{short_name(cell)} ({cells.get(cell, 0)} of {named[cell]})"
+                           for cell in lost)
+        raise MappingError(f"{design}: mapped netlist of {top} lost cells placed by name in "
+                           f"the source: {listed}; expected every named instance kept")
     proof = prove_equal(design, folder / VERILOG_FILE, library, folder, yosys)
-    return Mapped(design, top, cells, area, folder, proof)
+    return Mapped(design, top, cells, area, folder, proof, named)
 
 
 # ----------------------------------------------------------------------------
@@ -388,6 +420,66 @@ def short_name(cell):
     return cell.split("__")[-1]
 
 
+def spoken_list(names, conjunction="and"):
+    names = list(names)
+    if len(names) < 2:
+        return "".join(names)
+    return f"{', '.join(names[:-1])} {conjunction} {names[-1]}"
+
+
+def counted(counts, library_cells):
+    """'4 inv_1, 15 nand2_1' in library order, or 'none'."""
+    return ", ".join(f"{counts[cell]} {short_name(cell)}"
+                     for cell in library_cells if counts.get(cell)) or "none"
+
+
+def cell_usage(library_cells, mapped):
+    """Written cells that ABC placed in any design, that ABC placed in none, and that
+    no design holds, each in library order."""
+    placed = {cell for result in mapped for cell in result.placed_by_abc}
+    held = {cell for result in mapped for cell in result.counts}
+    return ([cell for cell in library_cells if cell in placed],
+            [cell for cell in library_cells if cell not in placed],
+            [cell for cell in library_cells if cell not in held])
+
+
+def usage_lines(library, results):
+    """Origin table and the sentences on cells used, over the mapped designs."""
+    mapped = {design: result for design, result in results.items() if result is not None}
+    if not mapped:
+        return []
+    lines = ["", "The next table gives the origin of the cells in each mapped netlist. ABC "
+             "maps only the logic that Yosys builds from the source, so a library cell "
+             "instantiated by name in the source is kept as it is and counted apart.", "",
+             "| design | placed by ABC | instantiated by name |", "|---|---|---|"]
+    for design, result in mapped.items():
+        lines.append(f"| {design.stem} | {counted(result.placed_by_abc, library.cells)} | "
+                     f"{counted(result.named, library.cells)} |")
+
+    placed, never, unused = [[short_name(cell) for cell in cells]
+                             for cells in cell_usage(library.cells, mapped.values())]
+    failed = len(results) - len(mapped)
+    count = f"{len(mapped)} mapped design{'s' if len(mapped) > 1 else ''}"
+    if failed:
+        count += f" ({failed} failed and {'is' if failed == 1 else 'are'} not counted)"
+    sentence = f"Over the {count}, ABC placed {spoken_list(placed) or 'no cell'}"
+    sentence += (f" and never placed {spoken_list(never, 'or')}." if never
+                 else ", every written cell.")
+    held = (f"No mapped design holds {spoken_list(unused, 'or')}." if unused
+            else "Every written cell is held by at least one mapped design.")
+    lines += ["", f"{sentence} {held}"]
+
+    for design, result in mapped.items():
+        for cell, number in ((cell, result.named[cell]) for cell in library.cells
+                             if result.named.get(cell)):
+            total = result.counts[cell]
+            kept = (f"all {number}" if total == number
+                    else f"these {number} among {total} in all")
+            lines += ["", f"{design.stem} instantiates {number} {short_name(cell)} by name, "
+                          f"and its mapped netlist holds {kept}."]
+    return lines
+
+
 def report_text(library, results, failures, errors=None):
     errors = errors or {}
     lines = [f"<!-- generated by twigs map (twigs.mapping) on the library of run "
@@ -400,8 +492,9 @@ def report_text(library, results, failures, errors=None):
              "by Yosys (synth/equiv.ys), which reads the cells as the logic of their "
              "Liberty functions, builds a miter of the design and the netlist, and shows "
              "with `sat -verify -prove trigger 0` that no input value sets their outputs "
-             "apart. The table gives the cells of each mapped netlist and the result of "
-             "the proof.", ""]
+             "apart. A library cell that a design instantiates by name is left in place by "
+             "ABC, and the proof reads it on both sides as the logic of its function. The "
+             "table gives the cells of each mapped netlist and the result of the proof.", ""]
     columns = [short_name(cell) for cell in library.cells]
     lines.append("| design | result | cells | area | " + " | ".join(columns)
                  + " | equal to source |")
@@ -415,6 +508,7 @@ def report_text(library, results, failures, errors=None):
         counts = " | ".join(str(mapped.counts.get(cell, 0)) for cell in library.cells)
         lines.append(f"| {design.stem} | mapped | {sum(mapped.counts.values())} | "
                      f"{mapped.area:g} | {counts} | proved |")
+    lines += usage_lines(library, results)
     if failures:
         lines += ["", "## Failures", ""] + [f"- {failure}" for failure in failures]
     return "\n".join(lines) + "\n"
@@ -484,8 +578,12 @@ def command(args):
         report = report_folder(build, args.corner, view) / "mapping.md"
         library, results = check(designs, liberty, build / "map" / args.corner / view, report)
         for design, mapped in results.items():
-            counts = ", ".join(f"{mapped.counts[cell]} {short_name(cell)}"
-                               for cell in library.cells if cell in mapped.counts)
-            print(f"{design.stem} ({view} view): {counts}; proved equal to the design")
+            named = (f"; {counted(mapped.named, library.cells)} instantiated by name"
+                     if mapped.named else "")
+            print(f"{design.stem} ({view} view): {counted(mapped.counts, library.cells)}"
+                  f"{named}; proved equal to the design")
+        _placed, _never, unused = cell_usage(library.cells, results.values())
+        if unused:
+            print(f"no design holds {spoken_list(map(short_name, unused), 'or')}")
         print(f"mapped onto {library.path.name} (run {library.run}); report in {report}")
     return 0
