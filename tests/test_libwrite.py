@@ -362,8 +362,11 @@ def test_miss_at_last_transition(tmp_path, inverter, nor, header):
     assert "s=1.5 " in where and "A fall delay" in where
 
     # pending list
+    # the project's list with a row of the made-up nor cell, which must go
     pending = tmp_path / "pending"
     shutil.copy(flow.PENDING, pending)
+    with pending.open("a") as stream:
+        stream.write(f"twigs:liberty:{NOR}/tt/present    not built yet: a test row\n")
     before = pending.read_text().splitlines()
     flow.update_pending(pending, "tt", [inverter, nor], excluded)
     after = pending.read_text().splitlines()

@@ -293,9 +293,10 @@ def tran_steps(text):
 def test_render_pairs_every_point(kit, corner, header, tmp_path):
     job = fake_job(kit, corner, header, tmp_path)
     studied = render(job, capacitance_of(job), {})
-    arcs = sum(len(cell.arcs) for cell in job.cells)
+    states = sum(len(arc.sides) for cell in job.cells for arc in cell.arcs)
+    pins = sum(len({arc.pin for arc in cell.arcs}) for cell in job.cells)
     transitions = len(kit.transitions)
-    assert len(studied) == transitions * 2 * arcs
+    assert len(studied) == transitions * (states + pins)
     assert sorted({point["input"] for point, _chosen, _reference in studied}) == \
         sorted(kit.transitions)
     for point, chosen, reference in studied:
@@ -311,7 +312,7 @@ def test_render_pairs_every_point(kit, corner, header, tmp_path):
 
 def test_render_needs_every_built_cell(kit, corner, header, tmp_path):
     job = fake_job(kit, corner, header, tmp_path, names=("inv_1",))
-    with pytest.raises(TimestepError, match="nand2_1, buf_1 not in the job"):
+    with pytest.raises(TimestepError, match="nand2_1, nor3_1, a21oi_1, buf_1 not in the job"):
         render(job, capacitance_of(job), {})
 
 
@@ -342,7 +343,10 @@ def test_runs_paired_with_their_points(kit, corner, header, tmp_path):
     target = render(job, capacitance_of(job), {})[2][2][1]
     job.run_decks = lambda rendered, label, checks: canned(rendered, target, 0.5 * PS)
     rows = measure_points(job, capacitance_of(job), {})
-    assert len(rows) == len(kit.transitions) * (2 * 4 + 4)
+    # two loads of every side state and one C_in row of every pin
+    states = sum(len(arc.sides) for cell in job.cells for arc in cell.arcs)
+    pins = sum(len({arc.pin for arc in cell.arcs}) for cell in job.cells)
+    assert len(rows) == len(kit.transitions) * (2 * states + pins)
     moved = [row for row in rows if row["delay"]]
     assert len(moved) == 2
     assert {(row["cell"], row["arc"], row["input"]) for row in moved} == {
