@@ -180,7 +180,10 @@ An effort-grid deck of inv_1 at tt is, for example,
 the corner when none is named, and takes ``--corner``, ``--cells``, ``--jobs`` and
 ``--build`` as above. The Liberty is read and checked whole before any deck runs, so a
 missing, cut-short or garbled file fails without a simulation. The command exits with
-status 1 when an arc could not be compared. It writes BUILD/report/CORNER/compare/NAME.md with the findings and
+status 1 when an arc could not be compared. With ``--written`` the Liberty is taken as one
+that ``twigs run`` wrote from the same cells and from the one view named by ``--view``, so
+every arc-edge must agree with that view. Each arc-edge that does not is printed with its
+cause and action, and the command exits with status 1. It writes BUILD/report/CORNER/compare/NAME.md with the findings and
 the error histogram, NAME.json, NAME.csv with every table entry against its direct run, and
 NAME.png. ``twigs run`` makes the same comparison with the kit's library and with the
 library it has just written.
@@ -401,6 +404,11 @@ capacitance dC = (library delay - rerun delay) / library slope is taken at every
 fan-out whose load lies inside the library's table. A search that does not meet 1 % leaves
 the arc's shifts and dC absent, says so in the finding and is counted in the report.
 
+An arc whose rise and fall are exchanged (rule 1) is not decomposed, because its search
+would move one kind of device toward the other edge's slope. On nor3_1 with its tables
+exchanged, the search shifted every PMOS threshold by -1.55 V, where the falling output no
+longer settled and the comparison stopped.
+
 Every cause below that matches is given, in this order, each with a one-line action. Rules
 1 and 2 stand alone.
 
@@ -494,3 +502,25 @@ The gates that each run applies are listed below; signoff's own checks are descr
    * - time step against one tenth of it, both views
      - 0.05 of the 5 % or 2 ps bound, 2 mV, 1 ps, 0.25 % of C_in
      - ``twigs timestep`` fails
+
+The gates are tested with planted faults. Each is a patch in tests/faults/ whose first
+lines say that it is a deliberate test bug, applied to a copy of the project, never to the
+product. The faults are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - patch
+     - planted bug
+     - must fail
+   * - leakage_gmin.patch
+     - drawn view's leakage runs at a gmin of 1e-9 S
+     - the leakage gate of ``twigs run`` (tests/test_leakage.py)
+   * - nor3_rise_fall.patch
+     - the Liberty writer exchanges the rise and fall tables of nor3_1
+     - signoff's arcs check, and ``twigs compare --written``, which must give rule 1 on
+       nor3_1 (two ``[[fault]]`` entries of signoff/twigs.toml)
+
+The patched ``twigs run`` writes its library and then exits with status 1 at its
+self-consistency gate. signoff counts a build that fails as no catch, so the build of both
+nor3_1 entries accepts that exit only where the library was written during the build.

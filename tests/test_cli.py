@@ -12,9 +12,13 @@ from pathlib import Path
 import pytest
 
 from twigs import __version__, cli, findings, flow, liberty
+from twigs.cells import get_cell
 from twigs.files import write_atomic
+from twigs.kit import load_kit
+from twigs.measure import MeasureError
 from twigs.pool import Pool
 
+import test_compare as made_up
 from copies import project_copy, run_in, start_in
 
 SAMPLE = "twigs_sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -347,6 +351,97 @@ def test_compare_reads_the_library_before_any_run(tmp_path, monkeypatch, kind):
     with pytest.raises(liberty.LibertyError, match=re.escape(str(path))):
         flow.compare_run("tt", ["inv_1", "nand2_1"], path, jobs=1, build=tmp_path / "build",
                          cache=tmp_path / "cache")
+
+
+# ----------------------------------------------------------------------------
+# twigs compare --written, in the made-up world of test_compare
+# ----------------------------------------------------------------------------
+
+@pytest.fixture
+def made_up_world(monkeypatch):
+    monkeypatch.setattr(flow, "own_side", lambda job: made_up.own_side())
+    monkeypatch.setattr(flow, "simulator", lambda job, label: made_up.simulate)
+
+
+@pytest.fixture(scope="module")
+def made_up_cells():
+    kit = load_kit()
+    return [get_cell(kit, "inv_1"), get_cell(kit, "nand2_1")]
+
+
+def compare_written(tmp_path, path, *options):
+    return cli.main(["compare", str(path), "--cells", "inv_1,nand2_1", "--jobs", "1",
+                     "--build", str(tmp_path / "build"), *options])
+
+
+def test_compare_written_agreeing(tmp_path, capsys, made_up_world, made_up_cells, header):
+    path = made_up.write_library(tmp_path, header, made_up_cells)
+    assert compare_written(tmp_path, path, "--view", "drawn", "--written") == 0
+    output = capsys.readouterr()
+    assert "made_up.lib: 6 of 6 arc-edges agree with the drawn cells" in output.out
+    assert output.err == ""
+
+
+def test_compare_written_rise_and_fall_exchanged(tmp_path, capsys, monkeypatch,
+                                                 made_up_world, made_up_cells, header):
+    """Reported without a decomposition, whose reruns on the real nor3_1 did not settle."""
+    def unsettled_reruns(requests):
+        if any(len(request) > 5 and request[5] for request in requests):
+            raise MeasureError("rerun: output has not settled by the end of the window")
+        return made_up.simulate(requests)
+    monkeypatch.setattr(flow, "simulator", lambda job, label: unsettled_reruns)
+    path = made_up.write_library(tmp_path, header, made_up_cells, exchange=("nand2_1",))
+    assert compare_written(tmp_path, path, "--view", "drawn", "--written") == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 4
+    for line, (pin, edge) in zip(lines, [("A", "rise"), ("A", "fall"), ("B", "rise"),
+                                         ("B", "fall")]):
+        assert line.startswith(f"twigs: self-consistency: sky130_fd_sc_hd__nand2_1 {pin} "
+                               f"{edge} of made_up.lib does not agree")
+        assert f"({findings.CAUSES[1]}: {findings.ACTIONS[1]})" in line
+
+
+def test_compare_exchanged_without_written(tmp_path, capsys, made_up_world, made_up_cells,
+                                           header):
+    """Without --written the command reports the exchange and exits 0, as a report on
+    the kit's library does."""
+    path = made_up.write_library(tmp_path, header, made_up_cells, exchange=("nand2_1",))
+    assert compare_written(tmp_path, path, "--view", "drawn") == 0
+    output = capsys.readouterr()
+    assert f"  sky130_fd_sc_hd__nand2_1 A rise: {findings.CAUSES[1]}" in output.out
+    assert output.err == ""
+
+
+def test_compare_written_missing_arc(tmp_path, capsys, made_up_world, made_up_cells, header):
+    path = made_up.write_library(tmp_path, header, made_up_cells,
+                                 leave_out=(("nand2_1", "B"),))
+    assert compare_written(tmp_path, path, "--view", "drawn", "--written") == 1
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 2
+    assert all("sky130_fd_sc_hd__nand2_1 B" in line and findings.MISSING in line
+               for line in lines)
+
+
+def test_compare_written_truncated_library(tmp_path, capsys, made_up_world, made_up_cells,
+                                           header):
+    path = made_up.write_library(tmp_path, header, made_up_cells)
+    text = path.read_text()
+    path.write_text(text[:len(text) // 2])
+    assert compare_written(tmp_path, path, "--view", "drawn", "--written") == 1
+    assert str(path) in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--view", "drawn", "--written"],
+    ["library.lib", "--view", "both", "--written"],
+    ["library.lib", "--written"]])
+def test_compare_written_needs_library_and_one_view(tmp_path, capsys, monkeypatch, arguments):
+    def no_run(*_arguments, **_options):
+        raise AssertionError("compare ran")
+    monkeypatch.setattr(flow, "compare_run", no_run)
+    assert cli.main(["compare", *arguments, "--build", str(tmp_path / "build")]) == 2
+    assert ("twigs: compare --written needs the written Liberty and its view "
+            "(--view drawn or --view layout)") in capsys.readouterr().err
 
 
 # ----------------------------------------------------------------------------

@@ -287,6 +287,27 @@ def test_agreeing_arc_is_not_decomposed():
     assert called == []
 
 
+@pytest.mark.parametrize("crossed, decomposed", [(0.4 / 3, False), (0.1334, True)])
+def test_exchanged_arc_is_not_decomposed(crossed, decomposed):
+    """Straight distance 0.4, crossed distance at and just past a third of it."""
+    called = []
+    library = {"rise": OWN["fall"], "fall": shifted(OWN["rise"], dp=-crossed)}
+    result = arc_findings(ARC, run_sides(**library), TAU,
+                          decompose=lambda: called.append(1) or parts())
+    assert bool(called) is decomposed
+    for finding in result:
+        assert (finding.rules == (1,)) is not decomposed
+        assert (finding.decomposition is None) is not decomposed
+
+
+@pytest.mark.parametrize("exchange, decomposed", [(True, False), (False, True)])
+def test_exchange_given_decides_the_decomposition(exchange, decomposed):
+    called = []
+    arc_findings(ARC, run_sides(rise=OWN["fall"], fall=OWN["rise"]), TAU,
+                 decompose=lambda: called.append(1) or parts(), exchange=exchange)
+    assert bool(called) is decomposed
+
+
 # ----------------------------------------------------------------------------
 # Rules 6 and 7
 # ----------------------------------------------------------------------------

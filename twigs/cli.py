@@ -97,6 +97,11 @@ def parser():
                          help="the Liberty to compare (default: the kit's library of the corner)")
     selection(against)
     views(against, both=True)
+    against.add_argument("--written", action="store_true",
+                         help="the Liberty was written by twigs run from these cells and "
+                              "this one view, so every arc-edge must agree with the runs; "
+                              "each that does not is printed with its cause and the command "
+                              "exits with status 1")
     against.add_argument("--build", default=None,
                          help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
 
@@ -182,6 +187,37 @@ def cell_list(text):
     return [name for name in text.split(",") if name]
 
 
+def compare_command(args):
+    # A library that twigs run wrote is judged against the one view it came from, so the
+    # kit's library and both views at once are refused before any run.
+    if args.written and (args.liberty is None or args.view == "both"):
+        print("twigs: compare --written needs the written Liberty and its view "
+              f"({' or '.join(f'--view {view}' for view in flow.VIEWS)})", file=sys.stderr)
+        return 2
+
+    comparisons, rows, path, run_id = flow.compare_run(
+        args.corner, cell_list(args.cells), args.liberty, args.jobs, build=args.build,
+        views=chosen_views(args))
+    for comparison in comparisons.values():
+        print(compare.console(comparison))
+    print(f"ladder {run_id}: {ladder.console(rows)}")
+    print(f"findings written to {path}")
+
+    status = 0
+    not_compared = next(iter(comparisons.values())).not_compared
+    if not_compared:
+        print(f"twigs: {len(not_compared)} arcs not compared:\n  "
+              + "\n  ".join(not_compared), file=sys.stderr)
+        status = 1
+    if args.written:
+        problems = flow.self_consistency(comparisons[args.view])
+        for line in problems:
+            print(f"twigs: {line}", file=sys.stderr)
+        if problems:
+            status = 1
+    return status
+
+
 def stop(signal_number, _frame):
     raise Interrupt(signal.Signals(signal_number).name)
 
@@ -202,18 +238,7 @@ def main(argv=None):
                 print(f"table written to {path}")
             each_view(args, study)
         elif args.command == "compare":
-            comparisons, rows, path, run_id = flow.compare_run(
-                args.corner, cell_list(args.cells), args.liberty, args.jobs, build=args.build,
-                views=chosen_views(args))
-            for comparison in comparisons.values():
-                print(compare.console(comparison))
-            print(f"ladder {run_id}: {ladder.console(rows)}")
-            print(f"findings written to {path}")
-            not_compared = next(iter(comparisons.values())).not_compared
-            if not_compared:
-                print(f"twigs: {len(not_compared)} arcs not compared:\n  "
-                      + "\n  ".join(not_compared), file=sys.stderr)
-                return 1
+            return compare_command(args)
         elif args.command == "outcap":
             rows, run_id, path = flow.outcap_run(args.corner, cell_list(args.cells), args.jobs,
                                                  args.build)

@@ -273,8 +273,8 @@ def arc_findings(arc, sides, tau, fanouts=None, decompose=None, exchange=None):
     sides maps each edge to its own and library Side and its slow_median, tau is the
     project's tau in seconds and fanouts the fit fan-outs both sides were fitted on.
     decompose() gives the Decomposition of each edge and is called only where an
-    edge does not agree. exchange, where given, overrides rule 1's test on these
-    sides (the ladder tries it on every view).
+    edge does not agree and rise and fall are not exchanged. exchange, where given,
+    overrides rule 1's test on these sides (the ladder tries it on every view).
     """
     check(arc, sides, tau)
     if fanouts is not None:
@@ -311,7 +311,11 @@ def arc_findings(arc, sides, tau, fanouts=None, decompose=None, exchange=None):
         findings[edge] = replace(finding, agree=agree)
 
     # decomposition of an arc with an edge that does not agree
-    if decompose is not None and not all(finding.agree for finding in findings.values()):
+    # An exchanged arc is not decomposed, because rule 1 stands alone and its threshold
+    # search chases the other edge's slope. On nor3_1 that search shifted every PMOS
+    # threshold by -1.55 V, where the falling output no longer settled.
+    if (decompose is not None and not is_exchanged
+            and not all(finding.agree for finding in findings.values())):
         parts = decompose()
         for edge in EDGES:
             part = parts.get(edge)
