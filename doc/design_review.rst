@@ -168,8 +168,9 @@ run that shows it, as the table says.
 3 Cases from the third review
 -----------------------------
 
-The third review ran Yosys on the written library. The two cases below stopped ABC and are
-fixed with the first mapped design.
+The third review ran Yosys on the written library and read the side states of the cells
+still to come. T2 and T6 stopped ABC and are fixed with the first mapped design. T1 and T4
+are fixed with nor3_1 and a21oi_1.
 
 .. list-table::
    :header-rows: 1
@@ -180,6 +181,33 @@ fixed with the first mapped design.
      - status
      - fix
      - covered by
+   * - T1
+     - One side state tabled for both edges. On mux2i_1 A0 (S low) at 0.1 ns and 10 fF the
+       fall is slowest with A1 low and the rise with A1 high, so any one state is 7 to 39 %
+       below the slowest state for one edge, which signoff's arcs check compares with.
+     - fixed
+     - Every side state is run, and each edge is tabled at every point from the state
+       slowest for that edge there. The fits, own gates, kit comparison and decomposition
+       reruns use the same values, and the run report gives every state's terms.
+     - ``tests/test_refine.py`` (unequal states in both orders, a different state for each
+       edge, two states that cross between fan-outs, a point missing from one state, a
+       missing or garbled delay) and
+       ``tests/test_compare.py::test_decomposition_rerun_keeps_the_slowest_state``. On
+       a21oi_1 B1 in run tt-e2a9dee24f74 (drawn view), A1&!A2 is the slowest state for both
+       edges at all 318 table points (rise at s_ref and h = 4: 174.19 ps, against 155.31 ps
+       with !A1&A2 and 115.50 ps with !A1&!A2), and signoff's arcs check passed all 108
+       items of that library.
+   * - T4
+     - ABC's default script leaves a21oi_1 out of the mapped designs, so no timed path
+       would cover it.
+     - fixed
+     - designs/cla4.v, a carry-lookahead stage, places four a21oi_1 by name. The mapping
+       counts the cells placed by name before ABC runs and fails if the netlist holds fewer,
+       and the proof reads those cells as their Liberty functions.
+     - ``tests/test_mapping.py`` (cla4 maps and proves with carry1 to carry4 as a21oi_1,
+       tests/cases/cla4_wrong.v fails the proof, a library without a21oi_1 fails) and the
+       mapping step of every CI run. The test that a written cell lies on a compared path
+       comes with the timed paths (plan step 6).
    * - T2
      - ``abc -liberty`` cannot map onto inv_1 and nand2_1 alone ("Library with only 2
        cell classes cannot be used").
