@@ -46,7 +46,8 @@ def check_fails(kit, cell, path):
 # Matching cells
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "nor3_1", "a21oi_1", "buf_1"])
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "nor3_1", "a21oi_1", "xor2_1", "mux2i_1",
+                                  "buf_1"])
 def test_drawn_cell_matches_kit(kit, name):
     cell = get_cell(kit, name)
     check_netlist(kit, cell)
@@ -180,12 +181,38 @@ def test_a21oi_exchanged_nmos_stack_fails(kit, tmp_path):
             "and VGND, bulk VNB) has no counterpart") in message
 
 
+def test_xor2_exchanged_output_stack_fails(kit, tmp_path):
+    """A and B exchanged in the output stage's NMOS stack: B next to ground."""
+    cell, path = drawn_copy(kit, tmp_path, "xor2_1",
+                            ("Xout_pulldown_b  X       B     stack",
+                             "Xout_pulldown_b  X       A     stack"),
+                            ("Xout_pulldown_a  stack   A     VGND",
+                             "Xout_pulldown_a  stack   B     VGND"))
+    message = check_fails(kit, cell, path)
+    assert "connections differ under every mapping of internal nets" in message
+    assert ("drawn Xout_pulldown_b (sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 gate A between X "
+            "and stack, bulk VNB) has no counterpart") in message
+
+
+def test_mux2i_exchanged_select_fails(kit, tmp_path):
+    """S and its inverse exchanged in the A0 branch's pull-up: A0 passed while S is high."""
+    cell, path = drawn_copy(kit, tmp_path, "mux2i_1",
+                            ("Xa0_pullup_s     top0    S     VPWR",
+                             "Xa0_pullup_s     top0    s_n   VPWR"),
+                            ("Xa1_pullup_s     top1    s_n   VPWR",
+                             "Xa1_pullup_s     top1    S     VPWR"))
+    message = check_fails(kit, cell, path)
+    assert "connections differ under every mapping of internal nets" in message
+    assert "drawn Xa0_pullup_s (sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 gate s_n" in message
+
+
 # ----------------------------------------------------------------------------
 # Series depth
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("name, depth", [("inv_1", 1), ("nand2_1", 2), ("nor3_1", 3),
-                                         ("a21oi_1", 2), ("buf_1", 1)])
+                                         ("a21oi_1", 2), ("xor2_1", 2), ("mux2i_1", 2),
+                                         ("buf_1", 1)])
 def test_series_depth_of_drawn_cells(kit, name, depth):
     cell = get_cell(kit, name)
     assert series_depth(drawn_subckt(cell), cell.output, ("VPWR", "VGND")) == depth

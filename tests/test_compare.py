@@ -731,3 +731,132 @@ def test_decomposition_rerun_with_a_short_state_fails(monkeypatch):
     compare.decomposer(cell, arc, None, 2e-15, used, sides, own, S_REF, None, fake_simulate)()
     with pytest.raises(CompareError, match="B1 side 1: a rerun .* too few delays"):
         captured["rerun"]({"nfet": 0.01})
+
+
+# ----------------------------------------------------------------------------
+# Split arcs of a kit-style library, matched by timing_sense
+# ----------------------------------------------------------------------------
+
+# made-up xor2_1: A passes through the internal NOR when B is low (slower, positive)
+# and inverts directly when B is high
+SPLIT_TERMS = {("A_!B", "rise"): (1.60, 2.40, 0.30), ("A_!B", "fall"): (0.90, 2.90, 0.20),
+               ("A_B", "rise"): (1.35, 1.10, 0.20), ("A_B", "fall"): (0.75, 0.95, 0.10)}
+SPLIT_CIN = (4.4 * FF, 4.2 * FF)
+
+
+def split_truth(arc_name, edge, quantity, transition, load):
+    h = load / np.mean(SPLIT_CIN)
+    g, p, q = SPLIT_TERMS[(arc_name, edge)]
+    if quantity == "delay":
+        return TAU * (g * h + p + q / (h + 1)) + 0.3 * transition * NS
+    return TAU * (1.5 * g * h + 2 * p) + 0.5 * transition * NS
+
+
+def split_cells(kit):
+    xor2 = Cell(name="xor2_1", kit_name="sky130_fd_sc_hd__xor2_1", inputs=("A", "B"),
+                output="X", function="(A&!B) | (!A&B)",
+                arcs=(Arc("A", "positive_unate", ((("B", 0),),), when="!B", stages=2),
+                      Arc("A", "negative_unate", ((("B", 1),),), when="B")))
+    return [get_cell(kit, "inv_1"), xor2]
+
+
+def split_simulate(requests):
+    records = []
+    for cell, arc, side, transition, loads, *_rest in requests:
+        for step, load in enumerate(loads):
+            for edge in ("rise", "fall"):
+                if cell.name == "inv_1":
+                    delay = truth("inv_1", "A", edge, "delay", transition, load)
+                    slew = truth("inv_1", "A", edge, "transition", transition, load)
+                else:
+                    delay = split_truth(arc.name, edge, "delay", transition, load)
+                    slew = split_truth(arc.name, edge, "transition", transition, load)
+                records.append({"cell": cell.name, "arc": arc.name, "side": side,
+                                "input": transition, "load": load, "step": step,
+                                "edge": edge, "delay": delay, "transition": slew})
+    return records
+
+
+def split_library(tmp_path, header, cells, crossed):
+    """A kit-style library: both timing groups of pin A without when; crossed puts each
+    arc's tables under the other group's timing_sense."""
+    inverter, xor2 = cells
+    written = []
+    inverter_models = {name: model("inv_1", "A", edge, quantity, lambda v, s: v)
+                       for name, (edge, quantity) in
+                       (("cell_rise", ("rise", "delay")), ("cell_fall", ("fall", "delay")),
+                        ("rise_transition", ("rise", "transition")),
+                        ("fall_transition", ("fall", "transition")))}
+    written.append(CellLiberty(name=inverter.kit_name, area=1.0, function=inverter.function,
+                               output=inverter.output, pins={"A": CIN[("inv_1", "A")]},
+                               leakage=[("A", 1e-12)],
+                               arcs=[ArcLiberty(pin="A", sense="negative_unate", when="",
+                                                index=TableIndex(GRID_S, GRID_H),
+                                                cin=float(np.mean(CIN[("inv_1", "A")])),
+                                                models=inverter_models,
+                                                swept=(0, 12, 0.01, 1.50))]))
+
+    def split_model(arc_name, edge, quantity):
+        def evaluate(transition, h):
+            transition, h = np.broadcast_arrays(np.asarray(transition, float),
+                                                np.asarray(h, float))
+            return np.vectorize(lambda s, x: split_truth(arc_name, edge, quantity, s,
+                                                         x * np.mean(SPLIT_CIN)))(transition, h)
+        return evaluate
+
+    arcs = []
+    for arc, other in zip(xor2.arcs, reversed(xor2.arcs)):
+        source = other if crossed else arc
+        models = {"cell_rise": split_model(source.name, "rise", "delay"),
+                  "cell_fall": split_model(source.name, "fall", "delay"),
+                  "rise_transition": split_model(source.name, "rise", "transition"),
+                  "fall_transition": split_model(source.name, "fall", "transition")}
+        arcs.append(ArcLiberty(pin="A", sense=arc.sense, when="",
+                               index=TableIndex(GRID_S, GRID_H),
+                               cin=float(np.mean(SPLIT_CIN)), models=models,
+                               swept=(0, 12, 0.01, 1.50)))
+    written.append(CellLiberty(name=xor2.kit_name, area=1.0, function=xor2.function,
+                               output=xor2.output, pins={"A": SPLIT_CIN, "B": SPLIT_CIN},
+                               leakage=[("A", 1e-12)], arcs=arcs))
+    path = tmp_path / "kit_style.lib"
+    path.write_text(library_text("kit_style", header, CORNER, written, "made-up test library"))
+    return path
+
+
+def split_own(cells):
+    tau = effort.measure_tau(
+        FIT_H, *[[truth("inv_1", "A", edge, "delay", S_REF, h * np.mean(CIN[("inv_1", "A")]))
+                  for h in FIT_H] for edge in ("rise", "fall")])
+    delays = {("inv_1", "A", edge): {h: truth("inv_1", "A", edge, "delay", S_REF,
+                                              h * np.mean(CIN[("inv_1", "A")]))
+                                     for h in FIT_H} for edge in ("rise", "fall")}
+    for arc in cells[1].arcs:
+        for edge in ("rise", "fall"):
+            delays[("xor2_1", arc.name, edge)] = {
+                h: split_truth(arc.name, edge, "delay", S_REF, h * np.mean(SPLIT_CIN))
+                for h in FIT_H}
+    fits = {name: effort.fit_headline(FIT_H, [values[h] for h in FIT_H], tau)
+            for name, values in delays.items()}
+    return compare.OwnSide(tau, {("inv_1", "A"): CIN[("inv_1", "A")],
+                                 ("xor2_1", "A"): SPLIT_CIN}, fits, delays)
+
+
+@pytest.mark.parametrize("crossed", [False, True])
+def test_kit_style_split_arcs_matched_to_their_side_state(tmp_path, kit, header, crossed):
+    """Two timing groups of pin A without when: each is taken for the arc of its
+    timing_sense, so each agrees with the side state that drives it, and with the tables
+    put under the other sense neither does."""
+    cells = split_cells(kit)
+    path = split_library(tmp_path, header, cells, crossed)
+    library = compare.read_library(path, [cell.kit_name for cell in cells], header)
+    timings = library.cells["sky130_fd_sc_hd__xor2_1"].timings
+    assert [(timing.related_pin, timing.when) for timing in timings] == [("A", ""), ("A", "")]
+    found = compare.compare(library, cells, split_own(cells), S_REF, FIT_H, split_simulate,
+                            rerun=False)
+    rows = {(row.arc, row.edge): row for row in found.findings}
+    for arc in ("A_!B", "A_B"):
+        for edge in ("rise", "fall"):
+            row = rows[(f"sky130_fd_sc_hd__xor2_1 {arc}", edge)]
+            assert row.agree is not crossed, (arc, edge, row.cause)
+    errors = [entry["error_pct"] for entry in found.errors if entry["cell"] == "xor2_1"]
+    assert errors and (max(map(abs, errors)) < 1.0) is not crossed

@@ -167,6 +167,36 @@ def test_one_state_arcs_have_no_side_report(a21oi):
     assert flow.side_states(store, [single], kit, 10 * PS) == []
 
 
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pin_capacitance_is_the_largest_over_states(order):
+    """Rise largest in one state and fall in the other, listed in both orders."""
+    rows = [{"arc": "A0_!S", "state": "!S&!A1", "values": (2.40e-15, 2.10e-15)},
+            {"arc": "A0_!S", "state": "!S&A1", "values": (2.30e-15, 2.25e-15)}]
+    states = {("mux2i_1", "A0"): [rows[index] for index in order]}
+    assert flow.largest_capacitance(states) == {("mux2i_1", "A0"): (2.40e-15, 2.25e-15)}
+
+
+def test_pin_without_a_measured_state_fails():
+    with pytest.raises(flow.RunError, match="mux2i_1 A0: no input capacitance measured"):
+        flow.largest_capacitance({("mux2i_1", "A0"): []})
+
+
+def test_capacitance_of_each_state_is_reported():
+    from twigs import report
+
+    summary = {"capacitance_states": {
+        "inv_1 A": [{"arc": "A", "state": "none", "values": (2.3e-15, 2.2e-15)}],
+        "mux2i_1 A0": [{"arc": "A0_!S", "state": "!S&!A1", "values": (2.40e-15, 2.10e-15)},
+                       {"arc": "A0_!S", "state": "!S&A1", "values": (2.30e-15, 2.25e-15)}]}}
+    lines = report.capacitance_state_lines(summary)
+    rows = [line for line in lines if line.startswith("| mux2i_1")]
+    assert rows == ["| mux2i_1 | A0 | A0_!S | !S&!A1 | 2.4000 | 2.1000 |",
+                    "| mux2i_1 | A0 | A0_!S | !S&A1 | 2.3000 | 2.2500 |"]
+    assert not any(line.startswith("| inv_1") for line in lines)
+    assert report.capacitance_state_lines({"capacitance_states": {
+        "inv_1 A": summary["capacitance_states"]["inv_1 A"]}}) == []
+
+
 # ----------------------------------------------------------------------------
 # Table refinement
 # ----------------------------------------------------------------------------

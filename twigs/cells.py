@@ -27,6 +27,11 @@ class Arc:
     def name(self):
         return self.pin if not self.when else f"{self.pin}_{self.when}"
 
+    @property
+    def file_name(self):
+        """name with the when spelled for a file name: A_!B is A_nB, S_!A0&A1 is S_nA0_A1."""
+        return self.name.replace("!", "n").replace("&", "_")
+
 
 @dataclass(frozen=True)
 class Cell:
@@ -94,16 +99,38 @@ def _records(kit_names):
                                            (("A1", 0), ("A2", 1)),
                                            (("A1", 0), ("A2", 0))))),
     )
+    # Each input of xor2_1 is split by the other: it passes the edge through the
+    # internal NOR when the other input is low, and inverts it directly when high.
+    xor2 = Cell(
+        name="xor2_1", kit_name=kit_names["xor2_1"], inputs=("A", "B"), output="X",
+        function="(A&!B) | (!A&B)",
+        arcs=(Arc("A", "positive_unate", ((("B", 0),),), when="!B", stages=2),
+              Arc("A", "negative_unate", ((("B", 1),),), when="B"),
+              Arc("B", "positive_unate", ((("A", 0),),), when="!A", stages=2),
+              Arc("B", "negative_unate", ((("A", 1),),), when="A")),
+    )
+    # S is split by the data inputs; a data input is selected by S and tabled from the
+    # slower state of the other data input.
+    mux2i = Cell(
+        name="mux2i_1", kit_name=kit_names["mux2i_1"], inputs=("A0", "A1", "S"), output="Y",
+        function="(!A0&!S) | (!A1&S)",
+        arcs=(Arc("A0", "negative_unate", ((("S", 0), ("A1", 0)), (("S", 0), ("A1", 1))),
+                  when="!S"),
+              Arc("A1", "negative_unate", ((("S", 1), ("A0", 0)), (("S", 1), ("A0", 1))),
+                  when="S"),
+              Arc("S", "negative_unate", ((("A0", 0), ("A1", 1)),), when="!A0&A1"),
+              Arc("S", "positive_unate", ((("A0", 1), ("A1", 0)),), when="A0&!A1",
+                  stages=2)),
+    )
     buf = Cell(
         name="buf_1", kit_name=kit_names["buf_1"], inputs=("A",), output="X",
         function="A",
         arcs=(Arc("A", "positive_unate", ((),), stages=2),),
     )
-    return {cell.name: cell for cell in (inv, nand2, nor3, a21oi, buf)}
+    return {cell.name: cell for cell in (inv, nand2, nor3, a21oi, xor2, mux2i, buf)}
 
 
-BUILT = ("inv_1", "nand2_1", "nor3_1", "a21oi_1", "buf_1")
-PLANNED = ("xor2_1", "mux2i_1")
+BUILT = ("inv_1", "nand2_1", "nor3_1", "a21oi_1", "xor2_1", "mux2i_1", "buf_1")
 
 
 def cell_records(kit):

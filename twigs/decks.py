@@ -267,7 +267,7 @@ def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, su
         "windows": window["windows"],
         "edges": {edge["n"]: {"edge": edge["edge"], "rail": edge["rail"],
                               "start": window["start"]} for edge in edges}}
-    readable = f"{arc.name}_side{side_index}_s{transition:.4f}"
+    readable = f"{arc.file_name}_side{side_index}_s{transition:.4f}"
     if shift_lines:
         readable += "".join(f"_{kind}{shifts[kind] * 1e3:+.1f}mV"
                             for kind in ("nfet", "pfet") if shifts.get(kind))
@@ -279,10 +279,11 @@ def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, su
 # Input capacitance and leakage decks
 # ----------------------------------------------------------------------------
 
-def render_cin(kit, corner, header, cell, arc, transition, subset, folder, step=None):
+def render_cin(kit, corner, header, cell, arc, transition, subset, folder, step=None,
+               side_index=0):
     netlist = cell.netlist_path.read_text()
     ports = subckt_ports(netlist, cell.kit_name)
-    side = arc.sides[0]
+    side = arc.sides[side_index]
     window = timing(header, transition, [CIN_LOAD], step)
     t_rise = window["start"]
     t_fall = t_rise + window["windows"][0]
@@ -296,7 +297,9 @@ def render_cin(kit, corner, header, cell, arc, transition, subset, folder, step=
         t_rise=t_rise, t_fall=t_fall, ramp=window["ramp"],
         tstep=fmt(window["tstep"]), tstop=fmt(tstop), tmax=fmt(window["tmax"]),
         t_end=fmt(tstop - window["tmax"]))
-    return text, deck_path(folder, cell, f"cin_{arc.pin}_s{transition:.4f}", text)
+    state = (arc.pin if not arc.when and len(arc.sides) == 1
+             else f"{arc.file_name}_side{side_index}")
+    return text, deck_path(folder, cell, f"cin_{state}_s{transition:.4f}", text)
 
 
 def input_states(cell):

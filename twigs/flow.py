@@ -184,24 +184,31 @@ class Job:
         return grids, missing
 
     def input_capacitance(self):
+        """Rise and fall capacitance of every pin, each the largest over the side states
+        of the pin's arcs; self.cin_states keeps every state's values."""
         label = "input capacitance"
         folder = self.decks / decks.stage_folder(label)
-        rendered, owners, senses = [], [], {}
+        rendered, owners = [], []
         for cell in self.cells:
             for arc in cell.arcs:
-                rendered.append(decks.render_cin(self.kit, self.corner, self.header, cell, arc,
-                                                 self.kit.s_ref, self.subset, folder))
-                owners.append((cell.name, arc.pin))
-                senses[(cell.name, arc.pin)] = arc.sense
-        def check(owner, path):
+                for side in range(len(arc.sides)):
+                    rendered.append(decks.render_cin(self.kit, self.corner, self.header, cell,
+                                                     arc, self.kit.s_ref, self.subset, folder,
+                                                     side_index=side))
+                    owners.append((cell, arc, side))
+
+        def check(arc, path):
             return lambda steps: input_capacitance(only_step(steps, path), self.vdd,
-                                                   decks.SETTLE_TOLERANCE, path, senses[owner])
-        checks = [check(owner, path) for owner, (_text, path) in zip(owners, rendered)]
-        capacitance = {}
-        for owner, check_of, steps in zip(owners, checks,
-                                          self.run_decks(rendered, label, checks=checks)):
-            capacitance[owner] = check_of(steps)
-        return capacitance
+                                                   decks.SETTLE_TOLERANCE, path, arc.sense)
+        checks = [check(arc, path) for (_cell, arc, _side), (_text, path)
+                  in zip(owners, rendered)]
+        self.cin_states = {}
+        for (cell, arc, side), check_of, steps in zip(
+                owners, checks, self.run_decks(rendered, label, checks=checks)):
+            self.cin_states.setdefault((cell.name, arc.pin), []).append(
+                {"arc": arc.name, "state": decks.side_label(arc.sides[side]),
+                 "values": check_of(steps)})
+        return largest_capacitance(self.cin_states)
 
     def leakage(self):
         """Leakage of every state at the kit's gmin, and the same at one tenth of it."""
@@ -296,6 +303,17 @@ class Job:
                               deck=deck.path.relative_to(self.build).as_posix())
                 records.append(record)
         return records
+
+
+def largest_capacitance(states):
+    """(rise, fall) of every pin, each the largest over its measured side states."""
+    found = {}
+    for owner, rows in states.items():
+        if not rows:
+            raise RunError(f"{owner[0]} {owner[1]}: no input capacitance measured")
+        found[owner] = (max(row["values"][0] for row in rows),
+                        max(row["values"][1] for row in rows))
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -565,6 +583,8 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                    "%Y-%m-%d %H:%M UTC"),
                "version": __version__, "liberty": str(liberty_path),
                "capacitance": {f"{c} {p}": v for (c, p), v in capacitance.items()},
+               "capacitance_states": {f"{c} {p}": rows
+                                      for (c, p), rows in job.cin_states.items()},
                "leakage": leakage, "fits": fits,
                "leakage_gmin": kit.leakage_gmin[view],
                "leakage_checks": leakage_checks,

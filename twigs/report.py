@@ -79,6 +79,7 @@ def results(summary, rows):
     for name, (rise, fall) in summary["capacitance"].items():
         cell, pin = name.split()
         lines.append(f"| {cell} | {pin} | {rise * FF:.4f} | {fall * FF:.4f} |")
+    lines += capacitance_state_lines(summary)
     lines += ["", "## 2 Effort fits", "",
               "Each arc and output edge is fitted at s_ref with t_p / tau = g h + p + q / (h + 1) "
               "on h = 1, 2, 4, 6, 8, 12. The hold is the worst distance, in tau, between the "
@@ -236,6 +237,25 @@ def range_lines(summary):
             lines.append(f"| {fit['cell']} | {fit['arc']} | {fit['edge']} | "
                          + " | ".join("" if value is None else f"{value:.3f}"
                                       for value in values) + " |")
+    return lines
+
+
+def capacitance_state_lines(summary):
+    """The capacitance of every pin measured in more than one side state, by state; the
+    pin's written values are the largest of each edge."""
+    several = {name: rows for name, rows in (summary.get("capacitance_states") or {}).items()
+               if len(rows) > 1}
+    if not several:
+        return []
+    lines = ["", "A pin whose arcs have more than one side state was measured in each, and "
+             "its rise and fall capacitance above are the largest over those states.", "",
+             "| cell | pin | arc | side state | rise (fF) | fall (fF) |", "|---|---|---|---|---|---|"]
+    for name, rows in several.items():
+        cell, pin = name.split()
+        for row in rows:
+            rise, fall = row["values"]
+            lines.append(f"| {cell} | {pin} | {row['arc']} | {row['state']} | {rise * FF:.4f} "
+                         f"| {fall * FF:.4f} |")
     return lines
 
 
