@@ -16,8 +16,9 @@ term q for each output edge, and written as Liberty tables from a transition mod
 same headline fit is made on the tables of any Liberty, the kit's by default, and each arc
 where the two disagree is reported with a likely cause. The built cells are
 sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1, sky130_fd_sc_hd__nor3_1,
-sky130_fd_sc_hd__a21oi_1 and sky130_fd_sc_hd__buf_1 at corner tt. buf_1 is there because
-Yosys's ABC maps only onto a library that holds a buffer.
+sky130_fd_sc_hd__a21oi_1, sky130_fd_sc_hd__xor2_1, sky130_fd_sc_hd__mux2i_1 and
+sky130_fd_sc_hd__buf_1 at corner tt. buf_1 is there because Yosys's ABC maps only onto a
+library that holds a buffer.
 
 An arc whose side pins can take more than one non-controlling state (a21oi_1 B1, with
 A1 and A2 in any state but both high) is run in every state. Each output edge is tabled
@@ -25,6 +26,64 @@ at every point from the state that is slowest for that edge there, and the fits,
 kit comparison and decomposition reruns use the same slowest values. The run report
 gives every state's headline terms, its delays at s_ref and the count of table points
 where it is the slowest.
+
+An input whose sense depends on a side input is split into one arc for each sense, and
+each is written as a timing group of its own with ``when`` and ``timing_sense``. The
+split arcs are given below. A kit library carries no ``when`` on these groups, so
+``twigs compare`` matches them by ``timing_sense``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - arc
+     - when
+     - timing_sense
+     - side states
+   * - xor2_1
+     - A
+     - !B
+     - positive_unate
+     - one, through the internal NOR
+   * - xor2_1
+     - A
+     - B
+     - negative_unate
+     - one
+   * - xor2_1
+     - B
+     - !A
+     - positive_unate
+     - one, through the internal NOR
+   * - xor2_1
+     - B
+     - A
+     - negative_unate
+     - one
+   * - mux2i_1
+     - A0
+     - !S
+     - negative_unate
+     - A1 low and A1 high, the slowest tabled
+   * - mux2i_1
+     - A1
+     - S
+     - negative_unate
+     - A0 low and A0 high, the slowest tabled
+   * - mux2i_1
+     - S
+     - !A0&A1
+     - negative_unate
+     - one
+   * - mux2i_1
+     - S
+     - A0&!A1
+     - positive_unate
+     - one, through the select inverter
+
+The input capacitance of a pin is measured in every side state of every arc of that
+pin, and its rise and fall values are each the largest over those states. The run report
+gives the value of each state.
 
 Every cell is characterised on two netlist views. The drawn view is the netlist of
 cells/sky130/. The layout view is the kit's own layout of the same cell, extracted by
@@ -113,7 +172,7 @@ corners. ``twigs --version`` prints the package version.
      - tt
      - corner of kits/sky130A.toml
    * - ``--cells``
-     - inv_1,nand2_1,nor3_1,a21oi_1,buf_1
+     - inv_1,nand2_1,nor3_1,a21oi_1,xor2_1,mux2i_1,buf_1
      - TWIGS cell names; inv_1 must be among them, because it sets tau
    * - ``--jobs``
      - cores available
@@ -153,8 +212,9 @@ rebuilt check compares it with every fresh build.
 
 Every deck of a run is kept as BUILD/decks/CORNER/STAGE/CELL/DECK.sp, so that any result can
 be run again by hand with ``ngspice -b``. DECK holds the arc, side state and input transition
-of an arc deck (``A_side0_s0.0100``), the pin and transition of a C_in deck (``cin_A_s0.0100``)
-or the gmin of a leakage deck, followed by the first 10 hexadecimal digits of the deck's
+of an arc deck (``A_side0_s0.0100``, and ``A_nB_side0_s0.0100`` for xor2_1 A when !B), the
+pin and transition of a C_in deck (``cin_A_s0.0100``, with the arc and side state where the
+pin has more than one state, as in ``cin_A0_nS_side1_s0.0100``) or the gmin of a leakage deck, followed by the first 10 hexadecimal digits of the deck's
 digest. The digest is taken as for the cache key, without the ngspice version and start-up
 file, so a deck keeps its name when the build folder moves, and two decks of a run share a
 path only where their content is the same. Each row of BUILD/report/CORNER/points.csv names
@@ -227,8 +287,8 @@ given in the table below.
      - 20 ps
    * - window of a load step
      - 2 x ramp + n x (0.2 ns + 60 ps/fF x the step's load), n the most devices in series
-       from the output to a rail (1 for inv_1 and buf_1, 2 for nand2_1 and a21oi_1, 3 for
-       nor3_1)
+       from the output to a rail (1 for inv_1 and buf_1, 2 for nand2_1, a21oi_1, xor2_1
+       and mux2i_1, 3 for nor3_1)
    * - largest time step
      - ramp / 8, within 0.2 ps to 3 ps
    * - settled output at the end of the window

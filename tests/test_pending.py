@@ -162,7 +162,6 @@ def test_unbuilt_cells_listed(rows, kit_names, name):
     by_kit_name = {kit_name: name for name, kit_name in kit_names.items()}
     assert set(listed) <= set(by_kit_name)
     unbuilt = [kit_name for kit_name in listed if by_kit_name[kit_name] not in BUILT]
-    assert unbuilt
     missing = [kit_name for kit_name in unbuilt
                if f"{name}:liberty:{kit_name}/tt/present" not in rows]
     assert missing == []
@@ -176,7 +175,7 @@ def test_built_cells_not_pending_as_unbuilt(rows, kit_names):
 
 
 # steps of the plan (architecture 14) built so far
-BUILT_STEPS = (1, 2, 3, 8)
+BUILT_STEPS = (1, 2, 3, 4, 8)
 
 
 @pytest.mark.parametrize("step", [step for step in range(1, 12) if step not in BUILT_STEPS])

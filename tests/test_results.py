@@ -79,6 +79,28 @@ def test_inverter_effort_against_two_printed_delays(summary, printed):
         assert line_intercept == pytest.approx(intercepts[edge] / tau, abs=0.1)
 
 
+def test_split_arc_effort_against_two_printed_delays(summary, printed):
+    """xor2_1 A when B, falling: g and p against a line through two printed delays."""
+    rows = {float(row["h"]): float(row["delay_ps"]) for row in printed
+            if row["group"] == "sweep" and row["cell"] == "xor2_1" and row["arc"] == "A_B"
+            and row["edge"] == "fall" and float(row["input_ns"]) == 0.01 and row["h"]}
+    assert 8.0 in rows and 12.0 in rows, "expected printed xor2_1 A_B fall delays at h = 8, 12"
+    tau = summary["tau"] * PS
+    slope = (rows[12.0] - rows[8.0]) / 4.0
+    intercept = rows[8.0] - 8.0 * slope
+    fit = next(row for row in summary["fits"]
+               if (row["cell"], row["arc"], row["edge"]) == ("xor2_1", "A_B", "fall"))
+    assert fit["g"] == pytest.approx(slope / tau, rel=0.02)
+    assert fit["p"] + fit["q"] / 9.0 == pytest.approx(intercept / tau, abs=0.1)
+
+    # the other edge and the other side state are not what this fit holds
+    rise = next(row for row in summary["fits"]
+                if (row["cell"], row["arc"], row["edge"]) == ("xor2_1", "A_B", "rise"))
+    other = next(row for row in summary["fits"]
+                 if (row["cell"], row["arc"], row["edge"]) == ("xor2_1", "A_!B", "fall"))
+    assert abs(rise["g"] - slope / tau) > 0.1 and abs(other["p"] - fit["p"]) > 0.1
+
+
 # ----------------------------------------------------------------------------
 # Overshoot against the waveform of the same run
 # ----------------------------------------------------------------------------

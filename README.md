@@ -6,7 +6,7 @@
 
 # TWIGS
 
-TWIGS is a command-line tool for timing sign-off of sky130 standard cells. It simulates every timing arc of a small set of cells in ngspice over fan-out and input transition, reduces each arc to a logical effort g and a parasitic delay p, and writes a Liberty library from its fitted model. Every cell is characterised on two netlist views: the drawn netlist of cells/sky130/, and the kit's own layout extracted by Magic with the capacitance of every node (`signoff extract`). Each view gets its own fits, gates and library. `twigs compare` fits the same terms on the tables of a Liberty, the kit's by default, against both views, places every arc-edge on the view where its gap closes, and splits the gap of the others into a threshold shift of the pull-up or pull-down (in mV, found by reruns) and an output capacitance (in fF), with every likely cause. `twigs map` maps the small designs of designs/ onto the written cells with Yosys's ABC and proves each mapped netlist equal to its design. The built cells are inv_1, nand2_1, nor3_1, a21oi_1 and buf_1 of sky130_fd_sc_hd; the rest of the plan stands on signoff/pending.
+TWIGS is a command-line tool for timing sign-off of sky130 standard cells. It simulates every timing arc of a small set of cells in ngspice over fan-out and input transition, reduces each arc to a logical effort g and a parasitic delay p, and writes a Liberty library from its fitted model. Every cell is characterised on two netlist views: the drawn netlist of cells/sky130/, and the kit's own layout extracted by Magic with the capacitance of every node (`signoff extract`). Each view gets its own fits, gates and library. `twigs compare` fits the same terms on the tables of a Liberty, the kit's by default, against both views, places every arc-edge on the view where its gap closes, and splits the gap of the others into a threshold shift of the pull-up or pull-down (in mV, found by reruns) and an output capacitance (in fF), with every likely cause. `twigs map` maps the small designs of designs/ onto the written cells with Yosys's ABC and proves each mapped netlist equal to its design. The built cells are inv_1, nand2_1, nor3_1, a21oi_1, xor2_1, mux2i_1 and buf_1 of sky130_fd_sc_hd; the rest of the plan stands on signoff/pending.
 
 ## 1 Set-up
 
