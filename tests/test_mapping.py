@@ -23,6 +23,11 @@ COMPARE = ROOT / "designs" / "compare4.v"
 CLA = ROOT / "designs" / "cla4.v"
 CLA_WRONG = ROOT / "tests" / "cases" / "cla4_wrong.v"
 CLA_RIPPLE = ROOT / "tests" / "cases" / "cla4_ripple.v"
+ADDER = ROOT / "designs" / "adder4.v"
+ADDER_WRONG = ROOT / "tests" / "cases" / "adder4_wrong.v"
+ADDER_SUM = ROOT / "tests" / "cases" / "adder4_sum.v"
+MUX = ROOT / "designs" / "mux4.v"
+MUX_INDEXED = ROOT / "tests" / "cases" / "mux4_indexed.v"
 FOREIGN = ROOT / "tests" / "cases" / "foreign_cells.v"
 INVERTED = ROOT / "tests" / "cases" / "parity4_inverted.v"
 PS = 1e-12
@@ -58,8 +63,21 @@ CELLS = {   # kit name, function, output, inputs, sense, C_in fF, p, g, k
                 "negative_unate", 2.4, 18.0, 9.0, 90.0),
     "a21oi_1": ("sky130_fd_sc_hd__a21oi_1", "(!A1&!B1) | (!A2&!B1)", "Y", ("A1", "A2", "B1"),
                 "negative_unate", 2.3, 15.0, 7.5, 80.0),
+    "xor2_1":  ("sky130_fd_sc_hd__xor2_1", "(A&!B) | (!A&B)", "X", ("A", "B"),
+                None, 4.4, 26.0, 8.0, 75.0),
+    "mux2i_1": ("sky130_fd_sc_hd__mux2i_1", "(!A0&!S) | (!A1&S)", "Y", ("A0", "A1", "S"),
+                None, 2.6, 20.0, 8.5, 85.0),
 }
 FIRST = ("inv_1", "nand2_1", "buf_1")
+FIVE = ("inv_1", "nand2_1", "buf_1", "nor3_1", "a21oi_1")
+
+# arcs split by side state, as the written library has them
+SPLIT = {   # pin, sense, when
+    "xor2_1":  (("A", "positive_unate", "!B"), ("A", "negative_unate", "B"),
+                ("B", "positive_unate", "!A"), ("B", "negative_unate", "A")),
+    "mux2i_1": (("A0", "negative_unate", "!S"), ("A1", "negative_unate", "S"),
+                ("S", "negative_unate", "!A0&A1"), ("S", "positive_unate", "A0&!A1")),
+}
 
 
 def linear(p, g, k):
@@ -73,11 +91,12 @@ def probe_cell(name):
               "fall_transition": linear(1.2 * p, 1.6 * g, 0.5 * k)}
     assert set(models) == set(QUANTITIES)
     transitions, fanouts = REFINED.get(name, (GRID_S, GRID_H))
-    arcs = [ArcLiberty(pin=pin, sense=sense, when="",
+    split = SPLIT.get(name, tuple((pin, sense, "") for pin in inputs))
+    arcs = [ArcLiberty(pin=pin, sense=arc_sense, when=when,
                        index=TableIndex(list(transitions), list(fanouts)),
-                       cin=(cin + 0.05 * number) * FF, models=models,
+                       cin=(cin + 0.05 * inputs.index(pin)) * FF, models=models,
                        swept=(0.0, 12.0, 0.01, 1.50))
-            for number, pin in enumerate(inputs)]
+            for pin, arc_sense, when in split]
     return CellLiberty(name=kit_name, area=3.75 + 1.25 * (len(inputs) - 1), function=function,
                        output=output, pins={arc.pin: (arc.cin, arc.cin) for arc in arcs},
                        leakage=[(f"!{inputs[0]}", 1.0e-12), (inputs[0], 2.0e-12)], arcs=arcs)
@@ -107,6 +126,13 @@ def three_designs(tmp_path_factory, full_library):
     return read, results, (folder / "mapping.md").read_text()
 
 
+@pytest.fixture(scope="module")
+def adder_and_mux(tmp_path_factory, full_library):
+    folder = tmp_path_factory.mktemp("adder_mux")
+    read, results = run_check(folder, full_library, designs=(ADDER, MUX))
+    return read, results, (folder / "mapping.md").read_text()
+
+
 def run_check(tmp_path, liberty, designs=(PARITY,)):
     return mapping.check(designs, liberty, tmp_path / "map", tmp_path / "mapping.md")
 
@@ -122,6 +148,11 @@ def fake_yosys(tmp_path, monkeypatch, after="", before=""):
     script.write_text(f'#!/bin/sh\n{before}\n"{real}" "$@" || exit $?\n{after}\n')
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def failed_row(stem, columns, proof):
+    """Report row of a failed design in a library of that many cells."""
+    return f"| {stem} | failed | | |" + " |" * columns + f" {proof} |"
 
 
 def after_proof(line):
@@ -299,6 +330,7 @@ def test_command_line(tmp_path, library, capsys):
     output = capsys.readouterr().out
     assert output.startswith("parity4 (drawn view): ") and f"(run {RUN})" in output
     assert "parity4 (layout view): " in output and layout.name in output
+    assert output.count("the library does not hold nor3_1, a21oi_1, xor2_1 or mux2i_1\n") == 2
     assert (build / "report" / "tt" / "mapping.md").is_file()
     assert (build / "report" / "tt" / "layout" / "mapping.md").is_file()
     for view in ("drawn", "layout"):
@@ -388,7 +420,7 @@ def test_wrong_lookahead_fails_check(tmp_path, monkeypatch, full_library):
     fake_yosys(tmp_path, monkeypatch, f'cp "{CLA_WRONG}" mapped.v')
     with pytest.raises(MappingError, match="not equal to the design, counterexample"):
         run_check(tmp_path, full_library, designs=(CLA,))
-    assert "| cla4 | failed | | | | | | | | failed |" in (tmp_path / "mapping.md").read_text()
+    assert failed_row("cla4", len(CELLS), "failed") in (tmp_path / "mapping.md").read_text()
 
 
 def test_lookahead_is_the_carry_recurrence(tmp_path, full_library):
@@ -413,7 +445,7 @@ def test_named_cell_missing_from_library(tmp_path, library):
     assert "1 of 2 designs failed" in message
     assert r"Module `\sky130_fd_sc_hd__a21oi_1' referenced in module `\cla4'" in message
     report = (tmp_path / "mapping.md").read_text()
-    assert "| cla4 | failed | | | | | | not run |" in report
+    assert failed_row("cla4", len(FIRST), "not run") in report
     assert "Over the 1 mapped design (1 failed and is not counted), ABC placed" in report
 
 
@@ -459,7 +491,63 @@ def test_lookahead_command_line(tmp_path, full_library, capsys):
     assert mapping.command(args) == 0
     output = capsys.readouterr().out
     assert "; 4 a21oi_1 instantiated by name; proved equal to the design" in output
-    assert "no design holds buf_1" in output
+    assert "no design holds buf_1, xor2_1 or mux2i_1" in output
+    assert "does not hold" not in output
+
+
+# ----------------------------------------------------------------------------
+# Ripple-carry adder and multiplexer tree
+# ----------------------------------------------------------------------------
+
+XOR2 = CELLS["xor2_1"][0]
+MUX2I = CELLS["mux2i_1"][0]
+
+
+def test_adder_and_mux_map_and_prove(adder_and_mux):
+    read, results, report = adder_and_mux
+    for design, top in ((ADDER, "adder4"), (MUX, "mux4")):
+        mapped = results[design]
+        assert mapped.top == top and mapped.named == {}
+        assert set(mapped.counts) <= set(read.cells)
+        assert mapped.proof.read_text().count(mapping.PROOF_PASSED) == 1
+        assert f"| {top} | mapped | {sum(mapped.counts.values())} |" in report
+    assert "Failures" not in report
+
+    # the cells each design is there to put on a path
+    assert results[ADDER].counts.get(XOR2, 0) > 0
+    assert results[MUX].counts == {MUX2I: 3}
+
+
+@pytest.mark.parametrize("design, reference", [(ADDER, ADDER_SUM), (MUX, MUX_INDEXED)])
+def test_adder_and_mux_equal_their_reference(tmp_path, full_library, design, reference):
+    log = prove(tmp_path, full_library, reference, design=design)
+    assert log.read_text().count(mapping.PROOF_PASSED) == 1
+
+
+def test_wrong_adder_fails_proof(tmp_path, full_library):
+    with pytest.raises(mapping.ProofError, match=r"adder4\.v: mapped netlist is not equal to "
+                       r"the design, counterexample") as caught:
+        prove(tmp_path, full_library, ADDER_WRONG, design=ADDER)
+
+    # the design adds the counterexample's inputs and the wrong netlist does not
+    values = dict(pair.split("=") for pair in
+                  str(caught.value).split("counterexample ")[1].split(" (log")[0].split(", "))
+    total = sum(int(values[name], 2) for name in ("in_a", "in_b", "in_cin"))
+    gold = int(values["gold_cout"] + values["gold_sum"], 2)
+    gate = int(values["gate_cout"] + values["gate_sum"], 2)
+    assert gold == total and gate != total
+
+
+def test_wrong_adder_fails_check(tmp_path, monkeypatch, full_library):
+    fake_yosys(tmp_path, monkeypatch, f'cp "{ADDER_WRONG}" mapped.v')
+    with pytest.raises(MappingError, match="not equal to the design, counterexample"):
+        run_check(tmp_path, full_library, designs=(ADDER,))
+    assert failed_row("adder4", len(CELLS), "failed") in (tmp_path / "mapping.md").read_text()
+
+
+def test_wrong_adder_is_not_the_sum(tmp_path, full_library):
+    with pytest.raises(mapping.ProofError, match="counterexample"):
+        prove(tmp_path, full_library, ADDER_SUM, design=ADDER_WRONG)
 
 
 # ----------------------------------------------------------------------------
@@ -475,22 +563,23 @@ USAGE_LIBRARY = mapping.Library(Path("twigs_probe.lib"), tuple(CELLS[name][0] fo
                                 PROVENANCE, RUN, "")
 INV, NAND, BUF, NOR = (CELLS[name][0] for name in ("inv_1", "nand2_1", "buf_1", "nor3_1"))
 NARROW = made_up_result("narrow", {INV: 4, NAND: 15})
-WIDE = made_up_result("wide", {INV: 2, NOR: 1, A21OI: 5}, named={A21OI: 4})
+WIDE = made_up_result("wide", {INV: 2, NOR: 1, A21OI: 5, MUX2I: 3}, named={A21OI: 4})
 
 
 @pytest.mark.parametrize("order", [(NARROW, WIDE), (WIDE, NARROW)])
 def test_cells_used_over_designs(order):
     placed, never, unused = mapping.cell_usage(USAGE_LIBRARY.cells, order)
-    assert placed == [INV, NAND, NOR, A21OI]
-    assert never == [BUF]
-    assert unused == [BUF]
+    assert placed == [INV, NAND, NOR, A21OI, MUX2I]
+    assert never == [BUF, XOR2]
+    assert unused == [BUF, XOR2]
 
     results = {result.design: result for result in order}
     report = mapping.report_text(USAGE_LIBRARY, results, [])
-    assert "Over the 2 mapped designs, ABC placed inv_1, nand2_1, nor3_1 and a21oi_1 and " \
-           "never placed buf_1. No mapped design holds buf_1." in report
+    assert "Over the 2 mapped designs, ABC placed inv_1, nand2_1, nor3_1, a21oi_1 and " \
+           "mux2i_1 and never placed buf_1 or xor2_1. No mapped design holds buf_1 or " \
+           "xor2_1.\n" in report
     assert "| narrow | 4 inv_1, 15 nand2_1 | none |" in report
-    assert "| wide | 2 inv_1, 1 nor3_1, 1 a21oi_1 | 4 a21oi_1 |" in report
+    assert "| wide | 2 inv_1, 1 nor3_1, 1 a21oi_1, 3 mux2i_1 | 4 a21oi_1 |" in report
     assert "wide instantiates 4 a21oi_1 by name, and its mapped netlist holds these 4 " \
            "among 5 in all." in report
 
@@ -499,24 +588,56 @@ def test_cells_used_over_designs(order):
 def test_cells_used_only_by_name(order):
     # a21oi_1 held by one design through its named instances alone
     designs = (made_up_result("named", {INV: 4, A21OI: 4}, named={A21OI: 4}),
-               made_up_result("other", {NAND: 3, BUF: 1, NOR: 2}))
+               made_up_result("other", {NAND: 3, BUF: 1, NOR: 2, XOR2: 2, MUX2I: 1}))
     results = {designs[number].design: designs[number] for number in order}
     placed, never, unused = mapping.cell_usage(USAGE_LIBRARY.cells, results.values())
-    assert (placed, never, unused) == ([INV, NAND, BUF, NOR], [A21OI], [])
+    assert (placed, never, unused) == ([INV, NAND, BUF, NOR, XOR2, MUX2I], [A21OI], [])
     report = mapping.report_text(USAGE_LIBRARY, results, [])
-    assert "ABC placed inv_1, nand2_1, buf_1 and nor3_1 and never placed a21oi_1. Every " \
-           "written cell is held by at least one mapped design." in report
+    assert "ABC placed inv_1, nand2_1, buf_1, nor3_1, xor2_1 and mux2i_1 and never placed " \
+           "a21oi_1. Every written cell is held by at least one mapped design.\n" in report
     assert "named instantiates 4 a21oi_1 by name, and its mapped netlist holds all 4." \
         in report
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_cells_never_placed_beside_adder_and_multiplexer(order):
+    # the made-up library's counts of adder4 and mux4
+    designs = (made_up_result("adder4", {NAND: 12, XOR2: 8}),
+               made_up_result("mux4", {MUX2I: 3}))
+    results = {designs[number].design: designs[number] for number in order}
+    report = mapping.report_text(USAGE_LIBRARY, results, [])
+    assert "Over the 2 mapped designs, ABC placed nand2_1, xor2_1 and mux2i_1 and never " \
+           "placed inv_1, buf_1, nor3_1 or a21oi_1. No mapped design holds inv_1, buf_1, " \
+           "nor3_1 or a21oi_1.\n" in report
 
 
 def test_cells_used_leaves_failed_designs_out():
     results = {Path("failed.v"): None, NARROW.design: NARROW}
     report = mapping.report_text(USAGE_LIBRARY, results, ["failed.v: made up"])
     assert "Over the 1 mapped design (1 failed and is not counted), ABC placed inv_1 and " \
-           "nand2_1 and never placed buf_1, nor3_1 or a21oi_1." in report
+           "nand2_1 and never placed buf_1, nor3_1, a21oi_1, xor2_1 or mux2i_1." in report
     origin = report.split("| instantiated by name |")[1].split("Over the")[0]
     assert "| narrow |" in origin and "| failed |" not in origin
+
+
+@pytest.mark.parametrize("names, absent, sentence", [
+    (tuple(CELLS), [], None),
+    (tuple(name for name in CELLS if name != "mux2i_1"), ["mux2i_1"],
+     "The library does not hold mux2i_1, so ABC could not place it."),
+    (FIVE, ["xor2_1", "mux2i_1"],
+     "The library does not hold xor2_1 or mux2i_1, so ABC could not place them."),
+])
+def test_built_cells_missing_from_library(names, absent, sentence):
+    cells = tuple(CELLS[name][0] for name in names)
+    assert mapping.absent_cells(cells) == absent
+    library = mapping.Library(Path("twigs_probe.lib"), cells, PROVENANCE, RUN, "")
+    report = mapping.report_text(library, {NARROW.design: NARROW}, [])
+    if sentence is None:
+        assert "does not hold" not in report
+        return
+    unused = mapping.spoken_list([name for name in names if name not in ("inv_1", "nand2_1")],
+                                 "or")
+    assert report.endswith(f"No mapped design holds {unused}. {sentence}\n")
 
 
 def test_no_usage_without_mapped_designs():
@@ -557,7 +678,7 @@ def test_inverted_mapping_fails_check(tmp_path, monkeypatch, library):
     with pytest.raises(MappingError, match="not equal to the design, counterexample"):
         run_check(tmp_path, library)
     report = (tmp_path / "mapping.md").read_text()
-    assert "| parity4 | failed | | | | | | failed |" in report
+    assert failed_row("parity4", len(FIRST), "failed") in report
 
 
 @pytest.mark.parametrize("after, named", [
@@ -573,7 +694,7 @@ def test_proof_damaged(tmp_path, monkeypatch, library, after, named):
     fake_yosys(tmp_path, monkeypatch, after)
     with pytest.raises(MappingError, match=named):
         run_check(tmp_path, library)
-    assert "| parity4 | failed | | | | | | failed |" in (tmp_path / "mapping.md").read_text()
+    assert failed_row("parity4", len(FIRST), "failed") in (tmp_path / "mapping.md").read_text()
 
 
 def test_proof_without_netlist(tmp_path, library):
@@ -584,7 +705,7 @@ def test_proof_without_netlist(tmp_path, library):
 def test_mapping_failure_leaves_proof_unrun(tmp_path, library):
     with pytest.raises(MappingError, match="foreign_cells.v"):
         run_check(tmp_path, library, designs=(FOREIGN,))
-    assert "| foreign_cells | failed | | | | | | not run |" in \
+    assert failed_row("foreign_cells", len(FIRST), "not run") in \
         (tmp_path / "mapping.md").read_text()
 
 

@@ -14,6 +14,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from .cells import BUILT
 from .files import write_atomic
 from .flow import LIBRARY_SUFFIX, VIEWS, build_root, report_folder
 
@@ -443,6 +444,12 @@ def cell_usage(library_cells, mapped):
             [cell for cell in library_cells if cell not in held])
 
 
+def absent_cells(library_cells):
+    """Built cells that the library does not hold, in the order they were built."""
+    held = {short_name(cell) for cell in library_cells}
+    return [name for name in BUILT if name not in held]
+
+
 def usage_lines(library, results):
     """Origin table and the sentences on cells used, over the mapped designs."""
     mapped = {design: result for design, result in results.items() if result is not None}
@@ -467,6 +474,10 @@ def usage_lines(library, results):
                  else ", every written cell.")
     held = (f"No mapped design holds {spoken_list(unused, 'or')}." if unused
             else "Every written cell is held by at least one mapped design.")
+    absent = absent_cells(library.cells)
+    if absent:
+        held += (f" The library does not hold {spoken_list(absent, 'or')}, so ABC could not "
+                 f"place {'it' if len(absent) == 1 else 'them'}.")
     lines += ["", f"{sentence} {held}"]
 
     for design, result in mapped.items():
@@ -585,5 +596,8 @@ def command(args):
         _placed, _never, unused = cell_usage(library.cells, results.values())
         if unused:
             print(f"no design holds {spoken_list(map(short_name, unused), 'or')}")
+        absent = absent_cells(library.cells)
+        if absent:
+            print(f"the library does not hold {spoken_list(absent, 'or')}")
         print(f"mapped onto {library.path.name} (run {library.run}); report in {report}")
     return 0
