@@ -365,3 +365,33 @@ rules of ``twigs compare``, and covered as the table says.
      - Rule 3 fires where \|C_in ratio - 1\| x g exceeds 0.05.
      - ``tests/test_findings.py::test_input_capacitance_effect_on_g`` (just inside and just
        past 0.05, in both directions).
+
+7 Cases of the split arcs
+-------------------------
+
+The first signoff run on the library with xor2_1 and mux2i_1 found one case that the own
+gates had let through. It is fixed in the table refinement and kept as a test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 9 25 36
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - A table was judged between its index points and at the held-out fan-outs, never
+       at its own index points, where it holds the model's value. The compact transition
+       form of xor2_1 A when !B, falling, gave 14.9 ps at 0.08 ns and zero load against
+       12.67 ps from ngspice, 2.2 ps off, and signoff's arcs check failed on it.
+     - serious
+     - Every point of a table's final index is run and judged under the same 5 % or 2 ps
+       bound. A compact form that misses there goes back to the spline model, and a model
+       that still misses leaves its cell out of the library.
+     - ``tests/test_refine.py::test_table_point_miss_settles_at_once``,
+       ``test_worst_table_point_in_both_orders`` and
+       ``test_table_point_left_unsimulated``; ``tests/test_libwrite.py`` (the bound at
+       1.99 and 2.01 ps, a missing or garbled run);
+       ``tests/test_range.py::test_compact_miss_at_a_table_point_goes_back_to_the_spline``.

@@ -18,7 +18,8 @@ from twigs import effort, flow, libwrite
 from twigs.cells import Arc, Cell
 from twigs.kit import load_kit
 from twigs.libwrite import (QUANTITIES, ArcLiberty, CellLiberty, MidpointCheck, TableIndex,
-                            WriteError, bilinear, check_midpoints, library_text, refined)
+                            WriteError, bilinear, check_grid, check_midpoints, library_text,
+                            refined)
 from twigs.liberty import (TABLE_VARIABLES, Table, _numbers, _text, read_cells,
                            read_header)
 
@@ -262,6 +263,37 @@ def test_garbled_direct_run():
     runs[(LAST_MIDPOINT, 10.0)]["cell_rise"] = math.nan
     with pytest.raises(WriteError):
         check_midpoints(index, same_model(bilinear_model), runs)
+
+
+def test_table_points_hold_the_model():
+    index = TableIndex([0.01, 0.08, 1.50], [0.0, 4.0, 12.0])
+    runs = {point: {quantity: float(bilinear_model(*point)) for quantity in QUANTITIES}
+            for point in index.points()}
+    assert len(runs) == 9
+    assert check_grid(index, same_model(bilinear_model), runs) == (0.0, ())
+
+
+@pytest.mark.parametrize("off, passes", [(1.99, True), (2.01, False)])
+def test_table_point_at_the_bound(off, passes):
+    """A small value, where the 2 ps floor is the bound: just inside and just past it."""
+    index = TableIndex([0.01, 0.08], [0.0, 1.0])
+    model = lambda transition, h: 10.0 * PS                                  # noqa: E731
+    runs = {point: {quantity: 10.0 * PS for quantity in QUANTITIES} for point in index.points()}
+    runs[(0.08, 0.0)]["fall_transition"] = (10.0 - off) * PS
+    worst, where = check_grid(index, same_model(model), runs)
+    assert where == ("fall_transition", 0.08, 0.0)
+    assert (worst <= 1.0) == passes
+
+
+def test_table_point_missing_or_garbled():
+    index = TableIndex([0.01, 0.08], [0.0, 1.0])
+    runs = {point: {quantity: 10.0 * PS for quantity in QUANTITIES} for point in index.points()}
+    del runs[(0.08, 1.0)]
+    with pytest.raises(WriteError, match="no direct run at table point s=0.08 ns, h=1"):
+        check_grid(index, same_model(lambda transition, h: 10.0 * PS), runs)
+    runs[(0.08, 1.0)] = {quantity: math.nan for quantity in QUANTITIES}
+    with pytest.raises(WriteError, match="table point s=0.08 ns, h=1"):
+        check_grid(index, same_model(lambda transition, h: 10.0 * PS), runs)
 
 
 def test_refined_merges_additions():

@@ -300,7 +300,7 @@ def test_compact_miss_at_a_midpoint_goes_back_to_the_spline():
 
     index = libwrite.TableIndex([0.01, 1.5], [0.0, 12.0])
     data = {key(s, h): {"rise": {"delay": 100 * PS}, "fall": {"delay": 100 * PS}}
-            for s, h in index.midpoints()}
+            for s, h in index.midpoints() + index.points()}
     spline = Fixed(100 * PS)
     spline.count = 40
     models = {"cell_rise": Fixed(100 * PS), "cell_fall": Fixed(108 * PS)}
@@ -317,6 +317,35 @@ def test_compact_miss_at_a_midpoint_goes_back_to_the_spline():
     # a second pass leaves the tables already put back alone and ends the passes
     assert flow.compact_misses({("inv_1", "A"): models}, spares,
                                {("inv_1", "A"): index}, {("inv_1", "A"): data}, fits) == set()
+
+
+def test_compact_miss_at_a_table_point_goes_back_to_the_spline():
+    """A compact form right at every midpoint but 8 % off at one of its table's points."""
+    class Surface:
+        count = 7
+
+        def __init__(self, off):
+            self.off = off
+
+        def __call__(self, transition, h):
+            transition, h = np.broadcast_arrays(np.asarray(transition, float),
+                                                np.asarray(h, float))
+            return np.where((transition == 1.5) & (h == 12.0), self.off, 100.0) * PS
+
+    index = libwrite.TableIndex([0.01, 1.5], [0.0, 12.0])
+    data = {key(s, h): {"rise": {"delay": 100 * PS}, "fall": {"delay": 100 * PS}}
+            for s, h in index.midpoints() + index.points()}
+    spline = Surface(100.0)
+    spline.count = 40
+    models = {"cell_rise": Surface(100.0), "cell_fall": Surface(108.0)}
+    spares = {("inv_1", "A"): {name: (spline, 0.1, (0.01, 3.0)) for name in models}}
+    fits = [{"cell": "inv_1", "arc": "A", "edge": edge, "delay_model": "compact",
+             "delay_coefficients": 7} for edge in ("rise", "fall")]
+    switched = flow.compact_misses({("inv_1", "A"): models}, spares,
+                                   {("inv_1", "A"): index}, {("inv_1", "A"): data}, fits)
+    assert switched == {("inv_1", "A")}
+    assert models["cell_rise"] is not spline and models["cell_fall"] is spline
+    assert fits[1]["delay_compact_midpoint_at"] == (1.5, 12.0)
 
 
 def test_goal_rows_of_each_view(tmp_path):

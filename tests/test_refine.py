@@ -234,7 +234,7 @@ class Bench:
         self.runs = {name: {} for name in models}
         self.simulated = []
         for name, index in self.indexes.items():
-            self.add(name, index.midpoints())
+            self.add(name, index.midpoints() + index.points())
 
     def add(self, name, points):
         for transition, h in points:
@@ -361,6 +361,73 @@ def test_model_miss_settles_at_once(monkeypatch, inverter):
     (_cell, figure, where), = excluded
     assert figure == max(checks[name].worst, checks[name].model_worst)
     assert "cell_fall" in where and "midpoint s=1.07 ns h=10" in where
+
+
+def off_at(models, quantity, points):
+    """Measured surfaces: the models, with quantity scaled at each point by its factor."""
+    measured = dict(models)
+    model = models[quantity]
+    measured[quantity] = lambda transition, h: float(model(transition, h)) * points.get(
+        (transition, h), 1.0)
+    return measured
+
+
+def test_table_point_miss_settles_at_once(monkeypatch, inverter):
+    """A direct run a third below the model at one of the table's own points (0.08 ns, h = 1),
+    where the table holds the model's value: a model miss, and the cell is left out."""
+    rows, models = cell_rows(inverter, {})
+    name = ("inv_1", "A")
+    bench = Bench({name: models["A"]},
+                  {name: off_at(models["A"], "fall_transition", {(0.08, 1.0): 2 / 3})})
+    indexes, checks, counts = bench.refine(monkeypatch)
+    assert counts[name] == 1 and bench.simulated == []
+    check = checks[name]
+    assert check.worst <= 1.0 and check.model_worst <= 1.0
+    assert check.grid_where == ("fall_transition", 0.08, 1.0)
+    model = float(models["A"]["fall_transition"](0.08, 1.0))
+    assert check.grid_worst == pytest.approx(model / 3 / max(0.05 * model * 2 / 3, 2 * PS))
+    assert check.grid_worst > 1.0
+    included, excluded = flow.decide_cells([inverter], rows, checks)
+    assert included == []
+    (_cell, figure, where), = excluded
+    assert figure == check.grid_worst
+    assert "fall_transition table at its point s=0.08 ns h=1" in where
+
+
+@pytest.mark.parametrize("first, second", [(1.02, 1.04), (1.04, 1.02)])
+def test_worst_table_point_in_both_orders(monkeypatch, inverter, first, second):
+    _rows, models = cell_rows(inverter, {})
+    name = ("inv_1", "A")
+    points = {(0.02, 1.0): first, (1.50, 12.0): second}
+    bench = Bench({name: models["A"]}, {name: off_at(models["A"], "cell_rise", points)})
+    _indexes, checks, _counts = bench.refine(monkeypatch)
+    larger = max(points, key=points.get)
+    assert checks[name].grid_where == ("cell_rise",) + larger
+
+
+def test_table_point_left_unsimulated(monkeypatch):
+    """A point added to the table's index is run before the table is judged on it."""
+    name = ("inv_1", "A")
+    bench = Bench({name: same_model(tents([HEIGHT]))})
+    grid_points = set(bench.indexes[name].points())
+    run_midpoints_only = bench.simulate
+
+    def simulate(wanted):
+        run_midpoints_only({arc: {transition: {h for h in fanouts
+                                               if (transition, h) not in grid_points
+                                               and h in GRID_H + [0.25, 0.75, 1.5, 3.0, 5.0,
+                                                                  7.0, 10.0]
+                                               and transition != 1.07}
+                                  for transition, fanouts in by_transition.items()}
+                            for arc, by_transition in wanted.items()})
+        # the new row at 1.07 ns is left out at the table's own fan-outs
+        for transition, h in [(1.07, h) for h in GRID_H]:
+            bench.runs[name].pop(key(transition, h), None)
+        for transition, h in TableIndex([GRID_S[-2], 1.07, GRID_S[-1]], GRID_H).midpoints():
+            bench.runs[name][key(transition, h)] = entry(bench.measured[name], transition, h)
+    bench.simulate = simulate
+    with pytest.raises(flow.RunError, match="inv_1 A: no direct run at table point s=1.07"):
+        bench.refine(monkeypatch)
 
 
 def test_midpoint_left_unsimulated(monkeypatch):

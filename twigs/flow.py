@@ -593,6 +593,8 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                                for name, rows in leakage.items()},
                "midpoints": {f"{c} {a}": {"worst": check.worst, "where": check.where,
                                           "model_worst": check.model_worst,
+                                          "grid_worst": check.grid_worst,
+                                          "grid_where": check.grid_where,
                                           "transitions": indexes[(c, a)].transitions,
                                           "fanouts": indexes[(c, a)].fanouts}
                              for (c, a), check in checks.items()},
@@ -918,7 +920,7 @@ def compact_misses(arcs_models, spares, indexes, tabled, fits):
                 continue
             (quantity, edge), = [pair for pair, value in QUANTITY_OF.items() if value == table]
             measured = {(s, h): data[key(s, h)][edge][quantity]
-                        for s, h in indexes[name].midpoints()}
+                        for s, h in indexes[name].midpoints() + indexes[name].points()}
             worst, where = held_out_worst(models[table], measured)
             row = next(row for row in fits if (row["cell"], row["arc"], row["edge"])
                        == (*name, edge))
@@ -961,12 +963,12 @@ def refine_tables(models, indexes, runs, simulate):
     checks, settled = {}, set()
     for round_number in range(REFINE_ROUNDS + 1):
 
-        # direct runs still missing
+        # direct runs still missing, at the midpoints and at the table's own points
         wanted = {}
         for name, index in indexes.items():
             if name in settled:
                 continue
-            for transition, h in index.midpoints():
+            for transition, h in index.midpoints() + index.points():
                 if key(transition, h) not in runs[name]:
                     wanted.setdefault(name, {}).setdefault(transition, set()).add(h)
         if wanted:
@@ -987,11 +989,14 @@ def refine_tables(models, indexes, runs, simulate):
                     QUANTITY_OF[(quantity, edge)]: entry[edge][quantity]
                     for quantity in ("delay", "transition") for edge in EDGES}
             check = libwrite.check_midpoints(indexes[name], models[name], direct)
+            check.grid_worst, check.grid_where = libwrite.check_grid(
+                indexes[name], models[name], table_points(runs[name], indexes[name], name))
             checks[name] = check
 
-            # A miss of the model alone settles at once, because added points only
-            # bring the table closer to the model.
-            if check.worst <= 1.0 or check.model_worst > 1.0 or round_number == REFINE_ROUNDS:
+            # A miss of the model alone, between or on the table's points, settles at
+            # once, because added points only bring the table closer to the model.
+            if check.worst <= 1.0 or check.model_worst > 1.0 or check.grid_worst > 1.0 \
+                    or round_number == REFINE_ROUNDS:
                 settled.add(name)
             else:
                 indexes[name] = libwrite.refined(indexes[name], check.additions)
@@ -999,6 +1004,20 @@ def refine_tables(models, indexes, runs, simulate):
         if not changed:
             break
     return indexes, checks
+
+
+def table_points(data, index, name):
+    """Direct runs at every point of a table index, by (transition, h), as the checks of
+    libwrite read them."""
+    direct = {}
+    for transition, h in index.points():
+        entry = data.get(key(transition, h))
+        if entry is None:
+            raise RunError(f"{name[0]} {name[1]}: no direct run at table point "
+                           f"s={transition:.4g} ns h={h:.4g}")
+        direct[(transition, h)] = {QUANTITY_OF[(quantity, edge)]: entry[edge][quantity]
+                                   for quantity in ("delay", "transition") for edge in EDGES}
+    return direct
 
 
 def decide_cells(cells, fits, checks):
@@ -1027,6 +1046,10 @@ def decide_cells(cells, fits, checks):
                 quantity, transition, h = check.model_where
                 worst.append((check.model_worst, f"{arc.name} {quantity} model at midpoint "
                                                  f"s={transition:.4g} ns h={h:.4g}"))
+            if check.grid_worst > 1.0:
+                quantity, transition, h = check.grid_where
+                worst.append((check.grid_worst, f"{arc.name} {quantity} table at its point "
+                                                f"s={transition:.4g} ns h={h:.4g}"))
         if worst:
             figure, where = max(worst)
             excluded.append((cell, figure, where))
@@ -1079,7 +1102,8 @@ def goal_text(fits):
                 note = row.get(f"{quantity}_compact_note")
                 why = (f"spline of {count}; {form} " + (
                     note if note else f"worst {held:.2f} at loads it was not fitted on"
-                    + ("" if middle is None else f", {middle:.2f} between table points")))
+                    + ("" if middle is None else f", {middle:.2f} on and between table "
+                                                 "points")))
             misses.append(f"{row['cell']} {row['arc']} {row['edge']} {quantity} ({why})")
     if not misses:
         return None

@@ -25,6 +25,10 @@ class TableIndex:
     transitions: list            # ns
     fanouts: list                # h
 
+    def points(self):
+        """Every index point of the table, as (transition, h)."""
+        return [(transition, h) for transition in self.transitions for h in self.fanouts]
+
     def midpoints(self):
         """Centre of every cell of the table, as (transition, h)."""
         return [((s0 + s1) / 2, (h0 + h1) / 2)
@@ -57,6 +61,8 @@ class MidpointCheck:
     where: tuple = ()
     model_worst: float = 0.0            # error figure of the model alone
     model_where: tuple = ()
+    grid_worst: float = 0.0             # error figure of the table at its own index points
+    grid_where: tuple = ()
     additions: dict = field(default_factory=lambda: {"transitions": set(), "fanouts": set()})
 
 
@@ -89,6 +95,27 @@ def check_midpoints(index, models, direct):
                 axis = axis_to_split(index, models[quantity], point)
                 result.additions[axis].add(transition if axis == "transitions" else h)
     return result
+
+
+def check_grid(index, models, direct):
+    """Worst error figure of the table at its own index points, where it is the model's
+    value, and the (quantity, transition, h) where; every point needs a direct run."""
+    worst, where = 0.0, ()
+    for point in index.points():
+        if point not in direct:
+            raise WriteError(f"no direct run at table point s={point[0]:.4g} ns, "
+                             f"h={point[1]:.4g}")
+        transition, h = point
+        for quantity in QUANTITIES:
+            measured = direct[point][quantity]
+            model = float(models[quantity](transition, h))
+            figure = error_figure(model, measured)
+            if not np.isfinite(figure):
+                raise WriteError(f"table point s={transition:.4g} ns, h={h:.4g} {quantity}: "
+                                 f"direct {measured}, model {model}")
+            if figure > worst:
+                worst, where = figure, (quantity, transition, h)
+    return worst, where
 
 
 def axis_to_split(index, model, point):

@@ -117,7 +117,7 @@ def results(summary, rows):
         worst = fit.get(f"{quantity}_compact_worst")
         middle = fit.get(f"{quantity}_compact_midpoint_worst")
         return ("" if worst is None else f"{worst:.2f}"
-                + ("" if middle is None else f" ({middle:.2f} at midpoints)"))
+                + ("" if middle is None else f" ({middle:.2f} on and between table points)"))
     for fit in summary["fits"]:
         lines.append(f"| {fit['cell']} | {fit['arc']} | {fit['edge']} "
                      f"| {fit.get('delay_model', 'spline')} {fit.get('delay_form', '')} "
@@ -141,11 +141,16 @@ def results(summary, rows):
             headline = f"{fit['g']:.3f}, {fit['p']:.3f}" if quantity == "delay" else ""
             lines.append(f"| {fit['cell']} | {fit['arc']} | {fit['edge']} | {quantity} "
                          f"| {fit[f'{quantity}_form']} | {values} | {headline} |")
-    lines += ["", "| arc | table (s x h) | worst table at midpoints | worst model at midpoints |",
-              "|---|---|---|---|"]
+    lines += ["", "Each written table is judged at its held-out midpoints, read bilinearly, "
+              "and at its own index points, where it holds the model's value; every one of "
+              "those points is a direct run.", "",
+              "| arc | table (s x h) | worst table at midpoints | worst model at midpoints "
+              "| worst table at its points |", "|---|---|---|---|---|"]
     for name, check in summary["midpoints"].items():
+        grid = check.get("grid_worst")
         lines.append(f"| {name} | {len(check['transitions'])} x {len(check['fanouts'])} "
-                     f"| {check['worst']:.2f} | {check['model_worst']:.2f} |")
+                     f"| {check['worst']:.2f} | {check['model_worst']:.2f} "
+                     f"| {'' if grid is None else format(grid, '.2f')} |")
     lines += ["", "## 4 Overshoot at s_ref", "",
               "V_ov is the output's excursion beyond the rail it starts from and t_ov the time "
               "from the start of the input ramp until the output comes back through that rail.",
