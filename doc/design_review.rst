@@ -170,7 +170,7 @@ run that shows it, as the table says.
 
 The third review ran Yosys on the written library and read the side states of the cells
 still to come. T2 and T6 stopped ABC and are fixed with the first mapped design. T1 and T4
-are fixed with nor3_1 and a21oi_1.
+are fixed with nor3_1, a21oi_1, xor2_1 and mux2i_1.
 
 .. list-table::
    :header-rows: 1
@@ -192,11 +192,13 @@ are fixed with nor3_1 and a21oi_1.
      - ``tests/test_refine.py`` (unequal states in both orders, a different state for each
        edge, two states that cross between fan-outs, a point missing from one state, a
        missing or garbled delay) and
-       ``tests/test_compare.py::test_decomposition_rerun_keeps_the_slowest_state``. On
-       a21oi_1 B1 in run tt-e2a9dee24f74 (drawn view), A1&!A2 is the slowest state for both
+       ``tests/test_compare.py::test_decomposition_rerun_keeps_the_slowest_state``. In
+       run tt-bd78daa5e839 (drawn view), on a21oi_1 B1 A1&!A2 is the slowest state for both
        edges at all 318 table points (rise at s_ref and h = 4: 174.19 ps, against 155.31 ps
-       with !A1&A2 and 115.50 ps with !A1&!A2), and signoff's arcs check passed all 108
-       items of that library.
+       with !A1&A2 and 115.51 ps with !A1&!A2). On mux2i_1 A0 (S low) the rise is slowest
+       with A1 high and the fall with A1 low at all 286 points (180.93 against 162.92 ps and
+       68.72 against 60.93 ps at s_ref and h = 4), and A1 mirrors it. signoff's arcs check
+       passed all 184 items of that library.
    * - T4
      - ABC's default script leaves a21oi_1 out of the mapped designs, so no timed path
        would cover it.

@@ -55,9 +55,9 @@ def test_help_names_defaults_cells_and_folders(capsys):
     with pytest.raises(SystemExit):
         cli.main(["run", "--help"])
     text = " ".join(capsys.readouterr().out.split())
-    for expected in ("(default: tt)", "(default: inv_1,nand2_1,nor3_1,a21oi_1,buf_1)",
+    for expected in ("(default: tt)", "(default: inv_1,nand2_1,nor3_1,a21oi_1,xor2_1,mux2i_1,buf_1)",
                      "(default: 5000)",
-                     "Cells drawn so far: inv_1, nand2_1, nor3_1, a21oi_1, buf_1.",
+                     "Cells drawn so far: inv_1, nand2_1, nor3_1, a21oi_1, xor2_1, mux2i_1, buf_1.",
                      "Corners of sky130A.toml: ff, ss, tt.",
                      "TWIGS_CACHE", "TWIGS_BUILD", "BUILD/cache"):
         assert expected in text
@@ -71,7 +71,8 @@ def test_version(capsys):
 
 
 @pytest.mark.parametrize("arguments, message", [
-    (["--cells", "inv_1,nokit_cell"], "unknown cell 'nokit_cell'; known cells: a21oi_1, buf_1, inv_1, nand2_1, nor3_1"),
+    (["--cells", "inv_1,nokit_cell"], "unknown cell 'nokit_cell'; known cells: a21oi_1, buf_1, inv_1, mux2i_1, nand2_1, "
+                                          "nor3_1, xor2_1"),
     (["--corner", "nokit"], "unknown corner 'nokit'; known corners: ff, ss, tt"),
     (["--cells", "nand2_1"], "the cell list must include it"),
 ])

@@ -4,13 +4,14 @@
 
 import math
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 from twigs import flow, timestep
 from twigs.cells import BUILT, get_cell
-from twigs.kit import model_subset
+from twigs.kit import load_kit, model_subset
 from twigs.measure import MeasureError
 from twigs.pool import Deck, PoolError
 from twigs.timestep import (CIN_LIMIT, T_OV_LIMIT, V_OV_LIMIT, TimestepError, check,
@@ -312,16 +313,26 @@ def test_render_pairs_every_point(kit, corner, header, tmp_path):
 
 def test_render_needs_every_built_cell(kit, corner, header, tmp_path):
     job = fake_job(kit, corner, header, tmp_path, names=("inv_1",))
-    with pytest.raises(TimestepError, match="nand2_1, nor3_1, a21oi_1, buf_1 not in the job"):
+    with pytest.raises(TimestepError, match="nand2_1, nor3_1, a21oi_1, xor2_1, mux2i_1, buf_1 not in the job"):
         render(job, capacitance_of(job), {})
+
+
+def follows_input(path):
+    """True where the deck's arc is positive unate: its output follows its input."""
+    kit = load_kit()
+    name = path.name[4:] if path.name.startswith("cin_") else path.name
+    for arc in get_cell(kit, path.parent.name).arcs:
+        if name.startswith(f"{arc.file_name}_side") or name == arc.file_name or \
+                name.startswith(f"{arc.file_name}_s"):
+            return arc.sense == "positive_unate"
+    raise AssertionError(f"{path}: no arc of {path.parent.name} makes this deck")
 
 
 def canned(rendered, offset_path=None, offset=0.0):
     """Parsed steps of every deck: settled, overshooting edges, and a delay offset."""
     outputs = []
     for text, path in rendered:
-        # a buffer's output follows its input, an inverter's goes the other way
-        follows = path.parent.name == "buf_1"
+        follows = follows_input(Path(path))
         low, high = (VDD, 0.0) if follows else (0.0, VDD)
         if path.name.startswith("cin_"):
             outputs.append([{"charge1": -4.1 * FF, "charge2": 4.1 * FF, "settled1": low,
