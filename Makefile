@@ -29,7 +29,7 @@ TWIGS    := $(VENV)/bin/twigs
 clock_start = $(if $(TIMES),@mkdir -p build && date +%s > build/.clock-$(1))
 clock_stop  = $(if $(TIMES),@echo "$(1) $$(( $$(date +%s) - $$(cat build/.clock-$(1)) ))" >> $(TIMES))
 
-.PHONY: all check test run compare timestep map outcap signoff results doc sample bench clean
+.PHONY: all check test run compare timestep map outcap mismatch signoff results doc sample bench clean
 
 all: run
 
@@ -66,6 +66,13 @@ compare: $(STAMP)
 	$(TWIGS) compare --corner $(CORNER) --jobs $(JOBS)
 	$(call clock_stop,compare)
 
+# delay against overshoot under mismatch, the CI condition (MISMATCH=--all for every one)
+MISMATCH ?=
+mismatch: $(STAMP)
+	$(call clock_start,mismatch)
+	$(TWIGS) mismatch --corner $(CORNER) --jobs $(JOBS) $(MISMATCH)
+	$(call clock_stop,mismatch)
+
 # output capacitance that the layout adds, against its hand estimate
 outcap: $(STAMP)
 	$(call clock_start,outcap)
@@ -83,6 +90,7 @@ doc:
 	cp build/report/tt/layout/mapping.md doc/results/mapping_layout.md
 	cp build/report/tt/timestep.md doc/results/timestep.md
 	cp build/report/tt/layout/timestep.md doc/results/timestep_layout.md
+	cp build/report/tt/mismatch/mismatch.md doc/results/mismatch.md
 
 # The committed samples are the tt Liberty files of both views and the default cells,
 # whatever CORNER, VIEW and CELLS say.
@@ -111,7 +119,7 @@ signoff:
 	.ci/verdict build/signoff_layout.out > /dev/null
 	$(call clock_stop,signoff)
 
-check: run compare timestep map outcap test signoff results
+check: run compare timestep map outcap mismatch test signoff results
 	@echo
 	@echo "== signoff/pending"
 	@if [[ -s signoff/pending ]]; then cat signoff/pending; else echo "(empty)"; fi

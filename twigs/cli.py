@@ -9,7 +9,7 @@ import sys
 from . import __version__
 from . import cells as cellmod
 from . import (bench, compare, decks, effort, findings, flow, histogram, kit as kitmod, ladder,
-               layout, liberty, libwrite, mapping, outcap, timestep)
+               layout, liberty, libwrite, mapping, mismatch, outcap, timestep)
 from .measure import MeasureError
 from .pool import PoolError
 
@@ -20,7 +20,8 @@ ERRORS = (flow.RunError, PoolError, MeasureError, kitmod.KitError, cellmod.CellE
           layout.LayoutError, outcap.OutcapError,
           liberty.LibertyError, decks.DeckError, effort.FitError, libwrite.WriteError,
           bench.BenchError, timestep.TimestepError, compare.CompareError,
-          findings.FindingsError, histogram.HistogramError, mapping.MappingError)
+          findings.FindingsError, histogram.HistogramError, mapping.MappingError,
+          mismatch.MismatchError)
 
 
 class Interrupt(BaseException):
@@ -106,6 +107,27 @@ def parser():
                          help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
 
     mapping.add_parser(commands)
+
+    spread = commands.add_parser(
+        "mismatch", help="delay against overshoot under the kit's threshold mismatch",
+        description="Runs the drawn inv_1, driven by a ramp and loaded by inv_1 gates, in "
+                    f"{mismatch.SAMPLES} Monte Carlo samples of the kit's mismatch models, "
+                    "replays each sample's threshold shifts on the nominal models, and draws "
+                    "a resampled set from each device's mean and standard deviation. Fails "
+                    f"where a replayed delay is more than {mismatch.REPLAY_TOLERANCE:g} "
+                    "relative from its Monte Carlo run, or where a measured input transition "
+                    f"is more than {mismatch.TRANSITION_TOLERANCE:.0%} from its label. Writes "
+                    "BUILD/report/CORNER/mismatch/mismatch.md.",
+        epilog=known_names())
+    spread.add_argument("--corner", default="tt", help="corner of the kit description "
+                                                       "(default: %(default)s)")
+    spread.add_argument("--jobs", type=count(1), default=None,
+                        help="parallel ngspice runs (default: the cores this process may use)")
+    spread.add_argument("--all", action="store_true",
+                        help="every condition of the study, not only "
+                             f"{mismatch.CI_CONDITION.label}")
+    spread.add_argument("--build", default=None,
+                        help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
 
     page = commands.add_parser(
         "results", help="results page of both views, with signoff's kit median",
@@ -255,6 +277,14 @@ def main(argv=None):
             print(f"page written to {path}")
         elif args.command == "map":
             return mapping.command(args)
+        elif args.command == "mismatch":
+            conditions = mismatch.CONDITIONS if args.all else (mismatch.CI_CONDITION,)
+            run_id, path, replays, seconds = mismatch.run(args.corner, conditions, args.jobs,
+                                                          build=args.build)
+            for condition, (worst, where) in replays.items():
+                print(f"mismatch {run_id} {condition.label}: replay worst {worst:.3g} "
+                      f"relative (sample {where[0] + 1}, {where[1]} output)")
+            print(f"study took {seconds:.0f} s; report written to {path}")
         elif args.command == "bench":
             _summary, text = bench.bench(args.corner, cell_list(args.cells), args.jobs,
                                          args.baseline, chosen_views(args))
