@@ -94,12 +94,18 @@ The findings are numbered as in the review.
      - moderate
      - The device is driven by the ramp; its measured input transition is printed and
        checked within 5 %.
-     - Plan step 5 (``plan:5:mismatch``).
+     - ``tests/test_mismatch.py::test_input_transition_against_its_label`` (4 % passes, 6 %
+       fails, in both directions) and ``test_condition_off_its_label_fails`` (a deck whose
+       ramp is 6 % long fails and one 4 % long passes); the check runs on every sample of
+       ``twigs mismatch`` in CI.
    * - R9
      - With 100 samples the rule "interval contains the Monte Carlo value" fails by chance.
      - serious
      - Report the difference of Fisher z values with its interval, never "preserved".
-     - Plan step 5 (``plan:5:mismatch``).
+     - ``tests/test_statistics.py``: a pair at 0.8 and 0.4 is flagged in both orders; the
+       test of 1000 independent pairs at 0.8 flags 58, more than the 50 allowed, because a
+       two-sided 95 % rule flags 5 % of such pairs on average. It stays in as a listed miss
+       (``plan:miss:mismatch-dz-pairs``).
    * - R10
      - CI time undercounted.
      - minor

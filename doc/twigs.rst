@@ -555,6 +555,9 @@ The gates that each run applies are listed below; signoff's own checks are descr
    * - written tables and model at every held-out midpoint
      - 5 % or 2 ps
      - cell left out and listed
+   * - written tables at every point of their own index, each a direct run
+     - 5 % or 2 ps
+     - compact form back to the spline, else cell left out and listed
    * - model subset against the whole model library
      - 1e-6 relative
      - tests/test_kit.py
@@ -576,6 +579,12 @@ The gates that each run applies are listed below; signoff's own checks are descr
    * - time step against one tenth of it, both views
      - 0.05 of the 5 % or 2 ps bound, 2 mV, 1 ps, 0.25 % of C_in
      - ``twigs timestep`` fails
+   * - mismatch replay against its Monte Carlo run, every delay
+     - 1e-4 relative
+     - ``twigs mismatch`` fails
+   * - measured input transition of a mismatch condition against its label
+     - 5 %
+     - ``twigs mismatch`` fails
 
 The gates are tested with planted faults. Each is a patch in tests/faults/ whose first
 lines say that it is a deliberate test bug, applied to a copy of the project, never to the
@@ -598,3 +607,45 @@ product. The faults are listed below.
 The patched ``twigs run`` writes its library and then exits with status 1 at its
 self-consistency gate. signoff counts a build that fails as no catch, so the build of both
 nor3_1 entries accepts that exit only where the library was written during the build.
+
+8 Mismatch study
+----------------
+
+``twigs mismatch`` studies the correlation of propagation delay and overshoot under the
+kit's mismatch, after Sections III and IV of "Statistical Strategies to Capture
+Correlation Between Overshooting Effect and Propagation Delay Time in Nano-CMOS
+Inverters". The drawn inv_1 is driven by a straight ramp and loaded by h drawn inv_1
+gates, and one transient gives both output edges. The Monte Carlo set runs the model
+section tt_mm once for each seed from 1 to 100 (``.option seed=N``), and every run prints
+the measured input transition and the threshold shift (``delvto``) of every device of the
+deck. The replay set runs the nominal models with each sample's own shifts applied by
+``alter``, and must give every delay within 1e-4 relative of its Monte Carlo run. The
+resampled set draws each device's shift from a normal distribution with that device's
+mean and standard deviation over the 100 samples, with NumPy seed 1. The two
+threshold-only sets run as one deck each, a sample a step.
+
+For every set, condition and output edge the report gives the correlation of t_p and
+V_ov with its 95 % interval from Fisher's z, the mean and standard deviation of t_p and
+V_ov with their intervals, the correlation of t_p and t_ov and the mean and standard
+deviation of t_ov / t_p. Each threshold-only set is compared with the Monte Carlo set as
+the difference of Fisher z values, with standard error sqrt(2/97) at 100 samples; where
+its 95 % interval holds zero the report says that no difference was resolved and gives
+the smallest difference the samples could resolve. Scatter plots of t_p against V_ov and
+histograms of the Monte Carlo t_p and t_ov / t_p are written beside the report, with the
+bins as text in it.
+
+The conditions are given below. CI runs FO4 at 0.01 ns and 1.80 V; ``twigs mismatch
+--all`` (``make mismatch MISMATCH=--all``) runs every one. doc/results/mismatch.md is the
+page of a build that ran both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - set
+     - conditions
+   * - fan-out
+     - FO1, FO4, FO8, FO12 at 0.01 ns and 1.80 V
+   * - input transition
+     - 0.01, 0.05, 0.10 ns at FO4 and 1.80 V
+   * - supply
+     - 1.60, 1.80, 1.95 V at FO4 and 0.01 ns

@@ -175,7 +175,7 @@ def test_built_cells_not_pending_as_unbuilt(rows, kit_names):
 
 
 # steps of the plan (architecture 14) built so far
-BUILT_STEPS = (1, 2, 3, 4, 8)
+BUILT_STEPS = (1, 2, 3, 4, 5, 8)
 
 
 @pytest.mark.parametrize("step", [step for step in range(1, 12) if step not in BUILT_STEPS])

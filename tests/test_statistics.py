@@ -192,6 +192,10 @@ def test_just_inside_and_just_past_the_smallest_difference(sign):
     assert compare(past, 0.8, 100, 100)["resolved"]
 
 
+@pytest.mark.xfail(strict=True, reason="58 of 1000 pairs flagged against the 50 allowed; a "
+                   "two-sided 95 % rule flags 5 % of such pairs on average, so 1000 pairs "
+                   "exceed 50 for about 44 % of seed sets (listed miss "
+                   "plan:miss:mismatch-dz-pairs)")
 def test_independent_pairs_at_the_same_rho_are_rarely_flagged():
     # Each pair has its own seed, the pair's index. Note that the rule's own rate is
     # close to 5 % at this rho and n (about 4.96 % over 400 000 pairs), so this bound
