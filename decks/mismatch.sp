@@ -26,6 +26,8 @@ xload{{ loop.index }} {{ load }} {{ cell.kit_name }}
 {% endfor %}
 
 .control
+* threshold shifts are printed to full precision, so a replay applies the very values
+set numdgt=17
 {% for sample in samples %}
 {% set index = loop.index0 %}
 * sample {{ index }}
@@ -67,8 +69,8 @@ else
   echo "return2_{{ index }} = none"
 end
 {% for path in devices %}
-let m_v{{ loop.index }} = @{{ path }}[delvto]
-echo "delvto_d{{ loop.index0 }}_s{{ index }} = $&m_v{{ loop.index }}"
+let delvto_d{{ loop.index0 }}_s{{ index }} = @{{ path }}[delvto]
+print delvto_d{{ loop.index0 }}_s{{ index }}
 {% endfor %}
 destroy all
 {% endfor %}

@@ -621,7 +621,10 @@ the measured input transition and the threshold shift (``delvto``) of every devi
 deck. The replay set runs the nominal models with each sample's own shifts applied by
 ``alter``, and must give every delay within 1e-4 relative of its Monte Carlo run. The
 resampled set draws each device's shift from a normal distribution with that device's
-mean and standard deviation over the 100 samples, with NumPy seed 1. The two
+mean and standard deviation over the 100 samples, with NumPy seed 1. The shifts are
+printed to 17 digits, the whole of a double. With ngspice's usual six digits the replay
+missed the 1e-4 gate on some samples at FO1 and at 1.60 V, because a change in the last
+digit of a threshold moved the simulator's time steps. The two
 threshold-only sets run as one deck each, a sample a step.
 
 For every set, condition and output edge the report gives the correlation of t_p and

@@ -63,9 +63,16 @@ def test_monte_carlo_run_prints_every_device(job):
     text, path, plan, devices = monte_carlo_deck(job)
     assert ".option seed=1" in text
     assert len(devices) == 2 * (1 + CI_CONDITION.fanout)
-    (sample,) = mismatch.samples_of(run_text(job, text, path), plan, devices, CI_CONDITION,
-                                    path)
+    output = run_text(job, text, path)
+    (sample,) = mismatch.samples_of(output, plan, devices, CI_CONDITION, path)
     assert sorted(sample["delvto"]) == sorted(devices)
+
+    # every shift to the last bit of its double, so that a replay applies the very value
+    printed = [line.split(" = ")[1] for line in output.splitlines()
+               if line.startswith("delvto_d")]
+    assert len(printed) == len(devices)
+    assert all(len(value.split("e")[0].replace("-", "").replace(".", "")) >= 17
+               for value in printed)
     assert all(value != 0.0 for value in sample["delvto"].values())
     assert sample["inputs"] == pytest.approx((0.01, 0.01), rel=1e-3)
     assert set(sample["edges"]) == {"fall", "rise"}

@@ -231,7 +231,7 @@ def study(job, conditions, samples=SAMPLES):
                              (SETS[2], resampled_shifts([sample["delvto"]
                                                          for sample in found[SETS[0]]]))):
             deck = render(job, cell, condition, job.subset, name, folder,
-                          samples=[[(path, f"{value:.9g}") for path, value
+                          samples=[[(path, f"{value:.17g}") for path, value
                                     in sample.items()] for sample in shifts])
             (records,) = run_decks(job, [deck], condition, f"mismatch {name}")
             found[name] = records
