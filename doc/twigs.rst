@@ -624,8 +624,11 @@ resampled set draws each device's shift from a normal distribution with that dev
 mean and standard deviation over the 100 samples, with NumPy seed 1. The shifts are
 printed to 17 digits, the whole of a double. With ngspice's usual six digits the replay
 missed the 1e-4 gate on some samples at FO1 and at 1.60 V, because a change in the last
-digit of a threshold moved the simulator's time steps. The two
-threshold-only sets run as one deck each, a sample a step.
+digit of a threshold moved the simulator's time steps. ngspice reads a shift back up to
+one unit in the last place off, and at the characterisation's reltol of 1e-4 that alone
+put one FO1 delay 2.2e-4 off, so the study's decks are solved at a reltol of 1e-6, with
+ngspice's default trtol of 7 (at trtol 1 the FO4 deck stopped with "Timestep too small" at
+the ramp). The threshold-only sets run ten samples to a deck.
 
 For every set, condition and output edge the report gives the correlation of t_p and
 V_ov with its 95 % interval from Fisher's z, the mean and standard deviation of t_p and

@@ -62,6 +62,7 @@ def test_missing_input_transition_fails(measured):
 def test_monte_carlo_run_prints_every_device(job):
     text, path, plan, devices = monte_carlo_deck(job)
     assert ".option seed=1" in text
+    assert ".options reltol=1e-6 abstol=1e-14 vntol=1e-7 trtol=7 " in text
     assert len(devices) == 2 * (1 + CI_CONDITION.fanout)
     output = run_text(job, text, path)
     (sample,) = mismatch.samples_of(output, plan, devices, CI_CONDITION, path)

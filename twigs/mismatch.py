@@ -23,6 +23,14 @@ RESAMPLE_SEED = 1
 REPLAY_TOLERANCE = 1e-4         # relative, every replayed delay against its Monte Carlo run
 TRANSITION_TOLERANCE = 0.05     # measured input transition against the condition's label
 SETS = ("Monte Carlo", "replay", "resampled")
+STEP_SAMPLES = 10               # samples of a threshold-only set in one deck
+
+# The replay applies each shift as ngspice read it back, which can be one unit in the
+# last place off the Monte Carlo value. At the characterisation's reltol of 1e-4 that
+# moved the time steps enough to put one FO1 delay 2.2e-4 off its Monte Carlo run, so the
+# study's decks are solved a hundred times tighter. trtol is ngspice's default, because
+# at trtol 1 and reltol 1e-6 the FO4 deck stopped with "Timestep too small" at the ramp.
+OPTIONS = "reltol=1e-6 abstol=1e-14 vntol=1e-7 trtol=7 chgtol=1e-18"
 EDGES = ("fall", "rise")        # output edges: the input rises first, then falls
 
 # one line for each device and sample, devices numbered as the deck lists them
@@ -97,7 +105,7 @@ def render(job, cell, condition, subset, label, folder, seed=None, samples=None)
     text = decks.template("mismatch.sp").render(
         cell=cell, corner=job.corner, fanout=condition.fanout, transition=condition.transition,
         vdd=vdd, label=label, subset=str(subset), netlist=netlist.strip(),
-        options=decks.OPTIONS, seed=seed, start=start, ramp=ramp, second=second, stop=stop,
+        options=OPTIONS, seed=seed, start=start, ramp=ramp, second=second, stop=stop,
         ports=wiring("in", "out"),
         loads=[wiring("out", f"fanout{index}") for index in range(1, condition.fanout + 1)],
         samples=samples if samples is not None else [()],
@@ -230,11 +238,14 @@ def study(job, conditions, samples=SAMPLES):
         for name, shifts in ((SETS[1], [sample["delvto"] for sample in found[SETS[0]]]),
                              (SETS[2], resampled_shifts([sample["delvto"]
                                                          for sample in found[SETS[0]]]))):
-            deck = render(job, cell, condition, job.subset, name, folder,
-                          samples=[[(path, f"{value:.17g}") for path, value
-                                    in sample.items()] for sample in shifts])
-            (records,) = run_decks(job, [deck], condition, f"mismatch {name}")
-            found[name] = records
+            steps = [[(path, f"{value:.17g}") for path, value in sample.items()]
+                     for sample in shifts]
+            rendered = [render(job, cell, condition, job.subset, f"{name} {first + 1}", folder,
+                               samples=steps[first:first + STEP_SAMPLES])
+                        for first in range(0, len(steps), STEP_SAMPLES)]
+            found[name] = [sample for records in run_decks(job, rendered, condition,
+                                                           f"mismatch {name}")
+                           for sample in records]
         replays[condition] = replay_worst(found[SETS[0]], found[SETS[1]])
         results[condition] = found
     return results, replays
