@@ -488,3 +488,16 @@ def test_source_digest_ignores_other_files(tmp_path):
     (copy / "decks" / "notes.txt").write_text("not a deck\n")
     (copy / "signoff" / "pending").write_text("changed\n")
     assert flow.source_digest(copy) == before
+
+
+def test_mismatch_command_and_its_conditions(capsys):
+    from twigs import mismatch
+
+    assert cli.parser().parse_args(["mismatch"]).all is False
+    assert cli.parser().parse_args(["mismatch", "--all", "--jobs", "2"]).all is True
+    with pytest.raises(SystemExit):
+        cli.main(["mismatch", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    assert "not only FO4 0.01 ns 1.80 V" in text
+    assert "more than 0.0001 relative from its Monte Carlo run" in text
+    assert len(set(mismatch.CONDITIONS)) == 8 and mismatch.CI_CONDITION in mismatch.CONDITIONS
