@@ -7,6 +7,12 @@ module parity4 (
     output wire       y
 );
 
-    assign y = ^a;
+    wire parity;
+
+    assign parity = ^a;
+
+    // output buffer
+    // ABC never places buf_1, so it is placed here by name to put it on a timed path.
+    sky130_fd_sc_hd__buf_1 drive (.A(parity), .X(y));
 
 endmodule

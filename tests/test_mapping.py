@@ -207,10 +207,18 @@ def test_relative_folders(tmp_path, monkeypatch, library):
 
 
 def test_library_without_buffer_fails(tmp_path):
+    # parity4 places buf_1 by name, so ABC's own limit is shown on compare4
     liberty = write_library(tmp_path / "twigs_probe.lib", names=("inv_1", "nand2_1"))
-    with pytest.raises(MappingError, match=r"parity4\.v: yosys exited with status [1-9]") as caught:
-        run_check(tmp_path, liberty)
+    with pytest.raises(MappingError, match=r"compare4\.v: yosys exited with status [1-9]") as caught:
+        run_check(tmp_path, liberty, designs=(COMPARE,))
     assert "Library with only 2 cell classes cannot be used" in str(caught.value)
+    assert "| compare4 | failed |" in (tmp_path / "mapping.md").read_text()
+
+
+def test_named_buffer_needs_it_in_the_library(tmp_path):
+    liberty = write_library(tmp_path / "twigs_probe.lib", names=("inv_1", "nand2_1", "nor3_1"))
+    with pytest.raises(MappingError, match=r"parity4\.v: yosys exited with status [1-9]"):
+        run_check(tmp_path, liberty)
     assert "| parity4 | failed |" in (tmp_path / "mapping.md").read_text()
 
 
@@ -263,7 +271,7 @@ def test_unreadable_results(tmp_path, monkeypatch, library, after, named):
 @pytest.mark.parametrize("lines, named", [
     ("del report['design']['num_cells_by_type']", "no num_cells_by_type"),
     ("del report['design']['area']", "no area"),
-    ("report['design']['num_cells'] -= 1", "num_cells is 18 but the counts by type add up to 19"),
+    ("report['design']['num_cells'] -= 1", "num_cells is 19 but the counts by type add up to 20"),
     ("report['design']['num_cells_by_type']['sky130_fd_sc_hd__inv_1'] = 0",
      "count of sky130_fd_sc_hd__inv_1 is 0"),
 ])
@@ -378,7 +386,8 @@ def test_compare_and_lookahead_map_and_prove(three_designs):
         assert set(mapped.counts) <= set(read.cells)
         assert mapped.proof.read_text().count(mapping.PROOF_PASSED) == 1
         assert f"| {top} | mapped | {sum(mapped.counts.values())} |" in report
-    assert results[PARITY].named == {} and results[COMPARE].named == {}
+    assert results[PARITY].named == {CELLS["buf_1"][0]: 1}
+    assert results[COMPARE].named == {}
     assert "Failures" not in report
 
 
