@@ -726,3 +726,14 @@ def test_abc_reads_own_indices(tmp_path, header):
             assert index_1 == pytest.approx([s * 1e3 for s in arc.index.transitions], rel=1e-5)
             assert index_2 == pytest.approx([h * arc.cin / FF for h in arc.index.fanouts],
                                             rel=1e-5)
+
+
+def test_split_arcs_carry_sdf_cond(header):
+    split = [dataclasses.replace(plain_arc(), sense="positive_unate", when="!B"),
+             dataclasses.replace(plain_arc(), when="B")]
+    text = library_text("twigs_probe", header, CORNER,
+                        [plain_cell("sky130_fd_sc_hd__xor2_1", split),
+                         plain_cell(INVERTER, [plain_arc()])], "probe")
+    assert re.findall(r'when : "([^"]*)";\s*sdf_cond : "([^"]*)";', text) == \
+        [("!B", "!B"), ("B", "B")]
+    assert text.count("sdf_cond") == 2

@@ -215,13 +215,6 @@ def test_library_without_buffer_fails(tmp_path):
     assert "| compare4 | failed |" in (tmp_path / "mapping.md").read_text()
 
 
-def test_named_buffer_needs_it_in_the_library(tmp_path):
-    liberty = write_library(tmp_path / "twigs_probe.lib", names=("inv_1", "nand2_1", "nor3_1"))
-    with pytest.raises(MappingError, match=r"parity4\.v: yosys exited with status [1-9]"):
-        run_check(tmp_path, liberty)
-    assert "| parity4 | failed |" in (tmp_path / "mapping.md").read_text()
-
-
 def test_foreign_cells_fail(tmp_path, library):
     with pytest.raises(MappingError) as caught:
         run_check(tmp_path, library, designs=(PARITY, FOREIGN))
@@ -448,14 +441,38 @@ def test_wrong_lookahead_is_not_the_recurrence(tmp_path, full_library):
 
 
 def test_named_cell_missing_from_library(tmp_path, library):
+    # a21oi_1 is mapped from the logic of its function onto the cells the library holds
+    _read, results = run_check(tmp_path, library, designs=(PARITY, CLA))
+    mapped = results[CLA]
+    assert mapped.named == {} and A21OI not in mapped.counts
+    assert mapped.proof.read_text().count(mapping.PROOF_PASSED) == 1
+    models = (mapped.folder / mapping.MODELS_FILE).read_text()
+    assert f"module {A21OI} (input A1, input A2, input B1, output Y);" in models
+    assert "assign Y = (~A1&~B1) | (~A2&~B1);" in models
+    assert "module" not in (results[PARITY].folder / mapping.MODELS_FILE).read_text()
+
+
+def test_named_cell_that_is_not_built_fails(tmp_path, library):
+    design = tmp_path / "cla4.v"
+    design.write_text(CLA.read_text().replace("sky130_fd_sc_hd__a21oi_1 carry2",
+                                              "sky130_fd_sc_hd__o21ai_1 carry2"))
     with pytest.raises(MappingError, match=r"cla4\.v: yosys exited with status [1-9]") as caught:
-        run_check(tmp_path, library, designs=(PARITY, CLA))
-    message = str(caught.value)
-    assert "1 of 2 designs failed" in message
-    assert r"Module `\sky130_fd_sc_hd__a21oi_1' referenced in module `\cla4'" in message
+        run_check(tmp_path, library, designs=(PARITY, design))
+    assert r"Module `\sky130_fd_sc_hd__o21ai_1' referenced in module `\cla4'" in str(caught.value)
     report = (tmp_path / "mapping.md").read_text()
     assert failed_row("cla4", len(FIRST), "not run") in report
     assert "Over the 1 mapped design (1 failed and is not counted), ABC placed" in report
+
+
+def test_absent_models():
+    built = {CELLS[name][0]: SimpleNamespace(inputs=CELLS[name][3], output=CELLS[name][2],
+                                             function=CELLS[name][1]) for name in CELLS}
+    text = CLA.read_text()
+    assert "module" not in mapping.absent_models(text, (A21OI,), built)
+    assert mapping.absent_models(text, (), built).count("module ") == 1
+    own = "module sky130_fd_sc_hd__a21oi_1 (input A1, A2, B1, output Y);\nendmodule\n" + text
+    assert "module" not in mapping.absent_models(own, (), built)
+    assert "module" not in mapping.absent_models(text, (), {})
 
 
 def test_named_cell_with_unknown_pin(tmp_path, full_library):

@@ -281,8 +281,11 @@ def cell_lines(cell, time_unit, cap_unit, leak_unit):
         transitions, loads = arc_axes(arc, time_unit, cap_unit)
         lines += ["      timing () {", f'        related_pin : "{arc.pin}";',
                   f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+        # OpenSTA writes an SDF IOPATH of a split arc with COND only from sdf_cond.
+        # Without it the arcs of one pin pair share one IOPATH, and reading the SDF
+        # back gives both arcs the delay of the last.
         if arc.when:
-            lines.append(f'        when : "{arc.when}";')
+            lines += [f'        when : "{arc.when}";', f'        sdf_cond : "{arc.when}";']
         for quantity in QUANTITIES:
             values = table_values(arc.models[quantity], arc.index) / time_unit
             write_table(lines, quantity, transitions, loads, values, 8)

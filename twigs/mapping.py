@@ -14,7 +14,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .cells import BUILT
+from .cells import BUILT, cell_records
 from .files import write_atomic
 from .flow import LIBRARY_SUFFIX, VIEWS, build_root, report_folder
 
@@ -34,6 +34,7 @@ ABC_LINE_LIMIT = 79
 # file names of map.ys in its working folder
 DESIGN_FILE     = "design.v"
 LIBRARY_FILE    = "cells.lib"
+MODELS_FILE     = "models.v"
 NETLIST_FILE    = "mapped.json"
 NAMED_FILE      = "named.json"
 VERILOG_FILE    = "mapped.v"
@@ -48,6 +49,7 @@ MODEL_ROW = re.compile(r"^\s*\\(\S+)\s+\S+\s+\S+\s+(\S+)\s*$")
 MODEL_ROWS = 8
 
 FIRST_COMMENT = re.compile(r"\A\s*/\*(.*?)\*/", re.S)
+PLACED = re.compile(r"^\s*([A-Za-z_]\w*)\s+[A-Za-z_]\w*\s*\(", re.M)
 RUN_ID = re.compile(r"\bfrom run ([^\s;,]+)")
 
 
@@ -295,6 +297,27 @@ def run_script(yosys, script, log, folder, design):
                          folder, environment, design)
 
 
+def absent_models(design_text, library_cells, built=None):
+    """Verilog of the built cells that the design places by name and the library lacks,
+    each as the logic of its function, so that ABC maps them onto the library."""
+    if built is None:
+        from .kit import load_kit
+        built = {cell.kit_name: cell for cell in cell_records(load_kit()).values()}
+    source = re.sub(r"/\*.*?\*/|//[^\n]*", " ", design_text, flags=re.S)
+    placed = dict.fromkeys(PLACED.findall(source))
+    defined = set(re.findall(r"\bmodule\s+([A-Za-z_]\w*)", source))
+    lines = ["// logic of built cells placed by name that the library lacks, written by twigs map"]
+    for name in placed:
+        if name in library_cells or name in defined or name not in built:
+            continue
+        cell = built[name]
+        ports = ", ".join([f"input {pin}" for pin in cell.inputs] + [f"output {cell.output}"])
+        function = cell.function.replace("!", "~")
+        lines += [f"module {name} ({ports});", f"  assign {cell.output} = {function};",
+                  "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
 def map_design(design, library, folder, yosys):
     """Maps one design with map.ys, checks that only library cells are left and
     proves the netlist equal to the design."""
@@ -312,6 +335,7 @@ def map_design(design, library, folder, yosys):
         (folder / name).unlink(missing_ok=True)
     shutil.copyfile(design, folder / DESIGN_FILE)
     (folder / LIBRARY_FILE).write_text(library.text)
+    (folder / MODELS_FILE).write_text(absent_models(design.read_text(), library.cells))
 
     status, output = run_script(yosys, SCRIPT, LOG_FILE, folder, design)
     if status != 0:
@@ -381,6 +405,7 @@ def prove_equal(design, mapped_verilog, library, folder, yosys):
         if source.resolve() != folder / name:
             shutil.copyfile(source, folder / name)
     (folder / LIBRARY_FILE).write_text(library.text)
+    (folder / MODELS_FILE).write_text(absent_models(design.read_text(), library.cells))
 
     status, output = run_script(yosys, EQUIV_SCRIPT, EQUIV_LOG_FILE, folder, design)
     read_proof(design, status, output, log_path)

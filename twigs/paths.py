@@ -3,9 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import hashlib
-import itertools
 import json
-import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells as cellmod
-from . import decks, flow, liberty, mapping
+from . import decks, flow, liberty, mapping, sta
 from .files import write_atomic
 from .measure import MeasureError
 
@@ -584,15 +582,7 @@ def stage_rows(item, records):
 def gate(compared, library_cells):
     """Misses of the path gate: paths out of the limit, designs whose paths are all false,
     written cells on no compared path."""
-    problems = []
-    for item in compared:
-        if not item.false and abs(item.error) > PATH_LIMIT:
-            stage = worst_stage(item)
-            problems.append(
-                f"{item.design} at {item.transition:g} ns, path {item.rank} "
-                f"{item.path.start} to {item.path.end}: OpenSTA {item.sta_delay * PS:.2f} ps "
-                f"against ngspice {item.slowest * PS:.2f} ps, {item.error * 100:+.2f} % "
-                f"(limit {PATH_LIMIT * 100:g} %); largest stage error at {stage}")
+    problems = [miss_text(item) for item in misses(compared)]
     designs = sorted({item.design for item in compared})
     for design in designs:
         for transition in sorted({item.transition for item in compared
@@ -611,16 +601,34 @@ def gate(compared, library_cells):
 
 
 def worst_stage(item):
-    """The driving pin whose own delay differs most from OpenSTA's, with both delays."""
-    worst, text = -1.0, "no stage"
+    """The driving pin whose own delay differs most from OpenSTA's, as (row, OpenSTA's stage
+    delay, ngspice's), or None."""
+    worst, found = -1.0, None
     for previous, row in zip(item.stages, item.stages[1:]):
         ours = row["arrival"] - previous["arrival"]
         theirs = row["sta_arrival"] - previous["sta_arrival"]
         if ours > 0 and abs(theirs - ours) / ours > worst:
-            worst = abs(theirs - ours) / ours
-            text = (f"{row['pin']} ({mapping.short_name(row['cell'])}), stage "
-                    f"{theirs * PS:.2f} ps against {ours * PS:.2f} ps")
-    return text
+            worst, found = abs(theirs - ours) / ours, (row, theirs, ours)
+    return found
+
+
+def stage_text(found):
+    if found is None:
+        return "no stage"
+    row, theirs, ours = found
+    return (f"{row['pin']} ({mapping.short_name(row['cell'])}), stage {theirs * PS:.2f} ps "
+            f"against {ours * PS:.2f} ps")
+
+
+def misses(compared):
+    return [item for item in compared if not item.false and abs(item.error) > PATH_LIMIT]
+
+
+def miss_text(item):
+    return (f"{item.design} at {item.transition:g} ns, path {item.rank} {item.path.start} to "
+            f"{item.path.end}: OpenSTA {item.sta_delay * PS:.2f} ps against ngspice "
+            f"{item.slowest * PS:.2f} ps, {item.error * 100:+.2f} % (limit "
+            f"{PATH_LIMIT * 100:g} %); largest stage error at {stage_text(worst_stage(item))}")
 
 
 # ----------------------------------------------------------------------------
@@ -781,7 +789,23 @@ def page_text(run_id, library, compared, netlists):
               f"{len(real)} paths were compared and {len(false)} were false. "
               + (f"The largest error is {percent(worst.error)} % on {worst.design} at "
                  f"{worst.transition:g} ns (path {worst.rank})." if worst else
-                 "No path was compared."), ""]
+                 "No path was compared."), "",
+              "The next table gives the largest error of each design at each transition.", "",
+              "| design | transition ns | compared | false | largest error % | path |",
+              "|---|---:|---:|---:|---:|---:|"]
+    for design in designs:
+        for transition in sorted({item.transition for item in compared
+                                  if item.design == design}):
+            own = [item for item in compared
+                   if item.design == design and item.transition == transition]
+            chosen = worst_path(own)
+            lines.append(f"| {design} | {transition:g} | {sum(not item.false for item in own)} "
+                         f"| {sum(item.false for item in own)} | "
+                         + (f"{percent(chosen.error)} | {chosen.rank} |" if chosen else "| |"))
+    missed = misses(compared)
+    if missed:
+        lines += ["", f"{len(missed)} paths miss the limit of {PATH_LIMIT * 100:g} %:", ""]
+        lines += [f"- {miss_text(item)}" for item in missed]
     return "\n".join(lines) + "\n"
 
 
@@ -828,25 +852,25 @@ def record_of(run_id, compared):
 
 def run(corner_name, designs=None, jobs=None, max_runs=None, build=None, cache=None,
         transitions=RAMPS):
-    """The path study of the drawn view's written library; writes the pages, then raises
+    """The path study of the drawn view's written library. Writes the pages, then raises
     where the gate misses. Returns (run id, page, compared)."""
     build = flow.build_root(build)
+    designs = designs or [design.stem for design in mapping.default_designs()]
     liberty_path = mapping.default_liberty(build, corner_name, "drawn")
     library = mapping.read_library(liberty_path)
-    names = [mapping.short_name(cell) for cell in library.cells]
-    if LOAD_CELL not in names:
+    held = [mapping.short_name(cell) for cell in library.cells]
+    if LOAD_CELL not in held:
         raise PathError(f"{liberty_path.name} holds no {LOAD_CELL}, whose input pin loads "
                         "every output")
-    designs = designs or [design.stem for design in mapping.default_designs()]
-    job = flow.Job(corner_name, names, jobs, max_runs, build=build, cache=cache, view="drawn")
+    job = flow.Job(corner_name, held, jobs, max_runs, build=build, cache=cache, view="drawn")
     work = build / "paths" / corner_name
     map_folder = build / "map" / corner_name / "drawn"
     compared = study(job, liberty_path, designs, map_folder, work, transitions)
+    run_id = flow.run_identifier(job, liberty_path)
+
     cells = {cell.kit_name: cell for cell in job.cells}
     netlists = {design: read_verilog(mapped_netlist(map_folder, design, library), cells)
                 for design in designs}
-
-    run_id = flow.run_identifier(job, liberty_path)
     folder = flow.report_folder(build, corner_name, "drawn")
     page = folder / "paths.md"
     write_atomic(page, page_text(run_id, library, compared, netlists))
