@@ -2,9 +2,10 @@
 # test_paths.py: netlist reading, vector search and the path gate
 # ----------------------------------------------------------------------------
 
+import json
+import shutil
 from pathlib import Path
 
-import numpy as np
 import pytest
 
 from twigs import cells as cellmod
@@ -297,3 +298,96 @@ def test_settled_just_inside():
 def test_missing_net_fails():
     with pytest.raises(PathError, match="1 nets measured; expected 2"):
         paths.read_run(steps()[:1], PLAN, "deck.sp")
+
+
+# ----------------------------------------------------------------------------
+# Page
+# ----------------------------------------------------------------------------
+
+def stage_row(pin, cell, arrival, sta_arrival):
+    return {"pin": pin, "cell": cell, "edge": "rise", "sta_arrival": sta_arrival,
+            "arrival": arrival, "sta_slew": 40e-12, "slew": 41e-12, "sta_load": 2e-15,
+            "load": 2.1e-15}
+
+
+def test_page(hand):
+    netlist, values = hand
+    true = Compared("hand", 0.04, 1, paths.sensitise(netlist, values, TRUE_PATH))
+    true.delays = {true.sensitised.vectors[0]: 100e-12}
+    true.stages = [stage_row("a", "in", 0.0, 0.0), stage_row("_1_/Y", NAND, 50e-12, 60e-12),
+                   stage_row("_4_/Y", NAND, 100e-12, 200e-12)]
+    false = Compared("hand", 0.04, 2, paths.sensitise(netlist, values, FALSE_PATH))
+    library = paths.mapping.Library(Path("probe.lib"), (NAND, INV), "probe", "tt-probe", "")
+    text = paths.page_text("tt-paths", library, [true, false], {"hand": netlist})
+
+    assert "Paths: run tt-paths" in text and "Inputs in vector order: a b c." in text
+    assert "| 1 | a | z | rffffrr | 1 | 0 | 200.00 | 100.00 | +100.00 | 0.00 | r11 |" \
+        .replace("rffffrr", paths.edges_text(TRUE_PATH)) in text
+    assert f"| 2 | a | y | {paths.edges_text(FALSE_PATH)} | 0 | 0 | 200.00 | false | | | |" in text
+    assert "1 paths were compared and 1 were false." in text
+    assert "| hand | 0.04 | 1 | 1 | +100.00 | 1 |" in text
+    assert "1 paths miss the limit of 10 %:" in text
+    assert "largest stage error at _4_/Y (nand2_1), stage 140.00 ps against 50.00 ps" in text
+
+
+# ----------------------------------------------------------------------------
+# Whole study on the hand netlist
+# ----------------------------------------------------------------------------
+
+SAMPLE = ROOT / "samples" / "tt" / "twigs_sky130_fd_sc_hd__tt_025C_1v80.lib"
+
+
+@pytest.fixture(scope="module")
+def studied(tmp_path_factory):
+    """twigs paths on the hand netlist over the sample library: the gate's error and the
+    records it wrote."""
+    build = tmp_path_factory.mktemp("paths") / "build"
+    (build / "lib" / "tt").mkdir(parents=True)
+    shutil.copyfile(SAMPLE, build / "lib" / "tt" / SAMPLE.name)
+    folder = build / "map" / "tt" / "drawn" / "hand"
+    folder.mkdir(parents=True)
+    shutil.copyfile(HAND, folder / "mapped.v")
+    shutil.copyfile(SAMPLE, folder / "cells.lib")
+    with pytest.raises(PathError) as caught:
+        paths.run("tt", ["hand"], jobs=2, build=build)
+    record = json.loads((build / "report" / "tt" / "paths.json").read_text())
+    page = (build / "report" / "tt" / "paths.md").read_text()
+    return str(caught.value), record, page
+
+
+def test_study_of_the_hand_netlist(studied):
+    message, record, page = studied
+
+    # the sample library holds cells that the hand netlist does not use
+    assert "no compared path runs through nor3_1, a21oi_1, xor2_1, mux2i_1, buf_1" \
+        in message
+    found = {}
+    for path in record["paths"]:
+        found.setdefault((path["start"], path["end"], path["transition"]), []).append(path)
+    for transition in paths.RAMPS:
+        assert all(path["vectors"] == 0 for path in found[("a", "y", transition)])
+        for path in found[("a", "z", transition)] + found.get(("b", "z", transition), []):
+            assert path["vectors"] == 1 and path["ngspice_ps"] > 0
+            assert path["error"] == pytest.approx(path["sta_ps"] / path["ngspice_ps"] - 1)
+    assert "| a | y |" in page and "| false | | | |" in page
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss (plan:6:paths): at 0.32 ns OpenSTA "
+                   "lies +17 % from ngspice on a to z, its first stage loaded by two nand2_1 "
+                   "pins whose Liberty capacitance holds the switching state of the pin")
+def test_hand_paths_within_the_limit(studied):
+    _message, record, _page = studied
+    errors = [path["error"] for path in record["paths"] if path["error"] is not None]
+    assert errors and max(abs(error) for error in errors) <= paths.PATH_LIMIT
+
+
+def test_library_other_than_the_mapping_fails(tmp_path):
+    build = tmp_path / "build"
+    (build / "lib" / "tt").mkdir(parents=True)
+    shutil.copyfile(SAMPLE, build / "lib" / "tt" / SAMPLE.name)
+    folder = build / "map" / "tt" / "drawn" / "hand"
+    folder.mkdir(parents=True)
+    shutil.copyfile(HAND, folder / "mapped.v")
+    (folder / "cells.lib").write_text(SAMPLE.read_text() + "\n")
+    with pytest.raises(PathError, match="mapped onto another library"):
+        paths.run("tt", ["hand"], jobs=2, build=build)

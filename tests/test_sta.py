@@ -24,27 +24,19 @@ PATH_SUM = 1e-4                     # ns, sum of the stages against the arrival
 def report():
     """OpenSTA output of paths.tcl on adder4, saved by
     time_design(LIBRARY, NETLIST, "adder4", 0.04, folder) as folder/sta_adder4_0.04.txt.
-    The output holds no comment lines, so its origin is given here. That run fails at
-    the SDF read-back (see test_written_library_fails_the_readback), after the
-    report is written."""
+    The output holds no comment lines, so its origin is given here."""
     return REPORT.read_text()
 
 
 @pytest.fixture(scope="module")
-def conditioned(tmp_path_factory):
-    """The written library with an sdf_cond beside each when of a timing group.
-
-    Without it OpenSTA writes two IOPATH entries with no COND for the two arcs of
-    xor2_1 A to X, and on reading them back applies the last to both arcs.
-    """
+def conditioned():
+    """The written library, which must give each split arc an sdf_cond beside its when."""
     text = LIBRARY.read_text()
-    if "sdf_cond" not in text:
-        when = r"(\n\s*timing \(\) \{(?:\n[^{}\n]*)*?\n(\s*)when : (\"[^\"]*\");)"
-        text, count = re.subn(when, r"\1\n\2sdf_cond : \3;", text)
-        assert count > 0
-    path = tmp_path_factory.mktemp("library") / LIBRARY.name
-    path.write_text(text)
-    return path
+    whens = re.findall(r'when : ("[^"]*");\s*sdf_cond : ("[^"]*");', text)
+    assert whens and all(when == condition for when, condition in whens)
+    assert len(whens) == text.count("sdf_cond") == len(re.findall(r"\bwhen : ", text)) - \
+        len(re.findall(r"leakage_power \(\) \{\s*when : ", text))
+    return LIBRARY
 
 
 @pytest.fixture(scope="module")
@@ -112,8 +104,24 @@ def test_unannotated_arcs(report):
 
 
 def test_readback_of_the_committed_report(report):
-    with pytest.raises(StaError, match="path from b\\[0\\] to sum\\[3\\] .* is new"):
-        parse_readback(report, REPORT, parse_report(report, REPORT))
+    before = parse_report(report, REPORT)
+    assert parse_readback(report, REPORT, before) is not None
+
+    # the last stage of the first path read back 0.02 ps slower
+    head, tail = report.split("begin section readback", 1)
+    slower = tail.replace("0.1012000    0.6456100 ^ _30_/X", "0.1012200    0.6456300 ^ _30_/X", 1)
+    slower = slower.replace("0.0000000    0.6456100 ^ sum[3] (out)",
+                            "0.0000000    0.6456300 ^ sum[3] (out)", 1)
+    slower = slower.replace("0.6456100   data arrival time", "0.6456300   data arrival time", 1)
+    assert slower != tail
+    with pytest.raises(StaError, match="at _30_/X of the path from a\\[0\\] to sum\\[3\\]"):
+        parse_readback(head + "begin section readback" + slower, REPORT, before)
+
+    # with an edge exchanged on the read-back, the path as OpenSTA timed it is gone
+    swapped = tail.replace("0.6456100 ^ _30_/X", "0.6456100 v _30_/X", 1)
+    swapped = swapped.replace("0.6456100 ^ sum[3] (out)", "0.6456100 v sum[3] (out)", 1)
+    with pytest.raises(StaError, match="path from a\\[0\\] to sum\\[3\\] .* is gone"):
+        parse_readback(head + "begin section readback" + swapped, REPORT, before)
 
 
 # ----------------------------------------------------------------------------
@@ -127,9 +135,13 @@ def test_live_run(live, report):
     assert live.paths == parse_report(report, REPORT)
 
 
-def test_written_library_fails_the_readback(tmp_path):
+def test_library_without_sdf_cond_fails_the_readback(tmp_path):
+    # xor2_1's two A to X arcs then share one IOPATH, which holds the delay of the last
+    stripped = tmp_path / LIBRARY.name
+    stripped.write_text(re.sub(r"\n\s*sdf_cond : \"[^\"]*\";", "", LIBRARY.read_text()))
+    assert "sdf_cond" not in stripped.read_text()
     with pytest.raises(StaError, match="after the SDF read-back the path .* is new"):
-        time_design(LIBRARY, NETLIST, "adder4", TRANSITION, tmp_path)
+        time_design(stripped, NETLIST, "adder4", TRANSITION, tmp_path / "sta")
 
 
 def test_unknown_cell(tmp_path):
