@@ -29,7 +29,7 @@ TWIGS    := $(VENV)/bin/twigs
 clock_start = $(if $(TIMES),@mkdir -p build && date +%s > build/.clock-$(1))
 clock_stop  = $(if $(TIMES),@echo "$(1) $$(( $$(date +%s) - $$(cat build/.clock-$(1)) ))" >> $(TIMES))
 
-.PHONY: all check test run compare timestep map paths outcap mismatch signoff results doc sample bench clean
+.PHONY: all check test run compare timestep map outcap mismatch signoff results doc sample bench clean
 
 all: run
 
@@ -59,12 +59,6 @@ map: $(STAMP)
 	$(call clock_start,mapping)
 	$(TWIGS) map --corner $(CORNER) --view $(VIEW)
 	$(call clock_stop,mapping)
-
-# the slowest paths of the mapped designs, OpenSTA on the drawn library against ngspice
-paths: $(STAMP)
-	$(call clock_start,paths)
-	$(TWIGS) paths --corner $(CORNER) --jobs $(JOBS)
-	$(call clock_stop,paths)
 
 # the kit's library on the netlist ladder, both views
 compare: $(STAMP)
@@ -97,7 +91,6 @@ doc:
 	cp build/report/tt/timestep.md doc/results/timestep.md
 	cp build/report/tt/layout/timestep.md doc/results/timestep_layout.md
 	cp build/report/tt/mismatch/mismatch.md doc/results/mismatch.md
-	cp build/report/tt/paths.md doc/results/paths.md
 
 # The committed samples are the tt Liberty files of both views and the default cells,
 # whatever CORNER, VIEW and CELLS say.

@@ -656,76 +656,28 @@ page of a build that ran both.
    * - supply
      - 1.60, 1.80, 1.95 V at FO4 and 0.01 ns
 
-9 Timed paths
-=============
+9 Timing of the mapped designs
+==============================
 
-The timed-path study checks the drawn view's written library where a designer uses it,
-in a mapped netlist in which each cell hands its own slew and load to the next.
-``twigs paths`` (``make paths``) needs ``twigs run`` and ``twigs map`` first. OpenSTA
-times each mapped design of designs/ with the written library and no wires
-(sta/paths.tcl). Every input is driven by a straight ramp of 0.04 ns, and of 0.32 ns in a
-second run, and every output is loaded by the input pin of one inv_1. OpenSTA reports the
-ten slowest paths of each design with the arrival, slew and load at every pin, then
-writes an SDF file and reads it back. The run fails on any warning or error, on an arc
-left without annotation, and on an arrival that moves by more than the SDF's rounding
-after the read-back. Each arc split by ``when`` carries the same condition as
-``sdf_cond``, because OpenSTA otherwise writes the two arcs of one pin pair as one IOPATH
-and gives both the delay of the last on reading it back.
+``twigs map`` times every mapped design with OpenSTA once all of them map and prove equal
+to their sources (sta/paths.tcl). OpenSTA reads the view's written library and the mapped
+netlist with no wires. Every input is driven by a straight ramp of 0.04 ns, and of
+0.32 ns in a second run, and every output is loaded by the input pin of one inv_1, with
+its rise and fall capacitance from the same library. OpenSTA reports the ten slowest
+paths with the arrival, slew and load at every pin, writes the SDF of the design and
+reads it back. The step fails on any warning or error, on a cell that does not link, on
+an arc left without annotation, and on a path whose stage delays, slews or arrivals move
+by more than the SDF's rounding after the read-back. The mapping page gives the slowest
+path of each design at both transitions.
 
-twigs/paths.py turns the mapped netlist into an ngspice deck of the drawn cells. Each
-driver reaches its net through a 0 V source, so the charge it delivers gives the net's
-load. For every reported path, every vector of the other inputs is searched. A vector
-sensitises the path when, with the start switching once, every net of the path switches
-in the sense that OpenSTA reports and every other input of a cell on the path stays
-steady. A path with no such vector is false and is not compared. Each sensitising vector
-is run with the start driven by the same ramp and the outputs loaded as in OpenSTA, and
-the arrival at the path's end is taken at the last crossing of the delay threshold.
-OpenSTA's path delay must lie within 10 % of the slowest vector's, because its tables
-hold the slowest side state of every stage, and every written cell must lie on at least
-one compared path. parity4 drives its output through a buf_1 placed by name, because ABC
-never places one. A design that places by name a built cell that the library lacks is
-mapped from the logic of the cell's function.
+Each arc split by ``when`` carries the same condition as ``sdf_cond``. Without it,
+OpenSTA writes the two arcs of one pin pair as one IOPATH and, on reading the SDF back,
+gives both the delay of the last. On the library of run tt-87b7ea71520c, written before
+``sdf_cond``, that moved the slowest path of adder4 from 645.60 ps to 652.17 ps.
 
-The table below gives the largest error of each design in run tt-be9394328529
-(doc/results/paths.md), with the count of false paths among its ten.
+parity4 drives its output through a buf_1 placed by name, because ABC never places one.
+A design that places by name a built cell that the library lacks is mapped from the
+logic of the cell's function, which twigs map writes to models.v beside the design.
 
-.. list-table::
-   :header-rows: 1
-
-   * - design
-     - 0.04 ns
-     - 0.32 ns
-     - false paths (0.04 ns, 0.32 ns)
-   * - adder4
-     - +3.26 %
-     - +7.63 %
-     - 5, 6
-   * - cla4
-     - +10.65 %
-     - +12.70 %
-     - 0, 0
-   * - compare4
-     - +2.22 %
-     - +7.89 %
-     - 0, 0
-   * - mux4
-     - +4.89 %
-     - +8.18 %
-     - 0, 0
-   * - parity4
-     - +5.63 %
-     - +9.69 %
-     - 0, 0
-
-The gate misses on five paths of cla4, so the study is not part of ``make check`` and
-stands on signoff/pending. OpenSTA 3.1 times graph-based, without path-based analysis, so
-each stage takes the slowest table and the largest slew over every arc into its pin. In
-cla4, a21oi_1's single B1 table holds the slowest of its three side states (78.5 ps
-against 59.5 ps at FO1), which the paths from p[1] and p[2] never reach: the carry stage
-reads 82.5 ps in OpenSTA against 60.0 ps in ngspice. After an input of 0.32 ns, a stage
-carries the slew of the input's own arc into every path through its output (parity4
-_3_/X: 85.3 ps against 33.8 ps), so every design gains several percent at 0.32 ns.
-A probe that wrote the library again without a21oi_1 and mapped the designs onto it (a
-script outside the project, not committed) moved the misses to nand2_1 stages of the
-remapped cla4 that carry a slew of 68.3 ps where the path has 24.5 ps, and leaving
-nand2_1 out as well left a library that ABC cannot map.
+The comparison of OpenSTA's paths with ngspice on the drawn cells (architecture 15) is
+not part of this release and stands on signoff/pending.

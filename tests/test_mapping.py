@@ -336,6 +336,36 @@ def test_command_line(tmp_path, library, capsys):
     assert (build / "report" / "tt" / "layout" / "mapping.md").is_file()
     for view in ("drawn", "layout"):
         assert (build / "map" / "tt" / view / "parity4" / "mapped.v").is_file()
+        assert (build / "map" / "tt" / view / "parity4" / "sta" / "parity4.sdf").is_file()
+
+    # OpenSTA's slowest path of each transition, with the SDF read back
+    assert "OpenSTA timed every mapped design at 0.04 and 0.32 ns and read its SDF back" in output
+    report = (build / "report" / "tt" / "mapping.md").read_text()
+    rows = [line for line in report.splitlines() if line.startswith("| parity4 | a[")]
+    assert len(rows) == 1 and rows[0].endswith(" | equal |")
+    first, second = (float(cell) for cell in rows[0].split(" | ")[2:5:2])
+    assert 0 < first < second
+
+
+def test_timing_failure_fails_the_map(tmp_path, monkeypatch, library):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "sta").write_text("#!/bin/sh\necho 'Error: no license'\nexit 3\n")
+    (folder / "sta").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    with pytest.raises(MappingError, match="OpenSTA failed 2 of 2 timing runs") as caught:
+        mapping.check([PARITY], library, tmp_path / "map", tmp_path / "mapping.md",
+                      timing=True)
+    assert "sta exited with status 3" in str(caught.value)
+    report = (tmp_path / "mapping.md").read_text()
+    assert "| parity4 | mapped |" in report and "## OpenSTA timing" not in report
+    assert "## Failures" in report
+
+
+def test_no_timing_by_default(tmp_path, library):
+    run_check(tmp_path, library)
+    assert "## OpenSTA timing" not in (tmp_path / "mapping.md").read_text()
+    assert not (tmp_path / "map" / "parity4" / "sta").exists()
 
 
 @pytest.mark.parametrize("names, view, found", [

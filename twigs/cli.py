@@ -9,7 +9,7 @@ import sys
 from . import __version__
 from . import cells as cellmod
 from . import (bench, compare, decks, effort, findings, flow, histogram, kit as kitmod, ladder,
-               layout, liberty, libwrite, mapping, mismatch, outcap, paths, sta, timestep)
+               layout, liberty, libwrite, mapping, mismatch, outcap, sta, timestep)
 from .measure import MeasureError
 from .pool import PoolError
 
@@ -21,7 +21,7 @@ ERRORS = (flow.RunError, PoolError, MeasureError, kitmod.KitError, cellmod.CellE
           liberty.LibertyError, decks.DeckError, effort.FitError, libwrite.WriteError,
           bench.BenchError, timestep.TimestepError, compare.CompareError,
           findings.FindingsError, histogram.HistogramError, mapping.MappingError,
-          mismatch.MismatchError, paths.PathError, sta.StaError)
+          mismatch.MismatchError, sta.StaError)
 
 
 class Interrupt(BaseException):
@@ -107,7 +107,6 @@ def parser():
                          help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
 
     mapping.add_parser(commands)
-    paths.add_parser(commands)
 
     spread = commands.add_parser(
         "mismatch", help="delay against overshoot under the kit's threshold mismatch",
@@ -278,8 +277,6 @@ def main(argv=None):
             print(f"page written to {path}")
         elif args.command == "map":
             return mapping.command(args)
-        elif args.command == "paths":
-            return paths.command(args)
         elif args.command == "mismatch":
             conditions = mismatch.CONDITIONS if args.all else (mismatch.CI_CONDITION,)
             run_id, path, replays, seconds = mismatch.run(args.corner, conditions, args.jobs,

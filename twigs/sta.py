@@ -28,6 +28,8 @@ CAPACITANCE_UNIT = 1e-12            # F
 REPORT_STEP = 1e-7                  # ns
 SDF_STEP = 1e-5                     # ns
 
+RAMPS = (0.04, 0.32)                # ns, input transitions of the mapped designs
+
 MARKER = "twigs-paths"
 EDGES = {"^": "rise", "v": "fall"}
 
