@@ -213,7 +213,8 @@ are fixed with nor3_1, a21oi_1, xor2_1 and mux2i_1.
        counts the cells placed by name before ABC runs and fails if the netlist holds fewer,
        and the proof reads those cells as their Liberty functions.
      - ``tests/test_mapping.py`` (cla4 maps and proves with carry1 to carry4 as a21oi_1,
-       tests/cases/cla4_wrong.v fails the proof, a library without a21oi_1 fails) and the
+       tests/cases/cla4_wrong.v fails the proof, a cell placed by name that is not built
+       fails, and on a library without a21oi_1 cla4 maps from a21oi_1's function) and the
        mapping step of every CI run. The test that a written cell lies on a compared path
        comes with the timed paths (plan step 6).
    * - T2
@@ -221,11 +222,13 @@ are fixed with nor3_1, a21oi_1, xor2_1 and mux2i_1.
        cell classes cannot be used").
      - fixed
      - sky130_fd_sc_hd__buf_1 is drawn and characterised as a seventh cell, with the same
-       gates as the others, and is listed in signoff's cells.
+       gates as the others, and is listed in signoff's cells. parity4 drives its output
+       through a buf_1 placed by name, so a mapped design holds it.
      - ``tests/test_cells.py`` (buf_1 matches the kit's cell; its output stage driven from
        the input fails); the mapping check ``make map`` in every CI run, which maps
-       designs/parity4.v onto the written library and fails if any other cell is left;
-       ``tests/test_mapping.py::test_library_without_buffer_fails``.
+       designs/ onto the written library and fails if any other cell is left;
+       ``tests/test_mapping.py::test_library_without_buffer_fails`` (compare4 on inv_1
+       and nand2_1 alone).
    * - T6
      - ABC's Liberty reader stops with an assertion when a table's index length differs
        from its template's, and the written library had one two-point template.
