@@ -655,3 +655,29 @@ page of a build that ran both.
      - 0.01, 0.05, 0.10 ns at FO4 and 1.80 V
    * - supply
      - 1.60, 1.80, 1.95 V at FO4 and 0.01 ns
+
+9 Timing of the mapped designs
+==============================
+
+``twigs map`` times every mapped design with OpenSTA once all of them map and prove equal
+to their sources (sta/paths.tcl). OpenSTA reads the view's written library and the mapped
+netlist with no wires. Every input is driven by a straight ramp of 0.04 ns, and of
+0.32 ns in a second run, and every output is loaded by the input pin of one inv_1, with
+its rise and fall capacitance from the same library. OpenSTA reports the ten slowest
+paths with the arrival, slew and load at every pin, writes the SDF of the design and
+reads it back. The step fails on any warning or error, on a cell that does not link, on
+an arc left without annotation, and on a path whose stage delays, slews or arrivals move
+by more than the SDF's rounding after the read-back. The mapping page gives the slowest
+path of each design at both transitions.
+
+Each arc split by ``when`` carries the same condition as ``sdf_cond``. Without it,
+OpenSTA writes the two arcs of one pin pair as one IOPATH and, on reading the SDF back,
+gives both the delay of the last. On the library of run tt-87b7ea71520c, written before
+``sdf_cond``, that moved the slowest path of adder4 from 645.60 ps to 652.17 ps.
+
+parity4 drives its output through a buf_1 placed by name, because ABC never places one.
+A design that places by name a built cell that the library lacks is mapped from the
+logic of the cell's function, which twigs map writes to models.v beside the design.
+
+The comparison of OpenSTA's paths with ngspice on the drawn cells (architecture 15) is
+not part of this release and stands on signoff/pending.

@@ -207,11 +207,12 @@ def test_relative_folders(tmp_path, monkeypatch, library):
 
 
 def test_library_without_buffer_fails(tmp_path):
+    # parity4 places buf_1 by name, so ABC's own limit is shown on compare4
     liberty = write_library(tmp_path / "twigs_probe.lib", names=("inv_1", "nand2_1"))
-    with pytest.raises(MappingError, match=r"parity4\.v: yosys exited with status [1-9]") as caught:
-        run_check(tmp_path, liberty)
+    with pytest.raises(MappingError, match=r"compare4\.v: yosys exited with status [1-9]") as caught:
+        run_check(tmp_path, liberty, designs=(COMPARE,))
     assert "Library with only 2 cell classes cannot be used" in str(caught.value)
-    assert "| parity4 | failed |" in (tmp_path / "mapping.md").read_text()
+    assert "| compare4 | failed |" in (tmp_path / "mapping.md").read_text()
 
 
 def test_foreign_cells_fail(tmp_path, library):
@@ -263,7 +264,7 @@ def test_unreadable_results(tmp_path, monkeypatch, library, after, named):
 @pytest.mark.parametrize("lines, named", [
     ("del report['design']['num_cells_by_type']", "no num_cells_by_type"),
     ("del report['design']['area']", "no area"),
-    ("report['design']['num_cells'] -= 1", "num_cells is 18 but the counts by type add up to 19"),
+    ("report['design']['num_cells'] -= 1", "num_cells is 19 but the counts by type add up to 20"),
     ("report['design']['num_cells_by_type']['sky130_fd_sc_hd__inv_1'] = 0",
      "count of sky130_fd_sc_hd__inv_1 is 0"),
 ])
@@ -335,6 +336,36 @@ def test_command_line(tmp_path, library, capsys):
     assert (build / "report" / "tt" / "layout" / "mapping.md").is_file()
     for view in ("drawn", "layout"):
         assert (build / "map" / "tt" / view / "parity4" / "mapped.v").is_file()
+        assert (build / "map" / "tt" / view / "parity4" / "sta" / "parity4.sdf").is_file()
+
+    # OpenSTA's slowest path of each transition, with the SDF read back
+    assert "OpenSTA timed every mapped design at 0.04 and 0.32 ns and read its SDF back" in output
+    report = (build / "report" / "tt" / "mapping.md").read_text()
+    rows = [line for line in report.splitlines() if line.startswith("| parity4 | a[")]
+    assert len(rows) == 1 and rows[0].endswith(" | equal |")
+    first, second = (float(cell) for cell in rows[0].split(" | ")[2:5:2])
+    assert 0 < first < second
+
+
+def test_timing_failure_fails_the_map(tmp_path, monkeypatch, library):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    (folder / "sta").write_text("#!/bin/sh\necho 'Error: no license'\nexit 3\n")
+    (folder / "sta").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    with pytest.raises(MappingError, match="OpenSTA failed 2 of 2 timing runs") as caught:
+        mapping.check([PARITY], library, tmp_path / "map", tmp_path / "mapping.md",
+                      timing=True)
+    assert "sta exited with status 3" in str(caught.value)
+    report = (tmp_path / "mapping.md").read_text()
+    assert "| parity4 | mapped |" in report and "## OpenSTA timing" not in report
+    assert "## Failures" in report
+
+
+def test_no_timing_by_default(tmp_path, library):
+    run_check(tmp_path, library)
+    assert "## OpenSTA timing" not in (tmp_path / "mapping.md").read_text()
+    assert not (tmp_path / "map" / "parity4" / "sta").exists()
 
 
 @pytest.mark.parametrize("names, view, found", [
@@ -378,7 +409,8 @@ def test_compare_and_lookahead_map_and_prove(three_designs):
         assert set(mapped.counts) <= set(read.cells)
         assert mapped.proof.read_text().count(mapping.PROOF_PASSED) == 1
         assert f"| {top} | mapped | {sum(mapped.counts.values())} |" in report
-    assert results[PARITY].named == {} and results[COMPARE].named == {}
+    assert results[PARITY].named == {CELLS["buf_1"][0]: 1}
+    assert results[COMPARE].named == {}
     assert "Failures" not in report
 
 
@@ -439,14 +471,38 @@ def test_wrong_lookahead_is_not_the_recurrence(tmp_path, full_library):
 
 
 def test_named_cell_missing_from_library(tmp_path, library):
+    # a21oi_1 is mapped from the logic of its function onto the cells the library holds
+    _read, results = run_check(tmp_path, library, designs=(PARITY, CLA))
+    mapped = results[CLA]
+    assert mapped.named == {} and A21OI not in mapped.counts
+    assert mapped.proof.read_text().count(mapping.PROOF_PASSED) == 1
+    models = (mapped.folder / mapping.MODELS_FILE).read_text()
+    assert f"module {A21OI} (input A1, input A2, input B1, output Y);" in models
+    assert "assign Y = (~A1&~B1) | (~A2&~B1);" in models
+    assert "module" not in (results[PARITY].folder / mapping.MODELS_FILE).read_text()
+
+
+def test_named_cell_that_is_not_built_fails(tmp_path, library):
+    design = tmp_path / "cla4.v"
+    design.write_text(CLA.read_text().replace("sky130_fd_sc_hd__a21oi_1 carry2",
+                                              "sky130_fd_sc_hd__o21ai_1 carry2"))
     with pytest.raises(MappingError, match=r"cla4\.v: yosys exited with status [1-9]") as caught:
-        run_check(tmp_path, library, designs=(PARITY, CLA))
-    message = str(caught.value)
-    assert "1 of 2 designs failed" in message
-    assert r"Module `\sky130_fd_sc_hd__a21oi_1' referenced in module `\cla4'" in message
+        run_check(tmp_path, library, designs=(PARITY, design))
+    assert r"Module `\sky130_fd_sc_hd__o21ai_1' referenced in module `\cla4'" in str(caught.value)
     report = (tmp_path / "mapping.md").read_text()
     assert failed_row("cla4", len(FIRST), "not run") in report
     assert "Over the 1 mapped design (1 failed and is not counted), ABC placed" in report
+
+
+def test_absent_models():
+    built = {CELLS[name][0]: SimpleNamespace(inputs=CELLS[name][3], output=CELLS[name][2],
+                                             function=CELLS[name][1]) for name in CELLS}
+    text = CLA.read_text()
+    assert "module" not in mapping.absent_models(text, (A21OI,), built)
+    assert mapping.absent_models(text, (), built).count("module ") == 1
+    own = "module sky130_fd_sc_hd__a21oi_1 (input A1, A2, B1, output Y);\nendmodule\n" + text
+    assert "module" not in mapping.absent_models(own, (), built)
+    assert "module" not in mapping.absent_models(text, (), {})
 
 
 def test_named_cell_with_unknown_pin(tmp_path, full_library):

@@ -9,7 +9,7 @@ import sys
 from . import __version__
 from . import cells as cellmod
 from . import (bench, compare, decks, effort, findings, flow, histogram, kit as kitmod, ladder,
-               layout, liberty, libwrite, mapping, mismatch, outcap, timestep)
+               layout, liberty, libwrite, mapping, mismatch, outcap, sta, timestep)
 from .measure import MeasureError
 from .pool import PoolError
 
@@ -21,7 +21,7 @@ ERRORS = (flow.RunError, PoolError, MeasureError, kitmod.KitError, cellmod.CellE
           liberty.LibertyError, decks.DeckError, effort.FitError, libwrite.WriteError,
           bench.BenchError, timestep.TimestepError, compare.CompareError,
           findings.FindingsError, histogram.HistogramError, mapping.MappingError,
-          mismatch.MismatchError)
+          mismatch.MismatchError, sta.StaError)
 
 
 class Interrupt(BaseException):

@@ -14,7 +14,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .cells import BUILT
+from . import sta
+from .cells import BUILT, cell_records
 from .files import write_atomic
 from .flow import LIBRARY_SUFFIX, VIEWS, build_root, report_folder
 
@@ -34,11 +35,13 @@ ABC_LINE_LIMIT = 79
 # file names of map.ys in its working folder
 DESIGN_FILE     = "design.v"
 LIBRARY_FILE    = "cells.lib"
+MODELS_FILE     = "models.v"
 NETLIST_FILE    = "mapped.json"
 NAMED_FILE      = "named.json"
 VERILOG_FILE    = "mapped.v"
 STATISTICS_FILE = "stat.json"
 LOG_FILE        = "yosys.log"
+STA_FOLDER      = "sta"
 EQUIV_LOG_FILE  = "equiv.log"
 
 # lines of sat in the proof log
@@ -48,6 +51,7 @@ MODEL_ROW = re.compile(r"^\s*\\(\S+)\s+\S+\s+\S+\s+(\S+)\s*$")
 MODEL_ROWS = 8
 
 FIRST_COMMENT = re.compile(r"\A\s*/\*(.*?)\*/", re.S)
+PLACED = re.compile(r"^\s*([A-Za-z_]\w*)\s+[A-Za-z_]\w*\s*\(", re.M)
 RUN_ID = re.compile(r"\bfrom run ([^\s;,]+)")
 
 
@@ -295,6 +299,27 @@ def run_script(yosys, script, log, folder, design):
                          folder, environment, design)
 
 
+def absent_models(design_text, library_cells, built=None):
+    """Verilog of the built cells that the design places by name and the library lacks,
+    each as the logic of its function, so that ABC maps them onto the library."""
+    if built is None:
+        from .kit import load_kit
+        built = {cell.kit_name: cell for cell in cell_records(load_kit()).values()}
+    source = re.sub(r"/\*.*?\*/|//[^\n]*", " ", design_text, flags=re.S)
+    placed = dict.fromkeys(PLACED.findall(source))
+    defined = set(re.findall(r"\bmodule\s+([A-Za-z_]\w*)", source))
+    lines = ["// logic of built cells placed by name that the library lacks, written by twigs map"]
+    for name in placed:
+        if name in library_cells or name in defined or name not in built:
+            continue
+        cell = built[name]
+        ports = ", ".join([f"input {pin}" for pin in cell.inputs] + [f"output {cell.output}"])
+        function = cell.function.replace("!", "~")
+        lines += [f"module {name} ({ports});", f"  assign {cell.output} = {function};",
+                  "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
 def map_design(design, library, folder, yosys):
     """Maps one design with map.ys, checks that only library cells are left and
     proves the netlist equal to the design."""
@@ -312,6 +337,7 @@ def map_design(design, library, folder, yosys):
         (folder / name).unlink(missing_ok=True)
     shutil.copyfile(design, folder / DESIGN_FILE)
     (folder / LIBRARY_FILE).write_text(library.text)
+    (folder / MODELS_FILE).write_text(absent_models(design.read_text(), library.cells))
 
     status, output = run_script(yosys, SCRIPT, LOG_FILE, folder, design)
     if status != 0:
@@ -381,6 +407,7 @@ def prove_equal(design, mapped_verilog, library, folder, yosys):
         if source.resolve() != folder / name:
             shutil.copyfile(source, folder / name)
     (folder / LIBRARY_FILE).write_text(library.text)
+    (folder / MODELS_FILE).write_text(absent_models(design.read_text(), library.cells))
 
     status, output = run_script(yosys, EQUIV_SCRIPT, EQUIV_LOG_FILE, folder, design)
     read_proof(design, status, output, log_path)
@@ -491,7 +518,31 @@ def usage_lines(library, results):
     return lines
 
 
-def report_text(library, results, failures, errors=None):
+def timing_lines(timed):
+    """Table of OpenSTA's slowest path of every timed design at each transition."""
+    if not timed:
+        return []
+    transitions = sorted({transition for _design, transition in timed})
+    lines = ["", "## OpenSTA timing", "",
+             "OpenSTA times each mapped netlist on this library with no wires (sta/paths.tcl). "
+             "Every input is driven by a straight ramp of the stated transition and every "
+             "output is loaded by the input pin of one inv_1. OpenSTA then writes the SDF of "
+             "the design and reads it back, which must give no warning, leave no arc without "
+             "annotation and time the ten slowest paths as before within the rounding of the "
+             "SDF. The table gives the slowest path of each design.", "",
+             "| design | " + " | ".join(f"{transition:g} ns: slowest path | ps"
+                                         for transition in transitions) + " | SDF read back |",
+             "|---|" + "---|---:|" * len(transitions) + "---|"]
+    for design in dict.fromkeys(design for design, _transition in timed):
+        cells = []
+        for transition in transitions:
+            slowest = timed[(design, transition)].paths[0]
+            cells.append(f"{slowest.start} to {slowest.end} | {slowest.arrival * 1e3:.2f}")
+        lines.append(f"| {design.stem} | " + " | ".join(cells) + " | equal |")
+    return lines
+
+
+def report_text(library, results, failures, errors=None, timed=None):
     errors = errors or {}
     lines = [f"<!-- generated by twigs map (twigs.mapping) on the library of run "
              f"{library.run} -->", "",
@@ -520,13 +571,15 @@ def report_text(library, results, failures, errors=None):
         lines.append(f"| {design.stem} | mapped | {sum(mapped.counts.values())} | "
                      f"{mapped.area:g} | {counts} | proved |")
     lines += usage_lines(library, results)
+    lines += timing_lines(timed)
     if failures:
         lines += ["", "## Failures", ""] + [f"- {failure}" for failure in failures]
     return "\n".join(lines) + "\n"
 
 
-def check(designs, liberty, work, report):
-    """Maps every design; writes the report and raises if any design fails."""
+def check(designs, liberty, work, report, timing=False):
+    """Maps every design; writes the report and raises if any design fails. With timing,
+    OpenSTA also times every mapped design at each of sta.RAMPS and reads its SDF back."""
     designs = [Path(design) for design in designs]
     if not designs:
         raise MappingError("no designs given; expected at least one Verilog file")
@@ -546,10 +599,26 @@ def check(designs, liberty, work, report):
             results[design] = None
             errors[design] = error
             failures.append(str(error))
-    write_atomic(Path(report), report_text(library, results, failures, errors))
     if failures:
+        write_atomic(Path(report), report_text(library, results, failures, errors))
         raise MappingError(f"{len(failures)} of {len(designs)} designs failed the mapping "
                            f"check (report in {report}):\n  " + "\n  ".join(failures))
+
+    # OpenSTA on every mapped design, only once all of them map
+    timed, missed = {}, []
+    for design, mapped in results.items() if timing else ():
+        for transition in sta.RAMPS:
+            try:
+                timed[(design, transition)] = sta.time_design(
+                    library.path, mapped.folder / VERILOG_FILE, mapped.top, transition,
+                    mapped.folder / STA_FOLDER)
+            except sta.StaError as error:
+                missed.append(str(error))
+    if missed:
+        write_atomic(Path(report), report_text(library, results, missed, errors))
+        raise MappingError(f"OpenSTA failed {len(missed)} of {len(designs) * len(sta.RAMPS)} "
+                           f"timing runs (report in {report}):\n  " + "\n  ".join(missed))
+    write_atomic(Path(report), report_text(library, results, [], errors, timed))
     return library, results
 
 
@@ -587,7 +656,8 @@ def command(args):
         liberty = Path(args.liberty) if args.liberty else default_liberty(build, args.corner,
                                                                           view)
         report = report_folder(build, args.corner, view) / "mapping.md"
-        library, results = check(designs, liberty, build / "map" / args.corner / view, report)
+        library, results = check(designs, liberty, build / "map" / args.corner / view, report,
+                                 timing=True)
         for design, mapped in results.items():
             named = (f"; {counted(mapped.named, library.cells)} instantiated by name"
                      if mapped.named else "")
@@ -599,5 +669,8 @@ def command(args):
         absent = absent_cells(library.cells)
         if absent:
             print(f"the library does not hold {spoken_list(absent, 'or')}")
+        print(f"OpenSTA timed every mapped design at "
+              f"{' and '.join(f'{transition:g}' for transition in sta.RAMPS)} ns and read its "
+              "SDF back")
         print(f"mapped onto {library.path.name} (run {library.run}); report in {report}")
     return 0
