@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
-# files.py: whole-file writes
+# files.py: whole-file writes and tool runs
 # ----------------------------------------------------------------------------
 
 import os
+import signal
+import subprocess
 import tempfile
 from pathlib import Path
 
@@ -20,3 +22,26 @@ def write_atomic(path, text):
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
+
+
+def run_group(command, folder, environment):
+    """Exit status and output of a tool run in a process group of its own; OSError where
+    it cannot start.
+
+    A tool's own children (yosys-abc under Yosys) would keep the pipes open after the
+    tool alone was stopped, so an interrupt stops the whole group.
+    """
+    process = subprocess.Popen(command, cwd=folder, env=environment, text=True,
+                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                               start_new_session=True)
+    with process:
+        try:
+            output, _ = process.communicate()
+        except BaseException:
+            try:
+                os.killpg(process.pid, signal.SIGKILL)
+            except ProcessLookupError:
+                pass
+            process.communicate()
+            raise
+    return process.returncode, output

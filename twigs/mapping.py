@@ -6,8 +6,6 @@ import json
 import os
 import re
 import shutil
-import signal
-import subprocess
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -16,7 +14,7 @@ from liberty.parser import parse_liberty
 
 from . import sta
 from .cells import BUILT, cell_records
-from .files import write_atomic
+from .files import run_group, write_atomic
 from .flow import LIBRARY_SUFFIX, VIEWS, build_root, report_folder
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -253,29 +251,12 @@ def last_lines(text, count=4):
 
 
 def run_yosys(command, folder, environment, design):
-    """Exit status and output of Yosys, run in a process group of its own.
-
-    Yosys starts yosys-abc as a child, which would keep the pipes open after Yosys
-    alone was stopped, so an interrupt stops the whole group.
-    """
+    """Exit status and output of Yosys, run in a process group of its own."""
     try:
-        process = subprocess.Popen(command, cwd=folder, env=environment, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   start_new_session=True)
+        return run_group(command, folder, environment)
     except OSError as error:
         raise MappingError(f"{design}: yosys ({command[0]}) cannot be run: "
                            f"{error.strerror or error}") from None
-    with process:
-        try:
-            output, _ = process.communicate()
-        except BaseException:
-            try:
-                os.killpg(process.pid, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
-            process.communicate()
-            raise
-    return process.returncode, output
 
 
 def require_short(scratch, design):

@@ -5,12 +5,10 @@
 import os
 import re
 import shutil
-import signal
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from .files import write_atomic
+from .files import run_group, write_atomic
 from .liberty import LibertyError, read_cells, read_header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -387,26 +385,12 @@ def find_sta():
 
 
 def run_sta(command, folder, environment, netlist):
-    """Exit status and output of OpenSTA, stopped with its process group on an
-    interrupt."""
+    """Exit status and output of OpenSTA, run in a process group of its own."""
     try:
-        process = subprocess.Popen(command, cwd=folder, env=environment, text=True,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                   start_new_session=True)
+        return run_group(command, folder, environment)
     except OSError as error:
         raise StaError(f"{netlist}: sta ({command[0]}) cannot be run: "
                        f"{error.strerror or error}") from None
-    with process:
-        try:
-            output, _ = process.communicate()
-        except BaseException:
-            try:
-                os.killpg(process.pid, signal.SIGKILL)
-            except ProcessLookupError:
-                pass
-            process.communicate()
-            raise
-    return process.returncode, output
 
 
 def _last_lines(text, count=3):
