@@ -362,6 +362,20 @@ def test_timing_failure_fails_the_map(tmp_path, monkeypatch, library):
     assert "## Failures" in report
 
 
+def test_timing_needs_the_inverter_load(tmp_path):
+    liberty = write_library(tmp_path / "twigs_probe.lib")
+    text = liberty.read_text()
+    start = text.index("cell (sky130_fd_sc_hd__inv_1)")
+    pin = text.index("rise_capacitance", start)
+    liberty.write_text(text[:pin] + text[pin:].replace("rise_capacitance", "rise_capacitance_x", 1))
+    named = "sky130_fd_sc_hd__inv_1 has no rise_capacitance and fall_capacitance on pin A"
+    with pytest.raises(MappingError, match=named) as caught:
+        mapping.check([PARITY], liberty, tmp_path / "map", tmp_path / "mapping.md",
+                      timing=True)
+    assert str(caught.value).count(named) == 1
+    assert not (tmp_path / "map" / "parity4" / "sta").exists()
+
+
 def test_no_timing_by_default(tmp_path, library):
     run_check(tmp_path, library)
     assert "## OpenSTA timing" not in (tmp_path / "mapping.md").read_text()

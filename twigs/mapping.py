@@ -2,6 +2,7 @@
 # mapping.py: Yosys ABC mapping onto the written library
 # ----------------------------------------------------------------------------
 
+import functools
 import json
 import os
 import re
@@ -280,12 +281,18 @@ def run_script(yosys, script, log, folder, design):
                          folder, environment, design)
 
 
+@functools.cache
+def built_cells():
+    """Cell records of the default kit by kit name, read once."""
+    from .kit import load_kit
+    return {cell.kit_name: cell for cell in cell_records(load_kit()).values()}
+
+
 def absent_models(design_text, library_cells, built=None):
     """Verilog of the built cells that the design places by name and the library lacks,
     each as the logic of its function, so that ABC maps them onto the library."""
     if built is None:
-        from .kit import load_kit
-        built = {cell.kit_name: cell for cell in cell_records(load_kit()).values()}
+        built = built_cells()
     source = re.sub(r"/\*.*?\*/|//[^\n]*", " ", design_text, flags=re.S)
     placed = dict.fromkeys(PLACED.findall(source))
     defined = set(re.findall(r"\bmodule\s+([A-Za-z_]\w*)", source))
@@ -587,12 +594,17 @@ def check(designs, liberty, work, report, timing=False):
 
     # OpenSTA on every mapped design, only once all of them map
     timed, missed = {}, []
-    for design, mapped in results.items() if timing else ():
+    if timing:
+        try:
+            load = sta.library_load(library.path)
+        except sta.StaError as error:
+            load, missed = None, [str(error)]
+    for design, mapped in results.items() if timing and not missed else ():
         for transition in sta.RAMPS:
             try:
                 timed[(design, transition)] = sta.time_design(
                     library.path, mapped.folder / VERILOG_FILE, mapped.top, transition,
-                    mapped.folder / STA_FOLDER)
+                    mapped.folder / STA_FOLDER, load=load)
             except sta.StaError as error:
                 missed.append(str(error))
     if missed:

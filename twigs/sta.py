@@ -310,7 +310,11 @@ def parse_readback(text, source, before):
 
 def parse_annotation(text, source):
     """Number of arcs annotated from the SDF; fails where any is left out."""
-    section = _section(_sections(text, source), "annotation", source)
+    return _annotated(_sections(text, source), source)
+
+
+def _annotated(sections, source):
+    section = _section(sections, "annotation", source)
     rows = []
     total = None
     dashes = 0
@@ -343,6 +347,13 @@ def parse_annotation(text, source):
 # ----------------------------------------------------------------------------
 # Library
 # ----------------------------------------------------------------------------
+
+def library_load(liberty_path):
+    """Rise and fall capacitance of one inv_1 input pin, once the library's units are
+    those in which the report is read."""
+    _require_units(Path(liberty_path))
+    return load_of_inverter(liberty_path)
+
 
 def load_of_inverter(liberty_path):
     """Rise and fall capacitance of one inv_1 input pin, in the library's unit."""
@@ -398,17 +409,17 @@ def _last_lines(text, count=3):
     return " | ".join(lines[-count:]) or "no output"
 
 
-def time_design(liberty, netlist, top, transition, folder, count=10):
+def time_design(liberty, netlist, top, transition, folder, count=10, load=None):
     """The count slowest paths of a mapped netlist, timed by OpenSTA on the
-    library, with the SDF written and read back to the same arrivals."""
+    library, with the SDF written and read back to the same arrivals. load is
+    library_load of the library, read here where it is not given."""
     sta = find_sta()
     liberty, netlist, folder = Path(liberty).resolve(), Path(netlist).resolve(), Path(folder)
     for path, what in ((SCRIPT, "OpenSTA script"), (liberty, "Liberty"),
                        (netlist, "mapped netlist")):
         if not path.is_file():
             raise StaError(f"{path}: no such {what}")
-    _require_units(liberty)
-    rise, fall = load_of_inverter(liberty)
+    rise, fall = library_load(liberty) if load is None else load
 
     folder.mkdir(parents=True, exist_ok=True)
     value = repr(float(transition))
@@ -435,9 +446,9 @@ def time_design(liberty, netlist, top, transition, folder, count=10):
             if begin.get(key) != wanted:
                 raise StaError(f"{report}: the {name} section is for {key} "
                                f"{begin.get(key)!r}; expected {wanted!r}")
-    paths = parse_report(output, report)
+    paths = _counted_paths(sections, "timing", report)
     if not sdf.is_file():
         raise StaError(f"{sdf}: no SDF; expected write_sdf of {SCRIPT.name} to write it")
-    parse_annotation(output, report)
-    parse_readback(output, report, paths)
+    _annotated(sections, report)
+    compare_paths(paths, _counted_paths(sections, "readback", report), report)
     return StaResult(design=top, transition=transition, paths=paths, report=report, sdf=sdf)
