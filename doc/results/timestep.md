@@ -1,6 +1,6 @@
 ## Worst over the transitions
 
-The rows below come from run tt-673d19760d46. Each gives the worst value over the 8 effort-grid transitions, and the transition in ns where it lies, of a point at the chosen time step against a run at 1/10 of that step. The heaviest load is the larger of the largest table fan-out times C_in and the last load of the kit's table index.
+The rows below come from run tt-f31cee369c5f. Each gives the worst value over the 8 effort-grid transitions, and the transition in ns where it lies, of a point at the chosen time step against a run at 1/10 of that step. The heaviest load is the larger of the largest table fan-out times C_in and the last load of the kit's table index.
 
 | cell | arc | side | load | delay figure | transition figure | V_ov difference (mV) | t_ov difference (ps) | C_in difference (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -66,7 +66,7 @@ The rows below come from run tt-673d19760d46. Each gives the worst value over th
 
 ## Every point
 
-The rows below come from run tt-673d19760d46. Each point at the chosen time step is compared with a run at 1/10 of that step. The delay and transition figures are |x - r| / max(0.05 |r|, 2 ps), and every column gives the larger value of the two edges.
+The rows below come from run tt-f31cee369c5f. Each point at the chosen time step is compared with a run at 1/10 of that step. The delay and transition figures are |x - r| / max(0.05 |r|, 2 ps), and every column gives the larger value of the two edges.
 
 | cell | arc | side | transition (ns) | step (ps) | load (fF) | delay figure | transition figure | V_ov difference (mV) | t_ov difference (ps) | C_in difference (%) |
 |---|---|---|---|---|---|---|---|---|---|---|
