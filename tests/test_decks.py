@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import itertools
+import math
 import re
 from types import SimpleNamespace
 
@@ -10,9 +11,10 @@ import pytest
 
 from twigs import decks
 from twigs.cells import Arc, Cell, get_cell
-from twigs.decks import (LEAD, SETTLE_BASE, SETTLE_PER_FARAD, STEP_CEILING, STEP_FLOOR,
-                         STEP_SHARE, DeckError, render_arc, render_cin, render_leakage,
-                         stage_folder, time_step, timing)
+from twigs.decks import (EDGE_CEILING, EDGE_FLOOR, EDGE_LIGHT, EDGE_PER_FARAD, EDGE_SHARE,
+                         LEAD, RAMP_PIECE, SETTLE_BASE, SETTLE_PER_FARAD, STEP_CEILING,
+                         STEP_FLOOR, STEP_SHARE, DeckError, expected_floor, render_arc,
+                         render_cin, render_leakage, stage_folder, time_step, timing)
 from twigs.kit import model_subset
 from twigs.measure import MeasureError, arc_edges, parse_steps
 from twigs.pool import Deck, Pool
@@ -123,9 +125,15 @@ def test_arc_deck_writes_edges_and_alters_loads(kit, corner, header, subset, tmp
     window = timing(header, 0.1, loads)
 
     # one instance and input edge for each output edge, both at the lead time
-    edge_times = [0, LEAD, LEAD + window["ramp"]]
-    assert pwl(lines, "vin1") == (near(edge_times), near([0, 0, corner.vdd]))
-    assert pwl(lines, "vin2") == (near(edge_times), near([corner.vdd, corner.vdd, 0]))
+    pieces = math.ceil(window["ramp"] / RAMP_PIECE)
+    edge_times = [0, LEAD] + [LEAD + window["ramp"] * piece / pieces
+                              for piece in range(1, pieces + 1)]
+    rising = [0, 0] + [corner.vdd * piece / pieces for piece in range(1, pieces + 1)]
+    times = pytest.approx(edge_times, rel=1e-8)
+    assert pwl(lines, "vin1") == (times, pytest.approx(rising, abs=1e-8))
+    assert pwl(lines, "vin2") == (times,
+                                  pytest.approx([corner.vdd - level for level in rising],
+                                                abs=1e-8))
     for number in (1, 2):
         instance = next(line.split() for line in lines if line.startswith(f"xdut{number} "))
         assert f"in{number}" in instance and f"out{number}" in instance
@@ -138,13 +146,17 @@ def test_arc_deck_writes_edges_and_alters_loads(kit, corner, header, subset, tmp
     runs = [line.split() for line in lines if line.split()[:1] == ["tran"]]
     assert [float(run[2]) for run in runs] == pytest.approx(
         [LEAD + window_end for window_end in window["windows"]], rel=1e-5)
-    assert [float(run[4]) for run in runs] == pytest.approx([window["tmax"]] * len(loads),
-                                                            rel=1e-5)
-    settled = [float(line.split("AT=")[1]) for line in lines
-               if line.startswith("meas tran m_e1 ")]
-    assert settled == pytest.approx([LEAD + window_end - window["tmax"]
-                                     for window_end in window["windows"]], rel=1e-5)
+    assert [(run[1], run[4]) for run in runs] == [("$tmax", "$tmax")] * len(loads)
+    floors = [float(line.split()[-1]) for line in lines
+              if line.startswith("if expected < ")]
+    assert floors == pytest.approx([expected_floor(window["ramp"], load) for load in loads],
+                                   rel=1e-5)
+    ends = [float(line.split()[3]) for line in lines if line.startswith("let tend = ")]
+    assert ends == pytest.approx([LEAD + window_end for window_end in window["windows"]],
+                                 rel=1e-5)
+    assert all(line.endswith("AT=$tend") for line in lines if line.startswith("meas tran m_e"))
     assert deck.plan["windows"] == near(window["windows"])
+    assert deck.plan["stop_at"] is None
     assert "alterparam" not in deck.text.lower()
     assert not any(line.split()[:1] == ["reset"] for line in lines)
 
@@ -153,8 +165,106 @@ def test_arc_deck_takes_given_step(kit, corner, header, subset, tmp_path):
     cell = get_cell(kit, "inv_1")
     deck = render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.1, [1e-15], subset,
                       tmp_path / "decks", step=0.125e-12)
-    runs = [line.split() for line in deck.text.splitlines() if line.split()[:1] == ["tran"]]
-    assert [(run[1], run[4]) for run in runs] == [("1.25e-13", "1.25e-13")]
+    lines = deck.text.splitlines()
+    assert [line.split()[-1] for line in lines
+            if line.startswith(("if tmax < ", "if tmax > "))] == ["1.25e-13", "1.25e-13"]
+
+
+# ----------------------------------------------------------------------------
+# Time step that follows the output edges
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ramp, load, expected", [
+    (10e-12, 0.0, 10e-12),                       # a fast ramp is its own floor
+    (EDGE_LIGHT * 2, 0.0, EDGE_LIGHT),           # a slow one stops at EDGE_LIGHT
+    (EDGE_LIGHT * 2, 30e-15, 30e-15 * EDGE_PER_FARAD),
+    (10e-12, 5e-15, 10e-12),                     # unequal terms, in both orders
+    (10e-12, 15e-15, 15e-15 * EDGE_PER_FARAD),
+])
+def test_expected_floor(ramp, load, expected):
+    assert expected_floor(ramp, load) == near(expected)
+
+
+@pytest.mark.parametrize("ramp, pieces", [
+    (RAMP_PIECE, 1), (RAMP_PIECE * 1.001, 2), (RAMP_PIECE * 100, 100), (RAMP_PIECE / 7, 1)])
+def test_ramp_pieces(ramp, pieces):
+    text = decks.ramp_points(LEAD, ramp, 0.0, 1.8).split()
+    times, levels = [float(value) for value in text[0::2]], [float(v) for v in text[1::2]]
+    assert len(times) == pieces + 1
+    assert times[0] == pytest.approx(LEAD, rel=1e-8)
+    assert times[-1] == pytest.approx(LEAD + ramp, rel=1e-8)
+    assert levels[0] == 0.0 and levels[-1] == pytest.approx(1.8)
+    slopes = [(b - a) / (u - s) for (s, a), (u, b) in zip(zip(times, levels),
+                                                          zip(times[1:], levels[1:]))]
+    assert slopes == pytest.approx([1.8 / ramp] * pieces, rel=1e-5)
+
+
+@pytest.mark.parametrize("scale", [0.0, -0.1, 1.01, float("nan"), True, "0.1"])
+def test_bad_step_scale(kit, corner, header, subset, tmp_path, scale):
+    cell = get_cell(kit, "inv_1")
+    with pytest.raises(DeckError, match="time-step scale"):
+        render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.1, [1e-15], subset,
+                   tmp_path / "decks", scale=scale)
+
+
+@pytest.mark.parametrize("stop_at", [0.0, -1e-9, float("inf"), "1.5e-9"])
+def test_bad_stop_transition(kit, corner, header, subset, tmp_path, stop_at):
+    cell = get_cell(kit, "inv_1")
+    with pytest.raises(DeckError, match="stop transition"):
+        render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.1, [1e-15], subset,
+                   tmp_path / "decks", stop_at=stop_at)
+
+
+def rule_steps(records, ramp, scale=1.0):
+    """Time step of every load step by the rule, from the transitions the deck measured."""
+    steps, faster = [], 0.0
+    for index in sorted({record["step"] for record in records}):
+        pair = [record for record in records if record["step"] == index]
+        expected = max(faster, expected_floor(ramp, pair[0]["load"]))
+        steps.append(min(max(EDGE_SHARE * scale * expected, EDGE_FLOOR * scale),
+                         EDGE_CEILING * scale))
+        faster = min(record["transition"] for record in pair)
+    return steps
+
+
+@pytest.mark.parametrize("transition, scale", [(0.01, 1.0), (1.5, 1.0), (1.5, 0.1)])
+def test_step_follows_the_faster_edge(kit, corner, header, subset, tmp_path, transition,
+                                      scale):
+    """The step that each load step echoes is the rule's, worked out here from the
+    transitions that the deck measured at the step before."""
+    cell = get_cell(kit, "inv_1")
+    loads = [0.0, 2e-15, 30e-15, 300e-15]
+    deck = render_arc(kit, corner, header, cell, cell.arcs[0], 0, transition, loads, subset,
+                      tmp_path / "decks", scale=scale)
+    pool = Pool(jobs=2, spiceinit=kit.spiceinit, osdi=kit.osdi, run_root=tmp_path / "run",
+                progress=False)
+    records = arc_edges(parse_steps(pool.run([Deck(deck.path, deck.text)])[0], deck.path),
+                        deck.plan, deck.path)
+    used = [next(record["time_step"] for record in records if record["step"] == index)
+            for index in range(len(loads))]
+    assert used == pytest.approx(rule_steps(records, timing(header, transition, loads)["ramp"],
+                                            scale), rel=1e-5)
+    assert used == sorted(used) and used[-1] > 5 * used[0]
+    assert all(record["points"] > 10 for record in records)
+
+
+def test_probe_deck_stops_past_the_crossing(kit, corner, header, subset, tmp_path):
+    cell = get_cell(kit, "inv_1")
+    loads = [0.0, 20e-15, 100e-15, 300e-15, 600e-15]
+    limit = 0.5e-9
+    deck = render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.04, loads, subset,
+                      tmp_path / "decks", stop_at=limit)
+    pool = Pool(jobs=2, spiceinit=kit.spiceinit, osdi=kit.osdi, run_root=tmp_path / "run",
+                progress=False)
+    records = arc_edges(parse_steps(pool.run([Deck(deck.path, deck.text)])[0], deck.path),
+                        deck.plan, deck.path)
+    slower = {}
+    for record in records:
+        slower[record["step"]] = max(slower.get(record["step"], 0.0), record["transition"])
+    last = max(slower)
+    assert 0 < last < len(loads) - 1
+    assert slower[last] >= limit
+    assert all(value < limit for step, value in slower.items() if step < last)
 
 
 def test_every_step_settles_in_its_own_window(kit, corner, header, subset, tmp_path):

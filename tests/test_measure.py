@@ -21,20 +21,20 @@ LIGHT_WINDOW = 3.713333e-10
 PLAN = {
     "vdd": VDD, "slew_span": 0.6, "derate": 1.0,
     "settle_tolerance": SETTLE_TOLERANCE, "overshoot_floor": OVERSHOOT_FLOOR,
-    "windows": [LIGHT_WINDOW, WINDOW],
+    "windows": [LIGHT_WINDOW, WINDOW], "stop_at": None,
     "edges": {
         1: {"edge": "fall", "rail": VDD, "start": 2e-11},
-        2: {"edge": "rise", "rail": 0.0, "start": 8.053333e-10}},
+        2: {"edge": "rise", "rail": 0.0, "start": 2e-11}},
 }
 ONE_STEP = dict(PLAN, windows=[WINDOW])
 
 # step 0 of the sample, overshoot on both edges
 STEP = {
-    "load": 2.3e-15,
-    "delay1": 1.66584e-11, "slew1": 1.20722e-11, "extreme1": 2.01317,
-    "settled1": 4.6426e-09, "return1": 3.57279e-11,
-    "delay2": 3.19946e-11, "slew2": 3.01915e-11, "extreme2": -0.184566,
-    "settled2": 1.8, "return2": 8.24999e-10,
+    "load": 2.3e-15, "step": 1.66667e-12, "points": 390.0,
+    "delay1": 1.66645e-11, "slew1": 1.20876e-11, "extreme1": 2.0131,
+    "settled1": 4.45265e-09, "return1": 3.57293e-11,
+    "delay2": 3.19966e-11, "slew2": 3.01956e-11, "extreme2": -0.184612,
+    "settled2": 1.8, "return2": 3.96653e-11,
 }
 
 
@@ -109,7 +109,7 @@ def test_parse_sample():
     assert len(steps) == 2
     assert steps[0] == near(STEP)
     assert steps[1]["load"] == near(9.2e-15)
-    assert steps[1]["delay2"] == near(8.40527e-11)
+    assert steps[1]["delay2"] == near(8.40541e-11)
 
 
 def test_parse_truncated():
@@ -126,7 +126,7 @@ def test_parse_step_missing():
 
 @pytest.mark.parametrize("value", ["1.2e-1x", "nan", "inf"])
 def test_parse_garbled_value(value):
-    text = sample().replace("delay1_0 = 1.66584E-11", f"delay1_0 = {value}")
+    text = sample().replace("delay1_0 = 1.66645E-11", f"delay1_0 = {value}")
     assert text != sample()
     with pytest.raises(MeasureError, match="arc.sp: .*delay1_0"):
         parse_steps(text, "arc.sp")
@@ -136,7 +136,7 @@ def test_parse_failed_measurement():
     # ngspice prints the failed meas line and an empty value
     failed = (" meas tran m_d1 trig v(in) val=0.9 rise=1 targ v(out) val=0.9 td=2e-11 "
               "fall=1 failed!\n\ndelay1_0 = \n")
-    text = sample().replace("delay1_0 = 1.66584E-11\n", failed)
+    text = sample().replace("delay1_0 = 1.66645E-11\n", failed)
     assert text != sample()
     with pytest.raises(MeasureError, match="arc.sp: ngspice reported: .*m_d1.*failed"):
         parse_steps(text, "arc.sp")
@@ -151,18 +151,18 @@ def test_arc_edges_of_sample():
     assert [(record["step"], record["edge"]) for record in records] == [
         (0, "fall"), (0, "rise"), (1, "fall"), (1, "rise")]
     first = records[0]
-    assert first["delay"] == near(1.66584e-11)
-    assert first["v_ov"] == pytest.approx(2.01317 - VDD)
-    assert first["t_ov"] == near(3.57279e-11 - 2e-11)
-    assert first["ratio"] == pytest.approx((3.57279e-11 - 2e-11) / 1.66584e-11)
-    assert records[1]["v_ov"] == pytest.approx(0.184566)
+    assert first["delay"] == near(1.66645e-11)
+    assert first["v_ov"] == pytest.approx(2.0131 - VDD)
+    assert first["t_ov"] == near(3.57293e-11 - 2e-11)
+    assert first["ratio"] == pytest.approx((3.57293e-11 - 2e-11) / 1.66645e-11)
+    assert records[1]["v_ov"] == pytest.approx(0.184612)
 
 
 @pytest.mark.parametrize("derate", [1.0, 0.5])
 def test_output_transition_is_threshold_time_over_derate(derate):
     records = arc_edges([STEP], dict(ONE_STEP, derate=derate), "arc.sp")
-    assert records[0]["transition"] == near(1.20722e-11 / derate)
-    assert records[1]["transition"] == near(3.01915e-11 / derate)
+    assert records[0]["transition"] == near(1.20876e-11 / derate)
+    assert records[1]["transition"] == near(3.01956e-11 / derate)
 
 
 @pytest.mark.parametrize("name", ["delay1", "slew2", "settled1", "return2", "load"])
@@ -246,7 +246,7 @@ def test_no_overshoot(changes, index):
 def test_overshoot_just_past_floor():
     record = edges(extreme1=VDD + 2e-6)[0]
     assert record["v_ov"] == pytest.approx(2e-6)
-    assert record["t_ov"] == near(3.57279e-11 - 2e-11)
+    assert record["t_ov"] == near(3.57293e-11 - 2e-11)
 
 
 @pytest.mark.parametrize("changes", [{"return1": None}, {"return2": None}])
@@ -355,3 +355,59 @@ def test_single_step_deck_needs_one_step(count):
     with pytest.raises(MeasureError, match=f"cin_A.sp: expected one step, found {count}"):
         only_step([{"q": 1.0}] * count, "cin_A.sp")
     assert only_step([{"q": 1.0}], "cin_A.sp") == {"q": 1.0}
+
+
+# ----------------------------------------------------------------------------
+# Time step and probe stop
+# ----------------------------------------------------------------------------
+
+def test_records_carry_the_step_and_its_points():
+    records = arc_edges(parse_steps(sample(), "arc.sp"), PLAN, "arc.sp")
+    assert [record["time_step"] for record in records[:2]] == [near(1.66667e-12)] * 2
+    assert [record["points"] for record in records] == [390, 390, 605, 605]
+
+
+@pytest.mark.parametrize("name", ["step", "points"])
+def test_step_or_points_missing(name):
+    step = dict(STEP)
+    del step[name]
+    with pytest.raises(MeasureError, match=f"step 0 lacks {name}"):
+        arc_edges([step], ONE_STEP, "arc.sp")
+
+
+PROBE = dict(PLAN, stop_at=2.5e-11)
+
+
+@pytest.mark.parametrize("slews", [(2.5e-11, 1e-11), (1e-11, 2.5e-11)])
+def test_probe_may_end_where_the_slower_edge_reaches_the_stop(slews):
+    """A probe deck ends at its first step past the stop, whichever edge is the slower."""
+    last = dict(STEP, slew1=slews[0], slew2=slews[1])
+    records = arc_edges([last], PROBE, "arc.sp")
+    assert len(records) == 2
+
+
+def test_probe_ending_short_of_the_stop_fails():
+    last = dict(STEP, slew1=2.5e-11 * (1 - 1e-6), slew2=1e-11)
+    with pytest.raises(MeasureError, match="ended at step 0, short of"):
+        arc_edges([last], PROBE, "arc.sp")
+
+
+def test_probe_going_on_past_the_stop_fails():
+    steps = [dict(STEP, slew2=2.5e-11), dict(STEP)]
+    with pytest.raises(MeasureError, match="step 0 reached .* and the deck went on"):
+        arc_edges(steps, PROBE, "arc.sp")
+
+
+def test_probe_running_every_step_needs_no_crossing():
+    steps = [dict(STEP, slew1=1e-11, slew2=1e-11), dict(STEP, slew1=1e-11, slew2=1e-11)]
+    assert len(arc_edges(steps, PROBE, "arc.sp")) == 4
+
+
+def test_plain_deck_cannot_end_early():
+    with pytest.raises(MeasureError, match="1 steps for 2 windows"):
+        arc_edges([dict(STEP, slew2=1e-9)], PLAN, "arc.sp")
+
+
+def test_no_steps_fail():
+    with pytest.raises(MeasureError, match="0 steps for 2 windows"):
+        arc_edges([], PROBE, "arc.sp")

@@ -341,3 +341,23 @@ def test_file_included_twice_is_no_cycle(tmp_path):
     deck = rc_deck(tmp_path, "rc")
     assert loaded_files(deck.text) == [tmp_path / "params.inc", tmp_path / "inner.inc"]
     assert delay(make_pool(tmp_path).run([deck])[0]) > 0
+
+
+# ----------------------------------------------------------------------------
+# Order of runs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("counts", [(1, 3, 2), (3, 1, 2)])
+def test_decks_with_more_transients_start_first(tmp_path, counts):
+    """One worker runs the decks in order of their transients, most first, and the
+    results keep the order asked for."""
+    decks = []
+    for count in counts:
+        deck = rc_deck(tmp_path, f"rc{count}", load=f"{count}0f")
+        decks.append(Deck(deck.path, deck.text.replace("tran 0.1p 100p\n",
+                                                       "tran 0.1p 100p\n" * count)))
+    pool = Pool(jobs=1, run_root=tmp_path / "run", progress=False)
+    results = pool.run(decks)
+    assert [path.stem for path, _seconds in pool.seconds] == ["rc3", "rc2", "rc1"]
+    delays = [delay(result) for result in results]
+    assert delays[counts.index(1)] < delays[counts.index(2)] < delays[counts.index(3)]

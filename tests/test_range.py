@@ -60,6 +60,36 @@ def test_no_crossing_yet():
     assert arc_top([curve(5.0)], LIMIT, GRID_S) is None
 
 
+def stopped(data, last):
+    """The same runs as a probe deck would leave them, every fan-out past last removed."""
+    return {point: edges for point, edges in data.items() if point[1] <= last}
+
+
+def test_curve_stopped_past_the_least_crossing_counts_for_nothing():
+    # the 0.01 ns runs stop at h = 96, past the crossing of 73.75 at 1.5 ns, with both
+    # of their edges still below the limit
+    data = curve(20.0, lag=10.0)
+    slow = {point: edges for point, edges in data.items() if point[0] == 1.5}
+    fast = stopped(curve(10.0, transitions=[0.01]), 96)
+    found = arc_top([{**slow, **fast}], LIMIT, GRID_S[::2])
+    assert found["h"] == pytest.approx(73.75)
+
+
+@pytest.mark.parametrize("last", [64, 48])
+def test_curve_stopped_short_of_the_least_crossing_leaves_it_open(last):
+    data = curve(20.0, lag=10.0)
+    slow = {point: edges for point, edges in data.items() if point[0] == 1.5}
+    fast = stopped(curve(10.0, transitions=[0.01]), last)
+    assert arc_top([{**slow, **fast}], LIMIT, GRID_S[::2]) is None
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_side_stopped_short_of_the_other_side_crossing_leaves_it_open(order):
+    """A side state whose runs end below the other side's crossing, in either order."""
+    sides = [curve(20.0), stopped(curve(5.0), 64)]
+    assert arc_top([sides[index] for index in order], LIMIT, GRID_S) is None
+
+
 def test_crossing_at_zero_load_fails():
     with pytest.raises(RunError, match="already at or past max_transition"):
         arc_top([curve(1.0, offset_ps=2000.0)], LIMIT, GRID_S)

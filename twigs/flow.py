@@ -45,6 +45,7 @@ REFINE_ROUNDS = 4
 PROBE_ROUNDS = ((16, 24, 32, 48, 64, 96, 128), (192, 256, 384, 512))
 RANGE_GROWTH = 1.5
 FAR_FANOUTS = (24, 48)       # the headline form is measured against these and the top
+LOAD_MATCH = 1e-6            # relative, a written load index against the load it came from
 EDGES = ("rise", "fall")
 QUANTITY_OF = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
                ("transition", "rise"): "rise_transition",
@@ -167,6 +168,16 @@ class Job:
             group["seconds"] += seconds
         return totals
 
+    def deck_seconds(self):
+        """Core-seconds of every fresh ngspice run, by deck path in the build folder."""
+        found = {}
+        for path, seconds in self.pool.seconds:
+            path = Path(path)
+            name = (path.relative_to(self.build) if path.is_relative_to(self.build)
+                    else path).as_posix()
+            found[name] = found.get(name, 0.0) + seconds
+        return found
+
     # kit table indices of each arc
     def kit_grids(self):
         grids, missing = {}, []
@@ -275,11 +286,13 @@ class Job:
         return self._kit_cells
 
     # arc sweeps: sweep points by h, kit points by absolute load
-    def sweep(self, requests, label="arcs"):
+    def sweep(self, requests, label="arcs", stops=None):
         """requests: list of (cell, arc, side, transition, loads F, fan-outs), each with
         an optional seventh element, the threshold shifts of a rerun.
 
-        Every record names its deck by its path in the build folder.
+        stops maps a cell name to the transition in s at which its decks stop stepping
+        the load (load-range probes). Every record names its deck by its path in the
+        build folder.
         """
         folder = self.decks / decks.stage_folder(label)
         rendered, meta = [], []
@@ -287,7 +300,8 @@ class Job:
             cell, arc, side, transition, loads, _fanouts = request[:6]
             shifts = request[6] if len(request) > 6 else None
             deck = decks.render_arc(self.kit, self.corner, self.header, cell, arc, side,
-                                    transition, loads, self.subset, folder, shifts=shifts)
+                                    transition, loads, self.subset, folder, shifts=shifts,
+                                    stop_at=None if stops is None else stops[cell.name])
             rendered.append((deck.text, deck.path))
             meta.append(deck)
         records = []
@@ -354,12 +368,14 @@ def arc_top(datas, limit, transitions=None):
 
     datas holds the runs of each side state, by key(transition, h). Each side, grid
     transition and edge gives a crossing, read linearly between the two fan-outs around
-    it; the arc's top is the least of them. Returns {"h", "side", "transition", "edge"},
-    or None where some curve stays below limit over the fan-outs run so far.
+    it; the arc's top is the least of them. A curve that has not crossed counts only
+    where its runs stop short of that least crossing, as a probe deck stops once its
+    slower edge has crossed. Returns {"h", "side", "transition", "edge"}, or None where
+    some curve stays below limit over fan-outs short of every crossing.
     """
     if not (isinstance(limit, float) and math.isfinite(limit) and limit > 0):
         raise RunError(f"max_transition {limit!r} s is not a positive time")
-    found = None
+    found, open_ends = None, []
     for side, data in enumerate(datas):
         by_curve = {}
         for (transition, h), edges in data.items():
@@ -375,7 +391,8 @@ def arc_top(datas, limit, transitions=None):
             above = next((index for index, (_h, value) in enumerate(curve) if value >= limit),
                          None)
             if above is None:
-                return None
+                open_ends.append(curve[-1][0])
+                continue
             if above == 0:
                 raise RunError(f"the {edge} output transition at s={transition:g} ns is "
                                f"{curve[0][1] * 1e12:.4g} ps at h={curve[0][0]:g}, already "
@@ -384,6 +401,8 @@ def arc_top(datas, limit, transitions=None):
             crossing = h0 + (limit - t0) * (h1 - h0) / (t1 - t0)
             if found is None or crossing < found["h"]:
                 found = {"h": crossing, "side": side, "transition": transition, "edge": edge}
+    if found is None or any(end < found["h"] for end in open_ends):
+        return None
     return found
 
 
@@ -438,7 +457,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                     wanted.setdefault(transition, set()).update(
                         table_h + fit_h + held_h + list(PROBE_ROUNDS[0]))
     store = {}
-    collect(job.sweep(sweep_requests(capacitance, points), "effort grid"), store)
+    collect(job.sweep(sweep_requests(capacitance, points), "effort grid", limits), store)
 
     # load range, further probe rounds only where no crossing was found
     tops = {}
@@ -450,7 +469,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
             points = {(cell, arc, side): {s: set(probes) for s in grid_s}
                       for cell in job.cells for arc in cell.arcs
                       for side in range(len(arc.sides)) if (cell.name, arc.name) in open_arcs}
-            collect(job.sweep(sweep_requests(capacitance, points), "load range"), store)
+            collect(job.sweep(sweep_requests(capacitance, points), "load range", limits), store)
         for cell in job.cells:
             for arc in cell.arcs:
                 if (cell.name, arc.name) in tops:
@@ -618,7 +637,9 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                            effort.Headline(row["g"], row["p"], row["q"]) for row in fits},
                           headline_delays(tabled, job.cells, kit))
     kit_comparison = compare_library(job, own, job.corner.liberty, "kit grid")
-    written = compare_library(job, own, liberty_path, "library grid", included)
+    written = compare_library(job, own, liberty_path, "library grid", included,
+                              known=[record for data in store.values()
+                                     for edges in data.values() for record in edges.values()])
     histograms = {"kit": kit_comparison.errors,
                   "model": model_errors(tabled, arcs_models, kit,
                                         {name: ranges[name][1] for name in ranges}),
@@ -626,6 +647,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
     # run counts after the comparisons, which simulate too
     summary.update(
         ngspice_runs=job.pool.runs, cache_hits=job.pool.hits, core_seconds=job.core_seconds(),
+        deck_seconds=job.deck_seconds(),
         kit_compare=compare.summary(kit_comparison, tau),
         self_compare=compare.summary(written, tau),
         histograms={name: histogram.text_table(entries, HISTOGRAM_TITLES[name])
@@ -681,26 +703,51 @@ def project_tau(job, store):
         [data[key(kit.s_ref, h)]["fall"]["delay"] for h in kit.fit_fanouts])
 
 
-def simulator(job, label):
+def simulator(job, label, known=None):
     """compare.compare's simulate: the view's cells at a library's points, by the pool.
 
     Requests with threshold shifts are the decomposition's reruns, kept in a stage of
-    their own."""
+    their own. known holds records of this job's own runs: a plain request's load that
+    one of them has already run (within LOAD_MATCH) takes that record and is not run
+    again, as a library written from the run has its points there."""
+    index = {}
+    for record in known or ():
+        index.setdefault((record["cell"], record["arc"], record["side"],
+                          round(record["input"], 9)), []).append(record)
+
+    def reused(cell, arc, side, transition, load):
+        found = [record for record in index.get((cell.name, arc.name, side,
+                                                 round(transition, 9)), ())
+                 if abs(record["load"] - load) <= LOAD_MATCH * max(load, record["load"])]
+        return [dict(record, load=load, step=None) for record in found]
+
     def group(requests, stage):
         shifted = [tuple(request[5].items()) if len(request) > 5 and request[5] else ()
                    for request in requests]
-        records = job.sweep([(cell, arc, side, transition, loads, None, dict(shifts))
-                             for (cell, arc, side, transition, loads, *_), shifts
-                             in zip(requests, shifted)], stage)
+        records, wanted = [], []
+        for request, shifts in zip(requests, shifted):
+            cell, arc, side, transition, loads = request[:5]
+            missing = []
+            for load in loads:
+                found = [] if shifts else reused(cell, arc, side, transition, load)
+                if {record["edge"] for record in found} == set(EDGES):
+                    records += found
+                else:
+                    missing.append(load)
+            if missing:
+                wanted.append(((cell, arc, side, transition, missing), shifts))
         loads_of = {(cell.name, arc.name, side, transition): loads
-                    for cell, arc, side, transition, loads, *_ in requests}
-        if len(loads_of) != len(requests):
+                    for (cell, arc, side, transition, loads), _shifts in wanted}
+        if len(loads_of) != len(wanted):
             raise RunError(f"{stage}: two requests share a cell, arc, side and transition")
-        for record in records:
+        fresh = job.sweep([(cell, arc, side, transition, loads, None, dict(shifts))
+                           for (cell, arc, side, transition, loads), shifts in wanted],
+                          stage) if wanted else []
+        for record in fresh:
             # the load asked for, not ngspice's six-digit echo of it
             record["load"] = loads_of[(record["cell"], record["arc"], record["side"],
                                        record["input"])][record["step"]]
-        return records
+        return records + fresh
 
     def simulate(requests):
         plain = [request for request in requests if len(request) < 6 or not request[5]]
@@ -743,12 +790,12 @@ def own_side(job):
     return compare.OwnSide(tau, capacitance, fits, delays)
 
 
-def compare_library(job, own, path, label, cells=None, library=None):
+def compare_library(job, own, path, label, cells=None, library=None, known=None):
     cells = job.cells if cells is None else cells
     if library is None:
         library = compare.read_library(path, [cell.kit_name for cell in cells], job.header)
     return compare.compare(library, cells, own, job.kit.s_ref, list(job.kit.fit_fanouts),
-                           simulator(job, label), job.view)
+                           simulator(job, label, known), job.view)
 
 
 def compare_run(corner_name, cell_names, path=None, jobs=None, max_runs=None, build=None,

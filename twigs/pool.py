@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 INCLUDE = re.compile(r"""^(\s*\.(include|inc|lib)\s+)("[^"]*"|'[^']*'|[^"'\s]+)(\s+\S+)?""",
                      re.IGNORECASE)
 RESULT_LINE = re.compile(r"^\w+ = \S+\s*$")
+TRAN = re.compile(r"^\s*tran\s", re.IGNORECASE | re.MULTILINE)
 NGSPICE = "ngspice"
 
 # progress lines printed off a terminal, as shares of a stage's runs
@@ -351,8 +352,11 @@ class Pool:
                         if 0 < (mark := round(share * len(uncached))) < len(uncached)})
         executor = ThreadPoolExecutor(max_workers=self.jobs)
         try:
+            # Decks with the most transients go first, so that no long deck starts last
+            # and holds the stage while the other workers wait.
+            started = sorted(uncached, key=lambda index: -len(TRAN.findall(decks[index].text)))
             futures = {executor.submit(self._run, decks[index], folders): index
-                       for index in uncached}
+                       for index in started}
             pending = set(futures)
             while pending:
                 done, pending = wait(pending, return_when=FIRST_COMPLETED)
