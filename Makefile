@@ -29,7 +29,7 @@ TWIGS    := $(VENV)/bin/twigs
 clock_start = $(if $(TIMES),@mkdir -p build && date +%s > build/.clock-$(1))
 clock_stop  = $(if $(TIMES),@echo "$(1) $$(( $$(date +%s) - $$(cat build/.clock-$(1)) ))" >> $(TIMES))
 
-.PHONY: all check test run compare timestep map outcap mismatch signoff results doc sample bench clean
+.PHONY: all check test run compare timestep timestep-sample map outcap mismatch signoff results doc sample bench clean
 
 all: run
 
@@ -49,10 +49,18 @@ run: $(STAMP)
 	$(TWIGS) run --corner $(CORNER) --jobs $(JOBS) --view $(VIEW)$(if $(CELLS), --cells $(CELLS))$(if $(MAX_RUNS), --max-runs $(MAX_RUNS))
 	$(call clock_stop,characterisation)
 
+# the whole time-step study; make doc copies its pages to doc/results/
 timestep: $(STAMP)
 	$(call clock_start,timestep)
 	$(TWIGS) timestep --corner $(CORNER) --jobs $(JOBS) --view $(VIEW)
 	$(call clock_stop,timestep)
+
+# CI's sample of the committed tt study on both views, whatever CORNER and VIEW say;
+# it fails before any run where a page's digest differs from the checkout's.
+timestep-sample: $(STAMP)
+	$(call clock_start,timestep-sample)
+	$(TWIGS) timestep --corner tt --jobs $(JOBS) --view both --sample doc/results/timestep.md doc/results/timestep_layout.md
+	$(call clock_stop,timestep-sample)
 
 # designs/*.v mapped by Yosys's ABC onto the cells of the libraries that run wrote
 map: $(STAMP)
@@ -119,7 +127,7 @@ signoff:
 	.ci/verdict build/signoff_layout.out > /dev/null
 	$(call clock_stop,signoff)
 
-check: run compare timestep map outcap mismatch test signoff results
+check: run compare timestep-sample map outcap mismatch test signoff results
 	@echo
 	@echo "== signoff/pending"
 	@if [[ -s signoff/pending ]]; then cat signoff/pending; else echo "(empty)"; fi

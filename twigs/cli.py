@@ -153,14 +153,21 @@ def parser():
     study = commands.add_parser(
         "timestep", help="convergence study of the simulation time step",
         description="Runs every built cell's arc decks at each effort-grid transition, with "
-                    "zero load and the heaviest load of a run, and its C_in decks, at the "
-                    "chosen time step and at one tenth of it, and fails where they differ by "
-                    "more than the study's limits. Writes BUILD/report/CORNER/timestep.md.",
+                    "zero load, the heaviest load of a run and the last load-range probe, "
+                    "and its C_in decks, at the chosen time step and at one tenth of it, and "
+                    "fails where they differ by more than the study's limits. Writes "
+                    "BUILD/report/CORNER/timestep.md. With --sample, runs only the end "
+                    "transitions and the committed page's worst points, after checking that "
+                    "the page's digest equals the checkout's, and writes timestep_sample.md.",
         epilog=known_names())
     selection(study)
     views(study, both=True)
     study.add_argument("--build", default=None,
                        help="build folder (default: TWIGS_BUILD, else build/ in the checkout)")
+    study.add_argument("--sample", nargs="+", default=None, metavar="PAGE",
+                       help="committed study page of each chosen view, in the order "
+                            f"{', '.join(flow.VIEWS)}: run its sample instead of the whole "
+                            "study")
     return top
 
 
@@ -253,11 +260,30 @@ def main(argv=None):
                 args.corner, cell_list(args.cells), jobs=args.jobs, max_runs=args.max_runs,
                 build=args.build, view=view))
         elif args.command == "timestep":
+            if args.sample is not None and len(args.sample) != len(chosen_views(args)):
+                print(f"twigs: timestep --sample needs one page for each of the "
+                      f"{' and '.join(chosen_views(args))} views, got {len(args.sample)}",
+                      file=sys.stderr)
+                return 2
+            pages = dict(zip(chosen_views(args), args.sample or ()))
+
+            # a miss on one view is reported and the next view still runs
             def study(view):
-                name, path, worst = timestep.run(args.corner, cell_list(args.cells), args.jobs,
-                                                 args.build, view)
-                print(f"time-step study {name} ({view} view): {timestep.worst_line(worst)}")
-                print(f"table written to {path}")
+                try:
+                    if view in pages:
+                        name, path, worst, source = timestep.run_sample(
+                            args.corner, cell_list(args.cells), pages[view], args.jobs,
+                            args.build, view)
+                        print(f"time-step sample {name} ({view} view) of {source['path']} "
+                              f"(run {source['run']}): {timestep.worst_line(worst)}")
+                    else:
+                        name, path, worst = timestep.run(args.corner, cell_list(args.cells),
+                                                         args.jobs, args.build, view)
+                        print(f"time-step study {name} ({view} view): "
+                              f"{timestep.worst_line(worst)}")
+                except timestep.TimestepError as error:
+                    raise flow.RunError(str(error)) from None
+                print(f"page written to {path}")
             each_view(args, study)
         elif args.command == "compare":
             return compare_command(args)
