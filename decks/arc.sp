@@ -14,10 +14,13 @@
 * Each output edge has an instance and input source of its own. A falling input after
 * a rising one would have to move with every step's window, and changing the input
 * edge inside a deck made ngspice stop with "Timestep too small".
+* Each ramp is written in collinear pieces, because the simulator takes a time point at
+* every corner of a PWL source: the ramp stays resolved where the step grows with a heavy
+* load, and the overshoot, which peaks while the input moves, with it.
 vpower  vpwr 0 {{ corner.vdd }}
 vground vgnd 0 0
-vin1    in1  0 PWL(0 0 {{ start }} 0 {{ start + ramp }} {{ corner.vdd }})
-vin2    in2  0 PWL(0 {{ corner.vdd }} {{ start }} {{ corner.vdd }} {{ start + ramp }} 0)
+vin1    in1  0 PWL(0 0 {{ rising }})
+vin2    in2  0 PWL(0 {{ corner.vdd }} {{ falling }})
 {% for pin, level in sides %}
 vside{{ loop.index }} side{{ loop.index }} 0 {{ level * corner.vdd }}
 {% endfor %}
@@ -35,19 +38,44 @@ cload2 out2 0 {{ steps[0].load }}
 {{ line }}
 {% endfor %}
 {% endif %}
+* The largest time step of each load step is a share of the faster output transition
+* expected there: the one measured at the load step before, or the load's own floor.
+set faster = 0
+set done = 0
+set running = 1
 {% for step in steps %}
 {% set index = loop.index0 %}
 * step {{ index }}
+{% if stop_at is not none %}
+if $running > 0
+{% endif %}
 alter cload1 {{ step.load }}
 alter cload2 {{ step.load }}
-tran {{ tstep }} {{ step.stop }} 0 {{ tmax }}
+let expected = $faster
+if expected < {{ step.least }}
+  let expected = {{ step.least }}
+end
+let tmax = {{ step_share }} * expected
+if tmax < {{ step_floor }}
+  let tmax = {{ step_floor }}
+end
+if tmax > {{ step_ceiling }}
+  let tmax = {{ step_ceiling }}
+end
+let tend = {{ step.stop }} - tmax
+set tmax = "$&tmax"
+set tend = "$&tend"
+tran $tmax {{ step.stop }} 0 $tmax
 {% for edge in edges %}
 meas tran m_d{{ edge.n }} TRIG v(in{{ edge.n }}) VAL={{ edge.in_thr }} {{ edge.in_dir }}=1 TARG v(out{{ edge.n }}) VAL={{ edge.out_thr }} TD={{ start }} {{ edge.out_dir }}=1
 meas tran m_t{{ edge.n }} TRIG v(out{{ edge.n }}) VAL={{ edge.slew_a }} TD={{ start }} {{ edge.out_dir }}=1 TARG v(out{{ edge.n }}) VAL={{ edge.slew_b }} TD={{ start }} {{ edge.out_dir }}=1
 meas tran m_x{{ edge.n }} {{ edge.extreme }} v(out{{ edge.n }}) FROM={{ start }} TO={{ step.stop }}
-meas tran m_e{{ edge.n }} FIND v(out{{ edge.n }}) AT={{ step.end }}
+meas tran m_e{{ edge.n }} FIND v(out{{ edge.n }}) AT=$tend
 {% endfor %}
+let points = length(time)
 echo "load_{{ index }} = {{ step.load }}"
+echo "step_{{ index }} = $tmax"
+echo "points_{{ index }} = $&points"
 {% for edge in edges %}
 echo "delay{{ edge.n }}_{{ index }} = $&m_d{{ edge.n }}"
 echo "slew{{ edge.n }}_{{ index }} = $&m_t{{ edge.n }}"
@@ -63,8 +91,26 @@ else
   echo "return{{ edge.n }}_{{ index }} = none"
 end
 {% endfor %}
+let faster = m_t1
+if m_t2 < faster
+  let faster = m_t2
+end
+set faster = "$&faster"
+{% if stop_at is not none %}
+* the load range is bracketed once the slower output edge reaches max_transition
+if m_t1 >= {{ stop_at }}
+  set running = 0
+end
+if m_t2 >= {{ stop_at }}
+  set running = 0
+end
+{% endif %}
+set done = {{ index + 1 }}
 destroy all
+{% if stop_at is not none %}
+end
+{% endif %}
 {% endfor %}
-echo "steps = {{ steps|length }}"
+echo "steps = $done"
 .endc
 .end

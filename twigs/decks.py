@@ -21,17 +21,31 @@ TEMPLATES = ROOT / "decks"
 # cell's nodes, so its truncation-error check let steps grow across fast edges. At
 # 1e-18 C, with trtol at 1, the check follows every edge, and the step ceiling
 # bounds the flat parts of the run.
-# The ceiling is 3 ps because measurements interpolate linearly between time points.
-# On the layout view of buf_1 at zero load, a 20 ps ceiling put the 30 ps output edge
-# 0.16 ps off (0.08 of the bound) at 0.64 ns, and 4 ps still 0.06 of it.
 OPTIONS = "reltol=1e-4 abstol=1e-14 vntol=1e-7 trtol=1 chgtol=1e-18"
 LEAD = 20e-12                 # flat input before the edge
 SETTLE_BASE = 0.2e-9          # settling time added to every edge
 SETTLE_PER_FARAD = 60e-12 / 1e-15
 SETTLE_TOLERANCE = 0.01       # of VDD, output level at the end of each edge
+
+# time step of the C_in and mismatch decks, a share of the input ramp
+# The ceiling is 3 ps because measurements interpolate linearly between time points.
+# On the layout view of buf_1 at zero load, a 20 ps ceiling put the 30 ps output edge
+# 0.16 ps off (0.08 of the bound) at 0.64 ns, and 4 ps still 0.06 of it.
 STEP_SHARE = 1 / 8            # largest time step, as a share of the input ramp
 STEP_FLOOR = 0.2e-12
 STEP_CEILING = 3e-12
+
+# time step of the arc decks, which follows each load step's output edges
+# The expected faster output transition of a load step is the one measured at the
+# step before, or the load's own floor where that is larger. The floor is the
+# load times the least transition per farad of any built cell, halved, and at
+# light load the ramp itself up to EDGE_LIGHT, as the ramp rule above had it.
+EDGE_SHARE = 1 / 10           # largest time step, as a share of the expected transition
+EDGE_FLOOR = 0.2e-12
+EDGE_CEILING = 200e-12
+EDGE_LIGHT = 24e-12           # s, expected transition at zero load, at most
+EDGE_PER_FARAD = 1e-12 / 1e-15
+RAMP_PIECES = 100             # collinear pieces of each input ramp
 OVERSHOOT_FLOOR = 1e-6        # V; numerical noise on the rail is not an overshoot
 CIN_COPIES = 4
 CIN_LOAD = CIN_COPIES * 5e-15 # F, window of the C_in deck, four pins of up to 5 fF
@@ -142,6 +156,26 @@ def timing(header, transition, loads, step=None, depth=1):
             "tmax": tmax, "tstep": tmax, "slew_span": span}
 
 
+def step_scale(scale):
+    if isinstance(scale, bool) or not isinstance(scale, numbers.Real) \
+            or not (math.isfinite(scale) and 0 < scale <= 1):
+        raise DeckError(f"time-step scale {scale!r} is not a number in (0, 1]")
+    return float(scale)
+
+
+def expected_floor(ramp, load):
+    """Least output transition expected at a load in s, before any step has run."""
+    return max(min(ramp, EDGE_LIGHT), EDGE_PER_FARAD * load)
+
+
+def ramp_points(start, ramp, low, high):
+    """PWL corners of a straight ramp from low to high in RAMP_PIECES collinear pieces."""
+    points = [(start, low)]
+    points += [(start + ramp * piece / RAMP_PIECES, low + (high - low) * piece / RAMP_PIECES)
+               for piece in range(1, RAMP_PIECES + 1)]
+    return " ".join(f"{time:.9g} {fmt(level)}" for time, level in points)
+
+
 def fmt(value):
     return f"{value:.6g}"
 
@@ -239,32 +273,52 @@ def output_depth(kit, cell, netlist):
 
 
 def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, subset, folder,
-               netlist=None, step=None, shifts=None):
+               netlist=None, step=None, shifts=None, scale=1.0, stop_at=None):
+    """One arc deck at one input transition, its load stepped.
+
+    step fixes the largest time step of every load step; otherwise it follows each load
+    step's expected output edges, times scale (a study's reference run takes 0.1).
+    stop_at, a transition in s, ends the deck after the load step whose slower output
+    edge reaches it, as a load-range probe needs no heavier load.
+    """
     netlist = netlist if netlist is not None else cell.netlist_path.read_text()
     ports = subckt_ports(netlist, cell.kit_name)
     shift_lines = threshold_lines(kit, netlist, cell.kit_name, ("xdut1", "xdut2"), shifts)
     side = arc.sides[side_index]
-    window = timing(header, transition, loads, step, output_depth(kit, cell, netlist))
+    window = timing(header, transition, loads, None, output_depth(kit, cell, netlist))
     vdd = corner.vdd
     negative = arc.sense == "negative_unate"
+    scale = step_scale(scale)
+    if stop_at is not None and not (isinstance(stop_at, numbers.Real)
+                                    and math.isfinite(stop_at) and stop_at > 0):
+        raise DeckError(f"stop transition {stop_at!r} s is not a positive time")
+    if step is not None:
+        floor = ceiling = step
+        least = [step / EDGE_SHARE for _load in window["windows"]]
+    else:
+        floor, ceiling = EDGE_FLOOR * scale, EDGE_CEILING * scale
+        least = [expected_floor(window["ramp"], load) for load in loads]
 
     # edge 1: input rises; edge 2: input falls
     edges = [edge_lines(1, True, negative, header, vdd),
              edge_lines(2, False, negative, header, vdd)]
-    steps = [{"load": fmt(load), "stop": fmt(stop), "end": fmt(stop - window["tmax"])}
-             for load, stop in zip(loads, window["stops"])]
+    steps = [{"load": fmt(load), "stop": fmt(stop), "least": fmt(floor_value)}
+             for load, stop, floor_value in zip(loads, window["stops"], least)]
     text = template("arc.sp").render(
         cell=cell, arc=arc, side_label=side_label(side), transition=transition, corner=corner,
         subset=str(subset), netlist=netlist.strip(), options=OPTIONS, sides=side,
         ports=[wiring(kit, cell, ports, arc.pin, side, output=f"out{edge['n']}",
                       input=f"in{edge['n']}") for edge in edges],
-        start=window["start"], ramp=window["ramp"], steps=steps, edges=edges,
-        tstep=fmt(window["tstep"]), tmax=fmt(window["tmax"]),
+        start=window["start"], steps=steps, edges=edges,
+        rising=ramp_points(window["start"], window["ramp"], 0.0, vdd),
+        falling=ramp_points(window["start"], window["ramp"], vdd, 0.0),
+        step_share=fmt(EDGE_SHARE * scale), step_floor=fmt(floor), step_ceiling=fmt(ceiling),
+        stop_at=None if stop_at is None else fmt(stop_at * header.slew_derate_from_library),
         overshoot_floor=fmt(OVERSHOOT_FLOOR), shift_lines=shift_lines)
     plan = {
         "vdd": vdd, "derate": header.slew_derate_from_library,
         "settle_tolerance": SETTLE_TOLERANCE, "overshoot_floor": OVERSHOOT_FLOOR,
-        "windows": window["windows"],
+        "windows": window["windows"], "stop_at": stop_at,
         "edges": {edge["n"]: {"edge": edge["edge"], "rail": edge["rail"],
                               "start": window["start"]} for edge in edges}}
     readable = f"{arc.file_name}_side{side_index}_s{transition:.4f}"

@@ -167,6 +167,16 @@ class Job:
             group["seconds"] += seconds
         return totals
 
+    def deck_seconds(self):
+        """Core-seconds of every fresh ngspice run, by deck path in the build folder."""
+        found = {}
+        for path, seconds in self.pool.seconds:
+            path = Path(path)
+            name = (path.relative_to(self.build) if path.is_relative_to(self.build)
+                    else path).as_posix()
+            found[name] = found.get(name, 0.0) + seconds
+        return found
+
     # kit table indices of each arc
     def kit_grids(self):
         grids, missing = {}, []
@@ -275,11 +285,13 @@ class Job:
         return self._kit_cells
 
     # arc sweeps: sweep points by h, kit points by absolute load
-    def sweep(self, requests, label="arcs"):
+    def sweep(self, requests, label="arcs", stops=None):
         """requests: list of (cell, arc, side, transition, loads F, fan-outs), each with
         an optional seventh element, the threshold shifts of a rerun.
 
-        Every record names its deck by its path in the build folder.
+        stops maps a cell name to the transition in s at which its decks stop stepping
+        the load (load-range probes). Every record names its deck by its path in the
+        build folder.
         """
         folder = self.decks / decks.stage_folder(label)
         rendered, meta = [], []
@@ -287,7 +299,8 @@ class Job:
             cell, arc, side, transition, loads, _fanouts = request[:6]
             shifts = request[6] if len(request) > 6 else None
             deck = decks.render_arc(self.kit, self.corner, self.header, cell, arc, side,
-                                    transition, loads, self.subset, folder, shifts=shifts)
+                                    transition, loads, self.subset, folder, shifts=shifts,
+                                    stop_at=None if stops is None else stops[cell.name])
             rendered.append((deck.text, deck.path))
             meta.append(deck)
         records = []
@@ -354,12 +367,14 @@ def arc_top(datas, limit, transitions=None):
 
     datas holds the runs of each side state, by key(transition, h). Each side, grid
     transition and edge gives a crossing, read linearly between the two fan-outs around
-    it; the arc's top is the least of them. Returns {"h", "side", "transition", "edge"},
-    or None where some curve stays below limit over the fan-outs run so far.
+    it; the arc's top is the least of them. A curve that has not crossed counts only
+    where its runs stop short of that least crossing, as a probe deck stops once its
+    slower edge has crossed. Returns {"h", "side", "transition", "edge"}, or None where
+    some curve stays below limit over fan-outs short of every crossing.
     """
     if not (isinstance(limit, float) and math.isfinite(limit) and limit > 0):
         raise RunError(f"max_transition {limit!r} s is not a positive time")
-    found = None
+    found, open_ends = None, []
     for side, data in enumerate(datas):
         by_curve = {}
         for (transition, h), edges in data.items():
@@ -375,7 +390,8 @@ def arc_top(datas, limit, transitions=None):
             above = next((index for index, (_h, value) in enumerate(curve) if value >= limit),
                          None)
             if above is None:
-                return None
+                open_ends.append(curve[-1][0])
+                continue
             if above == 0:
                 raise RunError(f"the {edge} output transition at s={transition:g} ns is "
                                f"{curve[0][1] * 1e12:.4g} ps at h={curve[0][0]:g}, already "
@@ -384,6 +400,8 @@ def arc_top(datas, limit, transitions=None):
             crossing = h0 + (limit - t0) * (h1 - h0) / (t1 - t0)
             if found is None or crossing < found["h"]:
                 found = {"h": crossing, "side": side, "transition": transition, "edge": edge}
+    if found is None or any(end < found["h"] for end in open_ends):
+        return None
     return found
 
 
@@ -438,7 +456,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                     wanted.setdefault(transition, set()).update(
                         table_h + fit_h + held_h + list(PROBE_ROUNDS[0]))
     store = {}
-    collect(job.sweep(sweep_requests(capacitance, points), "effort grid"), store)
+    collect(job.sweep(sweep_requests(capacitance, points), "effort grid", limits), store)
 
     # load range, further probe rounds only where no crossing was found
     tops = {}
@@ -450,7 +468,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
             points = {(cell, arc, side): {s: set(probes) for s in grid_s}
                       for cell in job.cells for arc in cell.arcs
                       for side in range(len(arc.sides)) if (cell.name, arc.name) in open_arcs}
-            collect(job.sweep(sweep_requests(capacitance, points), "load range"), store)
+            collect(job.sweep(sweep_requests(capacitance, points), "load range", limits), store)
         for cell in job.cells:
             for arc in cell.arcs:
                 if (cell.name, arc.name) in tops:
@@ -626,6 +644,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
     # run counts after the comparisons, which simulate too
     summary.update(
         ngspice_runs=job.pool.runs, cache_hits=job.pool.hits, core_seconds=job.core_seconds(),
+        deck_seconds=job.deck_seconds(),
         kit_compare=compare.summary(kit_comparison, tau),
         self_compare=compare.summary(written, tau),
         histograms={name: histogram.text_table(entries, HISTOGRAM_TITLES[name])
@@ -733,7 +752,7 @@ def own_side(job):
     points = {(cell, arc, side): {kit.s_ref: set(fanouts)}
               for cell in job.cells for arc in cell.arcs for side in range(len(arc.sides))}
     store = {}
-    collect(job.sweep(sweep_requests(capacitance, points), "effort grid"), store)
+    collect(job.sweep(sweep_requests(capacitance, points), "effort grid", limits), store)
     tau = project_tau(job, store)
     tabled = {(cell.name, arc.name): side_data(store, cell, arc)
               for cell in job.cells for arc in cell.arcs}

@@ -162,8 +162,8 @@ def gmin_disagreement(at_gmin, at_tenth, source):
 # Arc measurements
 # ----------------------------------------------------------------------------
 
-ARC_QUANTITIES = ("load", "delay1", "slew1", "extreme1", "settled1", "return1",
-                  "delay2", "slew2", "extreme2", "settled2", "return2")
+ARC_QUANTITIES = ("load", "step", "points", "delay1", "slew1", "extreme1", "settled1",
+                  "return1", "delay2", "slew2", "extreme2", "settled2", "return2")
 
 
 def arc_edges(steps, plan, source):
@@ -176,12 +176,25 @@ def arc_edges(steps, plan, source):
     records = []
     vdd = plan["vdd"]
     windows = plan["windows"]
-    if len(windows) != len(steps):
+    stop_at = plan.get("stop_at")
+    if not steps or len(steps) > len(windows) \
+            or (len(steps) < len(windows) and stop_at is None):
         raise MeasureError(f"{source}: {len(steps)} steps for {len(windows)} windows")
     for index, (step, window) in enumerate(zip(steps, windows)):
         missing = [name for name in ARC_QUANTITIES if name not in step]
         if missing:
             raise MeasureError(f"{source}: step {index} lacks {', '.join(missing)}")
+
+        # A probe deck ends at the first step whose slower edge reaches stop_at.
+        if stop_at is not None:
+            slower = max(step["slew1"] or 0.0, step["slew2"] or 0.0) / plan["derate"]
+            last = index == len(steps) - 1
+            if slower >= stop_at and not last:
+                raise MeasureError(f"{source}: step {index} reached {stop_at:.4g} s and the "
+                                   "deck went on")
+            if last and len(steps) < len(windows) and slower < stop_at:
+                raise MeasureError(f"{source}: the deck ended at step {index}, short of "
+                                   f"{stop_at:.4g} s")
         for edge in (1, 2):
             info = plan["edges"][edge]
             where = f"{source}: step {index} ({info['edge']} output)"
@@ -212,7 +225,8 @@ def arc_edges(steps, plan, source):
             records.append({
                 "step": index, "load": step["load"], "edge": info["edge"],
                 "delay": delay, "transition": slew, "v_ov": v_ov, "t_ov": t_ov,
-                "ratio": overshoot_ratio(t_ov, delay)})
+                "ratio": overshoot_ratio(t_ov, delay), "time_step": step["step"],
+                "points": step["points"]})
     return records
 
 

@@ -52,6 +52,7 @@ def row(record, group, h):
             "v_ov_mv": f"{record['v_ov'] * 1e3:.6g}",
             "t_ov_ps": "" if record["t_ov"] is None else f"{record['t_ov'] * PS:.6g}",
             "ratio": "" if record["ratio"] is None else f"{record['ratio']:.6g}",
+            "time_step_ps": f"{record['time_step'] * PS:.6g}", "points": f"{record['points']:.0f}",
             "deck": record["deck"]}
 
 
