@@ -2,6 +2,8 @@
 # test_bench.py: ngspice bench figures, checks and report
 # ----------------------------------------------------------------------------
 
+import csv
+import math
 import resource
 from pathlib import Path
 from types import SimpleNamespace
@@ -11,7 +13,17 @@ import pytest
 
 from twigs import bench, cells as cellmod, kit as kitmod
 
-GOOD = "# commit f204925, run of 19 December\ngroup,runs,seconds\ninv_1 A,41,35.44\nleakage,4,0.66\n"
+GOOD = ("# deck rule of commit f204925, test figures\ngroup,runs,seconds\n"
+        "effort grid,2,12.0\nleakage,1,0.2\nheavy load,3,8.0\nwhole decks,2,1.0\n")
+HEADER = "group,runs,seconds\n"
+STAGE_ROW = "effort grid,2,12.0\n"
+CLASS_ROW = "heavy load,3,8.0\n"
+
+GRID = "decks/tt/drawn/effort_grid/inv_1/A_side0_s0.0100_8697e5555a.sp"
+KIT = "decks/tt/drawn/kit_grid/inv_1/A_side0_s0.0100_31a47f5ef8.sp"
+CIN = "decks/tt/drawn/input_capacitance/inv_1/cin_side0_s0.0100_6119d38455.sp"
+LEAKAGE = "decks/tt/drawn/leakage/inv_1/leakage_gmin1e-12_0c4e1b2a9f.sp"
+LIBRARY = "decks/tt/drawn/library_grid/inv_1/A_side0_s0.0100_77d0a1c3e2.sp"
 
 
 def write(tmp_path, text):
@@ -20,22 +32,35 @@ def write(tmp_path, text):
     return path
 
 
+# ----------------------------------------------------------------------------
+# Baseline
+# ----------------------------------------------------------------------------
+
 def test_baseline_read(tmp_path):
-    notes, rows = bench.read_baseline(write(tmp_path, GOOD))
-    assert notes == ["commit f204925, run of 19 December"]
-    assert rows == {"inv_1 A": {"runs": 41, "seconds": 35.44},
-                    "leakage": {"runs": 4, "seconds": 0.66}}
+    notes, stages, classes = bench.read_baseline(write(tmp_path, GOOD))
+    assert notes == ["deck rule of commit f204925, test figures"]
+    assert stages == {"effort grid": {"runs": 2, "seconds": 12.0},
+                      "leakage": {"runs": 1, "seconds": 0.2}}
+    assert classes == {"heavy load": {"runs": 3, "seconds": 8.0},
+                       "whole decks": {"runs": 2, "seconds": 1.0}}
 
 
 @pytest.mark.parametrize("text, message", [
-    ("group,runs,seconds\n", "no rows"),
-    ("group,runs\ninv_1 A,41\n", "columns"),
-    ("group,runs,seconds\ninv_1 A,forty,35.44\n", "row 1"),
-    ("group,runs,seconds\ninv_1 A,41,35.44\nleakage,4,\n", "row 2"),
-    ("group,runs,seconds\ninv_1 A,0,35.44\n", "must be positive"),
-    ("group,runs,seconds\ninv_1 A,41,0\n", "must be positive"),
-    ("group,runs,seconds\ninv_1 A,41,nan\n", "must be positive"),
-], ids=["empty", "columns", "runs", "short", "no-runs", "no-seconds", "nan"])
+    (HEADER, "no rows"),
+    ("# placeholder\n" + HEADER, "no rows"),
+    ("group,runs\neffort grid,2\n", "columns"),
+    (HEADER + "effort grid,two,12.0\n" + CLASS_ROW, "row 1"),
+    (HEADER + STAGE_ROW + "heavy load,3,\n", "row 2"),
+    (HEADER + "effort grid,0,12.0\n" + CLASS_ROW, "must be positive"),
+    (HEADER + "effort grid,2,0\n" + CLASS_ROW, "must be positive"),
+    (HEADER + "effort grid,2,nan\n" + CLASS_ROW, "must be positive"),
+    (HEADER + STAGE_ROW + CLASS_ROW + "inv_1 A,41,36.72\n", "neither a stage"),
+    (HEADER + STAGE_ROW + CLASS_ROW + STAGE_ROW, "given twice"),
+    (HEADER + STAGE_ROW + CLASS_ROW + CLASS_ROW, "given twice"),
+    (HEADER + STAGE_ROW, "1 stage rows and 0 load-class rows"),
+    (HEADER + CLASS_ROW, "0 stage rows and 1 load-class rows"),
+], ids=["empty", "placeholder", "columns", "runs", "short", "no-runs", "no-seconds", "nan",
+        "arc-group", "stage-twice", "class-twice", "stages-only", "classes-only"])
 def test_bad_baseline(tmp_path, text, message):
     with pytest.raises(bench.BenchError, match=message):
         bench.read_baseline(write(tmp_path, text))
@@ -46,49 +71,341 @@ def test_missing_baseline(tmp_path):
         bench.read_baseline(tmp_path / "absent.csv")
 
 
-def test_table_ratios():
-    current = {"inv_1 A": {"runs": 40, "seconds": 10.0}, "new": {"runs": 1, "seconds": 2.0}}
-    before = {"inv_1 A": {"runs": 41, "seconds": 35.0}, "old": {"runs": 2, "seconds": 1.0}}
-    lines = bench.table(current, before, ["note"]).splitlines()
-    assert lines[0] == "Baseline: note"
-    assert "| inv_1 A | 40 | 10.00 | 41 | 35.00 | 3.50 |" in lines
-    assert "| new | 1 | 2.00 | 0 | 0.00 | none |" in lines
-    assert "| old | 0 | 0.00 | 2 | 1.00 | none |" in lines
-    assert lines[-1] == "| all | 41 | 12.00 | 43 | 36.00 | 3.00 |"
+def test_table_shares_and_ratios():
+    current = {"effort grid": {"runs": 40, "seconds": 10.0},
+               "kit grid": {"runs": 1, "seconds": 2.0}}
+    before = {"effort grid": {"runs": 41, "seconds": 35.0},
+              "leakage": {"runs": 2, "seconds": 1.0}}
+    lines = bench.table(current, before, "stage", list(bench.STAGES.values())).splitlines()
+    assert lines[0].startswith("| stage | runs | core-seconds | share |")
+    assert lines[2:] == [
+        "| leakage | 0 | 0.00 | 0.0 % | 2 | 1.00 | 2.8 % | none |",
+        "| effort grid | 40 | 10.00 | 83.3 % | 41 | 35.00 | 97.2 % | 3.50 |",
+        "| kit grid | 1 | 2.00 | 16.7 % | 0 | 0.00 | 0.0 % | none |",
+        "| all | 41 | 12.00 | 100.0 % | 43 | 36.00 | 100.0 % | 3.00 |"]
 
 
-def test_warm_cache_refused(tmp_path, monkeypatch):
-    monkeypatch.setattr(bench.flow, "run", lambda *args, **options: {
-        "cache_hits": 3, "core_seconds": {}})
-    with pytest.raises(bench.BenchError, match="3 runs came from the cache"):
-        bench.bench("tt", ["inv_1"], 1, write(tmp_path, GOOD))
+def test_table_unknown_group():
+    with pytest.raises(bench.BenchError, match="inv_1 A are none of"):
+        bench.table({"inv_1 A": {"runs": 1, "seconds": 1.0}}, {}, "stage",
+                    list(bench.STAGES.values()))
 
 
-def test_bench_uses_throwaway_folders(tmp_path, monkeypatch):
-    seen = {}
-    summaries = iter([cold_summary(), {"cache_hits": 43, "ngspice_runs": 0}])
+def test_baseline_rows_read_back(tmp_path):
+    stages = {"kit grid": {"runs": 3, "seconds": 2.0}, "leakage": {"runs": 1, "seconds": 0.25}}
+    classes = {"whole decks": {"runs": 1, "seconds": 0.5},
+               "zero load": {"runs": 4, "seconds": 1.75}}
+    text = bench.baseline_rows(stages, classes)
+    assert text.splitlines() == ["group,runs,seconds", "leakage,1,0.25", "kit grid,3,2.00",
+                                 "zero load,4,1.75", "whole decks,1,0.50"]
+    _notes, read_stages, read_classes = bench.read_baseline(write(tmp_path, text))
+    assert (read_stages, read_classes) == (stages, classes)
 
-    def fake_run(corner, cells, jobs=None, build=None, cache=None, pending=None, view=None):
-        seen.update(build=build, cache=cache, pending=pending, view=view)
-        return next(summaries)
-    monkeypatch.setattr(bench.flow, "run", fake_run)
-    fake_figures(monkeypatch)
-    _summary, text = bench.bench("tt", ["inv_1"], 1, write(tmp_path, GOOD))
-    assert "| inv_1 A | 41 | 17.72 | 41 | 35.44 | 2.00 |" in text
-    assert seen["build"].name == "build" and seen["cache"].name == "cache"
-    assert seen["pending"] == seen["build"] / "pending"
-    assert seen["view"] == "drawn"
-    assert not seen["build"].parent.exists()
+
+# ----------------------------------------------------------------------------
+# Stages and start-up
+# ----------------------------------------------------------------------------
+
+def test_deck_place():
+    assert bench.deck_place(GRID, "tt", "drawn") == ("effort_grid", "inv_1")
+    assert bench.deck_place(CIN, "tt", "drawn") == ("input_capacitance", "inv_1")
+
+
+@pytest.mark.parametrize("path, message", [
+    (GRID.replace("/tt/", "/ss/"), "is not decks/tt/drawn"),
+    (GRID.replace("/drawn/", "/layout/"), "is not decks/tt/drawn"),
+    ("decks/tt/drawn/effort_grid/A_side0_s0.0100_8697e5555a.sp", "is not decks/tt/drawn"),
+    ("/tmp/build/" + GRID, "is not decks/tt/drawn"),
+    (GRID.replace(".sp", ".out"), "is not decks/tt/drawn"),
+    ("decks/tt/drawn/output_charge/inv_1/out_8697e5555a.sp", "stage folder output_charge"),
+], ids=["corner", "view", "no-cell", "absolute", "suffix", "stage"])
+def test_deck_place_unparsed(path, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.deck_place(path, "tt", "drawn")
+
+
+def test_run_decks():
+    found = bench.run_decks({"ngspice_runs": 2, "deck_seconds": {GRID: 2.5, CIN: 1}},
+                            "tt", "drawn")
+    assert found == {GRID: {"stage": "effort_grid", "cell": "inv_1", "seconds": 2.5},
+                     CIN: {"stage": "input_capacitance", "cell": "inv_1", "seconds": 1.0}}
+
+
+@pytest.mark.parametrize("summary, message", [
+    ({"ngspice_runs": 0, "deck_seconds": {}}, "no deck_seconds"),
+    ({"ngspice_runs": 3}, "no deck_seconds"),
+    ({"ngspice_runs": 3, "deck_seconds": {GRID: 2.5, CIN: 1.0}}, "2 decks in deck_seconds "
+                                                                 "for 3 ngspice runs"),
+    ({"ngspice_runs": 1, "deck_seconds": {GRID: 0.0}}, "positive time"),
+    ({"ngspice_runs": 1, "deck_seconds": {GRID: math.nan}}, "positive time"),
+    ({"ngspice_runs": 1, "deck_seconds": {GRID: "2.5"}}, "positive time"),
+], ids=["empty", "absent", "ran-twice", "zero", "nan", "text"])
+def test_run_decks_refused(summary, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.run_decks(summary, "tt", "drawn")
+
+
+def decks_of(**seconds):
+    paths = {"grid": GRID, "kit": KIT, "cin": CIN, "leakage": LEAKAGE, "library": LIBRARY}
+    return bench.run_decks({"ngspice_runs": len(seconds),
+                            "deck_seconds": {paths[name]: value
+                                             for name, value in seconds.items()}},
+                           "tt", "drawn")
+
+
+def test_stage_seconds():
+    found = decks_of(grid=2.0, kit=1.5, cin=0.5)
+    found["decks/tt/drawn/effort_grid/nand2_1/B_side1_s1.5000_5d0c9e41a7.sp"] = {
+        "stage": "effort_grid", "cell": "nand2_1", "seconds": 3.0}
+    assert bench.stage_seconds(found) == {"effort grid": {"runs": 2, "seconds": 5.0},
+                                          "kit grid": {"runs": 1, "seconds": 1.5},
+                                          "input capacitance": {"runs": 1, "seconds": 0.5}}
+
+
+def test_startup_by_stage_and_cell():
+    found = decks_of(grid=2.0, kit=1.5, cin=0.5)
+    found["decks/tt/drawn/effort_grid/nand2_1/B_side1_s1.5000_5d0c9e41a7.sp"] = {
+        "stage": "effort_grid", "cell": "nand2_1", "seconds": 3.0}
+    assert bench.startup_seconds(found, {"inv_1": 0.25, "nand2_1": 0.5}) == {
+        "effort grid": 0.75, "kit grid": 0.25, "input capacitance": 0.25}
+
+
+def test_startup_at_and_past_whole_run():
+    found = decks_of(grid=0.5, cin=0.5)
+    assert sum(bench.startup_seconds(found, {"inv_1": 0.5}).values()) == 1.0
+    with pytest.raises(bench.BenchError, match="do not agree"):
+        bench.startup_seconds(found, {"inv_1": 0.5001})
+
+
+def test_startup_cost_missing():
+    with pytest.raises(bench.BenchError, match="no model-load cost of cell inv_1"):
+        bench.startup_seconds(decks_of(grid=2.0), {"nand2_1": 0.25})
+
+
+@pytest.mark.parametrize("values", [[0.1, 0.4, 0.2], [0.4, 0.1, 0.2]], ids=["rising", "falling"])
+def test_least_and_greatest_load_run(values):
+    stages = {"effort grid": {"runs": 2, "seconds": 4.0}, "leakage": {"runs": 1, "seconds": 0.1}}
+    text = bench.startup_section({"inv_1": values}, stages,
+                                 {"effort grid": 0.5, "leakage": 0.25}, 2)
+    assert "| inv_1 | 3 | 0.233 | 0.100 | 0.400 |" in text
+    assert "| effort grid | 2 | 4.00 | 0.50 | 12.5 % |" in text
+    assert "| leakage | 1 | 0.10 | 0.25 | 250.0 % |" in text
+    assert "| all | 3 | 4.10 | 0.75 | 18.3 % |" in text
+
+
+# ----------------------------------------------------------------------------
+# Load classes
+# ----------------------------------------------------------------------------
+
+COLUMNS = ("group", "cell", "arc", "side", "edge", "input_ns", "h", "load_ff", "delay_ps",
+           "time_step_ps", "points", "deck")
+
+
+def points_file(path, rows, columns=COLUMNS):
+    """points.csv with both edges of every step; rows are (group, h, load_ff, points,
+    deck), with an optional dict of columns to replace."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=columns, extrasaction="ignore")
+        writer.writeheader()
+        for group, h, load, points, deck, *changes in rows:
+            for edge in ("rise", "fall"):
+                row = {"group": group, "cell": "inv_1", "arc": "A", "side": 0, "edge": edge,
+                       "input_ns": 0.01, "h": h, "load_ff": load, "delay_ps": 12.5,
+                       "time_step_ps": 0.4, "points": points, "deck": deck}
+                row.update(changes[0] if changes else {})
+                writer.writerow(row)
+    return path
+
+
+def test_split_by_points():
+    assert bench.split_deck(6.0, [100, 300, 200]) == [1.0, 3.0, 2.0]
+    assert bench.split_deck(2.5, [7]) == [2.5]
+
+
+@pytest.mark.parametrize("points", [[], [0, 0]], ids=["no-steps", "no-points"])
+def test_split_without_points(points):
+    with pytest.raises(bench.BenchError, match="no core-seconds can be shared"):
+        bench.split_deck(1.0, points)
+
+
+@pytest.mark.parametrize("h, name", [
+    (0, "zero load"), (0.0, "zero load"), (1e-9, "light load"), (0.5, "light load"),
+    (1, "light load"), (1.000001, "table load"), (12, "table load"), (12.0, "table load"),
+    (12.000001, "heavy load"), (512, "heavy load")])
+def test_load_class_bounds(h, name):
+    assert bench.load_class(h) == name
+
+
+@pytest.mark.parametrize("h", [-1e-9, math.nan, math.inf, None, "1", True])
+def test_load_class_refused(h):
+    with pytest.raises(bench.BenchError, match="not a number of 0 or more"):
+        bench.load_class(h)
+
+
+def test_read_points(tmp_path):
+    path = points_file(tmp_path / "points.csv", [
+        ("sweep", "0", "0", "120", GRID), ("sweep", "12", "30.24", "2", GRID),
+        ("kit", "", "1.7", "300", KIT)])
+    assert bench.read_points(path) == [
+        {"deck": GRID, "cell": "inv_1", "arc": "A", "h": 0.0, "load_ff": 0.0, "points": 120},
+        {"deck": GRID, "cell": "inv_1", "arc": "A", "h": 12.0, "load_ff": 30.24, "points": 2},
+        {"deck": KIT, "cell": "inv_1", "arc": "A", "h": None, "load_ff": 1.7, "points": 300}]
+
+
+@pytest.mark.parametrize("column", bench.POINTS_COLUMNS)
+def test_points_column_missing(tmp_path, column):
+    path = points_file(tmp_path / "points.csv", [("sweep", "1", "2.5", "120", GRID)],
+                       tuple(name for name in COLUMNS if name != column))
+    with pytest.raises(bench.BenchError, match=f"no column {column}"):
+        bench.read_points(path)
+
+
+@pytest.mark.parametrize("row, message", [
+    (("sweep", "1", "2.5", "many", GRID), "points 'many'"),
+    (("sweep", "1", "2.5", "1", GRID), "points '1'"),
+    (("sweep", "1", "2.5", "120.5", GRID), "points '120.5'"),
+    (("sweep", "1", "2.5", "", GRID), "points ''"),
+    (("sweep", "one", "2.5", "120", GRID), "could not convert"),
+    (("sweep", "", "2.5", "120", GRID), "could not convert"),
+    (("sweep", "-1", "2.5", "120", GRID), "h '-1'"),
+    (("sweep", "nan", "2.5", "120", GRID), "h 'nan'"),
+    (("sweep", "1", "", "120", GRID), "could not convert"),
+    (("sweep", "1", "inf", "120", GRID), "load_ff 'inf'"),
+    (("held", "1", "2.5", "120", GRID), "group 'held'"),
+    (("sweep", "1", "2.5", "120", ""), "no deck"),
+    (("sweep", "1", "2.5", "120", GRID, {"cell": ""}), "no cell"),
+], ids=["points-garbled", "points-one", "points-fraction", "points-empty", "h-garbled",
+        "h-empty", "h-negative", "h-nan", "load-empty", "load-inf", "group", "deck", "cell"])
+def test_points_value_garbled(tmp_path, row, message):
+    path = points_file(tmp_path / "points.csv", [("sweep", "0", "0", "120", GRID), row])
+    with pytest.raises(bench.BenchError, match=rf"line [45]: .*{message}"):
+        bench.read_points(path)
+
+
+@pytest.mark.parametrize("line", ["sweep,inv_1,A,0,rise,0.01,1,2.5,12.5,0.4,120\n",
+                                  "sweep,inv_1,A,0,rise,0.01,1,2.5,12.5,0.4,120," + GRID + ",x\n"],
+                         ids=["short", "long"])
+def test_points_row_width(tmp_path, line):
+    path = tmp_path / "points.csv"
+    path.write_text(",".join(COLUMNS) + "\n" + line)
+    with pytest.raises(bench.BenchError, match="line 2: .*exactly the columns"):
+        bench.read_points(path)
+
+
+def test_points_edges_disagree(tmp_path):
+    path = points_file(tmp_path / "points.csv", [("sweep", "1", "2.5", "120", GRID)])
+    text = path.read_text().splitlines()
+    text[2] = text[2].replace(",120,", ",121,")
+    path.write_text("\n".join(text) + "\n")
+    with pytest.raises(bench.BenchError, match="line 3: .* disagrees"):
+        bench.read_points(path)
+
+
+def test_points_empty_or_missing(tmp_path):
+    with pytest.raises(bench.BenchError, match="no rows"):
+        bench.read_points(points_file(tmp_path / "points.csv", []))
+    with pytest.raises(bench.BenchError, match="cannot be read"):
+        bench.read_points(tmp_path / "absent.csv")
+
+
+def cell(name, *arcs):
+    return SimpleNamespace(name=name, arcs=[SimpleNamespace(name=arc, pin=arc[0])
+                                            for arc in arcs])
+
+
+def test_arc_capacitance():
+    summary = {"capacitance": {"inv_1 A": [2e-15, 3e-15], "nand2_1 A": (1e-15, 1e-15)}}
+    found = bench.arc_capacitance(summary, [cell("inv_1", "A"), cell("nand2_1", "A_B")])
+    assert found == {("inv_1", "A"): pytest.approx(2.5), ("nand2_1", "A_B"): pytest.approx(1.0)}
+
+
+@pytest.mark.parametrize("values", [None, [2e-15], [2e-15, 0.0], [2e-15, math.nan],
+                                    [2e-15, "3e-15"]],
+                         ids=["absent", "one", "zero", "nan", "text"])
+def test_arc_capacitance_refused(values):
+    summary = {"capacitance": {} if values is None else {"inv_1 A": values}}
+    with pytest.raises(bench.BenchError, match="input capacitance of inv_1 A"):
+        bench.arc_capacitance(summary, [cell("inv_1", "A")])
+
+
+def test_step_fanout():
+    step = {"deck": KIT, "cell": "inv_1", "arc": "A", "h": None, "load_ff": 30.0,
+            "points": 100}
+    assert bench.step_fanout(step, {("inv_1", "A"): 2.5}) == 12.0
+    assert bench.step_fanout(dict(step, h=0.5), {}) == 0.5
+    with pytest.raises(bench.BenchError, match="no input capacitance of inv_1 A"):
+        bench.step_fanout(step, {("inv_1", "B"): 2.5})
+
+
+def steps_of(*rows):
+    return [{"deck": deck, "cell": "inv_1", "arc": "A", "h": h, "load_ff": load,
+             "points": points} for deck, h, load, points in rows]
+
+
+def test_class_seconds():
+    found = decks_of(grid=6.0, kit=3.0, cin=0.4, leakage=0.2, library=1.4)
+    steps = steps_of((GRID, 0.0, 0.0, 100), (GRID, 1.0, 2.0, 100), (GRID, 12.0, 24.0, 200),
+                     (GRID, 16.0, 32.0, 200), (KIT, None, 0.5, 100), (KIT, None, 40.0, 200))
+    classes, matrix = bench.class_seconds(found, steps, {("inv_1", "A"): 2.0})
+    assert classes == {"zero load": {"runs": 1, "seconds": pytest.approx(1.0)},
+                       "light load": {"runs": 2, "seconds": pytest.approx(2.0)},
+                       "table load": {"runs": 1, "seconds": pytest.approx(2.0)},
+                       "heavy load": {"runs": 2, "seconds": pytest.approx(4.0)},
+                       "whole decks": {"runs": 3, "seconds": pytest.approx(2.0)}}
+    assert matrix == pytest.approx({
+        ("effort grid", "zero load"): 1.0, ("effort grid", "light load"): 1.0,
+        ("effort grid", "table load"): 2.0, ("effort grid", "heavy load"): 2.0,
+        ("kit grid", "light load"): 1.0, ("kit grid", "heavy load"): 2.0,
+        ("input capacitance", "whole decks"): 0.4, ("leakage", "whole decks"): 0.2,
+        ("library grid", "whole decks"): 1.4})
+    text = bench.class_matrix(matrix)
+    assert "| effort grid | 1.00 | 1.00 | 2.00 | 2.00 | 0.00 | 6.00 |" in text
+    assert text.splitlines()[-1] == "| all | 1.00 | 2.00 | 2.00 | 4.00 | 2.00 | 11.00 |"
+
+
+@pytest.mark.parametrize("name, path", [("grid", GRID), ("kit", KIT)])
+def test_stepped_deck_without_rows(name, path):
+    found = decks_of(grid=6.0, kit=3.0)
+    steps = steps_of((KIT if name == "grid" else GRID, 1.0, 2.0, 100))
+    with pytest.raises(bench.BenchError, match=f"{path}: a deck of the .* without a row"):
+        bench.class_seconds(found, steps, {("inv_1", "A"): 2.0})
+
+
+def test_rows_of_a_deck_without_seconds():
+    steps = steps_of((GRID, 1.0, 2.0, 100), (KIT, 1.0, 2.0, 100))
+    with pytest.raises(bench.BenchError, match=f"names {KIT}, which has no core-seconds"):
+        bench.class_seconds(decks_of(grid=6.0), steps, {})
 
 
 # ----------------------------------------------------------------------------
 # Whole bench with its runs faked
 # ----------------------------------------------------------------------------
 
-def cold_summary():
-    return {"cache_hits": 0, "ngspice_runs": 43,
-            "core_seconds": {"inv_1 A": {"runs": 41, "seconds": 17.72},
-                             "leakage": {"runs": 2, "seconds": 0.4}}}
+CAPACITANCE = {"inv_1 A": [2e-15, 2e-15]}
+POINT_ROWS = [("sweep", "0", "0", "100", GRID), ("sweep", "1", "2", "100", GRID),
+              ("sweep", "12", "24", "200", GRID), ("sweep", "16", "32", "200", GRID),
+              ("kit", "", "0.5", "100", KIT), ("kit", "", "40", "200", KIT)]
+
+
+def cold_summary(view="drawn", scale=1.0):
+    seconds = {GRID: 6.0, KIT: 3.0, CIN: 0.4, LEAKAGE: 0.2, LIBRARY: 1.4}
+    return {"cache_hits": 0, "ngspice_runs": 5, "capacitance": CAPACITANCE,
+            "deck_seconds": {path.replace("/drawn/", f"/{view}/"): value * scale
+                             for path, value in seconds.items()}}
+
+
+def fake_run(monkeypatch, summaries, seen=None):
+    """flow.run faked: each call writes its view's points.csv and gives the next summary."""
+    summaries = iter(summaries)
+
+    def run(corner, cells, jobs=None, build=None, cache=None, pending=None, view=None):
+        if seen is not None:
+            seen.append({"build": build, "cache": cache, "pending": pending, "view": view})
+        rows = [row[:4] + (row[4].replace("/drawn/", f"/{view}/"),) for row in POINT_ROWS]
+        points_file(bench.flow.report_folder(build, corner, view) / "points.csv", rows)
+        return next(summaries)
+    monkeypatch.setattr(bench.flow, "run", run)
 
 
 def fake_figures(monkeypatch):
@@ -102,54 +419,92 @@ def fake_figures(monkeypatch):
     monkeypatch.setattr(bench, "ngspice_peak", lambda deck, spiceinit, folder: 25600)
 
 
-def fake_runs(monkeypatch, warm):
-    summaries = iter([cold_summary(), warm])
-    monkeypatch.setattr(bench.flow, "run", lambda *args, **options: next(summaries))
+WARM = {"cache_hits": 5, "ngspice_runs": 0}
+
+
+def test_warm_cache_refused(tmp_path, monkeypatch):
+    fake_run(monkeypatch, [dict(cold_summary(), cache_hits=3)])
+    with pytest.raises(bench.BenchError, match="3 runs came from the cache"):
+        bench.bench("tt", ["inv_1"], 1, write(tmp_path, GOOD))
+
+
+def test_bench_uses_throwaway_folders(tmp_path, monkeypatch):
+    seen = []
+    fake_run(monkeypatch, [cold_summary(), WARM], seen)
+    fake_figures(monkeypatch)
+    bench.bench("tt", ["inv_1"], 1, write(tmp_path, GOOD))
+    first = seen[0]
+    assert first["build"].name == "build" and first["cache"].name == "cache"
+    assert first["pending"] == first["build"] / "pending"
+    assert [call["view"] for call in seen] == ["drawn", "drawn"]
+    assert not first["build"].parent.exists()
 
 
 def test_every_section_printed(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, {"cache_hits": 43, "ngspice_runs": 0, "core_seconds": {}})
+    fake_run(monkeypatch, [cold_summary(), WARM])
     fake_figures(monkeypatch)
     _summary, text = bench.bench("tt", ["inv_1"], 2, write(tmp_path, GOOD))
     headings = [line for line in text.splitlines() if line.startswith("## ")]
-    assert headings == ["## 1. ngspice core-seconds per arc", "## 2. Model-load share",
-                        "## 3. Cache-hit rerun", "## 4. Kit Liberty read",
-                        "## 5. Peak memory"]
+    assert headings == ["## 1. ngspice core-seconds by stage", "## 2. Start-up share",
+                        "## 3. Load classes", "## 4. Baseline rows", "## 5. Cache-hit rerun",
+                        "## 6. Kit Liberty read", "## 7. Peak memory"]
+
+    # stages
+    assert "Baseline: deck rule of commit f204925, test figures" in text
+    assert "| input capacitance | 1 | 0.40 | 3.6 % | 0 | 0.00 | 0.0 % | none |" in text
+    assert "| leakage | 1 | 0.20 | 1.8 % | 1 | 0.20 | 1.6 % | 1.00 |" in text
+    assert "| effort grid | 1 | 6.00 | 54.5 % | 2 | 12.00 | 98.4 % | 2.00 |" in text
+    assert "| all | 5 | 11.00 | 100.0 % | 3 | 12.20 | 100.0 % | 1.11 |" in text
+
+    # start-up
     assert "| inv_1 | 2 | 0.250 | 0.200 | 0.300 |" in text
-    assert "| leakage (a) | 2 | 0.40 | 0.50 | 125.0 % |" in text
-    assert "| all | 43 | 18.12 | 10.75 | 59.3 % |" in text
+    assert "| leakage | 1 | 0.20 | 0.25 | 125.0 % |" in text
+    assert "| all | 5 | 11.00 | 1.25 | 11.4 % |" in text
+
+    # load classes
+    assert "| zero load | 1 | 1.00 | 9.1 % | 0 | 0.00 | 0.0 % | none |" in text
+    assert "| light load | 2 | 2.00 | 18.2 % | 0 | 0.00 | 0.0 % | none |" in text
+    assert "| table load | 1 | 2.00 | 18.2 % | 0 | 0.00 | 0.0 % | none |" in text
+    assert "| heavy load | 2 | 4.00 | 36.4 % | 3 | 8.00 | 88.9 % | 2.00 |" in text
+    assert "| whole decks | 3 | 2.00 | 18.2 % | 2 | 1.00 | 11.1 % | 0.50 |" in text
+    assert "| all | 9 | 11.00 | 100.0 % | 5 | 9.00 | 100.0 % | 0.82 |" in text
+    assert "| kit grid | 0.00 | 1.00 | 0.00 | 2.00 | 0.00 | 3.00 |" in text
+    assert "h = load / C_in" in text
+
+    # baseline rows, the rest
+    assert ("```\ngroup,runs,seconds\ninput capacitance,1,0.40\nleakage,1,0.20\n"
+            "effort grid,1,6.00\nkit grid,1,3.00\nlibrary grid,1,1.40\nzero load,1,1.00\n"
+            "light load,2,2.00\ntable load,1,2.00\nheavy load,2,4.00\nwhole decks,3,2.00\n```"
+            in text)
     assert "split into cell groups before parsing" in text
     assert "| twigs (RUSAGE_SELF) | 170.0 |" in text
     assert "| ngspice (/usr/bin/time -f %M) | 25.0 |" in text
     assert ("ngspice peak resident set on decks/tt/drawn/effort_grid/inv_1/"
             "A_side0_s1.5000_5d0c9e41a7.sp: 25.0 MB" in text)
-    assert "RUSAGE_CHILDREN" not in text
 
 
-def test_each_view_gets_its_core_seconds(tmp_path, monkeypatch):
-    layout = {"cache_hits": 0, "ngspice_runs": 40,
-              "core_seconds": {"inv_1 A": {"runs": 38, "seconds": 17.0},
-                               "leakage": {"runs": 2, "seconds": 0.5}}}
-    views = []
-    summaries = iter([cold_summary(), layout,
-                      {"cache_hits": 43, "ngspice_runs": 0, "core_seconds": {}}])
-
-    def fake_run(*args, view=None, **options):
-        views.append(view)
-        return next(summaries)
-    monkeypatch.setattr(bench.flow, "run", fake_run)
+def test_each_view_gets_its_figures(tmp_path, monkeypatch):
+    seen = []
+    fake_run(monkeypatch, [cold_summary(), cold_summary("layout", 0.5), WARM], seen)
     fake_figures(monkeypatch)
     _summary, text = bench.bench("tt", ["inv_1"], 2, write(tmp_path, GOOD),
                                  ("drawn", "layout"))
-    assert views == ["drawn", "layout", "drawn"]
-    assert "## 1.1. ngspice core-seconds per arc, layout view" in text
-    assert "| inv_1 A | 38 | 17.00 | 41 | 17.72 | 1.04 |" in text
+    assert [call["view"] for call in seen] == ["drawn", "layout", "drawn"]
+    assert "## 4. Layout view" in text
+    assert "| effort grid | 1 | 3.00 | 54.5 % | 1 | 6.00 | 54.5 % | 2.00 |" in text
+    assert "| heavy load | 2 | 2.00 | 36.4 % | 2 | 4.00 | 36.4 % | 2.00 |" in text
+
+
+def test_view_points_missing(tmp_path, monkeypatch):
+    def run(corner, cells, build=None, view=None, **options):
+        return cold_summary()
+    monkeypatch.setattr(bench.flow, "run", run)
+    with pytest.raises(bench.BenchError, match=r"report/tt/points.csv cannot be read"):
+        bench.bench("tt", ["inv_1"], 2, write(tmp_path, GOOD))
 
 
 def test_layout_view_served_from_cache_refused(tmp_path, monkeypatch):
-    summaries = iter([cold_summary(), {"cache_hits": 5, "ngspice_runs": 35,
-                                       "core_seconds": {}}])
-    monkeypatch.setattr(bench.flow, "run", lambda *args, **options: next(summaries))
+    fake_run(monkeypatch, [cold_summary(), dict(cold_summary("layout"), cache_hits=5)])
     fake_figures(monkeypatch)
     with pytest.raises(bench.BenchError, match="layout view: 5 runs came from the cache"):
         bench.bench("tt", ["inv_1"], 2, write(tmp_path, GOOD), ("drawn", "layout"))
@@ -161,12 +516,18 @@ def test_bench_views_checked(tmp_path, views):
         bench.bench("tt", ["inv_1"], 2, write(tmp_path, GOOD), views)
 
 
+def test_bench_placeholder_baseline(tmp_path, monkeypatch):
+    fake_run(monkeypatch, [])
+    with pytest.raises(bench.BenchError, match="no rows"):
+        bench.bench("tt", ["inv_1"], 2, write(tmp_path, "# placeholder\n" + HEADER))
+
+
 @pytest.mark.parametrize("warm, message", [
-    ({"cache_hits": 42, "ngspice_runs": 1, "core_seconds": {}}, "1 ngspice runs"),
-    ({"cache_hits": 42, "ngspice_runs": 0, "core_seconds": {}}, "42 cache hits"),
+    ({"cache_hits": 4, "ngspice_runs": 1}, "1 ngspice runs"),
+    ({"cache_hits": 4, "ngspice_runs": 0}, "4 cache hits"),
 ], ids=["one-miss", "one-short"])
 def test_warm_rerun_not_all_hits(tmp_path, monkeypatch, warm, message):
-    fake_runs(monkeypatch, warm)
+    fake_run(monkeypatch, [cold_summary(), warm])
     fake_figures(monkeypatch)
     with pytest.raises(bench.BenchError, match=message):
         bench.bench("tt", ["inv_1"], 2, write(tmp_path, GOOD))
@@ -176,60 +537,6 @@ def test_warm_rerun_all_hits(monkeypatch):
     monkeypatch.setattr(bench.flow, "run", lambda *args, **options: {
         "cache_hits": 43, "ngspice_runs": 0})
     assert bench.warm_rerun("tt", ["inv_1"], 2, Path("build"), Path("cache"), 43) >= 0
-
-
-# ----------------------------------------------------------------------------
-# Load share
-# ----------------------------------------------------------------------------
-
-@pytest.mark.parametrize("group, cell", [
-    ("inv_1 A", "inv_1"), ("nand2_1 A_B", "nand2_1"), ("leakage", None),
-    ("input capacitance", None), ("other", None)])
-def test_group_cell(group, cell):
-    assert bench.group_cell(group, ["inv_1", "nand2_1"]) == cell
-
-
-@pytest.mark.parametrize("group", ["buf_1 A", "inv_1", "inv_1 ", "", "leakage extra"])
-def test_group_cell_unparsed(group):
-    with pytest.raises(bench.BenchError, match="neither"):
-        bench.group_cell(group, ["inv_1", "nand2_1"])
-
-
-def test_load_share_by_cell():
-    current = {"inv_1 A": {"runs": 10, "seconds": 20.0},
-               "nand2_1 A": {"runs": 5, "seconds": 10.0},
-               "leakage": {"runs": 2, "seconds": 1.0}}
-    rows, total = bench.load_share(current, {"inv_1": 0.5, "nand2_1": 0.3})
-    assert [(row["group"], row["load"], row["shared"]) for row in rows] == [
-        ("inv_1 A", 5.0, False), ("leakage", pytest.approx(0.8), True),
-        ("nand2_1 A", pytest.approx(1.5), False)]
-    assert total == {"runs": 17, "seconds": 31.0, "load": pytest.approx(7.3)}
-
-
-def test_load_share_at_and_past_whole_run():
-    current = {"inv_1 A": {"runs": 4, "seconds": 2.0}}
-    _rows, total = bench.load_share(current, {"inv_1": 0.5})
-    assert total["load"] == total["seconds"]
-    with pytest.raises(bench.BenchError, match="exceed"):
-        bench.load_share(current, {"inv_1": 0.5001})
-
-
-@pytest.mark.parametrize("current, costs", [
-    ({"inv_1 A": {"runs": 4, "seconds": 0.0}}, {"inv_1": 0.1}),
-    ({}, {"inv_1": 0.1}),
-    ({"inv_1 A": {"runs": 4, "seconds": 2.0}}, {}),
-], ids=["no-seconds", "no-groups", "no-costs"])
-def test_load_share_without_figures(current, costs):
-    with pytest.raises(bench.BenchError):
-        bench.load_share(current, costs)
-
-
-@pytest.mark.parametrize("values", [[0.1, 0.4, 0.2], [0.4, 0.1, 0.2]], ids=["rising", "falling"])
-def test_least_and_greatest_load_run(values):
-    rows, total = bench.load_share({"inv_1 A": {"runs": 1, "seconds": 1.0}}, {"inv_1": 0.7 / 3})
-    text = bench.load_text({"inv_1": values}, rows, total, 2)
-    assert "| inv_1 | 3 | 0.233 | 0.100 | 0.400 |" in text
-    assert "(a)" not in text
 
 
 # ----------------------------------------------------------------------------

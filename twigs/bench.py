@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# bench.py: ngspice core-seconds, load share, rerun and memory
+# bench.py: ngspice core-seconds by stage and load, rerun, memory
 # ----------------------------------------------------------------------------
 
 import csv
@@ -23,12 +23,39 @@ from .pool import NGSPICE, Deck, Pool, PoolError, failure_line, startup_text
 BASELINE = flow.ROOT / "doc" / "results" / "bench_baseline.csv"
 FIELDS = ("group", "runs", "seconds")
 
+# stages by deck folder, in run order
+STAGES = {"input_capacitance": "input capacitance",
+          "leakage":           "leakage",
+          "effort_grid":       "effort grid",
+          "load_range":        "load range",
+          "extended_range":    "extended range",
+          "midpoints":         "midpoints",
+          "kit_grid":          "kit grid",
+          "library_grid":      "library grid",
+          "decomposition":     "decomposition"}
+STEPPED = ("effort_grid", "load_range", "extended_range", "midpoints", "kit_grid")
+
+# load classes
+LIGHT_TOP   = 1.0                 # h
+TABLE_TOP   = 12.0                # h, last table fan-out of the kit grid
+WHOLE_DECKS = "whole decks"
+CLASSES     = {"zero load":  "h = 0",
+               "light load": f"0 < h <= {LIGHT_TOP:g}",
+               "table load": f"{LIGHT_TOP:g} < h <= {TABLE_TOP:g}",
+               "heavy load": f"h > {TABLE_TOP:g}",
+               WHOLE_DECKS:  "not split"}
+
+# points.csv of a run
+POINTS_COLUMNS = ("group", "cell", "arc", "h", "load_ff", "points", "deck")
+POINT_GROUPS   = ("sweep", "kit")
+LEAST_POINTS   = 2                # a transient has its start and its end
+FEMTO          = 1e15
+
 # model-load runs
 LOAD_TEMPLATE = "load.sp"
 LOAD_RUNS     = 8                 # of each cell
 LOAD_STEP     = 1e-12             # s
 LOAD_STEPS    = 4
-SHARED_GROUPS = ("input capacitance", "leakage", "other")
 
 MEGABYTE               = 1 << 20
 KILOBYTES_PER_MEGABYTE = 1024     # ru_maxrss and GNU time %M are in kB on Linux
@@ -45,48 +72,331 @@ class BenchError(Exception):
     pass
 
 
+# ----------------------------------------------------------------------------
+# Baseline
+# ----------------------------------------------------------------------------
+
 def read_baseline(path):
-    """Rows of a baseline file by group; lines starting with # are its notes."""
+    """Notes, stage rows and load-class rows of a baseline file; # lines are its notes."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise BenchError(f"baseline {path} cannot be read: {error.strerror}") from None
     notes = [line[1:].strip() for line in text.splitlines() if line.startswith("#")]
     body = "\n".join(line for line in text.splitlines() if not line.startswith("#"))
-    rows = {}
+    stages, classes = {}, {}
     for number, row in enumerate(csv.DictReader(io.StringIO(body)), start=1):
         try:
             if tuple(row) != FIELDS:
                 raise ValueError(f"columns {list(row)}, expected {list(FIELDS)}")
+            group = row["group"]
+            if group in STAGES.values():
+                kind = stages
+            elif group in CLASSES:
+                kind = classes
+            else:
+                raise ValueError(f"group '{group}' is neither a stage "
+                                 f"({', '.join(STAGES.values())}) nor a load class "
+                                 f"({', '.join(CLASSES)})")
+            if group in kind:
+                raise ValueError(f"group '{group}' is given twice")
             runs, seconds = int(row["runs"]), float(row["seconds"])
             if runs < 1 or not seconds > 0:
                 raise ValueError("runs and seconds must be positive")
         except (TypeError, ValueError) as error:
             raise BenchError(f"{path}: row {number}: {error}") from None
-        rows[row["group"]] = {"runs": runs, "seconds": seconds}
-    if not rows:
-        raise BenchError(f"{path}: no rows")
-    return notes, rows
+        kind[group] = {"runs": runs, "seconds": seconds}
+    if not stages and not classes:
+        raise BenchError(f"{path}: no rows; it must hold the before figures by stage and by "
+                         "load class")
+    if not stages or not classes:
+        raise BenchError(f"{path}: {len(stages)} stage rows and {len(classes)} load-class rows; "
+                         "it must hold both")
+    return notes, stages, classes
 
 
-def table(current, baseline, notes):
-    """Markdown table of core-seconds now and in the baseline, group by group."""
-    lines = [f"Baseline: {' '.join(notes) or 'no note'}", "",
-             "| group | runs | core-seconds | baseline runs | baseline core-seconds | ratio |",
-             "|---|---|---|---|---|---|"]
-    for group in sorted(set(current) | set(baseline)):
+def percent(part, whole):
+    return f"{100 * part / whole:.1f} %" if whole > 0 else "none"
+
+
+def table(current, baseline, heading, order):
+    """Markdown table of core-seconds and shares now and in the baseline, in order."""
+    unknown = sorted((set(current) | set(baseline)) - set(order))
+    if unknown:
+        raise BenchError(f"groups {', '.join(unknown)} are none of {', '.join(order)}")
+    now_total = sum(item["seconds"] for item in current.values())
+    before_total = sum(item["seconds"] for item in baseline.values())
+    lines = [f"| {heading} | runs | core-seconds | share | baseline runs "
+             "| baseline core-seconds | baseline share | baseline / now |",
+             "|---|---|---|---|---|---|---|---|"]
+    for group in order:
         now, before = current.get(group), baseline.get(group)
-        ratio = (f"{before['seconds'] / now['seconds']:.2f}" if now and before else "none")
-        lines.append(
-            f"| {group} | {now['runs'] if now else 0} "
-            f"| {now['seconds'] if now else 0:.2f} | {before['runs'] if before else 0} "
-            f"| {before['seconds'] if before else 0:.2f} | {ratio} |")
-    total_now = sum(item["seconds"] for item in current.values())
-    total_before = sum(item["seconds"] for item in baseline.values())
-    lines.append(f"| all | {sum(item['runs'] for item in current.values())} | {total_now:.2f} "
-                 f"| {sum(item['runs'] for item in baseline.values())} | {total_before:.2f} "
-                 f"| {total_before / total_now:.2f} |")
+        if not (now or before):
+            continue
+        seconds = now["seconds"] if now else 0.0
+        earlier = before["seconds"] if before else 0.0
+        ratio = f"{earlier / seconds:.2f}" if now and before else "none"
+        lines.append(f"| {group} | {now['runs'] if now else 0} | {seconds:.2f} "
+                     f"| {percent(seconds, now_total)} | {before['runs'] if before else 0} "
+                     f"| {earlier:.2f} | {percent(earlier, before_total)} | {ratio} |")
+    ratio = f"{before_total / now_total:.2f}" if now_total > 0 and before_total > 0 else "none"
+    lines.append(f"| all | {sum(item['runs'] for item in current.values())} | {now_total:.2f} "
+                 f"| {percent(now_total, now_total)} "
+                 f"| {sum(item['runs'] for item in baseline.values())} | {before_total:.2f} "
+                 f"| {percent(before_total, before_total)} | {ratio} |")
     return "\n".join(lines) + "\n"
+
+
+def baseline_rows(stages, classes):
+    """Rows of a run in the form of the baseline file, stages then load classes."""
+    lines = [",".join(FIELDS)]
+    for order, found in ((STAGES.values(), stages), (CLASSES, classes)):
+        lines += [f"{group},{found[group]['runs']},{found[group]['seconds']:.2f}"
+                  for group in order if group in found]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Stages
+# ----------------------------------------------------------------------------
+
+def deck_place(path, corner_name, view):
+    """(stage folder, cell) of a deck path in the build folder."""
+    parts = Path(path).parts
+    if len(parts) != 6 or parts[:3] != ("decks", corner_name, view) \
+            or not parts[5].endswith(".sp"):
+        raise BenchError(f"deck {path} is not decks/{corner_name}/{view}/STAGE/CELL/NAME.sp "
+                         "in the build folder")
+    if parts[3] not in STAGES:
+        raise BenchError(f"deck {path}: stage folder {parts[3]} is none of "
+                         f"{', '.join(STAGES)}")
+    return parts[3], parts[4]
+
+
+def run_decks(summary, corner_name, view):
+    """Stage, cell and core-seconds of every deck of a cold run, one fresh run each."""
+    found = summary.get("deck_seconds")
+    if not found:
+        raise BenchError(f"{view} view: the run's summary has no deck_seconds")
+    if len(found) != summary["ngspice_runs"]:
+        raise BenchError(f"{view} view: {len(found)} decks in deck_seconds for "
+                         f"{summary['ngspice_runs']} ngspice runs; a deck that ran more than "
+                         "once cannot be counted by stage")
+    decks_found = {}
+    for path, seconds in found.items():
+        stage, cell = deck_place(path, corner_name, view)
+        if isinstance(seconds, bool) or not isinstance(seconds, (int, float)) \
+                or not (math.isfinite(seconds) and seconds > 0):
+            raise BenchError(f"{path}: {seconds!r} core-seconds; a run takes a positive time")
+        decks_found[path] = {"stage": stage, "cell": cell, "seconds": float(seconds)}
+    return decks_found
+
+
+def stage_seconds(decks_found):
+    """Runs and core-seconds of each stage."""
+    found = {}
+    for deck in decks_found.values():
+        row = found.setdefault(STAGES[deck["stage"]], {"runs": 0, "seconds": 0.0})
+        row["runs"] += 1
+        row["seconds"] += deck["seconds"]
+    return found
+
+
+def startup_seconds(decks_found, costs):
+    """Start-up core-seconds of each stage: the model-load cost of each run's cell."""
+    found = {}
+    for path, deck in decks_found.items():
+        cost = costs.get(deck["cell"])
+        if cost is None:
+            raise BenchError(f"{path}: no model-load cost of cell {deck['cell']}")
+        name = STAGES[deck["stage"]]
+        found[name] = found.get(name, 0.0) + cost
+    startup = sum(found.values())
+    seconds = sum(deck["seconds"] for deck in decks_found.values())
+    if not found or startup > seconds:
+        raise BenchError(f"start-up core-seconds {startup:.2f} against the run's "
+                         f"{seconds:.2f}; the model-load runs and the run do not agree")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Load classes
+# ----------------------------------------------------------------------------
+
+def points_number(text, name, least):
+    value = float(text)
+    if not (math.isfinite(value) and value >= least):
+        raise ValueError(f"{name} {text!r} is not a number of {least:g} or more")
+    return value
+
+
+def points_row(row):
+    """One row of points.csv as a load step; h is None on a kit row without it."""
+    if None in row or None in row.values():
+        raise ValueError("the row does not have exactly the columns of the header")
+    if row["group"] not in POINT_GROUPS:
+        raise ValueError(f"group {row['group']!r} is none of {', '.join(POINT_GROUPS)}")
+    for name in ("cell", "arc", "deck"):
+        if not row[name]:
+            raise ValueError(f"no {name}")
+    h = None
+    if row["group"] == "sweep" or row["h"]:
+        h = points_number(row["h"], "h", 0)
+    if not WHOLE.fullmatch(row["points"]) or int(row["points"]) < LEAST_POINTS:
+        raise ValueError(f"points {row['points']!r} is not a whole number of "
+                         f"{LEAST_POINTS} or more")
+    return {"deck": row["deck"], "cell": row["cell"], "arc": row["arc"], "h": h,
+            "load_ff": points_number(row["load_ff"], "load_ff", 0),
+            "points": int(row["points"])}
+
+
+def read_points(path):
+    """Load steps of a run's points.csv, one for each deck and load; both output edges
+    of a step must agree."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"points file {path} cannot be read: "
+                         f"{error.strerror or error}") from None
+    reader = csv.DictReader(io.StringIO(text))
+    missing = [name for name in POINTS_COLUMNS if name not in (reader.fieldnames or ())]
+    if missing:
+        raise BenchError(f"{path}: no column {', '.join(missing)}")
+    steps = {}
+    for number, row in enumerate(reader, start=2):
+        try:
+            step = points_row(row)
+        except (TypeError, ValueError) as error:
+            raise BenchError(f"{path}: line {number}: {error}") from None
+        if steps.setdefault((step["deck"], step["load_ff"]), step) != step:
+            raise BenchError(f"{path}: line {number}: {step['deck']} at {step['load_ff']:g} fF "
+                             "disagrees with an earlier row of the same load step")
+    if not steps:
+        raise BenchError(f"{path}: no rows")
+    return list(steps.values())
+
+
+def load_class(h):
+    """Load class of a fan-out h."""
+    if isinstance(h, bool) or not isinstance(h, (int, float)) \
+            or not (math.isfinite(h) and h >= 0):
+        raise BenchError(f"fan-out {h!r} is not a number of 0 or more")
+    if h == 0:
+        return "zero load"
+    if h <= LIGHT_TOP:
+        return "light load"
+    if h <= TABLE_TOP:
+        return "table load"
+    return "heavy load"
+
+
+def split_deck(seconds, points):
+    """A deck's core-seconds shared among its load steps in proportion to their points."""
+    total = sum(points)
+    if not points or not total > 0:
+        raise BenchError(f"{len(points)} load steps with {total} time points; "
+                         "no core-seconds can be shared among them")
+    return [seconds * count / total for count in points]
+
+
+def arc_capacitance(summary, cells):
+    """C_in in fF of each arc's pin, the mean of rise and fall as the sweeps take it."""
+    measured = summary.get("capacitance") or {}
+    found = {}
+    for cell in cells:
+        for arc in cell.arcs:
+            values = measured.get(f"{cell.name} {arc.pin}")
+            if values is None or len(values) != 2 or not all(
+                    isinstance(value, (int, float)) and math.isfinite(value) and value > 0
+                    for value in values):
+                raise BenchError(f"the run's summary has no rise and fall input capacitance "
+                                 f"of {cell.name} {arc.pin}, got {values!r}")
+            found[(cell.name, arc.name)] = (values[0] + values[1]) / 2 * FEMTO
+    return found
+
+
+def step_fanout(step, capacitance):
+    """h of a load step, or its load over C_in of the arc's pin where h is absent."""
+    if step["h"] is not None:
+        return step["h"]
+    cin = capacitance.get((step["cell"], step["arc"]))
+    if cin is None:
+        raise BenchError(f"{step['deck']}: no input capacitance of {step['cell']} "
+                         f"{step['arc']}, so its load of {step['load_ff']:g} fF has no h")
+    return step["load_ff"] / cin
+
+
+def class_seconds(decks_found, steps, capacitance):
+    """Runs and core-seconds of each load class, and core-seconds by (stage, class).
+
+    A deck with rows in points.csv is split over its load steps, and a class's runs are
+    load steps. A deck without rows goes whole to WHOLE_DECKS, where runs are decks;
+    a deck of a stepped stage must have rows."""
+    own = {}
+    for step in steps:
+        if step["deck"] not in decks_found:
+            raise BenchError(f"points.csv names {step['deck']}, which has no core-seconds of "
+                             "a fresh run")
+        own.setdefault(step["deck"], []).append(step)
+
+    classes, matrix = {}, {}
+    for path, deck in decks_found.items():
+        stage = STAGES[deck["stage"]]
+        if path in own:
+            shares = split_deck(deck["seconds"], [step["points"] for step in own[path]])
+            parts = [(load_class(step_fanout(step, capacitance)), share)
+                     for step, share in zip(own[path], shares)]
+        elif deck["stage"] in STEPPED:
+            raise BenchError(f"{path}: a deck of the {stage} stage without a row in "
+                             "points.csv; its load steps cannot be classed")
+        else:
+            parts = [(WHOLE_DECKS, deck["seconds"])]
+        for name, seconds in parts:
+            row = classes.setdefault(name, {"runs": 0, "seconds": 0.0})
+            row["runs"] += 1
+            row["seconds"] += seconds
+            matrix[(stage, name)] = matrix.get((stage, name), 0.0) + seconds
+    return classes, matrix
+
+
+def class_matrix(matrix):
+    """Markdown table of core-seconds by stage and load class."""
+    lines = ["| stage | " + " | ".join(CLASSES) + " | all |",
+             "|---|" + "---|" * (len(CLASSES) + 1)]
+    for stage in STAGES.values():
+        values = [matrix.get((stage, name), 0.0) for name in CLASSES]
+        if any((stage, name) in matrix for name in CLASSES):
+            lines.append(f"| {stage} | " + " | ".join(f"{value:.2f}" for value in values)
+                         + f" | {sum(values):.2f} |")
+    totals = [sum(value for (_stage, name), value in matrix.items() if name == column)
+              for column in CLASSES]
+    lines.append("| all | " + " | ".join(f"{value:.2f}" for value in totals)
+                 + f" | {sum(totals):.2f} |")
+    return "\n".join(lines) + "\n"
+
+
+def view_figures(summary, build, corner, corner_name, view, cells):
+    """Decks, stage rows, class rows and stage-by-class core-seconds of one view's run."""
+    found = run_decks(summary, corner.name, view)
+    steps = read_points(flow.report_folder(build, corner_name, view) / "points.csv")
+    classes, matrix = class_seconds(found, steps, arc_capacitance(summary, cells))
+    return {"decks": found, "stages": stage_seconds(found), "classes": classes,
+            "matrix": matrix}
+
+
+CLASS_RULE = (
+    "Each arc deck steps the load, and its core-seconds are shared among its load steps "
+    "in proportion to their time points (the points column of points.csv, the same on "
+    "both output edges of a step). A step of the effort grid, load range, extended range "
+    "or midpoints is classed by its h. A kit-grid step has the kit's load in fF and no h, "
+    "so it is classed by h = load / C_in, with C_in the mean of the rise and fall input "
+    "capacitance of the arc's pin in the same run, as the sweeps set their loads. The "
+    "decks of input capacitance (four copies of the pin as load) and leakage (operating "
+    "points, no load) have no load step, and the library-grid and decomposition decks "
+    "have no rows in points.csv, so these decks are not split and go to whole decks. The "
+    "runs of a load class are load steps, and those of whole decks are decks. A deck of "
+    "the other stages without a row in points.csv fails the bench. The core-seconds of a "
+    "class hold the start-up of its decks, shared in the same way.")
 
 
 # ----------------------------------------------------------------------------
@@ -161,78 +471,41 @@ def measure_load(kit, corner, cells, subset, jobs, folder, runs=LOAD_RUNS,
     return seconds
 
 
-def group_cell(group, cell_names):
-    """The cell an arc group belongs to, or None for a group of several cells' decks."""
-    if group in SHARED_GROUPS:
-        return None
-    name, _space, arc = group.partition(" ")
-    if name not in cell_names or not arc.strip():
-        raise BenchError(f"group '{group}' is neither 'cell arc' of a benched cell "
-                         f"({', '.join(cell_names)}) nor one of {', '.join(SHARED_GROUPS)}")
-    return name
-
-
-def load_share(current, costs):
-    """Load core-seconds of each group and of the whole run, from mean costs by cell.
-
-    A shared group holds decks of several cells, so it is charged the mean of the
-    cells' costs.
-    """
-    if not costs or not current:
-        raise BenchError("load share needs the load cost of every cell and one run or more")
-    shared_cost = sum(costs.values()) / len(costs)
-    rows = []
-    for group in sorted(current):
-        cell = group_cell(group, list(costs))
-        cost = shared_cost if cell is None else costs[cell]
-        runs, seconds = current[group]["runs"], current[group]["seconds"]
-        rows.append({"group": group, "runs": runs, "seconds": seconds,
-                     "load": cost * runs, "shared": cell is None})
-    seconds = sum(row["seconds"] for row in rows)
-    load = sum(row["load"] for row in rows)
-    if not seconds > 0:
-        raise BenchError(f"the run has {seconds} core-seconds; no load share can be given")
-    if load > seconds:
-        raise BenchError(f"model-load core-seconds {load:.2f} exceed the run's {seconds:.2f}; "
-                         "the load runs and the run do not agree")
-    total = {"runs": sum(row["runs"] for row in rows), "seconds": seconds, "load": load}
-    return rows, total
-
-
-def load_text(samples, rows, total, jobs):
+def startup_section(samples, stages, startup, jobs):
+    """Model-load runs of each cell and the start-up share of each stage."""
     runs = max(len(values) for values in samples.values())
     lines = [f"Each benched cell has a model-load deck (decks/load.sp) that loads what the "
              f"cell's arc decks load, the run's model subset and the cell netlist with two "
              f"instances, and runs a transient of {LOAD_STEPS} steps of {LOAD_STEP * 1e12:g} ps. "
              f"Each deck was run {runs} times, cold, through a Pool of {jobs} workers with the "
-             f"kit's .spiceinit and OSDI files. A cell's load cost is the mean core-seconds of "
-             f"its runs, and a group's load core-seconds are that cost times the group's runs.",
+             f"kit's .spiceinit and OSDI files. A cell's start-up cost is the mean core-seconds "
+             f"of its runs, and a stage's start-up core-seconds are the sum of that cost over "
+             f"the stage's runs, each charged to the cell of its deck.",
              "",
-             "Load runs of each cell:", "",
+             "Model-load runs of each cell:", "",
              "| cell | runs | mean core-seconds | least | greatest |",
              "|---|---|---|---|---|"]
     for cell, values in samples.items():
         lines.append(f"| {cell} | {len(values)} | {sum(values) / len(values):.3f} "
                      f"| {min(values):.3f} | {max(values):.3f} |")
-    lines += ["", "Load share of each group:", "",
-              "| group | runs | core-seconds | load core-seconds | load share |",
+    lines += ["", "Start-up share of each stage:", "",
+              "| stage | runs | core-seconds | start-up core-seconds | start-up share |",
               "|---|---|---|---|---|"]
-    for row in rows:
-        mark = " (a)" if row["shared"] else ""
-        lines.append(f"| {row['group']}{mark} | {row['runs']} | {row['seconds']:.2f} "
-                     f"| {row['load']:.2f} | {percent(row['load'], row['seconds'])} |")
-    lines.append(f"| all | {total['runs']} | {total['seconds']:.2f} | {total['load']:.2f} "
-                 f"| {percent(total['load'], total['seconds'])} |")
-    if any(row["shared"] for row in rows):
-        lines += ["", "(a) These groups hold decks of several cells, with other instances than "
-                      "an arc deck, so they are charged the mean of the cells' load costs."]
-    lines += ["", f"Model-load share of the run: {total['load']:.2f} of {total['seconds']:.2f} "
-                  f"core-seconds ({percent(total['load'], total['seconds'])})."]
+    for stage in STAGES.values():
+        if stage in stages:
+            row, cost = stages[stage], startup[stage]
+            lines.append(f"| {stage} | {row['runs']} | {row['seconds']:.2f} | {cost:.2f} "
+                         f"| {percent(cost, row['seconds'])} |")
+    seconds = sum(row["seconds"] for row in stages.values())
+    total = sum(startup.values())
+    lines.append(f"| all | {sum(row['runs'] for row in stages.values())} | {seconds:.2f} "
+                 f"| {total:.2f} | {percent(total, seconds)} |")
+    lines += ["", "Input-capacitance and leakage decks hold other instances than an arc deck "
+                  "(five copies of the cell, and one), and are charged their cell's cost all "
+                  "the same.",
+              "", f"Start-up share of the run: {total:.2f} of {seconds:.2f} core-seconds "
+                  f"({percent(total, seconds)})."]
     return "\n".join(lines) + "\n"
-
-
-def percent(part, whole):
-    return f"{100 * part / whole:.1f} %" if whole > 0 else "none"
 
 
 # ----------------------------------------------------------------------------
@@ -385,11 +658,11 @@ def bench(corner_name, cell_names, jobs, baseline=BASELINE, views=("drawn",)):
     """Cold run, model-load runs and warm rerun in a throwaway folder, with their figures.
 
     The first view gets every figure; each further view gets a cold run of its own in the
-    same folders, whose core-seconds are set beside the first view's."""
+    same folders, whose stage and class core-seconds are set beside the first view's."""
     views = tuple(views)
     if not views or any(view not in flow.VIEWS for view in views):
         raise BenchError(f"views {views!r} must be one or more of {', '.join(flow.VIEWS)}")
-    notes, before = read_baseline(baseline)
+    notes, before_stages, before_classes = read_baseline(baseline)
     kit = kitmod.load_kit()
     corner = kit.corner(corner_name)
     cells = [cellmod.get_cell(kit, name) for name in cell_names]
@@ -406,6 +679,7 @@ def bench(corner_name, cell_names, jobs, baseline=BASELINE, views=("drawn",)):
         if summary["cache_hits"]:
             raise BenchError(f"{summary['cache_hits']} runs came from the cache; the bench "
                              "needs a cold one")
+        figures = {views[0]: view_figures(summary, build, corner, corner_name, views[0], cells)}
 
         # further views, cold
         others = {}
@@ -415,6 +689,8 @@ def bench(corner_name, cell_names, jobs, baseline=BASELINE, views=("drawn",)):
             if others[view]["cache_hits"]:
                 raise BenchError(f"{view} view: {others[view]['cache_hits']} runs came from "
                                  "the cache; the bench needs a cold one")
+            figures[view] = view_figures(others[view], build, corner, corner_name, view,
+                                         cells)
 
         # ngspice peak memory
         memory = Path(folder) / "memory"
@@ -423,11 +699,12 @@ def bench(corner_name, cell_names, jobs, baseline=BASELINE, views=("drawn",)):
         ngspice_megabytes = ngspice_peak(deck, startup_text(kit.spiceinit),
                                          memory) / KILOBYTES_PER_MEGABYTE
 
-        # model load
+        # start-up
         subset = build / "models" / f"{corner.name}.spice"
         samples = measure_load(kit, corner, cells, subset, jobs, Path(folder) / "load")
         costs = {name: sum(values) / len(values) for name, values in samples.items()}
-        rows, total = load_share(summary["core_seconds"], costs)
+        first = figures[views[0]]
+        startup = startup_seconds(first["decks"], costs)
 
         # warm rerun
         warm = warm_rerun(corner_name, cell_names, jobs, build, cache, summary["ngspice_runs"],
@@ -436,31 +713,45 @@ def bench(corner_name, cell_names, jobs, baseline=BASELINE, views=("drawn",)):
     reading, size = read_kit_liberty(corner.liberty, [cell.kit_name for cell in cells])
     own = peak_memory()
 
+    baseline_note = f"Baseline: {' '.join(notes) or 'no note'}\n\n"
     sections = [
-        ("1. ngspice core-seconds per arc",
+        ("ngspice core-seconds by stage",
          f"Cold run of {', '.join(cell_names)} at corner {corner_name}, {views[0]} view, with "
          f"{workers} workers: {summary['ngspice_runs']} ngspice runs. Core-seconds are the "
-         f"user and system time of each ngspice process.\n\n"
-         + table(summary["core_seconds"], before, notes)),
-        *[(f"1.{number}. ngspice core-seconds per arc, {view} view",
+         f"user and system time of each ngspice process, booked to the stage whose folder "
+         f"holds its deck. The last column is the baseline's core-seconds over this run's.\n\n"
+         + baseline_note + table(first["stages"], before_stages, "stage", list(STAGES.values()))),
+        ("Start-up share", startup_section(samples, first["stages"], startup, workers)),
+        ("Load classes",
+         f"{CLASS_RULE}\n\nThe load classes are "
+         + ", ".join(f"{name} ({rule})" for name, rule in CLASSES.items()) + ".\n\n"
+         + baseline_note + table(first["classes"], before_classes, "load class", list(CLASSES))
+         + "\nCore-seconds by stage and load class:\n\n" + class_matrix(first["matrix"])),
+        *[(f"{view.capitalize()} view",
            f"Cold run of the same cells on the {view} view in the same folders: "
            f"{others[view]['ngspice_runs']} ngspice runs. The baseline columns here are the "
-           f"{views[0]} view's cold run above, so the ratio is {views[0]} over {view}.\n\n"
-           + table(others[view]["core_seconds"], summary["core_seconds"],
-                   [f"{views[0]} view of this bench"]))
-          for number, view in enumerate(views[1:], start=1)],
-        ("2. Model-load share", load_text(samples, rows, total, workers)),
-        ("3. Cache-hit rerun",
+           f"{views[0]} view's cold run above, so the last column is {views[0]} over "
+           f"{view}.\n\n"
+           + table(figures[view]["stages"], first["stages"], "stage", list(STAGES.values()))
+           + "\n" + table(figures[view]["classes"], first["classes"], "load class",
+                          list(CLASSES))
+           + "\nCore-seconds by stage and load class:\n\n"
+           + class_matrix(figures[view]["matrix"]))
+          for view in views[1:]],
+        ("Baseline rows",
+         f"The rows of the {views[0]} view's cold run in the form of the baseline file:\n\n"
+         "```\n" + baseline_rows(first["stages"], first["classes"]) + "```\n"),
+        ("Cache-hit rerun",
          f"The same run again on its warm cache took {warm:.2f} s wall time, with every one of "
          f"its {summary['ngspice_runs']} decks a cache hit. The cold run took {cold:.2f} s.\n"),
-        ("4. Kit Liberty read",
+        ("Kit Liberty read",
          f"liberty.read_header and liberty.read_cells of "
          f"{', '.join(cell.kit_name for cell in cells)} from {corner.liberty} "
          f"({size:.1f} MB) took {reading:.3f} s wall time. The file is read whole and split "
          f"into cell groups before parsing, and only the named groups are parsed. The runs "
          f"above had read the same file just before, so it was most likely in the page "
          f"cache.\n"),
-        ("5. Peak memory",
+        ("Peak memory",
          "Largest resident sets, 1 MB being 1024 kB. The twigs figure is its ru_maxrss at the "
          "end of the bench. The ngspice figure is GNU time's %M of one more run, alone and "
          "with the pool's .spiceinit, of the cold run's heaviest arc deck. That deck has the "
@@ -472,5 +763,6 @@ def bench(corner_name, cell_names, jobs, baseline=BASELINE, views=("drawn",)):
          f"| ngspice (/usr/bin/time -f %M) | {ngspice_megabytes:.1f} |\n\n"
          f"ngspice peak resident set on {deck_name}: {ngspice_megabytes:.1f} MB\n"),
     ]
-    text = "\n".join(f"## {title}\n\n{body}" for title, body in sections)
+    text = "\n".join(f"## {number}. {title}\n\n{body}"
+                     for number, (title, body) in enumerate(sections, start=1))
     return summary, text
