@@ -780,7 +780,7 @@ def own_side(job):
     points = {(cell, arc, side): {kit.s_ref: set(fanouts)}
               for cell in job.cells for arc in cell.arcs for side in range(len(arc.sides))}
     store = {}
-    collect(job.sweep(sweep_requests(capacitance, points), "effort grid", limits), store)
+    collect(job.sweep(sweep_requests(capacitance, points), "effort grid"), store)
     tau = project_tau(job, store)
     tabled = {(cell.name, arc.name): side_data(store, cell, arc)
               for cell in job.cells for arc in cell.arcs}
