@@ -695,7 +695,7 @@ def test_digest_is_sha256(templates):
 def test_step_constants_named():
     assert set(timestep.step_constants()) == {
         "EDGE_SHARE", "EDGE_FLOOR", "EDGE_CEILING", "EDGE_LIGHT", "EDGE_PER_FARAD",
-        "RAMP_PIECES", "STEP_SHARE", "STEP_FLOOR", "STEP_CEILING", "LEAD", "SETTLE_BASE",
+        "RAMP_PIECE", "STEP_SHARE", "STEP_FLOOR", "STEP_CEILING", "LEAD", "SETTLE_BASE",
         "SETTLE_PER_FARAD", "SETTLE_TOLERANCE"}
 
 
@@ -714,6 +714,28 @@ def test_digest_follows_each_setting(templates, monkeypatch, name):
     monkeypatch.setattr(decks, name, value + " gmin=1e-12" if isinstance(value, str)
                         else value * 1.01 if isinstance(value, float) else value + 1)
     assert inputs_digest(NETLISTS, SUBSET, templates) != before
+
+
+@pytest.mark.parametrize("name", timestep.STEP_FUNCTIONS)
+def test_digest_follows_each_step_function(templates, monkeypatch, name):
+    before = inputs_digest(NETLISTS, SUBSET, templates)
+    source = timestep.inspect.getsource(getattr(decks, name))
+    monkeypatch.setattr(timestep.inspect, "getsource",
+                        lambda item, real=timestep.inspect.getsource:
+                        real(item) + ("# changed\n" if item is getattr(decks, name) else ""))
+    assert source
+    assert inputs_digest(NETLISTS, SUBSET, templates) != before
+
+
+@pytest.mark.parametrize("field", ["slew_lower", "slew_upper", "slew_derate_from_library",
+                                   "time_unit"])
+def test_digest_follows_the_ramp_settings_of_the_header(templates, header, field):
+    before = inputs_digest(NETLISTS, SUBSET, templates, header=header)
+    changed = SimpleNamespace(**{name: getattr(header, name) for name in
+                                 ("slew_lower", "slew_upper", "slew_derate_from_library",
+                                  "time_unit")})
+    setattr(changed, field, getattr(changed, field) * 1.01)
+    assert inputs_digest(NETLISTS, SUBSET, templates, header=changed) != before
 
 
 def test_digest_follows_a_new_edge_constant(templates, monkeypatch):
@@ -764,12 +786,13 @@ def test_job_digest_takes_the_netlists_the_job_holds(kit, corner, header, tmp_pa
     subset = drawn.subset.read_text()
     assert timestep.job_digest(laid) == inputs_digest(
         {"inv_1": drawn.cells[0].netlist_path.read_text(), "nand2_1": extracted.read_text()},
-        subset)
+        subset, header=header)
     assert timestep.job_digest(laid) != timestep.job_digest(drawn)
 
     # another cell's netlist file is not an input of this job
     assert timestep.job_digest(drawn) == inputs_digest(
-        {cell.name: cell.netlist_path.read_text() for cell in drawn.cells}, subset)
+        {cell.name: cell.netlist_path.read_text() for cell in drawn.cells}, subset,
+        header=header)
 
 
 # ----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import hashlib
+import inspect
 import math
 import re
 from pathlib import Path
@@ -39,7 +40,7 @@ STALE = f"the study is stale; {REMEDY}"
 
 # inputs that set the time step, for the page's digest
 STEP_TEMPLATES = ("arc.sp", "cin.sp")
-STEP_CONSTANTS = ("RAMP_PIECES", "STEP_SHARE", "STEP_FLOOR", "STEP_CEILING", "LEAD")
+STEP_CONSTANTS = ("RAMP_PIECE", "STEP_SHARE", "STEP_FLOOR", "STEP_CEILING", "LEAD")
 STEP_PREFIXES = ("EDGE_", "SETTLE_")
 
 
@@ -459,12 +460,17 @@ def step_constants():
             if name in STEP_CONSTANTS or name.startswith(STEP_PREFIXES)}
 
 
-def inputs_digest(netlists, subset_text, templates=decks.TEMPLATES):
+# functions of decks.py that make the step rule, whose source is part of the digest
+STEP_FUNCTIONS = ("time_step", "timing", "step_scale", "expected_floor", "ramp_points")
+
+
+def inputs_digest(netlists, subset_text, templates=decks.TEMPLATES, header=None):
     """SHA-256 of every input that sets the time step of the study's decks.
 
     netlists maps each studied cell's name to the netlist text its decks hold, and
-    subset_text is the model subset's text. Each part is written with its name and
-    length, so no two sets of inputs give the same stream.
+    subset_text is the model subset's text; header, where given, adds the kit
+    Liberty's slew thresholds and derate, which set the ramp. Each part is written with
+    its name and length, so no two sets of inputs give the same stream.
     """
     digest = hashlib.sha256()
 
@@ -481,6 +487,11 @@ def inputs_digest(netlists, subset_text, templates=decks.TEMPLATES):
     part("options", decks.OPTIONS)
     for name, value in step_constants().items():
         part(f"constant {name}", repr(value))
+    for name in STEP_FUNCTIONS:
+        part(f"function {name}", inspect.getsource(getattr(decks, name)))
+    if header is not None:
+        part("ramp", repr((header.slew_lower, header.slew_upper,
+                           header.slew_derate_from_library, header.time_unit)))
     for name in sorted(netlists):
         part(f"netlist {name}", netlists[name])
     part("model subset", subset_text)
@@ -490,7 +501,7 @@ def inputs_digest(netlists, subset_text, templates=decks.TEMPLATES):
 def job_digest(job):
     """inputs_digest of a job's cells, as the job holds them, and its model subset."""
     return inputs_digest({cell.name: cell.netlist_path.read_text() for cell in job.cells},
-                         Path(job.subset).read_text())
+                         Path(job.subset).read_text(), header=job.header)
 
 
 # ----------------------------------------------------------------------------
