@@ -40,6 +40,8 @@ cload2 out2 0 {{ steps[0].load }}
 {% endif %}
 * The largest time step of each load step is a share of the faster output transition
 * expected there: the one measured at the load step before, or the load's own floor.
+* The first step stays at the ramp's own share, because a first step of 4.2 ps on a
+* 16.7 ps ramp made ngspice stop with "Timestep too small" at the ramp's start.
 set faster = 0
 set done = 0
 set running = 1
@@ -63,9 +65,14 @@ if tmax > {{ step_ceiling }}
   let tmax = {{ step_ceiling }}
 end
 let tend = {{ step.stop }} - tmax
+let tfirst = {{ first_step }}
+if tfirst > tmax
+  let tfirst = tmax
+end
 set tmax = "$&tmax"
 set tend = "$&tend"
-tran $tmax {{ step.stop }} 0 $tmax
+set tfirst = "$&tfirst"
+tran $tfirst {{ step.stop }} 0 $tmax
 {% for edge in edges %}
 meas tran m_d{{ edge.n }} TRIG v(in{{ edge.n }}) VAL={{ edge.in_thr }} {{ edge.in_dir }}=1 TARG v(out{{ edge.n }}) VAL={{ edge.out_thr }} TD={{ start }} {{ edge.out_dir }}=1
 meas tran m_t{{ edge.n }} TRIG v(out{{ edge.n }}) VAL={{ edge.slew_a }} TD={{ start }} {{ edge.out_dir }}=1 TARG v(out{{ edge.n }}) VAL={{ edge.slew_b }} TD={{ start }} {{ edge.out_dir }}=1

@@ -5,6 +5,7 @@
 import itertools
 import math
 import re
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
@@ -18,6 +19,8 @@ from twigs.decks import (EDGE_CEILING, EDGE_FLOOR, EDGE_LIGHT, EDGE_PER_FARAD, E
 from twigs.kit import model_subset
 from twigs.measure import MeasureError, arc_edges, parse_steps
 from twigs.pool import Deck, Pool
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 # point that stopped ngspice when the input edge was stepped inside the deck
 R11_TRANSITION = 0.132               # ns
@@ -146,7 +149,9 @@ def test_arc_deck_writes_edges_and_alters_loads(kit, corner, header, subset, tmp
     runs = [line.split() for line in lines if line.split()[:1] == ["tran"]]
     assert [float(run[2]) for run in runs] == pytest.approx(
         [LEAD + window_end for window_end in window["windows"]], rel=1e-5)
-    assert [(run[1], run[4]) for run in runs] == [("$tmax", "$tmax")] * len(loads)
+    assert [(run[1], run[4]) for run in runs] == [("$tfirst", "$tmax")] * len(loads)
+    firsts = [float(line.split()[-1]) for line in lines if line.startswith("let tfirst = ")]
+    assert firsts == pytest.approx([time_step(window["ramp"])] * len(loads), rel=1e-5)
     floors = [float(line.split()[-1]) for line in lines
               if line.startswith("if expected < ")]
     assert floors == pytest.approx([expected_floor(window["ramp"], load) for load in loads],
@@ -246,6 +251,24 @@ def test_step_follows_the_faster_edge(kit, corner, header, subset, tmp_path, tra
                                             scale), rel=1e-5)
     assert used == sorted(used) and used[-1] > 5 * used[0]
     assert all(record["points"] > 10 for record in records)
+
+
+def test_first_step_stays_at_the_ramp_share(kit, corner, header, subset, tmp_path):
+    """The layout view's mux2i_1 A0 (S low) rerun at 0.01 ns with NMOS +50 mV and PMOS
+    -43.8 mV stopped with "Timestep too small" at the ramp's start when its second load
+    step also began at its 4.2 ps largest step."""
+    cell = get_cell(kit, "mux2i_1")
+    arc = next(arc for arc in cell.arcs if arc.name == "A0_!S")
+    netlist = (CASES / "mux2i_1_layout.spice").read_text()
+    loads = [2.44249e-15, 4.88498e-15, 9.76997e-15]
+    deck = render_arc(kit, corner, header, cell, arc, 0, 0.01, loads, subset,
+                      tmp_path / "decks", netlist=netlist, shifts={"nfet": 0.05, "pfet": -0.0438})
+    pool = Pool(jobs=2, spiceinit=kit.spiceinit, osdi=kit.osdi, run_root=tmp_path / "run",
+                progress=False)
+    records = arc_edges(parse_steps(pool.run([Deck(deck.path, deck.text)])[0], deck.path),
+                        deck.plan, deck.path)
+    steps = sorted({record["time_step"] for record in records})
+    assert len(records) == 2 * len(loads) and steps[-1] > 2 * time_step(0.01e-9 / 0.6)
 
 
 def test_probe_deck_stops_past_the_crossing(kit, corner, header, subset, tmp_path):

@@ -295,10 +295,11 @@ def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, su
                                     and math.isfinite(stop_at) and stop_at > 0):
         raise DeckError(f"stop transition {stop_at!r} s is not a positive time")
     if step is not None:
-        floor = ceiling = step
+        floor = ceiling = first = step
         least = [step / EDGE_SHARE for _load in window["windows"]]
     else:
         floor, ceiling = EDGE_FLOOR * scale, EDGE_CEILING * scale
+        first = time_step(window["ramp"]) * scale
         least = [expected_floor(window["ramp"], load) for load in loads]
 
     # edge 1: input rises; edge 2: input falls
@@ -315,6 +316,7 @@ def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, su
         rising=ramp_points(window["start"], window["ramp"], 0.0, vdd),
         falling=ramp_points(window["start"], window["ramp"], vdd, 0.0),
         step_share=fmt(EDGE_SHARE * scale), step_floor=fmt(floor), step_ceiling=fmt(ceiling),
+        first_step=fmt(first),
         stop_at=None if stop_at is None else fmt(stop_at * header.slew_derate_from_library),
         overshoot_floor=fmt(OVERSHOOT_FLOOR), shift_lines=shift_lines)
     plan = {
