@@ -256,6 +256,11 @@ def test_bad_parameter_text_fails(text, error):
         outcap.read_models(text).param("a", "test")
 
 
+def test_device_missing_from_subset_fails(models, subset):
+    with pytest.raises(OutcapError, match=f"device nokit_nfet has no subcircuit .* in {subset}"):
+        models.device("nokit_nfet")
+
+
 def test_card_without_junction_capacitance_fails():
     models = outcap.read_models(TWO_BINS + ".model card.1 nmos level=54 lmin=1e-7 lmax=2e-7 "
                                 "wmin=1e-6 wmax=2e-6 tnom=25 mjs=0.5 pbs=0.8\n")

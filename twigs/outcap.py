@@ -390,6 +390,8 @@ def read_models(source):
     else:
         text, folder = source, Path.cwd()
     models = Models()
+    if isinstance(source, Path):
+        models.sources.append(source)
     _walk(text, folder, models, ())
     return models
 
