@@ -21,7 +21,7 @@ LIGHT_WINDOW = 3.713333e-10
 PLAN = {
     "vdd": VDD, "slew_span": 0.6, "derate": 1.0,
     "settle_tolerance": SETTLE_TOLERANCE, "overshoot_floor": OVERSHOOT_FLOOR,
-    "windows": [LIGHT_WINDOW, WINDOW], "stop_at": None,
+    "windows": [LIGHT_WINDOW, WINDOW], "stop_at": None, "time_steps": True,
     "edges": {
         1: {"edge": "fall", "rail": VDD, "start": 2e-11},
         2: {"edge": "rise", "rail": 0.0, "start": 2e-11}},
@@ -373,6 +373,8 @@ def test_step_or_points_missing(name):
     del step[name]
     with pytest.raises(MeasureError, match=f"step 0 lacks {name}"):
         arc_edges([step], ONE_STEP, "arc.sp")
+    records = arc_edges([step], dict(ONE_STEP, time_steps=False), "arc.sp")
+    assert records[0]["time_step" if name == "step" else "points"] is None
 
 
 PROBE = dict(PLAN, stop_at=2.5e-11)

@@ -322,7 +322,7 @@ def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, su
     plan = {
         "vdd": vdd, "derate": header.slew_derate_from_library,
         "settle_tolerance": SETTLE_TOLERANCE, "overshoot_floor": OVERSHOOT_FLOOR,
-        "windows": window["windows"], "stop_at": stop_at,
+        "windows": window["windows"], "stop_at": stop_at, "time_steps": True,
         "edges": {edge["n"]: {"edge": edge["edge"], "rail": edge["rail"],
                               "start": window["start"]} for edge in edges}}
     readable = f"{arc.file_name}_side{side_index}_s{transition:.4f}"

@@ -162,8 +162,9 @@ def gmin_disagreement(at_gmin, at_tenth, source):
 # Arc measurements
 # ----------------------------------------------------------------------------
 
-ARC_QUANTITIES = ("load", "step", "points", "delay1", "slew1", "extreme1", "settled1",
-                  "return1", "delay2", "slew2", "extreme2", "settled2", "return2")
+ARC_QUANTITIES = ("load", "delay1", "slew1", "extreme1", "settled1", "return1",
+                  "delay2", "slew2", "extreme2", "settled2", "return2")
+STEP_QUANTITIES = ("step", "points")    # printed by decks whose step follows their edges
 
 
 def arc_edges(steps, plan, source):
@@ -181,7 +182,8 @@ def arc_edges(steps, plan, source):
             or (len(steps) < len(windows) and stop_at is None):
         raise MeasureError(f"{source}: {len(steps)} steps for {len(windows)} windows")
     for index, (step, window) in enumerate(zip(steps, windows)):
-        missing = [name for name in ARC_QUANTITIES if name not in step]
+        needed = ARC_QUANTITIES + (STEP_QUANTITIES if plan.get("time_steps") else ())
+        missing = [name for name in needed if name not in step]
         if missing:
             raise MeasureError(f"{source}: step {index} lacks {', '.join(missing)}")
 
@@ -225,8 +227,8 @@ def arc_edges(steps, plan, source):
             records.append({
                 "step": index, "load": step["load"], "edge": info["edge"],
                 "delay": delay, "transition": slew, "v_ov": v_ov, "t_ov": t_ov,
-                "ratio": overshoot_ratio(t_ov, delay), "time_step": step["step"],
-                "points": step["points"]})
+                "ratio": overshoot_ratio(t_ov, delay), "time_step": step.get("step"),
+                "points": step.get("points")})
     return records
 
 
