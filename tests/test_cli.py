@@ -74,13 +74,42 @@ def test_version(capsys):
     (["--cells", "inv_1,nokit_cell"], "unknown cell 'nokit_cell'; known cells: a21oi_1, buf_1, inv_1, mux2i_1, nand2_1, "
                                           "nor3_1, xor2_1"),
     (["--corner", "nokit"], "unknown corner 'nokit'; known corners: ff, ss, tt"),
-    (["--cells", "nand2_1"], "the cell list must include it"),
+    (["--cells", ","], "no cell is named"),
 ])
 def test_unknown_names(tmp_path, capsys, arguments, message):
     assert cli.main(["run", "--build", str(tmp_path / "build"), *arguments]) == 1
     printed = capsys.readouterr().err
     assert message in printed
     assert "Traceback" not in printed
+
+
+@pytest.mark.parametrize("named, built", [
+    (["nand2_1"], ["inv_1", "nand2_1"]),
+    (["nand2_1", "inv_1"], ["nand2_1", "inv_1"]),
+    (["inv_1"], ["inv_1"]),
+])
+def test_job_adds_the_inverter(tmp_path, named, built):
+    """tau is measured on inv_1, so a job that is not given it characterises it too."""
+    job = flow.Job("tt", named, 1, 0, build=tmp_path / "build", cache=tmp_path / "cache")
+    assert [cell.name for cell in job.cells] == built
+
+
+def test_run_of_one_cell_adds_the_inverter(tmp_path, capsys, monkeypatch):
+    """twigs run --cells nand2_1 goes on with inv_1 beside it; the run is stopped at its
+    first step, before any deck."""
+    seen = []
+
+    def first_step(job):
+        seen.append([cell.name for cell in job.cells])
+        raise flow.RunError("stopped before any deck")
+    monkeypatch.setattr(flow.Job, "max_transitions", first_step)
+    monkeypatch.setenv("TWIGS_CACHE", str(tmp_path / "cache"))
+    assert cli.main(["run", "--cells", "nand2_1", "--view", "drawn", "--jobs", "1",
+                     "--build", str(tmp_path / "build")]) == 1
+    printed = capsys.readouterr().err
+    assert "twigs: stopped before any deck" in printed
+    assert "inv_1" not in printed and "Traceback" not in printed
+    assert seen == [["inv_1", "nand2_1"]]
 
 
 # ----------------------------------------------------------------------------

@@ -469,12 +469,72 @@ def test_unmatched_timing_is_missing():
     assert found is None and "pin A" in reason
 
 
+def point_records(rise, fall):
+    """Records of one point, rise[side] and fall[side] the delays of each side state."""
+    return [{"input": 0.01, "load": 1e-15, "edge": edge, "delay": delay, "side": side}
+            for edge, delays in (("rise", rise), ("fall", fall))
+            for side, delay in enumerate(delays)]
+
+
+@pytest.fixture
+def kept(monkeypatch):
+    """Calls of flow.slowest_data, the one picker of the slowest side state."""
+    calls = []
+    picker = flow.slowest_data
+
+    def counted(*arguments, **options):
+        calls.append(arguments[1])
+        return picker(*arguments, **options)
+    monkeypatch.setattr(flow, "slowest_data", counted)
+    return calls
+
+
 @pytest.mark.parametrize("first, second", [(30e-12, 40e-12), (40e-12, 30e-12)])
-def test_slowest_side_per_point(first, second):
-    records = [{"input": 0.01, "load": 1e-15, "edge": "rise", "delay": first, "side": 0},
-               {"input": 0.01, "load": 1e-15, "edge": "rise", "delay": second, "side": 1}]
-    chosen = compare.slowest_records(records)
+def test_slowest_side_per_point(kept, first, second):
+    """Unequal states in both orders, the slower one taken for each edge on its own."""
+    chosen = compare.slowest_records(point_records((first, second), (second, first)), 2,
+                                     "made-up B1")
     assert chosen[(0.01, 1.0, "rise")]["delay"] == 40e-12
+    assert chosen[(0.01, 1.0, "fall")]["delay"] == 40e-12
+    assert chosen[(0.01, 1.0, "rise")]["side"] == (1 if second > first else 0)
+    assert chosen[(0.01, 1.0, "fall")]["side"] == (0 if second > first else 1)
+    assert kept == ["made-up B1"]
+
+
+def test_slowest_side_tie_keeps_the_first_state():
+    records = point_records((30e-12, 30e-12), (20e-12, 20e-12))
+    chosen = compare.slowest_records(records[::-1], 2)
+    assert chosen[(0.01, 1.0, "rise")]["side"] == 0
+    assert chosen[(0.01, 1.0, "fall")]["side"] == 0
+
+
+def no_fall(records):
+    return [record for record in records if record["edge"] == "rise"]
+
+
+def nan_delay(records):
+    records[1]["delay"] = math.nan
+    return records
+
+
+def no_delay(records):
+    del records[2]["delay"]
+    return records
+
+
+@pytest.mark.parametrize("damage, where", [(no_fall, "side 0: fall"),
+                                           (nan_delay, "side 1: rise"),
+                                           (no_delay, "side 0: fall")])
+def test_slowest_side_missing_or_garbled_delay_fails(damage, where):
+    records = damage(point_records((30e-12, 40e-12), (40e-12, 30e-12)))
+    with pytest.raises(flow.RunError, match=f"made-up B1 {where} delay at 0.01 ns and 1 fF"):
+        compare.slowest_records(records, 2, "made-up B1")
+
+
+def test_point_of_one_state_only_is_dropped():
+    records = [record for record in point_records((30e-12, 40e-12), (40e-12, 30e-12))
+               if record["side"] == 0]
+    assert compare.slowest_records(records, 2) == {}
 
 
 def test_no_slow_point_gives_none():
@@ -625,10 +685,11 @@ def decompose_world(shift, sensitivity=SENSITIVITY, k=None, top=20e-15):
 EDGES_ = ("rise", "fall")
 
 
-@pytest.mark.parametrize("shift, reruns", [(2.0, 8), (2.3, None)])
-def test_rerun_count_limit(shift, reruns):
-    """Secant steps are clipped to 0.3 V, so 2.0 V is met on the eighth rerun and 2.3 V
-    is still off after it."""
+@pytest.mark.parametrize("shift, reruns", [(0.4, 8), (0.45, None)])
+def test_rerun_count_limit(monkeypatch, shift, reruns):
+    """Secant steps clipped to 50 mV here, so that the count runs out inside the shift
+    bound: 0.4 V is met on the eighth rerun and 0.45 V is still off after it."""
+    monkeypatch.setattr(compare, "LARGEST_STEP", 0.05)
     parts, calls = decompose_world(shift)
     if reruns is None:
         assert len(calls) == compare.RERUNS
@@ -638,6 +699,34 @@ def test_rerun_count_limit(shift, reruns):
         assert len(calls) == reruns
         assert parts["rise"].shift == pytest.approx(shift, abs=1e-6)
         assert parts["fall"].shift == 0.0 and not parts["rise"].note
+
+
+@pytest.mark.parametrize("shift, found", [(0.49, 0.49), (0.51, 0.5), (0.52, None), (2.0, None),
+                                          (-0.49, -0.49), (-0.504, -0.5), (-0.52, None)])
+def test_shift_bound(shift, found):
+    """The world's slope moves by the shift itself, so at the 0.5 V bound it is 1 + 0.5
+    or 1 - 0.5 times the nominal slope. A library needing 0.51 V meets 1 % there
+    (1.5 / 1.51), one needing 0.52 V does not (1.5 / 1.52) and stops at the bound, with
+    both edges' shifts and dC absent."""
+    parts, calls = decompose_world(shift, sensitivity=1.0, k=1 + shift)
+    assert all(abs(call["pfet"]) <= compare.SHIFT_LIMIT for call in calls)
+    if found is None:
+        assert calls[-1]["pfet"] == math.copysign(compare.SHIFT_LIMIT, shift)
+        assert len(calls) < compare.RERUNS
+        for edge in ("rise", "fall"):
+            assert parts[edge].shift is None and parts[edge].delta_c is None
+            assert parts[edge].worst_gap is None
+        bound = f"at a pfet shift of {'+' if shift > 0 else '-'}500 mV, the bound of the search"
+        assert bound in parts["rise"].note
+        row = findings.Finding(arc="made-up A", edge="rise", decomposition=parts["rise"])
+        columns = dict(zip(findings.COLUMNS, findings.cells(row)))
+        for column in ("threshold shift (mV)", "dC (fF)"):
+            assert columns[column].startswith("absent: rise slope still")
+            assert "the bound of the search" in columns[column]
+    else:
+        assert not parts["rise"].note and parts["fall"].shift == 0.0
+        assert parts["rise"].shift == pytest.approx(found, abs=1e-6)
+        assert parts["rise"].delta_c is not None
 
 
 @pytest.mark.parametrize("k, reruns", [(1.0101, 0), (1.0102, 2), (0.9901, 0), (0.99, 2)])
@@ -669,7 +758,7 @@ def test_load_outside_the_library_is_left_out():
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("slow_rise, slow_fall", [(0, 1), (1, 0)])
-def test_decomposition_rerun_keeps_the_slowest_state(monkeypatch, slow_rise, slow_fall):
+def test_decomposition_rerun_keeps_the_slowest_state(monkeypatch, kept, slow_rise, slow_fall):
     """Each rerun runs every side state and keeps, at each load and edge, the slower."""
     arc = Arc("B1", "negative_unate", ((("A1", 1), ("A2", 0)), (("A1", 0), ("A2", 0))))
     cell = Cell(name="a21oi_1", kit_name="sky130_fd_sc_hd__a21oi_1",
@@ -705,6 +794,7 @@ def test_decomposition_rerun_keeps_the_slowest_state(monkeypatch, slow_rise, slo
     for edge in ("rise", "fall"):
         assert delays[edge] == pytest.approx([(57.0 + 10.0 * step) * 1e-12
                                               for step in range(len(used))])
+    assert kept == ["sky130_fd_sc_hd__a21oi_1 B1 rerun at {'pfet': 0.01}"]
 
 
 def test_decomposition_rerun_with_a_short_state_fails(monkeypatch):

@@ -168,8 +168,8 @@ def selection(command):
     command.add_argument("--corner", default="tt", help="corner of the kit description "
                                                         "(default: %(default)s)")
     command.add_argument("--cells", default=",".join(cellmod.BUILT),
-                         help="comma-separated cell names, inv_1 among them "
-                              "(default: %(default)s)")
+                         help="comma-separated cell names; inv_1 is added where it is "
+                              "not named, because it sets tau (default: %(default)s)")
     command.add_argument("--jobs", type=count(1), default=None,
                          help="parallel ngspice runs (default: the cores this process may use)")
 

@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import effort, findings, histogram, liberty
+# flow imports this module as well; only its functions are used here, when called
+from . import effort, findings, flow, histogram, liberty
 from .files import write_atomic
 from .measure import relative_error
 
@@ -32,10 +33,14 @@ ROUNDING = 1e-5
 LEAST_FANOUTS = 4
 
 # threshold search of the decomposition
-SLOPE_MATCH = 0.01            # a rerun's slope meets the library's within this share
-RERUNS      = 8               # reruns of one arc, both searches together
-FIRST_SHIFT = 0.05            # V, first step from the nominal threshold
+# Shifts stop at half a volt, far beyond any corner or model difference (the kit's own
+# arcs need -179 to +39 mV) and well short of the -1.55 V at which a nor3_1 rerun no
+# longer settled.
+SLOPE_MATCH  = 0.01           # a rerun's slope meets the library's within this share
+RERUNS       = 8              # reruns of one arc, both searches together
+FIRST_SHIFT  = 0.05           # V, first step from the nominal threshold
 LARGEST_STEP = 0.3            # V, a secant step is clipped to this
+SHIFT_LIMIT  = 0.5            # V, largest threshold shift of either kind
 
 
 class CompareError(Exception):
@@ -221,15 +226,21 @@ def point_key(transition, load):
     return (round(transition, 9), round(load * 1e15, 6))
 
 
-def slowest_records(records):
-    """For every point and edge, the record of the side state with the largest delay."""
-    chosen = {}
+def slowest_records(records, count=None, label="arc"):
+    """For every point and edge, the record of the side state with the largest delay, as
+    flow.slowest_data picks it for the tables, by (transition ns, load fF, edge).
+
+    count is the arc's count of side states; without it, the states the records name.
+    """
+    by_side = {}
     for record in records:
-        index = (*point_key(record["input"], record["load"]), record["edge"])
-        held = chosen.get(index)
-        if held is None or record["delay"] > held["delay"]:
-            chosen[index] = record
-    return chosen
+        by_side.setdefault(record["side"], {}).setdefault(
+            point_key(record["input"], record["load"]), {})[record["edge"]] = record
+    states = range(count) if count is not None else sorted(by_side)
+    found = flow.slowest_data([by_side.get(side, {}) for side in states], label,
+                              where=lambda point: f"{point[0]:g} ns and {point[1]:g} fF")
+    return {(*point, edge): record for point, edges in found.items()
+            for edge, record in edges.items()}
 
 
 def point_errors(cell, arc, timing, header, chosen):
@@ -278,8 +289,8 @@ def decompose(fanouts, own_delays, cin, library_slopes, library_delay, tau, reru
     s_ref. rerun(shifts) gives the delays of both edges at the same loads with every
     FET of a kind moved by its shift in V (nfet, pfet). The rising slope sets the
     pfet shift and then the falling slope the nfet shift, each by secant steps, in at
-    most RERUNS reruns together. dC is (library delay - matched delay) / S_lib at each
-    fit fan-out.
+    most RERUNS reruns together and never past SHIFT_LIMIT: a search that needs more
+    stops there. dC is (library delay - matched delay) / S_lib at each fit fan-out.
     """
     loads = [h * cin for h in fanouts]
     current = {edge: list(own_delays[edge]) for edge in EDGES}
@@ -313,7 +324,16 @@ def decompose(fanouts, own_delays, cin, library_slopes, library_delay, tau, reru
                 break
             step = (target - measured) * (trial - last_shift) / (measured - last_slope)
             step = max(-LARGEST_STEP, min(LARGEST_STEP, step))
-            last_shift, last_slope, trial = trial, measured, trial + step
+            following = trial + step
+
+            # a step past the bound is run at the bound first, and ends the search there
+            if abs(following) > SHIFT_LIMIT:
+                if abs(trial) >= SHIFT_LIMIT:
+                    note = (f"{edge} slope still {gap:+.1%} from the library's at a {kind} "
+                            f"shift of {trial * 1e3:+.0f} mV, the bound of the search")
+                    break
+                following = math.copysign(SHIFT_LIMIT, following)
+            last_shift, last_slope, trial = trial, measured, following
         if note:
             break
 
@@ -413,8 +433,9 @@ def compare(library, cells, own, s_ref, fanouts, simulate, view="drawn", rerun=T
     # findings
     rows, errors = [], []
     for cell, arc, timing, cin, delays, used in matched:
-        arc_errors = point_errors(cell, arc, timing, header,
-                                  slowest_records(by_arc.get((cell.name, arc.name), [])))
+        chosen = slowest_records(by_arc.get((cell.name, arc.name), []), len(arc.sides),
+                                 f"{cell.kit_name} {arc.name}")
+        arc_errors = point_errors(cell, arc, timing, header, chosen)
         errors += arc_errors
         sides = {}
         for edge in EDGES:
@@ -443,7 +464,8 @@ def compare(library, cells, own, s_ref, fanouts, simulate, view="drawn", rerun=T
 
 def decomposer(cell, arc, timing, cin_library, used, sides, own, s_ref, header, simulate):
     """decompose() of one arc: reruns at s_ref through simulate. Each rerun runs every
-    side state and keeps, at each load and edge, the slowest, as the tables are made."""
+    side state and keeps, at each load and edge, the slowest, by flow.slowest_data as the
+    tables are made."""
     def run():
         cin = sides["rise"]["own"].cin
         own_delays = {}
@@ -466,18 +488,20 @@ def decomposer(cell, arc, timing, cin_library, used, sides, own, s_ref, header, 
                 return None
 
         def rerun(shifts):
-            delays = {edge: [None] * len(loads) for edge in EDGES}
+            datas = []
             for side in range(len(arc.sides)):
-                found = {edge: [None] * len(loads) for edge in EDGES}
+                by_step = {}
                 for record in simulate([(cell, arc, side, s_ref, loads, shifts)]):
-                    found[record["edge"]][record["step"]] = record["delay"]
-                if any(value is None for values in found.values() for value in values):
+                    by_step.setdefault(record["step"], {})[record["edge"]] = record
+                if any(edge not in by_step.get(step, {})
+                       for step in range(len(loads)) for edge in EDGES):
                     raise CompareError(f"{cell.kit_name} {arc.name} side {side}: a rerun at "
                                        f"{shifts} returned too few delays")
-                for edge in EDGES:
-                    delays[edge] = [value if slowest is None else max(slowest, value)
-                                    for slowest, value in zip(delays[edge], found[edge])]
-            return delays
+                datas.append(by_step)
+            slowest = flow.slowest_data(datas, f"{cell.kit_name} {arc.name} rerun at {shifts}",
+                                        where=lambda step: f"s={s_ref:g} ns h={used[step]:g}")
+            return {edge: [slowest[step][edge]["delay"] for step in range(len(loads))]
+                    for edge in EDGES}
         return decompose(used, own_delays, cin, slopes, library_delay, own.tau, rerun)
     return run
 

@@ -121,9 +121,12 @@ class Job:
             raise RunError(f"{self.kit.path}: [leakage.gmin] has no entry for the {view} view")
         self.corner = self.kit.corner(corner_name)
         self.header = liberty.read_header(self.corner.liberty)
-        self.cells = [cellmod.get_cell(self.kit, name) for name in cell_names]
-        if "inv_1" not in cell_names:
-            raise RunError("tau is measured on inv_1, so the cell list must include it")
+
+        # tau is measured on inv_1, so it is characterised whether it is named or not
+        if not cell_names:
+            raise RunError("no cell is named")
+        names = list(cell_names) if "inv_1" in cell_names else ["inv_1", *cell_names]
+        self.cells = [cellmod.get_cell(self.kit, name) for name in names]
         for cell in self.cells:
             cellmod.check_netlist(self.kit, cell)
 
@@ -1123,15 +1126,19 @@ def update_goal(path, view, fits):
     write_atomic(path, "\n".join(kept) + "\n")
 
 
-def slowest_data(datas, label):
+def slowest_data(datas, label, where=None):
     """The tabled runs of an arc from the runs of each of its side states.
 
     datas holds each state's runs by key(transition, h). Every point that all states
     have run is kept, and at it each output edge takes the record of the state whose
     delay is the largest there, as signoff's arcs check expects (design review T1: the
     slowest state can differ by edge and by point). A record names its state by "side";
-    of two equal delays the first state is kept.
+    of two equal delays the first state is kept. where(point) names a point in a
+    message, for a caller whose points are not key(transition, h).
     """
+    if where is None:
+        def where(point):
+            return f"s={point[0]:g} ns h={point[1]:g}"
     if not datas:
         raise RunError(f"{label}: no side state has run")
     common = set(datas[0]).intersection(*datas[1:])
@@ -1144,8 +1151,8 @@ def slowest_data(datas, label):
                 record = data[point].get(edge)
                 delay = None if record is None else record.get("delay")
                 if delay is None or not math.isfinite(delay):
-                    raise RunError(f"{label} side {side}: {edge} delay at s={point[0]:g} ns "
-                                   f"h={point[1]:g} missing or not finite ({delay!r})")
+                    raise RunError(f"{label} side {side}: {edge} delay at {where(point)} "
+                                   f"missing or not finite ({delay!r})")
                 if best is None or delay > best["delay"]:
                     best = record
             edges[edge] = best
