@@ -4,6 +4,8 @@
 
 import math
 import re
+import threading
+import time
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -950,3 +952,59 @@ def test_kit_style_split_arcs_matched_to_their_side_state(tmp_path, kit, header,
             assert row.agree is not crossed, (arc, edge, row.cause)
     errors = [entry["error_pct"] for entry in found.errors if entry["cell"] == "xor2_1"]
     assert errors and (max(map(abs, errors)) < 1.0) is not crossed
+
+
+# ----------------------------------------------------------------------------
+# Arcs decomposed side by side
+# ----------------------------------------------------------------------------
+
+def threaded(workers, fail=None):
+    """simulate() with workers, the most reruns it saw at once, and an optional arc
+    whose reruns fail."""
+    lock, state = threading.Lock(), {"now": 0, "most": 0, "stopped": 0}
+
+    def run(requests):
+        if any(len(request) > 5 and request[5] for request in requests):
+            with lock:
+                state["now"] += 1
+                state["most"] = max(state["most"], state["now"])
+            try:
+                time.sleep(0.02)
+                if fail and any(request[1].pin == fail for request in requests):
+                    raise RuntimeError(f"rerun of {fail} failed")
+            finally:
+                with lock:
+                    state["now"] -= 1
+        return simulate(requests)
+
+    def stop():
+        state["stopped"] += 1
+    run.workers, run.stop = workers, stop
+    return run, state
+
+
+def findings_text(comparison):
+    return [(row.arc, row.edge, row.rules, None if row.decomposition is None
+             else (row.decomposition.shift, row.decomposition.delta_c))
+            for row in comparison.findings]
+
+
+def test_arcs_decomposed_side_by_side_give_the_same_findings(tmp_path, header, cells):
+    path = shifted_library(tmp_path, header, cells, {"pfet": 0.05})
+    library = compare.read_library(path, [cell.kit_name for cell in cells], header)
+    alone, alone_state = threaded(1)
+    together, together_state = threaded(4)
+    first = compare.compare(library, cells, own_side(), S_REF, FIT_H, alone)
+    second = compare.compare(library, cells, own_side(), S_REF, FIT_H, together)
+    assert findings_text(first) == findings_text(second)
+    assert first.errors == second.errors
+    assert alone_state["most"] == 1 and together_state["most"] > 1
+
+
+def test_a_failed_rerun_stops_the_others(tmp_path, header, cells):
+    path = shifted_library(tmp_path, header, cells, {"pfet": 0.05})
+    library = compare.read_library(path, [cell.kit_name for cell in cells], header)
+    run, state = threaded(4, fail="B")
+    with pytest.raises(RuntimeError, match="rerun of B failed"):
+        compare.compare(library, cells, own_side(), S_REF, FIT_H, run)
+    assert state["stopped"] == 1

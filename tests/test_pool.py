@@ -10,7 +10,7 @@ import jinja2
 import pytest
 
 from twigs.measure import MeasureError, parse_steps
-from twigs.pool import Deck, Pool, PoolError, loaded_files
+from twigs.pool import Deck, Interrupted, Pool, PoolError, loaded_files
 
 CASES = Path(__file__).resolve().parent / "cases"
 TEMPLATE = jinja2.Environment(
@@ -361,3 +361,12 @@ def test_decks_with_more_transients_start_first(tmp_path, counts):
     assert [path.stem for path, _seconds in pool.seconds] == ["rc3", "rc2", "rc1"]
     delays = [delay(result) for result in results]
     assert delays[counts.index(1)] < delays[counts.index(2)] < delays[counts.index(3)]
+
+
+def test_stopped_pool_runs_nothing_more(tmp_path):
+    deck = rc_deck(tmp_path, "rc")
+    pool = make_pool(tmp_path)
+    pool.stop()
+    with pytest.raises(Interrupted):
+        pool.run([deck])
+    assert pool.runs == 0

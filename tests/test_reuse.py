@@ -17,6 +17,7 @@ class FakeJob:
 
     def __init__(self):
         self.requests, self.stages = [], []
+        self.pool = SimpleNamespace(jobs=1, stop=lambda: None)
 
     def sweep(self, requests, label="arcs", stops=None):
         self.requests += requests

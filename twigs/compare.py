@@ -7,6 +7,7 @@ import io
 import json
 import math
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -431,12 +432,13 @@ def compare(library, cells, own, s_ref, fanouts, simulate, view="drawn", rerun=T
         by_arc.setdefault((record["cell"], record["arc"]), []).append(record)
 
     # findings
-    rows, errors = [], []
-    for cell, arc, timing, cin, delays, used in matched:
+    # Each arc's threshold search reruns one deck at a time, so the arcs are decomposed
+    # side by side on the workers the simulator has.
+    def arc_rows(item):
+        cell, arc, timing, cin, delays, used = item
         chosen = slowest_records(by_arc.get((cell.name, arc.name), []), len(arc.sides),
                                  f"{cell.kit_name} {arc.name}")
         arc_errors = point_errors(cell, arc, timing, header, chosen)
-        errors += arc_errors
         sides = {}
         for edge in EDGES:
             library_fit = effort.fit_headline(used, delays[edge], own.tau)
@@ -448,10 +450,26 @@ def compare(library, cells, own, s_ref, fanouts, simulate, view="drawn", rerun=T
                                      cin=float(np.mean(own.capacitance[(cell.name, arc.pin)]))),
                 "library": findings.Side(fit=library_fit, own_tau_fit=library_own, cin=cin),
                 "slow_median": slow_median(arc_errors, edge)}
-        rows += findings.arc_findings(
+        return arc_errors, findings.arc_findings(
             f"{cell.kit_name} {arc.name}", sides, own.tau, fanouts=used,
             decompose=(decomposer(cell, arc, timing, cin, used, sides, own, s_ref, header,
                                   simulate) if rerun else None))
+
+    rows, errors = [], []
+    workers = max(1, min(getattr(simulate, "workers", 1), len(matched)))
+    executor = ThreadPoolExecutor(max_workers=workers)
+    try:
+        for arc_errors, arc_findings in executor.map(arc_rows, matched):
+            errors += arc_errors
+            rows += arc_findings
+    except BaseException:
+        stop = getattr(simulate, "stop", None)
+        if stop is not None:
+            stop()
+        executor.shutdown(wait=True, cancel_futures=True)
+        raise
+    finally:
+        executor.shutdown(wait=True)
     for cell, arc, reason in missing:
         rows += findings.missing_arc(f"{cell.kit_name} {arc.name}", reason)
     for cell, arc, reason in short:

@@ -759,6 +759,8 @@ def simulator(job, label, known=None):
         for request in reruns:
             records += group([request], "decomposition")
         return records
+    simulate.workers = job.pool.jobs
+    simulate.stop = job.pool.stop
     return simulate
 
 

@@ -192,7 +192,9 @@ class Pool:
         self._reported = set()
         self._children = set()
         self._children_lock = threading.Lock()
+        self._count_lock = threading.Lock()
         self._stopping = threading.Event()
+        self._stopped = threading.Event()
 
     # cache key
     def key(self, deck):
@@ -303,6 +305,12 @@ class Pool:
         finally:
             folders.put(folder)
 
+    def stop(self):
+        """Stops every running ngspice of this pool, from any thread; their runs fail,
+        and so does every later run of this pool."""
+        self._stopped.set()
+        self._stop_children()
+
     def _stop_children(self):
         with self._children_lock:
             self._stopping.set()
@@ -321,7 +329,8 @@ class Pool:
             cached = self.lookup(key)
             if cached is not None:
                 results[index] = "\n".join(cached["lines"])
-                self.hits += 1
+                with self._count_lock:
+                    self.hits += 1
             else:
                 uncached.append(index)
         if self.max_runs is not None and self.runs + len(uncached) > self.max_runs:
@@ -338,6 +347,8 @@ class Pool:
             return results
 
         # worker folders of this process only
+        if self._stopped.is_set():
+            raise Interrupted()
         self._stopping.clear()
         self.run_root.mkdir(parents=True, exist_ok=True)
         own = Path(tempfile.mkdtemp(prefix=f"{os.getpid()}-", dir=self.run_root))
@@ -368,8 +379,9 @@ class Pool:
                     output, seconds = future.result()
                     record = self.store(keys[index], decks[index], output)
                     results[index] = "\n".join(record["lines"])
-                    self.runs += 1
-                    self.seconds.append((decks[index].path, seconds))
+                    with self._count_lock:
+                        self.runs += 1
+                        self.seconds.append((decks[index].path, seconds))
                     bar.update()
                 finished = len(futures) - len(pending)
                 if not terminal and self.progress and marks and finished >= marks[0]:
