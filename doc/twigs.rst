@@ -173,7 +173,8 @@ corners. ``twigs --version`` prints the package version.
      - corner of kits/sky130A.toml
    * - ``--cells``
      - inv_1,nand2_1,nor3_1,a21oi_1,xor2_1,mux2i_1,buf_1
-     - TWIGS cell names; inv_1 must be among them, because it sets tau
+     - TWIGS cell names; inv_1 is added where it is not named, because it sets tau, and
+       the library then holds it too
    * - ``--jobs``
      - cores available
      - parallel ngspice runs, each in its own run folder
@@ -257,9 +258,11 @@ NAME.png. ``twigs run`` makes the same comparison with the kit's library and wit
 library it has just written.
 
 ``make bench`` runs the main job in a throwaway build and cache folder and prints the
-ngspice core-seconds of each arc beside doc/results/bench_baseline.csv, the share of those
-core-seconds that loading the models and the cell takes, the time of the same run on the
-warm cache, the time to read the kit Liberty and the peak memory. No test measures time.
+ngspice core-seconds of each stage and of each load class beside
+doc/results/bench_baseline.csv, the share of those core-seconds that loading the models and
+the cell takes, the time of the same run on the warm cache, the time to read the kit
+Liberty and the peak memory. A deck's core-seconds are shared among its load steps by their
+time points. No test measures time.
 
 3 Simulation
 ------------
@@ -289,8 +292,17 @@ given in the table below.
      - 2 x ramp + n x (0.2 ns + 60 ps/fF x the step's load), n the most devices in series
        from the output to a rail (1 for inv_1 and buf_1, 2 for nand2_1, a21oi_1, xor2_1
        and mux2i_1, 3 for nor3_1)
-   * - largest time step
-     - ramp / 8, within 0.2 ps to 3 ps
+   * - largest time step of a load step
+     - 1/10 of the faster output transition expected at that load, within 0.2 ps to
+       200 ps: the one measured at the load step before in the same deck, or where larger
+       the load's own floor, the ramp up to 24 ps or 1 ps/fF times the load
+   * - first time step of each transient
+     - ramp / 8, within 0.2 ps to 3 ps, or the largest step where that is smaller
+   * - input ramp
+     - written as collinear pieces of at most 25 ps
+   * - load-range probes
+     - a deck stops after the load step whose slower output transition reaches the
+       cell's max_transition
    * - settled output at the end of the window
      - within 1 % of VDD of the far rail, else the run fails
    * - overshoot floor
@@ -300,19 +312,42 @@ The settling time grows with the stack because a stack of n devices of one width
 about 1/n of one. nor3_1 A at 0.02 ns and about h = 0.5 stopped at 1.778 V, short of its
 1.782 V settling level, in the window of a single device.
 
+The step follows the output edges because a fixed ceiling made the heaviest loads the cost
+of the whole run: a load-range probe of nor3_1 A at 1.50 ns and 388 fF rises in 12 ns over
+a window of 75 ns, 25,000 steps at 3 ps. With the step a share of the faster edge, every
+load step takes about the same number of time points. The overshoot of a heavy load peaks
+while the input still moves, and its return through the rail moved by up to 4 ps with a
+step of 200 ps on a plain ramp. The simulator takes a time point at every corner of a PWL
+source, so the ramp written in pieces of 25 ps keeps it resolved (0.1 ps at the same step).
+The first step of each transient stays at the ramp's own share, because a first step of
+4.2 ps on a 16.7 ps ramp made ngspice stop with "Timestep too small" at the ramp's start
+(the layout view's mux2i_1 A0 rerun at NMOS +50 mV and PMOS -43.8 mV). C_in decks keep the
+ramp rule of the first step as their largest step.
+
 ngspice's default chgtol of 1e-14 C is larger than the few femtocoulombs on a cell's
 nodes, so its truncation-error check let the time step grow across fast output edges. With
 chgtol at 1e-18 C and trtol at 1 the check follows every edge, and the step ceiling bounds
 the flat parts of the run.
 
-The time step was chosen by a convergence study, ``twigs timestep``, which ``make check``
-runs on every built cell. Each arc and side state is run at every effort-grid transition
-with zero load and the heaviest load that the arc gets in a run (the larger of 12 x C_in and
-the last load of the kit's table index), together with the C_in deck of each pin, once at
-the chosen step and once at one tenth of it. The study fails where any delay or output
-transition moves by more than 0.05 of the 5 % or 2 ps bound, V_ov by more than 2 mV, t_ov by
-more than 1 ps or C_in by more than 0.25 %. The C_in limit mirrors the delay rule. The
-method, the candidates and the table of the committed run are in doc/results/timestep.md.
+The time step was chosen by a convergence study, ``twigs timestep`` (``make timestep``),
+on every built cell. Each arc and side state is run at every effort-grid transition with
+three loads: zero, a middle load (the larger of 12 x C_in and the last load of the kit's
+table index) and the largest load that a load-range probe can reach (512 x C_in). Each
+load is run twice in a row in one deck and the second run is judged, because its step
+follows the transition of that same load, the coarsest the rule gives there. The C_in deck
+of each pin is run as well. Every deck is run once at the chosen step and once with every
+step at one tenth of it. The study fails where any delay or output transition moves by
+more than 0.05 of the 5 % or 2 ps bound, V_ov by more than 2 mV, t_ov by more than 1 ps or
+C_in by more than 0.25 %. The C_in limit mirrors the delay rule.
+
+The committed pages doc/results/timestep.md and timestep_layout.md name their run and a
+digest of every input that sets the step: the arc and C_in deck templates, the simulator
+options, the constants and functions of the step rule, the kit header's slew thresholds
+and derate, the netlist of every studied cell as the view holds it, and the model subset.
+``make check`` runs a sample of the study (``twigs timestep --sample PAGE``): for every arc
+deck and C_in deck the two end transitions at all three loads, and the transition and
+load of each quantity's worst figure on the committed page. The sample fails before any
+simulation when the checkout's digest differs from the page's, so a stale study fails CI.
 Leakage decks solve operating points only and have no time step.
 
 A run fails on a non-zero exit of ngspice, a measurement that ngspice reports as failed, a
@@ -472,7 +507,9 @@ over the fit fan-outs, through the pool and cache like every other deck. Every P
 threshold of the cell is moved (``delvto``, the parameter named in the kit description's
 [threshold] entry) until the rising slope meets the library's within 1 %, and then every
 NMOS threshold until the falling slope does, by secant steps from a first step of 50 mV, in
-at most 8 reruns of the arc together. A shift is given as the change of the threshold's
+at most 8 reruns of the arc together, and never past 0.5 V either way, where the search
+stops and says so. The arcs of one comparison are decomposed side by side, one rerun of
+each at a time on the pool's workers. A shift is given as the change of the threshold's
 magnitude, so a positive shift is a weaker device. At the matched shifts, the output
 capacitance dC = (library delay - rerun delay) / library slope is taken at every fit
 fan-out whose load lies inside the library's table. A search that does not meet 1 % leaves
