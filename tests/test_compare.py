@@ -1008,3 +1008,24 @@ def test_a_failed_rerun_stops_the_others(tmp_path, header, cells):
     with pytest.raises(RuntimeError, match="rerun of B failed"):
         compare.compare(library, cells, own_side(), S_REF, FIT_H, run)
     assert state["stopped"] == 1
+
+
+@pytest.mark.parametrize("fail", ["A", "B"])
+def test_the_failure_that_stopped_the_others_is_raised(tmp_path, header, cells, fail):
+    """Reruns stopped by another arc's failure fail as interrupted; the error raised is
+    the one that stopped them, whichever arc comes first."""
+    from twigs.pool import Interrupted
+    path = shifted_library(tmp_path, header, cells, {"pfet": 0.05})
+    library = compare.read_library(path, [cell.kit_name for cell in cells], header)
+    run, state = threaded(4, fail=fail)
+    plain = run
+
+    def interrupted(requests):
+        if any(len(request) > 5 and request[5] for request in requests) \
+                and not any(request[1].pin == fail for request in requests):
+            time.sleep(0.05)
+            raise Interrupted()
+        return plain(requests)
+    interrupted.workers, interrupted.stop = 4, plain.stop
+    with pytest.raises(RuntimeError, match=f"rerun of {fail} failed"):
+        compare.compare(library, cells, own_side(), S_REF, FIT_H, interrupted)

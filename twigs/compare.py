@@ -7,7 +7,7 @@ import io
 import json
 import math
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -17,6 +17,7 @@ import numpy as np
 from . import effort, findings, flow, histogram, liberty
 from .files import write_atomic
 from .measure import relative_error
+from .pool import Interrupted
 
 NS = 1e-9
 EDGES = ("rise", "fall")
@@ -457,19 +458,31 @@ def compare(library, cells, own, s_ref, fanouts, simulate, view="drawn", rerun=T
 
     rows, errors = [], []
     workers = max(1, min(getattr(simulate, "workers", 1), len(matched)))
+    stop = getattr(simulate, "stop", None)
     executor = ThreadPoolExecutor(max_workers=workers)
     try:
-        for arc_errors, arc_findings in executor.map(arc_rows, matched):
-            errors += arc_errors
-            rows += arc_findings
+        futures = [executor.submit(arc_rows, item) for item in matched]
+        wait(futures, return_when=FIRST_EXCEPTION)
+        failed = any(future.done() and future.exception() for future in futures)
     except BaseException:
-        stop = getattr(simulate, "stop", None)
         if stop is not None:
             stop()
         executor.shutdown(wait=True, cancel_futures=True)
         raise
-    finally:
-        executor.shutdown(wait=True)
+    if failed:
+        # The first failure stops the other arcs' reruns, which then fail as
+        # interrupted, so the error raised is the one that is not.
+        if stop is not None:
+            stop()
+        executor.shutdown(wait=True, cancel_futures=True)
+        found = [future.exception() for future in futures
+                 if not future.cancelled() and future.exception()]
+        raise next((error for error in found if not isinstance(error, Interrupted)), found[0])
+    executor.shutdown(wait=True)
+    for future in futures:
+        arc_errors, arc_findings = future.result()
+        errors += arc_errors
+        rows += arc_findings
     for cell, arc, reason in missing:
         rows += findings.missing_arc(f"{cell.kit_name} {arc.name}", reason)
     for cell, arc, reason in short:
