@@ -73,6 +73,14 @@ set tmax = "$&tmax"
 set tend = "$&tend"
 set tfirst = "$&tfirst"
 tran $tfirst {{ step.stop }} 0 $tmax
+* A transient that stops short is run again from a first step at the floor: now and
+* then a step sequence meets the ramp's start so that ngspice stops with "Timestep too
+* small" there, and another first step leads past it.
+let reached = time[length(time) - 1]
+if reached < {{ step.reach }}
+  set tfirst = {{ step_floor }}
+  tran $tfirst {{ step.stop }} 0 $tmax
+end
 {% for edge in edges %}
 meas tran m_d{{ edge.n }} TRIG v(in{{ edge.n }}) VAL={{ edge.in_thr }} {{ edge.in_dir }}=1 TARG v(out{{ edge.n }}) VAL={{ edge.out_thr }} TD={{ start }} {{ edge.out_dir }}=1
 meas tran m_t{{ edge.n }} TRIG v(out{{ edge.n }}) VAL={{ edge.slew_a }} TD={{ start }} {{ edge.out_dir }}=1 TARG v(out{{ edge.n }}) VAL={{ edge.slew_b }} TD={{ start }} {{ edge.out_dir }}=1

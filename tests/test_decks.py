@@ -271,6 +271,23 @@ def test_first_step_stays_at_the_ramp_share(kit, corner, header, subset, tmp_pat
     assert len(records) == 2 * len(loads) and steps[-1] > 2 * time_step(0.01e-9 / 0.6)
 
 
+def test_transient_stopped_short_is_run_again(kit, corner, header, subset, tmp_path):
+    """The drawn a21oi_1 B1 rerun (A1 high, A2 low) at 0.01 ns with every PMOS 50 mV
+    stronger stops with "Timestep too small" at the ramp's start on its third load step;
+    the deck runs that step again from the floor step and completes every load."""
+    cell = get_cell(kit, "a21oi_1")
+    arc = next(arc for arc in cell.arcs if arc.pin == "B1")
+    loads = [2.05639e-15, 4.11278e-15, 8.22556e-15, 1.23383e-14, 1.64511e-14, 2.46767e-14]
+    deck = render_arc(kit, corner, header, cell, arc, 0, 0.01, loads, subset,
+                      tmp_path / "decks", shifts={"pfet": -0.05})
+    pool = Pool(jobs=2, spiceinit=kit.spiceinit, osdi=kit.osdi, run_root=tmp_path / "run",
+                progress=False)
+    output = pool.run([Deck(deck.path, deck.text)])[0]
+    records = arc_edges(parse_steps(output, deck.path), deck.plan, deck.path)
+    assert len(records) == 2 * len(loads)
+    assert all(record["delay"] > 0 for record in records)
+
+
 def test_probe_deck_stops_past_the_crossing(kit, corner, header, subset, tmp_path):
     cell = get_cell(kit, "inv_1")
     loads = [0.0, 20e-15, 100e-15, 300e-15, 600e-15]

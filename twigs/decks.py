@@ -46,6 +46,7 @@ EDGE_CEILING = 200e-12
 EDGE_LIGHT = 24e-12           # s, expected transition at zero load, at most
 EDGE_PER_FARAD = 1e-12 / 1e-15
 RAMP_PIECE = 25e-12           # s, longest collinear piece of each input ramp
+REACH_SHORT = 1e-6            # relative; a transient ending this much early is run again
 OVERSHOOT_FLOOR = 1e-6        # V; numerical noise on the rail is not an overshoot
 CIN_COPIES = 4
 CIN_LOAD = CIN_COPIES * 5e-15 # F, window of the C_in deck, four pins of up to 5 fF
@@ -305,7 +306,8 @@ def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, su
     # edge 1: input rises; edge 2: input falls
     edges = [edge_lines(1, True, negative, header, vdd),
              edge_lines(2, False, negative, header, vdd)]
-    steps = [{"load": fmt(load), "stop": fmt(stop), "least": fmt(floor_value)}
+    steps = [{"load": fmt(load), "stop": fmt(stop), "least": fmt(floor_value),
+              "reach": fmt(stop * (1 - REACH_SHORT))}
              for load, stop, floor_value in zip(loads, window["stops"], least)]
     text = template("arc.sp").render(
         cell=cell, arc=arc, side_label=side_label(side), transition=transition, corner=corner,
