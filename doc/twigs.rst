@@ -297,7 +297,8 @@ given in the table below.
        200 ps: the one measured at the load step before in the same deck, or where larger
        the load's own floor, the ramp up to 24 ps or 1 ps/fF times the load
    * - first time step of each transient
-     - ramp / 8, within 0.2 ps to 3 ps, or the largest step where that is smaller
+     - ramp / 8, within 0.2 ps to 3 ps, or the largest step where that is smaller; a
+       transient that stops short of its window is run once more from 0.2 ps
    * - input ramp
      - written as collinear pieces of at most 25 ps
    * - load-range probes
@@ -321,8 +322,12 @@ step of 200 ps on a plain ramp. The simulator takes a time point at every corner
 source, so the ramp written in pieces of 25 ps keeps it resolved (0.1 ps at the same step).
 The first step of each transient stays at the ramp's own share, because a first step of
 4.2 ps on a 16.7 ps ramp made ngspice stop with "Timestep too small" at the ramp's start
-(the layout view's mux2i_1 A0 rerun at NMOS +50 mV and PMOS -43.8 mV). C_in decks keep the
-ramp rule of the first step as their largest step.
+(the layout view's mux2i_1 A0 rerun at NMOS +50 mV and PMOS -43.8 mV). The same stop
+still comes now and then where a step sequence meets the ramp's start: the drawn a21oi_1 B1
+rerun with every PMOS 50 mV stronger stopped there with a first step of 2.08 ps and a
+largest step of 2.47 ps, and ran clean with any other pair tried. Such a transient is run
+again from the floor step, and a second stop fails the run. C_in decks keep the ramp rule
+of the first step as their largest step.
 
 ngspice's default chgtol of 1e-14 C is larger than the few femtocoulombs on a cell's
 nodes, so its truncation-error check let the time step grow across fast output edges. With
