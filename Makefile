@@ -44,9 +44,17 @@ $(STAMP): pyproject.toml
 
 # main job and tests
 
+# With VIEW=both the two views run side by side, each with JOBS workers, so that one
+# view's decks fill the cores while the other waits at the end of a stage.
+RUN_VIEWS := $(if $(filter both,$(VIEW)),drawn layout,$(VIEW))
+RUN_ARGS   = --corner $(CORNER) --jobs $(JOBS)$(if $(CELLS), --cells $(CELLS))$(if $(MAX_RUNS), --max-runs $(MAX_RUNS))
+
 run: $(STAMP)
 	$(call clock_start,characterisation)
-	$(TWIGS) run --corner $(CORNER) --jobs $(JOBS) --view $(VIEW)$(if $(CELLS), --cells $(CELLS))$(if $(MAX_RUNS), --max-runs $(MAX_RUNS))
+	status=0; pids=(); \
+	for view in $(RUN_VIEWS); do $(TWIGS) run $(RUN_ARGS) --view $$view & pids+=($$!); done; \
+	for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	exit $$status
 	$(call clock_stop,characterisation)
 
 # the whole time-step study; make doc copies its pages to doc/results/

@@ -397,6 +397,37 @@ def test_goal_rows_of_each_view(tmp_path):
     assert "plan:goal:coefficients-layout" in path.read_text()
 
 
+@pytest.mark.parametrize("order", [("layout", "drawn"), ("drawn", "layout")])
+def test_goal_rows_last_in_view_order(tmp_path, order):
+    rows = [{"cell": "inv_1", "arc": "A", "edge": "rise", "delay_model": "spline",
+             "delay_coefficients": 40, "delay_form": "delay7", "delay_compact_worst": 1.2,
+             "transition_model": "compact", "transition_coefficients": 6,
+             "transition_form": "transition6"}]
+    path = tmp_path / "pending"
+    path.write_text("plan:9:dask   not built yet\n")
+    for view in order:
+        flow.update_goal(path, view, rows)
+        flow.update_pending(path, "tt", [], [])
+    keys = [line.split()[0] for line in path.read_text().splitlines()]
+    assert keys == ["plan:9:dask", "plan:goal:coefficients", "plan:goal:coefficients-layout"]
+
+
+def test_pending_lock_is_exclusive(tmp_path):
+    """While one process holds the pending file's lock, another cannot take it."""
+    import subprocess
+    import sys
+    from twigs.files import folder_lock
+    path = tmp_path / "pending"
+    probe = ("import fcntl, os, sys\n"
+             "handle = os.open(sys.argv[1], os.O_RDONLY)\n"
+             "try:\n    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)\n"
+             "except BlockingIOError:\n    sys.exit(3)\n")
+    with folder_lock(path):
+        held = subprocess.run([sys.executable, "-c", probe, str(tmp_path)])
+    free = subprocess.run([sys.executable, "-c", probe, str(tmp_path)])
+    assert (held.returncode, free.returncode) == (3, 0)
+
+
 @pytest.mark.parametrize("change", ['delay                = "delay7"\n', ""])
 def test_garbled_forms_entry(tmp_path, change):
     from twigs.kit import KitError, load_kit

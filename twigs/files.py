@@ -2,6 +2,8 @@
 # files.py: whole-file writes and tool runs
 # ----------------------------------------------------------------------------
 
+import contextlib
+import fcntl
 import os
 import signal
 import subprocess
@@ -22,6 +24,19 @@ def write_atomic(path, text):
     except BaseException:
         Path(temporary).unlink(missing_ok=True)
         raise
+
+
+@contextlib.contextmanager
+def folder_lock(path):
+    """Holds an exclusive lock on the folder of path, so that two processes that read,
+    change and write one file there do so one after the other."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle = os.open(path.parent, os.O_RDONLY)
+    try:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        yield
+    finally:
+        os.close(handle)
 
 
 def run_group(command, folder, environment):

@@ -20,7 +20,7 @@ from . import (compact, compare, decks, effort, findings, histogram, kit as kitm
                layout, liberty, libwrite, outcap, report)
 from .measure import (MeasureError, arc_edges, error_figure, gmin_disagreement,
                       input_capacitance, leakage_powers, only_step, parse_steps, require)
-from .files import write_atomic
+from .files import folder_lock, write_atomic
 from .pool import Deck, Pool, PoolError, file_digest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -640,9 +640,11 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                            effort.Headline(row["g"], row["p"], row["q"]) for row in fits},
                           headline_delays(tabled, job.cells, kit))
     kit_comparison = compare_library(job, own, job.corner.liberty, "kit grid")
-    written = compare_library(job, own, liberty_path, "library grid", included,
-                              known=[record for data in store.values()
-                                     for edges in data.values() for record in edges.values()])
+    # the load each sweep asked for, not ngspice's six-digit echo of it
+    known = [dict(record, load=record["h"] * float(np.mean(capacitance[(record["cell"],
+                                                                       record["pin"])])))
+             for data in store.values() for edges in data.values() for record in edges.values()]
+    written = compare_library(job, own, liberty_path, "library grid", included, known=known)
     histograms = {"kit": kit_comparison.errors,
                   "model": model_errors(tabled, arcs_models, kit,
                                         {name: ranges[name][1] for name in ranges}),
@@ -1124,13 +1126,14 @@ def update_pending(path, corner_name, characterised, excluded, name="twigs"):
     """Rows of the characterised cells: one for each cell left out, none for the others.
 
     name is signoff's name of the configuration that judges the library."""
-    lines = path.read_text().splitlines() if path.exists() else []
-    rows = {pending_row(cell, corner_name, name) for cell in characterised}
-    kept = [line for line in lines if not line.split() or line.split()[0] not in rows]
-    for cell, figure, where in excluded:
-        kept.append(f"{pending_row(cell, corner_name, name)}    model misses: worst error "
-                    f"figure {figure:.2f} (1 is 5 % or 2 ps), {where}")
-    write_atomic(path, "\n".join(kept) + "\n")
+    with folder_lock(path):
+        lines = path.read_text().splitlines() if path.exists() else []
+        rows = {pending_row(cell, corner_name, name) for cell in characterised}
+        kept = [line for line in lines if not line.split() or line.split()[0] not in rows]
+        for cell, figure, where in excluded:
+            kept.append(f"{pending_row(cell, corner_name, name)}    model misses: worst error "
+                        f"figure {figure:.2f} (1 is 5 % or 2 ps), {where}")
+        write_atomic(path, "\n".join(kept) + "\n")
 
 
 GOAL_COEFFICIENTS = 8
@@ -1167,12 +1170,20 @@ def goal_text(fits):
 
 def update_goal(path, view, fits):
     """The coefficient goal's row of a view: written where a table misses it, else gone."""
-    lines = path.read_text().splitlines() if path.exists() else []
-    kept = [line for line in lines if not line.split() or line.split()[0] != GOAL_KEY[view]]
-    reason = goal_text(fits)
-    if reason is not None:
-        kept.append(f"{GOAL_KEY[view]}  {reason}")
-    write_atomic(path, "\n".join(kept) + "\n")
+    with folder_lock(path):
+        lines = path.read_text().splitlines() if path.exists() else []
+        kept = [line for line in lines
+                if not line.split() or line.split()[0] != GOAL_KEY[view]]
+        reason = goal_text(fits)
+        if reason is not None:
+            kept.append(f"{GOAL_KEY[view]}  {reason}")
+
+        # goal rows last, in the order of the views, whichever view wrote first
+        goals = {line.split()[0]: line for line in kept
+                 if line.split() and line.split()[0] in GOAL_KEY.values()}
+        kept = [line for line in kept if not line.split() or line.split()[0] not in goals]
+        kept += [goals[key] for key in GOAL_KEY.values() if key in goals]
+        write_atomic(path, "\n".join(kept) + "\n")
 
 
 def slowest_data(datas, label, where=None):

@@ -17,7 +17,7 @@ Both commands are run from the repository's root. The first call creates the vir
 | `make` | runs the main job (`twigs run`) on the default cells at corner tt on both views: characterisation, the two Liberty files, and the comparison with the kit's tables |
 | `make check` | runs the main job and its own gates, the ladder of the kit's library, a sample of the time-step study against its committed pages, the mapping check with its OpenSTA timing, the output-capacitance check, the mismatch study at its CI condition, the pytest suite and `signoff run` on signoff/twigs.toml and signoff/twigs_layout.toml, writes the results page, then prints signoff/pending |
 
-The number of parallel simulations defaults to the cores available and is set with `JOBS=N`. `VIEW=drawn` or `VIEW=layout` (`twigs run --view`) runs one netlist view instead of both. The drawn view writes build/lib/tt/twigs_sky130_fd_sc_hd__tt_025C_1v80.lib and the layout view the same name with `_layout`, each judged by its own signoff configuration. CI runs `.ci/run`, which checks the tools and the kit before it calls `make check`. Results are written to build/, which is not committed; `TWIGS_BUILD` or `twigs run --build DIR` names another folder, and `TWIGS_CACHE` another cache. `make sample` copies the written tt Liberty files of both views to samples/, `make timestep` runs the whole convergence study of the simulation time step on both views (its pages, copied to doc/results/ by `make doc`, carry a digest of the inputs that set the step, and `make timestep-sample` fails where the checkout's differs), `make map` maps designs/ onto both written libraries, `make outcap` measures the output capacitance that the layout adds against a hand estimate, `make mismatch` runs the mismatch study at FO4, 0.01 ns and 1.80 V (`MISMATCH=--all` runs every condition), `make results` writes the results page of both views with signoff's kit median (these five are part of `make check`), `make doc` copies the result pages to doc/results/, and `make bench` prints the ngspice core-seconds of a cold run by stage and by load class, its model-load share, the warm-cache rerun time, the time to read the kit Liberty and the peak memory. The findings against the kit are in build/report/tt/compare/sky130_fd_sc_hd__tt_025C_1v80_ladder.md for both views, with each view's own page in build/report/tt/compare/ (drawn) and build/report/tt/layout/compare/ (layout).
+The number of parallel simulations defaults to the cores available and is set with `JOBS=N`. `make` runs the two netlist views side by side, each with that many workers, while `twigs run --view both` runs them one after the other. `VIEW=drawn` or `VIEW=layout` (`twigs run --view`) runs one netlist view instead of both. The drawn view writes build/lib/tt/twigs_sky130_fd_sc_hd__tt_025C_1v80.lib and the layout view the same name with `_layout`, each judged by its own signoff configuration. CI runs `.ci/run`, which checks the tools and the kit before it calls `make check`. Results are written to build/, which is not committed; `TWIGS_BUILD` or `twigs run --build DIR` names another folder, and `TWIGS_CACHE` another cache. `make sample` copies the written tt Liberty files of both views to samples/, `make timestep` runs the whole convergence study of the simulation time step on both views (its pages, copied to doc/results/ by `make doc`, carry a digest of the inputs that set the step, and `make timestep-sample` fails where the checkout's differs), `make map` maps designs/ onto both written libraries, `make outcap` measures the output capacitance that the layout adds against a hand estimate, `make mismatch` runs the mismatch study at FO4, 0.01 ns and 1.80 V (`MISMATCH=--all` runs every condition), `make results` writes the results page of both views with signoff's kit median (these five are part of `make check`), `make doc` copies the result pages to doc/results/, and `make bench` prints the ngspice core-seconds of a cold run by stage and by load class, its model-load share, the warm-cache rerun time, the time to read the kit Liberty and the peak memory. The findings against the kit are in build/report/tt/compare/sky130_fd_sc_hd__tt_025C_1v80_ladder.md for both views, with each view's own page in build/report/tt/compare/ (drawn) and build/report/tt/layout/compare/ (layout).
 
 ## 2 Requirements
 
