@@ -365,9 +365,9 @@ def test_middle_load_not_below_largest_fails(kit, corner, header, tmp_path):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("pairs, steps, judged", [
-    (1, [0.0, 0.0], [1]),
-    (2, [0.0, 0.0, 24 * FF, 24 * FF], [1, 3]),
-    (3, [0.0, 0.0, 24 * FF, 24 * FF, 1024 * FF, 1024 * FF], [1, 3, 5]),
+    (1, [0.0], [0]),
+    (2, [0.0, 24 * FF, 24 * FF], [0, 2]),
+    (3, [0.0, 24 * FF, 24 * FF, 1024 * FF, 1024 * FF], [0, 2, 4]),
 ])
 def test_each_load_twice_and_the_second_judged(pairs, steps, judged):
     loads = (0.0, 24 * FF, 1024 * FF)
@@ -424,19 +424,19 @@ def test_render_pairs_every_point(kit, corner, header, tmp_path):
                                                              rel=1e-5)
             continue
 
-        # six load steps in pairs, the reference's rule at one tenth
+        # zero load once, the other two in pairs, the reference's rule at one tenth
         for text in (chosen[0], reference[0]):
             alters = rule_values(text, r"^alter cload1 (\S+)$")
-            assert alters == pytest.approx([0.0, 0.0, 24 * FF, 24 * FF, 1024 * FF, 1024 * FF])
-        assert point["judged"] == [1, 3, 5]
+            assert alters == pytest.approx([0.0, 24 * FF, 24 * FF, 1024 * FF, 1024 * FF])
+        assert point["judged"] == [0, 2, 4]
         assert point["names"] == LOAD_NAMES
         for text, scale in ((chosen[0], 1.0), (reference[0], 0.1)):
             assert rule_values(text, r"^let tmax = (\S+) \* expected$") == \
-                pytest.approx([decks.EDGE_SHARE * scale] * 6)
+                pytest.approx([decks.EDGE_SHARE * scale] * 5)
             assert rule_values(text, r"^if tmax < (\S+)$") == \
-                pytest.approx([decks.EDGE_FLOOR * scale] * 6)
+                pytest.approx([decks.EDGE_FLOOR * scale] * 5)
             assert rule_values(text, r"^if tmax > (\S+)$") == \
-                pytest.approx([decks.EDGE_CEILING * scale] * 6)
+                pytest.approx([decks.EDGE_CEILING * scale] * 5)
 
 
 @pytest.mark.parametrize("pairs", [1, 2])
@@ -446,7 +446,7 @@ def test_sample_deck_steps_a_prefix(kit, corner, header, tmp_path, pairs):
     whole = render(job, loads, [(ARC_KIND, 0.32, 3)])[0]
     point, chosen, _reference = render(job, loads, [(ARC_KIND, 0.32, pairs)])[0]
     assert rule_values(chosen[0], r"^alter cload1 (\S+)$") == \
-        pytest.approx(whole[0]["loads"][:2 * pairs])
+        pytest.approx(whole[0]["loads"][:2 * pairs - 1])
     assert point["names"] == LOAD_NAMES[:pairs]
 
 
@@ -506,9 +506,9 @@ def whole_study(job):
     return render(job, loads, whole_plan(job))
 
 
-@pytest.mark.parametrize("step, moved", [(0, None), (1, "zero"), (2, None), (3, "middle"),
-                                         (4, None), (5, "largest")])
-def test_only_the_second_of_each_pair_is_judged(kit, corner, header, tmp_path, step, moved):
+@pytest.mark.parametrize("step, moved", [(0, "zero"), (1, None), (2, "middle"), (3, None),
+                                         (4, "largest")])
+def test_only_the_judged_run_of_each_load_counts(kit, corner, header, tmp_path, step, moved):
     job = fake_job(kit, corner, header, tmp_path)
     studied = whole_study(job)
     target = studied[0][2][1]
@@ -531,7 +531,7 @@ def test_rows_carry_the_step_of_their_load(kit, corner, header, tmp_path):
     pins = sum(len({arc.pin for arc in cell.arcs}) for cell in job.cells)
     assert len(rows) == len(kit.transitions) * (3 * states + pins)
     steps = {(row["load_name"], row["step"]) for row in rows if row["kind"] == "arc"}
-    assert steps == {("zero", 2 * PS), ("middle", 4 * PS), ("largest", 6 * PS)}
+    assert steps == {("zero", 1 * PS), ("middle", 3 * PS), ("largest", 5 * PS)}
     for row in rows:
         if row["kind"] == "cin":
             assert row["step"] == decks.timing(header, row["input"], [0.0])["tmax"]
@@ -546,15 +546,15 @@ def test_study_passes_and_names_run(kit, corner, header, tmp_path):
     assert "run tt-test-run" in markdown
     lines = [line for line in markdown.splitlines() if line.startswith("| ")]
     assert len(lines) == 1 + len(rows)
-    assert lines[1].split(" | ")[:7] == ["| inv_1", "A", "none", "0.01", "zero", "0.00", "2"]
-    assert lines[2].split(" | ")[4:7] == ["middle", "24.00", "4"]
-    assert lines[3].split(" | ")[4:7] == ["largest", "1024.00", "6"]
+    assert lines[1].split(" | ")[:7] == ["| inv_1", "A", "none", "0.01", "zero", "0.00", "1"]
+    assert lines[2].split(" | ")[4:7] == ["middle", "24.00", "3"]
+    assert lines[3].split(" | ")[4:7] == ["largest", "1024.00", "5"]
 
 
 def test_study_fails_on_a_miss(kit, corner, header, tmp_path):
     job = fake_job(kit, corner, header, tmp_path)
     target = whole_study(job)[0][2][1]
-    job.run_decks = lambda rendered, label, checks: canned(rendered, {(target, 1): 0.2 * PS})
+    job.run_decks = lambda rendered, label, checks: canned(rendered, {(target, 0): 0.2 * PS})
     with pytest.raises(TimestepError,
                        match="inv_1 A side none s=0.01 ns zero load 0 fF: fall delay"):
         study(job, capacitance_of(job), {})

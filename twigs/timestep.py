@@ -26,8 +26,10 @@ LABEL = "time step"           # pool label, and the folder of the study's decks
 
 # studied loads
 # An arc deck's step follows the load step before it, so a load run after a much lighter
-# one gets a finer step than any real deck gives it. Each load therefore runs twice in a
-# row and only the second is judged: its step follows the load's own output transition.
+# one gets a finer step than any real deck gives it. Each load above zero therefore runs
+# twice in a row and only the second is judged: its step follows the load's own output
+# transition. Zero load runs once, as the first step, because every deck that steps to
+# it starts there.
 LOAD_NAMES = ("zero", "middle", "largest")
 REPEATS = 2
 PINS = f"{decks.CIN_COPIES} pins"      # load of a C_in row
@@ -117,14 +119,25 @@ def numbers_of(values):
     return found if all(math.isfinite(value) for value in found) else []
 
 
+def repeats(position):
+    """Runs of the studied load at position: zero load once, every other load twice."""
+    return 1 if position == 0 else REPEATS
+
+
 def deck_loads(loads, pairs):
-    """Load steps of a study deck: each of the first pairs studied loads twice in a row."""
-    return [load for load in loads[:pairs] for _repeat in range(REPEATS)]
+    """Load steps of a study deck: the first of the first pairs studied loads once, each
+    other twice in a row."""
+    return [load for position, load in enumerate(loads[:pairs])
+            for _repeat in range(repeats(position))]
 
 
 def judged_steps(pairs):
-    """The load step judged of each pair, the second of the two."""
-    return [REPEATS * pair + REPEATS - 1 for pair in range(pairs)]
+    """The load step judged of each studied load, the last of its runs."""
+    judged, count = [], 0
+    for position in range(pairs):
+        count += repeats(position)
+        judged.append(count - 1)
+    return judged
 
 
 # ----------------------------------------------------------------------------
