@@ -594,12 +594,14 @@ def page(rows, run_name, digest, view):
             f"run: {run_name}\n"
             f"digest: {digest}\n"
             f"points: {len(rows)}\n\n"
-            "Every arc deck of the study steps its zero, middle and largest load twice in a "
-            "row and is judged on the second of each pair, whose time step follows that "
-            "load's own output transition. The digest covers every input that sets the time "
-            "step: the arc and C_in deck templates, the simulator options, the step rule's "
-            "constants, the netlists of the studied cells on this view and the model subset. "
-            "CI runs a sample of this study and fails where the checkout's digest differs.\n\n"
+            "Every arc deck of the study runs its zero load first, as every deck that steps "
+            "to zero load does, and then its middle and largest load twice in a row each, "
+            "judged on the second of each pair, whose time step follows that load's own "
+            "output transition. The digest covers every input that sets the time step: the "
+            "arc and C_in deck templates, the simulator options, the step rule's constants "
+            "and functions, the kit header's slew thresholds and derate, the netlists of the "
+            "studied cells on this view and the model subset. CI runs a sample of this study "
+            "and fails where the checkout's digest differs.\n\n"
             "## Worst over the transitions\n\n" + short_table(rows, run_name)
             + f"\n{POINT_SECTION}\n\n" + table(rows, run_name))
 
