@@ -1029,3 +1029,12 @@ def test_the_failure_that_stopped_the_others_is_raised(tmp_path, header, cells, 
     interrupted.workers, interrupted.stop = 4, plain.stop
     with pytest.raises(RuntimeError, match=f"rerun of {fail} failed"):
         compare.compare(library, cells, own_side(), S_REF, FIT_H, interrupted)
+
+
+def test_simulator_carries_the_pool_workers_and_stop():
+    stops = []
+    job = SimpleNamespace(pool=SimpleNamespace(jobs=5, stop=lambda: stops.append(1)))
+    simulate = flow.simulator(job, "kit grid")
+    assert simulate.workers == 5
+    simulate.stop()
+    assert stops == [1]

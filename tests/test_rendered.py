@@ -28,7 +28,7 @@ def test_every_deck_file_reproduces_its_cache_entry(tmp_path):
     files = sorted(root.rglob("*.sp"))
     assert len(files) == summary["ngspice_runs"] + summary["cache_hits"]
     stages = {path.relative_to(root).parts[0] for path in files}
-    optional = {"midpoints", "decomposition", "load_range", "library_grid"}
+    optional = {"midpoints", "decomposition", "load_range"}
     assert stages <= STAGES and STAGES - optional <= stages, stages
 
     # each file keyed as the run keyed it, and every cache entry of the run found

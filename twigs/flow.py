@@ -45,7 +45,6 @@ REFINE_ROUNDS = 4
 PROBE_ROUNDS = ((16, 24, 32, 48, 64, 96, 128), (192, 256, 384, 512))
 RANGE_GROWTH = 1.5
 FAR_FANOUTS = (24, 48)       # the headline form is measured against these and the top
-LOAD_MATCH = 1e-6            # relative, a written load index against the load it came from
 EDGES = ("rise", "fall")
 QUANTITY_OF = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
                ("transition", "rise"): "rise_transition",
@@ -640,11 +639,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                            effort.Headline(row["g"], row["p"], row["q"]) for row in fits},
                           headline_delays(tabled, job.cells, kit))
     kit_comparison = compare_library(job, own, job.corner.liberty, "kit grid")
-    # the load each sweep asked for, not ngspice's six-digit echo of it
-    known = [dict(record, load=record["h"] * float(np.mean(capacitance[(record["cell"],
-                                                                       record["pin"])])))
-             for data in store.values() for edges in data.values() for record in edges.values()]
-    written = compare_library(job, own, liberty_path, "library grid", included, known=known)
+    written = compare_library(job, own, liberty_path, "library grid", included)
     histograms = {"kit": kit_comparison.errors,
                   "model": model_errors(tabled, arcs_models, kit,
                                         {name: ranges[name][1] for name in ranges}),
@@ -708,51 +703,27 @@ def project_tau(job, store):
         [data[key(kit.s_ref, h)]["fall"]["delay"] for h in kit.fit_fanouts])
 
 
-def simulator(job, label, known=None):
+def simulator(job, label):
     """compare.compare's simulate: the view's cells at a library's points, by the pool.
 
     Requests with threshold shifts are the decomposition's reruns, kept in a stage of
-    their own. known holds records of this job's own runs: a plain request's load that
-    one of them has already run (within LOAD_MATCH) takes that record and is not run
-    again, as a library written from the run has its points there."""
-    index = {}
-    for record in known or ():
-        index.setdefault((record["cell"], record["arc"], record["side"],
-                          round(record["input"], 9)), []).append(record)
-
-    def reused(cell, arc, side, transition, load):
-        found = [record for record in index.get((cell.name, arc.name, side,
-                                                 round(transition, 9)), ())
-                 if abs(record["load"] - load) <= LOAD_MATCH * max(load, record["load"])]
-        return [dict(record, load=load, step=None) for record in found]
-
+    their own. The function carries the pool's worker count and its stop, so that the
+    comparison can decompose its arcs side by side and stop them together."""
     def group(requests, stage):
         shifted = [tuple(request[5].items()) if len(request) > 5 and request[5] else ()
                    for request in requests]
-        records, wanted = [], []
-        for request, shifts in zip(requests, shifted):
-            cell, arc, side, transition, loads = request[:5]
-            missing = []
-            for load in loads:
-                found = [] if shifts else reused(cell, arc, side, transition, load)
-                if {record["edge"] for record in found} == set(EDGES):
-                    records += found
-                else:
-                    missing.append(load)
-            if missing:
-                wanted.append(((cell, arc, side, transition, missing), shifts))
+        records = job.sweep([(cell, arc, side, transition, loads, None, dict(shifts))
+                             for (cell, arc, side, transition, loads, *_), shifts
+                             in zip(requests, shifted)], stage)
         loads_of = {(cell.name, arc.name, side, transition): loads
-                    for (cell, arc, side, transition, loads), _shifts in wanted}
-        if len(loads_of) != len(wanted):
+                    for cell, arc, side, transition, loads, *_ in requests}
+        if len(loads_of) != len(requests):
             raise RunError(f"{stage}: two requests share a cell, arc, side and transition")
-        fresh = job.sweep([(cell, arc, side, transition, loads, None, dict(shifts))
-                           for (cell, arc, side, transition, loads), shifts in wanted],
-                          stage) if wanted else []
-        for record in fresh:
+        for record in records:
             # the load asked for, not ngspice's six-digit echo of it
             record["load"] = loads_of[(record["cell"], record["arc"], record["side"],
                                        record["input"])][record["step"]]
-        return records + fresh
+        return records
 
     def simulate(requests):
         plain = [request for request in requests if len(request) < 6 or not request[5]]
@@ -797,12 +768,12 @@ def own_side(job):
     return compare.OwnSide(tau, capacitance, fits, delays)
 
 
-def compare_library(job, own, path, label, cells=None, library=None, known=None):
+def compare_library(job, own, path, label, cells=None, library=None):
     cells = job.cells if cells is None else cells
     if library is None:
         library = compare.read_library(path, [cell.kit_name for cell in cells], job.header)
     return compare.compare(library, cells, own, job.kit.s_ref, list(job.kit.fit_fanouts),
-                           simulator(job, label, known), job.view)
+                           simulator(job, label), job.view)
 
 
 def compare_run(corner_name, cell_names, path=None, jobs=None, max_runs=None, build=None,
