@@ -119,9 +119,11 @@ sample: $(STAMP)
 bench: $(STAMP)
 	$(TWIGS) bench --corner $(CORNER) --jobs $(JOBS) --view $(VIEW) --cells $(if $(CELLS),$(CELLS),$(BENCH_CELLS))
 
+# The suite runs on every core, and tests that share a costly fixture keep to one
+# worker by their xdist_group.
 test: $(STAMP)
 	$(call clock_start,pytest)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadgroup
 	$(call clock_stop,pytest)
 
 # sign-off, one configuration for each netlist view

@@ -2,6 +2,15 @@
 # conftest.py: kit fixtures shared by the tests
 # ----------------------------------------------------------------------------
 
+import os
+
+# One thread for OpenBLAS and OpenMP in each xdist worker, set before numpy loads. With
+# a thread on every core in every worker, a numpy fit ran many times slower than in a
+# serial run.
+if os.environ.get("PYTEST_XDIST_WORKER"):
+    for name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS"):
+        os.environ.setdefault(name, "1")
+
 import pytest
 
 from twigs.kit import load_kit

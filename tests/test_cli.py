@@ -19,7 +19,7 @@ from twigs.measure import MeasureError
 from twigs.pool import Pool
 
 import test_compare as made_up
-from copies import project_copy, run_in, start_in
+from copies import cache_copy, project_copy, run_in, start_in
 
 SAMPLE = "twigs_sky130_fd_sc_hd__tt_025C_1v80.lib"
 LIBERTY = Path("lib") / "tt" / SAMPLE
@@ -212,21 +212,24 @@ def test_interrupt(tmp_path, stop):
 # ----------------------------------------------------------------------------
 
 def test_concurrent_runs_match_one_run(tmp_path):
+    """Two runs that share a cold cache and a build folder write the Liberty of a run in
+    a copy of its own. That run only gives the reference, so it starts from the main
+    job's cache and runs beside the other two."""
     shared = project_copy(tmp_path / "a folder with spaces")
     single = project_copy(tmp_path, "single")
+    cache_copy(single / "cache")
 
     arguments = ("-m", "twigs.cli", "run", "--cells", "inv_1", "--jobs", "2", "--view", "drawn")
+    alone = start_in(single, *arguments)
     first, second = start_in(shared, *arguments), start_in(shared, *arguments)
-    outputs = [process.communicate(timeout=1200) for process in (first, second)]
-    for process, (out, err) in zip((first, second), outputs):
+    outputs = [process.communicate(timeout=1200) for process in (first, second, alone)]
+    for process, (out, err) in zip((first, second, alone), outputs):
         assert process.returncode == 0, out + err
-    alone = run_in(single, *arguments)
-    assert alone.returncode == 0, alone.stdout + alone.stderr
 
     written = (shared / "build" / LIBERTY).read_bytes()
     assert written == (single / "build" / LIBERTY).read_bytes()
     identifier = FIRST_LINE.match(written.decode().splitlines()[0]).group(1)
-    for out, _err in outputs + [(alone.stdout, alone.stderr)]:
+    for out, _err in outputs:
         assert f"run {identifier} (drawn view):" in out
     assert list((shared / "build" / "run").iterdir()) == []
 
@@ -269,6 +272,7 @@ def test_compare_kit_inverter(tmp_path):
     """twigs compare on the kit's library: a finding for both edges of inv_1 A against
     each view, the ladder of both, and the files it names."""
     copy = project_copy(tmp_path)
+    cache_copy(copy / "cache")
     done = run_in(copy, "-m", "twigs.cli", "compare", "--cells", "inv_1", "--jobs", "3",
                   "--build", str(copy / "build"))
     assert done.returncode == 0, done.stderr
@@ -336,6 +340,7 @@ def test_compare_short_tables_of_the_written_library(tmp_path):
     between FO4 and FO6, B is not compared, the command exits 1 and every other arc is
     still reported."""
     copy = project_copy(tmp_path)
+    cache_copy(copy / "cache")
     sample = flow.ROOT / "samples" / "tt" / SAMPLE
     arguments = ("--cells", "inv_1,nand2_1", "--jobs", "3", "--view", "drawn",
                  "--build", str(copy / "build"))

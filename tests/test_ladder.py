@@ -16,6 +16,8 @@ from twigs.effort import Headline
 from twigs.findings import Decomposition, Finding, FindingsError
 from twigs.kit import DEFAULT_KIT, KitError, load_kit
 
+from copies import cache_copy
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 ARC = "sky130_fd_sc_hd__inv_1 A"
@@ -210,10 +212,12 @@ def test_distance_without_a_library_inverter():
 # Planted libraries against the drawn view
 # ----------------------------------------------------------------------------
 
+# The drawn and layout points come from the main job's cache where it holds them. Every
+# test of these folders is in one xdist group, so that its runs land in one cache.
 @pytest.fixture(scope="module")
 def folders(tmp_path_factory):
     root = tmp_path_factory.mktemp("planted")
-    return {"build": root / "build", "cache": root / "cache"}
+    return {"build": root / "build", "cache": cache_copy(root / "cache")}
 
 
 def drawn_ladder(folders, library, cells):
@@ -231,6 +235,7 @@ def pfet_rows(folders):
     return drawn_ladder(folders, CASES / "planted_pfet60.lib", ["inv_1", "buf_1"])
 
 
+@pytest.mark.xdist_group("ladder")
 def test_planted_pfet_on_buf_1(pfet_rows):
     """Case V1 on the two-stage cell: every PMOS 60 mV slower gives rule 4 on the rising
     edge with the shift found within 5 mV, and no rule 5 on either edge."""
@@ -245,6 +250,7 @@ def test_planted_pfet_on_buf_1(pfet_rows):
 # the drawn view in each side's own tau; rule 2 then stands alone. The decomposition
 # itself finds +60.8 mV and no dC on inv_1 rising. It stands on signoff/pending as
 # plan:miss:ladder-v1-inverter.
+@pytest.mark.xdist_group("ladder")
 @pytest.mark.xfail(strict=True, reason="rule 2 fires on inv_1, whose library tau comes "
                                        "from the same planted inverter")
 def test_planted_pfet_on_inv_1(pfet_rows):
@@ -253,6 +259,7 @@ def test_planted_pfet_on_inv_1(pfet_rows):
     assert row.finding.decomposition.shift == pytest.approx(0.060, abs=0.005)
 
 
+@pytest.mark.xdist_group("ladder")
 def test_planted_pfet_decomposition_on_inv_1(pfet_rows):
     """The figures behind the listed miss: shift and dC of inv_1 rising are right."""
     row = pfet_rows[("sky130_fd_sc_hd__inv_1 A", "rise")]
@@ -265,6 +272,7 @@ def load_rows(folders):
     return drawn_ladder(folders, CASES / "planted_load1f.lib", ["inv_1", "nand2_1"])
 
 
+@pytest.mark.xdist_group("ladder")
 @pytest.mark.parametrize("arc", ["sky130_fd_sc_hd__inv_1 A", "sky130_fd_sc_hd__nand2_1 A",
                                  "sky130_fd_sc_hd__nand2_1 B"])
 @pytest.mark.parametrize("edge", ["rise", "fall"])
@@ -276,6 +284,7 @@ def test_planted_load(load_rows, arc, edge):
     assert 0.9e-15 <= low <= high <= 1.1e-15
 
 
+@pytest.mark.xdist_group("ladder")
 def test_drawn_sample_agrees(folders):
     rows = drawn_ladder(folders, ROOT / "samples" / "tt" / "twigs_sky130_fd_sc_hd__tt_025C_1v80.lib",
                         ["inv_1", "nand2_1", "buf_1"])
@@ -290,6 +299,7 @@ def test_planted_cases_say_what_they_are():
         assert first.startswith("/* planted test library written by tests/cases/planted.py")
 
 
+@pytest.mark.xdist_group("ladder")
 def test_drawn_library_with_an_exchanged_arc(folders, tmp_path):
     """Case V2: the drawn tt sample with rise and fall exchanged on inv_1 A is placed on
     both views and gets rule 1 alone on that arc; nand2_1 keeps agreeing with the drawn

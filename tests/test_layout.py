@@ -53,6 +53,7 @@ def tool_folder(tmp_path, **tools):
 # Extraction of the built cells
 # ----------------------------------------------------------------------------
 
+# Magic runs once for its xdist group, not once on each worker.
 @pytest.fixture(scope="module")
 def extracted(kit, tmp_path_factory):
     folder = tmp_path_factory.mktemp("extract")
@@ -60,6 +61,7 @@ def extracted(kit, tmp_path_factory):
     return extract(CONFIG, built, folder / "spice", folder / "log", 2), folder
 
 
+@pytest.mark.xdist_group("layout")
 @pytest.mark.parametrize("name", cells.BUILT)
 def test_extracted_cell_matches_drawn(kit, extracted, name):
     paths, folder = extracted
@@ -72,6 +74,7 @@ def test_extracted_cell_matches_drawn(kit, extracted, name):
     assert all(capacitor.value >= 0 for capacitor in layout.capacitors)
 
 
+@pytest.mark.xdist_group("layout")
 def test_layout_case_is_the_extraction(extracted):
     paths, _folder = extracted
     assert statements(LAYOUT) == statements(paths["nand2_1"])

@@ -15,7 +15,7 @@ from twigs.kit import DEFAULT_KIT, KitError, load_kit
 from twigs.flow import RunError
 from twigs.measure import GMIN_AGREEMENT, MeasureError, gmin_disagreement, leakage_powers
 
-from copies import project_copy, run_in
+from copies import cache_copy, project_copy, run_in
 
 ROOT = Path(__file__).resolve().parent.parent
 FAULTS = ROOT / "tests" / "faults"
@@ -185,7 +185,9 @@ print("leakage gate met", powers)
 
 
 def test_leakage_gate_met_on_clean_copy(tmp_path):
-    done = run_in(project_copy(tmp_path), "-c", STAGE)
+    copy = project_copy(tmp_path)
+    cache_copy(copy / "cache")
+    done = run_in(copy, "-c", STAGE)
     assert done.returncode == 0, done.stdout + done.stderr
     assert "leakage gate met" in done.stdout
 

@@ -13,6 +13,7 @@ from twigs.pool import Deck, PoolError
 PS = 1e-12
 
 
+# Its input capacitance runs once for the mismatch xdist group.
 @pytest.fixture(scope="module")
 def job(tmp_path_factory):
     build = tmp_path_factory.mktemp("mismatch")
@@ -59,6 +60,7 @@ def test_missing_input_transition_fails(measured):
 # Monte Carlo runs
 # ----------------------------------------------------------------------------
 
+@pytest.mark.xdist_group("mismatch")
 def test_monte_carlo_run_prints_every_device(job):
     text, path, plan, devices = monte_carlo_deck(job)
     assert ".option seed=1" in text
@@ -85,6 +87,7 @@ def test_monte_carlo_run_prints_every_device(job):
     assert other["delvto"] != sample["delvto"]
 
 
+@pytest.mark.xdist_group("mismatch")
 def test_missing_delvto_line_fails(job):
     text, path, plan, devices = monte_carlo_deck(job, seed=3)
     output = run_text(job, text, path)
@@ -94,6 +97,7 @@ def test_missing_delvto_line_fails(job):
         mismatch.samples_of(cut, plan, devices, CI_CONDITION, path)
 
 
+@pytest.mark.xdist_group("mismatch")
 def test_garbled_delvto_line_fails(job):
     text, path, plan, devices = monte_carlo_deck(job, seed=3)
     output = run_text(job, text, path).replace("delvto_d0_s0 = ", "delvto_d0_s0 = x")
@@ -101,6 +105,7 @@ def test_garbled_delvto_line_fails(job):
         mismatch.samples_of(output, plan, devices, CI_CONDITION, path)
 
 
+@pytest.mark.xdist_group("mismatch")
 def test_failed_measurement_fails(job):
     """An output threshold the output never crosses: ngspice reports the measure failed."""
     text, path, plan, devices = monte_carlo_deck(job, seed=4)
@@ -113,6 +118,7 @@ def test_failed_measurement_fails(job):
                      label="mismatch test")
 
 
+@pytest.mark.xdist_group("mismatch")
 def test_condition_off_its_label_fails(job):
     """A deck whose ramp is 6 % longer than the label it is judged on."""
     text, path, plan, devices = monte_carlo_deck(job, seed=5, condition=Condition(4, 0.0106,
@@ -181,6 +187,7 @@ def test_resampling_needs_matching_devices():
         mismatch.resampled_shifts([{"a": 0.01}])
 
 
+@pytest.mark.xdist_group("mismatch")
 def test_three_samples_replay_within_the_gate(job):
     results, replays = mismatch.study(job, [CI_CONDITION], samples=3)
     found = results[CI_CONDITION]

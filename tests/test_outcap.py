@@ -47,6 +47,7 @@ def models(subset):
     return outcap.read_models(subset)
 
 
+# The extraction and the charge runs are made once for the outcap xdist group.
 @pytest.fixture(scope="module")
 def views(tmp_path_factory):
     folder = tmp_path_factory.mktemp("extracted")
@@ -85,6 +86,7 @@ def added(measured, corner, run="normal"):
 # Added capacitance of inv_1 against the hand estimate
 # ----------------------------------------------------------------------------
 
+@pytest.mark.xdist_group("outcap")
 def test_added_capacitance_against_hand_estimate(measured, corner, views, models):
     hand = outcap.hand_estimate(views["layout"], models, corner.vdd, corner.temperature,
                                 OUTPUT)
@@ -106,6 +108,7 @@ def test_added_capacitance_against_hand_estimate(measured, corner, views, models
 # Listed miss: on inv_1 the NMOS part falls by 11 % and the PMOS part rises by 18 %
 # when the models are exchanged, so the total moves by under 4 % and stays inside the
 # 25 % bound. It stands on signoff/pending as plan:miss:outcap-swap.
+@pytest.mark.xdist_group("outcap")
 @pytest.mark.xfail(strict=True, reason="the exchanged-model estimate lands within 4 % of "
                                        "the measurement on inv_1, inside the 25 % bound")
 def test_swapped_devices_miss_the_measurement(measured, corner, views, models):
@@ -121,6 +124,7 @@ def test_swapped_devices_miss_the_measurement(measured, corner, views, models):
             assert abs(miss) > HAND_AGREEMENT
 
 
+@pytest.mark.xdist_group("outcap")
 def test_added_capacitance_does_not_depend_on_ramp(measured, corner):
     fast, slow = added(measured, corner), added(measured, corner, "slow")
     for label in fast:
@@ -131,6 +135,7 @@ def test_added_capacitance_does_not_depend_on_ramp(measured, corner):
                                                       abs=0)
 
 
+@pytest.mark.xdist_group("outcap")
 def test_added_capacitance_holds_at_half_the_time_step(measured, corner):
     normal, fine = added(measured, corner), added(measured, corner, "fine")
     for label in normal:
@@ -143,6 +148,7 @@ def test_added_capacitance_holds_at_half_the_time_step(measured, corner):
 # Drawn view on its own
 # ----------------------------------------------------------------------------
 
+@pytest.mark.xdist_group("outcap")
 def test_drawn_view_between_its_hand_bounds(measured, corner, views, models):
     # On the edge that ends at the rail of the device that is on, the channel current
     # flows only during the ramp, so the charge at two ramps extrapolates to the
@@ -166,6 +172,7 @@ def test_drawn_view_between_its_hand_bounds(measured, corner, views, models):
 # Model bins and junction values against ngspice
 # ----------------------------------------------------------------------------
 
+@pytest.mark.xdist_group("outcap")
 def test_bins_and_junction_values_as_ngspice_reads_them(kit, corner, subset, views, models,
                                                         tmp_path):
     netlist = outcap.read_netlist(views["layout"])
@@ -194,6 +201,7 @@ def test_bins_and_junction_values_as_ngspice_reads_them(kit, corner, subset, vie
             assert models.value(device.card, key) == pytest.approx(shown[key], rel=1e-5), key
 
 
+@pytest.mark.xdist_group("outcap")
 def test_no_bin_for_the_device_fails(models, views):
     text = views["layout"].replace("w=0.65", "w=0.05")
     with pytest.raises(OutcapError, match="no bin of nshort_model holds"):
@@ -283,6 +291,7 @@ def test_wiring_counts_capacitors_with_one_end_on_the_output(models):
 # Deck and measured lines
 # ----------------------------------------------------------------------------
 
+@pytest.mark.xdist_group("outcap")
 def test_deck_settings(kit, corner, subset, views, tmp_path):
     deck = outcap.render_cout(kit, corner, CELL, OUTPUT, views["drawn"], {"A": 1}, subset,
                               tmp_path, "drawn")
@@ -294,6 +303,7 @@ def test_deck_settings(kit, corner, subset, views, tmp_path):
     assert deck.path == tmp_path / CELL / "cout_drawn_A1_r20ps.sp"
 
 
+@pytest.mark.xdist_group("outcap")
 @pytest.mark.parametrize("levels, error", [({}, "inputs A have no held level"),
                                            ({"A": 2}, "is not 0 or 1"),
                                            ({"A": 1, "B": 0}, "B is not an input")],
@@ -313,6 +323,7 @@ def deck(kit, corner, subset, views, tmp_path):
                               tmp_path, "drawn")
 
 
+@pytest.mark.xdist_group("outcap")
 def test_measured_lines_give_signed_charge(deck):
     assert outcap.output_charge([(deck, GOOD)]) == {"A": {"rise": 1.5e-15, "fall": 2.5e-15}}
 
@@ -324,6 +335,7 @@ def test_measured_lines_give_signed_charge(deck):
     (GOOD.replace("2.5e-15", "nan"), "non-finite"),
     (GOOD + "Error: measure m_qf failed\n", "ngspice reported"),
 ], ids=["missing", "garbled", "truncated", "nan", "failed"])
+@pytest.mark.xdist_group("outcap")
 def test_missing_or_garbled_lines_fail_with_the_deck(deck, output, error):
     with pytest.raises(MeasureError, match=error) as raised:
         outcap.output_charge([(deck, output)])
