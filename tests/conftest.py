@@ -30,3 +30,8 @@ def corner(kit):
 @pytest.fixture(scope="session")
 def header(corner):
     return read_header(corner.liberty)
+
+
+# Slow tests go first, so that no worker starts one near the end of the run.
+def pytest_collection_modifyitems(items):
+    items.sort(key=lambda item: item.get_closest_marker("slow") is None)

@@ -211,6 +211,7 @@ def test_interrupt(tmp_path, stop):
 # Concurrent runs, a path with spaces and reproducible output
 # ----------------------------------------------------------------------------
 
+@pytest.mark.slow
 def test_concurrent_runs_match_one_run(tmp_path):
     """Two runs that share a cold cache and a build folder write the Liberty of a run in
     a copy of its own. That run only gives the reference, so it starts from the main
@@ -268,6 +269,7 @@ def test_signal_handlers_restored(tmp_path):
 # twigs compare
 # ----------------------------------------------------------------------------
 
+@pytest.mark.slow
 def test_compare_kit_inverter(tmp_path):
     """twigs compare on the kit's library: a finding for both edges of inv_1 A against
     each view, the ladder of both, and the files it names."""
@@ -334,6 +336,7 @@ def table_top(sample, cell, pin):
     return timing.tables["cell_rise"].index_2[-1] / compare.library_cin(read, pin)
 
 
+@pytest.mark.slow
 def test_compare_short_tables_of_the_written_library(tmp_path):
     """The committed tt sample with nand2_1 B's capacitance scaled so that its tables end
     between FO8 and FO12 of the pin is fitted up to FO8 on B; scaled so that they end

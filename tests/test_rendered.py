@@ -6,6 +6,8 @@ import csv
 import json
 from pathlib import Path
 
+import pytest
+
 from twigs.kit import load_kit
 from twigs.pool import Deck, Pool
 
@@ -15,6 +17,7 @@ STAGES = {"effort_grid", "midpoints", "kit_grid", "library_grid", "input_capacit
           "leakage", "decomposition", "extended_range", "load_range"}
 
 
+@pytest.mark.slow
 def test_every_deck_file_reproduces_its_cache_entry(tmp_path):
     copy = project_copy(tmp_path)
     done = run_in(copy, "-m", "twigs.cli", "run", "--cells", "inv_1", "--jobs", "3",
