@@ -146,10 +146,19 @@ def test_arc_deck_writes_edges_and_alters_loads(kit, corner, header, subset, tmp
     alters = [line.split() for line in lines if line.split()[:1] == ["alter"]]
     assert alters == [["alter", f"cload{number}", f"{load:.6g}"]
                       for load in loads for number in (1, 2)]
-    runs = [line.split() for line in lines if line.split()[:1] == ["tran"]]
+    runs = [line.split() for line in lines if line.startswith("tran ")]
     assert [float(run[2]) for run in runs] == pytest.approx(
         [LEAD + window_end for window_end in window["windows"]], rel=1e-5)
     assert [(run[1], run[4]) for run in runs] == [("$tfirst", "$tmax")] * len(loads)
+
+    # each transient run again from the floor step where it stops short of its window
+    again = [line.split() for line in lines if line.startswith("  tran ")]
+    assert again == runs
+    reach = [float(line.split()[-1]) for line in lines if line.startswith("if reached < ")]
+    assert reach == pytest.approx([(LEAD + window_end) * (1 - decks.REACH_SHORT)
+                                   for window_end in window["windows"]], rel=1e-9)
+    assert [line.split()[-1] for line in lines if line.startswith("  set tfirst = ")] == \
+        [f"{EDGE_FLOOR:.6g}"] * len(loads)
     firsts = [float(line.split()[-1]) for line in lines if line.startswith("let tfirst = ")]
     assert firsts == pytest.approx([time_step(window["ramp"])] * len(loads), rel=1e-5)
     floors = [float(line.split()[-1]) for line in lines
