@@ -378,13 +378,19 @@ def test_compact_miss_at_a_table_point_goes_back_to_the_spline():
     assert fits[1]["delay_compact_midpoint_at"] == (1.5, 12.0)
 
 
-def test_goal_rows_of_each_view(tmp_path):
+def goal_case(tmp_path):
+    """Fit rows with one table over the goal, and a pending file with one other row."""
     rows = [{"cell": "inv_1", "arc": "A", "edge": "rise", "delay_model": "spline",
              "delay_coefficients": 40, "delay_form": "delay7", "delay_compact_worst": 1.2,
              "transition_model": "compact", "transition_coefficients": 6,
              "transition_form": "transition6"}]
     path = tmp_path / "pending"
     path.write_text("plan:9:dask   not built yet\n")
+    return rows, path
+
+
+def test_goal_rows_of_each_view(tmp_path):
+    rows, path = goal_case(tmp_path)
     flow.update_goal(path, "layout", rows)
     flow.update_goal(path, "drawn", rows)
     text = path.read_text()
@@ -399,12 +405,7 @@ def test_goal_rows_of_each_view(tmp_path):
 
 @pytest.mark.parametrize("order", [("layout", "drawn"), ("drawn", "layout")])
 def test_goal_rows_last_in_view_order(tmp_path, order):
-    rows = [{"cell": "inv_1", "arc": "A", "edge": "rise", "delay_model": "spline",
-             "delay_coefficients": 40, "delay_form": "delay7", "delay_compact_worst": 1.2,
-             "transition_model": "compact", "transition_coefficients": 6,
-             "transition_form": "transition6"}]
-    path = tmp_path / "pending"
-    path.write_text("plan:9:dask   not built yet\n")
+    rows, path = goal_case(tmp_path)
     for view in order:
         flow.update_goal(path, view, rows)
         flow.update_pending(path, "tt", [], [])
