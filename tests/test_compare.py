@@ -958,16 +958,20 @@ def test_kit_style_split_arcs_matched_to_their_side_state(tmp_path, kit, header,
 # Arcs decomposed side by side
 # ----------------------------------------------------------------------------
 
-def threaded(workers, fail=None):
+def threaded(workers, fail=None, meet=False):
     """simulate() with workers, the most reruns it saw at once, and an optional arc
-    whose reruns fail."""
-    lock, state = threading.Lock(), {"now": 0, "most": 0, "stopped": 0}
+    whose reruns fail. With meet, a rerun waits up to 2 s for a second one to start
+    until two have run at once."""
+    lock, state = threading.Condition(), {"now": 0, "most": 0, "stopped": 0}
 
     def run(requests):
         if any(len(request) > 5 and request[5] for request in requests):
             with lock:
                 state["now"] += 1
                 state["most"] = max(state["most"], state["now"])
+                lock.notify_all()
+                if meet:
+                    lock.wait_for(lambda: state["most"] > 1, timeout=2)
             try:
                 time.sleep(0.02)
                 if fail and any(request[1].pin == fail for request in requests):
@@ -993,7 +997,9 @@ def test_arcs_decomposed_side_by_side_give_the_same_findings(tmp_path, header, c
     path = shifted_library(tmp_path, header, cells, {"pfet": 0.05})
     library = compare.read_library(path, [cell.kit_name for cell in cells], header)
     alone, alone_state = threaded(1)
-    together, together_state = threaded(4)
+    # Under a loaded pytest worker one thread's 20 ms rerun could end before the next
+    # thread started, so the reruns meet before they are counted.
+    together, together_state = threaded(4, meet=True)
     first = compare.compare(library, cells, own_side(), S_REF, FIT_H, alone)
     second = compare.compare(library, cells, own_side(), S_REF, FIT_H, together)
     assert findings_text(first) == findings_text(second)
