@@ -406,3 +406,45 @@ gates had let through. It is fixed in the table refinement and kept as a test.
        ``test_table_point_left_unsimulated``; ``tests/test_libwrite.py`` (the bound at
        1.99 and 2.01 ps, a missing or garbled run);
        ``tests/test_range.py::test_compact_miss_at_a_table_point_goes_back_to_the_spline``.
+
+8 Review of the timed paths, the split arcs and the CI budget
+--------------------------------------------------------------
+
+The fourth review of the plan held five findings, W1 to W5. The two below belong to the
+repair of the time step and the CI budget; W1, W2 and W5 come with the timed paths, step 6,
+which stands on signoff/pending as ``plan:6:paths``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 9 25 36
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W3
+     - The time-step study stopped at the table top, so the load-range probes, where a
+       step that follows the output edges is coarsest, were never studied; a step of a
+       two-thousandth of the window moved t_ov by 1.93 ps on nor3_1 A at 388 fF and
+       1.50 ns.
+     - serious
+     - The step follows the faster output edge, the ramp is written in pieces of 25 ps,
+       and the study covers zero, a middle and the largest probe load (512 x C_in) at
+       every effort-grid transition, each load above zero judged on the second of two runs.
+       CI runs a sample that takes each deck kind's two end transitions and its worst
+       points from the committed page, and fails on a stale digest.
+     - ``make timestep``, runs tt-42660d6d1d20 (drawn) and tt-0e10b5a63896 (layout) on
+       doc/results/timestep.md and timestep_layout.md (worst t_ov 0.205 and 0.24 ps);
+       ``tests/test_decks.py::test_step_follows_the_faster_edge``,
+       ``tests/test_timestep.py::test_sample_plan_follows_the_worst_in_both_orders`` and
+       ``test_stale_page_fails_before_any_run``.
+   * - W4
+     - The budget did not add up, and a corner cost more than stated.
+     - moderate
+     - The budget of one corner is 19 minutes. Characterisation runs both views side by
+       side, the decks load only the two devices in use, probes stop past
+       max_transition, each comparison decomposes its arcs side by side, and pytest runs
+       on every core.
+     - The CI step times of the closing run, doc/results/ci.md; ``make bench`` against
+       doc/results/bench_baseline.csv.

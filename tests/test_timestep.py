@@ -1021,16 +1021,16 @@ def test_sample_plan_takes_ends_and_worst_points():
         ("delay", 0.32, "middle"), ("transition", 0.32, "zero"), ("v_ov", 0.04, "largest"),
         ("t_ov", 1.5, "zero"), ("cin", 0.16, PINS)])
     plan, reasons = sample_plan([ARC_KIND, CIN_KIND], TRANSITIONS, rows)
-    assert plan == [(ARC_KIND, 0.01, 3), (ARC_KIND, 0.04, 3), (ARC_KIND, 0.32, 2),
-                    (ARC_KIND, 1.5, 3), (CIN_KIND, 0.01, 1), (CIN_KIND, 0.16, 1),
+    assert plan == [(ARC_KIND, 0.01, 2), (ARC_KIND, 0.04, 3), (ARC_KIND, 0.32, 2),
+                    (ARC_KIND, 1.5, 2), (CIN_KIND, 0.01, 1), (CIN_KIND, 0.16, 1),
                     (CIN_KIND, 1.5, 1)]
     assert reasons[(ARC_KIND, 0.32)] == ["worst delay at middle load",
                                          "worst transition at zero load"]
     assert reasons[(ARC_KIND, 1.5)] == ["end transition", "worst t_ov at zero load"]
     assert reasons[(CIN_KIND, 0.16)] == ["worst cin"]
     assert planned_points(plan)[:4] == [
-        (*ARC_KIND, 0.01, "zero"), (*ARC_KIND, 0.01, "middle"), (*ARC_KIND, 0.01, "largest"),
-        (*ARC_KIND, 0.04, "zero")]
+        (*ARC_KIND, 0.01, "zero"), (*ARC_KIND, 0.01, "middle"), (*ARC_KIND, 0.04, "zero"),
+        (*ARC_KIND, 0.04, "middle")]
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -1042,7 +1042,8 @@ def test_sample_plan_follows_the_worst_in_both_orders(order):
     row["delay"] = 0.9 * WORST["delay"]
     plan, reasons = sample_plan([ARC_KIND, CIN_KIND], TRANSITIONS, rows)
     arcs = {transition: pairs for kind, transition, pairs in plan if kind == ARC_KIND}
-    assert arcs == {0.01: 3, larger[0]: LOAD_NAMES.index(larger[1]) + 1, 1.5: 3}
+    assert arcs == {0.01: timestep.END_LOADS, larger[0]: LOAD_NAMES.index(larger[1]) + 1,
+                    1.5: 3}
     assert reasons[(ARC_KIND, larger[0])] == [f"worst delay at {larger[1]} load"]
 
 
@@ -1140,7 +1141,7 @@ def test_sample_runs_on_inv_1(tmp_path, capsys):
     first = lines.index(timestep.POINT_HEADER) + 2
     sampled = [timestep.parse_row(line) for line in lines[first:] if line.startswith("|")]
     assert {(row["kind"], row["input"], row["load_name"]) for row in sampled} == {
-        ("arc", 0.01, "zero"), ("arc", 0.01, "middle"), ("arc", 0.01, "largest"),
+        ("arc", 0.01, "zero"), ("arc", 0.01, "middle"),
         ("arc", 0.04, "zero"), ("arc", 0.08, "zero"), ("arc", 0.32, "zero"),
         ("arc", 0.32, "middle"), ("arc", 1.5, "zero"), ("arc", 1.5, "middle"),
         ("arc", 1.5, "largest"), ("cin", 0.01, PINS), ("cin", 0.16, PINS),

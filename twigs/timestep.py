@@ -32,6 +32,11 @@ LABEL = "time step"           # pool label, and the folder of the study's decks
 # it starts there.
 LOAD_NAMES = ("zero", "middle", "largest")
 REPEATS = 2
+
+# The sample runs the end transitions at zero and middle load. The largest load, whose
+# reference decks cost the most, is sampled where the page has a worst figure there; the
+# whole study covers it at every transition.
+END_LOADS = 2
 PINS = f"{decks.CIN_COPIES} pins"      # load of a C_in row
 
 # committed pages
@@ -763,14 +768,15 @@ def worst_points(rows):
 def sample_plan(kinds, transitions, rows):
     """Decks of the sample, and why each is run: {(kind, transition): [reason]}.
 
-    Every deck kind runs at the two end transitions with all studied loads, and at the
-    transition of each quantity's worst figure on the page up to that figure's load.
+    Every deck kind runs at the two end transitions with the first END_LOADS studied
+    loads, and at the transition of each quantity's worst figure on the page up to that
+    figure's load.
     """
     ends = (min(transitions), max(transitions))
     worst = worst_points(rows)
     plan, reasons = [], {}
     for kind in kinds:
-        full = len(LOAD_NAMES) if kind[0] == "arc" else 1
+        full = END_LOADS if kind[0] == "arc" else 1
         pairs = {transition: full for transition in ends}
         why = {transition: ["end transition"] for transition in ends}
         for quantity, row in worst.get(kind, {}).items():
