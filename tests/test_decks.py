@@ -154,9 +154,11 @@ def test_arc_deck_writes_edges_and_alters_loads(kit, corner, header, subset, tmp
     # each transient run again from the floor step where it stops short of its window
     again = [line.split() for line in lines if line.startswith("  tran ")]
     assert again == runs
+    # the stop as the tran line writes it, a millionth short
     reach = [float(line.split()[-1]) for line in lines if line.startswith("if reached < ")]
-    assert reach == pytest.approx([(LEAD + window_end) * (1 - decks.REACH_SHORT)
-                                   for window_end in window["windows"]], rel=1e-9)
+    assert reach == pytest.approx([float(run[2]) * (1 - decks.REACH_SHORT) for run in runs],
+                                  rel=1e-9)
+    assert all(value < float(run[2]) for value, run in zip(reach, runs))
     assert [line.split()[-1] for line in lines if line.startswith("  set tfirst = ")] == \
         [f"{EDGE_FLOOR:.6g}"] * len(loads)
     firsts = [float(line.split()[-1]) for line in lines if line.startswith("let tfirst = ")]
@@ -260,6 +262,23 @@ def test_step_follows_the_faster_edge(kit, corner, header, subset, tmp_path, tra
                                             scale), rel=1e-5)
     assert used == sorted(used) and used[-1] > 5 * used[0]
     assert all(record["points"] > 10 for record in records)
+
+
+def test_no_transient_is_run_twice_where_it_completes(kit, corner, header, subset, tmp_path):
+    """Each load step that reaches the end of its window runs one transient: its points
+    are those of a single run from the ramp's first step, not of a run again from the
+    floor step."""
+    cell = get_cell(kit, "inv_1")
+    loads = [0.0, 2e-15, 30e-15]
+    deck = render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.01, loads, subset,
+                      tmp_path / "decks")
+    once = deck.text.replace("if reached < ", "if 0 > 1 + reached * ")
+    pool = Pool(jobs=2, spiceinit=kit.spiceinit, osdi=kit.osdi, run_root=tmp_path / "run",
+                progress=False)
+    outputs = pool.run([Deck(deck.path, deck.text),
+                        Deck(deck.path.with_name("once.sp"), once)])
+    points = [[step["points"] for step in parse_steps(output, deck.path)] for output in outputs]
+    assert points[0] == points[1]
 
 
 def test_first_step_stays_at_the_ramp_share(kit, corner, header, subset, tmp_path):

@@ -307,7 +307,7 @@ def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, su
     edges = [edge_lines(1, True, negative, header, vdd),
              edge_lines(2, False, negative, header, vdd)]
     steps = [{"load": fmt(load), "stop": fmt(stop), "least": fmt(floor_value),
-              "reach": f"{stop * (1 - REACH_SHORT):.9g}"}
+              "reach": f"{float(fmt(stop)) * (1 - REACH_SHORT):.9g}"}
              for load, stop, floor_value in zip(loads, window["stops"], least)]
     text = template("arc.sp").render(
         cell=cell, arc=arc, side_label=side_label(side), transition=transition, corner=corner,
