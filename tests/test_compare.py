@@ -582,17 +582,21 @@ def test_self_consistency_fails_on_missing_arc_or_nothing(tmp_path, header, cell
 # Decomposition by reruns in the made-up world
 # ----------------------------------------------------------------------------
 
-def shifted_library(tmp_path, header, cells, shifts=None, extra_load=0.0, name="made_up"):
+def shifted_library(tmp_path, header, cells, shifts=None, extra_load=0.0, name="made_up",
+                    slow_scale=1.0):
     """A library written from the made-up cells with their thresholds shifted and a load
-    added at every output."""
+    added at every output; slow_scale multiplies every value at slow inputs."""
     def model_of(cell, pin, edge, quantity):
         cin = np.mean(CIN[(cell, pin)])
+
+        def value(s, x):
+            found = truth(cell, pin, edge, quantity, s, x * cin + extra_load, shifts)
+            return found * (slow_scale if s >= findings.SLOW_TRANSITION_NS else 1.0)
 
         def evaluate(transition, h):
             transition, h = np.broadcast_arrays(np.asarray(transition, float),
                                                 np.asarray(h, float))
-            return np.vectorize(lambda s, x: truth(cell, pin, edge, quantity, s,
-                                                   x * cin + extra_load, shifts))(transition, h)
+            return np.vectorize(value)(transition, h)
         return evaluate
 
     written = []
@@ -780,6 +784,7 @@ def test_decomposition_rerun_keeps_the_slowest_state(monkeypatch, kept, slow_ris
 
     def fake_decompose(used, own_delays, cin, slopes, library_delay, tau, rerun):
         captured["rerun"] = rerun
+        return {}
     monkeypatch.setattr(compare, "decompose", fake_decompose)
 
     used = [1, 2, 4, 6]
@@ -813,7 +818,7 @@ def test_decomposition_rerun_with_a_short_state_fails(monkeypatch):
 
     captured = {}
     monkeypatch.setattr(compare, "decompose",
-                        lambda *args: captured.setdefault("rerun", args[-1]))
+                        lambda *args: captured.setdefault("rerun", args[-1]) and {})
     used = [1, 2, 4, 6]
     own = compare.OwnSide(TAU, {}, {}, {("a21oi_1", "B1", edge): {h: 1e-11 for h in used}
                                         for edge in ("rise", "fall")})
@@ -1044,3 +1049,70 @@ def test_simulator_carries_the_pool_workers_and_stop():
     assert simulate.workers == 5
     simulate.stop()
     assert stops == [1]
+
+
+
+# ----------------------------------------------------------------------------
+# Rule 6 after the decomposition
+# ----------------------------------------------------------------------------
+
+def test_drive_change_alone_gives_no_transition_rule(tmp_path, header, cells):
+    """Case X: a plain drive change matched by the reruns leaves nothing at slow inputs,
+    where the view as it is would be several per cent off."""
+    path = shifted_library(tmp_path, header, cells[1:], {"pfet": 0.25})
+    rows = by_arc(run_compare(path, header, cells[1:]))
+    row = rows[("sky130_fd_sc_hd__nand2_1 A", "rise")]
+    assert 4 in row.rules and 6 not in row.rules
+    assert row.slow_median > findings.SLOW_MEDIAN
+    assert row.decomposition.slow_median < 1e-3 and row.decomposition.slow_points > 0
+
+
+@pytest.mark.parametrize("scale, fires", [(1.049, False), (1.051, True)])
+def test_residual_at_slow_inputs_just_inside_and_past(tmp_path, header, cells, scale, fires):
+    path = shifted_library(tmp_path, header, cells[1:], {"pfet": 0.05}, slow_scale=scale)
+    rows = by_arc(run_compare(path, header, cells[1:]))
+    row = rows[("sky130_fd_sc_hd__nand2_1 A", "rise")]
+    assert (6 in row.rules) == fires
+    assert row.decomposition.slow_median == pytest.approx(scale - 1, rel=1e-3)
+
+
+def test_negative_dc_reads_the_library_back_in_load(header):
+    """Where a load plus dC is negative, the rerun is at the load and the library is read
+    at the load minus dC, linearly: a hand reading of one table row."""
+    table = SimpleNamespace(index_2=np.array([0.0, 0.001, 0.004]),
+                            values=np.array([[10.0, 20.0, 50.0]]))
+
+    def at_load(row, load):
+        return float(np.interp(load, table.index_2, table.values[row]))
+    table.at_load = at_load
+    delta_c = -0.5e-15
+    points = compare.slow_loads(table, 0, delta_c, 1e-12)
+    assert points[0] == (0.0, pytest.approx(10.0 + 10.0 * 0.5))
+    assert points[1] == (pytest.approx(0.5e-15), 20.0)
+    assert points[2] == (pytest.approx(3.5e-15), 50.0)
+
+
+def test_negative_dc_past_the_table_leaves_the_point_out(header):
+    """Both loads minus a dC of -1.5 fF lie past the table's 1 fF, so no point is left."""
+    from twigs.liberty import LibertyError
+    table = SimpleNamespace(index_2=np.array([0.0, 0.001]), values=np.array([[10.0, 20.0]]))
+
+    def at_load(row, load):
+        if not table.index_2[0] <= load <= table.index_2[-1]:
+            raise LibertyError("outside")
+        return float(np.interp(load, table.index_2, table.values[row]))
+    table.at_load = at_load
+    assert compare.slow_loads(table, 0, -1.5e-15, 1e-12) == []
+    assert compare.slow_loads(table, 0, -0.5e-15, 1e-12) == [
+        (0.0, pytest.approx(15.0)), (pytest.approx(0.5e-15), 20.0)]
+
+
+def test_raw_view_named_where_the_search_failed():
+    found = findings.Decomposition(k=1.2, reruns=8, note="rise slope still +3.0% from the "
+                                   "library's after 8 reruns")
+    row = SimpleNamespace(edge="rise", slope_ratio=1.2, decomposition=found)
+    assert findings.cause_text(6, row) == f"{findings.CAUSES[6]} ({findings.RAW_SLOW})"
+    found = findings.Decomposition(k=1.2, shift=0.05, delta_c=(0.0, 0.0), worst_gap=0.0,
+                                   slow_median=0.01)
+    row = SimpleNamespace(edge="rise", slope_ratio=1.2, decomposition=found)
+    assert findings.cause_text(6, row) == findings.CAUSES[6]

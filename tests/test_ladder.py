@@ -89,6 +89,119 @@ def test_exchange_tried_on_every_view(where):
     assert row.cause == f"{findings.CAUSES[1]} (on the {where} view)"
 
 
+# ----------------------------------------------------------------------------
+# Choice of view once the drive is matched
+# ----------------------------------------------------------------------------
+
+TAUS = {"drawn": 10e-12, "layout": 12e-12}
+
+
+def decomposed(left, view, edge="rise", note="", **changes):
+    """A finding whose decomposition leaves left (own tau) as |dC| x S_lib, or whose
+    search found no match where left is None."""
+    gap = None if left is None else left * TAUS[view]
+    base = finding(edge=edge, **changes)
+    return replace(base, decomposition=Decomposition(
+        k=1.1, shift=None if left is None else 0.02,
+        delta_c=None if left is None else (0.1e-15, 0.2e-15), worst_gap=gap,
+        note=note or ("" if left is not None else "rise slope still +3.0% from the "
+                                                     "library's after 8 reruns")))
+
+
+@pytest.mark.parametrize("drawn, layout, taken", [(0.30, 0.10, "layout"),
+                                                  (0.10, 0.30, "drawn")])
+def test_view_that_leaves_less_is_taken(drawn, layout, taken):
+    """The view with the smaller output capacitance left is taken, even where the
+    straight distance in g and p points at the other view."""
+    by_view = {"drawn": decomposed(drawn, "drawn", dp=layout, own_tau=(0.0, layout),
+                                   rules=(4,)),
+               "layout": decomposed(layout, "layout", dp=drawn, own_tau=(0.0, drawn),
+                                    rules=(5,))}
+    row = ladder.rung(by_view, {"drawn": drawn, "layout": layout})
+    assert row.view == taken and row.also is None and not row.note
+    assert row.rules == ((4,) if taken == "drawn" else (5,))
+    assert ladder.rung(by_view).view != taken      # the straight distance disagrees
+
+
+@pytest.mark.parametrize("apart, both", [(ladder.VIEW_GAP - 0.001, True),
+                                         (ladder.VIEW_GAP + 0.001, False)])
+@pytest.mark.parametrize("smaller", ["drawn", "layout"])
+def test_views_within_the_gap_give_both(apart, both, smaller):
+    other = "layout" if smaller == "drawn" else "drawn"
+    left = {smaller: 0.20, other: 0.20 + apart}
+    by_view = {"drawn": decomposed(left["drawn"], "drawn", dp=0.2, rules=(4,)),
+               "layout": decomposed(left["layout"], "layout", dp=0.2, rules=(5,))}
+    row = ladder.rung(by_view, left)
+    assert row.view == smaller
+    if both:
+        assert row.also == other and row.rules == (4, 5)
+        assert row.cause == (f"on the {smaller} view: {by_view[smaller].cause}; "
+                             f"on the {other} view: {by_view[other].cause}")
+    else:
+        assert row.also is None and row.rules == by_view[smaller].rules
+
+
+@pytest.mark.parametrize("failed", ["drawn", "layout"])
+def test_view_whose_search_failed_is_passed_over(failed):
+    kept = "layout" if failed == "drawn" else "drawn"
+    left = {failed: None, kept: 0.9}
+    by_view = {view: decomposed(left[view], view, dp=0.2, rules=(4,)) for view in TAUS}
+    row = ladder.rung(by_view, left)
+    assert row.view == kept and row.also is None
+    assert row.note == f"the threshold search found no match on the {failed} view"
+
+
+def test_no_search_matched_takes_the_nearer_view():
+    by_view = {"drawn": decomposed(None, "drawn", dp=0.3, own_tau=(0.0, 0.3)),
+               "layout": decomposed(None, "layout", dp=0.1, own_tau=(0.0, 0.1))}
+    row = ladder.rung(by_view, {"drawn": None, "layout": None})
+    assert row.view == "layout"
+    assert row.note == ("the threshold search found no match on any view; causes taken "
+                        "against the nearer view in g and p")
+
+
+@pytest.mark.parametrize("where", ["drawn", "layout"])
+def test_uniform_speed_tried_on_every_view(where):
+    """Case X2: a uniformly slower library gives rule 2 on one view only."""
+    by_view = {view: decomposed(0.1, view, dp=0.2, rules=(4,)) for view in TAUS}
+    by_view[where] = replace(by_view[where], rules=(2,), rule=2)
+    row = ladder.rung(by_view, {"drawn": 0.1, "layout": 0.5})
+    assert row.rules == (2,) and row.view == where
+    assert row.cause == f"{findings.CAUSES[2]} (on the {where} view)"
+
+
+def test_left_over_is_the_larger_edge_in_own_tau():
+    rise = decomposed(0.30, "layout", edge="rise")
+    fall = decomposed(0.10, "layout", edge="fall")
+    assert ladder.left_over([rise, fall], TAUS["layout"]) == pytest.approx(0.30)
+    assert ladder.left_over([fall, rise], TAUS["layout"]) == pytest.approx(0.30)
+    assert ladder.left_over([finding(agree=True), fall], TAUS["layout"]) == \
+        pytest.approx(0.10)
+    assert ladder.left_over([rise, decomposed(None, "layout", edge="fall")],
+                            TAUS["layout"]) is None
+    assert ladder.left_over([finding(dp=0.3)], TAUS["layout"]) is None
+
+
+@pytest.mark.parametrize("tau", [0.0, -1e-12, None, 10])
+def test_left_over_needs_a_tau(tau):
+    with pytest.raises(FindingsError, match="is not a positive time"):
+        ladder.left_over([decomposed(0.1, "drawn")], tau)
+
+
+def test_ladder_takes_the_arc_over_both_edges():
+    from types import SimpleNamespace
+    rows = {"drawn": [decomposed(0.05, "drawn", edge="rise", rules=(4,)),
+                      decomposed(0.40, "drawn", edge="fall", rules=(4,))],
+            "layout": [decomposed(0.20, "layout", edge="rise", rules=(5,)),
+                       decomposed(0.20, "layout", edge="fall", rules=(5,))]}
+    comparisons = {view: SimpleNamespace(findings=items) for view, items in rows.items()}
+    found = ladder.ladder(comparisons, TAUS)
+    assert [row.view for row in found] == ["layout", "layout"]
+    assert found[0].left == {"drawn": pytest.approx(0.40), "layout": pytest.approx(0.20)}
+    with pytest.raises(FindingsError, match="no tau of the layout view"):
+        ladder.ladder(comparisons, {"drawn": 10e-12})
+
+
 def test_missing_arc_on_the_ladder():
     rows = findings.missing_arc(ARC, "no timing group")
     row = ladder.rung({"drawn": rows[0], "layout": rows[0]})
@@ -324,3 +437,17 @@ def test_drawn_library_with_an_exchanged_arc(folders, tmp_path):
         for arc in ("A", "B"):
             assert rows[(f"sky130_fd_sc_hd__nand2_1 {arc}", edge)].result == \
                 ladder.AGREES_DRAWN
+
+
+def test_results_sentence_names_arcs_not_taken_against_the_layout():
+    from twigs import report
+
+    def row(arc, view, also=None):
+        return {"arc": arc, "edge": "rise", "result": ladder.AGREES_NEITHER, "view": view,
+                "also": also, "rules": [5], "by_view": {}}
+    record = {"rows": [row("inv_1 A", "layout"), row("nand2_1 A", "drawn"),
+                       row("nand2_1 B", "layout", "drawn"), row("buf_1 A", "layout")]}
+    text = report.ladder_sentences(record)
+    assert ("Of the 4 arc-edges that agree with neither view, 2 have their causes taken "
+            "against the layout view alone") in text
+    assert "the others are nand2_1 A rise (drawn), nand2_1 B rise (layout and drawn)." in text

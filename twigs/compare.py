@@ -8,7 +8,7 @@ import json
 import math
 import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -533,8 +533,69 @@ def decomposer(cell, arc, timing, cin_library, used, sides, own, s_ref, header, 
                                         where=lambda step: f"s={s_ref:g} ns h={used[step]:g}")
             return {edge: [slowest[step][edge]["delay"] for step in range(len(loads))]
                     for edge in EDGES}
-        return decompose(used, own_delays, cin, slopes, library_delay, own.tau, rerun)
+        parts = decompose(used, own_delays, cin, slopes, library_delay, own.tau, rerun)
+        return slow_reruns(cell, arc, timing, header, parts, simulate)
     return run
+
+
+def slow_loads(table, row, delta_c, unit):
+    """(rerun load, library value) of every load index of a table row with dC added.
+
+    A load index plus dC that is not negative is rerun there and the library read at
+    the index itself; otherwise the rerun is at the index and the library is read at the
+    index minus dC, linearly in load, and a point that falls outside the table is left
+    out."""
+    points = []
+    for column, load in enumerate(table.index_2):
+        load_f = float(load * unit)
+        if load_f + delta_c >= 0:
+            points.append((load_f + delta_c, float(table.values[row, column])))
+            continue
+        try:
+            points.append((load_f, float(read_load(table, row, (load_f - delta_c) / unit))))
+        except liberty.LibertyError:
+            continue
+    return points
+
+
+def slow_reruns(cell, arc, timing, header, parts, simulate):
+    """Each edge's decomposition with its rule 6 median: the library's delay and
+    transition at every index point of slow input against the view rerun at the matched
+    shifts of both kinds with the edge's dC (the middle of its range) added to the load,
+    the slowest side state at each point. An edge without shifts or dC keeps none."""
+    if any(parts.get(edge) is None or parts[edge].shift is None
+           or parts[edge].delta_c is None for edge in EDGES):
+        return parts
+    shifts = {"pfet": parts["rise"].shift, "nfet": parts["fall"].shift}
+    found = {}
+    for edge in EDGES:
+        delta_c = float(np.mean(parts[edge].delta_c))
+        delay, transition = timing.tables[f"cell_{edge}"], timing.tables[f"{edge}_transition"]
+        errors = []
+        for row, value in enumerate(delay.index_1):
+            transition_ns = float(value * (header.time_unit / NS))
+            if transition_ns < findings.SLOW_TRANSITION_NS:
+                continue
+            pairs = {name: slow_loads(table, row, delta_c, header.capacitance_unit)
+                     for name, table in (("delay", delay), ("transition", transition))}
+            loads = sorted({load for items in pairs.values() for load, _value in items})
+            if not loads:
+                continue
+            records = simulate([(cell, arc, side, transition_ns, loads, shifts)
+                                for side in range(len(arc.sides))])
+            chosen = slowest_records(records, len(arc.sides),
+                                     f"{cell.kit_name} {arc.name} slow rerun")
+            for quantity, items in pairs.items():
+                for load, library in items:
+                    record = chosen.get((*point_key(transition_ns, load), edge))
+                    if record is None:
+                        raise CompareError(f"{cell.kit_name} {arc.name}: no slow rerun at "
+                                           f"{transition_ns:g} ns and {load * 1e15:g} fF")
+                    errors.append(abs(relative_error(library * header.time_unit,
+                                                     record[quantity])))
+        found[edge] = replace(parts[edge], slow_median=float(np.median(errors)),
+                              slow_points=len(errors)) if errors else parts[edge]
+    return found
 
 
 # ----------------------------------------------------------------------------

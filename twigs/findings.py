@@ -31,6 +31,8 @@ MARGIN = 1e-9
 
 PS_PER_FF = 1e-3             # s/F to ps/fF
 
+RAW_SLOW = "judged against the view as it is, as the threshold search found no match"
+
 CAUSES = {
     1: "1 rise and fall exchanged",
     2: "2 uniform speed difference",
@@ -106,6 +108,8 @@ class Decomposition:
     reruns: int = 0
     note: str = ""                          # why shift and delta_c are absent
     points: tuple = ()                      # (h, load F, library s, rerun s, dC F) each
+    slow_median: float | None = None        # rule 6 against the matched rerun, fraction
+    slow_points: int = 0                    # points of that median
 
 
 @dataclass(frozen=True)
@@ -202,6 +206,16 @@ def exchanged(own, library):
     return within(crossed * EXCHANGE_RATIO, straight) and exceeds(straight, EXCHANGE_GAP)
 
 
+def slow_figure(finding):
+    """The median error at slow inputs that rule 6 judges: against the view rerun at the
+    matched shifts with dC added to the load where the decomposition found them, else
+    against the view as it is."""
+    found = finding.decomposition
+    if found is not None and found.slow_median is not None:
+        return found.slow_median
+    return finding.slow_median
+
+
 def matching_rules(finding, is_exchanged, tau):
     """Every rule that matches a finding that does not agree, in order."""
     gap_g, gap_p = abs(finding.dg), abs(finding.dp)
@@ -224,7 +238,8 @@ def matching_rules(finding, is_exchanged, tau):
     if found is not None and found.worst_gap is not None \
             and exceeds(found.worst_gap / tau, PARASITIC_GAP):
         rules.append(5)
-    if finding.slow_median is None or exceeds(abs(finding.slow_median), SLOW_MEDIAN):
+    median = slow_figure(finding)
+    if median is None or exceeds(abs(median), SLOW_MEDIAN):
         rules.append(6)
     return tuple(rules) or (7,)
 
@@ -248,6 +263,8 @@ def cause_text(rule, finding):
                 f"threshold shift {millivolts(found.shift if found else None)})")
     if rule == 5:
         return f"{CAUSES[5]} (dC {femtofarads(found.delta_c)})"
+    if rule == 6 and found is not None and found.slow_median is None:
+        return f"{CAUSES[6]} ({RAW_SLOW})"
     return CAUSES[rule]
 
 

@@ -801,7 +801,7 @@ def compare_run(corner_name, cell_names, path=None, jobs=None, max_runs=None, bu
         histogram.png(pages[view].with_suffix(".png"), comparisons[view].errors,
                       f"{path.name} against the {comparisons[view].cells_name} at its index "
                       "points")
-    rows = ladder.ladder(comparisons)
+    rows = ladder.ladder(comparisons, taus)
     run_id = ladder_identifier(job_of, path)
     page = ladder.write(first.report / "compare", rows, comparisons, run_id, taus)
     return comparisons, rows, page, run_id

@@ -411,6 +411,18 @@ def ladder_sentences(record):
     lines = [f"The library agrees with its own layout on {layout} of {total} arc-edges and "
              f"with the drawn view alone on {drawn}."]
 
+    # the view the causes were taken against, where the library agrees with neither
+    neither = [row for row in rows if row["result"] == "agrees with neither view"]
+    if neither:
+        others = [f"{row['arc']} {row['edge']} ({row['view']}"
+                  + (f" and {row['also']}" if row.get("also") else "") + ")"
+                  for row in neither if row["view"] != "layout" or row.get("also")]
+        lines.append(f"Of the {len(neither)} arc-edges that agree with neither view, "
+                     f"{len(neither) - len(others)} have their causes taken against the "
+                     "layout view alone, the view that leaves the smaller output capacitance "
+                     "once the drive is matched"
+                     + (f"; the others are {', '.join(others)}." if others else "."))
+
     # drive, by edge, against the view the causes were taken on
     for edge, device, stage in (("rise", "PMOS", "pull-up"), ("fall", "NMOS", "pull-down")):
         shifts = [row["by_view"][row["view"]]["decomposition"]["shift"] for row in rows
