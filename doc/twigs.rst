@@ -557,7 +557,12 @@ Every cause below that matches is given, in this order, each with a one-line act
        finding gives the dC range
    * - 6
      - transition handling
-     - the slow median exceeds 5 % or there is no slow point
+     - at the library's index points of 0.28 ns and up, the median error of its delay and
+       transition against the view rerun at the matched shifts of both kinds, with the
+       edge's dC (the middle of its range) added to the load, exceeds 5 %; where a load
+       plus dC is negative, the rerun is at the load and the library is read at the load
+       minus dC, linearly in load and inside its table; where the search found no match,
+       the view as it is, and the cause says so; or there is no slow point
    * - 7
      - unexplained
      - none of the above
@@ -566,9 +571,14 @@ Every cause below that matches is given, in this order, each with a one-line act
 netlist ladder. An arc-edge that agrees with the layout view agrees with its own layout,
 and its gap to the drawn view is given as dC. One that agrees with the drawn view alone
 agrees with a netlist without parasitics, which is itself a finding. One that agrees with
-neither takes its causes from the nearer view, the one with the smaller straight distance
-in g and p with each side in its own tau (a tie goes to the layout view), and rule 1 is
-tried on both views. The ladder is written to BUILD/report/CORNER/compare/NAME_ladder.md
+neither takes its causes from the view that leaves the smaller output capacitance once
+the drive is matched: the largest \|dC\| x library slope over both edges of the arc at the
+fit fan-outs, each view in its own tau (a tie goes to the layout view). Where the two views
+lie within 0.05 tau of each other, the causes on both are given. A view whose threshold
+search found no match is passed over and the ladder says so; where no view's search found
+one, the causes are taken against the nearer view in g and p. Rules 1 and 2 are tried on
+both views. A drive change alone, matched by the reruns, therefore no longer fires rule 6,
+which the view as it is did for every drive change of more than about 5 %. The ladder is written to BUILD/report/CORNER/compare/NAME_ladder.md
 and .json, and the results page gives it for the kit's library with a few sentences made
 from its figures.
 
