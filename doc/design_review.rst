@@ -448,3 +448,59 @@ which stands on signoff/pending as ``plan:6:paths``.
        on every core.
      - The CI step times of the closing run, doc/results/ci.md; ``make bench`` against
        doc/results/bench_baseline.csv.
+
+9 Review of the ladder's choice of view
+---------------------------------------
+
+The fifth review of the plan, on the ladder's choice of view, held five findings, X1 to X5;
+they are not case X1 of section 7. The planted libraries of X3 are not built yet and stand
+on signoff/pending as ``plan:ladder-planted``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 9 25 36
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - A choice by delay sends the kit's library to the drawn view, because its stronger
+       pull-up outweighs the layout's near-constant 6 to 9 ps.
+     - serious
+     - The view is chosen once the drive is matched, by the smaller largest \|dC\| x
+       S_lib over both edges of the arc, each view in its own tau.
+     - ``tests/test_ladder.py::test_view_that_leaves_less_is_taken`` (both orders, where
+       the straight distance points at the other view), ``test_views_within_the_gap_give_both``
+       (0.049 and 0.051 tau) and ``test_view_whose_search_failed_is_passed_over``; the
+       kit's ladder on doc/results/tt.md, every arc taken against the layout view.
+   * - X2
+     - A uniformly slower library loses rule 2 on the layout view.
+     - serious
+     - Rule 2 is tried on both views, as rule 1 is.
+     - ``tests/test_ladder.py::test_uniform_speed_tried_on_every_view`` (either view).
+   * - X3
+     - Planted single changes land on the layout view by delay.
+     - serious
+     - The choice of X1, and both views where they leave output capacitances within
+       0.05 tau of each other.
+     - The rule of X1 is built and tested; the planted libraries of the project are not
+       built yet (``plan:ladder-planted``).
+   * - X4
+     - A negative dC makes a negative load in the rule 6 rerun; the kit's mux2i_1 S
+       (A0·!A1) falling leaves -1.36 to -1.42 fF against the layout view.
+     - serious
+     - Where a load plus dC is negative, the rerun is at the load and the library is read
+       at the load minus dC, linearly in load and inside its table.
+     - ``tests/test_compare.py::test_negative_dc_reads_the_library_back_in_load`` (a hand
+       reading) and ``test_negative_dc_past_the_table_leaves_the_point_out``; the kit's
+       ladder in CI (``make compare``).
+   * - X5
+     - The rule 6 reruns had no budget.
+     - minor
+     - Rule 6 reruns run only where the search matched, at the library's slow index
+       points, through the pool and cache. Each view's comparison in ``twigs run`` makes
+       them, and ``twigs compare`` takes them from the cache, so CI pays them once per
+       view rather than on the chosen view only.
+     - The compare step's time in doc/results/ci.md.
