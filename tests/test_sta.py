@@ -53,7 +53,7 @@ def test_committed_report(report):
     paths = parse_report(report, REPORT)
     assert len(paths) == 10
     first = paths[0]
-    assert (first.start, first.end, first.arrival) == ("a[0]", "sum[3]", 0.6456355)
+    assert (first.start, first.end, first.arrival) == ("a[0]", "sum[3]", 0.6456373)
     assert [point.edge for point in first.points[:3]] == ["fall", "fall", "rise"]
     assert (first.points[0].cell, first.points[-1].cell) == ("in", "out")
     assert first.points[2].cell == "sky130_fd_sc_hd__xor2_1"
@@ -67,7 +67,7 @@ def cut_in_path(text):
 
 
 def garbled(text):
-    return text.replace("0.0568325    0.2128226", "0.0568325    O.2l28226", 1)
+    return text.replace("0.0568322    0.2128220", "0.0568322    O.2l28220", 1)
 
 
 def with_warning(text):
@@ -84,7 +84,7 @@ def without_arrival(text):
 
 @pytest.mark.parametrize("damage, message", [
     (cut_in_path, "section timing .* has no end marker"),
-    (garbled, r"sta_adder4.txt:\d+: unreadable row .*O\.2l28226"),
+    (garbled, r"sta_adder4.txt:\d+: unreadable row .*O\.2l28220"),
     (with_warning, "OpenSTA reported 'Warning: pin _18_/A not found'"),
     (miscounted, "holds 10 paths, but OpenSTA found 11"),
     (without_arrival, r"path from a\[0\] to sum\[3\] has no data arrival time"),
@@ -109,17 +109,17 @@ def test_readback_of_the_committed_report(report):
 
     # the last stage of the first path read back 0.02 ps slower
     head, tail = report.split("begin section readback", 1)
-    slower = tail.replace("0.1012100    0.6456600 ^ _30_/X", "0.1012300    0.6456800 ^ _30_/X", 1)
-    slower = slower.replace("0.0000000    0.6456600 ^ sum[3] (out)",
-                            "0.0000000    0.6456800 ^ sum[3] (out)", 1)
-    slower = slower.replace("0.6456600   data arrival time", "0.6456800   data arrival time", 1)
+    slower = tail.replace("0.1012100    0.6456400 ^ _30_/X", "0.1012300    0.6456600 ^ _30_/X", 1)
+    slower = slower.replace("0.0000000    0.6456400 ^ sum[3] (out)",
+                            "0.0000000    0.6456600 ^ sum[3] (out)", 1)
+    slower = slower.replace("0.6456400   data arrival time", "0.6456600   data arrival time", 1)
     assert slower != tail
     with pytest.raises(StaError, match="at _30_/X of the path from a\\[0\\] to sum\\[3\\]"):
         parse_readback(head + "begin section readback" + slower, REPORT, before)
 
     # with an edge exchanged on the read-back, the path as OpenSTA timed it is gone
-    swapped = tail.replace("0.6456600 ^ _30_/X", "0.6456600 v _30_/X", 1)
-    swapped = swapped.replace("0.6456600 ^ sum[3] (out)", "0.6456600 v sum[3] (out)", 1)
+    swapped = tail.replace("0.6456400 ^ _30_/X", "0.6456400 v _30_/X", 1)
+    swapped = swapped.replace("0.6456400 ^ sum[3] (out)", "0.6456400 v sum[3] (out)", 1)
     with pytest.raises(StaError, match="path from a\\[0\\] to sum\\[3\\] .* is gone"):
         parse_readback(head + "begin section readback" + swapped, REPORT, before)
 
