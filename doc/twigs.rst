@@ -351,7 +351,7 @@ options, the constants and functions of the step rule, the kit header's slew thr
 and derate, the netlist of every studied cell as the view holds it, and the model subset.
 ``make check`` runs a sample of the study (``twigs timestep --sample PAGE``): for every arc
 deck and C_in deck the two end transitions at zero and middle load, and the transition and
-load of each quantity's worst figure on the committed page. The largest load, whose
+load of its worst figure on the committed page, the one nearest its own limit. The largest load, whose
 reference decks cost the most, is sampled where a worst figure lies there, and the whole
 study covers it at every transition. The sample fails before any
 simulation when the checkout's digest differs from the page's, so a stale study fails CI.

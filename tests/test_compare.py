@@ -774,11 +774,14 @@ def test_decomposition_rerun_keeps_the_slowest_state(monkeypatch, kept, slow_ris
     asked = []
 
     def fake_simulate(requests):
-        (_cell, _arc, side, _transition, loads, shifts), = requests
-        asked.append((side, shifts))
-        return [{"edge": edge, "step": step,
-                 "delay": (50.0 + 10.0 * step + (7.0 if side == slow[edge] else 0.0)) * 1e-12}
-                for step in range(len(loads)) for edge in ("rise", "fall")]
+        records = []
+        for _cell, _arc, side, _transition, loads, shifts in requests:
+            asked.append((side, shifts))
+            records += [{"edge": edge, "step": step, "side": side,
+                         "delay": (50.0 + 10.0 * step + (7.0 if side == slow[edge] else 0.0))
+                         * 1e-12}
+                        for step in range(len(loads)) for edge in ("rise", "fall")]
+        return records
 
     captured = {}
 
@@ -811,10 +814,11 @@ def test_decomposition_rerun_with_a_short_state_fails(monkeypatch):
                 function="(!A1&!B1) | (!A2&!B1)", arcs=(arc,))
 
     def fake_simulate(requests):
-        (_cell, _arc, side, _transition, loads, _shifts), = requests
-        steps = range(len(loads) - side)
-        return [{"edge": edge, "step": step, "delay": 5e-11} for step in steps
-                for edge in ("rise", "fall")]
+        records = []
+        for _cell, _arc, side, _transition, loads, _shifts in requests:
+            records += [{"edge": edge, "step": step, "side": side, "delay": 5e-11}
+                        for step in range(len(loads) - side) for edge in ("rise", "fall")]
+        return records
 
     captured = {}
     monkeypatch.setattr(compare, "decompose",
@@ -1116,3 +1120,23 @@ def test_raw_view_named_where_the_search_failed():
                                    slow_median=0.01)
     row = SimpleNamespace(edge="rise", slope_ratio=1.2, decomposition=found)
     assert findings.cause_text(6, row) == findings.CAUSES[6]
+
+
+def test_reruns_asked_together_run_in_one_sweep():
+    sweeps = []
+
+    def sweep(requests, label):
+        sweeps.append((label, len(requests)))
+        return [{"cell": cell.name, "arc": arc.name, "side": side, "input": transition,
+                 "step": step, "edge": edge, "delay": 1e-11}
+                for cell, arc, side, transition, loads, _h, _shifts in requests
+                for step in range(len(loads)) for edge in ("rise", "fall")]
+    job = SimpleNamespace(pool=SimpleNamespace(jobs=4, stop=lambda: None), sweep=sweep)
+    cell, arc = SimpleNamespace(name="inv_1"), SimpleNamespace(name="A")
+    simulate = flow.simulator(job, "kit grid")
+    records = simulate([(cell, arc, 0, 0.28, [1e-15], {"pfet": 0.05}),
+                        (cell, arc, 0, 0.65, [1e-15, 2e-15], {"pfet": 0.05}),
+                        (cell, arc, 0, 0.01, [3e-15])])
+    assert sweeps == [("kit grid", 1), ("decomposition", 2)]
+    assert sorted(record["load"] for record in records if record["input"] == 0.65) == \
+        [1e-15, 1e-15, 2e-15, 2e-15]

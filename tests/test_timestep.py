@@ -1019,18 +1019,31 @@ TRANSITIONS = (0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.5)
 def test_sample_plan_takes_ends_and_worst_points():
     rows = made_up_rows(TRANSITIONS, worst=[
         ("delay", 0.32, "middle"), ("transition", 0.32, "zero"), ("v_ov", 0.04, "largest"),
-        ("t_ov", 1.5, "zero"), ("cin", 0.16, PINS)])
+        ("cin", 0.16, PINS)])
     plan, reasons = sample_plan([ARC_KIND, CIN_KIND], TRANSITIONS, rows)
-    assert plan == [(ARC_KIND, 0.01, 2), (ARC_KIND, 0.04, 3), (ARC_KIND, 0.32, 2),
-                    (ARC_KIND, 1.5, 2), (CIN_KIND, 0.01, 1), (CIN_KIND, 0.16, 1),
-                    (CIN_KIND, 1.5, 1)]
-    assert reasons[(ARC_KIND, 0.32)] == ["worst delay at middle load",
-                                         "worst transition at zero load"]
-    assert reasons[(ARC_KIND, 1.5)] == ["end transition", "worst t_ov at zero load"]
+    # delay lies at 0.8 of its limit, transition at 0.6 and V_ov at 0.75
+    assert plan == [(ARC_KIND, 0.01, 2), (ARC_KIND, 0.32, 2), (ARC_KIND, 1.5, 2),
+                    (CIN_KIND, 0.01, 1), (CIN_KIND, 0.16, 1), (CIN_KIND, 1.5, 1)]
+    assert reasons[(ARC_KIND, 0.32)] == ["worst delay at middle load"]
+    assert reasons[(ARC_KIND, 1.5)] == ["end transition"]
     assert reasons[(CIN_KIND, 0.16)] == ["worst cin"]
     assert planned_points(plan)[:4] == [
-        (*ARC_KIND, 0.01, "zero"), (*ARC_KIND, 0.01, "middle"), (*ARC_KIND, 0.04, "zero"),
-        (*ARC_KIND, 0.04, "middle")]
+        (*ARC_KIND, 0.01, "zero"), (*ARC_KIND, 0.01, "middle"), (*ARC_KIND, 0.32, "zero"),
+        (*ARC_KIND, 0.32, "middle")]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_point_is_nearest_its_limit_in_both_orders(order):
+    """Of two quantities, the one nearer its own limit sets the sample's worst point."""
+    quantities = [("v_ov", 0.9 * V_OV_LIMIT), ("delay", 0.85 * timestep.FIGURE_LIMIT)]
+    first, second = quantities[order], quantities[1 - order]
+    rows = made_up_rows(TRANSITIONS)
+    for (quantity, value), transition in ((first, 0.08), (second, 0.64)):
+        row = next(row for row in rows if (row["input"], row["load_name"]) == (transition,
+                                                                               "zero"))
+        row[quantity] = value
+    (quantity, row), = timestep.worst_point(rows)[ARC_KIND].items()
+    assert quantity == "v_ov" and row["input"] == (0.08 if order == 0 else 0.64)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -1043,7 +1056,7 @@ def test_sample_plan_follows_the_worst_in_both_orders(order):
     plan, reasons = sample_plan([ARC_KIND, CIN_KIND], TRANSITIONS, rows)
     arcs = {transition: pairs for kind, transition, pairs in plan if kind == ARC_KIND}
     assert arcs == {0.01: timestep.END_LOADS, larger[0]: LOAD_NAMES.index(larger[1]) + 1,
-                    1.5: 3}
+                    1.5: timestep.END_LOADS}
     assert reasons[(ARC_KIND, larger[0])] == [f"worst delay at {larger[1]} load"]
 
 
@@ -1120,8 +1133,7 @@ def test_sample_runs_on_inv_1(tmp_path, capsys):
     build = tmp_path / "build"
     job = flow.Job("tt", ["inv_1"], 2, None, build=build)
     path = sample_page_for(job, tmp_path, worst=[
-        ("delay", 0.32, "middle"), ("transition", 0.08, "zero"), ("t_ov", 0.04, "zero"),
-        ("cin", 0.16, PINS)])
+        ("delay", 0.32, "middle"), ("transition", 0.08, "zero"), ("cin", 0.16, PINS)])
     status = cli.main(["timestep", "--view", "drawn", "--cells", "inv_1", "--jobs", "2",
                        "--build", str(build), "--sample", str(path)])
     output = capsys.readouterr()
@@ -1131,18 +1143,15 @@ def test_sample_runs_on_inv_1(tmp_path, capsys):
     assert f"digest: {timestep.job_digest(job)}" in text.splitlines()
     assert f"page: {path} (run {CASE_RUN})" in text
     assert "| inv_1 | A | none | 0.32 | zero, middle | worst delay at middle load |" in text
-    assert "| inv_1 | A | none | 0.08 | zero | worst transition at zero load |" in text
-    assert "| inv_1 | A | none | 1.5 | zero, middle, largest | end transition, worst v_ov " \
-           "at largest load |" in text
+    assert "| inv_1 | A | none | 1.5 | zero, middle | end transition |" in text
     assert "| inv_1 | A | none | 0.16 | 4 pins | worst cin |" in text
+    assert "| 0.08 |" not in text.split(timestep.POINT_HEADER)[0]
 
     # every judged point of the sample is on the sample's own page
     lines = text.splitlines()
     first = lines.index(timestep.POINT_HEADER) + 2
     sampled = [timestep.parse_row(line) for line in lines[first:] if line.startswith("|")]
     assert {(row["kind"], row["input"], row["load_name"]) for row in sampled} == {
-        ("arc", 0.01, "zero"), ("arc", 0.01, "middle"),
-        ("arc", 0.04, "zero"), ("arc", 0.08, "zero"), ("arc", 0.32, "zero"),
+        ("arc", 0.01, "zero"), ("arc", 0.01, "middle"), ("arc", 0.32, "zero"),
         ("arc", 0.32, "middle"), ("arc", 1.5, "zero"), ("arc", 1.5, "middle"),
-        ("arc", 1.5, "largest"), ("cin", 0.01, PINS), ("cin", 0.16, PINS),
-        ("cin", 1.5, PINS)}
+        ("cin", 0.01, PINS), ("cin", 0.16, PINS), ("cin", 1.5, PINS)}

@@ -519,11 +519,13 @@ def decomposer(cell, arc, timing, cin_library, used, sides, own, s_ref, header, 
                 return None
 
         def rerun(shifts):
+            sides = range(len(arc.sides))
+            by_side = {side: {} for side in sides}
+            for record in simulate([(cell, arc, side, s_ref, loads, shifts) for side in sides]):
+                by_side[record["side"]].setdefault(record["step"], {})[record["edge"]] = record
             datas = []
-            for side in range(len(arc.sides)):
-                by_step = {}
-                for record in simulate([(cell, arc, side, s_ref, loads, shifts)]):
-                    by_step.setdefault(record["step"], {})[record["edge"]] = record
+            for side in sides:
+                by_step = by_side[side]
                 if any(edge not in by_step.get(step, {})
                        for step in range(len(loads)) for edge in EDGES):
                     raise CompareError(f"{cell.kit_name} {arc.name} side {side}: a rerun at "
@@ -571,7 +573,9 @@ def slow_reruns(cell, arc, timing, header, parts, simulate):
     for edge in EDGES:
         delta_c = float(np.mean(parts[edge].delta_c))
         delay, transition = timing.tables[f"cell_{edge}"], timing.tables[f"{edge}_transition"]
-        errors = []
+
+        # every slow transition and side state of the edge in one call, so they run together
+        wanted = {}
         for row, value in enumerate(delay.index_1):
             transition_ns = float(value * (header.time_unit / NS))
             if transition_ns < findings.SLOW_TRANSITION_NS:
@@ -579,12 +583,15 @@ def slow_reruns(cell, arc, timing, header, parts, simulate):
             pairs = {name: slow_loads(table, row, delta_c, header.capacitance_unit)
                      for name, table in (("delay", delay), ("transition", transition))}
             loads = sorted({load for items in pairs.values() for load, _value in items})
-            if not loads:
-                continue
-            records = simulate([(cell, arc, side, transition_ns, loads, shifts)
-                                for side in range(len(arc.sides))])
-            chosen = slowest_records(records, len(arc.sides),
-                                     f"{cell.kit_name} {arc.name} slow rerun")
+            if loads:
+                wanted[transition_ns] = (pairs, loads)
+        records = simulate([(cell, arc, side, transition_ns, loads, shifts)
+                            for transition_ns, (_pairs, loads) in wanted.items()
+                            for side in range(len(arc.sides))]) if wanted else []
+        chosen = slowest_records(records, len(arc.sides),
+                                 f"{cell.kit_name} {arc.name} slow rerun")
+        errors = []
+        for transition_ns, (pairs, _loads) in wanted.items():
             for quantity, items in pairs.items():
                 for load, library in items:
                     record = chosen.get((*point_key(transition_ns, load), edge))

@@ -729,8 +729,8 @@ def simulator(job, label):
         plain = [request for request in requests if len(request) < 6 or not request[5]]
         reruns = [request for request in requests if len(request) > 5 and request[5]]
         records = group(plain, label) if plain else []
-        for request in reruns:
-            records += group([request], "decomposition")
+        if reruns:
+            records += group(reruns, "decomposition")
         return records
     simulate.workers = job.pool.jobs
     simulate.stop = job.pool.stop

@@ -617,9 +617,10 @@ def sample_page(rows, run_name, digest, view, source, plan, reasons):
              f"run: {run_name}",
              f"digest: {digest}",
              f"page: {source['path']} (run {source['run']})", "",
-             "The sample runs the two end transitions of the effort grid at every studied "
-             "load of each deck kind, and the transition and load of the worst figure of "
-             "each quantity on the committed page, at the chosen time step and at "
+             "The sample runs the two end transitions of the effort grid at zero and "
+             "middle load of each deck kind, and the transition and load of each deck "
+             "kind's worst figure on the committed page, the one nearest its own limit, at "
+             "the chosen time step and at "
              f"1/{1 / REFERENCE_SHARE:g} of it. Its digest equals the page's.", "",
              "## Sampled decks", "",
              "The decks below were run, each judged at every load it steps.", "",
@@ -765,15 +766,27 @@ def worst_points(rows):
     return found
 
 
+def worst_point(rows):
+    """The worst figure of each deck kind against its own limit: {kind: {quantity: row}}
+    with one entry. A tie goes to the quantity named first in PAGE_QUANTITIES."""
+    found = {}
+    for kind, group in worst_points(rows).items():
+        order = [quantity for quantity in PAGE_QUANTITIES[kind[0]] if quantity in group]
+        quantity = max(order, key=lambda name: (group[name][name] / LIMITS[name],
+                                                -order.index(name)))
+        found[kind] = {quantity: group[quantity]}
+    return found
+
+
 def sample_plan(kinds, transitions, rows):
     """Decks of the sample, and why each is run: {(kind, transition): [reason]}.
 
     Every deck kind runs at the two end transitions with the first END_LOADS studied
-    loads, and at the transition of each quantity's worst figure on the page up to that
-    figure's load.
+    loads, and at the transition of its worst figure on the page, the one nearest its
+    limit, up to that figure's load.
     """
     ends = (min(transitions), max(transitions))
-    worst = worst_points(rows)
+    worst = worst_point(rows)
     plan, reasons = [], {}
     for kind in kinds:
         full = END_LOADS if kind[0] == "arc" else 1
