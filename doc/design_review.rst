@@ -433,7 +433,8 @@ which stands on signoff/pending as ``plan:6:paths``.
        and the study covers zero, a middle and the largest probe load (512 x C_in) at
        every effort-grid transition, each load above zero judged on the second of two runs.
        CI runs a sample that takes each deck kind's two end transitions and its worst
-       points from the committed page, and fails on a stale digest.
+       point, the figure nearest its limit, from the committed page, and fails on a stale
+       digest.
      - ``make timestep``, runs tt-42660d6d1d20 (drawn) and tt-0e10b5a63896 (layout) on
        doc/results/timestep.md and timestep_layout.md (worst t_ov 0.205 and 0.24 ps);
        ``tests/test_decks.py::test_step_follows_the_faster_edge``,
