@@ -121,7 +121,7 @@ def pwl(lines, name):
 
 def test_arc_deck_writes_edges_and_alters_loads(kit, corner, header, subset, tmp_path):
     cell = get_cell(kit, "inv_1")
-    loads = [12e-15, 0.0, 4e-15]
+    loads = [0.0, 4e-15, 12e-15]
     deck = render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.1, loads, subset,
                       tmp_path / "decks")
     lines = deck.text.splitlines()
@@ -221,6 +221,20 @@ def test_bad_step_scale(kit, corner, header, subset, tmp_path, scale):
     with pytest.raises(DeckError, match="time-step scale"):
         render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.1, [1e-15], subset,
                    tmp_path / "decks", scale=scale)
+
+
+@pytest.mark.parametrize("loads, fails", [([0.0, 2e-15, 1.9e-15], True),
+                                          ([2e-15, 0.0], True),
+                                          ([0.0, 2e-15, 2e-15], False)])
+def test_loads_of_a_deck_must_not_fall(kit, corner, header, subset, tmp_path, loads, fails):
+    cell = get_cell(kit, "inv_1")
+    if fails:
+        with pytest.raises(DeckError, match="must not fall"):
+            render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.1, loads, subset,
+                       tmp_path / "decks")
+    else:
+        render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.1, loads, subset,
+                   tmp_path / "decks")
 
 
 @pytest.mark.parametrize("stop_at", [0.0, -1e-9, float("inf"), "1.5e-9"])
@@ -337,7 +351,7 @@ def test_probe_deck_stops_past_the_crossing(kit, corner, header, subset, tmp_pat
 
 def test_every_step_settles_in_its_own_window(kit, corner, header, subset, tmp_path):
     cell = get_cell(kit, "inv_1")
-    loads = [40e-15, 0.0, 8e-15]
+    loads = [0.0, 8e-15, 40e-15]
     deck = render_arc(kit, corner, header, cell, cell.arcs[0], 0, 0.04, loads, subset,
                       tmp_path / "decks")
     pool = Pool(jobs=2, spiceinit=kit.spiceinit, osdi=kit.osdi, run_root=tmp_path / "run",

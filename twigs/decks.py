@@ -37,9 +37,10 @@ STEP_CEILING = 3e-12
 
 # time step of the arc decks, which follows each load step's output edges
 # The expected faster output transition of a load step is the one measured at the
-# step before, or the load's own floor where that is larger. The floor is the
-# load times the least transition per farad of any built cell, halved, and at
-# light load the ramp itself up to EDGE_LIGHT, as the ramp rule above had it.
+# step before, or the load's own floor where that is larger, so a deck's loads must
+# rise. The floor is the load times EDGE_PER_FARAD, a quarter of the 4.2 ps/fF that
+# inv_1 falling gave in a probe of inv_1 and nand2_1, and at light load the ramp
+# itself up to EDGE_LIGHT, as the ramp rule above had it.
 EDGE_SHARE = 1 / 10           # largest time step, as a share of the expected transition
 EDGE_FLOOR = 0.2e-12
 EDGE_CEILING = 200e-12
@@ -292,6 +293,9 @@ def render_arc(kit, corner, header, cell, arc, side_index, transition, loads, su
     vdd = corner.vdd
     negative = arc.sense == "negative_unate"
     scale = step_scale(scale)
+    if any(later < earlier for earlier, later in zip(loads, loads[1:])):
+        raise DeckError(f"{cell.kit_name} {arc.name}: loads {list(loads)} must not fall, "
+                        "because each load step's time step follows the one before it")
     if stop_at is not None and not (isinstance(stop_at, numbers.Real)
                                     and math.isfinite(stop_at) and stop_at > 0):
         raise DeckError(f"stop transition {stop_at!r} s is not a positive time")
