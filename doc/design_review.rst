@@ -505,3 +505,24 @@ on signoff/pending as ``plan:ladder-planted``.
        them, and ``twigs compare`` takes them from the cache, so CI pays them once per
        view rather than on the chosen view only.
      - The compare step's time in doc/results/ci.md.
+
+10 Findings in the datasheet and the libraries
+----------------------------------------------
+
+Later runs of the project found the faults below in its own documents and libraries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 9 25 36
+
+   * - item
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Z1
+     - The datasheet called mux2i_1's tabled state the slowest; the other state's
+       transition lies up to 55 % above the table.
+     - minor
+     - The datasheet gives the excess.
+     - Runs tt-26ee172d4bd1 and tt-967ec6474a07.

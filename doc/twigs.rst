@@ -22,10 +22,14 @@ library that holds a buffer.
 
 An arc whose side pins can take more than one non-controlling state (a21oi_1 B1, with
 A1 and A2 in any state but both high) is run in every state. Each output edge is tabled
-at every point from the state that is slowest for that edge there, and the fits, gates,
-kit comparison and decomposition reruns use the same slowest values. The run report
-gives every state's headline terms, its delays at s_ref and the count of table points
-where it is the slowest.
+at every point from the state whose delay for that edge is the largest there, together
+with that state's own output transition, and the fits, gates, kit comparison and
+decomposition reruns use the same values. The transition table therefore does not bound
+every state. On mux2i_1 A0 and A1 the state of shorter delay has the longer output
+transition, up to 47 % above the table on the drawn view and 55 % on the layout view
+(runs tt-26ee172d4bd1 and tt-967ec6474a07, at zero load), so the slew at the mux's output
+can be under-read. The run report gives every state's headline terms, its delays at
+s_ref and the count of table points where its delay is the largest.
 
 An input whose sense depends on a side input is split into one arc for each sense, and
 each is written as a timing group of its own with ``when`` and ``timing_sense``. The
@@ -64,12 +68,16 @@ split arcs are given below. A kit library carries no ``when`` on these groups, s
      - A0
      - !S
      - negative_unate
-     - A1 low and A1 high, the slowest tabled
+     - A1 low and A1 high; the state of larger delay is tabled with its own
+       transition, and the other's transition is up to 47 % (drawn) and 55 % (layout)
+       above the table
    * - mux2i_1
      - A1
      - S
      - negative_unate
-     - A0 low and A0 high, the slowest tabled
+     - A0 low and A0 high; the state of larger delay is tabled with its own
+       transition, and the other's transition is up to 47 % (drawn) and 55 % (layout)
+       above the table
    * - mux2i_1
      - S
      - !A0&A1
@@ -413,8 +421,10 @@ tau is the mean of the inverter's rise and fall slopes of delay against h at s_r
 (0.01 ns) on h = 1 to 12. Each arc and edge is fitted at s_ref with
 t_p / tau = g h + p + q / (h + 1) on h = 1, 2, 4, 6, 8, 12, and the form must predict
 every held-out fan-out within 0.05 tau. On the kit's tt tables of all six cells it held
-every one of the 34 arc-edges within 0.048 tau, and in run tt-23a3a9dc7823 it
-held the drawn cells' arcs within 0.0015 tau.
+every one of the 34 arc-edges within 0.048 tau. On the built cells it holds every
+arc-edge within 0.0208 tau on the drawn view (xor2_1 B when !A, rise) and 0.0210 tau on
+the layout view (xor2_1 B when !A, fall), in runs tt-59b04771becc and tt-ce6bdbdca75f
+(Results at corner tt, section 1).
 
 Each arc's load range runs from zero to its top, the load where its slowest output
 transition (both edges, every side state and grid transition) reaches the kit's

@@ -267,7 +267,7 @@ def capacitance_state_lines(summary):
 
 def side_state_lines(summary):
     """Every side state of the arcs that have more than one: its headline terms, its
-    delays at s_ref and the points of the tables where it is the slowest."""
+    delays at s_ref and the points of the tables where its delay is the largest."""
     states = summary.get("side_states") or []
     if not states:
         return []
@@ -275,13 +275,14 @@ def side_state_lines(summary):
               for fit in summary["fits"]}
     marks = list(states[0]["delays"])
     lines = ["", "Arcs with more than one non-controlling side state are tabled, at every "
-             "point and for each edge, from the state that is slowest there. Every state "
-             "was run, and the table below gives each one's headline terms and delays at "
-             "s_ref, and the count of table points (grid, held-out and midpoints) where it "
-             "is the slowest.", "",
+             "point and for each edge, from the state whose delay is the largest there, "
+             "with that state's own output transition, so the transition table does not "
+             "bound every state. Every state was run, and the table below gives each one's "
+             "headline terms and delays at s_ref, and the count of table points (grid, "
+             "held-out and midpoints) where its delay is the largest.", "",
              "| cell | arc | side state | edge | g | p | q | "
              + " | ".join(f"t_p at h = {mark} (ps)" for mark in marks)
-             + " | slowest at points |",
+             + " | largest delay at points |",
              "|---|---|---|---|---|---|---|" + "---|" * len(marks) + "---|"]
     for item in states:
         slowest = counts.get((item["cell"], item["arc"], item["edge"]), {}).get(item["state"])
