@@ -509,7 +509,7 @@ on signoff/pending as ``plan:ladder-planted``.
 10 Findings in the datasheet and the libraries
 ----------------------------------------------
 
-Later runs of the project found the faults below in its own documents and libraries.
+Later runs of the project found the faults below in its own datasheet and libraries.
 
 .. list-table::
    :header-rows: 1
@@ -525,4 +525,10 @@ Later runs of the project found the faults below in its own documents and librar
        transition lies up to 55 % above the table.
      - minor
      - The datasheet gives the excess.
-     - Runs tt-26ee172d4bd1 and tt-967ec6474a07.
+     - Runs tt-1c96dba48fbc and tt-2c05c673ac49.
+   * - Z2
+     - The drawn xor2_1 A (when B) fall table missed the bound by 1.036 a third into
+       its first load interval; the centre passed.
+     - minor
+     - Table cells are also judged at load quarters.
+     - ``tests/test_table_cells.py``

@@ -27,7 +27,7 @@ with that state's own output transition, and the fits, gates, kit comparison and
 decomposition reruns use the same values. The transition table therefore does not bound
 every state. On mux2i_1 A0 and A1 the state of shorter delay has the longer output
 transition, up to 47 % above the table on the drawn view and 55 % on the layout view
-(runs tt-26ee172d4bd1 and tt-967ec6474a07, at zero load), so the slew at the mux's output
+(runs tt-1c96dba48fbc and tt-2c05c673ac49, at zero load), so the slew at the mux's output
 can be under-read. The run report gives every state's headline terms, its delays at
 s_ref and the count of table points where its delay is the largest.
 
@@ -153,7 +153,7 @@ every stage reads the files of the one before.
      - tau, g, p and q, the transition model
    * - liberty
      - twigs/libwrite.py
-     - tables refined at their midpoints, the library in BUILD/lib/CORNER/
+     - tables refined at their inner points, the library in BUILD/lib/CORNER/
    * - compare
      - twigs/compare.py, twigs/findings.py, twigs/histogram.py
      - the kit's tables and the written library against the drawn cells: findings and
@@ -235,9 +235,9 @@ its deck in the column ``deck``, as a path inside BUILD. The stage folders are l
    * - STAGE
      - decks
    * - effort_grid
-     - effort grid, held-out fan-outs and first midpoints of every arc and side state
+     - effort grid, held-out fan-outs and first inner points of every arc and side state
    * - midpoints
-     - midpoints added while the written tables are refined
+     - inner points and table points added while the written tables are refined
    * - kit_grid
      - the drawn cells at the index points of the kit Liberty
    * - library_grid
@@ -410,9 +410,9 @@ fit.
    * - held-out fan-outs
      - every effort-grid transition
      - 3, 5, 7, 9, 10, 11, and the middle of every interval above 12
-   * - held-out midpoints
-     - the centre of every cell of the written table
-     - the centre of every cell of the written table
+   * - held-out inner points
+     - the middle of every transition interval of the written table
+     - a quarter, a half and three quarters of every load interval of the written table
    * - kit grid
      - the kit table's index_1
      - the kit table's index_2, as absolute loads
@@ -423,7 +423,7 @@ t_p / tau = g h + p + q / (h + 1) on h = 1, 2, 4, 6, 8, 12, and the form must pr
 every held-out fan-out within 0.05 tau. On the kit's tt tables of all six cells it held
 every one of the 34 arc-edges within 0.048 tau. On the built cells it holds every
 arc-edge within 0.0208 tau on the drawn view (xor2_1 B when !A, rise) and 0.0210 tau on
-the layout view (xor2_1 B when !A, fall), in runs tt-59b04771becc and tt-ce6bdbdca75f
+the layout view (xor2_1 B when !A, fall), in runs tt-1c96dba48fbc and tt-2c05c673ac49
 (Results at corner tt, section 1).
 
 Each arc's load range runs from zero to its top, the load where its slowest output
@@ -471,7 +471,7 @@ The spline model is the fallback. At each effort-grid transition the quantity is
 a + b h + c sqrt(h + 1/2) + d / (h + 1) + e log(h + 1), fitted by weighted least squares on
 the table's fan-outs, and the five coefficients follow a cubic spline in log s between grid
 transitions, 40 coefficients in all. A table is written from the compact form where the
-form meets 5 % or 2 ps at every held-out fan-out and every held-out midpoint of the final
+form meets 5 % or 2 ps at every held-out fan-out and every held-out inner point of the final
 table and, for delay, its headline g and p at s_ref stay within 0.05 of the runs', which
 the self-consistency gate holds the written library to; otherwise from the spline. The
 goal of at most 8 coefficients for each table stands on signoff/pending, one row for each
@@ -484,10 +484,15 @@ inv_1's rising transition at the top was 1.18 times the bound away from its run.
 
 The library carries the kit header's units and thresholds and the corner's operating
 conditions. Each arc's tables start on the effort grid in transition and on its table
-fan-outs, from zero to its top, times the C_in of its own pin in load. A midpoint where the
-table, read bilinearly, misses the direct run by more than 5 % or 2 ps gets a point on the
-axis where a straight chord misses the model more, and the new intervals get their own
-midpoints, for up to four rounds. max_transition is 1.50 ns and max_capacitance is the
+fan-outs, from zero to its top, times the C_in of its own pin in load. Every cell of a
+table is judged at three inner points, in the middle of its transition interval and at a
+quarter, a half and three quarters of its load interval, because at slow inputs delay can
+rise steeply at light load and flatten within one load interval, and the chord of such a
+curve misses most well short of the interval's centre. Where the table, read bilinearly,
+misses the direct run at an inner point by more than 5 % or 2 ps while the model meets the
+bound there, the cell's worst such point of each table gets a point on the axis where a
+straight chord misses the model more, and the new intervals get their own inner points,
+for up to four rounds. max_transition is 1.50 ns and max_capacitance is the
 smallest top load over the cell's arcs, which the results page sets beside the kit's. A cell with any arc that misses at a held-out
 point is left out of the library and stands on signoff/pending with its worst error.
 
@@ -596,7 +601,7 @@ A cell or arc that the library lacks is reported as missing, and the other arcs 
 compared. The report also holds three error histograms, each as a PNG in
 BUILD/report/CORNER/ and as a table of bins in the results page: the library against the
 drawn cells at its index points, the effort model at the held-out fan-outs, and the written
-tables, read bilinearly, at the held-out midpoints.
+tables, read bilinearly, at the held-out inner points.
 
 7 Gates
 -------
@@ -616,7 +621,7 @@ The gates that each run applies are listed below; signoff's own checks are descr
    * - transition model at the held-out fan-outs, every grid transition
      - 5 % or 2 ps
      - cell left out and listed
-   * - written tables and model at every held-out midpoint
+   * - written tables and model at every held-out inner point
      - 5 % or 2 ps
      - cell left out and listed
    * - written tables at every point of their own index, each a direct run

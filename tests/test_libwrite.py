@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_libwrite.py: Liberty writer, midpoints and cells left out
+# test_libwrite.py: Liberty writer, inner points and cells left out
 # ----------------------------------------------------------------------------
 
 import dataclasses
@@ -17,9 +17,9 @@ from liberty.parser import parse_liberty
 from twigs import effort, flow, libwrite
 from twigs.cells import Arc, Cell
 from twigs.kit import load_kit
-from twigs.libwrite import (QUANTITIES, ArcLiberty, CellLiberty, MidpointCheck, TableIndex,
-                            WriteError, bilinear, check_grid, check_midpoints, library_text,
-                            refined)
+from twigs.libwrite import (QUANTITIES, ArcLiberty, CellLiberty, InnerCheck, TableIndex,
+                            WriteError, axis_to_split, bilinear, check_grid, check_inner,
+                            library_text, refined)
 from twigs.liberty import (TABLE_VARIABLES, Table, _numbers, _text, read_cells,
                            read_header)
 
@@ -68,7 +68,7 @@ def same_model(function):
 def direct_runs(model, index, scale=None):
     """Direct values at every midpoint, the model times an optional factor per point."""
     runs = {}
-    for point in index.midpoints():
+    for point in index.inner_points():
         factor = 1.0 if scale is None else scale(point)
         runs[point] = {quantity: float(model(*point)) * factor for quantity in QUANTITIES}
     return runs
@@ -146,18 +146,19 @@ def test_bilinear_agrees_with_reader(x, y):
 # Midpoints
 # ----------------------------------------------------------------------------
 
-def test_midpoints_of_effort_grid():
-    points = TableIndex(GRID_S, GRID_H).midpoints()
-    assert len(points) == 35
+def test_inner_points_of_effort_grid():
+    points = TableIndex(GRID_S, GRID_H).inner_points()
+    assert len(points) == 7 * 5 * 3
     transitions = sorted({transition for transition, _h in points})
     assert transitions[-1] == pytest.approx(1.07)
     assert transitions == pytest.approx([0.015, 0.03, 0.06, 0.12, 0.24, 0.48, 1.07])
-    assert sorted({h for _transition, h in points}) == pytest.approx([1.5, 3.0, 5.0, 7.0, 10.0])
+    assert sorted({h for _transition, h in points}) == pytest.approx(
+        [1.25, 1.5, 1.75, 2.5, 3.0, 3.5, 4.5, 5.0, 5.5, 6.5, 7.0, 7.5, 9.0, 10.0, 11.0])
 
 
 def test_bilinear_model_passes_everywhere():
     index = TableIndex(GRID_S, GRID_H)
-    check = check_midpoints(index, same_model(bilinear_model), direct_runs(bilinear_model, index))
+    check = check_inner(index, same_model(bilinear_model), direct_runs(bilinear_model, index))
     assert check.worst < 1e-6
     assert check.model_worst < 1e-6
     assert check.additions == {"transitions": set(), "fanouts": set()}
@@ -174,7 +175,7 @@ def curved_in_fanout(transition, h):
 def test_curve_in_transition_splits_transition():
     index = TableIndex(GRID_S, GRID_H)
     model = curved_in_transition
-    check = check_midpoints(index, same_model(model), direct_runs(model, index))
+    check = check_inner(index, same_model(model), direct_runs(model, index))
     assert check.worst > 1.0
     assert check.where[1] == pytest.approx(LAST_MIDPOINT)
     assert check.model_worst < 1e-6
@@ -185,7 +186,7 @@ def test_curve_in_transition_splits_transition():
 def test_curve_in_fanout_splits_fanout():
     index = TableIndex(GRID_S, GRID_H)
     model = curved_in_fanout
-    check = check_midpoints(index, same_model(model), direct_runs(model, index))
+    check = check_inner(index, same_model(model), direct_runs(model, index))
     assert check.worst > 1.0
     assert check.model_worst < 1e-6
     assert 1.5 in check.additions["fanouts"]
@@ -206,7 +207,7 @@ def test_table_bound_edge(ratio, split):
     height = ratio * 5.0 / (1.0 - 0.05 * ratio)
     index = TableIndex(GRID_S, GRID_H)
     model = tent(height)
-    check = check_midpoints(index, same_model(model), direct_runs(model, index))
+    check = check_inner(index, same_model(model), direct_runs(model, index))
     assert check.worst == pytest.approx(ratio, rel=1e-9)
     assert check.model_worst < 1e-6
     expected = {LAST_MIDPOINT} if split else set()
@@ -217,7 +218,7 @@ def test_model_miss_adds_no_point():
     index = TableIndex(GRID_S, GRID_H)
     missed = (LAST_MIDPOINT, 10.0)
     runs = direct_runs(bilinear_model, index, lambda point: 1.10 if point == missed else 1.0)
-    check = check_midpoints(index, same_model(bilinear_model), runs)
+    check = check_inner(index, same_model(bilinear_model), runs)
     assert check.model_worst == pytest.approx(0.10 / 0.055, rel=1e-6)
     assert check.model_where[1:] == pytest.approx(missed)
     assert check.worst == pytest.approx(check.model_worst, rel=1e-6)
@@ -231,7 +232,7 @@ def test_model_bound_edge(ratio):
     missed = (LAST_MIDPOINT, 10.0)
     factor = 1.0 / (1.0 - 0.05 * ratio)
     runs = direct_runs(bilinear_model, index, lambda point: factor if point == missed else 1.0)
-    check = check_midpoints(index, same_model(bilinear_model), runs)
+    check = check_inner(index, same_model(bilinear_model), runs)
     assert check.model_worst == pytest.approx(ratio, rel=1e-6)
     assert check.additions == {"transitions": set(), "fanouts": set()}
 
@@ -241,7 +242,7 @@ def test_worst_midpoint_in_both_orders(first, second):
     index = TableIndex(GRID_S, GRID_H)
     points = {(0.03, 3.0): 1.0 + first, (LAST_MIDPOINT, 10.0): 1.0 + second}
     runs = direct_runs(bilinear_model, index, lambda point: points.get(point, 1.0))
-    check = check_midpoints(index, same_model(bilinear_model), runs)
+    check = check_inner(index, same_model(bilinear_model), runs)
     larger = max(points, key=points.get)
     assert check.where[1:] == pytest.approx(larger)
     assert check.model_where[1:] == pytest.approx(larger)
@@ -249,12 +250,80 @@ def test_worst_midpoint_in_both_orders(first, second):
     assert check.worst == pytest.approx(figure, rel=1e-6)
 
 
+# A delay that rises as the square root of the load misses a chord most at a quarter of
+# the first load interval, [0, 4], where the chord is short by 0.5 k and by 0.414 k at
+# the centre.
+BENT = TableIndex([0.01, 0.08], [0.0, 4.0, 8.0])
+BENT_S = (0.01 + 0.08) / 2
+
+
+def bent(k):
+    def model(transition, h):
+        return (100.0 + k * np.sqrt(h) + 0.0 * np.asarray(transition)) * PS
+    return model
+
+
+@pytest.mark.parametrize("ratio, split", [(0.99, False), (1.01, True)])
+def test_quarter_point_bound_edge(ratio, split):
+    k = ratio * 5.0 / (0.5 - 0.05 * ratio)
+    model = bent(k)
+    check = check_inner(BENT, same_model(model), direct_runs(model, BENT))
+    assert check.worst == pytest.approx(ratio, rel=1e-9)
+    assert check.where[1:] == pytest.approx((BENT_S, 1.0))
+    centre = 0.5 * k * (np.sqrt(2.0) - 1.0) * 2 / (5.0 + 0.05 * k * np.sqrt(2.0))
+    assert centre < 0.85
+    assert check.model_worst < 1e-6
+    assert check.additions == {"transitions": set(), "fanouts": {1.0} if split else set()}
+
+
+def bumps(heights):
+    """100 ps flat, with narrow bumps in load of the given heights at h = 1 and 3."""
+    def model(transition, h):
+        h = np.asarray(h, float)
+        shape = sum(height * np.maximum(0.0, 1.0 - np.abs(h - at) / 0.5)
+                    for at, height in zip((1.0, 3.0), heights))
+        return (100.0 + shape + 0.0 * np.asarray(transition)) * PS
+    return model
+
+
+@pytest.mark.parametrize("first, second", [(8.0, 12.0), (12.0, 8.0)])
+def test_worst_inner_point_of_a_cell_in_both_orders(first, second):
+    model = bumps((first, second))
+    check = check_inner(BENT, same_model(model), direct_runs(model, BENT))
+    larger = 1.0 if first > second else 3.0
+    assert check.where[1:] == pytest.approx((BENT_S, larger))
+    assert check.worst == pytest.approx(max(first, second) / (0.05 * (100.0 + max(first, second))))
+    assert check.additions == {"transitions": set(), "fanouts": {larger}}
+
+
+def test_chord_at_a_quarter_by_hand():
+    # f = 100 + 10 h + 40 s^2 (ps): at s = 0.045 and h = 1 the chord along h misses by
+    # nothing and the chord along s by 40 (0.01^2 / 2 + 0.08^2 / 2 - 0.045^2) = 0.049 ps
+    def model(transition, h):
+        return (100.0 + 10.0 * np.asarray(h) + 40.0 * np.asarray(transition) ** 2) * PS
+    along_s = 40.0 * (0.5 * 0.01 ** 2 + 0.5 * 0.08 ** 2 - BENT_S ** 2)
+    assert along_s == pytest.approx(0.049)
+    assert axis_to_split(BENT, model, (BENT_S, 1.0)) == "transitions"
+    assert axis_to_split(BENT, bent(10.0), (BENT_S, 1.0)) == "fanouts"
+
+
+def test_missing_or_garbled_quarter_point():
+    runs = direct_runs(bilinear_model, BENT)
+    del runs[(BENT_S, 1.0)]
+    with pytest.raises(WriteError, match="no direct run at inner point s=0.045 ns, h=1"):
+        check_inner(BENT, same_model(bilinear_model), runs)
+    runs = direct_runs(bilinear_model, BENT)
+    runs[(BENT_S, 7.0)]["fall_transition"] = math.nan
+    with pytest.raises(WriteError, match="inner point s=0.045 ns, h=7 fall_transition"):
+        check_inner(BENT, same_model(bilinear_model), runs)
+
+
 def test_missing_direct_run():
     index = TableIndex(GRID_S, GRID_H)
     runs = direct_runs(bilinear_model, index)
     del runs[(LAST_MIDPOINT, 10.0)]
-    with pytest.raises(WriteError, match="no direct run at midpoint s=1.07"):
-        check_midpoints(index, same_model(bilinear_model), runs)
+    with pytest.raises(WriteError, match="no direct run at inner point s=1.07"):
+        check_inner(index, same_model(bilinear_model), runs)
 
 
 def test_garbled_direct_run():
@@ -262,7 +331,7 @@ def test_garbled_direct_run():
     runs = direct_runs(bilinear_model, index)
     runs[(LAST_MIDPOINT, 10.0)]["cell_rise"] = math.nan
     with pytest.raises(WriteError):
-        check_midpoints(index, same_model(bilinear_model), runs)
+        check_inner(index, same_model(bilinear_model), runs)
 
 
 def test_table_points_hold_the_model():
@@ -301,7 +370,7 @@ def test_refined_merges_additions():
     grown = refined(index, {"transitions": {LAST_MIDPOINT}, "fanouts": {10.0, 12.0}})
     assert grown.transitions == [0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64, LAST_MIDPOINT, 1.50]
     assert grown.fanouts == [1.0, 2.0, 4.0, 6.0, 8.0, 10.0, 12.0]
-    assert len(grown.midpoints()) == 8 * 6
+    assert len(grown.inner_points()) == 8 * 6 * 3
     assert index.transitions == GRID_S
 
 
@@ -348,7 +417,7 @@ def cell_rows(cell, misses_by_arc):
 
 
 def passing_checks(*cells):
-    return {(cell.name, arc.name): MidpointCheck(worst=0.4, where=("cell_rise", 1.07, 11.5))
+    return {(cell.name, arc.name): InnerCheck(worst=0.4, where=("cell_rise", 1.07, 11.5))
             for cell in cells for arc in cell.arcs}
 
 
@@ -436,7 +505,7 @@ def test_decide_bound_edge(inverter, figure, kept, source):
         rows = fake_row(inverter, inverter.arcs[0], delay=figure)
     else:
         rows = fake_row(inverter, inverter.arcs[0])
-        checks[("inv_1", "A")] = MidpointCheck(worst=figure, where=("cell_fall", 1.07, 10.0))
+        checks[("inv_1", "A")] = InnerCheck(worst=figure, where=("cell_fall", 1.07, 10.0))
     included, excluded = flow.decide_cells([inverter], rows, checks)
     assert (included == [inverter]) == kept
     assert bool(excluded) != kept
@@ -453,7 +522,7 @@ def test_decide_reports_larger(nor, first, second, sources):
             rows += fake_row(nor, arc, transition=figure)
         else:
             rows += fake_row(nor, arc)
-            checks[(nor.name, arc.name)] = MidpointCheck(worst=figure,
+            checks[(nor.name, arc.name)] = InnerCheck(worst=figure,
                                                          where=("rise_transition", 1.07, 10.0))
     included, excluded = flow.decide_cells([nor], rows, checks)
     assert included == []
@@ -476,7 +545,7 @@ def test_decide_missing_fit_rows(nor):
 
 def test_decide_model_miss_at_midpoint(inverter):
     checks = passing_checks(inverter)
-    checks[("inv_1", "A")] = MidpointCheck(worst=0.6, where=("cell_rise", 1.07, 10.0),
+    checks[("inv_1", "A")] = InnerCheck(worst=0.6, where=("cell_rise", 1.07, 10.0),
                                            model_worst=1.3, model_where=("cell_rise", 1.07, 10.0))
     included, _excluded = flow.decide_cells([inverter], fake_row(inverter, inverter.arcs[0]),
                                            checks)

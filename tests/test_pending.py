@@ -19,7 +19,7 @@ LEFT_OUT = re.compile(r"^twigs(_layout)?:liberty:[\w.-]+/\w+/present$")
 SIGNOFF_GATES = ("twigs:arcs*", "twigs:reference*", "*:arcs:*", "*:reference*")
 
 # own accuracy gates of the verification table, by a word of the key
-GATE_KEY_WORDS = {"holdout", "hold", "midpoint", "midpoints", "subset", "replay",
+GATE_KEY_WORDS = {"holdout", "hold", "midpoint", "midpoints", "inner", "subset", "replay",
                   "accuracy", "median"}
 
 # own accuracy gates, by what the row says
@@ -28,6 +28,7 @@ GATE_PHRASES = [re.compile(pattern) for pattern in (
     r"\bhold\b[^.;]*\bg and p\b",
     r"\bg and p\b[^.;]*\bhold\b",
     r"held[- ]?out midpoints?",
+    r"held[- ]?out inner points?",
     r"model subset",
     r"replay against monte carlo",
     r"\bpaths?\b[^.;]*\baccuracy\b",
@@ -121,6 +122,8 @@ def test_pending_comments_and_blanks():
     "own:fit  the effort model misses at held-out fan-outs",
     "own:gp  hold of g and p misses 0.05 tau at h=3",
     "own:midpoints  written tables miss at held-out midpoints",
+    "own:inner  written tables miss at held-out inner points",
+    "own:tables  written tables miss at held-out inner points",
     "own:models  model subset against the whole model library is off",
     "own:replay  not met",
     "own:mismatch  replay against Monte Carlo above 1e-4",

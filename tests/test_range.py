@@ -249,7 +249,7 @@ def test_miss_at_the_heaviest_loads_leaves_the_cell_out(kit, tmp_path):
     for row in rows:
         row.update(cell="inv_1", arc="A", side=0)
         assert row["transition_held_out_worst"] < 0.01
-    checks = {("inv_1", "A"): libwrite.MidpointCheck(worst=0.4, where=("cell_rise", 1.07, 3.0))}
+    checks = {("inv_1", "A"): libwrite.InnerCheck(worst=0.4, where=("cell_rise", 1.07, 3.0))}
     included, excluded = flow.decide_cells([cell], rows, checks)
     assert included == []
     (found, worst, where), = excluded
@@ -330,7 +330,7 @@ def test_compact_miss_at_a_midpoint_goes_back_to_the_spline():
 
     index = libwrite.TableIndex([0.01, 1.5], [0.0, 12.0])
     data = {key(s, h): {"rise": {"delay": 100 * PS}, "fall": {"delay": 100 * PS}}
-            for s, h in index.midpoints() + index.points()}
+            for s, h in index.inner_points() + index.points()}
     spline = Fixed(100 * PS)
     spline.count = 40
     models = {"cell_rise": Fixed(100 * PS), "cell_fall": Fixed(108 * PS)}
@@ -364,7 +364,7 @@ def test_compact_miss_at_a_table_point_goes_back_to_the_spline():
 
     index = libwrite.TableIndex([0.01, 1.5], [0.0, 12.0])
     data = {key(s, h): {"rise": {"delay": 100 * PS}, "fall": {"delay": 100 * PS}}
-            for s, h in index.midpoints() + index.points()}
+            for s, h in index.inner_points() + index.points()}
     spline = Surface(100.0)
     spline.count = 40
     models = {"cell_rise": Surface(100.0), "cell_fall": Surface(108.0)}

@@ -234,7 +234,7 @@ class Bench:
         self.runs = {name: {} for name in models}
         self.simulated = []
         for name, index in self.indexes.items():
-            self.add(name, index.midpoints() + index.points())
+            self.add(name, index.inner_points() + index.points())
 
     def add(self, name, points):
         for transition, h in points:
@@ -249,13 +249,13 @@ class Bench:
     def refine(self, monkeypatch):
         """Final indexes, checks, and the number of checks of each arc."""
         counts = {name: 0 for name in self.models}
-        check_midpoints = libwrite.check_midpoints
+        check_inner = libwrite.check_inner
 
         def counted(index, models, direct):
             name = next(name for name in self.models if self.models[name] is models)
             counts[name] += 1
-            return check_midpoints(index, models, direct)
-        monkeypatch.setattr(libwrite, "check_midpoints", counted)
+            return check_inner(index, models, direct)
+        monkeypatch.setattr(libwrite, "check_inner", counted)
         indexes, checks = flow.refine_tables(self.models, self.indexes, self.runs, self.simulate)
         return indexes, checks, counts
 
@@ -298,7 +298,7 @@ def test_arc_missing_after_last_round(tmp_path, monkeypatch, inverter, nor):
     (cell, figure, where), = excluded
     assert cell is inverter
     assert figure == check.worst
-    assert where.startswith("A ") and "table at midpoint" in where
+    assert where.startswith("A ") and "table at inner point" in where
 
     # pending list
     pending = tmp_path / "pending"
@@ -341,6 +341,41 @@ def test_bound_edge_after_one_split(monkeypatch, inverter, ratio, rounds):
     assert included == [inverter]
 
 
+def root_in_load(k):
+    """100 ps plus k ps times the square root of h - 1 from h = 1: the chord of the first
+    load interval, [1, 2], misses by 0.25 k at its quarter and by 0.207 k at its centre."""
+    def model(transition, h):
+        return (100.0 + k * np.sqrt(np.asarray(h, float) - 1.0)
+                + 0.0 * np.asarray(transition)) * PS
+    return model
+
+
+@pytest.mark.parametrize("ratio, rounds", [(0.99, 1), (1.01, 2)])
+def test_quarter_miss_adds_its_load(monkeypatch, inverter, ratio, rounds):
+    rows, _ = cell_rows(inverter, {})
+    name = ("inv_1", "A")
+    k = ratio * 5.0 / (0.25 - 0.025 * ratio)
+    bench = Bench({name: same_model(root_in_load(k))})
+    indexes, checks, counts = bench.refine(monkeypatch)
+    assert counts[name] == rounds
+    assert indexes[name].transitions == GRID_S
+    if rounds == 1:
+        assert indexes[name].fanouts == GRID_H
+        assert checks[name].worst == pytest.approx(ratio, rel=1e-9)
+        assert bench.simulated == []
+    else:
+        assert indexes[name].fanouts == sorted(GRID_H + [1.25])
+        assert checks[name].worst < 0.6
+
+        # the new load's table points and the inner points of both new cells were run
+        wanted = bench.simulated[0][name]
+        for s0, s1 in zip(GRID_S, GRID_S[1:]):
+            assert wanted[(s0 + s1) / 2] >= {1.0625, 1.125, 1.1875, 1.4375, 1.625, 1.8125}
+        assert all(1.25 in wanted[transition] for transition in GRID_S)
+    included, _excluded = flow.decide_cells([inverter], rows, checks)
+    assert included == [inverter]
+
+
 def test_model_miss_settles_at_once(monkeypatch, inverter):
     rows, models = cell_rows(inverter, {})
     name = ("inv_1", "A")
@@ -360,7 +395,7 @@ def test_model_miss_settles_at_once(monkeypatch, inverter):
     assert included == []
     (_cell, figure, where), = excluded
     assert figure == max(checks[name].worst, checks[name].model_worst)
-    assert "cell_fall" in where and "midpoint s=1.07 ns h=10" in where
+    assert "cell_fall" in where and "inner point s=1.07 ns h=10" in where
 
 
 def off_at(models, quantity, points):
@@ -423,7 +458,7 @@ def test_table_point_left_unsimulated(monkeypatch):
         # the new row at 1.07 ns is left out at the table's own fan-outs
         for transition, h in [(1.07, h) for h in GRID_H]:
             bench.runs[name].pop(key(transition, h), None)
-        for transition, h in TableIndex([GRID_S[-2], 1.07, GRID_S[-1]], GRID_H).midpoints():
+        for transition, h in TableIndex([GRID_S[-2], 1.07, GRID_S[-1]], GRID_H).inner_points():
             bench.runs[name][key(transition, h)] = entry(bench.measured[name], transition, h)
     bench.simulate = simulate
     with pytest.raises(flow.RunError, match="inv_1 A: no direct run at table point s=1.07"):
@@ -434,5 +469,5 @@ def test_midpoint_left_unsimulated(monkeypatch):
     name = ("inv_1", "A")
     bench = Bench({name: same_model(tents([HEIGHT]))})
     bench.simulate = lambda wanted: None
-    with pytest.raises(flow.RunError, match="inv_1 A: no direct run at midpoint s=0.855"):
+    with pytest.raises(flow.RunError, match="inv_1 A: no direct run at inner point s=0.855"):
         bench.refine(monkeypatch)

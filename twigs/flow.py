@@ -487,7 +487,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
         raise RunError(f"the output transition of {', '.join(unreached)} stays below "
                        f"max_transition up to h = {PROBE_ROUNDS[-1][-1]:g}, the last probe")
 
-    # extended range, its held-out fan-outs and the first midpoints
+    # extended range, its held-out fan-outs and the first inner points
     ranges = {name: load_range(table_h, top["h"]) for name, top in tops.items()}
     points = {}
     for cell in job.cells:
@@ -503,7 +503,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
                 for h in FAR_FANOUTS:
                     if h < fanouts[-1]:
                         wanted.setdefault(kit.s_ref, set()).add(h)
-                for transition, h in index.midpoints():
+                for transition, h in index.inner_points():
                     wanted.setdefault(transition, set()).add(h)
                 wanted = {transition: {h for h in values if key(transition, h) not in have}
                           for transition, values in wanted.items()}
@@ -543,8 +543,8 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
             fits += rows
             arcs_models[name] = models
 
-    # written tables, refined until every midpoint meets the bound; a midpoint is run on
-    # every side state of its arc
+    # written tables, refined until every inner point meets the bound; an inner point is
+    # run on every side state of its arc
     def simulate(wanted):
         points = {}
         for name, by_transition in wanted.items():
@@ -559,7 +559,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
     indexes, checks = refine_tables(dict(arcs_models), first,
                                     {name: tabled[name] for name in arcs_models}, simulate)
 
-    # A table whose compact form misses at a midpoint goes back to the spline, and its
+    # A table whose compact form misses at an inner point goes back to the spline, and its
     # arc is refined again from the first index.
     # Each pass puts at least one table back for good, so the passes are bounded by the
     # count of compact tables.
@@ -679,7 +679,7 @@ def run(corner_name, cell_names, jobs=None, max_runs=None, build=None, cache=Non
 HISTOGRAM_TITLES = {
     "kit": "kit tables against the cells at the kit's index points",
     "model": "effort model against direct runs at the held-out fan-outs",
-    "tables": "written tables, read bilinearly, against direct runs at the held-out midpoints"}
+    "tables": "written tables, read bilinearly, against direct runs at the held-out inner points"}
 
 
 def self_consistency(comparison):
@@ -832,12 +832,12 @@ def model_errors(tabled, arcs_models, kit, held=None):
 
 
 def table_errors(tabled, arcs_models, indexes):
-    """Errors of the written tables, read bilinearly, at their held-out midpoints."""
+    """Errors of the written tables, read bilinearly, at their held-out inner points."""
     entries = []
     for (cell, arc), models in sorted(arcs_models.items()):
         data, index = tabled[(cell, arc)], indexes[(cell, arc)]
         tables = {name: libwrite.table_values(models[name], index) for name in QUANTITY_OF.values()}
-        for transition, h in index.midpoints():
+        for transition, h in index.inner_points():
             for (quantity, edge), name in QUANTITY_OF.items():
                 value = libwrite.bilinear(index.transitions, index.fanouts, tables[name],
                                           transition, h)
@@ -935,7 +935,7 @@ def fit_arc(data, tau, kit, table_h=None, held_out=None, stages=1, label="", spa
 
 
 def compact_misses(arcs_models, spares, indexes, tabled, fits):
-    """Arcs with a table whose compact form misses at a held-out midpoint of its final
+    """Arcs with a table whose compact form misses at a held-out inner point of its final
     index; those tables are put back on their spline model, and their rows say so."""
     switched = set()
     for name, models in arcs_models.items():
@@ -945,7 +945,7 @@ def compact_misses(arcs_models, spares, indexes, tabled, fits):
                 continue
             (quantity, edge), = [pair for pair, value in QUANTITY_OF.items() if value == table]
             measured = {(s, h): data[key(s, h)][edge][quantity]
-                        for s, h in indexes[name].midpoints() + indexes[name].points()}
+                        for s, h in indexes[name].inner_points() + indexes[name].points()}
             worst, where = held_out_worst(models[table], measured)
             row = next(row for row in fits if (row["cell"], row["arc"], row["edge"])
                        == (*name, edge))
@@ -977,23 +977,23 @@ def held_out_worst(model, measured):
 
 
 def refine_tables(models, indexes, runs, simulate):
-    """Midpoint checks of every arc's table, with points added until each arc settles.
+    """Inner-point checks of every arc's table, with points added until each arc settles.
 
     models, indexes and runs map an arc to its quantity models, its first table index
     and its direct runs by key(transition, h). simulate(wanted) must add the missing
-    midpoints to runs, wanted mapping an arc to {transition: fan-outs}. Returns the
+    inner points to runs, wanted mapping an arc to {transition: fan-outs}. Returns the
     final indexes and the last check of every arc.
     """
     indexes = dict(indexes)
     checks, settled = {}, set()
     for round_number in range(REFINE_ROUNDS + 1):
 
-        # direct runs still missing, at the midpoints and at the table's own points
+        # direct runs still missing, at the inner points and at the table's own points
         wanted = {}
         for name, index in indexes.items():
             if name in settled:
                 continue
-            for transition, h in index.midpoints() + index.points():
+            for transition, h in index.inner_points() + index.points():
                 if key(transition, h) not in runs[name]:
                     wanted.setdefault(name, {}).setdefault(transition, set()).add(h)
         if wanted:
@@ -1005,15 +1005,15 @@ def refine_tables(models, indexes, runs, simulate):
             if name in settled:
                 continue
             direct = {}
-            for transition, h in indexes[name].midpoints():
+            for transition, h in indexes[name].inner_points():
                 entry = runs[name].get(key(transition, h))
                 if entry is None:
-                    raise RunError(f"{name[0]} {name[1]}: no direct run at midpoint "
+                    raise RunError(f"{name[0]} {name[1]}: no direct run at inner point "
                                    f"s={transition:.4g} ns h={h:.4g}")
                 direct[(transition, h)] = {
                     QUANTITY_OF[(quantity, edge)]: entry[edge][quantity]
                     for quantity in ("delay", "transition") for edge in EDGES}
-            check = libwrite.check_midpoints(indexes[name], models[name], direct)
+            check = libwrite.check_inner(indexes[name], models[name], direct)
             check.grid_worst, check.grid_where = libwrite.check_grid(
                 indexes[name], models[name], table_points(runs[name], indexes[name], name))
             checks[name] = check
@@ -1065,11 +1065,11 @@ def decide_cells(cells, fits, checks):
             check = checks[(cell.name, arc.name)]
             if check.worst > 1.0:
                 quantity, transition, h = check.where
-                worst.append((check.worst, f"{arc.name} {quantity} table at midpoint "
+                worst.append((check.worst, f"{arc.name} {quantity} table at inner point "
                                            f"s={transition:.4g} ns h={h:.4g}"))
             if check.model_worst > 1.0:
                 quantity, transition, h = check.model_where
-                worst.append((check.model_worst, f"{arc.name} {quantity} model at midpoint "
+                worst.append((check.model_worst, f"{arc.name} {quantity} model at inner point "
                                                  f"s={transition:.4g} ns h={h:.4g}"))
             if check.grid_worst > 1.0:
                 quantity, transition, h = check.grid_where

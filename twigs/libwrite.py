@@ -17,8 +17,15 @@ class WriteError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# Table index and midpoints
+# Table index and inner points
 # ----------------------------------------------------------------------------
+
+# Each cell of a table is judged at the middle of its transition interval, at these
+# fractions of its load interval. Delay can rise steeply at light load and flatten
+# within one load interval, and the chord of such a curve misses most well short of
+# the interval's centre.
+LOAD_FRACTIONS = (0.25, 0.5, 0.75)
+
 
 @dataclass
 class TableIndex:
@@ -29,11 +36,12 @@ class TableIndex:
         """Every index point of the table, as (transition, h)."""
         return [(transition, h) for transition in self.transitions for h in self.fanouts]
 
-    def midpoints(self):
-        """Centre of every cell of the table, as (transition, h)."""
-        return [((s0 + s1) / 2, (h0 + h1) / 2)
+    def inner_points(self):
+        """Held-out points inside every cell of the table, as (transition, h)."""
+        return [((s0 + s1) / 2, h0 + fraction * (h1 - h0))
                 for s0, s1 in zip(self.transitions, self.transitions[1:])
-                for h0, h1 in zip(self.fanouts, self.fanouts[1:])]
+                for h0, h1 in zip(self.fanouts, self.fanouts[1:])
+                for fraction in LOAD_FRACTIONS]
 
 
 def bilinear(axis_1, axis_2, values, x, y):
@@ -56,7 +64,7 @@ def table_values(model, index):
 
 
 @dataclass
-class MidpointCheck:
+class InnerCheck:
     worst: float = 0.0                  # error figure of the table, read bilinearly
     where: tuple = ()
     model_worst: float = 0.0            # error figure of the model alone
@@ -66,17 +74,22 @@ class MidpointCheck:
     additions: dict = field(default_factory=lambda: {"transitions": set(), "fanouts": set()})
 
 
-def check_midpoints(index, models, direct):
-    """Judge the table of every quantity at the index's midpoints.
+def check_inner(index, models, direct):
+    """Judge the table of every quantity at the index's inner points.
 
     models maps quantity to a callable (transition ns, h) -> seconds; direct maps
-    (transition, h) to a dict of measured quantities in seconds.
+    (transition, h) to a dict of measured quantities in seconds. Where the table misses
+    in a cell and the model meets the bound there, the cell's worst such point adds its
+    transition or its h to the index for each quantity, on the axis whose chord misses
+    that quantity's model more.
     """
-    result = MidpointCheck()
+    result = InnerCheck()
     tables = {quantity: table_values(models[quantity], index) for quantity in QUANTITIES}
-    for point in index.midpoints():
+    splits = {}
+    for point in index.inner_points():
         if point not in direct:
-            raise WriteError(f"no direct run at midpoint s={point[0]:.4g} ns, h={point[1]:.4g}")
+            raise WriteError(f"no direct run at inner point s={point[0]:.4g} ns, "
+                             f"h={point[1]:.4g}")
         transition, h = point
         for quantity in QUANTITIES:
             measured = direct[point][quantity]
@@ -85,15 +98,19 @@ def check_midpoints(index, models, direct):
             figure = error_figure(read, measured)
             model_figure = error_figure(model, measured)
             if not (np.isfinite(figure) and np.isfinite(model_figure)):
-                raise WriteError(f"midpoint s={transition:.4g} ns, h={h:.4g} {quantity}: "
+                raise WriteError(f"inner point s={transition:.4g} ns, h={h:.4g} {quantity}: "
                                  f"direct {measured}, model {model}, table {read}")
             if figure > result.worst:
                 result.worst, result.where = figure, (quantity, transition, h)
             if model_figure > result.model_worst:
                 result.model_worst, result.model_where = model_figure, (quantity, transition, h)
             if figure > 1.0 and model_figure <= 1.0:
-                axis = axis_to_split(index, models[quantity], point)
-                result.additions[axis].add(transition if axis == "transitions" else h)
+                cell = (cell_of(index, point), quantity)
+                if cell not in splits or figure > splits[cell][0]:
+                    splits[cell] = (figure, quantity, point)
+    for _figure, quantity, point in splits.values():
+        axis = axis_to_split(index, models[quantity], point)
+        result.additions[axis].add(point[0] if axis == "transitions" else point[1])
     return result
 
 
@@ -118,16 +135,25 @@ def check_grid(index, models, direct):
     return worst, where
 
 
+def cell_of(index, point):
+    """Lower transition and h of the table cell that holds an inner point."""
+    transition, h = point
+    return (max(s for s in index.transitions if s < transition),
+            max(x for x in index.fanouts if x < h))
+
+
 def axis_to_split(index, model, point):
-    """The axis along which a straight chord misses the model more at this midpoint."""
+    """The axis along which a straight chord misses the model more at this inner point."""
     transition, h = point
     s0 = max(s for s in index.transitions if s < transition)
     s1 = min(s for s in index.transitions if s > transition)
     h0 = max(x for x in index.fanouts if x < h)
     h1 = min(x for x in index.fanouts if x > h)
-    centre = float(model(transition, h))
-    along_s = abs((float(model(s0, h)) + float(model(s1, h))) / 2 - centre)
-    along_h = abs((float(model(transition, h0)) + float(model(transition, h1))) / 2 - centre)
+    u, v = (transition - s0) / (s1 - s0), (h - h0) / (h1 - h0)
+    inside = float(model(transition, h))
+    along_s = abs((1 - u) * float(model(s0, h)) + u * float(model(s1, h)) - inside)
+    along_h = abs((1 - v) * float(model(transition, h0)) + v * float(model(transition, h1))
+                  - inside)
     return "transitions" if along_s >= along_h else "fanouts"
 
 

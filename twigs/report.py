@@ -94,11 +94,11 @@ def results(summary, rows):
                      f"| {fit['g_held_out']:.3f} | {fit['p_held_out']:.3f} |")
     lines += ["", "## 3 Transition model and written tables", "",
               "Each table is written from the kit's compact form where that form meets the "
-              "bound at every held-out fan-out and midpoint and, for delay, keeps the headline "
+              "bound at every held-out fan-out and inner point and, for delay, keeps the headline "
               "g and p of the runs within 0.05, and from the spline model otherwise. The "
               "model's worst error figure, |x - r| / max(5 % of r, 2 ps), is given at the "
               "held-out fan-outs of every effort-grid transition (those above 12 included), "
-              "and for the written tables read bilinearly at every held-out midpoint; 1 meets "
+              "and for the written tables read bilinearly at every held-out inner point; 1 meets "
               "the bound. The compact forms are fitted on the table's own fan-outs, from zero "
               "load to the top.", "",
               "| cell | arc | edge | delay model | delay coefficients | delay worst "
@@ -142,10 +142,12 @@ def results(summary, rows):
             headline = f"{fit['g']:.3f}, {fit['p']:.3f}" if quantity == "delay" else ""
             lines.append(f"| {fit['cell']} | {fit['arc']} | {fit['edge']} | {quantity} "
                          f"| {fit[f'{quantity}_form']} | {values} | {headline} |")
-    lines += ["", "Each written table is judged at its held-out midpoints, read bilinearly, "
-              "and at its own index points, where it holds the model's value; every one of "
-              "those points is a direct run.", "",
-              "| arc | table (s x h) | worst table at midpoints | worst model at midpoints "
+    lines += ["", "Each written table is judged, read bilinearly, at its held-out inner points "
+              "(the middle of each transition interval, at a quarter, a half and three "
+              "quarters of each load interval) and at its own index points, where it holds "
+              "the model's value; every one of those points is a direct run.", "",
+              "| arc | table (s x h) | worst table at inner points "
+              "| worst model at inner points "
               "| worst table at its points |", "|---|---|---|---|---|"]
     for name, check in summary["midpoints"].items():
         grid = check.get("grid_worst")
@@ -279,7 +281,7 @@ def side_state_lines(summary):
              "with that state's own output transition, so the transition table does not "
              "bound every state. Every state was run, and the table below gives each one's "
              "headline terms and delays at s_ref, and the count of table points (grid, "
-             "held-out and midpoints) where its delay is the largest.", "",
+             "held-out and inner points) where its delay is the largest.", "",
              "| cell | arc | side state | edge | g | p | q | "
              + " | ".join(f"t_p at h = {mark} (ps)" for mark in marks)
              + " | largest delay at points |",
@@ -321,7 +323,7 @@ def compared(summary):
     for number, (name, title) in enumerate((("kit", "Kit tables at the kit's index points"),
                                              ("model", "Effort model at the held-out fan-outs"),
                                              ("tables", "Written tables at the held-out "
-                                                        "midpoints")), start=1):
+                                                        "inner points")), start=1):
         lines += [f"### 8.{number} {title}", "", summary["histograms"][name].rstrip(), ""]
     lines += ["## 9 Self-consistency", "",
               f"`twigs compare` on the written library of this run: {own['agreeing']} of "
