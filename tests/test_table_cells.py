@@ -8,10 +8,11 @@ import pytest
 
 from twigs.cells import get_cell
 from twigs.decks import render_arc
-from twigs.kit import model_subset
 from twigs.liberty import read_cells, read_header
 from twigs.measure import arc_edges, error_figure, parse_steps
 from twigs.pool import Deck, Pool
+
+from test_decks import cache, subset  # noqa: F401
 
 SAMPLES = Path(__file__).resolve().parent.parent / "samples" / "tt"
 DRAWN = SAMPLES / "twigs_sky130_fd_sc_hd__tt_025C_1v80.lib"
@@ -22,19 +23,6 @@ CASES = [
     pytest.param("xor2_1", "A_B", "A", "B", "fall", 1.285, 0.64e-15,
                  id="xor2_1-A-when-B-fall-1.285ns-0.64fF"),
 ]
-
-
-@pytest.fixture(autouse=True)
-def cache(tmp_path, monkeypatch):
-    monkeypatch.setenv("TWIGS_CACHE", str(tmp_path / "cache"))
-
-
-@pytest.fixture
-def subset(kit, tmp_path):
-    path = tmp_path / "models" / "subset.spice"
-    path.parent.mkdir(parents=True)
-    path.write_text(model_subset(kit, "tt"))
-    return path
 
 
 def direct(kit, corner, header, subset, folder, cell_name, arc_name, edge, transition, load):

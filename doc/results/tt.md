@@ -718,7 +718,7 @@ The headline form g h + p + q / (h + 1), fitted on FO1 to FO12, against the dire
 
 ### 5.7 Findings against the kit's tables
 
-The headline form was fitted on the kit's delay tables at s_ref, its first transition index, at h = 1, 2, 4, 6, 8 and 12 times the kit's mean pin capacitance, read linearly between load indices. tau of the kit's inverter is 10.300 ps against 10.862 ps on the drawn view (ratio 0.948). The drawn view was simulated at each of the kit's 3528 table entries. 0 of 36 arc-edges agree. Reading the kit library took 0.85 s in this run.
+The headline form was fitted on the kit's delay tables at s_ref, its first transition index, at h = 1, 2, 4, 6, 8 and 12 times the kit's mean pin capacitance, read linearly between load indices. tau of the kit's inverter is 10.300 ps against 10.862 ps on the drawn view (ratio 0.948). The drawn view was simulated at each of the kit's 3528 table entries. 0 of 36 arc-edges agree. Reading the kit library took 1.17 s in this run.
 
 | arc | edge | fit h | own g, p, q | library g, p, q | dg | dp | dg own tau | dp own tau | slopes own, library (ps/fF) | k | threshold shift (mV) | dC (fF) | C_in ratio | slow median (%) | cause | action |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -1423,7 +1423,7 @@ The headline form g h + p + q / (h + 1), fitted on FO1 to FO12, against the dire
 
 ### 6.7 Findings against the kit's tables
 
-The headline form was fitted on the kit's delay tables at s_ref, its first transition index, at h = 1, 2, 4, 6, 8 and 12 times the kit's mean pin capacitance, read linearly between load indices. tau of the kit's inverter is 10.300 ps against 12.806 ps on the layout view (ratio 0.804). The layout view was simulated at each of the kit's 3528 table entries. 0 of 36 arc-edges agree. Reading the kit library took 1.22 s in this run.
+The headline form was fitted on the kit's delay tables at s_ref, its first transition index, at h = 1, 2, 4, 6, 8 and 12 times the kit's mean pin capacitance, read linearly between load indices. tau of the kit's inverter is 10.300 ps against 12.806 ps on the layout view (ratio 0.804). The layout view was simulated at each of the kit's 3528 table entries. 0 of 36 arc-edges agree. Reading the kit library took 0.98 s in this run.
 
 | arc | edge | fit h | own g, p, q | library g, p, q | dg | dp | dg own tau | dp own tau | slopes own, library (ps/fF) | k | threshold shift (mV) | dC (fF) | C_in ratio | slow median (%) | cause | action |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
